@@ -1,0 +1,125 @@
+.subckt chril_ring vdd vss vctrl band2 band1 band0 enable ib_ring ring_out bias_p bias_n
+* starving per stage: pfet_01v8 w=20 and nfet_01v8 w=8, both l=0.5, each twice its reference diode, 210 uA at band 2 and 1050 MHz
+
+* control inverters, minimum size
+XMenp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb0p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb0n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb1p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb1n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb2p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ib_ring receiver, lvt for headroom under the bias mirror
+XMib ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias noise filter, 264 kohm and 2.5 pF for a 240 khz pole
+* the filter stays on the offset branch only, because a pole on bias_p or bias_n would sit inside the pll loop
+XRf1 ib_ring filter_1 vss sky130_fd_pr__res_high_po w=0.35 l=70
+XRf2 filter_1 filter_2 vss sky130_fd_pr__res_high_po w=0.35 l=70
+XRf3 filter_2 filter_3 vss sky130_fd_pr__res_high_po w=0.35 l=70
+XRf4 filter_3 ib_filtered vss sky130_fd_pr__res_high_po w=0.35 l=70
+XCf1 ib_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCf2 ib_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* offset mirror, 5x ib_ring
+* the standby switch sits after the mirror so that ib_filtered holds its level while enable is low
+XMoff offset_top ib_filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMoffen bias_n enable_b offset_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* v-to-i, lvt so that current already flows at 0.4 V
+XMvi vi_mirror vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1 l=10
+XMvien vi_foot enable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* v-to-i mirror, low vsg keeps XMvi saturated at 1.35 V
+XMvid vi_mirror vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMvic bias_n vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* starving reference, half the stage widths
+XMrefn bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrefc bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrefp bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* standby clamps
+XMstopp bias_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstopn bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* stage 1
+* inverters stay at minimum length, because at l=0.3 the unstarved ring only reaches 1.1 GHz
+XMs1p top_1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMi1p stage_1 stage_3 top_1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi1n stage_1 stage_3 foot_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMs1n foot_1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* stage 2
+XMs2p top_2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMi2p stage_2 stage_1 top_2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi2n stage_2 stage_1 foot_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMs2n foot_2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* stage 3
+XMs3p top_3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMi3p stage_3 stage_2 top_3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi3n stage_3 stage_2 foot_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMs3n foot_3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* standby park in a consistent state
+* every stage node is held, because a floating node would draw crowbar current in the restore and dummy loads
+XMpark1 stage_1 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpark2 stage_2 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpark3 stage_3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* fixed load
+* a small fixed cap keeps band 3 current-limited, without it the fastest band flattens below 0.6 V
+XCbase_1 stage_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XCbase_2 stage_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XCbase_3 stage_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+
+* band units, graded for 1.3x steps at 0.875 V
+XCu0_1 stage_1 unit0_1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCu1_1 stage_1 unit1_1 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+XCu2_1 stage_1 unit2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XCu0_2 stage_2 unit0_2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCu1_2 stage_2 unit1_2 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+XCu2_2 stage_2 unit2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XCu0_3 stage_3 unit0_3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCu1_3 stage_3 unit1_3 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+XCu2_3 stage_3 unit2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+
+* band switches, on while the band bit is low
+XMu0_1 unit0_1 band0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu1_1 unit1_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu2_1 unit2_1 band2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu0_2 unit0_2 band0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu1_2 unit1_2 band1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu2_2 unit2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu0_3 unit0_3 band0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu1_3 unit1_3 band1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMu2_3 unit2_3 band2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* restore, nand with enable so ring_out rests low in standby
+XMr1p restore_b stage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1e restore_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr1n restore_b stage_3 restore_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1m restore_mid enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output driver, sized for 35 fF
+XMr2p ring_out restore_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMr2n ring_out restore_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* dummy loads matching the restore input
+XMd1p dummy_1 stage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1n dummy_1 stage_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2p dummy_2 stage_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2n dummy_2 stage_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire
+Cwire_stage_1 stage_1 vss 4f
+Cwire_stage_2 stage_2 vss 4f
+Cwire_stage_3 stage_3 vss 4f
+Cwire_bias_p bias_p vss 10f
+Cwire_bias_n bias_n vss 10f
+Cwire_restore_b restore_b vss 2f
+.ends chril_ring
