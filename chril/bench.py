@@ -193,19 +193,19 @@ def loop(context):
     errors = measure.phase_errors(usable, feedback)
     settled = measure.settling_time(usable, errors, 100e-12)
     lines = {
-        "loop.phase_error_ps": worst * 1e12,
-        "loop.static_phase_error_ps": mean * 1e12,
-        "loop.initial_phase_error_ps": errors[0] * 1e12,
-        "loop.settling_us": (settled - usable[0]) * 1e6,
-        "loop.power_mw": figures["loop.power_mw"],
-        "loop.band": band,
-        "loop.vctrl_preset_v": vctrl,
-        "loop.ring_preset_mhz": f_preset / 1e6,
-        "loop.vctrl_final_v": float(wave["v(vctrl)"][-1]),
-        "loop.transistor_run_minutes": seconds / 60,
+        "phase_error_ps": worst * 1e12,
+        "static_phase_error_ps": mean * 1e12,
+        "initial_phase_error_ps": errors[0] * 1e12,
+        "settling_us": (settled - usable[0]) * 1e6,
+        "power_mw": figures["loop.power_mw"],
+        "band": band,
+        "vctrl_preset_v": vctrl,
+        "ring_preset_mhz": f_preset / 1e6,
+        "vctrl_final_v": float(wave["v(vctrl)"][-1]),
+        "transistor_run_minutes": seconds / 60,
     }
     for band_number, estimate in estimates.items():
-        lines[f"loop.estimate_band{band_number}_v"] = estimate
+        lines[f"estimate_band{band_number}_v"] = estimate
     return lines
 
 
@@ -222,6 +222,7 @@ def main(argv):
     except (BenchError, MeasurementError) as error:
         print(f"bench {argv[1]} failed: {error}", file=sys.stderr)
         return 1
+    # signoff adds the bench's name to each figure
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -68,3 +68,111 @@ Enable gating with one latch
 
 Edge-rate measurement
    At ss the rise time printed −819 ps, because the 80% crossing was searched from a fixed time that fell mid-edge. The bench now searches for the 80% crossing after the 20% crossing.
+
+Phase detector and charge pump
+------------------------------
+
+Reset delay too long
+   Three inverters in the reset path gave 280 ps pulses at tt and 386 ps at ss. One wider inverter gives 209, 272 and 172 ps at tt, ss and ff.
+
+Complementary outputs skewed
+   up_b lagged up by 30 ps, because the pass-gate path was slower than the three-inverter path, and a wider pass gate made it worse. The first inverter of the complementary path is twice as wide.
+
+Charge left in lock
+   Separate cascodes for each code group put about 100 fF on the summing nodes, which could not settle through the switch within a 200 ps pulse, and the pump left −1.5 fC each cycle in lock. The code switches now sit on the source gates under one shared cascode, which leaves −0.8 fC (about 21 ps of static offset at 38 µA).
+
+Sink cascode too narrow
+   A two-unit nfet cascode left the sinks too little drain voltage at 40 µA, and up and down differed by 3.9%. A four-unit cascode gives 0.64%.
+
+Dummy-node follower at the range ends
+   A low-threshold pfet input pair cannot follow vctrl to 1.35 V and an nfet pair cannot follow it to 0.4 V. The follower has both pairs driving one output.
+
+Ring
+----
+
+V-to-I summed into a pfet diode
+   The standard pfet needs 1.3 to 1.4 V of source-gate voltage here, so the V-to-I nfet entered triode above about 1.1 V and the tuning flattened. The currents are now summed into the nfet diode (bias_n), the V-to-I arrives through a low-threshold pfet mirror, and bias_p is derived from an nfet copy.
+
+Inverters at twice the minimum length
+   With 0.3 µm inverters the ring reached only 1.10 GHz with the starving fully on, below the 1615 MHz top of band 3. The inverters are 0.15 µm (low-threshold nfet with a standard pfet), which raises that ceiling to 2.37 GHz. Flicker noise is higher as a result, and the noise budget must show its cost.
+
+Starving devices too strong
+   With four times the reference current per stage, the ring was limited by its inverters, and the frequency moved only 1.26 times for 1.79 times the current. The stages now copy twice the reference.
+
+Band 3 flat at low vctrl
+   Band 3 moved only from 1045 to 1073 MHz below 0.6 V, with partial swing. A 2.9 fF MIM capacitor fixed on each stage node keeps it current-limited.
+
+Reservoir capacitors on the supply nodes of the stages
+   About 100 fF of MOS capacitance on each stage's top and foot nodes let the starving devices conduct all cycle, which doubled the frequency and lost control. They were removed.
+
+Slow start from the operating point
+   From the balanced operating point the ring's start is seeded only by numerical noise and takes 4 to 16 ns. Benches start the ring with an enable step, which gives a start within 3.5 ns.
+
+Standby crowbar current
+   Floating stage nodes drew 27 µA in the restore stage with the ring stopped. Stage 1 is parked high and stages 2 and 3 low while enable is low.
+
+Band bits in the ring bench
+   ngspice's ``vector(n)`` fills 0 to n − 1 rather than zeros, so the band bits came out at 1 and 2 V. Every element is now set explicitly, and every measured value is cleared before it is read, because a failed ``meas`` keeps its old value.
+
+Kick on the filtered offset gate at enable
+   The offset mirror was cut by a series switch in standby, so it fell out of saturation, and at each enable its gate charge moved the filtered node by 2.0 mV. That recovered through the 264 kΩ filter over about 0.66 µs and moved the ring by 0.16%, which the loop carried as about 8 ps of extra static error. The offset current is now steered into a dummy diode while enable is low, and the filtered node moves by less than 1 µV at enable.
+
+Offset current with a PTAT coefficient
+   With the bias's ib_ring rising about 2600 ppm/K, the ring's frequency at 0.4 V moves 44 to 50% from −40 to 125 °C, against the 10% row. A compensated offset current is needed and is not built yet (the row is pending).
+
+Loop bring-up
+-------------
+
+The loop was closed first with behavioural blocks around the kit's R and C (``model/loop_behavioural.sp``) and then with the transistor blocks swapped in one step at a time (``model/swap/``, ``make swap``). Each step starts 2 ns off in phase from the measured lock voltage and runs 2 µs at tt. The figures below were measured with ``chril.measure`` on each deck's waveform, before the ring's offset-steering fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Transistor blocks
+     - Largest error, last ten cycles
+     - Settling to 100 ps
+     - Final vctrl
+   * - loop_behavioural
+     - none
+     - 2.4 ps
+     - 0.70 µs
+     - 1.063 V
+   * - step1_pump
+     - bias, detector, pump, filter
+     - 16.1 ps
+     - 0.58 µs
+     - 0.982 V
+   * - step2_ring
+     - and the ring
+     - 18.3 ps
+     - 0.54 µs
+     - 0.946 V
+   * - step3_counter
+     - and the counter and buffer
+     - 15.6 ps
+     - 0.54 µs
+     - 0.945 V
+   * - loop bench
+     - all nine
+     - see the README
+     - see the README
+     - see the README
+
+Partial first divider pulse
+   In the swap decks, hold fell while ring_out was high, so the first divided pulse was cut short and the first fb edge came 0.4 ns early. Hold is retimed on a falling ring edge in those decks.
+
+Feedback edge ahead of the detector's release
+   The behavioural divide-by-7 gives its first output on its first input edge, so the detector would have missed the first reference edge. pfd_reset is released 10 ns before hold in the swap decks.
+
+Preset frequency error
+   A preset 4 to 5 mV off the lock voltage started the ring 0.3% fast, which added a frequency step to the phase step and raised the undershoot from about 500 to about 700 ps. The presets are the measured lock voltages, and the loop bench finds its preset by a search on the ring at the corner.
+
+Behavioural edges on the time grid
+   An adc_bridge passes each behavioural ring edge at the next time point, so in the first swap step the fb edges fell on the 19 ps grid and the error alternated between +16 and −3.5 ps. Decks with the transistor ring do not show it.
+
+Figure names under a command bench
+   signoff adds the bench's name to every figure that a command bench prints, so the loop bench's first figures (``loop.phase_error_ps``) were read as ``loop.loop.phase_error_ps`` and the rows found no value. The bench prints bare names.
+
+Control-language expressions
+   ngspice does not evaluate ``{vdd/2}`` in a ``meas`` inside ``.control``, so the first loop decks stopped with an invalid right-hand side. The decks pass the supply in with ``.csparam`` and compute the threshold as a vector.

@@ -39,6 +39,10 @@ def ring_tuning():
         points.sort()
         axis.semilogy([v for v, _ in points], [f for _, f in points], "o-", label=f"band {band}")
     axis.axhspan(600, 1050, color="0.9", zorder=0)
+    ticks = [400, 600, 800, 1050, 1300, 1600]
+    axis.set_yticks(ticks)
+    axis.set_yticklabels([str(t) for t in ticks])
+    axis.minorticks_off()
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (MHz)")
     axis.set_title("Ring tuning, schematic, tt (benches/ring_tt.sp)", fontsize=9)

@@ -27,6 +27,10 @@ XCf2 ib_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * the standby switch sits after the mirror so that ib_filtered holds its level while enable is low
 XMoff offset_top ib_filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMoffen bias_n enable_b offset_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the offset current is steered into a dummy diode in standby, not cut, because a mirror
+* that drops out of saturation kicks about 2 mv onto the filtered gate at every enable
+XMoffdump offset_dump enable offset_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdump offset_dump offset_dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * v-to-i, lvt so that current already flows at 0.4 V
 XMvi vi_mirror vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -66,16 +66,17 @@ Cwire_dn_b dn_b 0 5f
 Cwire_ib_pump ib_pump 0 10f
 
 * behavioural ring
-* ln f at 653, 738, 976, 1139 and 1258 MHz is typed in, because the pwl function takes literal
-* points only. the phase is held in cycles on a 1 pF node and grows to about 2100 V over the run,
-* and its current is gated by u(time) so that the operating point leaves the phase at its start.
+* the pwl function takes literal points only, so ln f at 653, 738, 976, 1139 and 1258 MHz is typed
+* in. the phase is held in cycles on a 1 pF node and grows to about 2100 V over the run, and its
+* current is gated by u(time) so that the operating point leaves the phase at its start.
 cphase phase 0 1p
 bphase 0 phase i = 1p*u(time)*exp(pwl(v(vctrl), 0.4, 20.297088, 0.6, 20.419454, 0.875, 20.698973,
 + 1.1, 20.853417, 1.35, 20.952789))
 bring ring 0 v = {vdd/2}*(1 + tanh(4*sin(2*pi*v(phase))))
 
 * behavioural dividers, released by hold
-* hold is retimed on a falling ring edge so that the first gated ring pulse is a whole one
+* hold is retimed on a falling ring edge so that the first gated ring pulse is a whole one. the
+* bridge passes a ring edge at the next time point, so fb edges are quantized to the 19 ps step.
 abits [ring hold] [ring_d hold_d] to_bits
 .model to_bits adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 aretime ~hold_d ~ring_d null null run_d null retime_flop

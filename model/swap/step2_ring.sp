@@ -15,12 +15,12 @@ chril loop at 1050 MHz with transistor bias, pfd, pump, filter and ring around b
 .param stop=2u
 .param step=19p
 
-* band 2 at tt with these loads reaches 1050 MHz near vctrl 0.95 V
+* band 2 at tt with these loads reaches 1050 MHz at vctrl 0.946 V
 .param band2=0 band1=1 band0=1
-.param vctrl_preset=0.95
+.param vctrl_preset=0.946
 
-* the first fb edge falls at 40.81 ns at tt, and the reference driver adds 196 ps
-.param fb_first=40.81n
+* the first fb edge falls at 40.94 ns at tt, and the reference driver adds 196 ps
+.param fb_first=40.94n
 .param ref_first={fb_first - phase_lead - 196p}
 
 Vdd vdd 0 {vdd}

@@ -17,13 +17,13 @@ chril loop at 1050 MHz on transistors except for a behavioural divide-by-3
 .param stop=2u
 .param step=19p
 
-* band 2 at tt with these loads reaches 1050 MHz near vctrl 0.95 V
+* band 2 at tt with these loads reaches 1050 MHz at vctrl 0.945 V
 .param band2=0 band1=1 band0=1
-.param vctrl_preset=0.95
+.param vctrl_preset=0.945
 
-* the first fb edge falls at 58.07 ns at tt, seven divide-by-3 edges after hold, and the reference
+* the first fb edge falls at 58.28 ns at tt, seven divide-by-3 edges after hold, and the reference
 * driver adds 196 ps
-.param fb_first=58.07n
+.param fb_first=58.28n
 .param ref_first={fb_first - phase_lead - 196p}
 
 Vdd vdd 0 {vdd}
