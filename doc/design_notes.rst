@@ -69,6 +69,21 @@ Enable gating with one latch
 Edge-rate measurement
    At ss the rise time printed −819 ps, because the 80% crossing was searched from a fixed time that fell mid-edge. The bench now searches for the 80% crossing after the 20% crossing.
 
+Divide-by-3
+-----------
+
+No lock from an injected current
+   With a plain injection current and exact 2:1 ramps the relaxation divider had almost no lock range. The injection is now a kick node that follows the ring output while Cd charges and its complement while Cd discharges, coupled into Cd through 14% of every part of Cd, so that the kick is the same share of the ramp in every band.
+
+Slow Schmitt trigger
+   With weak feedback the Schmitt trigger switched in 240 and 530 ps on the real ramp. Wider stacks and stronger feedback bring this to 90 and 155 ps, which is still above the 10% of the shortest ramp that the plan allows.
+
+Capture into divide-by-2
+   Below about 0.9 times the free-running rate the divider fell into divide-by-2 after hold was released. Larger kicks widened only the upper lock edge, so Cd was offset to centre the lock range, which costs tracking: at band 2 the free-running rate sits about 18% below a third of the ring.
+
+Scale set for a stand-in bias
+   The divider was first sized for 300 µA per starving device from a stand-in bias, while the ring draws about 210 µA at band 2 and 1050 MHz. Driven by the ring at 1056 MHz and vctrl 1.0 V in its own bench it locked at divide-by-4. Inside the loop at tt, at 1051 MHz and 0.95 V, it divides by 3. The divider rows are pending until the scale and the bank grading follow the ring.
+
 Phase detector and charge pump
 ------------------------------
 
@@ -123,7 +138,7 @@ Offset current with a PTAT coefficient
 Loop bring-up
 -------------
 
-The loop was closed first with behavioural blocks around the kit's R and C (``model/loop_behavioural.sp``) and then with the transistor blocks swapped in one step at a time (``model/swap/``, ``make swap``). Each step starts 2 ns off in phase from the measured lock voltage and runs 2 µs at tt. The figures below were measured with ``chril.measure`` on each deck's waveform, before the ring's offset-steering fix.
+The loop was closed first with behavioural blocks around the kit's R and C (``model/loop_behavioural.sp``) and then with the transistor blocks swapped in one step at a time (``model/swap/``, ``make swap``). Each step starts 2 ns off in phase from the measured lock voltage and runs 2 µs at tt. The figures below were measured with ``chril.measure`` on each deck's waveform, before the ring's offset-steering fix. The loop bench with every block as transistors, after that fix, gives 3.9 ps over the last ten cycles and settles in 0.74 µs (``make loop``).
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +170,9 @@ The loop was closed first with behavioural blocks around the kit's R and C (``mo
      - 0.945 V
    * - loop bench
      - all nine
-     - see the README
-     - see the README
-     - see the README
+     - 3.9 ps
+     - 0.74 µs
+     - 0.949 V
 
 Partial first divider pulse
    In the swap decks, hold fell while ring_out was high, so the first divided pulse was cut short and the first fb edge came 0.4 ns early. Hold is retimed on a falling ring edge in those decks.

@@ -17,12 +17,12 @@ Every figure below comes from a schematic simulation (kit transistors with junct
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Largest ref-to-fb error, last ten reference cycles, 1050 MHz | LOOP_ERROR ps | schematic, all nine blocks | `make loop` |
-| Settling from the start (initial error LOOP_INITIAL ns) to 100 ps | LOOP_SETTLE µs | schematic | `make loop` |
-| Mean absolute ref-to-fb offset in lock, no trim | LOOP_STATIC ps | schematic | `make loop` |
-| Supply power, locked at 1050 MHz into 0.5 pF | LOOP_POWER mW | schematic | `make loop` |
-| Band and vctrl chosen for 1050 MHz (calibration rule) | band LOOP_BAND, LOOP_VCTRL V | schematic | `make loop` |
-| Transistor loop run time for 2 µs of simulated time | LOOP_MINUTES min | one ngspice thread | `make loop` |
+| Largest ref-to-fb error, last ten reference cycles, 1050 MHz | 3.9 ps | schematic, all nine blocks | `make loop` |
+| Settling from the start (initial error 3.86 ns) to 100 ps | 0.74 µs | schematic | `make loop` |
+| Mean absolute ref-to-fb offset in lock, no trim | 3.0 ps | schematic | `make loop` |
+| Supply power, locked at 1050 MHz into 0.5 pF | 4.43 mW | schematic | `make loop` |
+| Band and vctrl chosen for 1050 MHz (calibration rule) | band 2, 0.951 V | schematic | `make loop` |
+| Transistor loop run time for 2 µs of simulated time | 17 min | one ngspice thread | `make loop` |
 | Ring range, four bands, vctrl 0.4 to 1.35 V | 361 to 1646 MHz | schematic | `make bench-ring` |
 | Least overlap of adjacent bands | 46.5% | schematic | `make bench-ring` |
 | Detector pulses in lock, up and dn | 209 and 222 ps | schematic | `make bench-pump` |
@@ -38,7 +38,7 @@ Every figure below comes from a schematic simulation (kit transistors with junct
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons. Among them are every corner other than tt for the transistor loop, the model's loop dynamics, jitter, the reference spur, and the controller logic.
 
-The transistor loop starts from the band and vctrl that the calibration rule picks from ring runs at the corner, with the reference placed 2 ns ahead of the expected first feedback edge. The divide-by-3 and counter start-up adds DIVIDER_LATENCY ns, so the first measured error is LOOP_INITIAL ns. The loop settles in well under a microsecond, so the run stops at 2 µs, which keeps the run near LOOP_MINUTES minutes a corner on one thread.
+The transistor loop starts from the band and vctrl that the calibration rule picks from ring runs at the corner, with the reference placed 2 ns ahead of the expected first feedback edge. The divide-by-3 and counter start-up adds 1.86 ns, so the first measured error is 3.86 ns. The loop settles in well under a microsecond, so the run stops at 2 µs, which keeps the run near 17 minutes a corner on one thread.
 
 ## Set-up
 
