@@ -16,7 +16,7 @@ The plan was reviewed before design work against the specification and its limit
      - A band was accepted only if its counts at the two forced voltages bracketed the target. At ss the top band never bracketed N = 21 and at ff the bottom band never bracketed N = 12, although the bands cover the range over 0.4 to 1.35 V.
      - serious
      - Each band's lock voltage is estimated from its two counts, and the band nearest 0.875 V among those between 0.45 and 1.30 V is taken. The bands are restated as 420 to 1615 MHz at tt.
-     - The loop bench applies this rule to the measured ring at each corner before it closes the loop. Logic bench cases at ss and ff and the ring range rows are pending.
+     - The loop bench applies this rule to the measured ring at each corner before it closes the loop (band 2 at tt, band 3 at ss, band 1 at ff for N = 21). Logic bench cases at ss and ff and the ring range rows are pending.
    * - R2
      - The gain trim held Ip·Kvco/N but not R, C or Ip, which all move over corners. With the trim error the ss loop reached 4.6 to 5.5 MHz bandwidth and the ff loop 47 to 49° phase margin.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work against the specification and its limit
      - The 250 kHz filter on the starving gate is inside the loop, because vctrl reaches the ring only through that gate. A pole at 250 kHz under a 1.56 MHz crossover costs about 80° of phase, so the loop has no phase margin left and oscillates. A ring model fitted only to static tuning leaves the pole out.
      - serious
      - The filter acts on the ib_ring offset branch only, before it is summed with the V-to-I current, and that node stays biased in standby. The starving gate follows vctrl with no added pole.
-     - chril_ring is built this way and the transistor loop bench locks at tt. Measuring the vctrl-to-frequency pole for the model is pending.
+     - chril_ring is built this way and the transistor loop bench locks at tt, ss and ff. Measuring the vctrl-to-frequency pole for the model is pending.
    * - S2
      - The buffer could only follow ring_enable, which is high through calibration, so the tile saw a clock of about 1390 MHz at tt and 1810 MHz at ff for over 5 µs.
      - serious

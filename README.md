@@ -23,6 +23,10 @@ Every figure below comes from a schematic simulation (kit transistors with junct
 | Supply power, locked at 1050 MHz into 0.5 pF | 4.43 mW | schematic | `make loop` |
 | Band and vctrl chosen for 1050 MHz (calibration rule) | band 2, 0.951 V | schematic | `make loop` |
 | Transistor loop run time for 2 µs of simulated time | 17 min | one ngspice thread | `make loop` |
+| Largest ref-to-fb error, last ten cycles, at tt, ss and ff | 3.8, 5.7 and 10.1 ps | schematic | `signoff run signoff/chril.toml` in CI |
+| Settling to 100 ps at tt, ss and ff | 0.76, 1.12 and 0.50 µs | schematic | `signoff run signoff/chril.toml` in CI |
+| Band and vctrl chosen at ss and ff | band 3 at 0.837 V, band 1 at 0.891 V | schematic | `signoff run signoff/chril.toml` in CI |
+| Supply power at ss and ff, 1050 MHz | 3.87 and 4.98 mW | schematic | `signoff run signoff/chril.toml` in CI |
 | Ring range, four bands, vctrl 0.4 to 1.35 V | 361 to 1646 MHz | schematic | `make bench-ring` |
 | Least overlap of adjacent bands | 46.5% | schematic | `make bench-ring` |
 | Detector pulses in lock, up and dn | 209 and 222 ps | schematic | `make bench-pump` |
@@ -36,9 +40,9 @@ Every figure below comes from a schematic simulation (kit transistors with junct
 | Behavioural loop: settling from 2 ns to 100 ps | 0.70 µs | model | `make model-seed` |
 | Linear loop: crossover, phase margin, closed-loop bandwidth | 1.56 MHz, 56.4°, 2.51 MHz | model equations | `python3 -m model.linear` |
 
-Rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons. Among them are every corner other than tt for the transistor loop, the model's loop dynamics, jitter, the reference spur, and the controller logic.
+Rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons. Among them are the model's loop dynamics, jitter, the reference spur, and the controller logic.
 
-The transistor loop starts from the band and vctrl that the calibration rule picks from ring runs at the corner, with the reference placed 2 ns ahead of the expected first feedback edge. The divide-by-3 and counter start-up adds 1.86 ns, so the first measured error is 3.86 ns. The loop settles in well under a microsecond, so the run stops at 2 µs, which keeps the run near 17 minutes a corner on one thread.
+The transistor loop starts from the band and vctrl that the calibration rule picks from ring runs at the corner, with the reference placed 2 ns ahead of the expected first feedback edge. The divide-by-3 and counter start-up adds 1.86 ns, so the first measured error is 3.86 ns. The loop settles in well under a microsecond, so the run stops at 2 µs, which keeps the run near 17 minutes a corner on one thread. In CI the three corners run side by side and took 26 to 29 minutes each.
 
 ## Set-up
 
