@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from chril import bench
+from chril import common as bench, loop
 
 
 @pytest.fixture
@@ -67,17 +67,17 @@ def test_band_choice_follows_the_controller_rule(monkeypatch, context):
         low, high = table[band]
         return low if label.endswith("low") else high
 
-    monkeypatch.setattr(bench, "ring_frequency", fake)
-    band, estimates, _ = bench.choose_band(context, 1050e6, (0.6, 1.1))
+    monkeypatch.setattr(loop, "ring_frequency", fake)
+    band, estimates, _ = loop.choose_band(context, 1050e6, (0.6, 1.1))
     assert band == 2
     assert estimates[1] == pytest.approx(1.2)
     assert estimates[2] == pytest.approx(0.975)
     table[2] = (1080e6, 1200e6)
-    band, _, _ = bench.choose_band(context, 1050e6, (0.6, 1.1))
+    band, _, _ = loop.choose_band(context, 1050e6, (0.6, 1.1))
     assert band == 1
 
 
 def test_no_band_fails(monkeypatch, context):
-    monkeypatch.setattr(bench, "ring_frequency", lambda context, band, vctrl, label: 100e6 if label.endswith("low") else 200e6)
+    monkeypatch.setattr(loop, "ring_frequency", lambda context, band, vctrl, label: 100e6 if label.endswith("low") else 200e6)
     with pytest.raises(bench.BenchError):
-        bench.choose_band(context, 1050e6, (0.6, 1.1))
+        loop.choose_band(context, 1050e6, (0.6, 1.1))

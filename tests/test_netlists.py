@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from chril import bench, kit
+from chril import common as bench, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL = re.compile(r"^\s*[befghsiw]\S*\s", re.IGNORECASE)

@@ -1,0 +1,108 @@
+"""Run folder, deck writer and ngspice runner shared by the command benches.
+
+Under signoff the corner's models and the leaf netlist come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR.
+Run by hand, the tt header is written by chril.kit, the leaves are read
+from ip/ and the run folder is build/bench/NAME/CORNER.
+"""
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from chril import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["chril_bias", "chril_pfd", "chril_pump", "chril_filter", "chril_ring",
+          "chril_window", "chril_divide3", "chril_counter", "chril_buffer"]
+FREF = 50e6
+RATIOS = {12: (0, 0), 15: (0, 1), 18: (1, 0), 21: (1, 1)}
+BANDS = {0: (0, 0, 0), 1: (0, 0, 1), 2: (0, 1, 1), 3: (1, 1, 1)}
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+class Context:
+    def __init__(self, name):
+        self.name = name
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.folder = ROOT / "build" / "bench" / name / self.corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(kit.header(self.corner))
+            self.netlists = [ROOT / "ip" / f"{leaf}.spice" for leaf in LEAVES]
+            self.vdd = kit.CORNERS[self.corner]["vdd"]
+        for path in [self.header, *self.netlists]:
+            if not path.is_file():
+                raise BenchError(f"missing input {path}")
+
+
+def write_deck(context, template, name, parameters):
+    """Copy a deck from benches/ into the run folder with this corner's includes and parameters."""
+    lines = (ROOT / "benches" / template).read_text().splitlines()
+    out = []
+    leaf_done = False
+    seen = set()
+    for line in lines:
+        include = re.match(r"^\.include\s+\.\./(\S+)$", line)
+        if include:
+            target = include.group(1)
+            if target.startswith("build/kit/"):
+                out.append(f".include {context.header}")
+            elif Path(target).stem in LEAVES:
+                if not leaf_done:
+                    out += [f".include {path}" for path in context.netlists]
+                    leaf_done = True
+            else:
+                out.append(f".include {ROOT / target}")
+            continue
+        param = re.match(r"^\.param\s+(\w+)\s*=", line)
+        if param and param.group(1) in parameters:
+            key = param.group(1)
+            out.append(f".param {key}={parameters[key]}")
+            seen.add(key)
+            continue
+        out.append(line)
+    missing = set(parameters) - seen
+    if missing:
+        raise BenchError(f"{template}: no .param line for {sorted(missing)}")
+    deck = context.folder / name
+    deck.write_text("\n".join(out) + "\n")
+    return deck
+
+
+def run_ngspice(deck):
+    """Run a deck in batch mode in its own folder and return its printed figures."""
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (deck.parent / (deck.stem + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
+            raise BenchError(f"{deck.name}: {line.strip()}")
+        if "timestep too small" in lowered:
+            raise BenchError(f"{deck.name}: {line.strip()}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise BenchError(f"{deck.name}: {match.group(1)} is {value}")
+            figures[match.group(1)] = value
+    return figures, time.monotonic() - started
