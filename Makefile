@@ -1,13 +1,22 @@
 PYTHON ?= python3
 CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
-BLOCKS = $(patsubst benches/%_tt.sp,%,$(wildcard benches/*_tt.sp))
+BENCHES = ring tempends divider pump window bias model relock loop logic reset
+CORNER ?= tt
 
-.PHONY: all kit loop model-seed swap test plots signoff clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all kit rtl tables loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
-all: kit
+all: kit rtl
 
 kit:
 	$(PYTHON) -m chril.kit $(CORNERS)
+
+rtl:
+	mkdir -p build/rtl
+	verilator --lint-only -Wall rtl/chril_control.sv
+	yosys -q -c rtl/synth.tcl -l build/rtl/synth.log
+
+tables: kit
+	$(PYTHON) -m chril.tables
 
 loop: kit
 	$(PYTHON) -m chril.bench loop
@@ -23,9 +32,8 @@ swap: kit
 test: kit
 	$(PYTHON) -m pytest -q tests
 
-$(addprefix bench-,$(BLOCKS)): bench-%: kit
-	mkdir -p build/benches/$*
-	cd build/benches/$* && ngspice -b $(CURDIR)/benches/$*_tt.sp
+$(addprefix bench-,$(BENCHES)): bench-%: kit
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m chril.bench $*
 
 plots: kit
 	$(PYTHON) doc/plots.py
