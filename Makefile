@@ -3,7 +3,7 @@ CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
 BENCHES = ring tempends divider pump window bias model relock loop logic reset
 CORNER ?= tt
 
-.PHONY: all kit rtl tables loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl
 
@@ -17,6 +17,11 @@ rtl:
 
 tables: kit
 	$(PYTHON) -m chril.tables
+
+filter: kit
+	mkdir -p build/benches/filter
+	sed -e 's#\.\./build/kit/tt#$(CURDIR)/build/kit/$(CORNER)#' -e 's#\.\./ip/#$(CURDIR)/ip/#' benches/filter.sp > build/benches/filter/filter_$(CORNER).sp
+	cd build/benches/filter && ngspice -b filter_$(CORNER).sp
 
 loop: kit
 	$(PYTHON) -m chril.bench loop

@@ -5,7 +5,7 @@
 Xbias vdd vss ib_pump ib_window ib_ring vref chril_bias
 Xpfd vdd vss ref fb pfd_reset up up_b dn dn_b chril_pfd
 Xpump vdd vss up up_b dn dn_b code2 code1 code0 pump_enable ib_pump vctrl chril_pump
-Xfilter vdd vss vctrl c1_connect force_lo force_hi chril_filter
+Xfilter vdd vss vctrl c1_connect force_lo force_hi vref chril_filter
 Xring vdd vss vctrl band2 band1 band0 ring_enable ib_ring ring_out bias_p bias_n chril_ring
 Xwindow vdd vss vctrl vref ib_window vc_low vc_high chril_window
 Xdivide3 vdd vss ring_out bias_p bias_n band2 band1 band0 hold out3 chril_divide3

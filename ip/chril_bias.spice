@@ -26,29 +26,82 @@ XMN2g pbias nbias core_source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.3
 XMN2h pbias nbias core_source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRS core_source vss vss sky130_fd_pr__res_high_po w=1 l=19.75  $ sets 10 uA a branch
 
-* reference
-XMPV vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRV vref emitter vss sky130_fd_pr__res_high_po w=1 l=337  $ trimmed for equal drift at ss and ff
-XQV vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
-
 * ring and window outputs
 XMORa ib_ring nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMORb ib_ring nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMOW ib_window nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOWa ib_window nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOWb ib_window nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pump ladder, pump_ref at 4/11 of vdd
-* long narrow units for about 3 uA
-XRL1 vdd ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL3 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL4 ladder3 ladder4 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL5 ladder4 ladder5 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL6 ladder5 ladder6 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL7 ladder6 pump_ref vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL8 pump_ref ladder8 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL10 ladder9 ladder10 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRL11 ladder10 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+* bandgap branches, 5 uA each
+XMBa branch_a gap_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt leaves gap_gate near 1 v, 256 um2 for branch matching
+XMBb branch_b gap_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMBv vref gap_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XQa vss vss branch_a sky130_fd_pr__pnp_05v5_W3p40L3p40  $ one unit against 24, a large delta vbe keeps the amplifier's offset gain near 6
+XRdelta branch_b delta vss sky130_fd_pr__res_high_po w=1.41 l=69.5  $ the 82 mV delta vbe across it sets 5 uA
+XQb1 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb2 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb3 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb4 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb5 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb6 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb7 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb8 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb9 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb10 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb11 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb12 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb13 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb14 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb15 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb16 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb17 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb18 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb19 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb20 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb21 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb22 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb23 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQb24 vss vss delta sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRgain1 vref gain1 vss sky130_fd_pr__res_high_po w=1.41 l=45.4  $ ten units set the flat point with the pump ladder's load
+XRgain2 gain1 gain2 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain3 gain2 gain3 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain4 gain3 gain4 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain5 gain4 gain5 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain6 gain5 gain6 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain7 gain6 gain7 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain8 gain7 gain8 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain9 gain8 gain9 vss sky130_fd_pr__res_high_po w=1.41 l=45.4
+XRgain10 gain9 emitter_v vss sky130_fd_pr__res_high_po w=1.41 l=21  $ trim unit, centres vref on 1.2 v between the corners
+XQv vss vss emitter_v sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* bandgap amplifier
+* branch_b drives the diode side, so the branch with the resistor closes the negative loop
+XMGtail gap_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA
+XMGin_b gap_mirror branch_b gap_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt keeps the tail in saturation with a 0.7 v input, 320 um2 for offset
+XMGin_a gap_gate branch_a gap_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMGload_b gap_mirror gap_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same current density as the branch sources
+XMGload_a gap_gate gap_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMGcomp vdd gap_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ dominant pole on gap_gate
+
+* bandgap start-up
+* the zero-current state is stable here as in the core, so gap_gate is pulled down until vref passes about 0.5 v
+XMGs1 gap_start pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.3 uA
+XMGs2 gap_start vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGs3 gap_gate gap_start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pump ladder, pump_ref at 6/11 of vref
+* its load is part of the bandgap trim, so a change here moves vref and its flat point
+XRL1 vref ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=330  $ long narrow units, about 0.35 uA of load on vref
+XRL2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL3 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL4 ladder3 ladder4 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL5 ladder4 pump_ref vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL6 pump_ref ladder6 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL7 ladder6 ladder7 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL8 ladder7 ladder8 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL10 ladder9 ladder10 vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRL11 ladder10 vss vss sky130_fd_pr__res_high_po w=0.35 l=330
 
 * pump amplifier
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.6 uA tail
@@ -83,6 +136,10 @@ Cwire_nbias nbias vss 15f
 Cwire_pbias pbias vss 10f
 Cwire_vref vref vss 5f
 Cwire_start_sense start_sense vss 2f
+Cwire_gap_gate gap_gate vss 5f
+Cwire_branch_a branch_a vss 3f
+Cwire_branch_b branch_b vss 3f
+Cwire_gap_start gap_start vss 2f
 Cwire_pump_ref pump_ref vss 3f
 Cwire_pump_gate pump_gate vss 3f
 Cwire_replica_top replica_top vss 5f

@@ -1,4 +1,4 @@
-.subckt chril_filter vdd vss vctrl c1_connect force_lo force_hi
+.subckt chril_filter vdd vss vctrl c1_connect force_lo force_hi vref
 
 * zero resistor, 9.1 kohm at tt
 XRzero vctrl series vss sky130_fd_pr__res_high_po w=1.41 l=38.3
@@ -60,34 +60,41 @@ XMenp3 force_enable force_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XMhin force_hi_b force_hi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMhip force_hi_b force_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* ladder end switches
-* wide so their few tens of ohms barely move the tap fractions
-XMladp ladder_top force_enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMladn ladder_bottom force_enable vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* vref buffer
+* the tail is set from vdd through a resistor, which is enough for a follower whose accuracy comes from its gain
+XRbuffer_bias vdd buffer_bias vss sky130_fd_pr__res_high_po w=0.35 l=300  $ about 4 uA
+XMbuffer_bias buffer_bias buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbuffer_tail buffer_tail buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy
+XMbuffer_in1 buffer_mirror ladder_top buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2 for about 1 mv of offset
+XMbuffer_in2 buffer_gate vref buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbuffer_load1 buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt leaves the input pair its drain headroom at 1.71 v
+XMbuffer_load2 buffer_gate buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbuffer_pass ladder_top buffer_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 145 uA with 0.5 v across it at 1.71 v
+XCbuffer_miller buffer_gate ladder_top sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pf, dominant pole on buffer_gate
+* the bleed keeps the pass device conducting while the ladder is off, so the loop stays closed
+XMbuffer_bleed ladder_top buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ladder, 18 equal units of 500 ohm
-* 7 units above tap_hi, 5 between the taps, 6 below tap_lo
-XRu1 ladder_top ladder_1 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu2 ladder_1 ladder_2 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu3 ladder_2 ladder_3 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu4 ladder_3 ladder_4 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu5 ladder_4 ladder_5 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu6 ladder_5 ladder_6 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu7 ladder_6 tap_hi vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu8 tap_hi ladder_8 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu9 ladder_8 ladder_9 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu10 ladder_9 ladder_10 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu11 ladder_10 ladder_11 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu12 ladder_11 tap_lo vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu13 tap_lo ladder_13 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu14 ladder_13 ladder_14 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu15 ladder_14 ladder_15 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu16 ladder_15 ladder_16 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu17 ladder_16 ladder_17 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRu18 ladder_17 ladder_bottom vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+* ladder enable
+* wide so that its few ohms move tap_lo by under 1 mv
+XMladn ladder_bottom force_enable vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ladder, 12 equal units of 700 ohm
+* 1 unit above tap_hi, 5 between the taps, 6 below tap_lo, so the taps are 11/12 and 1/2 of vref
+XRu1 ladder_top tap_hi vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu2 tap_hi ladder_2 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu3 ladder_2 ladder_3 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu4 ladder_3 ladder_4 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu5 ladder_4 ladder_5 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu6 ladder_5 tap_lo vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu7 tap_lo ladder_7 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu8 ladder_7 ladder_8 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu9 ladder_8 ladder_9 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu10 ladder_9 ladder_10 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu11 ladder_10 ladder_11 vss sky130_fd_pr__res_high_po w=2.85 l=4.89
+XRu12 ladder_11 ladder_bottom vss sky130_fd_pr__res_high_po w=2.85 l=4.735  $ shortened by the enable switch
 
 * tap switches
-* the ladder floats near vdd while disabled, so the nfets sit well below threshold
+* the ladder floats at vref while disabled, so the nfets sit well below threshold
 XMtln tap_lo force_lo vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMthn tap_hi force_hi vctrl vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -109,5 +116,8 @@ Cwire_tap_hi tap_hi vss 5f
 Cwire_hi_middle hi_middle vss 3f
 Cwire_force_enable force_enable vss 3f
 Cwire_force_enable_b force_enable_b vss 3f
+Cwire_ladder_top ladder_top vss 10f
+Cwire_buffer_gate buffer_gate vss 3f
+Cwire_vref vref vss 5f
 
 .ends chril_filter

@@ -1,8 +1,8 @@
 .subckt chril_window vdd vss vctrl vref ib_window vc_low vc_high
 
-* bias input, 5 ua sunk by the bias block
+* bias input, 10 ua sunk by the bias block
 * low-threshold pfets throughout, a standard pfet needs about 1.1 v of gate drive at these currents
-XMbias ib_window ib_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbias ib_window ib_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the low tail width, which then copies 5 uA
 XMbias_p bias_n ib_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -20,8 +20,8 @@ XMpass top pass_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74
 XCmiller pass_gate top sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ladder, 22 kohm units
-* 7 units to tap_low, 12 more to feedback, 0.25 to tap_high and 1 to top
-* feedback at 19 units matches the bias's 1.27 v vref
+* 7 units to tap_low, 11 more to feedback, 1.25 to tap_high and 1 to top
+* feedback at 18 units matches the bias's 1.2 v vref
 * taps sit half a hysteresis inside 0.46 and 1.29 v so that the asserting edges land on them
 XRunit1 ladder_1 vss vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 XRunit2 ladder_2 ladder_1 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
@@ -40,12 +40,12 @@ XRunit14 ladder_14 ladder_13 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 XRunit15 ladder_15 ladder_14 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 XRunit16 ladder_16 ladder_15 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 XRunit17 ladder_17 ladder_16 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-XRunit18 ladder_18 ladder_17 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-XRunit19 feedback ladder_18 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-XRunit20 tap_high feedback vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-XRunit21 tap_high feedback vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-XRunit22 tap_high feedback vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-XRunit23 tap_high feedback vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+XRunit18 feedback ladder_17 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+XRunit19 ladder_19 feedback vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+XRunit20 tap_high ladder_19 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+XRunit21 tap_high ladder_19 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+XRunit22 tap_high ladder_19 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+XRunit23 tap_high ladder_19 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 XRunit24 top tap_high vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 
 * tap decoupling against comparator kickback, 0.5 pf each
@@ -58,15 +58,16 @@ XMhigh_in1 high_left vctrl high_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32
 XMhigh_in2 high_right tap_high high_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMhigh_tail high_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diode loads with cross-coupled pair, the width ratio sets the hysteresis
-XMhigh_diode1 high_left high_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhigh_diode2 high_right high_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhigh_cross1 high_left high_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMhigh_cross2 high_right high_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* loads and output stages at l=2 halve the load mismatch that spreads the hysteresis
+XMhigh_diode1 high_left high_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhigh_diode2 high_right high_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhigh_cross1 high_left high_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMhigh_cross2 high_right high_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 * single-ended output stage
-XMhigh_out1 high_mirror high_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhigh_out2 high_stage high_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhigh_sink1 high_mirror high_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhigh_sink2 high_stage high_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhigh_out1 high_mirror high_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhigh_out2 high_stage high_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhigh_sink1 high_mirror high_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhigh_sink2 high_stage high_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhigh_invn vc_high high_stage vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMhigh_invp vc_high high_stage vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
@@ -75,14 +76,14 @@ XMhigh_invp vc_high high_stage vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=
 XMlow_in1 low_left vctrl low_tail low_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMlow_in2 low_right tap_low low_tail low_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMlow_tail low_tail ib_window vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlow_diode1 low_left low_left vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlow_diode2 low_right low_right vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlow_cross1 low_left low_right vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMlow_cross2 low_right low_left vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMlow_out1 low_mirror low_left vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlow_out2 low_stage low_right vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlow_source1 low_mirror low_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlow_source2 low_stage low_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlow_diode1 low_left low_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlow_diode2 low_right low_right vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlow_cross1 low_left low_right vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMlow_cross2 low_right low_left vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMlow_out1 low_mirror low_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlow_out2 low_stage low_right vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlow_source1 low_mirror low_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlow_source2 low_stage low_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlow_inv1n low_stage_b low_stage vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMlow_inv1p low_stage_b low_stage vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMlow_inv2n vc_low low_stage_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -49,7 +49,7 @@ Vhold hold 0 pwl(0 {vdd} {hold_release} {vdd} {hold_release + 100p} 0)
 Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
 Xpfd vdd 0 ref fb pfd_reset up up_b dn dn_b chril_pfd
 Xpump vdd 0 up up_b dn dn_b code2 code1 code0 pump_enable ib_pump vctrl chril_pump
-Xfilter vdd 0 vctrl c1_connect force_lo force_hi chril_filter
+Xfilter vdd 0 vctrl c1_connect force_lo force_hi vref chril_filter
 
 * receivers of the unused bias outputs
 XMring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -53,7 +53,7 @@ Vhold hold 0 pwl(0 {vdd} {hold_release} {vdd} {hold_release + 100p} 0)
 Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
 Xpfd vdd 0 ref fb pfd_reset up up_b dn dn_b chril_pfd
 Xpump vdd 0 up up_b dn dn_b code2 code1 code0 pump_enable ib_pump vctrl chril_pump
-Xfilter vdd 0 vctrl c1_connect force_lo force_hi chril_filter
+Xfilter vdd 0 vctrl c1_connect force_lo force_hi vref chril_filter
 Xring vdd 0 vctrl band2 band1 band0 ring_enable ib_ring ring_out bias_p bias_n chril_ring
 
 * receiver of the unused window bias

@@ -59,7 +59,7 @@ Vbuffer_enable buffer_enable 0 {vdd}
 Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
 Xpfd vdd 0 ref fb pfd_reset up up_b dn dn_b chril_pfd
 Xpump vdd 0 up up_b dn dn_b code2 code1 code0 pump_enable ib_pump vctrl chril_pump
-Xfilter vdd 0 vctrl c1_connect force_lo force_hi chril_filter
+Xfilter vdd 0 vctrl c1_connect force_lo force_hi vref chril_filter
 Xring vdd 0 vctrl band2 band1 band0 ring_enable ib_ring ring_out bias_p bias_n chril_ring
 Xcounter vdd 0 out3 m_sel1 m_sel0 hold fb chril_counter
 Xbuffer vdd 0 ring_out buffer_enable clk_out chril_buffer

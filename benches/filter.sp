@@ -1,5 +1,6 @@
 chril_filter testbench: impedance, forcing and standby droop
 .include ../build/kit/tt.spice
+.include ../ip/chril_bias.spice
 .include ../ip/chril_filter.spice
 
 .csparam vsup={vdd}
@@ -14,7 +15,13 @@ Vbias bias 0 0.875
 Rbias bias vctrl 10meg
 Iprobe 0 vctrl dc 0 ac 1
 
-Xfilter vdd 0 vctrl c1_connect force_lo force_hi chril_filter
+* vref from the bias, its current outputs into diode loads
+Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
+XMpump_load ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwindow_load ib_window ib_window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Xfilter vdd 0 vctrl c1_connect force_lo force_hi vref chril_filter
 
 .option method=trap
 .control
@@ -85,12 +92,14 @@ meas tran lo_cross when v(vctrl)=lo_band fall=last
 meas tran hi_cross when v(vctrl)=hi_band rise=last
 let lo_settle_us = (lo_cross - 0.1u)*1e6
 let hi_settle_us = (hi_cross - 10.1u)*1e6
-let lo_fraction = force_lo_v/$vsup
-let hi_fraction = force_hi_v/$vsup
+let lo_error_mv = (force_lo_v - 0.6)*1e3
+let hi_error_mv = (force_hi_v - 1.1)*1e3
+meas tran vref_v find v(vref) at=19.9u
 echo "filter.force_lo_v = $&force_lo_v"
 echo "filter.force_hi_v = $&force_hi_v"
-echo "filter.force_lo_fraction = $&lo_fraction"
-echo "filter.force_hi_fraction = $&hi_fraction"
+echo "filter.force_lo_error_mv = $&lo_error_mv"
+echo "filter.force_hi_error_mv = $&hi_error_mv"
+echo "filter.vref_v = $&vref_v"
 echo "filter.force_lo_settle_us = $&lo_settle_us"
 echo "filter.force_hi_settle_us = $&hi_settle_us"
 
