@@ -34,7 +34,7 @@ XNncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=
 * one cascoded up unit feeds the nfet diode so that the sinks copy the sources at their own drain voltages
 XPref_src ref_source ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=13.9 as=13.9 pd=98.3 ps=98.3
 XPref_cas nbias pcas ref_source vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-XNref_cas nbias ncas nref_source vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNref_cas nbias ncas nref_source vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ a quarter of the sink cascode, as on the up side
 XNref_src nref_source nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 
 * code switches on the source gates
@@ -65,7 +65,9 @@ XNdn_src0 dn_source nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 
 XNdn_src1 dn_source ngate1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 XNdn_src2 dn_source ngate2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
 XNdn_src4 dn_source ngate4 vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101
-XNdn_cas dn_sum ncas dn_source vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+* at w=24 the cascode's gate-source voltage rose with the code and pulled the sinks 6% low at code 7 (ff, 0.4 v).
+* a wider one holds the match but its drain junction on dn_sum moves the static phase offset by about 0.7 ps per um of width (tt, code 2)
+XNdn_cas dn_sum ncas dn_source vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=13.9 as=13.9 pd=101 ps=101
 
 * steering switches
 XPup_out vctrl up_b up_sum vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6

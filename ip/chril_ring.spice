@@ -1,5 +1,4 @@
 .subckt chril_ring vdd vss vctrl band2 band1 band0 enable ib_ring ring_out bias_p bias_n
-* starving per stage: pfet_01v8 w=20 and nfet_01v8 w=8, both l=0.5, each twice its reference diode, 210 uA at band 2 and 1050 MHz
 
 * control inverters, minimum size
 XMenp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,23 +22,35 @@ XRf4 filter_3 ib_filtered vss sky130_fd_pr__res_high_po w=0.35 l=70
 XCf1 ib_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCf2 ib_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* offset mirror, 5x ib_ring
+* offset, ptat part
 * the standby switch sits after the mirror so that ib_filtered holds its level while enable is low
-XMoff offset_top ib_filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMoff offset_top ib_filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, a copy of ib_ring
 XMoffen bias_n enable_b offset_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the offset current is steered into a dummy diode in standby, not cut, because a mirror
+* the ptat part is steered into a dummy diode in standby, not cut, because a mirror
 * that drops out of saturation kicks about 2 mv onto the filtered gate at every enable
 XMoffdump offset_dump enable offset_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdump offset_dump offset_dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* offset, ctat part
+* ib_ring's ptat rise alone moved the ring 44 to 50% from -40 to 125 C. Two stacked diodes at low density
+* set a gate at about two vgs, and the follower puts about one vgs across XRctat, which falls as the chip warms.
+* The share of the two parts sets the ring's drift at 0.4 V, where the offset carries almost all the current.
+XMctatfeed ctat_top ib_filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib_ring copy
+XMctathigh ctat_top ctat_top ctat_low vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion for a steep vgs slope
+XMctatlow ctat_low ctat_low vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMctat vi_mirror ctat_top ctat_source vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ denser than the diodes, so its vgs falls less
+* the follower keeps running in standby and XMstopn sinks its copy, so vi_mirror is already biased at enable
+* and the ring starts about 7 ns after enable at tt. With the follower switched, bias_n took 13 ns to rise.
+XRctat ctat_source vss vss sky130_fd_pr__res_high_po w=1 l=28 $ about 30 uA at tt and 27 C
+
 * v-to-i, lvt so that current already flows at 0.4 V
-XMvi vi_mirror vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1 l=10
-XMvien vi_foot enable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvi vi_mirror vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so the tuning slope starts below 0.5 V
+XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1 l=9 $ about 3.3 kohm, 174 uA at 1.35 V at tt
+XMvien vi_foot enable vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 10 mV at full current
 
 * v-to-i mirror, low vsg keeps XMvi saturated at 1.35 V
-XMvid vi_mirror vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMvic bias_n vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMvid vi_mirror vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMvic bias_n vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * starving reference, half the stage widths
 XMrefn bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,7 +59,7 @@ XMrefp bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd
 
 * standby clamps
 XMstopp bias_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMstopn bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstopn bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ also sinks the ctat follower copy in standby
 
 * stage 1
 * inverters stay at minimum length, because at l=0.3 the unstarved ring only reaches 1.1 GHz
@@ -93,15 +104,17 @@ XCu1_3 stage_3 unit1_3 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
 XCu2_3 stage_3 unit2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 
 * band switches, on while the band bit is low
-XMu0_1 unit0_1 band0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu1_1 unit1_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu2_1 unit2_1 band2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu0_2 unit0_2 band0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu1_2 unit1_2 band1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu2_2 unit2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu0_3 unit0_3 band0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu1_3 unit1_3 band1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu2_3 unit2_3 band2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w=4 halves the first cut's switch resistance, which hid part of each unit near the top of the range at ss,
+* so the band steps there spread from 1.33 to 1.42
+XMu0_1 unit0_1 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu1_1 unit1_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu2_1 unit2_1 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu0_2 unit0_2 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu1_2 unit1_2 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu2_2 unit2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu0_3 unit0_3 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu1_3 unit1_3 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu2_3 unit2_3 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * restore, nand with enable so ring_out rests low in standby
 XMr1p restore_b stage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

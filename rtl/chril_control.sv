@@ -4,10 +4,10 @@ module chril_control #(
     parameter int STARTUP_CYCLES = 500,
     parameter int SETTLE_CYCLES = 100,
     parameter int FORCE_CYCLES = 50,
-    parameter int BUFFER_DELAY = 75,
+    parameter int BUFFER_DELAY = 92,
     // Trim target scale per estimate bin (128 = 1.0), bin 0 from 0.45 V, 125 mV a
-    // bin. Left flat until the typical ring's tuning shape has been measured.
-    parameter logic [55:0] TRIM_SCALE = {7{8'd128}}
+    // bin: the typical ring's secant over its local slope, clamped at 255.
+    parameter logic [55:0] TRIM_SCALE = {8'd255, 8'd255, 8'd228, 8'd146, 8'd101, 8'd81, 8'd77}
 ) (
     input  logic       \ref ,
     input  logic       rst_n,

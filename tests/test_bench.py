@@ -1,9 +1,11 @@
+import math
 import os
 from pathlib import Path
 
 import pytest
 
 from chril import common as bench, loop
+from chril.measure import MeasurementError
 
 
 @pytest.fixture
@@ -81,3 +83,22 @@ def test_no_band_fails(monkeypatch, context):
     monkeypatch.setattr(loop, "ring_frequency", lambda context, band, vctrl, label: 100e6 if label.endswith("low") else 200e6)
     with pytest.raises(bench.BenchError):
         loop.choose_band(context, 1050e6, (0.6, 1.1))
+
+
+def test_vctrl_search_converges_on_a_curved_tuning(monkeypatch, context):
+    # ln f bends over toward the top, as the rings do near 1.35 V, so a bracket that keeps the far
+    # ladder point would creep toward the target
+    def fake(context, band, vctrl, label):
+        return 400e6 * math.exp(1.6 * vctrl - 0.45 * vctrl ** 2)
+
+    monkeypatch.setattr(loop, "ring_frequency", fake)
+    points = [(0.6, fake(None, 0, 0.6, "low")), (1.1, fake(None, 0, 1.1, "high"))]
+    vctrl, frequency = loop.find_vctrl(context, 0, 1050e6, 1.0, points)
+    assert frequency == pytest.approx(1050e6, rel=0.002)
+    assert fake(None, 0, vctrl + 0.01, "") > 1050e6 > fake(None, 0, vctrl - 0.01, "")
+
+
+def test_vctrl_search_out_of_range_fails(monkeypatch, context):
+    monkeypatch.setattr(loop, "ring_frequency", lambda context, band, vctrl, label: 500e6 + 100e6 * vctrl)
+    with pytest.raises((bench.BenchError, MeasurementError)):
+        loop.find_vctrl(context, 0, 1050e6, 1.0, [(0.6, 560e6), (1.1, 610e6)])

@@ -1,0 +1,233 @@
+"""Lock edges of the divide-by-3 against an injection frequency swept around the ring."""
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from chril import measure
+from chril.common import BANDS, BenchError, run_ngspice, write_deck
+
+RELEASE = 6e-9
+HOLD_FALL = 100e-12
+# ring record by band, slow bands longer and coarser
+RING_STOP = {0: 28e-9, 1: 22e-9, 2: 18e-9, 3: 16e-9}
+RING_STEP = {0: 16e-12, 1: 12e-12, 2: 9e-12, 3: 8e-12}
+RING_SETTLE = 6e-9
+PULL_IN = 5
+WINDOW = 5
+TOLERANCE = 0.03
+FIRST_OFFSET = 0.05
+OUTWARD_STEP = 0.10
+PROBES = 3
+CLEAR = 0.15
+STEPS_PER_CYCLE = 50
+SOURCE_EDGE = 50e-12
+
+
+def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
+    """True when each of the last window out3 periods spans exactly three input periods.
+
+    Each period must hold three inject edges and last three input periods
+    within tolerance of one input period. A mean over the window is not
+    enough, because a divider that slips once per beat can average close
+    to three.
+    """
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise measure.MeasurementError(
+            f"record ends at {time[-1] * 1e9:.3f} ns, before the {stop * 1e9:.3f} ns asked for (truncated)")
+    inject = measure.rising_edges(time, table["v(inject)"], threshold)
+    inject = inject[inject > release]
+    if inject.size < 3 * window + 2:
+        raise measure.MeasurementError(f"{inject.size} inject edges after release, too few to judge lock")
+    input_period = measure.period(inject)
+    out3 = measure.rising_edges(time, table["v(out3)"], threshold)
+    out3 = out3[out3 > release]
+    if out3.size < window + 1:
+        return False
+
+    # out3 must still be running at the end of the record
+    if stop - out3[-1] > 4.5 * input_period:
+        return False
+
+    edges = out3[-(window + 1):]
+    for start, end in zip(edges, edges[1:]):
+        inside = np.count_nonzero((inject >= start) & (inject < end))
+        if inside != 3:
+            return False
+        if abs((end - start) / input_period - 3) > tolerance:
+            return False
+    return True
+
+
+def inject_to_out3(table, threshold):
+    """Mean delay from the last inject edge before each out3 edge, over the final out3 periods."""
+    time = table["time"]
+    inject = measure.rising_edges(time, table["v(inject)"], threshold)
+    out3 = measure.rising_edges(time, table["v(out3)"], threshold)[-WINDOW:]
+    delays = []
+    for edge in out3:
+        before = inject[inject < edge]
+        if before.size == 0:
+            raise measure.MeasurementError("no inject edge before an out3 edge")
+        delays.append(edge - before[-1])
+    return float(np.mean(delays))
+
+
+@dataclass
+class Edge:
+    sign: int
+    good: float = 0.0
+    bad: float | None = None
+    probes: int = 0
+
+    def next_offset(self):
+        if self.good >= CLEAR:
+            return None
+        if self.probes == 0:
+            return FIRST_OFFSET
+        if self.bad is None:
+            return self.good + OUTWARD_STEP
+        return (self.good + self.bad) / 2
+
+    def record(self, offset, is_locked):
+        self.probes += 1
+        if is_locked:
+            self.good = max(self.good, offset)
+        elif self.bad is None or offset < self.bad:
+            self.bad = offset
+
+
+@dataclass
+class Point:
+    band: int
+    vctrl: float
+    ring: float = 0.0
+    low: Edge = field(default_factory=lambda: Edge(-1))
+    high: Edge = field(default_factory=lambda: Edge(+1))
+
+    @property
+    def label(self):
+        return f"b{self.band}_v{self.vctrl:g}".replace(".", "p")
+
+    def edge_frequency(self, edge):
+        return self.ring * (1 + edge.sign * edge.good)
+
+
+def control_block(probes, vdd):
+    """One .control section that runs every probe of a round in turn."""
+    lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for number, probe in enumerate(probes):
+        band2, band1, band0 = BANDS[probe["band"]]
+        period = probe["period"]
+        width = period / 2 - SOURCE_EDGE
+        lines += [
+            "",
+            f"alter vband2 dc = {band2 * vdd}",
+            f"alter vband1 dc = {band1 * vdd}",
+            f"alter vband0 dc = {band0 * vdd}",
+            f"alter vctrl dc = {probe['vctrl']}",
+            f"alter @vsource[pulse] = [ 0 {vdd} 0 {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {width:.6e} {period:.6e} ]",
+            f"tran {probe['step']:.4e} {probe['stop']:.6e}",
+            f"wrdata probe_{number}.txt {probe['vectors']}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def run_round(context, name, probes, release):
+    """Write one deck for a list of probes, run it and return each probe's waveform table."""
+    deck = write_deck(context, "divider.sp", f"{name}.sp", {"release": f"{release:.4e}"})
+    text = deck.read_text().splitlines()
+    if ".control" not in text:
+        raise BenchError(f"{deck.name}: no .control section to replace")
+    text = text[:text.index(".control")] + control_block(probes, context.vdd)
+    deck.write_text("\n".join(text) + "\n")
+    for number in range(len(probes)):
+        (deck.parent / f"probe_{number}.txt").unlink(missing_ok=True)
+    _, seconds = run_ngspice(deck)
+    tables = []
+    for number, probe in enumerate(probes):
+        path = deck.parent / f"probe_{number}.txt"
+        table = measure.read_wrdata(path, ["v(inject)", "v(out3)"])
+        path.rename(deck.parent / f"{name}_probe_{number}.txt")
+        tables.append(table)
+    return tables, seconds
+
+
+def ring_frequencies(context, points):
+    probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band],
+               "stop": RING_STOP[p.band], "vectors": "v(inject) v(out3) v(ring_out)"} for p in points]
+    # hold stays asserted, so the ring runs without the divider's kicks on its bias
+    tables, seconds = run_round(context, "ring", probes, release=1.0)
+    for point, table in zip(points, tables):
+        if "v(ring_out)" not in table:
+            raise BenchError("ring round wrote no v(ring_out)")
+        edges = measure.rising_edges(table["time"], table["v(ring_out)"], context.vdd / 2)
+        edges = edges[edges > RING_SETTLE]
+        if edges.size < 4:
+            raise BenchError(f"{point.label}: {edges.size} ring edges after start-up, too few")
+        point.ring = measure.frequency(edges)
+    return seconds
+
+
+def lock_probe(point, frequency):
+    period = 1 / frequency
+    return {"band": point.band, "vctrl": point.vctrl, "period": period,
+            "step": period / STEPS_PER_CYCLE,
+            "stop": RELEASE + 3 * (PULL_IN + WINDOW) * period,
+            "vectors": "v(inject) v(out3) i(vdivider)"}
+
+
+def sweep(context, points, target=None):
+    """Ring frequency at each point, then both lock edges in PROBES rounds.
+
+    With target (Hz), the first lock round also drives the point whose ring
+    lies nearest it at exactly that frequency, for latency and power.
+    """
+    seconds = ring_frequencies(context, points)
+    threshold = context.vdd / 2
+    extra = {}
+    for round_number in range(PROBES):
+        probes, owners = [], []
+        for point in points:
+            for edge in (point.low, point.high):
+                offset = edge.next_offset()
+                if offset is None:
+                    continue
+                probes.append(lock_probe(point, point.ring * (1 + edge.sign * offset)))
+                owners.append((edge, offset))
+        if not probes:
+            break
+        if target and round_number == 0:
+            nearest = min(points, key=lambda p: abs(np.log(p.ring / target)))
+            # a corner whose ring passes no nearer than 3% is driven at its own ring frequency
+            if abs(nearest.ring / target - 1) > 0.03:
+                target = nearest.ring
+            probes.append(lock_probe(nearest, target))
+        tables, spent = run_round(context, f"lock_{round_number}", probes, RELEASE)
+        seconds += spent
+        for (edge, offset), probe, table in zip(owners, probes, tables):
+            edge.record(offset, locked(table, RELEASE, probe["stop"], threshold))
+        if target and round_number == 0:
+            extra = timing(tables[-1], probes[-1], nearest, target, context.vdd)
+    return seconds, extra
+
+
+def timing(table, probe, point, target, vdd):
+    threshold = vdd / 2
+    if not locked(table, RELEASE, probe["stop"], threshold):
+        raise BenchError(f"{point.label}: not locked at {target / 1e6:.0f} MHz, so no latency or power")
+    out3 = measure.rising_edges(table["time"], table["v(out3)"], threshold)
+    first = out3[out3 > RELEASE][0]
+    window = table["time"] >= out3[-(WINDOW + 1)]
+    current = np.trapezoid(table["i(vdivider)"][window], table["time"][window])
+    span = table["time"][window][-1] - table["time"][window][0]
+    return {
+        "power_band": point.band,
+        "power_vctrl_v": point.vctrl,
+        "power_inject_mhz": target / 1e6,
+        "power_mw": -current / span * vdd * 1e3,
+        "release_latency_ns": (first - RELEASE - HOLD_FALL / 2) * 1e9,
+        "inject_latency_ns": inject_to_out3(table, threshold) * 1e9,
+    }

@@ -1,0 +1,662 @@
+"""Behavioural loop model: block fits, preset and controller runs, and the model bench."""
+import math
+import os
+import shutil
+import subprocess
+import time
+
+import numpy as np
+
+from chril import kit, measure
+from chril.common import BANDS, FREF, RATIOS, ROOT, BenchError, run_ngspice, write_deck
+from model.linear import loop_figures
+
+TUNING_POINTS = (0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4)
+TEMPERATURES = (-40, 27, 125)
+CENTRE = 0.875
+POLE_BAND = 2
+POLE_STEP = (0.8, 0.95)
+STEP_AT = 20e-9
+HOLD_RELEASE = 12e-9
+
+
+class Fits(dict):
+    """Fitted model parameters by name, with the source of each in sources."""
+
+    def __init__(self):
+        super().__init__()
+        self.sources = {}
+
+    def put(self, name, value, source):
+        self[name] = value
+        self.sources[name] = source
+
+
+# fitting helpers
+
+def fit_tuning(volts, frequencies, degree=3):
+    """Coefficients c0..c3 of ln f in powers of (vctrl - 0.875), and the worst fit error as a fraction."""
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.shape != frequencies.shape or volts.size < degree + 1:
+        raise measure.MeasurementError(f"{volts.size} tuning points, {degree + 1} needed")
+    if np.any(frequencies <= 0) or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasurementError("tuning frequencies must be finite and positive")
+    if np.any(np.diff(frequencies[np.argsort(volts)]) <= 0):
+        raise measure.MeasurementError("tuning is not monotonic in vctrl")
+    coefficients = np.polyfit(volts - CENTRE, np.log(frequencies), degree)[::-1]
+    error = np.exp(np.polyval(coefficients[::-1], volts - CENTRE)) / frequencies - 1
+    return [float(c) for c in coefficients], float(np.max(np.abs(error)))
+
+
+def tuning_frequency(coefficients, vctrl):
+    x = np.asarray(vctrl, dtype=float) - CENTRE
+    return np.exp(sum(c * x**k for k, c in enumerate(coefficients)))
+
+
+def tuning_slope(coefficients, vctrl):
+    """Local d(ln f)/dvctrl of a fitted band, per volt."""
+    x = np.asarray(vctrl, dtype=float) - CENTRE
+    return sum(k * c * x**(k - 1) for k, c in enumerate(coefficients) if k)
+
+
+def lock_voltage(coefficients, frequency, low=0.2, high=1.6):
+    """vctrl at which a fitted band runs at frequency, by bisection."""
+    target = math.log(frequency)
+
+    def error(v):
+        return math.log(float(tuning_frequency(coefficients, v))) - target
+
+    if error(low) > 0 or error(high) < 0:
+        raise measure.MeasurementError(f"{frequency / 1e6:.0f} MHz lies outside the band between {low} and {high} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if error(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def fit_pole(edges, step_time, taus=None):
+    """Time constant, start and end frequency of a ring whose control steps at step_time.
+
+    Each rising edge is one cycle of phase. Before the step the phase grows
+    at f1, after it at f2 - (f2 - f1) exp(-(t - t0)/tau), and tau is found
+    by a search with the rest solved by least squares.
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[edges < step_time]
+    after = edges[edges >= step_time]
+    if before.size < 4 or after.size < 8:
+        raise measure.MeasurementError(f"{before.size} edges before and {after.size} after the step, too few")
+    f1 = measure.frequency(before)
+    phase0 = np.count_nonzero(edges < step_time) - 1 + (step_time - before[-1]) * f1
+    cycles = np.arange(before.size, edges.size) - phase0
+    elapsed = after - step_time
+    taus = np.logspace(-12, -7.5, 451) if taus is None else taus
+    best = None
+    for tau in taus:
+        shape = tau * (1 - np.exp(-elapsed / tau))
+        # cycles = f2 * elapsed - (f2 - f1) * shape + offset
+        matrix = np.column_stack([elapsed - shape, np.ones_like(elapsed)])
+        target = cycles - f1 * shape
+        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        residual = float(np.sum((matrix @ solution - target)**2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution[0])
+    _, tau, f2 = best
+    if tau in (taus[0], taus[-1]):
+        raise measure.MeasurementError(f"vctrl-to-frequency pole at the search limit ({tau:.3g} s)")
+    return float(tau), float(f1), float(f2)
+
+
+def pulse_width(time, signal, threshold):
+    """Width of the last complete high pulse."""
+    rises = measure.rising_edges(time, signal, threshold, hysteresis=0)
+    falls = measure.falling_edges(time, signal, threshold, hysteresis=0)
+    if rises.size == 0:
+        raise measure.MeasurementError("no pulse")
+    falls = falls[falls > rises[0]]
+    pairs = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
+    if not pairs:
+        raise measure.MeasurementError("no complete pulse")
+    rise, fall = pairs[-1]
+    return float(fall - rise)
+
+
+# block fits
+
+def _deck(context, template, name, parameters, runs=None):
+    deck = write_deck(context, f"../model/{template}", name, parameters)
+    if runs is not None:
+        text = deck.read_text()
+        if "* runs\n" not in text:
+            raise BenchError(f"{template} has no runs marker")
+        deck.write_text(text.replace("* runs\n", "\n".join(runs) + "\n", 1))
+    return deck
+
+
+def _band_lines(band, supply):
+    lines = []
+    for name, bit in zip(("vband2", "vband1", "vband0"), BANDS[band]):
+        lines.append(f"alter {name} dc = {bit * supply}")
+    return lines
+
+
+def ring_fit(context, temperatures=None):
+    """Tuning table of every band (per temperature when asked), the vctrl pole and the divider latencies."""
+    from chril import ring
+    started = time.monotonic()
+    if temperatures:
+        tables = ring.tuning_table(context, TUNING_POINTS, temperatures)
+    else:
+        tables = {None: ring.tuning_table(context, TUNING_POINTS)}
+    runs = _band_lines(POLE_BAND, context.vdd)
+    low, high = POLE_STEP
+    runs += [f"alter @vctrl[pwl] = [ 0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {high} ]",
+             "tran 5p 50n",
+             "wrdata step.txt v(ring_out) v(out3) v(fb)"]
+    deck = _deck(context, "fit_ring.sp", "fit_ring.sp", {}, runs)
+    run_ngspice(deck)
+    wave = measure.read_wrdata(context.folder / "step.txt", ["v(ring_out)", "v(out3)", "v(fb)"])
+    threshold = context.vdd / 2
+    ring_edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], threshold)
+    out3 = measure.rising_edges(wave["time"], wave["v(out3)"], threshold)
+    fb = measure.rising_edges(wave["time"], wave["v(fb)"], threshold)
+    released = fb[fb > HOLD_RELEASE]
+    if released.size == 0:
+        raise BenchError("fit_ring.sp: no fb edge after hold release")
+    ring_period = measure.period(ring_edges[ring_edges > HOLD_RELEASE])
+    return {"tables": tables, "pole": fit_pole(ring_edges[ring_edges > 8e-9], STEP_AT),
+            "latency": divider_latency(ring_edges, out3, fb, HOLD_RELEASE),
+            "first_fb_cycles": (released[0] - HOLD_RELEASE) / ring_period,
+            "seconds": time.monotonic() - started}
+
+
+def divider_latency(ring, out3, fb, release, settle=4):
+    """Mean delay from a ring edge to the out3 edge it makes, and from out3 to fb, after settle out3 cycles."""
+    ring, out3, fb = (np.asarray(x, dtype=float) for x in (ring, out3, fb))
+    out3 = out3[out3 > release]
+    fb = fb[fb > release]
+    if out3.size < settle + 3 or fb.size < 1:
+        raise measure.MeasurementError(f"{out3.size} out3 and {fb.size} fb edges after hold release, too few")
+    late = out3[settle:]
+    previous = np.array([ring[ring < edge][-1] for edge in late])
+    ring_period = measure.period(ring[ring > release])
+    divide3 = float(np.mean(late - previous))
+    counter = float(np.mean([edge - out3[out3 < edge][-1] for edge in fb if np.any(out3 < edge)]))
+    if not 0 < divide3 < ring_period or counter <= 0:
+        raise measure.MeasurementError(f"divider latencies {divide3:.3g} s and {counter:.3g} s are out of range")
+    return divide3, counter
+
+
+PUMP_POINTS = (0.4, 0.6, 0.875, 1.1, 1.35)
+
+
+def blocks_fit(context):
+    """Pump current of each code over vctrl, detector reset pulse, window trips and filter R, C1 and C2."""
+    from chril import pump, window
+    started = time.monotonic()
+    currents = np.asarray(pump.pump_currents(context, PUMP_POINTS), dtype=float)
+    if currents.shape != (8, len(PUMP_POINTS), 2) or np.any(currents <= 0):
+        raise BenchError(f"pump currents of shape {currents.shape} are not (8, {len(PUMP_POINTS)}, 2) and positive")
+    volts = np.array(PUMP_POINTS)
+    currents_by_code = {code: (volts, currents[code, :, 0], currents[code, :, 1]) for code in range(8)}
+
+    deck = _deck(context, "fit_blocks.sp", "fit_blocks.sp", {})
+    figures, _ = run_ngspice(deck)
+    for name in ("resistance", "c1", "c2"):
+        if name not in figures:
+            raise BenchError(f"fit_blocks.sp printed no {name}")
+    folder = context.folder
+    threshold = context.vdd / 2
+    trips = window.run(context)
+    wave = measure.read_wrdata(folder / "pulse.txt", ["v(up)", "v(dn)"])
+    pulse = (pulse_width(wave["time"], wave["v(up)"], threshold), pulse_width(wave["time"], wave["v(dn)"], threshold))
+    return {"pump": currents_by_code, "window": (trips["trip_low_v"], trips["trip_high_v"]), "pulse": pulse,
+            "r": figures["resistance"], "c1": figures["c1"], "c2": figures["c2"],
+            "seconds": time.monotonic() - started}
+
+
+def pump_at(pump, code, vctrl):
+    """Up and down current of a code at vctrl, interpolated in the measured sweep."""
+    volts, up, dn = pump[code]
+    return float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, dn))
+
+
+def fit(context, temperatures=None):
+    """Run the block decks at the context's corner and return the model's Fits."""
+    fits = Fits()
+    started = time.monotonic()
+    ring = ring_fit(context, temperatures)
+    blocks = blocks_fit(context)
+    corner = "chril.ring.tuning_table at the corner" if temperatures is None else "chril.ring.tuning_table"
+
+    for temperature, tables in ring["tables"].items():
+        key = "corner" if temperature is None else temperature
+        for band, frequencies in tables.items():
+            coefficients, error = fit_tuning(TUNING_POINTS, frequencies)
+            fits.put(f"tuning_{key}_{band}", coefficients, f"{corner}, band {band}, cubic in ln f over {len(TUNING_POINTS)} points")
+            fits.put(f"tuning_error_{key}_{band}", error, "largest tuning fit error")
+            fits.put(f"table_{key}_{band}", list(frequencies), corner)
+    tau, f1, f2 = ring["pole"]
+    fits.put("ring_tau", tau, f"ring deck, band {POLE_BAND} vctrl step {POLE_STEP[0]} to {POLE_STEP[1]} V ({f1 / 1e6:.0f} to {f2 / 1e6:.0f} MHz)")
+    divide3, counter = ring["latency"]
+    fits.put("divide3_latency", divide3, "ring deck, ring edge to out3 edge")
+    fits.put("counter_latency", counter, "ring deck, out3 edge to fb edge, divide by 7")
+    fits.put("first_fb_cycles", ring["first_fb_cycles"], "ring deck, hold release to the first fb edge in ring cycles, divide by 21")
+
+    fits.put("pump", blocks["pump"], "chril.pump.pump_currents")
+    up, dn = blocks["pulse"]
+    fits.put("pulse", (up + dn) / 2, f"blocks deck, detector in lock (up {up * 1e12:.0f} ps, dn {dn * 1e12:.0f} ps)")
+    fits.put("window_low", blocks["window"][0], "chril.window bench, vc_low asserting on a falling vctrl ramp")
+    fits.put("window_high", blocks["window"][1], "chril.window bench, vc_high asserting on a rising vctrl ramp")
+    fits.put("r", blocks["r"], "blocks deck, res_high_po w=1.41 l=38.3")
+    fits.put("c1", blocks["c1"], "blocks deck, cap_mim_m3_1 as in chril_filter")
+    fits.put("c2", blocks["c2"], "blocks deck, cap_mim_m3_1 as in chril_filter")
+    fits.put("fit_seconds", time.monotonic() - started, "wall time of the block decks")
+    return fits
+
+
+# model decks
+
+def _tuning_sets(fits):
+    """Coefficient set of each band at -40, 27 and 125 C, each the corner's own unless fitted."""
+    sets = {}
+    for name, key in zip(("cold", "room", "hot"), TEMPERATURES):
+        for band in BANDS:
+            found = fits.get(f"tuning_{key}_{band}") or fits.get(f"tuning_corner_{band}")
+            if found is None:
+                raise BenchError(f"no tuning fit for band {band}")
+            sets[(name, band)] = found
+    return sets
+
+
+def write_model_files(context, fits, temperature):
+    folder = context.folder
+    source = ROOT / "model" / "chril_ring_model.va"
+    shutil.copy(source, folder / source.name)
+    result = subprocess.run(["openvaf", source.name], cwd=folder, capture_output=True, text=True)
+    osdi = folder / "chril_ring_model.osdi"
+    if result.returncode != 0 or not osdi.is_file():
+        raise BenchError(f"openvaf failed on {source.name}: {result.stdout}{result.stderr}")
+
+    parameters = [f"tau={fits['ring_tau']:.6g}", f"vdd={context.vdd}",
+                  f"low={min(TUNING_POINTS)}", f"high={max(TUNING_POINTS)}"]
+    for (name, band), coefficients in _tuning_sets(fits).items():
+        for k, value in enumerate(coefficients):
+            parameters.append(f"b{band}_{name}_c{k}={value:.10g}")
+    lines = [".model ring_oscillator chril_ring_model("]
+    lines += [f"+ {parameter}" for parameter in parameters]
+    lines.append("+ )")
+    (folder / "ring_model.spice").write_text("\n".join(lines) + "\n")
+
+    pump = fits["pump"]
+    volts = pump[4][0]
+    middle = int(np.argmin(np.abs(volts - CENTRE)))
+    up = [pump[code][1][middle] for code in range(8)]
+    dn = [pump[code][2][middle] for code in range(8)]
+    # common linear slope of the pump current in vctrl, relative to its value at 0.875 V
+    inside = (volts >= 0.4) & (volts <= 1.35)
+    up_slope = float(np.polyfit(volts[inside] - CENTRE, pump[4][1][inside] / up[4], 1)[0])
+    dn_slope = float(np.polyfit(volts[inside] - CENTRE, pump[4][2][inside] / dn[4], 1)[0])
+    values = {
+        "fref": FREF,
+        "divide3_latency": fits["divide3_latency"],
+        "counter_latency": fits["counter_latency"],
+        "pfd_reset_delay": max(fits["pulse"] - 21e-12, 1e-12),
+        "pump_up_slope": up_slope,
+        "pump_dn_slope": dn_slope,
+        "standby_ron": 300,
+        "force_ron": 2e3,
+        "window_low_trip": fits["window_low"],
+        "window_high_trip": fits["window_high"],
+    }
+    for code in range(8):
+        values[f"pump_up_{code}"] = up[code]
+        values[f"pump_dn_{code}"] = dn[code]
+    text = "".join(f".param {name}={value:.6g}\n" for name, value in values.items())
+    (folder / "loop_fit.spice").write_text(text)
+    return values
+
+
+def _run_deck(deck, label):
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (deck.parent / f"{deck.stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exited {result.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered:
+            raise BenchError(f"{label}: {line.strip()}")
+    return time.monotonic() - started
+
+
+def preset(context, fits, band, code, ratio, vctrl, c1=None, phase_lead=2e-9, release=60e-9,
+           stop=2e-6, standby_exit=False, temperature=None, label="preset"):
+    """Run the model from preset band, code, ratio and vctrl; returns ref, fb and vctrl against time."""
+    if ratio not in RATIOS or band not in BANDS or code not in range(8):
+        raise BenchError(f"no such preset: ratio {ratio}, band {band}, code {code}")
+    temperature = _corner_temperature(context) if temperature is None else temperature
+    write_model_files(context, fits, temperature)
+    coefficients = _tuning_sets(fits)[(_temperature_name(temperature), band)]
+    f_ring = float(tuning_frequency(coefficients, vctrl))
+    c1 = vctrl if c1 is None else c1
+
+    if standby_exit:
+        # on an exit the controller releases 200 ps after a reference edge, so the reference keeps that grid
+        ref_first = release - 3 / FREF - 200e-12
+    else:
+        # release is moved to the middle of a ring cycle, so no ring edge races it
+        release = (math.floor(release * f_ring) + 0.5) / f_ring
+        # the first out3 edge follows the first ring edge after release, and fb the M-th out3 edge
+        first_ring = math.ceil(release * f_ring) / f_ring
+        expected_fb = first_ring + (ratio - 3) / f_ring + fits["divide3_latency"] + fits["counter_latency"]
+        ref_first = expected_fb - phase_lead
+    band2, band1, band0 = BANDS[band]
+    m_sel1, m_sel0 = RATIOS[ratio]
+    step = 1 / (30 * max(f_ring, ratio * FREF))
+    deck = _deck(context, "preset.sp", f"{label}.sp", {
+        "band2": band2, "band1": band1, "band0": band0,
+        "code2": (code >> 2) & 1, "code1": (code >> 1) & 1, "code0": code & 1,
+        "m_sel1": m_sel1, "m_sel0": m_sel0,
+        "vctrl_preset": f"{vctrl:.6f}", "c1_preset": f"{c1:.6f}",
+        "temperature": temperature, "release": f"{release:.6e}", "ref_first": f"{ref_first:.6e}",
+        "exit": int(bool(standby_exit)), "stop": f"{stop:.6e}", "step": f"{step:.4e}"})
+    deck.write_text(deck.read_text().replace("wrdata preset.txt", f"wrdata {label}.txt"))
+    seconds = _run_deck(deck, label)
+    wave = measure.read_wrdata(context.folder / f"{label}.txt",
+                               ["v(ref)", "v(fb)", "v(vctrl)", "v(ring_phase)"])
+    threshold = context.vdd / 2
+    reference = measure.rising_edges(wave["time"], wave["v(ref)"], threshold)
+    feedback = measure.rising_edges(wave["time"], wave["v(fb)"], threshold)
+    return {"time": wave["time"], "vctrl": wave["v(vctrl)"], "c1": wave["v(c1_plate)"],
+            "phase": wave["v(ring_phase)"], "ref": reference, "fb": feedback,
+            "ring_frequency": f_ring, "ref_first": ref_first, "seconds": seconds}
+
+
+def _corner_temperature(context):
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return kit.CORNERS.get(context.corner, kit.CORNERS["tt"])["temp"]
+
+
+def _temperature_name(temperature):
+    if temperature <= -40:
+        return "cold"
+    if temperature >= 125:
+        return "hot"
+    return "room"
+
+
+def build_controller(context):
+    folder = context.folder
+    wrapper = ROOT / "model" / "chril_cosim.v"
+    rtl = ROOT / "rtl" / "chril_control.sv"
+    for path in (wrapper, rtl):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    shutil.copy(wrapper, folder / wrapper.name)
+    library = folder / "chril_cosim.so"
+    if library.exists():
+        library.unlink()
+    result = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "chril_cosim",
+                             wrapper.name, str(rtl)], cwd=folder, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not library.is_file():
+        raise BenchError("vlnggen did not build chril_cosim.so (see vlnggen.log)")
+    return library
+
+
+def register_sources(writes, reset_release, ref_first, stop):
+    """PWL sources for the register port; each write is (time, select, data), held for one reference cycle.
+
+    The select rests on the status register between writes.
+    """
+    period = 1 / FREF
+    names = ["reg_select1", "reg_select0", "reg_write"] + [f"reg_wdata{bit}" for bit in range(7, -1, -1)]
+    levels = {name: [(0.0, 1 if name.startswith("reg_select") else 0)] for name in names}
+    last = 0.0
+    for at, select, data in sorted(writes):
+        if at <= max(last, reset_release) or at >= stop:
+            raise BenchError(f"register write at {at:.3g} s is out of order or outside the run")
+        # change half a cycle before a reference edge so the controller samples a settled word
+        edge = ref_first + math.ceil((at - ref_first) / period) * period
+        start, end = edge - period / 2, edge + period / 2
+        word = {"reg_select1": (select >> 1) & 1, "reg_select0": select & 1, "reg_write": 1}
+        word.update({f"reg_wdata{bit}": (data >> bit) & 1 for bit in range(8)})
+        for name in names:
+            levels[name] += [(start, levels[name][-1][1]), (start + 10e-12, word[name]),
+                             (end, word[name]), (end + 10e-12, 1 if name.startswith("reg_select") else 0)]
+        last = end + 10e-12
+    lines = []
+    for name in names:
+        points = " ".join(f"{t:.6e} {{vdd*{level}}}" for t, level in levels[name])
+        lines.append(f"v{name} {name}_v 0 pwl({points})")
+    return "\n".join(lines) + "\n"
+
+
+def read_vcd(path):
+    """Changes of each signal in an eprvcd file: name to a list of (time, value), with x as -1."""
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    codes = {}
+    changes = {}
+    now = None
+    scale = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("$timescale"):
+            unit = line.split()[1:3]
+            scale = {"1": 1, "10": 10, "100": 100}.get(unit[0]) * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}[unit[1]]
+        elif line.startswith("$var"):
+            fields = line.split()
+            codes[fields[3]] = fields[4]
+            changes[fields[4]] = []
+        elif line.startswith("#"):
+            try:
+                now = int(line[1:]) * scale
+            except (TypeError, ValueError):
+                raise measure.MeasurementError(f"{path}:{number}: bad time {line!r}") from None
+        elif line[0] in "01xXzZ" and now is not None:
+            code = line[1:]
+            if code not in codes:
+                raise measure.MeasurementError(f"{path}:{number}: unknown signal {code!r}")
+            value = {"0": 0, "1": 1}.get(line[0], -1)
+            changes[codes[code]].append((now, value))
+        elif line[0] in "01xXzZ" and line[1:] in codes:
+            changes[codes[line[1:]]].append((0.0, {"0": 0, "1": 1}.get(line[0], -1)))
+    if scale is None or not codes:
+        raise measure.MeasurementError(f"{path}: no timescale or no signals")
+    return changes
+
+
+def value_at(changes, at):
+    """Value of a signal's change list at a time."""
+    value = -1
+    for time_point, level in changes:
+        if time_point > at:
+            break
+        value = level
+    return value
+
+
+def rising(changes):
+    return np.array([t for (t, v), (_, before) in zip(changes[1:], changes[:-1]) if v == 1 and before == 0])
+
+
+def controller(context, fits, writes=(), stop=100e-6, temperature=None, label="controller"):
+    """Run the model under the controller from reset with register writes (time, select, data); returns its signals."""
+    temperature = _corner_temperature(context) if temperature is None else temperature
+    write_model_files(context, fits, temperature)
+    build_controller(context)
+    reset_release = 200e-9
+    ref_first = 10e-9
+    (context.folder / "registers.spice").write_text(register_sources(writes, reset_release, ref_first, stop))
+    fastest = max(float(tuning_frequency(c, 1.1)) for c in _tuning_sets(fits).values())
+    step = 1 / (25 * min(fastest, 1.2e9))
+    deck = _deck(context, "controller.sp", f"{label}.sp", {
+        "temperature": temperature, "reset_release": f"{reset_release:.6e}",
+        "ref_first": f"{ref_first:.6e}", "stop": f"{stop:.6e}", "step": f"{step:.4e}"})
+    deck.write_text(deck.read_text().replace("controller.vcd", f"{label}.vcd").replace(
+        "wrdata controller.txt", f"wrdata {label}.txt"))
+    seconds = _run_deck(deck, label)
+    changes = read_vcd(context.folder / f"{label}.vcd")
+    wave = measure.read_wrdata(context.folder / f"{label}.txt", ["vctrl", "ring_phase"])
+    return {"changes": changes, "time": wave["time"], "vctrl": wave["vctrl"], "phase": wave["ring_phase"],
+            "ref": rising(changes["ref_d"]), "fb": rising(changes["fb_d"]),
+            "ref_first": ref_first, "seconds": seconds, "step": step}
+
+
+# measurements
+
+def cycle_frequencies(time, phase, ref_first, start, stop, offset=5e-9):
+    """Mean ring frequency over each reference cycle from start to stop, with the cycle start times."""
+    period = 1 / FREF
+    first = ref_first + offset + math.ceil((start - ref_first - offset) / period) * period
+    points = np.arange(first, stop, period)
+    if points.size < 3:
+        raise measure.MeasurementError("fewer than three reference cycles in the window")
+    if points[0] < time[0] or points[-1] > time[-1]:
+        raise measure.MeasurementError("the window runs outside the record")
+    sampled = np.interp(points, time, phase)
+    return points[:-1], np.diff(sampled) / period
+
+
+def settling_time(starts, frequencies, target, bound=100e-6):
+    """Time after the first cycle at which the frequency stays within bound of target."""
+    starts = np.asarray(starts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if starts.shape != frequencies.shape or starts.size == 0:
+        raise measure.MeasurementError("cycle starts and frequencies must be equal-length, non-empty arrays")
+    error = np.abs(frequencies / target - 1)
+    outside = np.nonzero(error > bound)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= starts.size - 3:
+        raise measure.MeasurementError(f"frequency still {error[-1] * 1e6:.0f} ppm from target at the end of the window")
+    return float(starts[outside[-1] + 1] - starts[0])
+
+
+def loop_point(fits, band, code, vctrl, temperature_key="corner"):
+    """Bandwidth, margin and their inputs at one ratio from the local tuning slope and the code's pump current."""
+    coefficients = fits.get(f"tuning_{temperature_key}_{band}")
+    if coefficients is None:
+        raise BenchError(f"no tuning fit for band {band}")
+    slope = float(tuning_slope(coefficients, vctrl))
+    up, dn = pump_at(fits["pump"], code, vctrl)
+    ip = (up + dn) / 2
+    kvco_per_n = slope * FREF
+    figures = loop_figures(ip=ip, kvco_per_n=kvco_per_n, r=fits["r"], c1=fits["c1"], c2=fits["c2"])
+    figures.update(ip=ip, slope=slope, kvco_per_n=kvco_per_n)
+    return figures
+
+
+# bench
+
+HOPS = ((15, 84e-6), (18, 90.5e-6), (21, 97e-6))
+STOP = 105e-6
+
+
+def _ratio_index(ratio):
+    return {12: 0, 15: 1, 18: 2, 21: 3}[ratio]
+
+
+def _word(changes, names, at):
+    return sum(value_at(changes[name], at) << bit for bit, name in enumerate(names))
+
+
+def run(context):
+    started = time.monotonic()
+    fits = fit(context)
+    lines = {}
+    for name in ("ring_tau", "divide3_latency", "counter_latency", "first_fb_cycles", "pulse",
+                 "window_low", "window_high", "r", "c1", "c2"):
+        print(f"fit {name}: {fits[name]:.4g} from {fits.sources[name]}")
+    for band in BANDS:
+        print(f"fit band {band} tuning {[round(f / 1e6, 1) for f in fits[f'table_corner_{band}']]} MHz "
+              f"at {list(TUNING_POINTS)} V, fit error {fits[f'tuning_error_corner_{band}'] * 100:.2f}%")
+        print(f"fit band {band} ln f coefficients {[round(c, 4) for c in fits[f'tuning_corner_{band}']]} "
+              f"in powers of (vctrl - {CENTRE} V)")
+        lines[f"tuning_fit_error_band{band}_pct"] = fits[f"tuning_error_corner_{band}"] * 100
+    for code in range(8):
+        up, dn = pump_at(fits["pump"], code, CENTRE)
+        print(f"fit pump code {code}: up {up * 1e6:.2f} uA, down {dn * 1e6:.2f} uA at {CENTRE} V from {fits.sources['pump']}")
+    lines["ring_pole_ns"] = fits["ring_tau"] * 1e9
+    lines["divide3_latency_ps"] = fits["divide3_latency"] * 1e12
+    lines["counter_latency_ps"] = fits["counter_latency"] * 1e12
+    lines["divider_first_fb_cycles"] = fits["first_fb_cycles"]
+    lines["reset_pulse_ps"] = fits["pulse"] * 1e12
+    lines["window_low_v"] = fits["window_low"]
+    lines["window_high_v"] = fits["window_high"]
+    lines["filter_r_kohm"] = fits["r"] / 1e3
+    lines["filter_c1_pf"] = fits["c1"] * 1e12
+    lines["filter_c2_pf"] = fits["c2"] * 1e12
+    lines["fit_minutes"] = (time.monotonic() - started) / 60
+
+    writes = [(at, 0, _ratio_index(ratio) << 2) for ratio, at in HOPS]
+    result = controller(context, fits, writes=writes, stop=STOP)
+    lines["controller_run_minutes"] = result["seconds"] / 60
+    lines.update(summarise(context, fits, result, HOPS, STOP))
+    lines["model_minutes"] = (time.monotonic() - started) / 60
+    return lines
+
+
+def summarise(context, fits, result, hops, stop):
+    """Codes, lock voltage, bandwidth and margin of every ratio, and the hop settling, from a controller run."""
+    lines = {}
+    changes = result["changes"]
+    # each ratio in turn: calibration locks N = 12 first, then the hops
+    schedule = [(12, None)] + list(hops)
+    ends = [at for _, at in hops] + [stop]
+    locked = changes["reg_rdata1"]
+    failed = changes["reg_rdata3"]
+    bandwidths, margins = {}, {}
+    for (ratio, at), end in zip(schedule, ends):
+        index = _ratio_index(ratio)
+        probe = end - 50e-9
+        if value_at(locked, probe) != 1:
+            raise BenchError(f"N = {ratio} not locked at {probe * 1e6:.1f} us")
+        if value_at(failed, probe) != 0:
+            raise BenchError(f"calibration_failed set for N = {ratio}")
+        if _word(changes, ["m_sel0", "m_sel1"], probe) != index:
+            raise BenchError(f"m_sel is not {index} at {probe * 1e6:.1f} us")
+        band_bits = _word(changes, ["band0", "band1", "band2"], probe)
+        band = {0: 0, 1: 1, 3: 2, 7: 3}.get(band_bits)
+        if band is None:
+            raise BenchError(f"band bits {band_bits:03b} are not a thermometer code")
+        code = _word(changes, ["code0", "code1", "code2"], probe)
+        window = (result["time"] > end - 1e-6) & (result["time"] < end - 50e-9)
+        vctrl = float(np.mean(result["vctrl"][window]))
+        point = loop_point(fits, band, code, vctrl)
+        bandwidths[ratio] = point["bandwidth_hz"]
+        margins[ratio] = point["phase_margin_deg"]
+        lines[f"n{ratio}_band"] = band
+        lines[f"n{ratio}_code"] = code
+        lines[f"n{ratio}_lock_v"] = vctrl
+        lines[f"n{ratio}_pump_ua"] = point["ip"] * 1e6
+        lines[f"n{ratio}_slope_per_v"] = point["slope"]
+        lines[f"n{ratio}_bandwidth_mhz"] = point["bandwidth_hz"] / 1e6
+        lines[f"n{ratio}_phase_margin_deg"] = point["phase_margin_deg"]
+        lock_rises = [t for t in rising(locked) if t > (at or 0) + 100e-9]
+        if lock_rises:
+            lines[f"n{ratio}_lock_declared_us"] = lock_rises[0] * 1e6
+        if at is not None:
+            starts, frequencies = cycle_frequencies(result["time"], result["phase"], result["ref_first"], at, end - 50e-9)
+            lines[f"hop_to_n{ratio}_settle_us"] = settling_time(starts, frequencies, ratio * FREF) * 1e6
+        low = {"ss": 21, "ff": 12}.get(context.corner)
+        if ratio == low and code > 0:
+            stepped = loop_point(fits, band, code - 1, vctrl)
+            lines[f"n{ratio}_code_low_bandwidth_mhz"] = stepped["bandwidth_hz"] / 1e6
+            lines[f"n{ratio}_code_low_phase_margin_deg"] = stepped["phase_margin_deg"]
+
+    lines["bandwidth_least_mhz"] = min(bandwidths.values()) / 1e6
+    lines["bandwidth_greatest_mhz"] = max(bandwidths.values()) / 1e6
+    lines["phase_margin_least_deg"] = min(margins.values())
+    lines["hop_settle_us"] = max(lines[f"hop_to_n{ratio}_settle_us"] for ratio, _ in hops)
+    return lines

@@ -1,0 +1,92 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag, phase);
+    inout vctrl, temp, band2, band1, band0, enable, out, freq, lag, phase;
+    electrical vctrl, temp, band2, band1, band0, enable, out, freq, lag, phase;
+
+    // ln f = c0 + c1 x + c2 x^2 + c3 x^3 with x = vlag - centre, per band at -40, 27 and 125 C
+    parameter real centre = 0.875;
+    parameter real low = 0.5;
+    parameter real high = 1.40;
+    parameter real tau = 1e-9 from (0:inf);
+    parameter real vdd = 1.8;
+    parameter real sharpness = 40;
+
+    parameter real b0_cold_c0 = 20.0; parameter real b0_cold_c1 = 1.0; parameter real b0_cold_c2 = 0; parameter real b0_cold_c3 = 0;
+    parameter real b0_room_c0 = 20.0; parameter real b0_room_c1 = 1.0; parameter real b0_room_c2 = 0; parameter real b0_room_c3 = 0;
+    parameter real b0_hot_c0 = 20.0;  parameter real b0_hot_c1 = 1.0;  parameter real b0_hot_c2 = 0;  parameter real b0_hot_c3 = 0;
+    parameter real b1_cold_c0 = 20.3; parameter real b1_cold_c1 = 1.0; parameter real b1_cold_c2 = 0; parameter real b1_cold_c3 = 0;
+    parameter real b1_room_c0 = 20.3; parameter real b1_room_c1 = 1.0; parameter real b1_room_c2 = 0; parameter real b1_room_c3 = 0;
+    parameter real b1_hot_c0 = 20.3;  parameter real b1_hot_c1 = 1.0;  parameter real b1_hot_c2 = 0;  parameter real b1_hot_c3 = 0;
+    parameter real b2_cold_c0 = 20.6; parameter real b2_cold_c1 = 1.0; parameter real b2_cold_c2 = 0; parameter real b2_cold_c3 = 0;
+    parameter real b2_room_c0 = 20.6; parameter real b2_room_c1 = 1.0; parameter real b2_room_c2 = 0; parameter real b2_room_c3 = 0;
+    parameter real b2_hot_c0 = 20.6;  parameter real b2_hot_c1 = 1.0;  parameter real b2_hot_c2 = 0;  parameter real b2_hot_c3 = 0;
+    parameter real b3_cold_c0 = 20.9; parameter real b3_cold_c1 = 1.0; parameter real b3_cold_c2 = 0; parameter real b3_cold_c3 = 0;
+    parameter real b3_room_c0 = 20.9; parameter real b3_room_c1 = 1.0; parameter real b3_room_c2 = 0; parameter real b3_room_c3 = 0;
+    parameter real b3_hot_c0 = 20.9;  parameter real b3_hot_c1 = 1.0;  parameter real b3_hot_c2 = 0;  parameter real b3_hot_c3 = 0;
+
+    real x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits;
+    real c0, c1, c2, c3;
+
+    analog begin
+        // temperature weights, clamped to the fitted range
+        t = V(temp);
+        if (t < -40) t = -40;
+        if (t > 125) t = 125;
+        if (t < 27) begin
+            weight_cold = (27 - t) / 67;
+            weight_room = 1 - weight_cold;
+            weight_hot = 0;
+        end else begin
+            weight_cold = 0;
+            weight_hot = (t - 27) / 98;
+            weight_room = 1 - weight_hot;
+        end
+
+        // band from the thermometer bits
+        bits = (V(band0) > vdd / 2) + (V(band1) > vdd / 2) + (V(band2) > vdd / 2);
+        if (bits < 0.5) begin
+            c0 = weight_cold * b0_cold_c0 + weight_room * b0_room_c0 + weight_hot * b0_hot_c0;
+            c1 = weight_cold * b0_cold_c1 + weight_room * b0_room_c1 + weight_hot * b0_hot_c1;
+            c2 = weight_cold * b0_cold_c2 + weight_room * b0_room_c2 + weight_hot * b0_hot_c2;
+            c3 = weight_cold * b0_cold_c3 + weight_room * b0_room_c3 + weight_hot * b0_hot_c3;
+        end else if (bits < 1.5) begin
+            c0 = weight_cold * b1_cold_c0 + weight_room * b1_room_c0 + weight_hot * b1_hot_c0;
+            c1 = weight_cold * b1_cold_c1 + weight_room * b1_room_c1 + weight_hot * b1_hot_c1;
+            c2 = weight_cold * b1_cold_c2 + weight_room * b1_room_c2 + weight_hot * b1_hot_c2;
+            c3 = weight_cold * b1_cold_c3 + weight_room * b1_room_c3 + weight_hot * b1_hot_c3;
+        end else if (bits < 2.5) begin
+            c0 = weight_cold * b2_cold_c0 + weight_room * b2_room_c0 + weight_hot * b2_hot_c0;
+            c1 = weight_cold * b2_cold_c1 + weight_room * b2_room_c1 + weight_hot * b2_hot_c1;
+            c2 = weight_cold * b2_cold_c2 + weight_room * b2_room_c2 + weight_hot * b2_hot_c2;
+            c3 = weight_cold * b2_cold_c3 + weight_room * b2_room_c3 + weight_hot * b2_hot_c3;
+        end else begin
+            c0 = weight_cold * b3_cold_c0 + weight_room * b3_room_c0 + weight_hot * b3_hot_c0;
+            c1 = weight_cold * b3_cold_c1 + weight_room * b3_room_c1 + weight_hot * b3_hot_c1;
+            c2 = weight_cold * b3_cold_c2 + weight_room * b3_room_c2 + weight_hot * b3_hot_c2;
+            c3 = weight_cold * b3_cold_c3 + weight_room * b3_room_c3 + weight_hot * b3_hot_c3;
+        end
+
+        // vctrl to frequency pole
+        I(lag) <+ V(lag) - V(vctrl) + tau * ddt(V(lag));
+
+        // the cubic is continued by its tangent outside the measured span
+        x = V(lag);
+        span_point = x;
+        if (x < low) span_point = low;
+        if (x > high) span_point = high;
+        span_point = span_point - centre;
+        lnf = c0 + span_point * (c1 + span_point * (c2 + span_point * c3));
+        slope = c1 + span_point * (2 * c2 + span_point * 3 * c3);
+        lnf = lnf + slope * (x - centre - span_point);
+        f = exp(lnf);
+        if (V(enable) < vdd / 2) f = 0;
+
+        // phase in cycles, started with uic and no leak
+        I(phase) <+ 1e-12 * (ddt(V(phase)) - f);
+
+        V(out) <+ vdd / 2 * (1 + tanh(sharpness * sin(2 * `M_PI * V(phase))));
+        V(freq) <+ f * 1e-9;
+    end
+endmodule

@@ -1,0 +1,179 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chril import lockedge, measure
+
+CASES = Path(__file__).parent / "cases"
+RELEASE = 6e-9
+STOP = 36e-9
+HALF = 0.9
+
+
+def case(name):
+    return measure.read_wrdata(CASES / f"lockedge_{name}.txt", ["v(inject)", "v(out3)"])
+
+
+def test_divide_by_three_is_locked():
+    assert lockedge.locked(case("locked"), RELEASE, STOP, HALF)
+
+
+@pytest.mark.parametrize("name", ["ratio4", "missed_edge", "beat", "drift", "stopped"])
+def test_not_divide_by_three_is_not_locked(name):
+    assert not lockedge.locked(case(name), RELEASE, STOP, HALF)
+
+
+def test_truncated_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        case("truncated")
+
+
+def test_record_shorter_than_the_run_fails():
+    with pytest.raises(measure.MeasurementError):
+        lockedge.locked(case("short"), RELEASE, STOP, HALF)
+
+
+def test_missing_injection_fails():
+    table = case("locked")
+    table["v(inject)"] = np.zeros_like(table["v(inject)"])
+    with pytest.raises(measure.MeasurementError):
+        lockedge.locked(table, RELEASE, STOP, HALF)
+
+
+def test_inject_to_out3_delay():
+    # out3 rises 0.3 ns after the inject edge, 0.7 ns before the next one
+    assert lockedge.inject_to_out3(case("locked"), HALF) == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def search(edge, true_offset):
+    while (offset := edge.next_offset()) is not None and edge.probes < lockedge.PROBES:
+        edge.record(offset, offset <= true_offset)
+    return edge.good
+
+
+@pytest.mark.parametrize("true_offset, proven", [
+    (0.03, 0.025), (0.06, 0.05), (0.12, 0.10), (0.24, 0.15)])
+def test_edge_search_brackets_the_edge(true_offset, proven):
+    assert search(lockedge.Edge(-1), true_offset) == pytest.approx(proven)
+
+
+def test_edge_unlocked_everywhere_proves_nothing():
+    assert search(lockedge.Edge(+1), 0.0) == 0.0
+
+
+def test_edge_frequencies_lie_either_side_of_the_ring():
+    point = lockedge.Point(2, 0.875, ring=1e9)
+    point.low.record(0.05, True)
+    point.high.record(0.05, True)
+    point.high.record(0.15, True)
+    assert point.edge_frequency(point.low) == pytest.approx(0.95e9)
+    assert point.edge_frequency(point.high) == pytest.approx(1.15e9)
+
+
+def test_labels():
+    assert lockedge.Point(0, 0.4).label == "b0_v0p4"
+    assert lockedge.Point(2, 0.875).label == "b2_v0p875"
+    assert lockedge.Point(3, 1.35).label == "b3_v1p35"
+
+
+def test_control_block_sets_band_vctrl_and_source():
+    probe = lockedge.lock_probe(lockedge.Point(1, 0.4), 500e6)
+    lines = lockedge.control_block([probe], 1.8)
+    assert "alter vband2 dc = 0.0" in lines
+    assert "alter vband1 dc = 0.0" in lines
+    assert "alter vband0 dc = 1.8" in lines
+    assert "alter vctrl dc = 0.4" in lines
+    source = next(line for line in lines if line.startswith("alter @vsource"))
+    assert source.split()[-2:] == ["2.000000e-09", "]"]
+    assert "9.500000e-10" in source
+    assert lines[-2:] == [".endc", ".end"]
+
+
+def trapezoid(times, rises, high_time, vdd=1.8, edge=40e-12):
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                    (rise + high_time - edge / 2, vdd), (rise + high_time + edge / 2, 0.0)]
+    corners = np.array(corners)
+    return np.interp(times, corners[:, 0], corners[:, 1])
+
+
+def synthetic(probe, ring, low, high):
+    """A divider that locks from ring*(1 - low) to ring*(1 + high), else runs at 2.9 input periods."""
+    period = probe["period"]
+    stop = probe["stop"]
+    times = np.linspace(0, stop, int(stop / period * 100) + 1)
+    inject = np.arange(0.5 * period, stop, period)
+    after = inject[inject > lockedge.RELEASE + period]
+    frequency = 1 / period
+    if ring * (1 - low) <= frequency <= ring * (1 + high):
+        out3 = after[::3] + 0.2 * period
+    else:
+        out3 = after[0] + np.arange(0, stop / period / 2.9) * 2.9 * period
+    return {"time": times,
+            "v(inject)": trapezoid(times, inject, period / 2),
+            "v(out3)": trapezoid(times, out3[out3 < stop], period),
+            "v(ring_out)": trapezoid(times, np.arange(0.1e-9, stop, 1 / ring), 0.5 / ring),
+            "i(vdivider)": np.full(times.size, -2e-4)}
+
+
+class FakeContext:
+    vdd = 1.8
+
+
+def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
+    rings = {0: 400e6, 1: 600e6}
+    ranges = {0: (0.12, 0.07), 1: (0.30, 0.03)}
+
+    def fake_round(context, name, probes, release):
+        tables = []
+        for probe in probes:
+            band = probe["band"]
+            if name == "ring":
+                probe = dict(probe, period=1 / rings[band])
+            tables.append(synthetic(probe, rings[band], *ranges[band]))
+        return tables, 1.0
+
+    monkeypatch.setattr(lockedge, "run_round", fake_round)
+    points = [lockedge.Point(0, 0.4), lockedge.Point(1, 0.4)]
+    seconds, timing = lockedge.sweep(FakeContext(), points, target=610e6)
+    assert points[0].ring == pytest.approx(400e6, rel=1e-3)
+    assert points[0].low.good == pytest.approx(0.10)
+    assert points[0].high.good == pytest.approx(0.05)
+    assert points[1].low.good == pytest.approx(0.15)
+    assert points[1].high.good == pytest.approx(0.025)
+    assert points[1].edge_frequency(points[1].low) < points[1].ring < points[1].edge_frequency(points[1].high)
+    assert timing["power_band"] == 1
+    assert timing["inject_latency_ns"] == pytest.approx(0.2 / 0.61, rel=0.01)
+    assert timing["power_mw"] == pytest.approx(0.2 * 1.8, rel=1e-3)
+    period = 1 / 610e6
+    first = 0.5 * period + np.ceil((lockedge.RELEASE + 0.5 * period) / period) * period + 0.2 * period
+    release = lockedge.RELEASE + lockedge.HOLD_FALL / 2
+    assert timing["release_latency_ns"] == pytest.approx((first - release) * 1e9, abs=0.01)
+    assert seconds > 0
+
+
+def test_timing_run_that_does_not_lock_fails(monkeypatch):
+    def fake_round(context, name, probes, release):
+        return [synthetic(probe, 600e6, -0.02, 0.05) for probe in probes], 1.0
+
+    monkeypatch.setattr(lockedge, "run_round", fake_round)
+    with pytest.raises(lockedge.BenchError):
+        lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.4)], target=605e6)
+
+
+def test_far_target_falls_back_to_the_ring(monkeypatch):
+    def fake_round(context, name, probes, release):
+        return [synthetic(probe, 600e6, 0.1, 0.1) for probe in probes], 1.0
+
+    monkeypatch.setattr(lockedge, "run_round", fake_round)
+    _, timing = lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.4)], target=700e6)
+    assert timing["power_inject_mhz"] == pytest.approx(600, rel=1e-3)
+
+
+def test_swapped_columns_are_never_locked():
+    table = case("locked")
+    table["v(inject)"], table["v(out3)"] = table["v(out3)"], table["v(inject)"]
+    with pytest.raises(measure.MeasurementError):
+        lockedge.locked(table, RELEASE, STOP, HALF)

@@ -1,0 +1,243 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chril import model
+from chril.common import BenchError, FREF
+from chril.measure import MeasurementError
+from model.linear import loop_figures
+
+CASES = Path(__file__).parent / "cases"
+VOLTS = np.array(model.TUNING_POINTS)
+
+
+def cubic_band(c0=math.log(900e6), c1=0.6, c2=-0.1, c3=-0.2):
+    return [c0, c1, c2, c3]
+
+
+def test_tuning_fit_recovers_cubic():
+    coefficients = cubic_band()
+    frequencies = model.tuning_frequency(coefficients, VOLTS)
+    fitted, error = model.fit_tuning(VOLTS, frequencies)
+    assert fitted == pytest.approx(coefficients, abs=1e-9)
+    assert error < 1e-9
+
+
+def test_tuning_fit_rejects_bad_tables():
+    frequencies = model.tuning_frequency(cubic_band(), VOLTS)
+    with pytest.raises(MeasurementError):
+        model.fit_tuning(VOLTS, frequencies[::-1])
+    with pytest.raises(MeasurementError):
+        model.fit_tuning(VOLTS[:3], frequencies[:3])
+    with pytest.raises(MeasurementError):
+        model.fit_tuning(VOLTS, np.where(VOLTS > 1, 0, frequencies))
+
+
+def test_local_slope_and_lock_voltage():
+    coefficients = cubic_band()
+    # d ln f / dv at 0.875 V is c1, and 0.2 V above it c1 + 2 c2 x + 3 c3 x^2
+    assert model.tuning_slope(coefficients, 0.875) == pytest.approx(0.6)
+    assert model.tuning_slope(coefficients, 1.075) == pytest.approx(0.6 - 0.04 - 0.024)
+    target = float(model.tuning_frequency(coefficients, 1.0))
+    assert model.lock_voltage(coefficients, target) == pytest.approx(1.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model.lock_voltage(coefficients, 5e9)
+
+
+def pole_edges(f1, f2, tau, step, stop=50e-9):
+    time = np.linspace(0, stop, 500001)
+    frequency = np.where(time < step, f1, f2 - (f2 - f1) * np.exp(-(time - step) / tau))
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))]) + 0.3
+    cycles = np.arange(1, math.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, time)
+
+
+@pytest.mark.parametrize("f1, f2", [(1.0e9, 1.2e9), (1.2e9, 1.0e9)])
+def test_pole_fit_known_answer(f1, f2):
+    tau, first, last = model.fit_pole(pole_edges(f1, f2, 1.5e-9, 20e-9), 20e-9)
+    assert tau == pytest.approx(1.5e-9, rel=0.05)
+    assert first == pytest.approx(f1, rel=1e-4)
+    assert last == pytest.approx(f2, rel=1e-3)
+
+
+def test_pole_fit_needs_edges_after_the_step():
+    edges = pole_edges(1.0e9, 1.2e9, 1e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        model.fit_pole(edges[edges < 22e-9], 20e-9)
+
+
+def test_divider_latency_known_answer():
+    ring = np.arange(0, 100) * 1e-9 + 0.2e-9
+    out3 = ring[6::3] + 0.3e-9
+    fb = out3[6::7] + 0.15e-9
+    divide3, counter = model.divider_latency(ring, out3, fb, release=5e-9)
+    assert divide3 == pytest.approx(0.3e-9)
+    assert counter == pytest.approx(0.15e-9)
+    with pytest.raises(MeasurementError):
+        model.divider_latency(ring, out3[:4], fb, release=5e-9)
+
+
+def test_pulse_width():
+    time = np.linspace(0, 40e-9, 40001)
+    pulse = np.where(((time > 2e-9) & (time < 2.2e-9)) | ((time > 22e-9) & (time < 22.25e-9)), 1.8, 0)
+    assert model.pulse_width(time, pulse, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        model.pulse_width(time, np.zeros_like(time), 0.9)
+
+
+def test_cycle_frequencies_from_phase():
+    time = np.linspace(0, 2e-6, 20001)
+    phase = 1.05e9 * time
+    starts, frequencies = model.cycle_frequencies(time, phase, ref_first=10e-9, start=0.5e-6, stop=1.5e-6)
+    assert frequencies == pytest.approx(np.full(frequencies.size, 1.05e9), rel=1e-9)
+    assert np.all(np.diff(starts) == pytest.approx(1 / FREF))
+    with pytest.raises(MeasurementError):
+        model.cycle_frequencies(time, phase, ref_first=10e-9, start=1.9e-6, stop=2.5e-6)
+
+
+def test_settling_known_answer():
+    starts = np.arange(200) / FREF
+    target = 900e6
+    # 3000 ppm decaying with 0.5 us reaches 100 ppm after 0.5 ln 30 = 1.70 us
+    frequencies = target * (1 + 3000e-6 * np.exp(-starts / 0.5e-6))
+    settled = model.settling_time(starts, frequencies, target)
+    assert settled == pytest.approx(0.5e-6 * math.log(30), abs=1 / FREF)
+    below = target * (1 - 3000e-6 * np.exp(-starts / 0.5e-6))
+    assert model.settling_time(starts, below, target) == pytest.approx(settled)
+    with pytest.raises(MeasurementError):
+        model.settling_time(starts, frequencies, 2 * target)
+    with pytest.raises(MeasurementError):
+        model.settling_time(starts[:-1], frequencies, target)
+
+
+def test_vcd_reader():
+    changes = model.read_vcd(CASES / "model_controller.vcd")
+    assert model.rising(changes["ref_d"]) == pytest.approx([10e-9, 30e-9])
+    assert model.value_at(changes["reg_rdata1"], 25e-9) == 0
+    assert model.value_at(changes["reg_rdata1"], 35e-9) == 1
+    assert model.value_at(changes["band0"], 5e-9) == -1
+    assert model.value_at(changes["band0"], 15e-9) == 1
+
+
+@pytest.mark.parametrize("name", ["model_controller_garbled.vcd", "no_such_file.vcd"])
+def test_vcd_reader_rejects_bad_files(name):
+    with pytest.raises(MeasurementError):
+        model.read_vcd(CASES / name)
+
+
+def test_register_sources():
+    text = model.register_sources([(5e-6, 0, 0b0100)], reset_release=200e-9, ref_first=10e-9, stop=10e-6)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert set(lines) >= {"vreg_write", "vreg_select0", "vreg_wdata2", "vreg_wdata3"}
+    # the write word is held over the reference edge at 5.01 us
+    assert "5.000010e-06 {vdd*1} 5.020000e-06 {vdd*1}" in lines["vreg_write"]
+    assert "{vdd*1}" in lines["vreg_wdata2"] and "{vdd*1}" not in lines["vreg_wdata3"]
+    with pytest.raises(BenchError):
+        model.register_sources([(5e-6, 0, 4), (5e-6, 0, 8)], 200e-9, 10e-9, 10e-6)
+    with pytest.raises(BenchError):
+        model.register_sources([(20e-6, 0, 4)], 200e-9, 10e-9, 10e-6)
+    with pytest.raises(BenchError):
+        model.register_sources([(100e-9, 0, 4)], 200e-9, 10e-9, 10e-6)
+
+
+def plan_fits(slope=0.59, unit=8e-6):
+    fits = model.Fits()
+    volts = np.array(model.PUMP_POINTS)
+    fits.put("pump", {code: (volts, np.full(volts.size, unit * (1 + code)), np.full(volts.size, unit * (1 + code)))
+                      for code in range(8)}, "test")
+    fits.put("tuning_corner_2", [math.log(900e6), slope, 0, 0], "test")
+    fits.put("r", 9.1e3, "test")
+    fits.put("c1", 36e-12, "test")
+    fits.put("c2", 3.6e-12, "test")
+    return fits
+
+
+def test_loop_point_matches_plan():
+    point = model.loop_point(plan_fits(), band=2, code=4, vctrl=0.9)
+    plan = loop_figures(ip=40e-6, kvco_per_n=0.59 * FREF, r=9.1e3, c1=36e-12, c2=3.6e-12)
+    assert point["ip"] == pytest.approx(40e-6)
+    assert point["bandwidth_hz"] == pytest.approx(plan["bandwidth_hz"], rel=1e-6)
+    assert point["bandwidth_hz"] == pytest.approx(2.507e6, rel=0.01)
+    assert point["phase_margin_deg"] == pytest.approx(56.4, abs=0.3)
+    # one code lower is 32 uA, a weaker loop
+    lower = model.loop_point(plan_fits(), band=2, code=3, vctrl=0.9)
+    assert lower["bandwidth_hz"] < point["bandwidth_hz"]
+
+
+def test_loop_point_needs_the_band_fit():
+    with pytest.raises(BenchError):
+        model.loop_point(plan_fits(), band=3, code=4, vctrl=1.0)
+
+
+def synthetic_run(codes, settle=0.4e-6):
+    hops = ((15, 10e-6), (18, 20e-6))
+    stop = 30e-6
+    time = np.arange(0, stop + 1e-9, 1e-9)
+    starts = [0.0, 10e-6, 20e-6]
+    ratios = [12, 15, 18]
+    vctrl = np.select([time < 10e-6, time < 20e-6], [0.7, 0.9], 1.0)
+    frequency = np.zeros_like(time)
+    for start, ratio in zip(starts, ratios):
+        inside = time >= start
+        frequency[inside] = ratio * FREF * (1 + 3000e-6 * np.exp(-(time[inside] - start) / settle))
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    changes = {
+        "reg_rdata1": [(0.0, 0), (5e-6, 1), (10.01e-6, 0), (13e-6, 1), (20.01e-6, 0), (23e-6, 1)],
+        "reg_rdata3": [(0.0, 0)],
+        "m_sel0": [(0.0, 0), (10.05e-6, 1), (20.05e-6, 0)],
+        "m_sel1": [(0.0, 0), (20.05e-6, 1)],
+        "band0": [(0.0, 1)],
+        "band1": [(0.0, 0), (10.05e-6, 1)],
+        "band2": [(0.0, 0)],
+    }
+    for bit in range(3):
+        changes[f"code{bit}"] = [(start + (0.05e-6 if start else 0), (code >> bit) & 1)
+                                 for start, code in zip(starts, codes)]
+    result = {"changes": changes, "time": time, "vctrl": vctrl, "phase": phase, "ref_first": 10e-9}
+    return result, hops, stop
+
+
+def synthetic_fits():
+    fits = plan_fits()
+    fits.put("tuning_corner_1", [math.log(700e6), 0.8, 0, 0], "test")
+    fits.put("tuning_corner_2", [math.log(900e6), 0.5, 0, 0], "test")
+    return fits
+
+
+class Corner:
+    corner = "tt"
+
+
+@pytest.mark.parametrize("codes", [(2, 4, 6), (6, 4, 2)])
+def test_summary_picks_least_and_greatest(codes):
+    fits = synthetic_fits()
+    result, hops, stop = synthetic_run(codes)
+    lines = model.summarise(Corner(), fits, result, hops, stop)
+    expected = [model.loop_point(fits, band, code, v) for band, code, v in zip((1, 2, 2), codes, (0.7, 0.9, 1.0))]
+    bandwidths = [point["bandwidth_hz"] / 1e6 for point in expected]
+    margins = [point["phase_margin_deg"] for point in expected]
+    assert len(set(np.round(bandwidths, 6))) == 3
+    assert lines["bandwidth_least_mhz"] == pytest.approx(min(bandwidths))
+    assert lines["bandwidth_greatest_mhz"] == pytest.approx(max(bandwidths))
+    assert lines["phase_margin_least_deg"] == pytest.approx(min(margins))
+    assert [lines["n12_code"], lines["n15_code"], lines["n18_code"]] == list(codes)
+    assert [lines["n12_band"], lines["n15_band"], lines["n18_band"]] == [1, 2, 2]
+    assert lines["n15_lock_declared_us"] == pytest.approx(13)
+    # 3000 ppm falling with 0.4 us reaches 100 ppm after 0.4 ln 30 = 1.36 us
+    assert lines["hop_settle_us"] == pytest.approx(0.4 * math.log(30), abs=0.03)
+
+
+def test_summary_fails_without_lock():
+    result, hops, stop = synthetic_run((2, 4, 6))
+    result["changes"]["reg_rdata1"] = [(0.0, 0), (5e-6, 1), (20.01e-6, 0)]
+    with pytest.raises(BenchError):
+        model.summarise(Corner(), synthetic_fits(), result, hops, stop)
+
+
+def test_summary_fails_on_calibration_failed():
+    result, hops, stop = synthetic_run((2, 4, 6))
+    result["changes"]["reg_rdata3"] = [(0.0, 0), (15e-6, 1)]
+    with pytest.raises(BenchError):
+        model.summarise(Corner(), synthetic_fits(), result, hops, stop)

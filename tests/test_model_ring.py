@@ -1,0 +1,62 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# band 2 runs at exp(c0) at 0.875 V, 10% faster cold and 10% slower hot
+DECK = """chril_ring_model at fixed inputs
+.option num_threads=1 method=trap
+.model ring_oscillator chril_ring_model(tau=1n vdd=1.8
++ b2_cold_c0={{log(1e9) + 0.1}} b2_cold_c1=0.7
++ b2_room_c0={{log(1e9)}} b2_room_c1=0.7
++ b2_hot_c0={{log(1e9) - 0.1}} b2_hot_c1=0.7)
+vctrl vctrl 0 {vctrl}
+vtemp temp 0 {temperature}
+vband2 band2 0 0
+vband1 band1 0 1.8
+vband0 band0 0 1.8
+venable enable 0 {enable}
+nring vctrl temp band2 band1 band0 enable out freq lag phase ring_oscillator
+.ic v(lag)={vctrl} v(phase)=0
+.control
+pre_osdi chril_ring_model.osdi
+tran 20p 50n 0 20p uic
+meas tran cycles find v(phase) at=50n
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("ring_model")
+    shutil.copy(ROOT / "model" / "chril_ring_model.va", path)
+    result = subprocess.run(["openvaf", "chril_ring_model.va"], cwd=path, capture_output=True, text=True)
+    assert (path / "chril_ring_model.osdi").is_file(), result.stdout + result.stderr
+    return path
+
+
+def frequency(folder, vctrl=0.875, temperature=27, enable=1.8):
+    (folder / "ring.sp").write_text(DECK.format(vctrl=vctrl, temperature=temperature, enable=enable))
+    result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == "cycles":
+            return float(fields[1]) / 50e-9
+    raise AssertionError(result.stdout + result.stderr)
+
+
+@pytest.mark.parametrize("temperature, expected", [(27, 1e9), (-40, 1e9 * math.exp(0.1)),
+                                                   (125, 1e9 * math.exp(-0.1)), (76, 1e9 * math.exp(-0.05))])
+def test_temperature_interpolates_band_fit(folder, temperature, expected):
+    assert frequency(folder, temperature=temperature) == pytest.approx(expected, rel=1e-4)
+
+
+def test_tuning_and_enable(folder):
+    # 0.1 V above the centre with c1 = 0.7 per volt
+    assert frequency(folder, vctrl=0.975) == pytest.approx(1e9 * math.exp(0.07), rel=1e-4)
+    assert frequency(folder, enable=0) == pytest.approx(0, abs=1e3)

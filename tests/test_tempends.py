@@ -1,0 +1,98 @@
+import math
+
+import pytest
+
+from chril import common, tempends
+from chril.common import BenchError
+
+# estimates at 900 MHz: band 0 at 1.32 V (out of the usable range), band 1 at 0.95 V, band 2 at 0.70 V
+COUNTS = {0: (600e6, 600e6 + 300e6 / 1.44), 1: (780e6, 780e6 + 120e6 / 0.7), 2: (860e6, 1060e6)}
+
+
+def test_band_nearest_the_centre_inside_the_range():
+    band, estimates = tempends.choose_band(COUNTS, 900e6)
+    assert estimates[0] == pytest.approx(1.32)
+    assert estimates[1] == pytest.approx(0.95)
+    assert estimates[2] == pytest.approx(0.70)
+    assert band == 1
+    reordered = {key: COUNTS[key] for key in (2, 1, 0)}
+    assert tempends.choose_band(reordered, 900e6)[0] == 1
+
+
+def test_band_choice_moves_with_the_target():
+    # 950 MHz: band 1 at 1.10 V and band 2 at 0.95 V
+    assert tempends.choose_band(COUNTS, 950e6)[0] == 2
+
+
+def test_no_usable_band_fails():
+    with pytest.raises(BenchError):
+        tempends.choose_band(COUNTS, 2e9)
+
+
+def test_falling_counts_fail():
+    with pytest.raises(BenchError):
+        tempends.choose_band({0: (700e6, 600e6)}, 650e6)
+
+
+def curve(vctrl):
+    return 400e6 * math.exp(0.6 * (vctrl - 0.4)) * (1 + 0.2 * (vctrl - 0.875) ** 2)
+
+
+def exact(target):
+    low, high = 0.0, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if curve(middle) < target else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("target", [420e6, 560e6, 700e6])
+def test_lock_vctrl_finds_the_known_answer(target):
+    calls = []
+
+    def frequency_at(vctrl):
+        calls.append(vctrl)
+        return curve(vctrl)
+
+    known = [(v, curve(v)) for v in tempends.FORCED]
+    vctrl = tempends.lock_vctrl(frequency_at, target, known)
+    assert vctrl == pytest.approx(exact(target), abs=0.004)
+    assert len(calls) <= 5
+
+
+def test_lock_vctrl_out_of_reach_fails():
+    def saturated(vctrl):
+        return 500e6 + 100e6 * math.tanh(vctrl)
+
+    known = [(v, saturated(v)) for v in tempends.FORCED]
+    with pytest.raises(BenchError):
+        tempends.lock_vctrl(saturated, 900e6, known)
+
+
+def test_run_crosses_the_temperature_ends(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    context = common.Context("tempends")
+
+    # 5% slower hot than cold at every band and vctrl
+    def tuning(band, vctrl, temperature):
+        return 420e6 * 1.3 ** band * math.exp(0.59 * (vctrl - 0.4)) * (0.95 if temperature > 0 else 1.0)
+
+    def fake_table(context, points, temperatures=None, bands=(0, 1, 2, 3)):
+        return {t: {b: [tuning(b, v, t) for v in points] for b in bands} for t in temperatures}
+
+    monkeypatch.setattr(tempends, "tuning_table", fake_table)
+    figures = tempends.run(context)
+    assert figures["band_n12_cold_to_hot"] == 0
+    # chosen cold at 0.6 + 0.5 * (600 - f(0.6)) / (f(1.1) - f(0.6)), used hot 5% slower
+    shift = math.log(1 / 0.95) / 0.59
+    cold_lock = 0.4 + math.log(600 / 420) / 0.59
+    assert figures["vctrl_n12_cold_to_hot_v"] == pytest.approx(cold_lock + shift, abs=0.004)
+    assert figures["vctrl_n12_hot_to_cold_v"] == pytest.approx(cold_lock, abs=0.004)
+    assert figures["vctrl_highest_v"] == max(value for key, value in figures.items()
+                                             if key.startswith("vctrl_n"))
+    assert figures["vctrl_lowest_v"] < figures["vctrl_highest_v"]
