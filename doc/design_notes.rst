@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while the blocks were first built, with its cause and the fix taken. Figures are from schematic simulations with junction areas and estimated wire loads.
+Each note records a design failure met while the blocks were built and brought to every corner, with its cause and the fix taken. Figures are from schematic simulations with junction areas and estimated wire loads.
 
 Bias
 ----
@@ -24,6 +24,18 @@ Ip·R drift from short output mirrors
 Replica sized through the mirror
    The replica was first sized from its top voltage over the output current, which folds in the mirror error. It is now the filter's own resistor unit (w=1.41 l=38.3).
 
+PTAT current read as a failed start
+   In the first cut ib_window fell to 3.4 µA at ss and −40 °C, which looked like a slow start. It was the PTAT current of a 5 µA output at −40 °C. ib_window is now two 5 µA units, 10 µA nominal, and its least current at that crossing is 7.0 µA.
+
+vref with the process spread of a resistor and mobility
+   vref was the beta-multiplier current through a resistor plus a Vbe, so it carried mobility and resistor spread and moved from 1.242 V at ss to 1.305 V at ff. It is now a ΔVbe bandgap that depends only on resistor ratios and Vbe, and reads 1.198 to 1.203 V at the three corners.
+
+Bandgap offset multiplied by its gain
+   The first bandgap (a 1:8 pnp pair and a small amplifier) gave a vref sigma of 16 mV in a 20-sample mismatch run, and vc_high reached 1.335 V, 5 mV inside its limit, because the amplifier's offset is multiplied by about 10 and the low-threshold pfet matches poorly. A 1:24 pair, a 40/8 input pair, 8/16 loads and 32/8 branch sources bring the sigma to 5 mV.
+
+Ladder load on the bandgap
+   The pump ladder's load on vref sets the bandgap's flat point and its level. Its units are 330 µm long, and the gain resistors were trimmed with that load in place.
+
 Window comparator and reference amplifier
 -----------------------------------------
 
@@ -39,6 +51,9 @@ Comparator hysteresis
 Feedback tap set for a 1.2 V reference
    The ladder was first tapped for a 1.2 V vref, while the bias settles at 1.27 V, its flattest point over temperature. That would have moved vc_high to about 1.36 V. The feedback tap is now 19 units up the ladder, which gives trips of 0.457 and 1.292 V with the real bias at tt.
 
+Ramp rate in the measured hysteresis
+   At the bench's 29 mV/µs ramp the comparator's delay adds about 7 mV to the measured hysteresis, which reads 18 to 23 mV. On a ramp five times slower it reads 13.7 mV at tt.
+
 Loop filter
 -----------
 
@@ -53,6 +68,9 @@ Ladder top switch
 
 Charge injection onto C1
    The low-threshold pfet's gate put 1.3 to 2 mV onto C1 when the standby switch opened. Half-size dummies on the C1 side bring it to 0.8 mV at tt.
+
+Forcing resistance over its limit at ss
+   With 800 Ω units in the vref ladder the forcing Thevenin resistance was 3012 Ω at ss, over the 3 kΩ limit. 700 Ω units give 2650 Ω, and the bottom unit is shortened by the enable switch's 17 Ω.
 
 Counter and output buffer
 -------------------------
@@ -82,7 +100,25 @@ Capture into divide-by-2
    Below about 0.9 times the free-running rate the divider fell into divide-by-2 after hold was released. Larger kicks widened only the upper lock edge, so Cd was offset to centre the lock range, which costs tracking: at band 2 the free-running rate sits about 18% below a third of the ring.
 
 Scale set for a stand-in bias
-   The divider was first sized for 300 µA per starving device from a stand-in bias, while the ring draws about 210 µA at band 2 and 1050 MHz. Driven by the ring at 1056 MHz and vctrl 1.0 V in its own bench it locked at divide-by-4. Inside the loop at tt, at 1051 MHz and 0.95 V, it divides by 3. The divider rows are pending until the scale and the bank grading follow the ring.
+   The divider was first sized for 300 µA per starving device from a stand-in bias, while the ring draws about 210 µA at band 2 and 1050 MHz. Driven by the ring at 1056 MHz and vctrl 1.0 V in its own bench it locked at divide-by-4. Inside the loop at tt, at 1051 MHz and 0.95 V, it divides by 3. The divider was then re-sized to the ring's measured starving current (notes below).
+
+Hysteresis that fell at ss
+   Behind the ring's own bias the first-cut divider's lock range sat 15 to 30% above the ring at ss, and it divided by 2 at −5%. A DC sweep showed the Schmitt trigger's hysteresis falling from 0.256 V at tt to 0.206 V at ss. The feedback pair is gone, and the hysteresis now comes from step capacitors, 12% of every part of Cd, driven by the state node, so the swing follows vdd.
+
+Fast at the top of band 3
+   At 1.35 V the ring's tuning flattens, and the divider ran about 25% fast at band 3 at tt. Two more inverters at l=0.3 before the switches let cd overshoot both thresholds, which stands in for the ring's own gate delay.
+
+Kick share
+   Raising the kick share from 5.5% to 13% gave the ff high edge 10% of margin. At 16% the whole range moved up and the ss low edge fell below 7.5%, so 13% was kept.
+
+Mirror copies near weak inversion
+   With the first sizes, two of five mismatch samples at tt fell to 3.75% of margin at 0.4 V, because the copies run near weak inversion there. The mirrors were doubled (pfet w=24, nfets 2 × 9.6, all at l=0.5) and Cd was scaled about 2.3 times to re-centre. The discharge switch is two w=3 devices, because an nfet of w=6 at l=0.15 falls in a bin with a negative u0 at ff and −40 °C.
+
+Schmitt trigger share of the ramp
+   The loop delay is now deliberately a large part of the period, so the trigger's share of the shortest ramp no longer bounds the design. Tracking is judged by the lock edges.
+
+Ring period moved by the running divider
+   With the first divider bench the running divider modulated the ring's period by ±2% from cycle to cycle through bias_p and bias_n (tt, band 2, 0.875 V). This was not measured again on the final divider.
 
 Phase detector and charge pump
 ------------------------------
@@ -101,6 +137,12 @@ Sink cascode too narrow
 
 Dummy-node follower at the range ends
    A low-threshold pfet input pair cannot follow vctrl to 1.35 V and an nfet pair cannot follow it to 0.4 V. The follower has both pairs driving one output.
+
+Edges scattered by the default charge tolerance
+   In the closed pump bench the time step skipped across behavioural and gate edges, so fb moved in jumps of up to 180 ps and the pulses varied from 167 to 252 ps. The default chgtol of 1e-14 C is larger than a gate's charge. The pump decks set trtol=1 and chgtol=1e-17.
+
+Sink cascode too narrow for code 7
+   At w=24 the sink cascode's gate-source voltage rose with the code and pulled the sinks 6% low at code 7, so up and down differed by 2.6% at tt and 3.3% at ff. A w=96 cascode held ±0.45% but its drain junction moved the static offset to −30 ps. A w=48 cascode (reference cascode w=12) holds 1.1% at every corner with the offset within ±7 ps.
 
 Ring
 ----
@@ -133,7 +175,37 @@ Kick on the filtered offset gate at enable
    The offset mirror was cut by a series switch in standby, so it fell out of saturation, and at each enable its gate charge moved the filtered node by 2.0 mV. That recovered through the 264 kΩ filter over about 0.66 µs and moved the ring by 0.16%, which the loop carried as about 8 ps of extra static error. The offset current is now steered into a dummy diode while enable is low, and the filtered node moves by less than 1 µV at enable.
 
 Offset current with a PTAT coefficient
-   With the bias's ib_ring rising about 2600 ppm/K, the ring's frequency at 0.4 V moves 44 to 50% from −40 to 125 °C, against the 10% row. A compensated offset current is needed and is not built yet (the row is pending).
+   With the bias's ib_ring rising about 2600 ppm/K, the first-cut ring's frequency at 0.4 V moved 44 to 50% from −40 to 125 °C, against the 10% row. The compensated offset below replaced it.
+
+Compensated offset current
+   The offset is now 10 µA of ib_ring (PTAT, still steered into the dummy diode in standby) plus a CTAT part made in the ring. Two low-density low-threshold diodes (w=160 l=1) set a gate near two Vgs, and a low-threshold follower puts about one Vgs across a res_high_po of l=28 (about 30 µA at tt), whose drain shares the V-to-I mirror. The drift from −40 to 125 °C fell from 44 to 50% to −3.8, +6.7 and −9.1% at tt, ss and ff.
+
+Follower switched off in standby
+   With the CTAT follower switched off in standby, bias_n took 13 ns to rise at enable. The follower stays on, its copy is sunk by the standby clamp, and the ring starts about 7 ns after enable.
+
+Band switches that hid part of each unit
+   At w=2 the band switches hid part of each unit near the top of the range at ss, which spread the steps from 1.33 to 1.42. They are w=4, and the steps are 1.22 to 1.29 at every corner.
+
+V-to-I out of headroom at ss
+   The V-to-I ran out of headroom at 1.71 V, so the ss bands spanned only 1.55 to 1.76. It is a low-threshold nfet of w=40 over a res_high_po of l=9, with a w=40 mirror and a w=8 foot switch, and the least overlap at ss went from 26.8 to 53.6%.
+
+Lowest band just outside the estimate window at ff
+   With the first compensated offset, tempends at ff found no band for 600 MHz when the band was chosen at 125 °C, because band 0's estimate was 0.435 V, below 0.45 V. The offset was cut by about 8%, which puts it at 0.483 V.
+
+Tuning flat at the top
+   Widening the V-to-I moved the flat region below 0.5 V, but the top still flattens, because the ring is limited there by its inverters rather than by its current (band 0 at tt rises only from 795 to 826 MHz between 1.2 and 1.35 V while the current rises 31%). A second V-to-I branch with a higher threshold made it worse, and doubling the starving widths sped the ring up evenly without changing the shape. The local slope still falls to 0.29 of the secant, so the trim's correction table carries the shape.
+
+Controller
+----------
+
+Standby timer not cleared
+   The standby timer was not cleared on entry, which made a standby exit take 20 µs. It is cleared.
+
+Detector released a cycle late
+   pfd_reset was released a cycle after hold. It now falls with hold, on the same reference edge.
+
+Recovery path of the fb request
+   The first request-launch scheme had a 10 ns recovery path from rst_n. The flop on the falling edge of ref now takes rst_n directly.
 
 Loop bring-up
 -------------
@@ -191,3 +263,21 @@ Figure names under a command bench
 
 Control-language expressions
    ngspice does not evaluate ``{vdd/2}`` in a ``meas`` inside ``.control``, so the first loop decks stopped with an invalid right-hand side. The decks pass the supply in with ``.csparam`` and compute the threshold as a vector.
+
+Divider latency in the model
+   adc_bridge passes an edge at the next time point, so the model's fb edges jittered by up to a step, about ±50 ppm of frequency a cycle. An RC of 200 Ω and 10 fF on the oscillator output makes the step control close in on every crossing, which leaves 0.8 to 2.3 ps rms.
+
+Pump source cost in the model
+   A pump source with a separate term for each code tripled the model's run time. One lookup on a single code-value node takes 3.3 s for each simulated µs at 1.05 GHz.
+
+Preset release on a ring edge
+   In the model the preset release fell on a ring edge, so the first fb edge came one ring cycle early. The release is moved to the middle of a ring cycle.
+
+Relock frequency from edges
+   The model's fb edges wobble by about ±6 ps, so a frequency from a four-cycle edge average read up to 80 ppm while locked. The relock bench takes frequency from the oscillator's phase node.
+
+First comparison of model and transistors
+   The first model-to-transistor comparison read 54.5%. With the deck's nominal 2 ns lead the first transistor error was only 0.65 ns, because the reworked divide-by-3 starts early, and the two rings started 0.46% apart at the same vctrl. The transistor reference now sits 2 ns ahead of the fitted first fb edge, and the model is rerun from the transistor loop's measured first error. The comparison then read 12.1% at tt.
+
+Search for the preset voltage
+   With the ladder at exactly 0.6 and 1.1 V the preset search kept the far ladder point as one end of its bracket and crept toward the target like regula falsi, missing 0.2% after four runs at ff. It now takes the secant through the two runs nearest the target, with at most six runs.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, and a second review of the plan added R9 to R14. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,64 +16,124 @@ The plan was reviewed before design work against the specification and its limit
      - A band was accepted only if its counts at the two forced voltages bracketed the target. At ss the top band never bracketed N = 21 and at ff the bottom band never bracketed N = 12, although the bands cover the range over 0.4 to 1.35 V.
      - serious
      - Each band's lock voltage is estimated from its two counts, and the band nearest 0.875 V among those between 0.45 and 1.30 V is taken. The bands are restated as 420 to 1615 MHz at tt.
-     - The loop bench applies this rule to the measured ring at each corner before it closes the loop (band 2 at tt, band 3 at ss, band 1 at ff for N = 21). Logic bench cases at ss and ff and the ring range rows are pending.
+     - The loop bench applies this rule to the measured ring at each corner. The model bench calibrates every ratio at tt, ss and ff with no calibration_failed, the logic bench does the same on the tt, ss and ff tuning tables, and the ring bench's range rows hold at every corner.
    * - R2
      - The gain trim held Ip·Kvco/N but not R, C or Ip, which all move over corners. With the trim error the ss loop reached 4.6 to 5.5 MHz bandwidth and the ff loop 47 to 49° phase margin.
      - serious
      - Ip is a fraction of vdd across a res_high_po replica of the filter R, so Ip·R holds over corner, temperature and supply. The trim estimates Kvco/N from (c₁ − c₀)/(c₁ + c₀). The filter is 9.1 kΩ, 36 pF and 3.6 pF.
-     - chril_bias makes ib_pump this way. The model bench's bandwidth and phase-margin rows with the code one step off are pending.
+     - chril_bias makes ib_pump from vref across the replica (R9). The model bench's bandwidth and phase-margin rows at every corner, also printed with the code one step low.
    * - R3
      - The ring's temperature budget allowed a 17% change from cold to hot, which moved vctrl by 0.27 V and pushed a band chosen hot out of range cold.
      - serious
      - At most 10% from −40 to 125 °C at fixed band and vctrl, at every process and supply corner, with compensated offset and V-to-I currents.
-     - Ring bench row ring_temperature_drift and the tempends bench, both pending.
+     - Ring bench row ring_temperature_drift and the tempends rows at tt, ss and ff (F2).
    * - R4
      - A drift request recalibrated all four ratios at the next standby exit (about 228 µs against the 2 µs relock), and drift could trip in normal service.
      - serious
      - Drift trips lie outside the normal excursion. A drift calibration measures only the current band and its neighbour for the selected ratio, and other ratios are marked.
-     - Relock bench and logic bench case, both pending.
+     - Relock bench (exit with no drift pending) and the logic bench's drift cases, which check the recalibration at the next exit and the re-arm rule.
    * - R5
      - Window thresholds from a ladder on vdd moved vc_high to 1.235 V at 1.71 V and 1.365 V at 1.89 V.
      - serious
      - Thresholds come from the bias's vref, which is flat over temperature and supply.
-     - Window rows at every corner, pending. See also S5.
+     - Window rows at every corner (F6).
    * - R6
      - With one enable the pump ran during forcing, and the free-running detector pushed current into the ladder, so the trim chose code 7 in place of 4.
      - serious
      - Separate pump_enable and ring_enable and a pfd_reset. The pump is off and the detector in reset whenever vctrl is forced.
-     - chril_analog has the separate enables. The logic bench assertion over every forcing window is pending.
+     - Logic bench case that checks the pump off and the detector in reset over every forcing window.
    * - R7
      - The ring's offset current reached the ring unfiltered, so bias noise alone gave 16 to 18 ps of jitter at ss against 15 ps.
      - serious
      - The offset current is filtered below 250 kHz. The filter sits on the offset branch only (see S1).
-     - Noise bench with and without the filter, pending.
+     - Noise bench with and without the filter, not built yet (listed in signoff/pending).
    * - R8
      - A ±15% lock range with ±10% tracking left a 3.5% margin against the 5% row, and small mirror copies had σ ≈ 4.3%.
      - serious
      - Lock range of at least ±22%, tracking within ±5%, mirror copies sized for σ ≤ 1.5%, and the divider runs to 1.05 times each corner's ring top.
-     - Divider bench rows and mismatch samples, pending.
+     - Divider bench rows divider_lock at every corner and divider_lock_mismatch (F1).
    * - S1
      - The 250 kHz filter on the starving gate is inside the loop, because vctrl reaches the ring only through that gate. A pole at 250 kHz under a 1.56 MHz crossover costs about 80° of phase, so the loop has no phase margin left and oscillates. A ring model fitted only to static tuning leaves the pole out.
      - serious
      - The filter acts on the ib_ring offset branch only, before it is summed with the V-to-I current, and that node stays biased in standby. The starving gate follows vctrl with no added pole.
-     - chril_ring is built this way and the transistor loop bench locks at tt, ss and ff. Measuring the vctrl-to-frequency pole for the model is pending.
+     - chril_ring is built this way and the transistor loop bench locks at tt, ss and ff. The model bench measures the vctrl-to-frequency pole with a vctrl step on the ring and carries it in the model.
    * - S2
      - The buffer could only follow ring_enable, which is high through calibration, so the tile saw a clock of about 1390 MHz at tt and 1810 MHz at ff for over 5 µs.
      - serious
      - chril_analog has a separate buffer_enable, and chril_buffer gates its input glitch-free with a latch that is transparent while the input is low. The controller must hold buffer_enable low through calibration and forcing and until the loop has settled.
-     - Buffer bench (enable toggled at arbitrary times, shortest high pulse). The controller rule and its logic bench case are pending.
+     - Buffer bench (enable toggled at arbitrary times, shortest high pulse), and the logic bench's cases for buffer_enable low from reset to lock, through every recalibration, and back within its fixed count after a clean standby exit.
    * - S3
      - In an end band at ff, 125 °C and 600 MHz the loop locks legally near 0.41 V, below the vc_low trip, so drift is set after every relock and every standby exit recalibrates.
      - moderate
-     - After a drift calibration that keeps the band, drift is re-armed for that ratio only once the comparator has cleared in lock there, and the estimate limits cover 0.4 to 1.35 V.
-     - Logic not built; the rule stands with the logic in ``signoff/pending``.
+     - After a drift calibration that keeps the band, drift is re-armed for that ratio only once the comparator has cleared in lock there. The estimate limits stay at 0.45 to 1.30 V (R9).
+     - Logic bench drift cases, which check that drift re-arms only once the comparator has cleared in lock.
    * - S4
      - The first calibration could count before the bias had started, so the slowest band's count was low and the trim kept code 0 in place of 4, with about 38° of phase margin at 600 MHz until the next calibration.
      - serious
      - The start-up sequencer waits after reset for the worst-case bias and ring-bias settling before the first count, and rst_n may be released only once vdd is in range.
-     - Logic not built; the rule stands with the logic in ``signoff/pending``. The bias start-up time is measured by the bias bench.
+     - The controller waits 500 reference cycles (10 µs) after reset before the first count, and the logic bench checks that no count comes earlier. vref settles within 3.7 µs of a 1 µs supply ramp at ss and −40 °C, the slowest case run.
    * - S5
      - A resistor ladder on a 1.2 V vref cannot make the 1.29 V vc_high threshold, and a bandgap-type reference raised to 1.3 V is no longer flat over temperature.
      - serious
      - chril_window raises vref to about 1.35 V with a transistor amplifier whose feedback ladder supplies both thresholds, with its headroom checked at 1.71 V and its offset counted in the ±30 mV.
-     - Window bench at tt. The window rows at every corner are pending.
+     - Window rows at every corner. The mismatch run of F6 included the amplifier.
+   * - F1
+     - The divide-by-3 was sized for a stand-in bias of ideal 300 µA sources, while the ring draws about 210 µA at band 2 and 1050 MHz. Driven at 1056 MHz it divided by 4, and its Schmitt trigger took 90 and 155 ps, above 10% of the shortest ramp.
+     - serious
+     - The divider is re-sized to the ring's measured starving current: its mirrors copy the ring's starving devices at l=0.5 (charge pfet w=24, two discharge nfets of 2 × 9.6), and Cd is scaled about 2.3 times to re-centre the lock range. The Schmitt trigger's hysteresis comes from step capacitors (12% of every part of Cd) so that it follows vdd, the kick is 13% of every part of Cd, and two more inverters before the switches stand in for the ring's gate delay. Tracking is judged by the lock edges.
+     - divider bench rows divider_lock and divider_lock_mismatch, with bias_p and bias_n from chril_ring at every band and at vctrl 0.4, 0.875 and 1.35 V, the injection swept by the lock-edge script.
+   * - F2
+     - With the bias's PTAT ib_ring the ring moved 44 to 50% from −40 to 125 °C at 0.4 V, against 10%.
+     - serious
+     - The ring's offset is 10 µA of ib_ring plus a CTAT current made in the ring from a low-threshold follower across a res_high_po. The drift is −3.8, +6.7 and −9.1% at tt, ss and ff. Its sign still differs between ss and ff, which the plan asked to avoid.
+     - ring bench row ring_temperature_drift; tempends rows temperature_ends_low and temperature_ends_high.
+   * - F3
+     - At ss the first-cut ring covered 296 to 1206 MHz with 26.8% least overlap, because the V-to-I ran out of headroom at 1.71 V and 125 °C, while ff reached 2274 MHz, which the divider must follow.
+     - serious
+     - The V-to-I is a low-threshold nfet of w=40 with a w=40 mirror, and the band switches are w=4. Spans are 1.86 to 2.32 and steps 1.22 to 1.29 at every corner, the ss top is 1134 MHz and the ff bottom 504 MHz.
+     - ring bench rows range_low, range_high and band_overlap at tt, ss and ff.
+   * - F4
+     - d(ln f)/dvctrl varied about 2:1 over 0.4 to 1.35 V, so the trim's two-point secant misjudged the gain at the lock voltage.
+     - moderate
+     - The model fits each band's measured tuning at the corner, and the model bench takes bandwidth and phase margin at each ratio's lock voltage with the local slope. The controller scales the trim target by a seven-entry table from the typical tuning shape (R11). The ring's local slope still falls to 0.29 of the secant near 1.3 V, against the 0.8 that R11 asked for.
+     - model bench rows bandwidth_low, bandwidth_high and phase_margin, taken at each ratio's lock voltage with the local slope.
+   * - F5
+     - The sign-off stage took 15 minutes quiet and 34 minutes with other simulations sharing the machine, with one bench, while this stage adds ten more benches, mismatch samples and a fault.
+     - moderate
+     - The loop bench sizes its transistor run from the model's settling at the corner (twice it plus eleven cycles, about 1 µs in place of 2 µs). Block benches batch their points in one ngspice deck with a .control loop. Each bench's minutes at each corner are recorded in the README from the CI run.
+     - CI time and each bench's minutes recorded in the README.
+   * - F6
+     - The window trips followed a vref that moved from 1.242 V at ss to 1.305 V at ff, so vc_high sat about 10 mV inside its 1.34 V limit at ff before any random offset.
+     - moderate
+     - vref now comes from a ΔVbe bandgap (1:24 pnp pair) that depends only on resistor ratios and Vbe. It reads 1.203, 1.199 and 1.198 V at tt, ss and ff, and moves under 0.6% from −40 to 125 °C. The comparator's loads went to l=2 for matching.
+     - window bench rows window_low and window_high at tt, ss and ff. A 20-sample fixed-seed mismatch run at tt, outside CI, gave vc_high from 1.285 to 1.313 V and vc_low from 0.447 to 0.466 V.
+   * - R9
+     - The forcing ladder hung from vdd, so at ss it forced 0.570 and 1.045 V while the estimate assumed 0.6 and 1.1 V, and the only band that reached 1050 MHz was rejected.
+     - serious
+     - chril_filter buffers vref and hangs a 12-unit ladder of 700 Ω from it, enabled only while forcing, with taps at 1/2 and 11/12 of vref. The pump's reference is 6/11 of vref across the replica of R, so Ip·R is 73.1, 72.6 and 73.5 mV at tt, ss and ff.
+     - `make filter CORNER=…` gives forced points of 0.601/1.102, 0.600/1.098 and 0.599/1.098 V at tt, ss and ff through at most 2.65 kΩ. The model bench calibrates every ratio at tt, ss and ff with no calibration_failed, and the logic bench does so on the tt, ss and ff tuning tables.
+   * - R10
+     - The end bands were aimed only 5% beyond the targets, while the ring may move 10% of either sign over temperature, so a band chosen hot at ss no longer reached 1050 MHz cold, and the end ratios locked inside the worst window trips.
+     - serious
+     - The end bands were re-sized (ss top 1134 MHz at 1.35 V, ff bottom 504 MHz at 0.4 V), and the compensated offset holds the drift within 10% at every corner. The drift keeps two signs (ring faster hot at ss, slower hot at ff), which the plan asked to avoid.
+     - ring bench prints the signed drift; tempends rows temperature_ends_low and temperature_ends_high; window rows; divider rows at ff.
+   * - R11
+     - The gain trim takes the secant between the forced points, which lies in the steep middle of a tuning curve that is flatter near its ends, so the ss bandwidth fell below 1.5 MHz and the ff phase margin below 50°.
+     - serious
+     - The controller scales the trim target by a seven-entry table (125 mV bins from 0.45 V) of the typical ring's secant over its local slope, clamped at about 2. The ring itself is not yet log-linear within ±20% (its local slope falls to 0.29 of the secant near 1.3 V), which stays open.
+     - model bench rows at every ratio and corner, also printed with the code one step low at ff N = 12 and ss N = 21; logic bench case trim_gain at tt, ss and ff.
+   * - R12
+     - buffer_enable rose only after four 32-cycle lock windows, so clk_out returned at least 2.62 µs after a standby exit.
+     - moderate
+     - On an exit with no drift pending, buffer_enable rises a fixed count (BUFFER_DELAY) of reference cycles after the pump is enabled.
+     - relock bench prints clk_out's return; logic bench case standby_buffer_return.
+   * - R13
+     - Standby leakage was planned at the corner's own temperature (−40 °C at ff), and the vctrl side was not counted.
+     - moderate
+     - The relock row runs at 125 °C with each corner's process and supply, and the droop deck parks all of chril_analog with every off switch that touches C1 or vctrl.
+     - relock bench at tt, ss and ff: C1 droop under 1.2 mV and vctrl-side droop under 25 mV over 100 µs.
+   * - R14
+     - The lock-edge search at 12 bias points with about 7 bisection runs an edge came to about 30 minutes a corner, and 4 core-hours with the mismatch samples.
+     - moderate
+     - The search tests ±5% first, then bounds each edge in at most three probes, stopping once an edge locks at 15%. Each round of probes is one ngspice deck with a .control loop, four decks a corner.
+     - divider bench minutes recorded in the README.
