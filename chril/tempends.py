@@ -1,4 +1,6 @@
 """Locked vctrl at one temperature end with the band that the controller chose at the other."""
+import math
+
 from chril import measure
 from chril.common import FREF, RATIOS, BenchError
 from chril.ring import COLD, HOT, tuning_table
@@ -24,11 +26,14 @@ def choose_band(counts, target):
     return band, estimates
 
 
-def lock_vctrl(frequency_at, target, known, tries=5):
+def lock_vctrl(frequency_at, target, known, tries=6):
     """vctrl where frequency_at(vctrl) meets target, by log-linear steps from the known (vctrl, f) points."""
     points = list(known)
     for _ in range(tries):
-        volts, frequencies = zip(*sorted(points))
+        # secant through the two points nearest the target, because a bracket that keeps a far
+        # forced point stalls like regula falsi on the curved tuning
+        nearest = sorted(points, key=lambda point: abs(math.log(point[1] / target)))[:2]
+        volts, frequencies = zip(*sorted(nearest))
         vctrl = measure.log_interpolate(volts, frequencies, target)
         vctrl = min(max(vctrl, SEARCH_LIMITS[0]), SEARCH_LIMITS[1])
         frequency = frequency_at(vctrl)

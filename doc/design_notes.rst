@@ -281,3 +281,6 @@ First comparison of model and transistors
 
 Search for the preset voltage
    With the ladder at exactly 0.6 and 1.1 V the preset search kept the far ladder point as one end of its bracket and crept toward the target like regula falsi, missing 0.2% after four runs at ff. It now takes the secant through the two runs nearest the target, with at most six runs.
+
+Search for the lock voltage at the other temperature end
+   In the first CI run the tempends bench failed at ss: for 750 MHz its search kept the forced 0.6 V point as one end of its bracket, reached 751.6 MHz (0.21% off, against 0.2%) and then crept away from the target for five runs. It now takes the secant through the two runs nearest the target, with at most six runs, as the loop bench's preset search does.

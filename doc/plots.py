@@ -1,10 +1,11 @@
-"""Makes the committed plots in doc/ from the tt runs.
+"""Makes the committed plots in doc/.
 
-ring_tuning.png: benches/ring_tt.sp, run here (schematic, tt).
+ring_tuning.png: model/tables/ring_{tt,ss,ff}.csv, schematic ring runs written by `make tables`.
 lock_transient.png: the waveform of `make loop` (schematic, tt), which must have been run first.
+cold_start.png: the model's controller run of `make bench-model CORNER=...` (CORNER, default tt),
+which must have been run first.
 """
-import re
-import subprocess
+import os
 import sys
 from pathlib import Path
 
@@ -15,39 +16,38 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from chril import measure  # noqa: E402
+from chril import measure, model  # noqa: E402
 
-FIGURE = re.compile(r"^ring\.f_b(\d)_v(\d)p(\d+)_mhz\s*=\s*([-+0-9.eE]+)")
+CORNER_STYLE = {"tt": "-", "ss": "--", "ff": ":"}
+
+
+def read_table(path):
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if len(rows) < 3 or not rows[0].startswith("vctrl,"):
+        raise SystemExit(f"{path}: not a tuning table")
+    data = np.array([[float(field) for field in row.split(",")] for row in rows[1:]])
+    return data[:, 0], data[:, 1:]
 
 
 def ring_tuning():
-    folder = ROOT / "build" / "plots"
-    folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / "ring_tt.sp")],
-                            cwd=folder, capture_output=True, text=True, check=True)
-    curves = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            band = int(match.group(1))
-            volts = float(f"{match.group(2)}.{match.group(3)}")
-            curves.setdefault(band, []).append((volts, float(match.group(4))))
-    if len(curves) != 4:
-        raise SystemExit(f"ring bench gave {len(curves)} bands, not 4")
-    figure, axis = plt.subplots(figsize=(5.5, 3.8), dpi=100)
-    for band, points in sorted(curves.items()):
-        points.sort()
-        axis.semilogy([v for v, _ in points], [f for _, f in points], "o-", label=f"band {band}")
+    figure, axis = plt.subplots(figsize=(5.5, 4.0), dpi=100)
+    for corner, style in CORNER_STYLE.items():
+        volts, bands = read_table(ROOT / "model" / "tables" / f"ring_{corner}.csv")
+        for band in range(bands.shape[1]):
+            axis.semilogy(volts, bands[:, band], style, color=f"C{band}",
+                          label=f"band {band}" if corner == "tt" else None)
+    for corner, style in CORNER_STYLE.items():
+        axis.plot([], [], style, color="0.3", label=corner)
     axis.axhspan(600, 1050, color="0.9", zorder=0)
-    ticks = [400, 600, 800, 1050, 1300, 1600]
+    ticks = [300, 600, 1050, 1500, 2200]
     axis.set_yticks(ticks)
     axis.set_yticklabels([str(t) for t in ticks])
     axis.minorticks_off()
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title("Ring tuning, schematic, tt (benches/ring_tt.sp)", fontsize=9)
+    axis.set_title("Ring tuning at tt, ss and ff, schematic (make tables)", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "ring_tuning.png")
 
@@ -74,6 +74,36 @@ def lock_transient():
     figure.savefig(ROOT / "doc" / "lock_transient.png")
 
 
+def staircase(changes, names, stop):
+    times = sorted({0.0, stop, *[t for name in names for t, _ in changes[name]]})
+    values = [sum(model.value_at(changes[name], t) << bit for bit, name in enumerate(names)) for t in times]
+    return np.array(times), np.array(values)
+
+
+def cold_start(corner):
+    folder = ROOT / "build" / "bench" / "model" / corner
+    changes = model.read_vcd(folder / "controller.vcd")
+    wave = measure.read_wrdata(folder / "controller.txt", ["vctrl"])
+    stop = float(wave["time"][-1])
+    band_times, thermometer = staircase(changes, ["band0", "band1", "band2"], stop)
+    code_times, code = staircase(changes, ["code0", "code1", "code2"], stop)
+    band = np.array([{0: 0, 1: 1, 3: 2, 7: 3}.get(int(value), -1) for value in thermometer])
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5.5, 5.0), dpi=100, sharex=True)
+    top.plot(wave["time"] * 1e6, wave["vctrl"], lw=0.6)
+    top.set_ylabel("vctrl (V)")
+    top.set_title(f"Model cold start at {corner}: calibration, lock and hops (make bench-model)", fontsize=9)
+    middle.step(band_times * 1e6, band, where="post")
+    middle.set_ylabel("band")
+    bottom.step(code_times * 1e6, code, where="post", color="C1")
+    bottom.set_ylabel("pump code")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "cold_start.png")
+
+
 if __name__ == "__main__":
     ring_tuning()
     lock_transient()
+    cold_start(os.environ.get("CORNER", "tt"))

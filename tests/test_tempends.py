@@ -1,3 +1,4 @@
+import numpy as np
 import math
 
 import pytest
@@ -96,3 +97,18 @@ def test_run_crosses_the_temperature_ends(tmp_path, monkeypatch):
     assert figures["vctrl_highest_v"] == max(value for key, value in figures.items()
                                              if key.startswith("vctrl_n"))
     assert figures["vctrl_lowest_v"] < figures["vctrl_highest_v"]
+
+
+def test_lock_vctrl_does_not_stall_on_a_flat_top():
+    # a flat top through three points of the ss run near 750 MHz
+    volts = np.array([0.6, 0.9497, 1.1])
+    logs = np.log([487.893e6, 751.559e6, 815.729e6])
+    coefficients = np.polyfit(volts, logs, 2)
+
+    def flat_top(vctrl):
+        return float(np.exp(np.polyval(coefficients, vctrl)))
+
+    known = [(v, flat_top(v)) for v in tempends.FORCED]
+    vctrl = tempends.lock_vctrl(flat_top, 750e6, known)
+    assert flat_top(vctrl) == pytest.approx(750e6, rel=tempends.TOLERANCE)
+    assert 0.9 < vctrl < 0.95

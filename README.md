@@ -2,6 +2,8 @@
 
 CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40 to 125 °C. A 50 MHz reference is compared with the feedback clock in a tri-state NAND phase-frequency detector, whose pulses steer a current-steering charge pump into a second-order passive filter. The filter voltage (vctrl) sets the current of a three-stage current-starved ring with a thermometer-coded band bank. The ring is divided by 3 in a relaxation injection-locked divider, whose mirrors copy the ring's starving current and whose capacitor is a scaled replica of the ring's band bank, so that its free-running rate tracks a third of the ring over band, vctrl and corner. A TSPC counter then divides by 4 to 7, giving N = 12, 15, 18 and 21 (600, 750, 900 and 1050 MHz). The ring also drives a CMOS output buffer into 0.5 pF.
 
+A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a buffered copy of vref, so calibration forces exactly 0.6 and 1.1 V at every supply, and the pump's unit current is a fraction of vref across a replica of the filter resistor, so Ip·R holds over corner and supply. The ring's offset current mixes the bias's PTAT current with a CTAT current made in the ring, which holds its temperature drift within 10%. The controller (`rtl/chril_control.sv`) calibrates the band and pump code of every ratio from fb counts at the two forced voltages, hops between ratios, parks the loop in standby and watches lock and drift.
+
 ```
  ref 50 MHz ──► PFD ──up/dn──► pump ──► vctrl ──► V-to-I + ring + band bank ──┬──► buffer ──► clk_out (0.5 pF)
                  ▲              ▲ code   │ R, C1, C2       │ bias_p/bias_n     │
@@ -13,62 +15,136 @@ CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40
 
 ## Results
 
-Every figure below comes from a schematic simulation (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads) at the typical corner (tt, 27 °C, 1.8 V) unless the row says otherwise. No block is drawn yet, so no figure comes from an extracted layout. The run column names the command that made the figure.
+Every transistor figure comes from a schematic simulation (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-| Figure | Value | Source | Run |
-|---|---|---|---|
-| Largest ref-to-fb error, last ten reference cycles, 1050 MHz | 3.9 ps | schematic, all nine blocks | `make loop` |
-| Settling from the start (initial error 3.86 ns) to 100 ps | 0.74 µs | schematic | `make loop` |
-| Mean absolute ref-to-fb offset in lock, no trim | 3.0 ps | schematic | `make loop` |
-| Supply power, locked at 1050 MHz into 0.5 pF | 4.43 mW | schematic | `make loop` |
-| Band and vctrl chosen for 1050 MHz (calibration rule) | band 2, 0.951 V | schematic | `make loop` |
-| Transistor loop run time for 2 µs of simulated time | 17 min | one ngspice thread | `make loop` |
-| Largest ref-to-fb error, last ten cycles, at tt, ss and ff | 3.8, 5.7 and 10.1 ps | schematic | `signoff run signoff/chril.toml` in CI |
-| Settling to 100 ps at tt, ss and ff | 0.76, 1.12 and 0.50 µs | schematic | `signoff run signoff/chril.toml` in CI |
-| Band and vctrl chosen at ss and ff | band 3 at 0.837 V, band 1 at 0.891 V | schematic | `signoff run signoff/chril.toml` in CI |
-| Supply power at ss and ff, 1050 MHz | 3.87 and 4.98 mW | schematic | `signoff run signoff/chril.toml` in CI |
-| Ring range, four bands, vctrl 0.4 to 1.35 V | 361 to 1646 MHz | schematic | `make bench-ring` |
-| Least overlap of adjacent bands | 46.5% | schematic | `make bench-ring` |
-| Detector pulses in lock, up and dn | 209 and 222 ps | schematic | `make bench-pump` |
-| Pump current at code 4 and up/down mismatch, 0.4 to 1.35 V | 38.1 µA, 0.64% | schematic | `make bench-pump` |
-| C1, C2, zero and pole of the filter | 36.0 pF, 3.6 pF, 0.481 MHz, 5.29 MHz | schematic | `make bench-filter` |
-| Window trips with the bias's vref | 0.457 V falling, 1.292 V rising | schematic | `make bench-window` |
-| vref and its change from −40 to 125 °C | 1.268 V, 0.28% | schematic | `make bench-bias` |
-| Least bias current 5 µs after 1 µs and 100 µs supply ramps | 4.97 µA (ib_window, 5 µA nominal) | schematic | `make bench-bias` |
-| Counter ratios for M = 4 to 7 at 350 and 600 MHz | exact | schematic | `make bench-counter` |
-| Buffer duty and power at 1050 MHz into 0.5 pF | 50.2%, 2.43 mW | schematic | `make bench-buffer` |
-| Behavioural loop: settling from 2 ns to 100 ps | 0.70 µs | model | `make model-seed` |
-| Linear loop: crossover, phase margin, closed-loop bandwidth | 1.56 MHz, 56.4°, 2.51 MHz | model equations | `python3 -m model.linear` |
+The table gives every row of the specification at tt, ss and ff from one run of `.ci/run` (`signoff run signoff/chril.toml`, mismatch rows at tt as the worst sample). In that run the tempends bench failed at ss, because its vctrl search stalled 0.21% from 750 MHz. The search was mended, and the tempends figures come from `make bench-tempends CORNER=…` run by hand at each corner afterwards. No circuit, model or logic changed after that run. The source column says whether the figure comes from the schematic or from the model fitted to schematic block runs.
 
-Rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons. Among them are the model's loop dynamics, jitter, the reference spur, and the controller logic.
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 337.6 | 244.6 | 503.9 | schematic | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1576.4 | 1130.4 | 2231.3 | schematic | ring |
+| band_overlap | ≥ 40% | 63.1 | 56.5 | 66.8 | schematic | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 3.7 | 7.1 | 9.1 | schematic | ring |
+| divider_lock, least margin | ≥ 5% | 5 | 5 | 5 | schematic | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (5 to 10) | | | schematic | divider |
+| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.694 | 0.636 | 0.525 | schematic | tempends, by hand |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.905 | 1.101 | 0.809 | schematic | tempends, by hand |
+| reference_spur | ≤ −32 dBc | −102.5 | −89.0 | −92.8 | schematic | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −98.8 (−111.0 to −98.8) | | | schematic | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.04 | 4.54 | 5.61 | schematic | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 44.9 | 17.2 | 13.6 | schematic | loop |
+| model_agreement, settling difference | ≤ 20% | 41.4 (missed) | 11.1 | 33.3 (missed) | model and schematic | loop |
+| bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
+| window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
+| window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.89 | 2.23 | 2.09 | model | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.81 | 3.51 | 3.11 | model | model |
+| phase_margin, least of four ratios | ≥ 50° | 55.4 | 52.7 | 53.4 | model | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.18 | 1.68 | 0.86 | model, droop from schematic | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.24 | 2.54 | model | model |
+| static_phase_error (stretch) | ≤ 50 ps | 35.2 | 16.1 | 11.6 | schematic | loop |
+| logic_bench, failed checks | 0 | 1 (missed) | | | model | logic |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
+| temperature_ramp | ≤ 1000 ps | not built | | | | |
+| jitter at ss | ≤ 15 ps | | not built | | | |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
 
-The transistor loop starts from the band and vctrl that the calibration rule picks from ring runs at the corner, with the reference placed 2 ns ahead of the expected first feedback edge. The divide-by-3 and counter start-up adds 1.86 ns, so the first measured error is 3.86 ns. The loop settles in well under a microsecond, so the run stops at 2 µs, which keeps the run near 17 minutes a corner on one thread. In CI the three corners run side by side and took 26 to 29 minutes each.
+Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The loop bench sizes its transistor run from the model's settling at the corner, so at tt it stops about 1.0 µs after the start, while the error still decays. This is why its last-ten-cycle error (44.9 ps) is larger than in a 2 µs run. The model settles faster than the transistors at tt (0.34 against 0.58 µs) and slower at ff (0.40 against 0.30 µs), which misses model_agreement at both.
+
+### Other figures
+
+| Figure | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|
+| Band chosen and preset vctrl at 1050 MHz | band 2, 0.882 V | band 3, 1.036 V | band 1, 0.750 V | schematic | loop bench in CI |
+| Settling from a 2 ns phase step to 100 ps, transistors and model | 0.58, 0.34 µs | 1.26, 1.12 µs | 0.30, 0.40 µs | schematic, model | loop bench in CI |
+| Forced points of the ladder | 0.601, 1.102 V | 0.600, 1.098 V | 0.599, 1.098 V | schematic | `make filter CORNER=…` |
+| Forcing source resistance, low and high point | 2183, 936 Ω | 2650, 1238 Ω | 1811, 628 Ω | schematic | `make filter CORNER=…` |
+| Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench by hand |
+| vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench by hand |
+| Detector pulses in lock, up and dn | 208, 216 ps | 257, 292 ps | 152, 178 ps | schematic | pump bench by hand |
+| Pump up/down mismatch, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench by hand |
+| C1 and vctrl-side droop over 100 µs at 125 °C | −0.39, −20.7 mV | −0.21, −17.9 mV | −0.59, −23.6 mV | schematic | relock bench in CI |
+| clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in CI |
+| Divide-by-3 power, and latency from hold release to out3 | 1.00 mW, 1.26 ns | 0.96 mW, 1.12 ns | 0.93 mW, 0.79 ns | schematic | divider bench by hand |
+| Ring spans and adjacent steps | 2.09 to 2.44, 1.25 to 1.26 | | | schematic | ring bench in CI |
+| Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.30 | 0.30 | schematic | ring bench |
+
+A 20-sample fixed-seed mismatch run of the window comparator with its vref, run once at tt outside CI (`signoff sim signoff/chril.toml window --samples 20`), gave vc_high from 1.285 to 1.313 V (σ 7.1 mV) and vc_low from 0.447 to 0.466 V (σ 5.3 mV), with a vref σ of 5.3 mV. The jitter budget is not built, so no random jitter or phase noise figure is given.
+
+### Plots
+
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt, from the loop bench's waveform in the CI run above. `doc/cold_start.png` shows the model's band, pump code and vctrl from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21, from `make bench-model CORNER=ss` run by hand. `make plots` remakes all three from those runs.
+
+### Crossings
+
+The crossings were run once outside CI for some blocks only: the bias's least current is 7.03 µA at ss and −40 °C, the window trips are 0.455 and 1.289 V at ss and −40 °C and 0.465 and 1.292 V at ff, 125 °C and 1.71 V, the forced points are 0.598 and 1.097 V and 0.600 and 1.099 V there, and the pump's spur is −105.0 dBc at ss and −40 °C and −84.7 dBc at ff, 125 °C and 1.71 V, where its static up/down mismatch reads 3.52% against the 3% target. Both passive corners keep the bias, filter and window inside every limit. The ring, tempends, divider, counter, buffer, model and loop benches have not been run at the crossings.
+
+### Bench minutes in CI
+
+Each figure is the wall time of one run on one ngspice thread, with eight runs side by side, from the CI run above. The whole of `.ci/run` took about 40 minutes, of which the sign-off's spec stage took 38.4 and the fault 0.6.
+
+| Bench | tt | ss | ff | Mismatch samples |
+|---|---|---|---|---|
+| loop (model, then transistors) | 13.8 | 21.2 | 16.0 | |
+| relock (droop, fit and model exit, at 125 °C) | 6.8 | 6.2 | 7.3 | |
+| model | 7.0 | 6.1 | 9.0 | |
+| pump | 4.9 | 6.4 | 5.6 | 4.7 to 5.4 each, 10 samples |
+| divider | 5.5 | 6.0 | 6.7 | 5.5 to 6.1 each, 5 samples |
+| ring | 6.7 | 6.3 | 9.4 | |
+| tempends | 7.9 | 4.8 (failed) | 8.0 | |
+| window | 0.2 | 0.2 | 0.2 | |
+| bias | 0.3 | 0.4 | 0.3 | |
+| logic | 0.6 | | | |
+| reset | under 0.1 | | | |
+
+## Controller
+
+`rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. The OpenROAD flow is not run yet. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref, rst_n | in | reference clock, asynchronous reset (release only once vdd is in range) |
+| fb | in | feedback divider output, counted in its own domain |
+| reg_select[1:0], reg_write, reg_wdata[7:0], reg_rdata[7:0] | in/out | register access in the ref domain |
+| vc_low, vc_high | in | window comparator, synchronised |
+| band[2:0], code[2:0], m_sel[1:0] | out | thermometer band, pump code, M − 4 |
+| pump_enable, ring_enable, buffer_enable, pfd_reset, hold, c1_connect, force_lo, force_hi | out | loop, standby and calibration switches |
+
+| reg_select | Register | Bits |
+|---|---|---|
+| 0 | control | 0 standby, 1 recalibrate (reads 1 while waiting), 3:2 ratio, 4 manual |
+| 1 | band | 1:0 band of the selected ratio, written only in manual |
+| 2 | pump | 2:0 code of the selected ratio, written only in manual |
+| 3 | status | 0 ready, 1 locked, 2 lost_lock (write 1 to clear), 3 calibration_failed, 4 drift, 5 vc_low, 6 vc_high |
+
+The controller waits 500 reference cycles (10 µs) after reset before its first count. Calibration forces each band to 0.6 and 1.1 V with the pump off and the detector in reset, counts fb over 256 reference cycles after a 2 µs settling wait, and ends about 73.5 µs after reset. Each ratio takes the band whose lock-voltage estimate lies nearest 0.875 V between 0.45 and 1.30 V, and the code whose (1 + code)·(c₁ − c₀)/(c₁ + c₀) lies nearest 0.733 scaled by a seven-entry table (125 mV bins from 0.45 V) taken from the typical ring's secant over its local slope. A standby exit with no drift pending raises buffer_enable 92 reference cycles after the pump is enabled, 1.90 µs after the exit, which the relock bench shows is after the loop has relocked at every corner (0.86 to 1.68 µs).
 
 ## Set-up
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, Verilator, Icarus Verilog, Yosys, OpenVAF and `signoff`, the project's sign-off tool. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 
 ```
 make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make bench-NAME` runs a block's testbench at tt (bias, pump, filter, ring, window, divide3, counter, buffer), `make model-seed` runs the behavioural loop, and `make plots` remakes the plots in `doc/` after `make loop`.
+`make bench-NAME CORNER=tt` runs one command bench by hand (ring, tempends, divider, pump, window, bias, model, relock, loop, logic, reset), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 34 minutes on one thread), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in `signoff/`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
+`.ci/run` checks for its tools, installs the Python packages, runs `make all` and `make test`, then `signoff run` on each configuration in `signoff/`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## What the sign-off configuration does not check
 
-The configuration `signoff/chril.toml` is of kind models, which judges the figures that the benches print but does not check that the corners are the specification's, that the blocks are transistors, or that a figure comes from a simulation. The project covers these three in its own tests. `tests/test_netlists.py` compares the corners of `chril/kit.py` with the locked corners, and checks that every leaf in `ip/` is built from kit transistors with junction areas, holds no ideal element, source or `m=` on an own subcircuit, and that `chril_analog` instantiates each leaf once. `tests/test_bench.py` checks that the loop bench's decks take the corner's header and netlist, and that a failed simulation stops the bench with an error in place of a figure.
+The configuration `signoff/chril.toml` is of kind models, which judges the figures that the benches print but does not check that the corners are the specification's, that the blocks are transistors, or that a figure comes from a simulation. The project covers these three in its own tests. `tests/test_netlists.py` compares the corners of `chril/kit.py` with the locked corners, and checks that every leaf in `ip/` is built from kit transistors with junction areas, holds no ideal element, source or `m=` on an own subcircuit, and that `chril_analog` instantiates each leaf once. `tests/test_bench.py` checks that the benches' decks take the corner's header and netlist, and that a failed simulation stops a bench with an error in place of a figure. Each bench's own tests check its measurement on cases with known answers, and that a missing, truncated or garbled input fails.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written subcircuit a block, and `chril_analog`, which only wires them |
-| `benches/` | plain ngspice testbenches, one a block at tt (`make bench-NAME`), and the decks that the loop bench runs |
-| `chril/` | corner headers, measurement code and the command benches (`python3 -m chril.bench NAME`) |
-| `model/` | the behavioural loop deck and the linear loop equations |
+| `rtl/` | the controller and its synthesis script |
+| `benches/` | plain ngspice testbenches and the decks that the command benches run |
+| `chril/` | corner headers, measurement code, and one module a command bench (`python3 -m chril.bench NAME`) |
+| `model/` | the behavioural loop (Verilog-A ring, XSPICE dividers and detector, d_cosim wrapper), the ring tuning tables and the linear loop equations |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review, design notes, plots and the script that makes them |
-| `tests/` | tests of the measurement code; `tests/cases/` holds the inputs that the project writes |
+| `tests/` | tests of the measurement code, the logic and reset testbenches, and the planted faults; `tests/cases/` holds the inputs that the project writes |
