@@ -147,7 +147,7 @@ def run(context):
     settled, _, errors = settling(reference, feedback)
 
     # the model again from the transistor loop's own first error
-    # the lead is corrected in a few runs, because the first up pulse also speeds the ring before fb arrives
+    # the phase lead is corrected in a few runs, because the first up pulse also speeds the ring before fb arrives
     lead = PHASE_LEAD
     model_errors = sizing_errors
     model_seconds = sizing["seconds"]

@@ -112,8 +112,36 @@ def test_settling_known_answer():
         model.settling_time(starts[:-1], frequencies, target)
 
 
-def test_vcd_reader():
-    changes = model.read_vcd(CASES / "model_controller.vcd")
+CONTROLLER_CHANGES = """\
+$date December 22, 2026 04:00:00 $end
+$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! ref_d $end
+$var wire 1 " reg_rdata1 $end
+$var wire 1 # band0 $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+x#
+$end
+#10000
+1!
+1#
+#20000
+0!
+#30000
+1!
+1"
+#40000
+0!
+"""
+
+
+def test_vcd_reader(tmp_path):
+    path = tmp_path / "controller.vcd"
+    path.write_text(CONTROLLER_CHANGES)
+    changes = model.read_vcd(path)
     assert model.rising(changes["ref_d"]) == pytest.approx([10e-9, 30e-9])
     assert model.value_at(changes["reg_rdata1"], 25e-9) == 0
     assert model.value_at(changes["reg_rdata1"], 35e-9) == 1
@@ -121,10 +149,16 @@ def test_vcd_reader():
     assert model.value_at(changes["band0"], 15e-9) == 1
 
 
-@pytest.mark.parametrize("name", ["model_controller_garbled.vcd", "no_such_file.vcd"])
-def test_vcd_reader_rejects_bad_files(name):
+def test_vcd_reader_rejects_a_garbled_time(tmp_path):
+    path = tmp_path / "garbled.vcd"
+    path.write_text(CONTROLLER_CHANGES.replace("#20000", "#2x000"))
     with pytest.raises(MeasurementError):
-        model.read_vcd(CASES / name)
+        model.read_vcd(path)
+
+
+def test_vcd_reader_rejects_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.read_vcd(tmp_path / "no_such_file.vcd")
 
 
 def test_register_sources():
