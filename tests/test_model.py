@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +8,6 @@ from chril.common import BenchError, FREF
 from chril.measure import MeasurementError
 from model.linear import loop_figures
 
-CASES = Path(__file__).parent / "cases"
 VOLTS = np.array(model.TUNING_POINTS)
 
 
