@@ -85,7 +85,7 @@ The plan was reviewed before design work against the specification and its limit
    * - F2
      - With the bias's PTAT ib_ring the ring moved 44 to 50% from −40 to 125 °C at 0.4 V, against 10%.
      - serious
-     - The ring's offset is 10 µA of ib_ring plus a CTAT current made in the ring from a low-threshold follower across a res_high_po. The drift is −3.8, +6.7 and −9.1% at tt, ss and ff. Its sign still differs between ss and ff, which the plan asked to avoid.
+     - The ring's offset is 10 µA of ib_ring plus a CTAT current made in the ring from a low-threshold follower across a res_high_po. The drift is 3.7, 7.1 and 9.1% at tt, ss and ff (CI run). Its sign still differs between ss and ff, which the plan asked to avoid. The CTAT part reaches the starving current without the 250 kHz filter, so its resistor and follower noise must enter the noise budget, and it keeps about 70 µA flowing in standby by its sizes (not simulated).
      - ring bench row ring_temperature_drift; tempends rows temperature_ends_low and temperature_ends_high.
    * - F3
      - At ss the first-cut ring covered 296 to 1206 MHz with 26.8% least overlap, because the V-to-I ran out of headroom at 1.71 V and 125 °C, while ff reached 2274 MHz, which the divider must follow.
