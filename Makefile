@@ -1,11 +1,11 @@
 PYTHON ?= python3
 CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
-BENCHES = ring tempends divider pump window bias model relock loop logic reset
+BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp logic reset
 CORNER ?= tt
 
-.PHONY: all kit rtl tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl layout crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
-all: kit rtl
+all: kit rtl layout
 
 kit:
 	$(PYTHON) -m chril.kit $(CORNERS)
@@ -14,6 +14,13 @@ rtl:
 	mkdir -p build/rtl
 	verilator --lint-only -Wall rtl/chril_control.sv
 	yosys -q -c rtl/synth.tcl -l build/rtl/synth.log
+
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/chril_divide3.py build/gds/chril_divide3.gds
+
+crossings: kit layout
+	$(PYTHON) crossings/run.py
 
 tables: kit
 	$(PYTHON) -m chril.tables
@@ -40,8 +47,9 @@ test: kit
 $(addprefix bench-,$(BENCHES)): bench-%: kit
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m chril.bench $*
 
-plots: kit
+plots: kit layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plot_layout.py
 
 signoff: kit
 	signoff run signoff/chril.toml

@@ -55,7 +55,7 @@ Cwire_dn_b dn_b 0 5f
 * tight charge tolerance, otherwise the time step skips across the gate edges
 .option method=trap num_threads=1 trtol=1 chgtol=1e-17
 .csparam supply={vdd}
-.tran 5p 66n 0 20p
+.tran 5p 50n 0 20p
 
 .control
 run

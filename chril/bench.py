@@ -11,8 +11,8 @@ import sys
 from chril.common import BenchError, Context
 from chril.measure import MeasurementError
 
-BENCHES = ("ring", "tempends", "divider", "pump", "window", "bias",
-           "model", "relock", "loop", "logic", "reset")
+BENCHES = ("ring", "tempends", "divider", "divide3", "pump", "window", "bias",
+           "model", "relock", "loop", "ramp", "logic", "reset")
 
 
 def main(argv):

@@ -179,8 +179,8 @@ def lock_probe(point, frequency):
             "vectors": "v(inject) v(out3) i(vdivider)"}
 
 
-def sweep(context, points, target=None):
-    """Ring frequency at each point, then both lock edges in PROBES rounds.
+def sweep(context, points, target=None, rounds=PROBES):
+    """Ring frequency at each point, then both lock edges in a number of rounds.
 
     With target (Hz), the first lock round also drives the point whose ring
     lies nearest it at exactly that frequency, for latency and power.
@@ -188,7 +188,7 @@ def sweep(context, points, target=None):
     seconds = ring_frequencies(context, points)
     threshold = context.vdd / 2
     extra = {}
-    for round_number in range(PROBES):
+    for round_number in range(rounds):
         probes, owners = [], []
         for point in points:
             for edge in (point.low, point.high):

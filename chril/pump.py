@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from chril import loop, measure, spur
-from chril.common import FREF, BenchError, run_ngspice, write_deck
+from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
 
 RATIO = 21
 LADDER = (0.6, 1.1)
@@ -15,10 +15,12 @@ C2 = 3.6e-12
 CHECK_POINTS = (0.4, 0.6, 0.875, 1.1, 1.35)
 VCTRL_RANGE = (0.4, 1.35)
 KVCO_STEP = 0.04
-SETTLE_DECAYS = 5
+# four decays leave the spur and offset within their scatter between neighbouring windows
+SETTLE_DECAYS = 4
 WINDOW_CYCLES = 20
 OFFSET_DRIFT_PS = 1.0
 MAX_POINTS = 8
+START_UP = 8e-9
 
 
 def code_bits(code):
@@ -105,10 +107,65 @@ def reset_pulse(context):
     return tuple(widths)
 
 
+def ladder_runs(ladder):
+    """Band, forced voltage and label of each ring run that the band rule needs."""
+    return [(band, volts, f"b{band}_{name}") for band in BANDS for name, volts in zip(("low", "high"), ladder)]
+
+
+def ring_file_frequency(path, threshold):
+    """Ring frequency from a ring deck's record, over the edges after the start-up."""
+    wave = measure.read_wrdata(path, ["v(ring_out)"])
+    edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], threshold)
+    edges = edges[edges > START_UP]
+    if edges.size < 4:
+        raise BenchError(f"{path.name}: {edges.size} ring edges after start-up, too few")
+    return measure.frequency(edges)
+
+
+def append_runs(text, runs, vdd):
+    """Ring deck text with more runs after its own, each at another band and vctrl."""
+    if text.count("\n.endc\n") != 1 or "\nwrdata ring.txt v(ring_out)\n" not in text:
+        raise BenchError("loop_ring.sp: no single control block writing ring.txt")
+    lines = []
+    for band, volts, label in runs:
+        for name, bit in zip(("vband2", "vband1", "vband0"), BANDS[band]):
+            lines.append(f"alter {name} dc = {bit * vdd:g}")
+        lines += [f"alter vctrl dc = {volts:.4f}", "destroy all", "run", f"wrdata ring_{label}.txt v(ring_out)"]
+    return text.replace("\n.endc\n", "\n" + "\n".join(lines) + "\n.endc\n")
+
+
+def ladder_counts(context, ladder):
+    """Frequency of every band at both forced voltages, as counts[band] = (f_low, f_high).
+
+    All runs share one ngspice process, so the ring and its loads are parsed once
+    (about a fifth of a separate run).
+    """
+    runs = ladder_runs(ladder)
+    for name in ["ring.txt"] + [f"ring_{label}.txt" for _, _, label in runs]:
+        (context.folder / name).unlink(missing_ok=True)
+    band, volts, _ = runs[0]
+    band2, band1, band0 = BANDS[band]
+    deck = write_deck(context, "loop_ring.sp", "ring_ladder.sp", {
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{volts:.4f}"})
+    deck.write_text(append_runs(deck.read_text(), runs[1:], context.vdd))
+    run_ngspice(deck)
+    first = deck.parent / "ring.txt"
+    if not first.is_file():
+        raise BenchError(f"{deck.name}: no ring.txt from the first run")
+    first.replace(deck.parent / f"ring_{runs[0][2]}.txt")
+
+    counts = {}
+    for band, _, label in runs:
+        frequency = ring_file_frequency(deck.parent / f"ring_{label}.txt", context.vdd / 2)
+        counts.setdefault(band, []).append(frequency)
+    return {band: tuple(pair) for band, pair in counts.items()}
+
+
 def ring_gain(context):
     """Band, lock voltage and local Kvco in Hz/V at 1050 MHz, with the counts the trim uses."""
     target = RATIO * FREF
-    band, _, counts = loop.choose_band(context, target, LADDER)
+    counts = ladder_counts(context, LADDER)
+    band, _ = loop.band_rule(counts, target)
     f_low, f_high = counts[band]
     estimate = measure.log_interpolate(LADDER, [f_low, f_high], target)
 
@@ -129,7 +186,7 @@ def ring_gain(context):
         raise BenchError(f"band {band}: frequency does not rise with vctrl near {vlock:.3f} V")
     kvco = target * math.log(points[high] / points[low]) / (high - low)
     return {"band": band, "vlock": vlock, "kvco": kvco, "f_low": f_low, "f_high": f_high,
-            "ring_runs": 8 + len(points)}
+            "ring_runs": 2 * len(counts) + len(points)}
 
 
 def settle_time(current, kvco):

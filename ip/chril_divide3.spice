@@ -44,23 +44,23 @@ XMt3 trigger cd trigger_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 XMt4 trigger_n cd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * state inverters
-XMsp state_b trigger vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the select gates and the delay pair
-XMsn state_b trigger vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrp state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrn state state_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsp state_b trigger vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the first cut (4/2), for the drawn wiring on state_b and the wider state inverter
+XMsn state_b trigger vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrp state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the first cut (2/1), for about 25 fF of drawn wiring on state ahead of the step driver
+XMrn state state_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * switch delay
 * four gate delays before the switches let cd overshoot both thresholds. The overshoot stands in for the ring's
 * own gate delay, so the divider follows the ring's flattening tuning at 1.35 V. With two stages it ran 25% fast
 * against the ring at band 3 and 1.35 V.
-XMdl1p delay_1 state_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the minimum length for a longer delay in little area
-XMdl1n delay_1 state_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdl2p delay_2 delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdl2n delay_2 delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMwp switch_drive_b delay_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwn switch_drive_b delay_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMvp switch_drive switch_drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the discharge switch gates
-XMvn switch_drive switch_drive_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdl1p delay_1 state_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length and twice the first cut's width (1/0.5 at l=0.3), which ran 2.5 times slower once drawn
+XMdl1n delay_1 state_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdl2p delay_2 delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdl2n delay_2 delay_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMwp switch_drive_b delay_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first cut (2/1), for about 10 fF of drawn wiring on switch_drive_b
+XMwn switch_drive_b delay_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvp switch_drive switch_drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the discharge switch gates and about 10 fF of drawn wiring, twice the first cut
+XMvn switch_drive switch_drive_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * charge gate, off while parked
 XMna1 charge_gate switch_drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same strength as the discharge side inverter
@@ -139,10 +139,11 @@ XMo7 out3 out3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timing capacitor
-* fixed part plus graded units, fitted to the ring's band steps at 0.4 and 1.35 V. Every part is split
-* 75:13:12 between ground, kick and step, and the fixed part's shares also cover about 110 fF of device load on cd.
-XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36
-XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=5.32 l=5.32
+* fixed part plus graded units, fitted to the ring's band steps at 0.4 and 1.35 V. Every unit is split
+* 75:13:12 between ground, kick and step. The fixed part's shares also cover the device load and the drawn
+* wiring on cd, so its ground share is trimmed for the layout.
+XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=6.90 l=6.90 $ first cut 10.36, which ran the drawn divider 10 to 20% slow at band 3
+XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 $ first cut 5.32, which left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic
 XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=13.53 l=13.53
 XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.63
 XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=11.52 l=11.52
@@ -184,15 +185,4 @@ XMstep1n step1 band1_b step vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMstep1p step1 band1 step vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMstep2n step2 band2_b step vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMstep2p step2 band2 step vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire
-Cwire_cd cd vss 5f
-Cwire_trigger trigger vss 2f
-Cwire_state state vss 3f
-Cwire_state_b state_b vss 2f
-Cwire_switch_drive switch_drive vss 3f
-Cwire_charge_gate charge_gate vss 3f
-Cwire_select select vss 2f
-Cwire_kick kick vss 4f
-Cwire_step step vss 4f
 .ends chril_divide3

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from chril import pump
-from chril.common import BenchError
+from chril.common import BANDS, BenchError
+from chril.measure import MeasurementError
 
 TARGET = 1050e6
 
@@ -13,6 +14,13 @@ def log_linear_ring(gain_per_volt, f_at_zero):
     def frequency(context, band, vctrl, label):
         return f_at_zero * (1.3 ** band) * math.exp(gain_per_volt * vctrl)
     return frequency
+
+
+def use_ring(monkeypatch, frequency):
+    def counts(context, ladder):
+        return {band: tuple(frequency(context, band, v, "") for v in ladder) for band in BANDS}
+    monkeypatch.setattr(pump, "ladder_counts", counts)
+    monkeypatch.setattr(pump.loop, "ring_frequency", frequency)
 
 
 def test_trim_picks_code_four_at_the_planned_gain():
@@ -38,12 +46,12 @@ def test_code_bits():
 
 def test_settling_follows_the_loop_gain():
     nominal = pump.settle_time(40e-6, 620e6)
-    assert nominal == pytest.approx(0.696e-6, rel=0.02)
+    assert nominal == pytest.approx(0.557e-6, rel=0.02)
     assert pump.settle_time(20e-6, 620e6) > 1.5 * nominal
 
 
 def test_ring_gain_on_a_log_linear_ring(monkeypatch):
-    monkeypatch.setattr(pump.loop, "ring_frequency", log_linear_ring(0.59, 250e6))
+    use_ring(monkeypatch, log_linear_ring(0.59, 250e6))
     gain = pump.ring_gain(context=None)
     band = gain["band"]
     vlock = math.log(TARGET / (250e6 * 1.3 ** band)) / 0.59
@@ -55,10 +63,83 @@ def test_ring_gain_on_a_log_linear_ring(monkeypatch):
 def test_ring_gain_takes_the_local_slope(monkeypatch):
     def curved(context, band, vctrl, label):
         return 300e6 * (1.3 ** band) * math.exp(0.4 * vctrl + 0.3 * vctrl**2)
-    monkeypatch.setattr(pump.loop, "ring_frequency", curved)
+    use_ring(monkeypatch, curved)
     gain = pump.ring_gain(context=None)
     local = TARGET * (0.4 + 0.6 * gain["vlock"])
     assert gain["kvco"] == pytest.approx(local, rel=0.01)
+
+
+def test_ladder_covers_every_band_at_both_points():
+    runs = pump.ladder_runs((0.6, 1.1))
+    assert [label for _, _, label in runs] == [f"b{b}_{n}" for b in range(4) for n in ("low", "high")]
+    assert runs[5] == (2, 1.1, "b2_high")
+
+
+RING_DECK = """ring
+.tran 10p 30n
+.control
+run
+wrdata ring.txt v(ring_out)
+.endc
+.end
+"""
+
+
+def test_later_runs_alter_band_and_vctrl():
+    text = pump.append_runs(RING_DECK, [(2, 1.1, "b2_high"), (0, 0.6, "b0_low")], 1.71)
+    body = text[text.index("wrdata ring.txt"):text.index(".endc")].splitlines()
+    assert body[1:7] == ["alter vband2 dc = 0", "alter vband1 dc = 1.71", "alter vband0 dc = 1.71",
+                         "alter vctrl dc = 1.1000", "destroy all", "run"]
+    assert body[7] == "wrdata ring_b2_high.txt v(ring_out)"
+    assert body[8:11] == ["alter vband2 dc = 0", "alter vband1 dc = 0", "alter vband0 dc = 0"]
+    assert body[-1] == "wrdata ring_b0_low.txt v(ring_out)"
+    assert text.endswith(".endc\n.end\n")
+
+
+def test_ring_deck_without_its_control_block_fails():
+    with pytest.raises(BenchError):
+        pump.append_runs(RING_DECK.replace("wrdata ring.txt", "wrdata other.txt"), [], 1.8)
+    with pytest.raises(BenchError):
+        pump.append_runs(RING_DECK + ".control\n.endc\n", [], 1.8)
+
+
+def ring_record(path, frequency, stop=30e-9, enable=1.1e-9, start_up=None):
+    time = np.arange(0, stop, 10e-12)
+    early = frequency if start_up is None else start_up
+    cycles = np.where(time < 8e-9, early * (time - enable), early * (8e-9 - enable) + frequency * (time - 8e-9))
+    wave = np.where(time > enable, 0.9 + 0.9 * np.sin(2 * np.pi * cycles), 0.0)
+    rows = [" time v(ring_out)"] + [f" {t:.15e} {v:.15e}" for t, v in zip(time, wave)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_ring_frequency_from_the_record(tmp_path):
+    path = ring_record(tmp_path / "ring_b1_low.txt", 1.05e9)
+    assert pump.ring_file_frequency(path, 0.9) == pytest.approx(1.05e9, rel=1e-4)
+    path = ring_record(tmp_path / "ring_b1_high.txt", 0.525e9)
+    assert pump.ring_file_frequency(path, 0.9) == pytest.approx(0.525e9, rel=1e-4)
+
+
+def test_start_up_is_left_out(tmp_path):
+    path = ring_record(tmp_path / "ring_b2_low.txt", 1.05e9, start_up=2.1e9)
+    assert pump.ring_file_frequency(path, 0.9) == pytest.approx(1.05e9, rel=1e-3)
+
+
+def test_ring_that_starts_late_fails(tmp_path):
+    path = ring_record(tmp_path / "ring_b0_low.txt", 1.05e9, stop=10e-9, enable=6e-9)
+    with pytest.raises(BenchError):
+        pump.ring_file_frequency(path, 0.9)
+
+
+def test_missing_or_garbled_ring_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        pump.ring_file_frequency(tmp_path / "ring_b3_high.txt", 0.9)
+    path = ring_record(tmp_path / "ring_b3_low.txt", 1.05e9)
+    rows = path.read_text().splitlines()
+    rows[1500] = rows[1500].replace("e", "x", 1)
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasurementError):
+        pump.ring_file_frequency(path, 0.9)
 
 
 LOG = """ Reference value :  0.00000e+00
