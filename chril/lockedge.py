@@ -9,9 +9,12 @@ from chril.common import BANDS, BenchError, run_ngspice, write_deck
 RELEASE = 6e-9
 HOLD_FALL = 100e-12
 # ring record by band, slow bands longer and coarser
-RING_STOP = {0: 28e-9, 1: 22e-9, 2: 18e-9, 3: 16e-9}
+RING_STOP = {0: 40e-9, 1: 32e-9, 2: 28e-9, 3: 26e-9}
 RING_STEP = {0: 16e-12, 1: 12e-12, 2: 9e-12, 3: 8e-12}
 RING_SETTLE = 6e-9
+# at ss and 0.4 V the ring starts about 10 ns after enable and its first periods are long
+START_EDGES = 2
+RING_EDGES = 4
 PULL_IN = 5
 WINDOW = 5
 TOLERANCE = 0.03
@@ -155,6 +158,15 @@ def run_round(context, name, probes, release):
     return tables, seconds
 
 
+def running_frequency(time, wave, threshold):
+    """Ring frequency from the edges after start-up, leaving out the first periods."""
+    edges = measure.rising_edges(time, wave, threshold)
+    edges = edges[edges > RING_SETTLE][START_EDGES:]
+    if edges.size < RING_EDGES:
+        raise measure.MeasurementError(f"{edges.size} ring edges after start-up, too few")
+    return measure.frequency(edges)
+
+
 def ring_frequencies(context, points):
     probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band],
                "stop": RING_STOP[p.band], "vectors": "v(inject) v(out3) v(ring_out)"} for p in points]
@@ -163,11 +175,10 @@ def ring_frequencies(context, points):
     for point, table in zip(points, tables):
         if "v(ring_out)" not in table:
             raise BenchError("ring round wrote no v(ring_out)")
-        edges = measure.rising_edges(table["time"], table["v(ring_out)"], context.vdd / 2)
-        edges = edges[edges > RING_SETTLE]
-        if edges.size < 4:
-            raise BenchError(f"{point.label}: {edges.size} ring edges after start-up, too few")
-        point.ring = measure.frequency(edges)
+        try:
+            point.ring = running_frequency(table["time"], table["v(ring_out)"], context.vdd / 2)
+        except measure.MeasurementError as error:
+            raise BenchError(f"{point.label}: {error}") from None
     return seconds
 
 

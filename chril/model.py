@@ -191,6 +191,213 @@ def divider_latency(ring, out3, fb, release, settle=4):
     return divide3, counter
 
 
+# tuning sweeps over temperature
+
+SWEEP_START = CENTRE
+SWEEP_HIGH = 1.4
+SWEEP_KNEE = 0.75
+SWEEP_LOW = 0.5
+SWEEP_RISE = 8e-9
+SWEEP_RATE = 0.075e9
+SWEEP_SLOW_RATE = 0.035e9
+SWEEP_DWELL = 1e-9
+# slow bands sweep for longer, so the slowest corner still gives enough edges
+SWEEP_STRETCH = {0: 1.6, 1: 1.25, 2: 1.0, 3: 1.0}
+SWEEP_RELEASE = 3e-9
+SWEEP_HOLD = 21e-9
+HOLD_STEP = 5e-12
+SWEEP_SKIP = 3
+SWEEP_TAUS = np.logspace(np.log10(0.2e-9), np.log10(5e-9), 65)
+SWEEP_GRID = 1e-12
+SWEEP_FIRST_STEP = 15e-12
+SWEEP_GROWTH = 1.35
+NEWTON_STEPS = 8
+
+
+def sweep_schedule(hold=None, stretch=1.0):
+    """vctrl PWL of one run and the time of its top.
+
+    A sweep is held through the ring's start-up, rises to SWEEP_HIGH and falls
+    to SWEEP_LOW, slower below SWEEP_KNEE, where the ring's lag grows, with its
+    rates divided by stretch. With hold (volts) the run stays there for
+    SWEEP_HOLD, long enough for the divider's latency.
+    """
+    if hold is not None:
+        return [(0.0, hold), (SWEEP_HOLD, hold)], SWEEP_HOLD / 2
+    top = SWEEP_RISE + (SWEEP_HIGH - SWEEP_START) / SWEEP_RATE * stretch
+    knee = top + (SWEEP_HIGH - SWEEP_KNEE) / SWEEP_RATE * stretch
+    bottom = knee + (SWEEP_KNEE - SWEEP_LOW) / SWEEP_SLOW_RATE * stretch
+    volts = [(0.0, SWEEP_START), (SWEEP_RISE, SWEEP_START), (top, SWEEP_HIGH), (knee, SWEEP_KNEE),
+             (bottom, SWEEP_LOW), (bottom + SWEEP_DWELL, SWEEP_LOW)]
+    return volts, top
+
+
+def lagged(time, points, tau):
+    """A PWL held at its first level before its first point, through a first-order lag of tau, at each time."""
+    time = np.asarray(time, dtype=float)
+    out = np.empty_like(time)
+    level = points[0][1]
+    before = time < points[0][0]
+    out[before] = level
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        slope = (v1 - v0) / (t1 - t0)
+        inside = (time >= t0) & (time < t1)
+        elapsed = time[inside] - t0
+        offset = level - v0 + slope * tau
+        out[inside] = v0 + slope * (elapsed - tau) + offset * np.exp(-elapsed / tau)
+        level = v1 - slope * tau + offset * math.exp(-(t1 - t0) / tau)
+    t_last, v_last = points[-1]
+    after = time >= t_last
+    out[after] = v_last + (level - v_last) * np.exp(-(time[after] - t_last) / tau)
+    return out
+
+
+def _phase_fit(edges, grid, x):
+    """Offset and ln f coefficients in powers of x for which the integral of f over grid meets edge j at cycle j."""
+    cycles = np.arange(edges.size, dtype=float)
+    middles = (edges[1:] + edges[:-1]) / 2
+    coefficients = np.polyfit(np.interp(middles, grid, x), -np.log(np.diff(edges)), 3)[::-1]
+    offset = 0.0
+    powers = np.vstack([x**k for k in range(4)])
+    steps = np.diff(grid)
+    for _ in range(NEWTON_STEPS):
+        weighted = powers * np.exp(coefficients @ powers)
+        integrals = np.concatenate([np.zeros((4, 1)), np.cumsum((weighted[:, 1:] + weighted[:, :-1]) / 2 * steps, axis=1)],
+                                   axis=1)
+        columns = [np.interp(edges, grid, row) for row in integrals]
+        residual = offset + columns[0] - cycles
+        matrix = np.column_stack([np.ones_like(edges)] + columns)
+        change, *_ = np.linalg.lstsq(matrix, -residual, rcond=None)
+        offset += change[0]
+        coefficients = coefficients + change[1:]
+    weighted = np.exp(coefficients @ powers)
+    phase = np.concatenate([[0.0], np.cumsum((weighted[1:] + weighted[:-1]) / 2 * steps)])
+    at_edges = offset + np.interp(edges, grid, phase)
+    # the divide-by-3 pulls alternate ring cycles, so the error is taken over three at a time
+    return coefficients, float(np.sum((at_edges - cycles)**2)), (at_edges[3:] - at_edges[:-3]) / 3 - 1
+
+
+def fit_sweep(edges, points, taus=SWEEP_TAUS, skip=SWEEP_SKIP):
+    """Tuning cubic of ln f in (lagged vctrl - 0.875), lag tau, worst error and lagged span of a ring under a vctrl PWL.
+
+    The lagged vctrl is the PWL through the oscillator model's own first-order
+    pole, and the fit makes the model's phase meet the ring's rising edges after
+    the first skip, which hold the start-up.
+    """
+    edges = np.asarray(edges, dtype=float)[skip:]
+    if edges.size < 10:
+        raise measure.MeasurementError(f"{edges.size} ring edges after the start-up, 10 needed")
+    grid = np.arange(edges[0], edges[-1] + SWEEP_GRID, SWEEP_GRID)
+
+    def trial(tau):
+        return (*_phase_fit(edges, grid, lagged(grid, points, tau) - CENTRE), tau)
+
+    trials = [trial(tau) for tau in taus]
+    index = min(range(len(trials)), key=lambda i: trials[i][1])
+    if index in (0, len(taus) - 1):
+        raise measure.MeasurementError(f"vctrl-to-frequency lag at the search limit ({taus[index]:.3g} s)")
+    # a parabola in log tau through the best grid point and its neighbours
+    logs = np.log(taus[index - 1:index + 2])
+    residuals = [trials[i][1] for i in range(index - 1, index + 2)]
+    curvature, slope, _ = np.polyfit(logs, residuals, 2)
+    best = trials[index]
+    if curvature > 0:
+        refined = trial(float(np.exp(-slope / (2 * curvature))))
+        best = min(best, refined, key=lambda entry: entry[1])
+    coefficients, _, errors, tau = best
+    span = lagged(edges, points, tau)
+    return ([float(c) for c in coefficients], float(tau), float(np.max(np.abs(errors))),
+            (float(np.min(span)), float(np.max(span))))
+
+
+def ring_to_out3(ring, out3, release, settle=2):
+    """Mean delay from a ring edge to the out3 edge that follows it, after settle out3 edges from release."""
+    ring, out3 = np.asarray(ring, dtype=float), np.asarray(out3, dtype=float)
+    late = out3[out3 > release][settle:]
+    if late.size < 3:
+        raise measure.MeasurementError(f"{late.size} settled out3 edges after hold release, 3 needed")
+    delays = np.array([edge - ring[ring < edge][-1] for edge in late if np.any(ring < edge)])
+    period = measure.period(ring[ring > release])
+    if delays.size < 3 or np.any(delays <= 0) or np.any(delays >= period):
+        raise measure.MeasurementError("ring-to-out3 delays are out of range")
+    return float(np.mean(delays))
+
+
+def counter_delay(out3, fb, release):
+    """Mean delay from the last out3 edge to each fb edge after release."""
+    out3, fb = np.asarray(out3, dtype=float), np.asarray(fb, dtype=float)
+    delays = [edge - out3[out3 < edge][-1] for edge in fb[fb > release] if np.any(out3 < edge)]
+    if not delays or min(delays) <= 0:
+        raise measure.MeasurementError(f"no fb edge with an out3 edge before it after {release * 1e9:.1f} ns")
+    return float(np.mean(delays))
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def sweeps(context, plan, label):
+    """Run fit_temperature.sp once for each (temperature, band, step, hold) in plan, each from its own operating point.
+
+    A run with hold (volts) keeps vctrl there and one without sweeps it. A step
+    of None follows the top frequency of the run before, SWEEP_GROWTH faster.
+    Returns each run's ring, out3 and fb edges and its vctrl points, in plan order.
+    """
+    threshold = context.vdd / 2
+    runs = [f"let sweep_step = {SWEEP_FIRST_STEP:.4e}"]
+    schedules = []
+    for index, (temperature, band, step, hold) in enumerate(plan):
+        volts, top = sweep_schedule(hold, SWEEP_STRETCH[band])
+        schedules.append(volts)
+        runs.append(f"option temp={temperature}")
+        runs += _band_lines(band, context.vdd)
+        runs.append(f"alter @vctrl[pwl] = [ {_pwl(volts)} ]")
+        if step is not None:
+            runs.append(f"let sweep_step = {step:.4e}")
+        runs += [f"tran $&sweep_step {volts[-1][0]:.4e} 0 $&sweep_step",
+                 f"wrdata {label}_{index}.txt v(ring_out) v(out3) v(fb)",
+                 "let top_first = 0",
+                 "let top_last = 0",
+                 f"meas tran top_first when v(ring_out)={threshold} rise=1 td={top:.4e}",
+                 f"meas tran top_last when v(ring_out)={threshold} rise=4 td={top:.4e}",
+                 f"let sweep_step = (top_last - top_first) / (3 * 50 * {SWEEP_GROWTH})",
+                 "destroy all"]
+    deck = _deck(context, "fit_temperature.sp", f"{label}.sp", {"hold_release": f"{SWEEP_RELEASE:.4e}"}, runs)
+    _, seconds = run_ngspice(deck)
+    records = []
+    for index, volts in enumerate(schedules):
+        wave = measure.read_wrdata(context.folder / f"{label}_{index}.txt", ["v(ring_out)", "v(out3)", "v(fb)"])
+        record = {name: measure.rising_edges(wave["time"], wave[f"v({name})"], threshold)
+                  for name in ("ring_out", "out3", "fb")}
+        record["volts"] = volts
+        records.append(record)
+    return records, seconds
+
+
+def sweep_fit(context, fits, plan, label):
+    """Run plan through sweeps and put each sweep's tuning, lag and counter latency, and each hold's divide-by-3 latency, into fits."""
+    records, seconds = sweeps(context, plan, label)
+    for (temperature, band, _, hold), record in zip(plan, records):
+        key = f"{temperature:g}_{band}"
+        where = f"{label}.sp at {temperature:g} C, band {band}"
+        if hold is None:
+            if np.any(record["fb"] > SWEEP_RELEASE):
+                counter = counter_delay(record["out3"], record["fb"], SWEEP_RELEASE)
+                fits.put(f"counter_latency_{key}", counter, f"{where}, out3 edge to fb edge, divide by 7")
+            coefficients, tau, error, span = fit_sweep(record["ring_out"], record["volts"])
+            fits.put(f"tuning_{key}", coefficients, f"{where}, vctrl swept {SWEEP_START} to {SWEEP_HIGH} to {SWEEP_LOW} V")
+            fits.put(f"tau_{key}", tau, where)
+            fits.put(f"tuning_error_{key}", error, f"{where}, worst error over three ring cycles")
+            fits.put(f"span_{key}", span, f"{where}, lagged vctrl reached")
+        else:
+            ring = record["ring_out"]
+            frequency = measure.frequency(ring[ring > SWEEP_HOLD / 2])
+            divide3 = ring_to_out3(ring, record["out3"], SWEEP_RELEASE)
+            fits.put(f"divide3_latency_{key}", divide3, f"{where}, vctrl held at {hold:.3f} V ({frequency / 1e6:.0f} MHz)")
+            fits.put(f"hold_frequency_{key}", frequency, f"{where}, vctrl held at {hold:.3f} V")
+    return seconds
+
+
 PUMP_POINTS = (0.4, 0.6, 0.875, 1.1, 1.35)
 
 
@@ -246,7 +453,13 @@ def fit(context, temperatures=None):
     fits.put("divide3_latency", divide3, "ring deck, ring edge to out3 edge")
     fits.put("counter_latency", counter, "ring deck, out3 edge to fb edge, divide by 7")
     fits.put("first_fb_cycles", ring["first_fb_cycles"], "ring deck, hold release to the first fb edge in ring cycles, divide by 21")
+    put_blocks(fits, blocks)
+    fits.put("fit_seconds", time.monotonic() - started, "wall time of the block decks")
+    return fits
 
+
+def put_blocks(fits, blocks):
+    """Pump, detector, window and filter fits from blocks_fit."""
     fits.put("pump", blocks["pump"], "chril.pump.pump_currents")
     up, dn = blocks["pulse"]
     fits.put("pulse", (up + dn) / 2, f"blocks deck, detector in lock (up {up * 1e12:.0f} ps, dn {dn * 1e12:.0f} ps)")
@@ -255,21 +468,27 @@ def fit(context, temperatures=None):
     fits.put("r", blocks["r"], "blocks deck, res_high_po w=1.41 l=38.3")
     fits.put("c1", blocks["c1"], "blocks deck, cap_mim_m3_1 as in chril_filter")
     fits.put("c2", blocks["c2"], "blocks deck, cap_mim_m3_1 as in chril_filter")
-    fits.put("fit_seconds", time.monotonic() - started, "wall time of the block decks")
-    return fits
 
 
 # model decks
 
 def _tuning_sets(fits):
-    """Coefficient set of each band at -40, 27 and 125 C, each the corner's own unless fitted."""
+    """Coefficient set of each band at -40, 27 and 125 C.
+
+    Each is the fit at that temperature, else the band's fit at the nearest
+    fitted temperature, else the corner's own.
+    """
     sets = {}
-    for name, key in zip(("cold", "room", "hot"), TEMPERATURES):
-        for band in BANDS:
-            found = fits.get(f"tuning_{key}_{band}") or fits.get(f"tuning_corner_{band}")
-            if found is None:
+    for band in BANDS:
+        fitted = [key for key in TEMPERATURES if f"tuning_{key}_{band}" in fits]
+        for name, key in zip(("cold", "room", "hot"), TEMPERATURES):
+            if fitted:
+                nearest = min(fitted, key=lambda other: abs(other - key))
+                sets[(name, band)] = fits[f"tuning_{nearest}_{band}"]
+            elif f"tuning_corner_{band}" in fits:
+                sets[(name, band)] = fits[f"tuning_corner_{band}"]
+            else:
                 raise BenchError(f"no tuning fit for band {band}")
-            sets[(name, band)] = found
     return sets
 
 
@@ -282,8 +501,10 @@ def write_model_files(context, fits, temperature):
     if result.returncode != 0 or not osdi.is_file():
         raise BenchError(f"openvaf failed on {source.name}: {result.stdout}{result.stderr}")
 
-    parameters = [f"tau={fits['ring_tau']:.6g}", f"vdd={context.vdd}",
-                  f"low={min(TUNING_POINTS)}", f"high={max(TUNING_POINTS)}"]
+    low, high = fits.get("tuning_span", (min(TUNING_POINTS), max(TUNING_POINTS)))
+    parameters = [f"tau={fits['ring_tau']:.6g}", f"vdd={context.vdd}", f"low={low:.4g}", f"high={high:.4g}"]
+    if "divider_delay_cold" in fits:
+        parameters += [f"delay_cold={fits['divider_delay_cold']:.6g}", f"delay_hot={fits['divider_delay_hot']:.6g}"]
     for (name, band), coefficients in _tuning_sets(fits).items():
         for k, value in enumerate(coefficients):
             parameters.append(f"b{band}_{name}_c{k}={value:.10g}")
@@ -491,8 +712,17 @@ def rising(changes):
 
 
 def controller(context, fits, writes=(), stop=100e-6, temperature=None, label="controller"):
-    """Run the model under the controller from reset with register writes (time, select, data); returns its signals."""
+    """Run the model under the controller from reset with register writes (time, select, data); returns its signals.
+
+    The temperature is a number in C, or a list of (time, C) points for a PWL.
+    """
     temperature = _corner_temperature(context) if temperature is None else temperature
+    points = None
+    if not isinstance(temperature, (int, float)):
+        points = list(temperature)
+        if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise BenchError("temperature points must be two or more, in time order")
+        temperature = points[0][1]
     write_model_files(context, fits, temperature)
     build_controller(context)
     reset_release = 200e-9
@@ -503,8 +733,13 @@ def controller(context, fits, writes=(), stop=100e-6, temperature=None, label="c
     deck = _deck(context, "controller.sp", f"{label}.sp", {
         "temperature": temperature, "reset_release": f"{reset_release:.6e}",
         "ref_first": f"{ref_first:.6e}", "stop": f"{stop:.6e}", "step": f"{step:.4e}"})
-    deck.write_text(deck.read_text().replace("controller.vcd", f"{label}.vcd").replace(
-        "wrdata controller.txt", f"wrdata {label}.txt"))
+    text = deck.read_text().replace("controller.vcd", f"{label}.vcd").replace("wrdata controller.txt", f"wrdata {label}.txt")
+    if points is not None:
+        source = "vtemp temp 0 {temperature}\n"
+        if source not in text:
+            raise BenchError("controller.sp has no vtemp line to drive")
+        text = text.replace(source, f"vtemp temp 0 pwl({_pwl(points)})\n")
+    deck.write_text(text)
     seconds = _run_deck(deck, label)
     changes = read_vcd(context.folder / f"{label}.vcd")
     wave = measure.read_wrdata(context.folder / f"{label}.txt", ["vctrl", "ring_phase"])

@@ -106,7 +106,7 @@ Hysteresis that fell at ss
    Behind the ring's own bias the first-cut divider's lock range sat 15 to 30% above the ring at ss, and it divided by 2 at −5%. A DC sweep showed the Schmitt trigger's hysteresis falling from 0.256 V at tt to 0.206 V at ss. The feedback pair is gone, and the hysteresis now comes from step capacitors, 12% of every part of Cd, driven by the state node, so the swing follows vdd.
 
 Fast at the top of band 3
-   At 1.35 V the ring's tuning flattens, and the divider ran about 25% fast at band 3 at tt. Two more inverters at l=0.3 before the switches let cd overshoot both thresholds, which stands in for the ring's own gate delay.
+   At 1.35 V the ring's tuning flattens, and the divider ran about 25% fast at band 3 at tt. Two more inverters before the switches let cd overshoot both thresholds, which stands in for the ring's own gate delay (first at l=0.3, now at l=0.15 for the drawn wiring).
 
 Kick share
    Raising the kick share from 5.5% to 13% gave the ff high edge 10% of margin. At 16% the whole range moved up and the ss low edge fell below 7.5%, so 13% was kept.
@@ -119,6 +119,24 @@ Schmitt trigger share of the ramp
 
 Ring period moved by the running divider
    With the first divider bench the running divider modulated the ring's period by ±2% from cycle to cycle through bias_p and bias_n (tt, band 2, 0.875 V). This was not measured again on the final divider.
+
+Drawn divider divided by 6
+   The first drawing put the pmos and nmos halves of each gate about 20 µm apart and every crossing at the left end of the rows, so each logic net carried 10 to 20 fF and the extraction held 779 fF of wiring. The trigger-to-switch delay grew from 0.27 to 0.9 ns, inject_b and select reached only 1.3 and 0.9 V, and at band 3 and tt the divider divided by 6. Removing the extracted capacitors on trigger, state, switch_drive, charge_gate and the delay nodes alone restored lock. The gates are now drawn in small interleaved groups with their crossings beside them, the diffusions are aligned at their top edge and the stub pitch is 0.34 µm. The wiring fell to 442 fF, and on cd from 116 to 52 fF.
+
+MIM plates over the routing channel
+   With the MIMs above the met2 channel, each coupling plate left floating at band 3 picked up 20 to 30 fF of wiring. The MIMs now stand in one line beyond the channel.
+
+Mirror finger width against the ring
+   Split into 4 µm pfet fingers, the charge mirror copied the ring's 20 µm starving pfet 30% high at 0.4 V, and 2.4 µm nfet fingers copied the ring's starving nfet 14% low, because narrow devices of the same length shift their threshold. Fingers of 8 µm (pfet, +7% at 0.4 V) and 4.8 µm (nfet, −5.6%) are used.
+
+Delay chain slower once drawn
+   The two l=0.3 delay inverters ran 2 to 2.5 times slower drawn, with 4 to 6 fF on each node and end diffusions of 0.535 µm against the 0.29 µm that the schematic assumed. The delay pair is now w=2/1 at l=0.15, and the state, switch and drive inverters are twice as wide, which brings the switch delay back to 0.31 and 0.28 ns against 0.27 ns in the schematic.
+
+Band 3 slow and narrow once drawn
+   With the extracted load on cd the divider ran 10 to 20% slow at band 3. Cd's fixed part was cut from w=l=10.36 to 6.9 µm, and the fixed kick part raised from 5.32 to 6.3 µm, because the narrower lock range of the drawn divider (10 to 20% at tt against 22% in the schematic) left the ss low edge near 5%. An intermediate cut of 7.2 µm gave 7.5, 11.25 and 6.25% at tt, ss and ff.
+
+MIM top plates under met4
+   Magic counts met4 over a MIM's top plate as coupling to met3, about 84 aF/µm² or 5% on each capacitor. The top plates are contacted along a 1.2 µm strip at their lower edge only.
 
 Phase detector and charge pump
 ------------------------------

@@ -13,6 +13,10 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     parameter real vdd = 1.8;
     parameter real sharpness = 40;
 
+    // change of the ring-to-fb latency from its room value at -40 and 125 C
+    parameter real delay_cold = 0;
+    parameter real delay_hot = 0;
+
     parameter real b0_cold_c0 = 20.0; parameter real b0_cold_c1 = 1.0; parameter real b0_cold_c2 = 0; parameter real b0_cold_c3 = 0;
     parameter real b0_room_c0 = 20.0; parameter real b0_room_c1 = 1.0; parameter real b0_room_c2 = 0; parameter real b0_room_c3 = 0;
     parameter real b0_hot_c0 = 20.0;  parameter real b0_hot_c1 = 1.0;  parameter real b0_hot_c2 = 0;  parameter real b0_hot_c3 = 0;
@@ -26,7 +30,7 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     parameter real b3_room_c0 = 20.9; parameter real b3_room_c1 = 1.0; parameter real b3_room_c2 = 0; parameter real b3_room_c3 = 0;
     parameter real b3_hot_c0 = 20.9;  parameter real b3_hot_c1 = 1.0;  parameter real b3_hot_c2 = 0;  parameter real b3_hot_c3 = 0;
 
-    real x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits;
+    real x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits, delay;
     real c0, c1, c2, c3;
 
     analog begin
@@ -86,7 +90,9 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
         // phase in cycles, started with uic and no leak
         I(phase) <+ 1e-12 * (ddt(V(phase)) - f);
 
-        V(out) <+ vdd / 2 * (1 + tanh(sharpness * sin(2 * `M_PI * V(phase))));
+        // XSPICE delays are fixed, so out lags the phase by the latency's change with temperature
+        delay = weight_cold * delay_cold + weight_hot * delay_hot;
+        V(out) <+ vdd / 2 * (1 + tanh(sharpness * sin(2 * `M_PI * (V(phase) - f * delay))));
         V(freq) <+ f * 1e-9;
     end
 endmodule

@@ -177,3 +177,33 @@ def test_swapped_columns_are_never_locked():
     table["v(inject)"], table["v(out3)"] = table["v(out3)"], table["v(inject)"]
     with pytest.raises(measure.MeasurementError):
         lockedge.locked(table, RELEASE, STOP, HALF)
+
+
+def ring_wave(starts_at, first_periods, period, stop, step=5e-12):
+    """A square ring output starting late with long first periods, then steady."""
+    edges = [starts_at]
+    for length in first_periods:
+        edges.append(edges[-1] + length)
+    while edges[-1] + period < stop:
+        edges.append(edges[-1] + period)
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + period / 2)] = 1.8
+    return time, wave
+
+
+def test_running_frequency_leaves_out_the_slow_start():
+    time, wave = ring_wave(11e-9, [3e-9, 2.6e-9], 2e-9, 28e-9)
+    assert lockedge.running_frequency(time, wave, 0.9) == pytest.approx(500e6, rel=2e-3)
+
+
+def test_running_frequency_of_a_fast_ring():
+    time, wave = ring_wave(5e-9, [], 0.5e-9, 26e-9, step=2e-12)
+    assert lockedge.running_frequency(time, wave, 0.9) == pytest.approx(2e9, rel=2e-3)
+
+
+def test_running_frequency_needs_enough_edges():
+    time, wave = ring_wave(11e-9, [3e-9], 2.5e-9, 18e-9)
+    with pytest.raises(measure.MeasurementError):
+        lockedge.running_frequency(time, wave, 0.9)

@@ -273,3 +273,106 @@ def test_summary_fails_on_calibration_failed():
     result["changes"]["reg_rdata3"] = [(0.0, 0), (15e-6, 1)]
     with pytest.raises(BenchError):
         model.summarise(Corner(), synthetic_fits(), result, hops, stop)
+
+
+def test_lag_of_a_step_and_a_ramp():
+    time = np.linspace(0, 20e-9, 2001)
+    step = [(0.0, 0.5), (5e-9, 0.5), (5.001e-9, 1.0), (20e-9, 1.0)]
+    lagged = model.lagged(time, step, 2e-9)
+    assert np.interp(5e-9 + 2e-9, time, lagged) == pytest.approx(1.0 - 0.5 * math.exp(-1), abs=2e-4)
+    assert np.interp(4e-9, time, lagged) == pytest.approx(0.5)
+    # a ramp of 0.1 V/ns lags by 0.1 V/ns times tau once settled
+    ramp = [(0.0, 0.5), (2e-9, 0.5), (20e-9, 2.3)]
+    assert np.interp(18e-9, time, model.lagged(time, ramp, 1e-9)) == pytest.approx(2.1 - 0.1, abs=1e-6)
+
+
+def sweep_edges(coefficients, tau, points, stop, step=0.1e-12):
+    """Rising edges of the model's oscillator under a vctrl PWL, integrated independently by small Euler steps."""
+    time = np.arange(0, stop, step)
+    vctrl = np.interp(time, *zip(*points))
+    lag = np.empty_like(time)
+    lag[0] = vctrl[0]
+    decay = math.exp(-step / tau)
+    for index in range(1, time.size):
+        lag[index] = vctrl[index - 1] + (lag[index - 1] - vctrl[index - 1]) * decay
+    phase = np.cumsum(model.tuning_frequency(coefficients, lag)) * step + 0.37
+    cycles = np.arange(1, math.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, time)
+
+
+@pytest.fixture(scope="module")
+def swept():
+    coefficients = [math.log(1.0e9), 0.9, -1.1, 0.6]
+    points, _ = model.sweep_schedule()
+    return coefficients, points, sweep_edges(coefficients, 1.3e-9, points, points[-1][0])
+
+
+def test_sweep_fit_recovers_tuning_and_lag(swept):
+    coefficients, points, edges = swept
+    fitted, tau, error, span = model.fit_sweep(edges, points)
+    assert tau == pytest.approx(1.3e-9, rel=0.05)
+    volts = np.linspace(0.6, 1.2, 7)
+    assert model.tuning_frequency(fitted, volts) == pytest.approx(model.tuning_frequency(coefficients, volts), rel=2e-3)
+    assert error < 2e-3
+    assert span[0] < 0.6 and span[1] > 1.25
+
+
+def test_sweep_fit_sees_a_doubled_lag(swept):
+    coefficients, points, _ = swept
+    edges = sweep_edges(coefficients, 2.6e-9, points, points[-1][0])
+    _, tau, _, _ = model.fit_sweep(edges, points)
+    assert tau == pytest.approx(2.6e-9, rel=0.05)
+
+
+def test_sweep_fit_needs_edges(swept):
+    _, points, edges = swept
+    with pytest.raises(MeasurementError):
+        model.fit_sweep(edges[:12], points)
+
+
+def test_sweep_schedules():
+    points, top = model.sweep_schedule()
+    times = [t for t, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert dict(points)[top] == model.SWEEP_HIGH
+    assert points[-1][1] == model.SWEEP_LOW
+    stretched, stretched_top = model.sweep_schedule(stretch=2.0)
+    assert stretched_top - model.SWEEP_RISE == pytest.approx(2 * (top - model.SWEEP_RISE))
+    assert stretched[-2][0] - model.SWEEP_RISE == pytest.approx(2 * (points[-2][0] - model.SWEEP_RISE))
+    held, _ = model.sweep_schedule(hold=0.9)
+    assert held == [(0.0, 0.9), (model.SWEEP_HOLD, 0.9)]
+
+
+def test_tuning_sets_fall_back_to_the_nearest_fit():
+    fits = model.Fits()
+    for band in range(4):
+        fits.put(f"tuning_-40_{band}", [20.0 + band, 1, 0, 0], "test")
+    fits.put("tuning_125_2", [21.0, 1, 0, 0], "test")
+    fits.put("tuning_27_2", [20.5, 1, 0, 0], "test")
+    sets = model._tuning_sets(fits)
+    assert sets[("hot", 0)] == [20.0, 1, 0, 0]
+    assert sets[("room", 3)] == [23.0, 1, 0, 0]
+    assert sets[("cold", 2)] == [22.0, 1, 0, 0]
+    assert sets[("room", 2)] == [20.5, 1, 0, 0]
+    assert sets[("hot", 2)] == [21.0, 1, 0, 0]
+    with pytest.raises(BenchError):
+        model._tuning_sets(model.Fits())
+
+
+def test_controller_rejects_unordered_temperature_points():
+    with pytest.raises(BenchError):
+        model.controller(None, model.Fits(), temperature=[(0.0, -40), (0.0, 125)])
+    with pytest.raises(BenchError):
+        model.controller(None, model.Fits(), temperature=[(0.0, -40)])
+
+
+def test_hold_latencies_known_answer():
+    ring = np.arange(0, 40) * 1e-9 + 4.8e-9
+    out3 = ring[1::3] + 0.47e-9
+    fb = out3[7::7] + 0.2e-9
+    assert model.ring_to_out3(ring, out3, release=3e-9) == pytest.approx(0.47e-9)
+    assert model.counter_delay(out3, fb, release=3e-9) == pytest.approx(0.2e-9)
+    with pytest.raises(MeasurementError):
+        model.ring_to_out3(ring, out3[:4], release=3e-9)
+    with pytest.raises(MeasurementError):
+        model.counter_delay(out3, fb[:0], release=3e-9)

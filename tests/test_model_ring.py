@@ -13,7 +13,7 @@ DECK = """chril_ring_model at fixed inputs
 .model ring_oscillator chril_ring_model(tau=1n vdd=1.8
 + b2_cold_c0={{log(1e9) + 0.1}} b2_cold_c1=0.7
 + b2_room_c0={{log(1e9)}} b2_room_c1=0.7
-+ b2_hot_c0={{log(1e9) - 0.1}} b2_hot_c1=0.7)
++ b2_hot_c0={{log(1e9) - 0.1}} b2_hot_c1=0.7 delay_hot={delay})
 vctrl vctrl 0 {vctrl}
 vtemp temp 0 {temperature}
 vband2 band2 0 0
@@ -24,8 +24,9 @@ nring vctrl temp band2 band1 band0 enable out freq lag phase ring_oscillator
 .ic v(lag)={vctrl} v(phase)=0
 .control
 pre_osdi chril_ring_model.osdi
-tran 20p 50n 0 20p uic
+tran 2p 50n 0 2p uic
 meas tran cycles find v(phase) at=50n
+meas tran after when v(out)=0.9 rise=1 td=10.3n
 .endc
 .end
 """
@@ -40,14 +41,21 @@ def folder(tmp_path_factory):
     return path
 
 
-def frequency(folder, vctrl=0.875, temperature=27, enable=1.8):
-    (folder / "ring.sp").write_text(DECK.format(vctrl=vctrl, temperature=temperature, enable=enable))
+def simulate(folder, vctrl=0.875, temperature=27, enable=1.8, delay=0):
+    (folder / "ring.sp").write_text(DECK.format(vctrl=vctrl, temperature=temperature, enable=enable, delay=delay))
     result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, capture_output=True, text=True)
+    values = {}
     for line in result.stdout.splitlines():
         fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() == "cycles":
-            return float(fields[1]) / 50e-9
-    raise AssertionError(result.stdout + result.stderr)
+        if len(fields) == 2 and fields[0].strip() in ("cycles", "after"):
+            values[fields[0].strip()] = float(fields[1].split()[0])
+    if "cycles" not in values:
+        raise AssertionError(result.stdout + result.stderr)
+    return values
+
+
+def frequency(folder, **inputs):
+    return simulate(folder, **inputs)["cycles"] / 50e-9
 
 
 @pytest.mark.parametrize("temperature, expected", [(27, 1e9), (-40, 1e9 * math.exp(0.1)),
@@ -60,3 +68,11 @@ def test_tuning_and_enable(folder):
     # 0.1 V above the centre with c1 = 0.7 per volt
     assert frequency(folder, vctrl=0.975) == pytest.approx(1e9 * math.exp(0.07), rel=1e-4)
     assert frequency(folder, enable=0) == pytest.approx(0, abs=1e3)
+
+
+@pytest.mark.parametrize("temperature, share", [(125, 1.0), (76, 0.5), (27, 0.0)])
+def test_latency_change_delays_out(folder, temperature, share):
+    # out lags the phase by the hot latency change, weighted like the tuning
+    plain = simulate(folder, temperature=temperature)["after"]
+    delayed = simulate(folder, temperature=temperature, delay=100e-12)["after"]
+    assert delayed - plain == pytest.approx(share * 100e-12, abs=1e-12)
