@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,14 +9,22 @@ from chril import model, ramp
 from chril.common import FREF, BenchError
 from chril.measure import MeasurementError
 
-CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import ramp_cases  # noqa: E402
 FIRST = (1e-6, 3e-6)
 SECOND = (4e-6, 6e-6)
 
 
 @pytest.fixture(scope="module")
-def record():
-    changes = model.read_vcd(CASES / "ramp_locked.vcd")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ramp_cases")
+    ramp_cases.main(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def record(cases):
+    changes = model.read_vcd(cases / "ramp_locked.vcd")
     return changes, model.rising(changes["ref_d"]), model.rising(changes["fb_d"])
 
 
@@ -75,19 +84,19 @@ def test_a_slipped_cycle_fails(record):
         ramp.ramp_errors(reference, slipped, *FIRST)
 
 
-def test_truncated_record_fails():
-    changes = model.read_vcd(CASES / "ramp_truncated.vcd")
+def test_truncated_record_fails(cases):
+    changes = model.read_vcd(cases / "ramp_truncated.vcd")
     reference, feedback = model.rising(changes["ref_d"]), model.rising(changes["fb_d"])
     ramp.ramp_errors(reference, feedback, *FIRST)
     with pytest.raises(MeasurementError):
         ramp.ramp_errors(reference, feedback, *SECOND)
 
 
-def test_garbled_and_missing_records_fail():
+def test_garbled_and_missing_records_fail(cases):
     with pytest.raises(MeasurementError):
-        model.read_vcd(CASES / "ramp_garbled.vcd")
+        model.read_vcd(cases / "ramp_garbled.vcd")
     with pytest.raises(MeasurementError):
-        model.read_vcd(CASES / "ramp_missing.vcd")
+        model.read_vcd(cases / "ramp_missing.vcd")
 
 
 def test_temperature_points():
@@ -127,6 +136,6 @@ def test_predicted_bands_follow_the_rule():
     assert ramp.predicted_bands(band_fits(frequencies), 21) == [2, 3]
 
 
-def test_reference_period_matches_the_case():
-    changes = model.read_vcd(CASES / "ramp_locked.vcd")
+def test_reference_period_matches_the_case(cases):
+    changes = model.read_vcd(cases / "ramp_locked.vcd")
     assert np.diff(model.rising(changes["ref_d"])) == pytest.approx(np.full(329, 1 / FREF))
