@@ -15,13 +15,21 @@ cring ring 0 10f
 aring [ring] [ring_d] to_digital
 
 * divide-by-3, high for two ring cycles
-.model divide3_flop d_dff(clk_delay={divide3_latency} set_delay={divide3_latency} reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
+.model divide3_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
 .model divide3_next0 d_lut(table_values="1100" rise_delay=1p fall_delay=1p input_load=1e-15)
 .model divide3_next1 d_lut(table_values="0100" rise_delay=1p fall_delay=1p input_load=1e-15)
 adivide3_lut0 [divide3_q0 divide3_q1] divide3_d0 divide3_next0
 adivide3_lut1 [divide3_q0 divide3_q1] divide3_d1 divide3_next1
 adivide3_q0 divide3_d0 ring_d null hold divide3_q0 null divide3_flop
 adivide3_q1 divide3_d1 ring_d null hold divide3_q1 null divide3_flop
+
+* the fitted latency can exceed a ring period at ss, which a flop's own clock delay drops,
+* so it is a line of four buffers, each shorter than out3's low time
+.model divide3_quarter d_buffer(rise_delay={divide3_latency/4 - 2.5p} fall_delay={divide3_latency/4 - 2.5p} input_load=1e-15)
+adivide3_line1 divide3_q0 divide3_line1 divide3_quarter
+adivide3_line2 divide3_line1 divide3_line2 divide3_quarter
+adivide3_line3 divide3_line2 divide3_line3 divide3_quarter
+adivide3_line4 divide3_line3 divide3_out divide3_quarter
 
 * counter, divide by 4 + m_sel, fb high in state 0
 * a smaller m_sel wraps the count at once, where the transistor counter waits for its terminal count
@@ -35,10 +43,10 @@ acounter_lut0 [counter_q0 counter_q1 counter_q2 m_sel0 m_sel1] counter_d0 counte
 acounter_lut1 [counter_q0 counter_q1 counter_q2 m_sel0 m_sel1] counter_d1 counter_next1
 acounter_lut2 [counter_q0 counter_q1 counter_q2 m_sel0 m_sel1] counter_d2 counter_next2
 acounter_lutfb [counter_q0 counter_q1 counter_q2 m_sel0 m_sel1] counter_dfb counter_fb
-acounter_q0 counter_d0 divide3_q0 null hold counter_q0 null counter_flop
-acounter_q1 counter_d1 divide3_q0 null hold counter_q1 null counter_flop
-acounter_q2 counter_d2 divide3_q0 null hold counter_q2 null counter_flop
-acounter_fb counter_dfb divide3_q0 null hold fb_d null fb_flop
+acounter_q0 counter_d0 divide3_out null hold counter_q0 null counter_flop
+acounter_q1 counter_d1 divide3_out null hold counter_q1 null counter_flop
+acounter_q2 counter_d2 divide3_out null hold counter_q2 null counter_flop
+acounter_fb counter_dfb divide3_out null hold fb_d null fb_flop
 
 * phase detector
 .model pfd_flop d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p ic=0)
