@@ -135,6 +135,12 @@ Delay chain slower once drawn
 Band 3 slow and narrow once drawn
    With the extracted load on cd the divider ran 10 to 20% slow at band 3. Cd's fixed part was cut from w=l=10.36 to 6.9 µm, and the fixed kick part raised from 5.32 to 6.3 µm, because the narrower lock range of the drawn divider (10 to 20% at tt against 22% in the schematic) left the ss low edge near 5%. An intermediate cut of 7.2 µm gave 7.5, 11.25 and 6.25% at tt, ss and ff.
 
+Bands 0 to 2 behind the ring at ff
+   Centred on band 0 at 0.4 V and band 3 at 1.35 V alone, the drawn divider kept only 1.25% at band 0 and 1.35 V at ff, and 3.75% in bands 1 and 2. The ring's band steps shrink with vctrl (band 3 over band 0 is 2.23 at 0.4 V and 1.92 at 1.35 V at tt, 2.18 and 1.80 at ff), faster than the divider's. Every band unit and its kick and step shares were cut to 0.78 of their area, chosen with single lock probes on an edited extraction (0.88 left band 2 below 7.5% at ff). The smaller plates shortened the wiring on cd, trigger and state by about 2 fF each, which ran band 3 about 5% fast at 1.35 V, so Cd's fixed part went from w=l=6.9 to 7.3 µm.
+
+Lock judged non-monotonic near an edge
+   At ff, band 0 and 1.35 V, one probe failed at +5% and locked at +7.5%, so a bisection near an edge can read low. The margins are read as lower bounds.
+
 MIM top plates under met4
    Magic counts met4 over a MIM's top plate as coupling to met3, about 84 aF/µm² or 5% on each capacitor. The top plates are contacted along a 1.2 µm strip at their lower edge only.
 
@@ -212,6 +218,24 @@ Lowest band just outside the estimate window at ff
 
 Tuning flat at the top
    Widening the V-to-I moved the flat region below 0.5 V, but the top still flattens, because the ring is limited there by its inverters rather than by its current (band 0 at tt rises only from 795 to 826 MHz between 1.2 and 1.35 V while the current rises 31%). A second V-to-I branch with a higher threshold made it worse, and doubling the starving widths sped the ring up evenly without changing the shape. The local slope still falls to 0.29 of the secant, so the trim's correction table carries the shape.
+
+Model
+-----
+
+Divider latency longer than a ring period
+   The drawn divider's latency from a ring edge to out3 is 1.10 ns at ss, longer than the 0.95 ns ring period at 1050 MHz. Carried as the clock delay of the model's divide-by-3 flops, it made them drop ring edges, and the model loop at ss never locked. The flops now switch 10 ps after the ring edge and the latency is a line of four buffers on out3.
+
+Ring lag that grows at low vctrl
+   The ramp bench fits each band from one vctrl sweep through a single-pole lag, but the ring's lag grows at low vctrl, so the sweep read up to 2 to 4% high at 0.65 V against the static table. A slower descent below 0.75 V brings this to 1.4 to 1.7%. At 27 °C the sweeps agree with the static table within ±0.5% from 0.8 to 1.25 V.
+
+Latency read from the step size
+   At a 15 ps step the divide-by-3 latency read about 60 ps longer than at 5 ps (535 against 471 ps), so the ramp bench's latency holds run at 5 ps.
+
+All bands in one sweep
+   Sweeping all four bands in one run put band 2 1.3% low at 0.95 V. Each band now runs from its own operating point. The cause was not isolated.
+
+Tracking error against ramp rate
+   At 16.5 °C/µs the ss error at N = 12 reached 803 ps against 412 ps at 8.25 °C/µs, because the error that follows a ramp grows with its rate and code 1 gives that ratio its lowest loop gain. The bench ramps at 8.25 °C/µs.
 
 Controller
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, and a second review of the plan added R9 to R14. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, and the drawing of the divide-by-3 with its extraction into the loop added D1 to D6. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,29 @@ The plan was reviewed before design work against the specification and its limit
      - moderate
      - The search tests ±5% first, then bounds each edge in at most three probes, stopping once an edge locks at 15%. Each round of probes is one ngspice deck with a .control loop, four decks a corner.
      - divider bench minutes recorded in the README.
+   * - D1
+     - The first drawing of the divide-by-3 put each gate's pmos and nmos halves about 20 µm apart and carried 779 fF of wiring. The trigger-to-switch delay grew from 0.27 to 0.9 ns and the extracted divider divided by 6 at band 3 and tt.
+     - serious
+     - Gates drawn in small interleaved groups with their crossings beside them, 442 fF of wiring (52 fF on cd), state and switch inverters twice as wide, the delay pair at minimum length, and Cd's fixed part trimmed for the drawn load on cd.
+     - divide3 bench (divider_lock_drawn) in ``signoff/chril_divide3.toml`` at tt, ss and ff; divider bench on the extracted divider in ``signoff/chril.toml``.
+   * - D2
+     - Centred only on band 0 at 0.4 V and band 3 at 1.35 V, the drawn divider kept 8.75% there at ff but only 1.25% at band 0 and 1.35 V, because the ring's band steps shrink faster with vctrl than the divider's.
+     - serious
+     - Every band unit and its kick and step shares cut to 0.78 of their area, and Cd's fixed part set to w=l=7.3 µm to re-centre band 3 at 1.35 V.
+     - divider bench, all twelve points at tt, ss and ff on the extracted layout, and its five mismatch samples at tt.
+   * - D3
+     - At ss the drawn divider's latency from a ring edge to out3 is 1.10 ns, longer than the ring's 0.95 ns period at 1050 MHz. The model's divide-by-3 flop, which carried the latency as its clock delay, then dropped ring edges, and the model loop at ss never locked.
+     - serious
+     - The flops switch 10 ps after the ring edge and the latency is a line of four buffers on out3, each shorter than out3's low time.
+     - loop, model, relock and ramp benches at ss.
+   * - D4
+     - At ss and 0.4 V the ring starts about 10 ns after enable, and the lock-edge search took its frequency from edges that included the slow first periods, or found too few edges in band 2 and 3.
+     - moderate
+     - Longer ring records, and the first two edges after start-up are left out.
+     - tests/test_lockedge.py (a late start with long first periods); divider bench at ss.
+   * - D5
+     - The model held one temperature, while the ring moves up to 9% from −40 to 125 °C, so tracking of a temperature change in lock, and whether it trips the drift detector, was never shown.
+     - moderate
+     - The ramp bench fits the ring at −40, 27 and 125 °C and the divider latencies at each, carries temperature as a node, and ramps the whole range in 20 µs in lock at N = 21 and N = 12 with the controller in the loop. At twice that rate the ss error at N = 12 grew from 412 to 803 ps, because code 1 gives that ratio its lowest loop gain.
+     - ramp bench (temperature_ramp) at tt, ss and ff.
+

@@ -121,16 +121,16 @@ The controller waits 500 reference cycles (10 µs) after reset before its first 
 
 ## Set-up
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, Verilator, Icarus Verilog, Yosys, OpenVAF and `signoff`, the project's sign-off tool. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (the layout script uses the klayout module), Verilator, Icarus Verilog, Yosys, OpenVAF, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction) and `signoff`, the project's sign-off tool. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 
 ```
 make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make bench-NAME CORNER=tt` runs one command bench by hand (ring, tempends, divider, pump, window, bias, model, relock, loop, logic, reset), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 34 minutes on one thread), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench by hand on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 34 minutes on one thread), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
-`.ci/run` checks for its tools, installs the Python packages, runs `make all` and `make test`, then `signoff run` on each configuration in `signoff/`. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
+`.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## What the sign-off configuration does not check
 
@@ -145,6 +145,8 @@ The configuration `signoff/chril.toml` is of kind models, which judges the figur
 | `benches/` | plain ngspice testbenches and the decks that the command benches run |
 | `chril/` | corner headers, measurement code, and one module a command bench (`python3 -m chril.bench NAME`) |
 | `model/` | the behavioural loop (Verilog-A ring, XSPICE dividers and detector, d_cosim wrapper), the ring tuning tables and the linear loop equations |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review, design notes, plots and the script that makes them |
+| `layout/` | the klayout.db script that draws the divide-by-3 |
+| `crossings/` | the crossing configurations and their runner, outside CI |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `doc/` | design review, design notes, plots and the scripts that make them |
 | `tests/` | tests of the measurement code, the logic and reset testbenches, and the planted faults; `tests/cases/` holds the inputs that the project writes |
