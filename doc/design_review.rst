@@ -163,3 +163,8 @@ The plan was reviewed before design work against the specification and its limit
      - The ramp bench fits the ring at −40, 27 and 125 °C and the divider latencies at each, carries temperature as a node, and ramps the whole range in 20 µs in lock at N = 21 and N = 12 with the controller in the loop. At twice that rate the ss error at N = 12 grew from 412 to 803 ps, because code 1 gives that ratio its lowest loop gain.
      - ramp bench (temperature_ramp) at tt, ss and ff.
 
+   * - D6
+     - At the crossings the tempends bench failed at ff and 125 °C (its 600 MHz search at −40 °C stopped 0.21% from the target against a 0.2% tolerance), and the pump's up/down mismatch at ff, 125 °C and 1.71 V reached 3.54% against the 3% target, with the sinks near triode under the shared cascode.
+     - moderate
+     - None yet. Both stay open in ``signoff/pending``; the tempends search needs a tolerance that its frequency reading can resolve, and the pump's reference cascode would have to follow the code. The spur at that crossing is −84.2 dBc against −32 dBc.
+     - ``make crossings`` (tempends and pump at ff_hot), not run by CI.

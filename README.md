@@ -15,9 +15,9 @@ A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a
 
 ## Results
 
-Every transistor figure comes from a schematic simulation (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
+The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). A figure marked extracted comes from a run with the drawn divider, and schematic marks a run with no divider or with the other blocks alone. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives every row of the specification at tt, ss and ff from one run of `.ci/run` (`signoff run signoff/chril.toml`, mismatch rows at tt as the worst sample). In that run the tempends bench failed at ss, because its vctrl search stalled 0.21% from 750 MHz. The search was mended, and the tempends figures come from `make bench-tempends CORNER=…` run by hand at each corner afterwards. No circuit, model or logic changed after that run. The source column says whether the figure comes from the schematic or from the model fitted to schematic block runs.
+The table gives the rows from the last complete run of `.ci/run`, which simulated the schematic divide-by-3 before it was drawn, with the tempends figures from runs by hand. A run of `.ci/run` on the drawn divider was started on a fresh clone and had not finished when this was written. In it the divide-by-3 configuration passed (divider_lock_drawn 10, 8.75 and 8.75% at tt, ss and ff, each run 6.8 to 8.1 minutes), and the divider bench on the extracted divider gave divider_lock 10, 5 and 5% at tt, ss and ff and 10 and 5% in the first two mismatch samples. That bench took 19.5 to 23 minutes a run with eight runs side by side, against about 6 minutes on the schematic, so the whole run cannot meet the 45-minute bound as it stands. The rows of the model and loop benches on the drawn divider were met in runs by hand (`signoff sim signoff/chril.toml BENCH --corner C`): model_agreement 18.75% at tt, 6.2% at ss and 5.9% at ff, and temperature_ramp 124, 412 and 113 ps at tt, ss and ff, the tt and ff figures before the last re-centring of the divider.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table gives every row of the specification at tt, ss and ff from one run of 
 | static_phase_error (stretch) | ≤ 50 ps | 35.2 | 16.1 | 11.6 | schematic | loop |
 | logic_bench, failed checks | 0 | 1 (missed) | | | model | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
-| temperature_ramp | ≤ 1000 ps | not built | | | | |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 124 | 412 | 113 | model, extracted divider | ramp, by hand |
 | jitter at ss | ≤ 15 ps | | not built | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
 
@@ -77,11 +77,30 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 ### Crossings
 
-The crossings were run once outside CI for some blocks only: the bias's least current is 7.03 µA at ss and −40 °C, the window trips are 0.455 and 1.289 V at ss and −40 °C and 0.465 and 1.292 V at ff, 125 °C and 1.71 V, the forced points are 0.598 and 1.097 V and 0.600 and 1.099 V there, and the pump's spur is −105.0 dBc at ss and −40 °C and −84.7 dBc at ff, 125 °C and 1.71 V, where its static up/down mismatch reads 3.52% against the 3% target. Both passive corners keep the bias, filter and window inside every limit. The ring, tempends, divider, counter, buffer, model and loop benches have not been run at the crossings.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The blocks' figures below come from those runs. The drawn divider changed while they went on, so the ring, tempends, model and loop runs used earlier drawings of the divide-by-3, and only the divide3 runs used the final one.
+
+| Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Divide-by-3 in the run |
+|---|---|---|---|---|---|
+| bias (bias), least current | 7.03 µA | 15.39 µA | 8.55 µA | 12.67 µA | none |
+| window (window), trips low and high | 0.455, 1.289 V | 0.465, 1.292 V | 0.457, 1.296 V | 0.457, 1.297 V | none |
+| filter (filter deck), forced points | 0.598, 1.097 V | 0.600, 1.099 V | 0.601, 1.102 V | 0.602, 1.103 V | none |
+| counter (counter deck), ratios 4 to 7 at 350 and 600 MHz | exact | exact | exact | exact | none |
+| buffer (buffer deck), duty into 0.5 pF | 49.5% | 49.8% | 50.2% | 50.2% | none |
+| detector and pump (pump), spur | −101.1 dBc | −84.2 dBc | −97.7 dBc | −96.3 dBc | schematic |
+| detector and pump, up/down mismatch (3% target) | 0.57% | 3.54% (missed) | 0.71% | 0.60% | schematic |
+| ring (ring), range low and high | 236.9, 1121.9 MHz | 488.5, 1824.6 MHz | 257.7, 1467.5 MHz | 455.2, 1688.6 MHz | schematic at ss_cold, earlier drawing elsewhere |
+| ring (ring), overlap and drift | 57.8%, 6.9% | 62.0%, 4.2% | 59.8%, 4.9% | 64.5%, 4.3% | as above |
+| ring (tempends), lowest and highest locked vctrl | 0.636, 1.105 V | bench failed | 0.687, 0.989 V | 0.575, 0.963 V | earlier drawing |
+| model (model), bandwidth least and greatest, phase margin | 1.98, 2.87 MHz, 55.6° | 2.85, 4.18 MHz, 55.9° | bench failed | 2.52, 3.15 MHz, 55.4° | earlier drawing |
+| loop (loop), last-ten-cycle error and power | 18.7 ps, 4.68 mW | 3.8 ps, 5.37 mW | 53.3 ps, 4.92 mW | 12.9 ps, 5.22 mW | earlier drawing |
+| loop, model_agreement | 11.7% | 3.2% | 56.2% (missed) | 15.0% | earlier drawing |
+| divide-by-3 (divide3), least lock margin | 7.5% | 10% | 5% | 5% | final drawing |
+
+Four cases stay open and are listed in `signoff/pending`. The tempends bench failed at ff_hot because its 600 MHz search at −40 °C stopped 0.21% from the target against a 0.2% tolerance, with its two nearest points in the wrong order, although both lie inside 0.4 to 1.35 V. The model failed at tt with passives high, where the fitted divider latency (0.92 ns) exceeded the 0.74 ns ring period of band 3 at 1.1 V and the model's flops dropped edges; the model has since carried the latency in a line of buffers (design review D3), and the crossing was not run again. model_agreement at tt with passives high was judged with that earlier model. The pump's up/down mismatch at ff_hot is 3.54% against the 3% design target, because the shared sink cascode sits near triode at ff and 125 °C; the spur there still meets its row by 52 dB.
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread, with eight runs side by side, from the CI run above. The whole of `.ci/run` took about 40 minutes, of which the sign-off's spec stage took 38.4 and the fault 0.6.
+Each figure is the wall time of one run on one ngspice thread, with eight runs side by side, from the last complete CI run, on the schematic divide-by-3. In the unfinished run on the drawn divider, the divider bench took 19.5, 20.2 and 23.1 minutes at tt, ss and ff and about 20 minutes a mismatch sample, the divide3 bench 6.8, 6.8 and 8.1 minutes, and the pump bench 12.2 minutes at tt. The whole of `.ci/run` took about 40 minutes, of which the sign-off's spec stage took 38.4 and the fault 0.6.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
@@ -96,6 +115,19 @@ Each figure is the wall time of one run on one ngspice thread, with eight runs s
 | bias | 0.3 | 0.4 | 0.3 | |
 | logic | 0.6 | | | |
 | reset | under 0.1 | | | |
+
+## Drawn divide-by-3
+
+`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The twelve MIM capacitors of Cd (its fixed part, three band units, and their kick and step shares) stand in one line beyond the upper channel, their top plates joined on met4 to cd and each bottom plate taken to its own track on met3. One substrate ground (vss) is used, and the n-wells are tied to vdd.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (LVS) | 3989.5 µm² | `signoff run signoff/chril_divide3.toml` in the CI run |
+| Extracted wiring capacitance | 429 fF, 49 fF of it on cd | the same run |
+| DRC (KLayout deck and Magic) | no violation | the same run |
+| LVS | 126 devices and 10 ports match | the same run |
+
+`doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the kick and step plates of every pair, and LVS catches it.
 
 ## Controller
 
