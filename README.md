@@ -17,7 +17,7 @@ A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a
 
 The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). A figure marked extracted comes from a run with the drawn divider, and schematic marks a run with no divider or with the other blocks alone. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from the last complete run of `.ci/run`, which simulated the schematic divide-by-3 before it was drawn, with the tempends figures from runs by hand. A run of `.ci/run` on the drawn divider was started on a fresh clone and had not finished when this was written. In it the divide-by-3 configuration passed (divider_lock_drawn 10, 8.75 and 8.75% at tt, ss and ff, each run 6.8 to 8.1 minutes), and the divider bench on the extracted divider gave divider_lock 10, 5 and 5% at tt, ss and ff and 10 and 5% in the first two mismatch samples. That bench took 19.5 to 23 minutes a run with eight runs side by side, against about 6 minutes on the schematic, so the whole run cannot meet the 45-minute bound as it stands. The rows of the model and loop benches on the drawn divider were met in runs by hand (`signoff sim signoff/chril.toml BENCH --corner C`): model_agreement 18.75% at tt, 6.2% at ss and 5.9% at ff, and temperature_ramp 124, 412 and 113 ps at tt, ss and ff, the tt and ff figures before the last re-centring of the divider.
+The table gives the rows from the last complete run of `.ci/run`, which simulated the schematic divide-by-3 before it was drawn, with the tempends figures from runs by hand. A run of `.ci/run` on the drawn divider was started on a fresh clone and had not finished when this was written. In it the divide-by-3 configuration passed (divider_lock_drawn 10, 8.75 and 8.75% at tt, ss and ff, each run 6.8 to 8.1 minutes), and the divider bench on the extracted divider gave divider_lock 10, 5 and 5% at tt, ss and ff and 10, 5, 5, 5 and 5% in its five mismatch samples, each a lower bound from the search's three rounds, so ss, ff and four samples sit at the limit. That bench took 19.5 to 23 minutes a run with eight runs side by side, against about 6 minutes on the schematic, so the whole run cannot meet the 45-minute bound as it stands. The rows of the model and loop benches on the drawn divider were met in runs by hand (`signoff sim signoff/chril.toml BENCH --corner C`): model_agreement 18.75% at tt, 6.2% at ss and 5.9% at ff, and temperature_ramp 124, 412 and 113 ps at tt, ss and ff, the tt and ff figures before the last re-centring of the divider.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
