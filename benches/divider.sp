@@ -10,6 +10,7 @@ chril_divide3 biased by the ring, injection from a clean source with real edges
 .param vctrl_set=0.875
 .param inject_period=1.01n
 .param release=6n
+.param enable=1n
 .param stop=50n
 .param step=20p
 
@@ -20,8 +21,8 @@ Vband2 band2 0 {vdd*band2}
 Vband1 band1 0 {vdd*band1}
 Vband0 band0 0 {vdd*band0}
 
-* ring enabled at 1 ns, divider held until its bias has settled
-Vring_enable ring_enable 0 pwl(0 0 1n 0 1.1n {vdd})
+* ring enabled, divider held while the bias settles (at 0.4 V bias_p is still moving at release)
+Vring_enable ring_enable 0 pwl(0 0 {enable} 0 {enable+100p} {vdd})
 Vhold hold 0 pulse({vdd} 0 {release} 100p 100p 1 2)
 
 * bias, with its other outputs loaded

@@ -3,7 +3,6 @@ chril ring frequency with its loop loads at a forced vctrl
 .include ../ip/chril_bias.spice
 .include ../ip/chril_ring.spice
 .include ../ip/chril_divide3.spice
-.include ../ip/chril_counter.spice
 .include ../ip/chril_buffer.spice
 
 .param band2=0
@@ -28,11 +27,11 @@ XMpump_load ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0
 XMwindow_load ib_window ib_window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xring vdd 0 vctrl band2 band1 band0 ring_enable ib_ring ring_out bias_p bias_n chril_ring
 Xdivide3 vdd 0 ring_out bias_p bias_n band2 band1 band0 hold out3 chril_divide3
-Xcounter vdd 0 out3 vdd vdd hold fb chril_counter
+* the counter as its clock input, 20 fF by edge charge at tt
+Ccounter out3 0 20f
 Xbuffer vdd 0 ring_out buffer_enable clk_out chril_buffer
 Cwire_ring_out ring_out 0 15f
 Cwire_out3 out3 0 10f
-Cwire_fb fb 0 25f
 Cload clk_out 0 0.5p
 
 .option method=trap num_threads=1

@@ -4,7 +4,6 @@ chril_pfd, chril_pump and chril_filter locked at 1050 MHz around a behavioural r
 .include ../ip/chril_pfd.spice
 .include ../ip/chril_pump.spice
 .include ../ip/chril_filter.spice
-.include ../ip/chril_window.spice
 
 .param vlock=0.875
 .param kvco=620e6
@@ -17,6 +16,7 @@ chril_pfd, chril_pump and chril_filter locked at 1050 MHz around a behavioural r
 .param step=20p
 .param maxstep=200p
 .param sharpness=70
+.param cwindow=100f
 
 Vdd vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
@@ -56,8 +56,12 @@ Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
 Xpfd vdd 0 ref fb pfd_reset up up_b dn dn_b chril_pfd
 Xpump vdd 0 up up_b dn dn_b code2 code1 code0 pump_enable ib_pump vctrl chril_pump
 Xfilter vdd 0 vctrl c1_connect force_lo force_hi vref chril_filter
-Xwindow vdd 0 vctrl vref ib_window vc_low vc_high chril_window
 XMring_bias ib_ring ib_ring bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* the window comparators only watch vctrl, so they are left out for their input capacitance at the
+* reference frequency, which pump_currents.sp measures at the lock voltage
+Cwindow vctrl 0 {cwindow}
+XMwindow_bias ib_window ib_window bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * the running ring's V-to-I gate (lvt, 6 x 1 um, saturated) is a capacitor here,
 * because the ring itself would hold the whole run to a 1 GHz time step

@@ -1,7 +1,8 @@
-chril_pump up and down currents of every code, fed by chril_bias
+chril_pump up and down currents of every code, fed by chril_bias, and the chril_window load on vctrl
 .include ../build/kit/tt.spice
 .include ../ip/chril_bias.spice
 .include ../ip/chril_pump.spice
+.include ../ip/chril_window.spice
 
 .param count=3
 .param point0=0.4
@@ -12,6 +13,7 @@ chril_pump up and down currents of every code, fed by chril_bias
 .param point5=0
 .param point6=0
 .param point7=0
+.param fref=50e6
 
 Vdd vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
@@ -23,15 +25,18 @@ Vcode2 code2 0 0
 Vcode1 code1 0 0
 Vcode0 code0 0 0
 Venable enable 0 {vdd}
-Vhold hold 0 0.875
+Vhold hold 0 0.875 ac 1
 
 Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
 Xpump vdd 0 up up_b dn dn_b code2 code1 code0 enable ib_pump out chril_pump
 Vsense hold out 0
 
-* ring and window comparator bias legs in place of their blocks
+* ring bias leg in place of its block
 XMring_load ib_ring ib_ring bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwindow_load ib_window ib_window bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* window on the held output through its own sense source
+Xwindow vdd 0 window_in vref ib_window vc_low vc_high chril_window
+Vwindow_sense hold window_in 0
 
 .csparam supply={vdd}
 .csparam count={count}
@@ -43,6 +48,7 @@ XMwindow_load ib_window ib_window bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=
 .csparam point5={point5}
 .csparam point6={point6}
 .csparam point7={point7}
+.csparam fref={fref}
 .control
 let levels = vector(8)
 let levels[0] = point0
@@ -103,5 +109,12 @@ alter vdn_b dc = $&supply
 op
 let leak = i(vsense)
 echo "disabled sink $&leak"
+
+* window input capacitance at the last point and the reference frequency
+let last = levels[count-1]
+alter vhold dc = $&last
+ac lin 1 $&fref $&fref
+let window_load = imag(i(vwindow_sense))/(2*pi*fref)
+echo "window_load_f = $&window_load"
 .endc
 .end

@@ -55,15 +55,15 @@ Cwire_dn_b dn_b 0 5f
 * tight charge tolerance, otherwise the time step skips across the gate edges
 .option method=trap num_threads=1 trtol=1 chgtol=1e-17
 .csparam supply={vdd}
-.tran 5p 50n 0 20p
+.tran 5p 30n 0 20p
 
 .control
 run
 let half = supply/2
 let up_width = 0
 let dn_width = 0
-meas tran up_width trig v(up) val=$&half td=44n rise=1 targ v(up) val=$&half td=44n fall=1
-meas tran dn_width trig v(dn) val=$&half td=44n rise=1 targ v(dn) val=$&half td=44n fall=1
+meas tran up_width trig v(up) val=$&half td=24n rise=1 targ v(up) val=$&half td=24n fall=1
+meas tran dn_width trig v(dn) val=$&half td=24n rise=1 targ v(dn) val=$&half td=24n fall=1
 let up_ps = 1e12*up_width
 let dn_ps = 1e12*dn_width
 echo "up_width_ps = $&up_ps"

@@ -46,7 +46,6 @@ Vband1 band1 0 0
 Vband0 band0 0 0
 Vring_enable ring_enable 0 pwl(0 0 0.2n 0 0.3n {vdd})
 Vhold hold 0 0
-Vbuffer_enable buffer_enable 0 {vdd}
 
 * ring loads as in chril_analog
 Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
@@ -54,12 +53,14 @@ XMpump_load ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0
 XMwindow_load ib_window ib_window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xring vdd 0 vctrl band2 band1 band0 ring_enable ib_ring ring_out bias_p bias_n chril_ring
 Xdivide3 vdd 0 ring_out bias_p bias_n band2 band1 band0 hold out3 chril_divide3
-Xcounter vdd 0 out3 vdd vdd hold fb chril_counter
-Xbuffer vdd 0 ring_out buffer_enable clk_out chril_buffer
 Cwire_ring_out ring_out 0 15f
 Cwire_out3 out3 0 10f
-Cwire_fb fb 0 25f
-Cload clk_out 0 0.5p
+
+* counter and buffer as their input charge
+* each capacitor draws the charge that the block's input took over an edge at tt. Neither block
+* feeds back into the ring, and with the capacitors the frequencies at tt and ss moved by at most 0.08%
+Ccounter out3 0 20f $ counter clock pins, which load only out3 behind the divide-by-3
+Cbuffer ring_out 0 10f $ buffer input stage, behind which the latches and driver load nothing here
 
 .option method=trap num_threads=1
 .save v(ring_out)
@@ -165,11 +166,38 @@ while t_index < temp_runs
       let volts = vctrl_values[v_index]
       alter vctrl dc = $&volts
 
-      * 50 steps a cycle up to reach times the last frequency, ten cycles down to 1/floor of it
-      * after at most 8 ns of start-up
+      * 50 steps a cycle up to reach times the last frequency, and a limit of 16 ns of start-up
+      * and twenty cycles down to 1/floor of it
       let step = 1/(50*reach*f_last)
-      let stop = 8n + 10*floor/f_last
+      let stop = 16n + 20*floor/f_last
+
+      * the run pauses at every crossing of ring_out and is left at the tenth fall, just past the
+      * last edge measured below. A resume after the limit would start the run again, so the time
+      * is checked first. The first pause prints "Too many iterations without convergence", a message
+      * left from the operating point's first attempt before gmin stepping, not an error
+      let crossings = 0
+      let pauses = 0
+      stop when v(ring_out) > $&half
       tran $&step $&stop 0 $&step
+      while pauses < 24
+        let pauses = pauses + 1
+        let now = time[length(time) - 1]
+        if now > stop - step
+          break
+        end
+        let crossings = crossings + 1
+        if crossings >= 20
+          break
+        end
+        delete all
+        if crossings % 2 = 1
+          stop when v(ring_out) < $&half
+        else
+          stop when v(ring_out) > $&half
+        end
+        resume
+      end
+      delete all
 
       * six periods, two cycles of the divide-by-3, from the fourth rising edge
       let t_start = 0
@@ -193,6 +221,8 @@ while t_index < temp_runs
       set t = "$&t_index"
       set v = "$&v_index"
       echo "f_b{$b}_t{$t}_v{$v} = $&frequency"
+      echo "end_b{$b}_t{$t}_v{$v} = $&now"
+      echo "limit_b{$b}_t{$t}_v{$v} = $&stop"
       destroy all
       let v_index = v_index + 1
     end

@@ -6,12 +6,21 @@ import numpy as np
 from chril import measure
 from chril.common import BANDS, BenchError, run_ngspice, write_deck
 
+# lock probes keep the ring enable at 1 ns, because the inject phase at release decides a marginal edge
+ENABLE = 1e-9
 RELEASE = 6e-9
 HOLD_FALL = 100e-12
-# ring record by band, slow bands longer and coarser
-RING_STOP = {0: 40e-9, 1: 32e-9, 2: 28e-9, 3: 26e-9}
-RING_STEP = {0: 16e-12, 1: 12e-12, 2: 9e-12, 3: 8e-12}
-RING_SETTLE = 6e-9
+# ring record by band, slow bands longer, with the ring enabled at the start
+RING_ENABLE = 1e-12
+RING_STOP = {0: 39e-9, 1: 31e-9, 2: 27e-9, 3: 25e-9}
+# ring step by band and vctrl, 55 steps a period of the ff ring below 1.35 V and 50 at it
+RING_STEP = {
+    (0, 0.4): 35e-12, (0, 0.875): 18e-12, (0, 1.35): 16e-12,
+    (1, 0.4): 27e-12, (1, 0.875): 15e-12, (1, 1.35): 12e-12,
+    (2, 0.4): 21e-12, (2, 0.875): 12e-12, (2, 1.35): 9e-12,
+    (3, 0.4): 16e-12, (3, 0.875): 10e-12, (3, 1.35): 8e-12,
+}
+RING_SETTLE = 5e-9
 # at ss and 0.4 V the ring starts about 10 ns after enable and its first periods are long
 START_EDGES = 2
 RING_EDGES = 4
@@ -19,7 +28,6 @@ PULL_IN = 5
 WINDOW = 5
 TOLERANCE = 0.03
 FIRST_OFFSET = 0.05
-OUTWARD_STEP = 0.10
 PROBES = 3
 CLEAR = 0.15
 STEPS_PER_CYCLE = 50
@@ -83,14 +91,31 @@ class Edge:
     bad: float | None = None
     probes: int = 0
 
-    def next_offset(self):
+    def next_offset(self, budget=PROBES):
+        """Offset of the next probe, None once the edge is settled.
+
+        The first probe goes to CLEAR, where most edges lock. Below CLEAR the
+        bracket is halved down to the limit (FIRST_OFFSET), which is taken to
+        hold until a probe there fails, so an edge that locks above the limit
+        is never probed at it. The steps are (CLEAR - FIRST_OFFSET) / 2**(budget - 2)
+        above the limit and FIRST_OFFSET / 2**(budget - 1) below it, those of
+        a search of budget probes that starts at the limit and steps out to CLEAR.
+        """
         if self.good >= CLEAR:
             return None
         if self.probes == 0:
+            return CLEAR
+        if self.bad > FIRST_OFFSET:
+            low = max(self.good, FIRST_OFFSET)
+            resolution = (CLEAR - FIRST_OFFSET) / 2 ** (budget - 2)
+        else:
+            low = self.good
+            resolution = FIRST_OFFSET / 2 ** (budget - 1)
+        if self.bad - low > resolution + 1e-9:
+            return (low + self.bad) / 2
+        if self.good < low:
             return FIRST_OFFSET
-        if self.bad is None:
-            return self.good + OUTWARD_STEP
-        return (self.good + self.bad) / 2
+        return None
 
     def record(self, offset, is_locked):
         self.probes += 1
@@ -138,9 +163,10 @@ def control_block(probes, vdd):
     return lines
 
 
-def run_round(context, name, probes, release):
+def run_round(context, name, probes, release, enable=ENABLE):
     """Write one deck for a list of probes, run it and return each probe's waveform table."""
-    deck = write_deck(context, "divider.sp", f"{name}.sp", {"release": f"{release:.4e}"})
+    parameters = {"release": f"{release:.4e}", "enable": f"{enable:.4e}"}
+    deck = write_deck(context, "divider.sp", f"{name}.sp", parameters)
     text = deck.read_text().splitlines()
     if ".control" not in text:
         raise BenchError(f"{deck.name}: no .control section to replace")
@@ -168,17 +194,21 @@ def running_frequency(time, wave, threshold):
 
 
 def ring_frequencies(context, points):
-    probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band],
+    probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band, p.vctrl],
                "stop": RING_STOP[p.band], "vectors": "v(inject) v(out3) v(ring_out)"} for p in points]
     # hold stays asserted, so the ring runs without the divider's kicks on its bias
-    tables, seconds = run_round(context, "ring", probes, release=1.0)
-    for point, table in zip(points, tables):
+    tables, seconds = run_round(context, "ring", probes, release=1.0, enable=RING_ENABLE)
+    for point, probe, table in zip(points, probes, tables):
         if "v(ring_out)" not in table:
             raise BenchError("ring round wrote no v(ring_out)")
         try:
             point.ring = running_frequency(table["time"], table["v(ring_out)"], context.vdd / 2)
         except measure.MeasurementError as error:
             raise BenchError(f"{point.label}: {error}") from None
+        steps = 1 / (point.ring * probe["step"])
+        if steps < STEPS_PER_CYCLE:
+            raise BenchError(f"{point.label}: ring at {point.ring / 1e6:.0f} MHz had {steps:.1f} steps a period,"
+                             f" under {STEPS_PER_CYCLE}")
     return seconds
 
 
@@ -199,11 +229,12 @@ def sweep(context, points, target=None, rounds=PROBES):
     seconds = ring_frequencies(context, points)
     threshold = context.vdd / 2
     extra = {}
-    for round_number in range(rounds):
+    # an edge below the limit takes the limit, CLEAR and every step of both brackets
+    for round_number in range(2 * rounds - 1):
         probes, owners = [], []
         for point in points:
             for edge in (point.low, point.high):
-                offset = edge.next_offset()
+                offset = edge.next_offset(rounds)
                 if offset is None:
                     continue
                 probes.append(lock_probe(point, point.ring * (1 + edge.sign * offset)))

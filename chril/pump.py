@@ -15,12 +15,13 @@ C2 = 3.6e-12
 CHECK_POINTS = (0.4, 0.6, 0.875, 1.1, 1.35)
 VCTRL_RANGE = (0.4, 1.35)
 KVCO_STEP = 0.04
-# four decays leave the spur and offset within their scatter between neighbouring windows
-SETTLE_DECAYS = 4
+# three decays leave the spur within 0.1 dB and the static offset within 0.1 ps of four decays at tt and ss
+SETTLE_DECAYS = 3
 WINDOW_CYCLES = 20
 OFFSET_DRIFT_PS = 1.0
 MAX_POINTS = 8
 START_UP = 8e-9
+RING_STOP = 24e-9
 
 
 def code_bits(code):
@@ -42,12 +43,21 @@ def _currents(context, vctrl_points):
     points = [float(v) for v in vctrl_points]
     if not 1 <= len(points) <= MAX_POINTS:
         raise BenchError(f"{len(points)} vctrl points, the deck takes 1 to {MAX_POINTS}")
-    parameters = {"count": len(points)}
+    parameters = {"count": len(points), "fref": f"{FREF:.6e}"}
     for index in range(MAX_POINTS):
         parameters[f"point{index}"] = f"{points[index] if index < len(points) else 0:.5f}"
     deck = write_deck(context, "pump_currents.sp", "pump_currents.sp", parameters)
-    run_ngspice(deck)
-    return read_currents(deck.parent / "pump_currents.log", points)
+    figures, _ = run_ngspice(deck)
+    table, leakage = read_currents(deck.parent / "pump_currents.log", points)
+    return table, leakage, window_load(figures)
+
+
+def window_load(figures):
+    """The window's capacitance on vctrl in F, as pump_currents.sp printed it."""
+    value = figures.get("window_load_f")
+    if value is None or not 10e-15 < value < 10e-12:
+        raise BenchError(f"pump_currents.sp: window load {value!r} F is missing or out of range")
+    return value
 
 
 def read_currents(path, points):
@@ -112,14 +122,41 @@ def ladder_runs(ladder):
     return [(band, volts, f"b{band}_{name}") for band in BANDS for name, volts in zip(("low", "high"), ladder)]
 
 
-def ring_file_frequency(path, threshold):
-    """Ring frequency from a ring deck's record, over the edges after the start-up."""
-    wave = measure.read_wrdata(path, ["v(ring_out)"])
-    edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], threshold)
+def whole_divider_cycles(edges):
+    """Edges after the start-up, cut to a whole number of divide-by-3 cycles.
+
+    The divider draws on the ring's bias once every three periods, so the periods
+    repeat in threes and a count that ends mid-pattern is off by up to 0.2 %.
+    """
+    edges = np.asarray(edges, dtype=float)
     edges = edges[edges > START_UP]
     if edges.size < 4:
-        raise BenchError(f"{path.name}: {edges.size} ring edges after start-up, too few")
-    return measure.frequency(edges)
+        raise BenchError(f"{edges.size} ring edges after start-up, too few")
+    return edges[:(edges.size - 1) // 3 * 3 + 1]
+
+
+def ring_file_frequency(path, threshold):
+    """Ring frequency from a ring deck's record, over whole divider cycles after the start-up."""
+    wave = measure.read_wrdata(path, ["v(ring_out)"])
+    edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], threshold)
+    try:
+        return measure.frequency(whole_divider_cycles(edges))
+    except BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+
+
+def ring_frequency(context, band, vctrl, label):
+    band2, band1, band0 = BANDS[band]
+    deck = write_deck(context, "loop_ring.sp", f"ring_{label}.sp", {
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}",
+        "stop": f"{RING_STOP:.3e}"})
+    record = deck.parent / f"ring_{label}.txt"
+    record.unlink(missing_ok=True)
+    run_ngspice(deck)
+    if not (deck.parent / "ring.txt").is_file():
+        raise BenchError(f"{deck.name}: no ring.txt")
+    (deck.parent / "ring.txt").replace(record)
+    return ring_file_frequency(record, context.vdd / 2)
 
 
 def append_runs(text, runs, vdd):
@@ -146,7 +183,8 @@ def ladder_counts(context, ladder):
     band, volts, _ = runs[0]
     band2, band1, band0 = BANDS[band]
     deck = write_deck(context, "loop_ring.sp", "ring_ladder.sp", {
-        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{volts:.4f}"})
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{volts:.4f}",
+        "stop": f"{RING_STOP:.3e}"})
     deck.write_text(append_runs(deck.read_text(), runs[1:], context.vdd))
     run_ngspice(deck)
     first = deck.parent / "ring.txt"
@@ -170,13 +208,13 @@ def ring_gain(context):
     estimate = measure.log_interpolate(LADDER, [f_low, f_high], target)
 
     # one run at the estimate and one towards the target, a third only if the lock lies well outside
-    points = {estimate: loop.ring_frequency(context, band, estimate, f"b{band}_estimate")}
+    points = {estimate: ring_frequency(context, band, estimate, f"b{band}_estimate")}
     second = estimate + (KVCO_STEP if points[estimate] < target else -KVCO_STEP)
-    points[second] = loop.ring_frequency(context, band, second, f"b{band}_second")
+    points[second] = ring_frequency(context, band, second, f"b{band}_second")
     volts, freqs = zip(*sorted(points.items()))
     vlock = measure.log_interpolate(volts, freqs, target)
     if not volts[0] - KVCO_STEP / 2 <= vlock <= volts[-1] + KVCO_STEP / 2:
-        points[vlock] = loop.ring_frequency(context, band, vlock, f"b{band}_lock")
+        points[vlock] = ring_frequency(context, band, vlock, f"b{band}_lock")
         volts, freqs = zip(*sorted(points.items()))
         vlock = measure.log_interpolate(volts, freqs, target)
 
@@ -210,7 +248,7 @@ def run(context):
 
     # pump currents and mismatch over the range
     points = list(CHECK_POINTS) + [gain["vlock"]]
-    table, leakage = _currents(context, points)
+    table, leakage, window_capacitance = _currents(context, points)
     up, down = table[..., 0], table[..., 1]
     in_range = [i for i, v in enumerate(points) if VCTRL_RANGE[0] <= v <= VCTRL_RANGE[1]]
     units = 0.5 * (up + down) / (1 + np.arange(8))[:, None]
@@ -218,7 +256,8 @@ def run(context):
         unit_current_min_ua=float(units[:, in_range].min() * 1e6),
         unit_current_max_ua=float(units[:, in_range].max() * 1e6),
         mismatch_pct=worst_mismatch(table, points),
-        disabled_leakage_na=max(abs(value) for value in leakage.values()) * 1e9)
+        disabled_leakage_na=max(abs(value) for value in leakage.values()) * 1e9,
+        window_load_ff=window_capacitance * 1e15)
     for number in range(8):
         figures[f"ip_code{number}_ua"] = float(0.5 * (up[number, -1] + down[number, -1]) * 1e6)
 
@@ -234,7 +273,7 @@ def run(context):
     deck = write_deck(context, "pump.sp", "pump.sp", {
         "vlock": f"{gain['vlock']:.6f}", "kvco": f"{gain['kvco']:.6e}", "ratio": RATIO,
         "fref": f"{FREF:.6e}", "code2": code2, "code1": code1, "code0": code0,
-        "stop": f"{stop:.4e}"})
+        "stop": f"{stop:.4e}", "cwindow": f"{window_capacitance:.4e}"})
     _, seconds = run_ngspice(deck)
     wave = measure.read_wrdata(deck.parent / "pump_loop.txt",
                                ["v(vctrl)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])

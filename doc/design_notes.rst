@@ -144,6 +144,9 @@ Lock judged non-monotonic near an edge
 MIM top plates under met4
    Magic counts met4 over a MIM's top plate as coupling to met3, about 84 aF/µm² or 5% on each capacitor. The top plates are contacted along a 1.2 µm strip at their lower edge only.
 
+Schematic divider without its wiring
+   The divider is centred on its extracted netlist, and the schematic no longer carries estimated wire loads. On the schematic alone band 0 at 0.4 V did not lock even 5% from the ring at tt, so the divider bench read 0% (``signoff sim signoff/chril.toml divider --corner tt --schematic``), where the extraction read 10%. Every bench that holds the divider runs the extraction under signoff, and `make bench-divider` on the schematic leaves is no measure of its margin.
+
 Phase detector and charge pump
 ------------------------------
 
@@ -325,4 +328,32 @@ Search for the preset voltage
    With the ladder at exactly 0.6 and 1.1 V the preset search kept the far ladder point as one end of its bracket and crept toward the target like regula falsi, missing 0.2% after four runs at ff. It now takes the secant through the two runs nearest the target, with at most six runs.
 
 Search for the lock voltage at the other temperature end
-   In the first CI run the tempends bench failed at ss: for 750 MHz its search kept the forced 0.6 V point as one end of its bracket, reached 751.6 MHz (0.21% off, against 0.2%) and then crept away from the target for five runs. It now takes the secant through the two runs nearest the target, with at most six runs, as the loop bench's preset search does.
+   In the first CI run the tempends bench failed at ss: for 750 MHz its search kept the forced 0.6 V point as one end of its bracket, reached 751.6 MHz (0.21% off, against 0.2%) and then crept away from the target for five runs. It then took the secant through the two runs nearest the target, with at most six runs, as the loop bench's preset search does. That needed 33 ring runs at tt, so the search now steps with a parabola in ln f through the three nearest points, the forced deck also gives 0.875 V, and the secant is kept for the case with no root nearby (14 runs at tt, 14 at ss, 13 at ff).
+
+Bench run time
+--------------
+
+Benches 2.3 times slower on another host
+   The CI run after the divider was drawn took almost two hours, and the ring and tempends benches had not finished in 20 minutes at tt. One ring transient of band 0 at 0.4 V took about 16 s on the host used since, against about 6 s a point in the run that last passed, with the same decks and the old or the new divide-by-3 alike. The extracted divider itself cost only about 17% more than its schematic in the divider bench. The ring, tempends, pump and divider benches and the model fit were cut, as the notes below describe, and every bench's time-out was raised.
+
+Counter and buffer simulated where they load nothing measured
+   The ring deck and the pump's ring deck ran the counter and the buffer as transistors, though the counter loads only out3 behind the divide-by-3 and the buffer's latches and driver load nothing that those decks measure. Each is now its input charge at tt (20 fF on out3, 10 fF on ring_out). The ring's frequencies moved by at most 0.08% at tt and ss, and a band 3 run took 19 s instead of 43 s.
+
+Ring records sized for the slowest start
+   Every ring point ran a fixed 8 ns of start-up and 10 to 16 periods, sized for ss at −40 °C, where the margin left beyond the last measured edge was only about 5 ns. The deck now pauses at each crossing of ring_out and ends at the tenth fall, with a limit twice as long that costs nothing unless the ring fails to start. A ``resume`` after a run has reached its stop time starts the analysis again, so the deck checks the time before each one. The first pause prints "Too many iterations without convergence", left from the operating point's first attempt before gmin stepping, which is not an error.
+
+Floating node after removing the counter
+   With the counter gone from the pump's ring deck, the 25 fF wire load left on fb floated. The operating point failed and ngspice fell back to a transient operating point without an error, so the divider started from another state and the ring ran 0.75% fast. The wire load went with the counter.
+
+Ring periods repeat in threes
+   The divider draws on the ring's bias once per divide-by-3 cycle, so a frequency counted over part of a triple scattered by up to 0.2%, which moved a Kvco taken over 30 mV by about 4% at ff. The pump bench now counts whole triples after the start-up.
+
+Window comparator in the locked pump run
+   The pump's locked run simulated the window comparator, which only watches vctrl. Its load on vctrl is now measured by an AC analysis at 50 MHz at the lock voltage in the currents deck (98 fF at tt, 122 at ss, 90 at ff) and stands in the locked run as that capacitance with the window's bias leg. The run took the same 30,200 points in half the time.
+
+Lock-edge search order
+   The search started at 5% and stepped out, so the 21 of 24 edges that lock at 15% took two probes each. Each edge is now probed at 15% first, then at 10%, then at 5%, then bisected, which gives the same grid and the same result for a contiguous lock range. The timepoints of the divider bench fell by 36 to 42% at tt, ss, ff and in two mismatch samples, with every margin unchanged but one edge of sample 1, which sits on 15% and moved up one step. Lock probes that enabled and released 1 ns earlier were tried and dropped, because the inject phase at release moved band 1 at 0.4 V from 15 to 10% at tt. A shorter release was dropped too, since at 0.4 V bias_p is still 1.23 V at 6 ns (tt) against 0.59 V settled.
+
+Ring records of the lock-edge search
+   The ring round's step was sized by band for the ff ring at 1.35 V, so records at 0.4 V ran at up to 185 steps a period at tt, and the first 1 ns of each ran before the ring was enabled. The step is now set by band and vctrl, with a failing check below 50 steps a period, and the ring round enables at its start. Shorter records were not taken, because at 0.875 V the ring still drifts at the end of the record and a 16 ns stop reads 0.2 to 0.4% low.
+

@@ -46,20 +46,55 @@ def test_inject_to_out3_delay():
     assert lockedge.inject_to_out3(case("locked"), HALF) == pytest.approx(0.3e-9, abs=2e-12)
 
 
-def search(edge, true_offset):
-    while (offset := edge.next_offset()) is not None and edge.probes < lockedge.PROBES:
+def search(edge, true_offset, budget=lockedge.PROBES):
+    offsets = []
+    while (offset := edge.next_offset(budget)) is not None:
+        assert len(offsets) < 2 * budget - 1
+        offsets.append(offset)
         edge.record(offset, offset <= true_offset)
-    return edge.good
+    return edge.good, offsets
+
+
+@pytest.mark.parametrize("true_offset, proven, probes", [
+    (0.01, 0.0, 5), (0.02, 0.0125, 5), (0.03, 0.025, 5), (0.04, 0.0375, 5), (0.06, 0.05, 3),
+    (0.12, 0.10, 2), (0.15, 0.15, 1), (0.24, 0.15, 1)])
+def test_edge_search_brackets_the_edge(true_offset, proven, probes):
+    good, offsets = search(lockedge.Edge(-1), true_offset)
+    assert good == pytest.approx(proven)
+    assert len(offsets) == probes
+
+
+def test_edge_search_comes_down_from_clear_to_the_limit():
+    _, offsets = search(lockedge.Edge(+1), 0.07)
+    assert offsets == pytest.approx([0.15, 0.10, 0.05])
 
 
 @pytest.mark.parametrize("true_offset, proven", [
-    (0.03, 0.025), (0.06, 0.05), (0.12, 0.10), (0.24, 0.15)])
-def test_edge_search_brackets_the_edge(true_offset, proven):
-    assert search(lockedge.Edge(-1), true_offset) == pytest.approx(proven)
+    (0.055, 0.05), (0.07, 0.0625), (0.09, 0.0875), (0.12, 0.1125), (0.14, 0.1375), (0.045, 0.04375)])
+def test_longer_budget_bisects_further(true_offset, proven):
+    good, _ = search(lockedge.Edge(-1), true_offset, budget=5)
+    assert good == pytest.approx(proven)
+
+
+@pytest.mark.parametrize("budget", [3, 5])
+def test_edge_search_lands_on_the_grid_of_its_budget(budget):
+    above = (lockedge.CLEAR - lockedge.FIRST_OFFSET) / 2 ** (budget - 2)
+    below = lockedge.FIRST_OFFSET / 2 ** (budget - 1)
+    for true_offset in np.arange(0.0003, 0.3, 0.001):
+        if true_offset >= lockedge.CLEAR:
+            expected = lockedge.CLEAR
+        elif true_offset >= lockedge.FIRST_OFFSET:
+            expected = lockedge.FIRST_OFFSET + (true_offset - lockedge.FIRST_OFFSET) // above * above
+        else:
+            expected = true_offset // below * below
+        good, _ = search(lockedge.Edge(-1), true_offset, budget)
+        assert good == pytest.approx(expected), true_offset
 
 
 def test_edge_unlocked_everywhere_proves_nothing():
-    assert search(lockedge.Edge(+1), 0.0) == 0.0
+    good, offsets = search(lockedge.Edge(+1), 0.0)
+    assert good == 0.0
+    assert offsets == pytest.approx([0.15, 0.10, 0.05, 0.025, 0.0125])
 
 
 def test_edge_frequencies_lie_either_side_of_the_ring():
@@ -126,7 +161,7 @@ def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
     rings = {0: 400e6, 1: 600e6}
     ranges = {0: (0.12, 0.07), 1: (0.30, 0.03)}
 
-    def fake_round(context, name, probes, release):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
         tables = []
         for probe in probes:
             band = probe["band"]
@@ -154,8 +189,38 @@ def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
     assert seconds > 0
 
 
+def test_wide_lock_range_takes_one_lock_round(monkeypatch):
+    rounds = {}
+
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+        rounds[name] = len(probes)
+        return [synthetic(probe, 600e6, 0.2, 0.2) for probe in probes], 1.0
+
+    monkeypatch.setattr(lockedge, "run_round", fake_round)
+    points = [lockedge.Point(1, 0.4), lockedge.Point(2, 0.4)]
+    lockedge.sweep(FakeContext(), points)
+    assert rounds == {"ring": 2, "lock_0": 4}
+    assert all(edge.good == pytest.approx(0.15) for p in points for edge in (p.low, p.high))
+
+
+def test_ring_faster_than_its_record_step_fails(monkeypatch):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+        return [synthetic(probe, 1.2e9, 0.2, 0.2) for probe in probes], 1.0
+
+    monkeypatch.setattr(lockedge, "run_round", fake_round)
+    with pytest.raises(lockedge.BenchError, match="steps a period"):
+        lockedge.sweep(FakeContext(), [lockedge.Point(0, 0.4)])
+
+
+def test_ring_record_steps_cover_every_point():
+    assert set(lockedge.RING_STEP) == {(b, v) for b in range(4) for v in (0.4, 0.875, 1.35)}
+    for band in range(4):
+        steps = [lockedge.RING_STEP[band, v] for v in (0.4, 0.875, 1.35)]
+        assert steps == sorted(steps, reverse=True)
+
+
 def test_timing_run_that_does_not_lock_fails(monkeypatch):
-    def fake_round(context, name, probes, release):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
         return [synthetic(probe, 600e6, -0.02, 0.05) for probe in probes], 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)
@@ -164,7 +229,7 @@ def test_timing_run_that_does_not_lock_fails(monkeypatch):
 
 
 def test_far_target_falls_back_to_the_ring(monkeypatch):
-    def fake_round(context, name, probes, release):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
         return [synthetic(probe, 600e6, 0.1, 0.1) for probe in probes], 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)

@@ -20,7 +20,7 @@ def use_ring(monkeypatch, frequency):
     def counts(context, ladder):
         return {band: tuple(frequency(context, band, v, "") for v in ladder) for band in BANDS}
     monkeypatch.setattr(pump, "ladder_counts", counts)
-    monkeypatch.setattr(pump.loop, "ring_frequency", frequency)
+    monkeypatch.setattr(pump, "ring_frequency", frequency)
 
 
 def test_trim_picks_code_four_at_the_planned_gain():
@@ -46,7 +46,7 @@ def test_code_bits():
 
 def test_settling_follows_the_loop_gain():
     nominal = pump.settle_time(40e-6, 620e6)
-    assert nominal == pytest.approx(0.557e-6, rel=0.02)
+    assert nominal == pytest.approx(0.418e-6, rel=0.02)
     assert pump.settle_time(20e-6, 620e6) > 1.5 * nominal
 
 
@@ -129,6 +129,55 @@ def test_ring_that_starts_late_fails(tmp_path):
     path = ring_record(tmp_path / "ring_b0_low.txt", 1.05e9, stop=10e-9, enable=6e-9)
     with pytest.raises(BenchError):
         pump.ring_file_frequency(path, 0.9)
+
+
+def test_periods_in_threes_give_the_mean_frequency():
+    # the divider's pull makes every third period 6 ps longer
+    periods = np.tile([950e-12, 950e-12, 956e-12], 6)
+    edges = 8.5e-9 + np.concatenate(([0], np.cumsum(periods)))
+    whole = pump.whole_divider_cycles(edges)
+    assert whole.size == 19
+    assert 18 / (whole[-1] - whole[0]) == pytest.approx(3 / 2856e-12, rel=1e-9)
+    cut = pump.whole_divider_cycles(edges[:-1])
+    assert cut.size == 16
+    assert 15 / (cut[-1] - cut[0]) == pytest.approx(3 / 2856e-12, rel=1e-9)
+
+
+def test_edges_before_the_start_up_are_left_out():
+    edges = np.array([5e-9, 6e-9, 7e-9, 9e-9, 10e-9, 11e-9, 12e-9, 13e-9])
+    assert list(pump.whole_divider_cycles(edges)) == [9e-9, 10e-9, 11e-9, 12e-9]
+    with pytest.raises(BenchError):
+        pump.whole_divider_cycles(edges[:6])
+
+
+def test_ring_run_is_short_and_renamed(tmp_path, monkeypatch):
+    class Context:
+        folder = tmp_path
+        vdd = 1.8
+    seen = {}
+
+    def deck(context, template, name, parameters):
+        seen.update(parameters)
+        return tmp_path / name
+
+    def simulate(path):
+        ring_record(tmp_path / "ring.txt", 1.05e9, stop=24e-9)
+        return {}, 1.0
+    monkeypatch.setattr(pump, "write_deck", deck)
+    monkeypatch.setattr(pump, "run_ngspice", simulate)
+    assert pump.ring_frequency(Context, 2, 0.88, "b2_estimate") == pytest.approx(1.05e9, rel=1e-4)
+    assert seen["stop"] == "2.400e-08" and seen["vctrl_set"] == "0.8800"
+    assert (tmp_path / "ring_b2_estimate.txt").is_file() and not (tmp_path / "ring.txt").exists()
+
+
+def test_ring_run_without_a_record_fails(tmp_path, monkeypatch):
+    class Context:
+        folder = tmp_path
+        vdd = 1.8
+    monkeypatch.setattr(pump, "write_deck", lambda context, template, name, parameters: tmp_path / name)
+    monkeypatch.setattr(pump, "run_ngspice", lambda path: ({}, 1.0))
+    with pytest.raises(BenchError):
+        pump.ring_frequency(Context, 2, 0.88, "b2_estimate")
 
 
 def test_missing_or_garbled_ring_record_fails(tmp_path):
@@ -215,3 +264,33 @@ def test_mismatch_with_no_point_in_range_fails():
     points = [0.2, 1.5]
     with pytest.raises(BenchError):
         pump.worst_mismatch(current_table(points, {}), points)
+
+
+def test_window_load_is_read_from_the_figures():
+    assert pump.window_load({"window_load_f": 9.85e-14}) == pytest.approx(98.5e-15)
+
+
+def test_missing_or_absurd_window_load_fails():
+    for figures in ({}, {"window_load_f": -9.85e-14}, {"window_load_f": 9.85e-11}, {"window_load_f": 0.0}):
+        with pytest.raises(BenchError):
+            pump.window_load(figures)
+
+
+def test_currents_deck_gets_the_points_and_reports_the_window(tmp_path, monkeypatch):
+    class Context:
+        folder = tmp_path
+    seen = {}
+
+    def deck(context, template, name, parameters):
+        seen.update(parameters)
+        return tmp_path / name
+
+    def simulate(path):
+        (tmp_path / "pump_currents.log").write_text(LOG.format(rows=log_rows([0.4, 0.9])))
+        return {"window_load_f": 1.2e-13}, 1.0
+    monkeypatch.setattr(pump, "write_deck", deck)
+    monkeypatch.setattr(pump, "run_ngspice", simulate)
+    table, leakage, window = pump._currents(Context, [0.4, 0.9])
+    assert seen["count"] == 2 and seen["point1"] == "0.90000" and seen["point2"] == "0.00000"
+    assert window == pytest.approx(120e-15)
+    assert table[7, 1, 1] == pytest.approx(8 * 7.9e-6)

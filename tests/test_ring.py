@@ -143,3 +143,34 @@ def test_run_figures(context, monkeypatch):
     assert figures["temperature_drift_signed_pct"] == pytest.approx(-100 * 0.0004 * 165 * 1.3)
     assert figures["temperature_drift_pct"] == pytest.approx(100 * 0.0004 * 165 * 1.3)
     assert figures["drift_b0_pct"] == pytest.approx(-100 * 0.0004 * 165)
+
+
+def standin(tmp_path, monkeypatch, delay):
+    (tmp_path / "header.spice").write_text(f".param vdd=1.8 ring_delay={delay} ring_period=2.5n\n")
+    (tmp_path / "cells.spice").write_text((CASES / "ring_table_standin.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return common.Context("ring")
+
+
+def test_deck_measures_a_known_clock_and_stops_after_the_tenth_fall(tmp_path, monkeypatch):
+    context = standin(tmp_path, monkeypatch, "6n")
+    table = ring.tuning_table(context, (0.4, 0.875), bands=(0, 1))
+    assert table == {band: [pytest.approx(400e6, rel=1e-4)] * 2 for band in (0, 1)}
+
+    # tenth fall at 6 ns + 9.5 periods + half an edge, paused within one step of 37 ps or less
+    log = next(tmp_path.glob("ring_*.log")).read_text().splitlines()
+    figures = {match.group(1): float(match.group(2)) for match in map(common.FIGURE.match, log) if match}
+    ends = {key[4:]: value for key, value in figures.items() if key.startswith("end_")}
+    assert len(ends) == 4
+    for point, end in ends.items():
+        assert 29.775e-9 <= end <= 29.775e-9 + 37e-12
+        assert figures["limit_" + point] > 2 * end
+
+
+def test_deck_fails_when_the_clock_starts_after_the_limit(tmp_path, monkeypatch):
+    context = standin(tmp_path, monkeypatch, "150n")
+    with pytest.raises(BenchError, match="measure"):
+        ring.tuning_table(context, (0.4,), bands=(0,))

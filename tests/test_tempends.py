@@ -112,3 +112,47 @@ def test_lock_vctrl_does_not_stall_on_a_flat_top():
     vctrl = tempends.lock_vctrl(flat_top, 750e6, known)
     assert flat_top(vctrl) == pytest.approx(750e6, rel=tempends.TOLERANCE)
     assert 0.9 < vctrl < 0.95
+
+
+def bowl(vctrl):
+    # ln f falls to a minimum at 0.8 V and rises again, so 500 MHz is met at 0.7 and 0.9 V
+    return 500e6 * math.exp(4 * ((vctrl - 0.8) ** 2 - 0.01))
+
+
+@pytest.mark.parametrize("guess, expected", [(0.68, 0.7), (0.93, 0.9)])
+def test_parabola_takes_the_root_nearest_the_guess(guess, expected):
+    points = [(v, bowl(v)) for v in (0.6, 0.8, 1.05)]
+    assert tempends.parabola_vctrl(points, 500e6, guess) == pytest.approx(expected, abs=1e-9)
+    assert tempends.parabola_vctrl(points[::-1], 500e6, guess) == pytest.approx(expected, abs=1e-9)
+
+
+def test_parabola_falls_back_to_the_guess():
+    # no root within reach, and two points too close for a parabola
+    points = [(v, bowl(v)) for v in (0.6, 0.8, 1.05)]
+    assert tempends.parabola_vctrl(points, 300e6, 0.75) == 0.75
+    assert tempends.parabola_vctrl([(0.6, 4e8), (0.605, 4.1e8), (1.1, 9e8)], 6e8, 0.9) == 0.9
+
+
+def test_parabola_refuses_bad_points():
+    with pytest.raises(BenchError):
+        tempends.parabola_vctrl([(0.6, 4e8), (0.875, 0.0), (1.1, 9e8)], 6e8, 0.9)
+    with pytest.raises(BenchError):
+        tempends.parabola_vctrl([(0.6, 4e8), (1.1, 9e8)], 6e8, 0.9)
+
+
+def test_lock_vctrl_with_the_centre_point_needs_one_run_on_a_parabola():
+    coefficients = (-0.9, 2.6, math.log(2e8))
+
+    def tuning(vctrl):
+        return math.exp(np.polyval(coefficients, vctrl))
+
+    calls = []
+
+    def frequency_at(vctrl):
+        calls.append(vctrl)
+        return tuning(vctrl)
+
+    known = [(v, tuning(v)) for v in tempends.FORCED + (tempends.CENTRE,)]
+    vctrl = tempends.lock_vctrl(frequency_at, 8e8, known)
+    assert len(calls) == 1
+    assert tuning(vctrl) == pytest.approx(8e8, rel=1e-9)
