@@ -11,8 +11,13 @@ CODE = 4
 HOLD_RELEASE = 40e-9
 PHASE_LEAD = 2e-9
 MODEL_STOP = 4e-6
-MATCH_TRIES = 4
+MATCH_TRIES = 5
 MATCH_TOLERANCE = 5e-12
+VCTRL_TOLERANCE = 0.3e-3
+LOCK_WINDOW = 200e-9
+WARMING_RECORD = 400e-9
+# the sizing run starts from a 2 ns lead, and the transistor loop's first error lands up to about 1 ns away
+RECORD_MARGIN = 1.5
 
 
 def ring_frequency(context, band, vctrl, label):
@@ -91,11 +96,21 @@ def settling(reference, feedback, bound=100e-12, cycles=10):
     return settled - usable[0], usable, errors
 
 
-def record_stop(first_reference, model_settling, cycles=10):
-    """Transistor run length: twice the model's settling and the measured cycles after the first reference edge."""
+def record_stop(first_reference, model_settling, cycles=10, margin=RECORD_MARGIN):
+    """Transistor run length: margin times the model's settling and the measured cycles after the first reference edge."""
     if model_settling < 0:
         raise measure.MeasurementError(f"negative settling time {model_settling:.3g} s")
-    return first_reference + 2 * model_settling + (cycles + 1) / FREF
+    return first_reference + margin * model_settling + (cycles + 1) / FREF
+
+
+def model_state(result, lock_times):
+    """First ref-to-fb error, vctrl at the first reference edge and mean vctrl over lock_times of a model run."""
+    _, _, errors = settling(result["ref"], result["fb"])
+    start = float(np.interp(result["ref"][0], result["time"], result["vctrl"]))
+    if lock_times.size == 0 or lock_times[-1] > result["time"][-1]:
+        raise measure.MeasurementError("the model run ends before the transistor loop's lock window")
+    lock = float(np.mean(np.interp(lock_times, result["time"], result["vctrl"])))
+    return float(errors[0]), start, lock
 
 
 def settling_difference_pct(model_settling, transistor_settling):
@@ -116,7 +131,11 @@ def run(context):
                                  [(ladder[0], f_low), (ladder[1], f_high)])
 
     # model first, from the same codes, vctrl and phase lead, to size the transistor record
-    fits = model.fit(context)
+    # the divide-by-3's pull on the ring eases for about a microsecond after release, which the model takes
+    # from a ring record at the preset
+    fits = model.fit(context, bands=(band,))
+    edges = model.warming_record(context, band, vctrl, HOLD_RELEASE, HOLD_RELEASE + WARMING_RECORD, 1 / target / 50)
+    model.put_warming(fits, edges, band, vctrl, HOLD_RELEASE)
     sizing = model.preset(context, fits, band, CODE, 21, vctrl, phase_lead=PHASE_LEAD,
                           release=HOLD_RELEASE, stop=MODEL_STOP, label="loop_model")
     sizing_settled, _, sizing_errors = settling(sizing["ref"], sizing["fb"])
@@ -146,22 +165,36 @@ def run(context):
     # a record that ends before the error settles stops the bench here
     settled, _, errors = settling(reference, feedback)
 
-    # the model again from the transistor loop's own first error
-    # the phase lead is corrected in a few runs, because the first up pulse also speeds the ring before fb arrives
-    lead = PHASE_LEAD
-    model_errors = sizing_errors
+    # the model again from the transistor loop's own state: its first error, its vctrl at that edge,
+    # which sits a few mV below the preset, and its lock vctrl, which sits off the ring deck's
+    # a few runs are needed, because the first up pulse also speeds the ring before fb arrives
+    lock_window = wave["time"] >= wave["time"][-1] - LOCK_WINDOW
+    transistor_lock = float(np.mean(wave["v(vctrl)"][lock_window]))
+    transistor_start = float(np.interp(reference[0], wave["time"], wave["v(vctrl)"]))
+    slope = float(model.tuning_slope(fits[f"tuning_corner_{band}"], vctrl))
+    deck_warming = dict(fits["warming"])
+    deck_source = fits.sources["warming"]
+    warming = dict(deck_warming)
+    lead, shift = PHASE_LEAD, 0.0
+    state = model_state(sizing, wave["time"][lock_window])
     model_seconds = sizing["seconds"]
     for attempt in range(MATCH_TRIES):
-        lead += errors[0] - model_errors[0]
-        matched = model.preset(context, fits, band, CODE, 21, vctrl, phase_lead=lead,
+        lead += errors[0] - state[0]
+        shift += transistor_start - state[1]
+        warming["offset"] += slope * (state[2] - transistor_lock)
+        fits.put("warming", dict(warming), deck_source + ", offset moved to the transistor loop's lock vctrl")
+        matched = model.preset(context, fits, band, CODE, 21, vctrl + shift, c1=vctrl + shift, phase_lead=lead,
                                release=HOLD_RELEASE, stop=MODEL_STOP, label=f"loop_model_matched{attempt}")
         model_seconds += matched["seconds"]
         model_settled, _, model_errors = settling(matched["ref"], matched["fb"])
-        if abs(model_errors[0] - errors[0]) <= MATCH_TOLERANCE:
+        state = model_state(matched, wave["time"][lock_window])
+        if (abs(state[0] - errors[0]) <= MATCH_TOLERANCE and abs(state[1] - transistor_start) <= VCTRL_TOLERANCE
+                and abs(state[2] - transistor_lock) <= VCTRL_TOLERANCE):
             break
     else:
-        raise BenchError(f"model's first error {model_errors[0] * 1e12:.1f} ps after {MATCH_TRIES} runs,"
-                         f" the transistor loop's {errors[0] * 1e12:.1f} ps")
+        raise BenchError(f"model's first error {state[0] * 1e12:.1f} ps, start and lock vctrl {state[1]:.4f} and"
+                         f" {state[2]:.4f} V after {MATCH_TRIES} runs, the transistor loop's {errors[0] * 1e12:.1f} ps,"
+                         f" {transistor_start:.4f} and {transistor_lock:.4f} V")
 
     lines = {
         "phase_error_ps": worst * 1e12,
@@ -178,6 +211,14 @@ def run(context):
         "vctrl_preset_v": vctrl,
         "ring_preset_mhz": f_preset / 1e6,
         "model_ring_preset_mhz": sizing["ring_frequency"] / 1e6,
+        "ring_warming_start_pct": deck_warming["offset"] * 100,
+        "ring_warming_pct": (deck_warming["offset"] + deck_warming["fast"] + deck_warming["slow"]) * 100,
+        "ring_warming_fast_ns": deck_warming["fast_tau"] * 1e9,
+        "ring_warming_slow_ns": deck_warming["slow_tau"] * 1e9,
+        "ring_warming_fit_error_ppm": deck_warming["error"] * 1e6,
+        "model_lock_offset_pct": (warming["offset"] - deck_warming["offset"]) * 100,
+        "model_vctrl_shift_mv": shift * 1e3,
+        "transistor_lock_vctrl_v": transistor_lock,
         "vctrl_final_v": float(wave["v(vctrl)"][-1]),
         "transistor_stop_us": stop * 1e6,
         "transistor_phase_lead_ns": transistor_lead * 1e9,

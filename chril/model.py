@@ -11,7 +11,7 @@ from chril import kit, measure
 from chril.common import BANDS, FREF, RATIOS, ROOT, BenchError, run_ngspice, write_deck
 from model.linear import loop_figures
 
-TUNING_POINTS = (0.5, 0.65, 0.8, 0.95, 1.1, 1.25, 1.4)
+TUNING_POINTS = (0.5, 0.65, 0.95, 1.25, 1.4)
 TEMPERATURES = (-40, 27, 125)
 CENTRE = 0.875
 POLE_BAND = 2
@@ -144,14 +144,14 @@ def _band_lines(band, supply):
     return lines
 
 
-def ring_fit(context, temperatures=None):
-    """Tuning table of every band (per temperature when asked), the vctrl pole and the divider latencies."""
+def ring_fit(context, temperatures=None, bands=tuple(BANDS)):
+    """Tuning table of the bands (per temperature when asked), the vctrl pole and the divider latencies."""
     from chril import ring
     started = time.monotonic()
     if temperatures:
-        tables = ring.tuning_table(context, TUNING_POINTS, temperatures)
+        tables = ring.tuning_table(context, TUNING_POINTS, temperatures, bands=bands)
     else:
-        tables = {None: ring.tuning_table(context, TUNING_POINTS)}
+        tables = {None: ring.tuning_table(context, TUNING_POINTS, bands=bands)}
     runs = _band_lines(POLE_BAND, context.vdd)
     low, high = POLE_STEP
     runs += [f"alter @vctrl[pwl] = [ 0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {high} ]",
@@ -174,6 +174,19 @@ def ring_fit(context, temperatures=None):
             "seconds": time.monotonic() - started}
 
 
+def warming_record(context, band, vctrl, release, stop, step):
+    """Ring edges of the ring deck at a held vctrl, with the dividers released at release, up to stop."""
+    runs = _band_lines(band, context.vdd)
+    runs += [f"alter @vctrl[pwl] = [ 0 {vctrl:.4f} 1 {vctrl:.4f} ]",
+             f"alter vbuffer_enable dc = {context.vdd}",
+             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             "wrdata warming.txt v(ring_out)"]
+    deck = _deck(context, "fit_ring.sp", "fit_warming.sp", {"hold_release": f"{release:.4e}"}, runs)
+    run_ngspice(deck)
+    wave = measure.read_wrdata(context.folder / "warming.txt", ["v(ring_out)"])
+    return measure.rising_edges(wave["time"], wave["v(ring_out)"], context.vdd / 2)
+
+
 def divider_latency(ring, out3, fb, release, settle=4):
     """Mean delay from a ring edge to the out3 edge it makes, and from out3 to fb, after settle out3 cycles."""
     ring, out3, fb = (np.asarray(x, dtype=float) for x in (ring, out3, fb))
@@ -189,6 +202,54 @@ def divider_latency(ring, out3, fb, release, settle=4):
     if not 0 < divide3 < ring_period or counter <= 0:
         raise measure.MeasurementError(f"divider latencies {divide3:.3g} s and {counter:.3g} s are out of range")
     return divide3, counter
+
+
+WARM_FAST_TAUS = np.logspace(np.log10(2e-9), np.log10(100e-9), 41)
+WARM_SLOW_TAUS = np.logspace(np.log10(50e-9), np.log10(2e-6), 41)
+
+
+def _window_rise(tau, start, stop):
+    """Mean of 1 - exp(-t/tau) over each window from start to stop."""
+    return 1 - tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / (stop - start)
+
+
+def fit_warming(edges, frequency, release=0.0, settle=5e-9, cycles=21,
+                fast_taus=WARM_FAST_TAUS, slow_taus=WARM_SLOW_TAUS):
+    """Offset, fast and slow rise of ln f after the dividers' release, against the tuning's frequency at the record's vctrl.
+
+    The ring's rising edges are taken in windows of cycles edges, a whole
+    number of divide-by-3 cycles, from settle after release. Each window's
+    ln f is matched to offset + sum of a_k (1 - exp(-t/tau_k)) averaged
+    over the window, with the two time constants found by a search and a
+    slow one at most the record's length.
+    """
+    edges = np.asarray(edges, dtype=float) - release
+    if frequency <= 0 or not np.isfinite(frequency):
+        raise measure.MeasurementError(f"reference frequency {frequency} is not positive")
+    edges = edges[edges > settle]
+    count = (edges.size - 1) // cycles
+    if count < 8:
+        raise measure.MeasurementError(f"{count} windows of {cycles} ring cycles after start-up, 8 needed")
+    starts = edges[0:count * cycles:cycles]
+    stops = edges[cycles:count * cycles + 1:cycles]
+    measured = np.log(cycles / (stops - starts) / frequency)
+    length = stops[-1]
+    best = None
+    for fast in fast_taus:
+        for slow in slow_taus:
+            if slow < 3 * fast or slow > length:
+                continue
+            matrix = np.column_stack([np.ones(count), _window_rise(fast, starts, stops), _window_rise(slow, starts, stops)])
+            solution, *_ = np.linalg.lstsq(matrix, measured, rcond=None)
+            residual = float(np.sum((matrix @ solution - measured)**2))
+            if best is None or residual < best[0]:
+                best = (residual, fast, slow, solution)
+    if best is None:
+        raise measure.MeasurementError(f"a record of {length * 1e9:.0f} ns is too short for the warming search")
+    residual, fast, slow, (offset, fast_rise, slow_rise) = best
+    return {"offset": float(offset), "fast": float(fast_rise), "fast_tau": float(fast),
+            "slow": float(slow_rise), "slow_tau": float(slow),
+            "error": float(np.sqrt(residual / count)), "span": (float(starts[0]), float(length))}
 
 
 # tuning sweeps over temperature
@@ -432,14 +493,16 @@ def pump_at(pump, code, vctrl):
     return float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, dn))
 
 
-def fit(context, temperatures=None):
-    """Run the block decks at the context's corner and return the model's Fits."""
+def fit(context, temperatures=None, bands=tuple(BANDS)):
+    """Run the block decks at the context's corner and return the model's Fits, with the tuning of the bands given."""
     fits = Fits()
     started = time.monotonic()
-    ring = ring_fit(context, temperatures)
+    ring = ring_fit(context, temperatures, bands)
     blocks = blocks_fit(context)
     corner = "chril.ring.tuning_table at the corner" if temperatures is None else "chril.ring.tuning_table"
 
+    if tuple(bands) != tuple(BANDS):
+        fits.put("tuning_bands", tuple(bands), "bands asked of the fit")
     for temperature, tables in ring["tables"].items():
         key = "corner" if temperature is None else temperature
         for band, frequencies in tables.items():
@@ -456,6 +519,15 @@ def fit(context, temperatures=None):
     put_blocks(fits, blocks)
     fits.put("fit_seconds", time.monotonic() - started, "wall time of the block decks")
     return fits
+
+
+def put_warming(fits, edges, band, vctrl, release):
+    """Warming of the ring after the dividers' release, from a record at a held vctrl, against the band's fitted tuning there."""
+    frequency = float(tuning_frequency(fits[f"tuning_corner_{band}"], vctrl))
+    warming = fit_warming(edges, frequency, release)
+    fits.put("warming", warming, f"ring deck at {vctrl:.4f} V in band {band}, "
+             f"{warming['span'][0] * 1e9:.0f} to {warming['span'][1] * 1e9:.0f} ns after release")
+    return warming
 
 
 def put_blocks(fits, blocks):
@@ -481,6 +553,9 @@ def _tuning_sets(fits):
     sets = {}
     for band in BANDS:
         fitted = [key for key in TEMPERATURES if f"tuning_{key}_{band}" in fits]
+        # a band left out of the fit keeps the model's defaults, and a preset in it is refused
+        if not fitted and f"tuning_corner_{band}" not in fits and "tuning_bands" in fits:
+            continue
         for name, key in zip(("cold", "room", "hot"), TEMPERATURES):
             if fitted:
                 nearest = min(fitted, key=lambda other: abs(other - key))
@@ -492,7 +567,7 @@ def _tuning_sets(fits):
     return sets
 
 
-def write_model_files(context, fits, temperature):
+def write_model_files(context, fits, temperature, release=0.0):
     folder = context.folder
     source = ROOT / "model" / "chril_ring_model.va"
     shutil.copy(source, folder / source.name)
@@ -505,6 +580,10 @@ def write_model_files(context, fits, temperature):
     parameters = [f"tau={fits['ring_tau']:.6g}", f"vdd={context.vdd}", f"low={low:.4g}", f"high={high:.4g}"]
     if "divider_delay_cold" in fits:
         parameters += [f"delay_cold={fits['divider_delay_cold']:.6g}", f"delay_hot={fits['divider_delay_hot']:.6g}"]
+    if "warming" in fits:
+        parameters.append(f"warm_start={release:.6g}")
+        parameters += [f"warm_{name}={fits['warming'][name]:.6g}"
+                       for name in ("offset", "fast", "fast_tau", "slow", "slow_tau")]
     for (name, band), coefficients in _tuning_sets(fits).items():
         for k, value in enumerate(coefficients):
             parameters.append(f"b{band}_{name}_c{k}={value:.10g}")
@@ -562,9 +641,13 @@ def preset(context, fits, band, code, ratio, vctrl, c1=None, phase_lead=2e-9, re
     if ratio not in RATIOS or band not in BANDS or code not in range(8):
         raise BenchError(f"no such preset: ratio {ratio}, band {band}, code {code}")
     temperature = _corner_temperature(context) if temperature is None else temperature
-    write_model_files(context, fits, temperature)
-    coefficients = _tuning_sets(fits)[(_temperature_name(temperature), band)]
+    sets = _tuning_sets(fits)
+    if (_temperature_name(temperature), band) not in sets:
+        raise BenchError(f"band {band} was not fitted")
+    coefficients = sets[(_temperature_name(temperature), band)]
     f_ring = float(tuning_frequency(coefficients, vctrl))
+    if "warming" in fits:
+        f_ring *= math.exp(fits["warming"]["offset"])
     c1 = vctrl if c1 is None else c1
 
     if standby_exit:
@@ -577,6 +660,7 @@ def preset(context, fits, band, code, ratio, vctrl, c1=None, phase_lead=2e-9, re
         first_ring = math.ceil(release * f_ring) / f_ring
         expected_fb = first_ring + (ratio - 3) / f_ring + fits["divide3_latency"] + fits["counter_latency"]
         ref_first = expected_fb - phase_lead
+    write_model_files(context, fits, temperature, release)
     band2, band1, band0 = BANDS[band]
     m_sel1, m_sel0 = RATIOS[ratio]
     step = 1 / (30 * max(f_ring, ratio * FREF))
@@ -716,6 +800,8 @@ def controller(context, fits, writes=(), stop=100e-6, temperature=None, label="c
 
     The temperature is a number in C, or a list of (time, C) points for a PWL.
     """
+    if "tuning_bands" in fits:
+        raise BenchError(f"the controller can pick any band, and only bands {fits['tuning_bands']} were fitted")
     temperature = _corner_temperature(context) if temperature is None else temperature
     points = None
     if not isinstance(temperature, (int, float)):

@@ -17,6 +17,15 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     parameter real delay_cold = 0;
     parameter real delay_hot = 0;
 
+    // ln f on top of the tuning from warm_start, when the dividers leave hold,
+    // warm_offset + sum of warm_k (1 - exp(-t / warm_k_tau))
+    parameter real warm_start = 0;
+    parameter real warm_offset = 0;
+    parameter real warm_fast = 0;
+    parameter real warm_fast_tau = 10e-9 from (0:inf);
+    parameter real warm_slow = 0;
+    parameter real warm_slow_tau = 300e-9 from (0:inf);
+
     parameter real b0_cold_c0 = 20.0; parameter real b0_cold_c1 = 1.0; parameter real b0_cold_c2 = 0; parameter real b0_cold_c3 = 0;
     parameter real b0_room_c0 = 20.0; parameter real b0_room_c1 = 1.0; parameter real b0_room_c2 = 0; parameter real b0_room_c3 = 0;
     parameter real b0_hot_c0 = 20.0;  parameter real b0_hot_c1 = 1.0;  parameter real b0_hot_c2 = 0;  parameter real b0_hot_c3 = 0;
@@ -30,7 +39,10 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     parameter real b3_room_c0 = 20.9; parameter real b3_room_c1 = 1.0; parameter real b3_room_c2 = 0; parameter real b3_room_c3 = 0;
     parameter real b3_hot_c0 = 20.9;  parameter real b3_hot_c1 = 1.0;  parameter real b3_hot_c2 = 0;  parameter real b3_hot_c3 = 0;
 
-    real x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits, delay;
+    // warming states, 0 at a cold start (uic) and 1 after a long run
+    electrical warm_fast_state, warm_slow_state;
+
+    real x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits, delay, running;
     real c0, c1, c2, c3;
 
     analog begin
@@ -75,6 +87,11 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
         // vctrl to frequency pole
         I(lag) <+ V(lag) - V(vctrl) + tau * ddt(V(lag));
 
+        // warming after release
+        running = V(enable) > vdd / 2 && $abstime >= warm_start;
+        I(warm_fast_state) <+ V(warm_fast_state) - running + warm_fast_tau * ddt(V(warm_fast_state));
+        I(warm_slow_state) <+ V(warm_slow_state) - running + warm_slow_tau * ddt(V(warm_slow_state));
+
         // the cubic is continued by its tangent outside the measured span
         x = V(lag);
         span_point = x;
@@ -84,6 +101,7 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
         lnf = c0 + span_point * (c1 + span_point * (c2 + span_point * c3));
         slope = c1 + span_point * (2 * c2 + span_point * 3 * c3);
         lnf = lnf + slope * (x - centre - span_point);
+        lnf = lnf + warm_offset + warm_fast * V(warm_fast_state) + warm_slow * V(warm_slow_state);
         f = exp(lnf);
         if (V(enable) < vdd / 2) f = 0;
 

@@ -73,8 +73,8 @@ let c2_value = abs(imag(i(vc2)))/(2*pi*1meg)
 echo "c1 = $&c1_value"
 echo "c2 = $&c2_value"
 
-* detector pulse in lock
-tran 5p 62n
+* detector pulse in lock, the second pulse, because the first follows the start-up
+tran 5p 25n
 wrdata pulse.txt v(up) v(dn)
 .endc
 .end

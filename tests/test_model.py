@@ -376,3 +376,48 @@ def test_hold_latencies_known_answer():
         model.ring_to_out3(ring, out3[:4], release=3e-9)
     with pytest.raises(MeasurementError):
         model.counter_delay(out3, fb[:0], release=3e-9)
+
+
+def warming_edges(frequency, offset, fast, fast_tau, slow, slow_tau, stop=440e-9, release=40e-9):
+    time = np.arange(0, stop, 2e-12)
+    since = np.maximum(time - release, 0)
+    rise = offset + fast * (1 - np.exp(-since / fast_tau)) + slow * (1 - np.exp(-since / slow_tau))
+    phase = np.concatenate([[0], np.cumsum(frequency * np.exp(rise[1:]) * np.diff(time))])
+    cycles = np.arange(1, math.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, time)
+
+
+@pytest.mark.parametrize("fast, slow", [(0.006, 0.004), (-0.004, 0.006)])
+def test_warming_fit_known_answer(fast, slow):
+    edges = warming_edges(1.05e9, -0.005, fast, 20e-9, slow, 180e-9)
+    warming = model.fit_warming(edges, 1.05e9, release=40e-9)
+    assert warming["fast_tau"] == pytest.approx(20e-9, rel=0.15)
+    assert warming["slow_tau"] == pytest.approx(180e-9, rel=0.15)
+    assert warming["offset"] == pytest.approx(-0.005, abs=3e-4)
+    assert warming["offset"] + warming["fast"] + warming["slow"] == pytest.approx(-0.005 + fast + slow, abs=3e-4)
+    # against a tuning 1% faster the whole curve sits 1% lower
+    slower = model.fit_warming(edges, 1.05e9 * math.exp(0.01), release=40e-9)
+    assert slower["offset"] == pytest.approx(warming["offset"] - 0.01, abs=1e-6)
+
+
+def test_warming_fit_needs_a_record():
+    edges = warming_edges(1.05e9, 0, 0.006, 20e-9, 0.004, 180e-9)
+    with pytest.raises(MeasurementError):
+        model.fit_warming(edges[edges < 140e-9], 1.05e9, release=40e-9)
+    with pytest.raises(MeasurementError):
+        model.fit_warming(edges[edges < 80e-9], 1.05e9, release=40e-9)
+    with pytest.raises(MeasurementError):
+        model.fit_warming(edges, 0.0, release=40e-9)
+
+
+def test_fit_of_one_band_is_refused_elsewhere():
+    fits = model.Fits()
+    fits.put("tuning_corner_2", [20.8, 0.8, 0, 0], "test")
+    fits.put("tuning_bands", (2,), "test")
+    sets = model._tuning_sets(fits)
+    assert sets[("room", 2)] == [20.8, 0.8, 0, 0]
+    assert ("room", 1) not in sets
+    with pytest.raises(BenchError):
+        model.preset(None, fits, 1, 4, 21, 0.9, temperature=27)
+    with pytest.raises(BenchError):
+        model.controller(None, fits, temperature=27)

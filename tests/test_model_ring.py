@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,7 +14,8 @@ DECK = """chril_ring_model at fixed inputs
 .model ring_oscillator chril_ring_model(tau=1n vdd=1.8
 + b2_cold_c0={{log(1e9) + 0.1}} b2_cold_c1=0.7
 + b2_room_c0={{log(1e9)}} b2_room_c1=0.7
-+ b2_hot_c0={{log(1e9) - 0.1}} b2_hot_c1=0.7 delay_hot={delay})
++ b2_hot_c0={{log(1e9) - 0.1}} b2_hot_c1=0.7 delay_hot={delay}
++ warm_start=10n warm_offset={warm_offset} warm_fast={warm_fast} warm_fast_tau=5n warm_slow={warm_slow} warm_slow_tau=20n)
 vctrl vctrl 0 {vctrl}
 vtemp temp 0 {temperature}
 vband2 band2 0 0
@@ -41,8 +43,10 @@ def folder(tmp_path_factory):
     return path
 
 
-def simulate(folder, vctrl=0.875, temperature=27, enable=1.8, delay=0):
-    (folder / "ring.sp").write_text(DECK.format(vctrl=vctrl, temperature=temperature, enable=enable, delay=delay))
+def simulate(folder, vctrl=0.875, temperature=27, enable=1.8, delay=0, warming=(0, 0, 0)):
+    offset, fast, slow = warming
+    (folder / "ring.sp").write_text(DECK.format(vctrl=vctrl, temperature=temperature, enable=enable, delay=delay,
+                                                warm_offset=offset, warm_fast=fast, warm_slow=slow))
     result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
@@ -76,3 +80,14 @@ def test_latency_change_delays_out(folder, temperature, share):
     plain = simulate(folder, temperature=temperature)["after"]
     delayed = simulate(folder, temperature=temperature, delay=100e-12)["after"]
     assert delayed - plain == pytest.approx(share * 100e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("warming", [(0.01, 0.02, 0.03), (-0.02, 0.03, -0.01)])
+def test_warming_after_start(folder, warming):
+    # the offset holds from the start, and each rise follows its lag from warm_start at 10 ns
+    offset, fast, slow = warming
+    time = np.linspace(0, 50e-9, 50001)
+    since = np.maximum(time - 10e-9, 0)
+    rate = 1e9 * np.exp(offset + fast * (1 - np.exp(-since / 5e-9)) + slow * (1 - np.exp(-since / 20e-9)))
+    cycles = float(np.sum((rate[1:] + rate[:-1]) / 2 * np.diff(time)))
+    assert simulate(folder, warming=warming)["cycles"] == pytest.approx(cycles, rel=2e-4)
