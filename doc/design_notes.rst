@@ -240,6 +240,12 @@ All bands in one sweep
 Tracking error against ramp rate
    At 16.5 °C/µs the ss error at N = 12 reached 803 ps against 412 ps at 8.25 °C/µs, because the error that follows a ramp grows with its rate and code 1 gives that ratio its lowest loop gain. The bench ramps at 8.25 °C/µs.
 
+Ring speeding up after release
+   In the CI run on the drawn divider the model settled 22% faster than the transistors at tt (0.50 against 0.64 µs), because the transistor loop undershot further. With the divide-by-3 and counter attached, the ring at a fixed vctrl gains 0.6 to 1% over about 1 µs after release, with time constants near 20 and 200 ns (at the ss preset 1048.0 MHz at 10 ns, 1054.1 at 200 ns and 1055.5 at 680 ns), and the ring alone holds flat. The tuning table is read within about 10 ns of enable and misses it. The model's ring carries a warming term with two time constants from release, fitted in the loop bench from a 400 ns ring record at the preset, and defaulting to zero in the other benches. The transistor loop's vctrl also starts 2 to 5 mV below the preset, so the matched model run starts from the transistor loop's vctrl at its first edge and moves its warming offset so that it locks at the transistor loop's vctrl. Its dynamics still come from the block fits alone. The agreement read 6.9% at tt and 16.7% at ff.
+
+Model fit cost
+   The fit took 7.8 of 13 minutes of the model bench at tt. It now reads five tuning points instead of seven (within 0.13 to 0.46% of the seven-point fit, below that fit's own error), the loop bench fits only the band it presets, and the detector pulse run is 25 ns instead of 62. The transistor record is 1.5 times the model's settling instead of twice, which still holds any run that meets the 20% agreement.
+
 Controller
 ----------
 

@@ -9,15 +9,19 @@ from chril.common import BenchError
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture
-def context(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
+def ring_context(tmp_path, monkeypatch, header, cells):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(cells)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return common.Context("ring")
+
+
+@pytest.fixture
+def context(tmp_path, monkeypatch):
+    return ring_context(tmp_path, monkeypatch, "* stand-in\n", "* stand-in\n")
 
 
 def replay(monkeypatch, case):
@@ -146,13 +150,8 @@ def test_run_figures(context, monkeypatch):
 
 
 def standin(tmp_path, monkeypatch, delay):
-    (tmp_path / "header.spice").write_text(f".param vdd=1.8 ring_delay={delay} ring_period=2.5n\n")
-    (tmp_path / "cells.spice").write_text((CASES / "ring_table_standin.spice").read_text())
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    return common.Context("ring")
+    return ring_context(tmp_path, monkeypatch, f".param vdd=1.8 ring_delay={delay} ring_period=2.5n\n",
+                        (CASES / "ring_table_standin.spice").read_text())
 
 
 def test_deck_measures_a_known_clock_and_stops_after_the_tenth_fall(tmp_path, monkeypatch):

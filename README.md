@@ -15,65 +15,68 @@ A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a
 
 ## Results
 
-The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). A figure marked extracted comes from a run with the drawn divider, and schematic marks a run with no divider or with the other blocks alone. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
+The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from the last complete run of `.ci/run`, which simulated the schematic divide-by-3 before it was drawn, with the tempends figures from runs by hand. A run of `.ci/run` on the drawn divider was started on a fresh clone and had not finished when this was written. In it the divide-by-3 configuration passed (divider_lock_drawn 10, 8.75 and 8.75% at tt, ss and ff, each run 6.8 to 8.1 minutes), and the divider bench on the extracted divider gave divider_lock 10, 5 and 5% at tt, ss and ff and 10, 5, 5, 5 and 5% in its five mismatch samples, each a lower bound from the search's three rounds, so ss, ff and four samples sit at the limit. That bench took 19.5 to 23 minutes a run with eight runs side by side, against about 6 minutes on the schematic, so the whole run cannot meet the 45-minute bound as it stands. The rows of the model and loop benches on the drawn divider were met in runs by hand (`signoff sim signoff/chril.toml BENCH --corner C`): model_agreement 18.75% at tt, 6.2% at ss and 5.9% at ff, and temperature_ramp 124, 412 and 113 ps at tt, ss and ff, the tt and ff figures before the last re-centring of the divider.
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit b07883f, with an empty HOME, on this 8-core machine (CI run below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, slowest band at 0.4 V | ≤ 600 MHz | 337.6 | 244.6 | 503.9 | schematic | ring |
-| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1576.4 | 1130.4 | 2231.3 | schematic | ring |
-| band_overlap | ≥ 40% | 63.1 | 56.5 | 66.8 | schematic | ring |
-| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 3.7 | 7.1 | 9.1 | schematic | ring |
-| divider_lock, least margin | ≥ 5% | 5 | 5 | 5 | schematic | divider |
-| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (5 to 10) | | | schematic | divider |
-| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.694 | 0.636 | 0.525 | schematic | tempends, by hand |
-| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.905 | 1.101 | 0.809 | schematic | tempends, by hand |
-| reference_spur | ≤ −32 dBc | −102.5 | −89.0 | −92.8 | schematic | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −98.8 (−111.0 to −98.8) | | | schematic | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.04 | 4.54 | 5.61 | schematic | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 44.9 | 17.2 | 13.6 | schematic | loop |
-| model_agreement, settling difference | ≤ 20% | 41.4 (missed) | 11.1 | 33.3 (missed) | model and schematic | loop |
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 337.6 | 244.1 | 505.2 | extracted | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1574.4 | 1130.3 | 2232.9 | extracted | ring |
+| band_overlap | ≥ 40% | 63.3 | 56.5 | 66.6 | extracted | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 3.9 | 7.2 | 9.1 | extracted | ring |
+| divider_lock, least margin | ≥ 5% | 10 | 5 | 5 | extracted | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (5 to 10) | | | extracted | divider |
+| divider_lock_drawn | ≥ 5% | 10 | 8.75 | 8.75 | extracted | divide3 |
+| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.695 | 0.637 | 0.526 | extracted | tempends |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.906 | 1.105 | 0.814 | extracted | tempends |
+| reference_spur | ≤ −32 dBc | −102.5 | −89.0 | −92.1 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −93.5 (−105.2 to −93.5) | | | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.37 | 4.82 | 5.95 | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 13.6 | 23.8 | 20.1 | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 6.9 | 4.8 | 16.7 | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.89 | 2.23 | 2.09 | model | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.81 | 3.51 | 3.11 | model | model |
-| phase_margin, least of four ratios | ≥ 50° | 55.4 | 52.7 | 53.4 | model | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.18 | 1.68 | 0.86 | model, droop from schematic | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.24 | 2.54 | model | model |
-| static_phase_error (stretch) | ≤ 50 ps | 35.2 | 16.1 | 11.6 | schematic | loop |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.87 | 2.20 | 2.07 | model | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.82 | 3.51 | 3.02 | model | model |
+| phase_margin, least of four ratios | ≥ 50° | 55.3 | 52.7 | 53.3 | model | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.16 | 1.64 | 0.90 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.24 | 2.86 | model | model |
+| static_phase_error (stretch) | ≤ 50 ps | 12.6 | 21.1 | 9.0 | extracted | loop |
 | logic_bench, failed checks | 0 | 1 (missed) | | | model | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 124 | 412 | 113 | model, extracted divider | ramp, by hand |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 148 | 389 | 93 | model, extracted divider | ramp |
 | jitter at ss | ≤ 15 ps | | not built | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
 
-Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The loop bench sizes its transistor run from the model's settling at the corner, so at tt it stops about 1.0 µs after the start, while the error still decays. This is why its last-ten-cycle error (44.9 ps) is larger than in a 2 µs run. The model settles faster than the transistors at tt (0.34 against 0.58 µs) and slower at ff (0.40 against 0.30 µs), which misses model_agreement at both.
+Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider margins are read on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and four mismatch samples meet the 5% limit with no resolved margin above it. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
+
+The loop bench first runs the model from the preset to size the transistor record, then runs the transistors for 1.5 times the model's settling and ten cycles, and then reruns the model from the transistor loop's own first error, from its vctrl at the first reference edge, and with its ring offset moved so that it locks at the transistor loop's vctrl. Each model's dynamics (pump, filter, ring tuning and pole, the ring's warming after release, the dividers' latency) come from the block fits at the corner alone. Settling into 100 ps took 0.58 µs on the transistors and 0.62 µs in the model at tt, 1.26 and 1.32 µs at ss, and 0.36 and 0.42 µs at ff. The figure is counted in 20 ns reference cycles, so the ff agreement of 16.7% lies one cycle inside the limit.
 
 ### Other figures
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Band chosen and preset vctrl at 1050 MHz | band 2, 0.882 V | band 3, 1.036 V | band 1, 0.750 V | schematic | loop bench in CI |
-| Settling from a 2 ns phase step to 100 ps, transistors and model | 0.58, 0.34 µs | 1.26, 1.12 µs | 0.30, 0.40 µs | schematic, model | loop bench in CI |
+| Band chosen and preset vctrl at 1050 MHz | band 2, 0.884 V | band 3, 1.037 V | band 1, 0.747 V | extracted | loop bench in the CI run |
+| Settling from the preset phase step to 100 ps, transistors and matched model | 0.58, 0.62 µs (1.48 ns step) | 1.26, 1.32 µs (2.35 ns) | 0.36, 0.42 µs (3.10 ns) | extracted, model | loop bench in the CI run |
 | Forced points of the ladder | 0.601, 1.102 V | 0.600, 1.098 V | 0.599, 1.098 V | schematic | `make filter CORNER=…` |
 | Forcing source resistance, low and high point | 2183, 936 Ω | 2650, 1238 Ω | 1811, 628 Ω | schematic | `make filter CORNER=…` |
 | Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench by hand |
 | vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench by hand |
-| Detector pulses in lock, up and dn | 208, 216 ps | 257, 292 ps | 152, 178 ps | schematic | pump bench by hand |
-| Pump up/down mismatch, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench by hand |
-| C1 and vctrl-side droop over 100 µs at 125 °C | −0.39, −20.7 mV | −0.21, −17.9 mV | −0.59, −23.6 mV | schematic | relock bench in CI |
-| clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in CI |
-| Divide-by-3 power, and latency from hold release to out3 | 1.00 mW, 1.26 ns | 0.96 mW, 1.12 ns | 0.93 mW, 0.79 ns | schematic | divider bench by hand |
-| Ring spans and adjacent steps | 2.09 to 2.44, 1.25 to 1.26 | | | schematic | ring bench in CI |
-| Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.30 | 0.30 | schematic | ring bench |
+| Detector reset pulses, up and dn | 203, 218 ps | 269, 289 ps | 159, 173 ps | schematic | pump bench in the CI run |
+| Pump up/down mismatch, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
+| C1 and vctrl-side droop over 100 µs at 125 °C | −0.39, −20.7 mV | −0.21, −17.9 mV | −0.59, −23.6 mV | schematic | relock bench in the CI run |
+| clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench, earlier CI run |
+| Divide-by-3 power, and latency from hold release to out3 | 1.33 mW, 1.70 ns | 1.02 mW, 1.48 ns | 1.15 mW, 1.17 ns | extracted | divider bench in the CI run |
+| Ring spans and adjacent steps | 2.10 to 2.43, 1.25 to 1.27 | 1.98 to 2.27, 1.27 to 1.29 | 2.04 to 2.46, 1.22 to 1.25 | extracted | ring bench in the CI run |
+| Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run |
 
 A 20-sample fixed-seed mismatch run of the window comparator with its vref, run once at tt outside CI (`signoff sim signoff/chril.toml window --samples 20`), gave vc_high from 1.285 to 1.313 V (σ 7.1 mV) and vc_low from 0.447 to 0.466 V (σ 5.3 mV), with a vref σ of 5.3 mV. The jitter budget is not built, so no random jitter or phase noise figure is given.
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt, from the loop bench's waveform in the CI run above. `doc/cold_start.png` shows the model's band, pump code and vctrl from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21, from `make bench-model CORNER=ss` run by hand. `make plots` remakes all three from those runs.
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt, from a run of `make loop` by hand on the schematic divide-by-3, before it was drawn; it was not made again from the extracted divider. `doc/cold_start.png` shows the model's band, pump code and vctrl from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21, from `make bench-model CORNER=ss` run by hand. `make plots` remakes all three from those runs.
 
 ### Crossings
 
@@ -100,21 +103,23 @@ Four cases stay open and are listed in `signoff/pending`. The tempends bench fai
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread, with eight runs side by side, from the last complete CI run, on the schematic divide-by-3. In the unfinished run on the drawn divider, the divider bench took 19.5, 20.2 and 23.1 minutes at tt, ss and ff and about 20 minutes a mismatch sample, the divide3 bench 6.8, 6.8 and 8.1 minutes, and the pump bench 12.2 minutes at tt. The whole of `.ci/run` took about 40 minutes, of which the sign-off's spec stage took 38.4 and the fault 0.6.
+Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit b07883f on this machine (8 cores), with up to eight runs of `signoff/chril.toml` and three of `signoff/chril_divide3.toml` side by side. The whole run took 72 minutes, over its 45-minute bound: make all and make test took 0.5, the spec stage of `signoff/chril.toml` 70.1 and its fault 0.7, and `signoff/chril_divide3.toml` ran beside it in 5.6. signoff starts the runs in the order of the specification's rows, so the loop bench's three runs, the longest, started only after the ring, divider, tempends and pump runs had left a free core, 26 to 28 minutes into the run, and the loop at ss alone then took 43.6 minutes. The runs of `signoff/chril.toml` add up to 448 run-minutes, so even with the loop started first its spec stage could not end before about 56 minutes here. On this machine one point of the ring deck before its cut took about 16 s, against about 6 s a point in the earlier run that passed in 38 minutes with the same deck.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (model, then transistors) | 13.8 | 21.2 | 16.0 | |
-| relock (droop, fit and model exit, at 125 °C) | 6.8 | 6.2 | 7.3 | |
-| model | 7.0 | 6.1 | 9.0 | |
-| pump | 4.9 | 6.4 | 5.6 | 4.7 to 5.4 each, 10 samples |
-| divider | 5.5 | 6.0 | 6.7 | 5.5 to 6.1 each, 5 samples |
-| ring | 6.7 | 6.3 | 9.4 | |
-| tempends | 7.9 | 4.8 (failed) | 8.0 | |
-| window | 0.2 | 0.2 | 0.2 | |
-| bias | 0.3 | 0.4 | 0.3 | |
-| logic | 0.6 | | | |
-| reset | under 0.1 | | | |
+| loop (fit, model, then transistors) | 35.2 | 43.6 | 29.8 | |
+| relock (droop, fit and model exit, at 125 °C) | 11.2 | 9.4 | 10.3 | |
+| model | 10.4 | 10.2 | 13.7 | |
+| ramp | 13.0 | 11.1 | 14.6 | |
+| pump | 7.6 | 10.0 | 7.4 | 6.4 to 7.9 each, 10 samples |
+| divider | 12.7 | 12.8 | 15.5 | 11.0 to 12.5 each, 5 samples |
+| ring | 7.7 | 7.8 | 8.6 | |
+| tempends | 4.1 | 4.5 | 3.6 | |
+| window | 0.4 | 0.4 | 0.2 | |
+| bias | 0.5 | 0.6 | 0.6 | |
+| logic | 1.0 | | | |
+| reset | 0.1 | | | |
+| divide3 (`signoff/chril_divide3.toml`) | 4.9 | 4.8 | 5.3 | |
 
 ## Drawn divide-by-3
 
@@ -160,7 +165,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench by hand on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 34 minutes on one thread), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench by hand on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 34 minutes on one thread), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
