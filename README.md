@@ -52,7 +52,7 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit b0
 
 Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider margins are read on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and four mismatch samples meet the 5% limit with no resolved margin above it. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench first runs the model from the preset to size the transistor record, then runs the transistors for 1.5 times the model's settling and ten cycles, and then reruns the model from the transistor loop's own first error, from its vctrl at the first reference edge, and with its ring offset moved so that it locks at the transistor loop's vctrl. Each model's dynamics (pump, filter, ring tuning and pole, the ring's warming after release, the dividers' latency) come from the block fits at the corner alone. Settling into 100 ps took 0.58 µs on the transistors and 0.62 µs in the model at tt, 1.26 and 1.32 µs at ss, and 0.36 and 0.42 µs at ff. The figure is counted in 20 ns reference cycles, so the ff agreement of 16.7% lies one cycle inside the limit.
+The loop bench first runs the model from the preset to size the transistor record, then runs the transistors for 1.5 times the model's settling and ten cycles, and then reruns the model from the transistor loop's own first error, from its vctrl at the first reference edge, and with its ring offset moved so that it locks at the transistor loop's vctrl. The ring offset moved by 0.04, 0.07 and 0.01% and the start vctrl by −3.2, −4.5 and −2.3 mV at tt, ss and ff. Each model's dynamics (pump, filter, ring tuning and pole, the ring's warming after release, the dividers' latency) come from the block fits at the corner alone. Settling into 100 ps took 0.58 µs on the transistors and 0.62 µs in the model at tt, 1.26 and 1.32 µs at ss, and 0.36 and 0.42 µs at ff. The figure is counted in 20 ns reference cycles, so the ff agreement of 16.7% lies one cycle inside the limit.
 
 ### Other figures
 
