@@ -38,6 +38,7 @@ Cwire_ring_out ring_out 0 15f
 Cbuffer ring_out 0 10f
 
 * clean source, 50 ps edges, through an inverter and a copy of the ring's output driver
+* the divider bench swaps the pulse for a tanh of a sine with the same mid-swing slope and timing
 Vsource source 0 pulse(0 {vdd} 0 50p 50p {inject_period/2-50p} {inject_period})
 XMs1p source_b source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs1n source_b source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

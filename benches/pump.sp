@@ -17,6 +17,7 @@ chril_pfd, chril_pump and chril_filter locked at 1050 MHz around a behavioural r
 .param maxstep=200p
 .param sharpness=70
 .param cwindow=100f
+.param excess0=0
 
 Vdd vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
@@ -75,7 +76,9 @@ Cwire_dn dn 0 5f
 Cwire_dn_b dn_b 0 5f
 Cwire_ib_pump ib_pump 0 10f
 
-.ic v(vctrl)={vlock} v(xfilter.series)={vlock} v(xfilter.c1_plate)={vlock} v(excess)=0
+* the feedback starts at the phase where the pump's charge per cycle balances, from pump_pulse.sp,
+* so that little is left to settle
+.ic v(vctrl)={vlock} v(xfilter.series)={vlock} v(xfilter.c1_plate)={vlock} v(excess)={excess0}
 
 * tight charge tolerance, otherwise the time step skips across the detector's edges and
 * the pulse widths scatter by tens of ps from cycle to cycle

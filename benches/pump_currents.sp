@@ -49,6 +49,9 @@ Vwindow_sense hold window_in 0
 .csparam point6={point6}
 .csparam point7={point7}
 .csparam fref={fref}
+
+* every operating point here ends in gmin stepping, so the plain first attempt is skipped
+.option noopiter
 .control
 let levels = vector(8)
 let levels[0] = point0

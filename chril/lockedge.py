@@ -20,6 +20,10 @@ RING_STEP = {
     (2, 0.4): 21e-12, (2, 0.875): 12e-12, (2, 1.35): 9e-12,
     (3, 0.4): 16e-12, (3, 0.875): 10e-12, (3, 1.35): 8e-12,
 }
+# the ff ring at band 0 and 0.4 V, for which RING_STEP was sized
+RING_SIZED = 506e6
+# over the corners and samples the other points ran up to 8% faster against band 0 at 0.4 V than at ff
+RING_SHAPE_SPREAD = 1.1
 RING_SETTLE = 5e-9
 # at ss and 0.4 V the ring starts about 10 ns after enable and its first periods are long
 START_EDGES = 2
@@ -32,6 +36,9 @@ PROBES = 3
 CLEAR = 0.15
 STEPS_PER_CYCLE = 50
 SOURCE_EDGE = 50e-12
+# a tanh of a sine in place of the pulse, with its slope and timing at mid-swing. It sets no
+# breakpoints, where each pulse corner cut the step and the integration order
+SMOOTH_SOURCE = ["Vphase phase 0 sin(0 1 1e9)", "Bsource source 0 v = {vdd/2}*(1 + tanh(v(phase)))"]
 
 
 def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
@@ -141,20 +148,36 @@ class Point:
         return self.ring * (1 + edge.sign * edge.good)
 
 
-def control_block(probes, vdd):
+def source_line(period, vdd, smooth=False):
+    if not smooth:
+        width = period / 2 - SOURCE_EDGE
+        return f"alter @vsource[pulse] = [ 0 {vdd} 0 {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {width:.6e} {period:.6e} ]"
+    frequency = 1 / period
+    gain = 2 / (2 * np.pi * frequency * SOURCE_EDGE)
+    phase = -360 * frequency * SOURCE_EDGE / 2
+    return f"alter @vphase[sin] = [ 0 {gain:.6e} {frequency:.9e} 0 0 {phase:.6f} ]"
+
+
+def smooth_source(lines):
+    """Deck lines with the pulse source swapped for SMOOTH_SOURCE."""
+    found = [number for number, line in enumerate(lines) if line.startswith("Vsource source 0 pulse(")]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} pulse lines for the inject source, where one is needed")
+    return lines[:found[0]] + SMOOTH_SOURCE + lines[found[0] + 1:]
+
+
+def control_block(probes, vdd, smooth=False):
     """One .control section that runs every probe of a round in turn."""
     lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for number, probe in enumerate(probes):
         band2, band1, band0 = BANDS[probe["band"]]
-        period = probe["period"]
-        width = period / 2 - SOURCE_EDGE
         lines += [
             "",
             f"alter vband2 dc = {band2 * vdd}",
             f"alter vband1 dc = {band1 * vdd}",
             f"alter vband0 dc = {band0 * vdd}",
             f"alter vctrl dc = {probe['vctrl']}",
-            f"alter @vsource[pulse] = [ 0 {vdd} 0 {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {width:.6e} {period:.6e} ]",
+            source_line(probe["period"], vdd, smooth),
             f"tran {probe['step']:.4e} {probe['stop']:.6e}",
             f"wrdata probe_{number}.txt {probe['vectors']}",
             "destroy all",
@@ -163,14 +186,16 @@ def control_block(probes, vdd):
     return lines
 
 
-def run_round(context, name, probes, release, enable=ENABLE):
+def run_round(context, name, probes, release, enable=ENABLE, smooth=False):
     """Write one deck for a list of probes, run it and return each probe's waveform table."""
     parameters = {"release": f"{release:.4e}", "enable": f"{enable:.4e}"}
     deck = write_deck(context, "divider.sp", f"{name}.sp", parameters)
     text = deck.read_text().splitlines()
     if ".control" not in text:
         raise BenchError(f"{deck.name}: no .control section to replace")
-    text = text[:text.index(".control")] + control_block(probes, context.vdd)
+    if smooth:
+        text = smooth_source(text)
+    text = text[:text.index(".control")] + control_block(probes, context.vdd, smooth)
     deck.write_text("\n".join(text) + "\n")
     for number in range(len(probes)):
         (deck.parent / f"probe_{number}.txt").unlink(missing_ok=True)
@@ -193,11 +218,11 @@ def running_frequency(time, wave, threshold):
     return measure.frequency(edges)
 
 
-def ring_frequencies(context, points):
-    probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band, p.vctrl],
+def ring_round(context, name, points, scale=1.0, smooth=False):
+    probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band, p.vctrl] * scale,
                "stop": RING_STOP[p.band], "vectors": "v(inject) v(out3) v(ring_out)"} for p in points]
     # hold stays asserted, so the ring runs without the divider's kicks on its bias
-    tables, seconds = run_round(context, "ring", probes, release=1.0, enable=RING_ENABLE)
+    tables, seconds = run_round(context, name, probes, release=1.0, enable=RING_ENABLE, smooth=smooth)
     for point, probe, table in zip(points, probes, tables):
         if "v(ring_out)" not in table:
             raise BenchError("ring round wrote no v(ring_out)")
@@ -212,6 +237,24 @@ def ring_frequencies(context, points):
     return seconds
 
 
+def ring_frequencies(context, points, scaled=False, smooth=False):
+    """Ring frequency of every point, with the steps of RING_STEP or scaled to this run's ring.
+
+    Scaled, band 0 at 0.4 V runs first on its own, and the other points'
+    steps grow by its period over that of the ff ring, less the spread.
+    """
+    if not scaled:
+        return ring_round(context, "ring", points, smooth=smooth)
+    first, rest = points[0], points[1:]
+    if (first.band, first.vctrl) != (0, 0.4):
+        raise BenchError(f"scaled ring steps start from b0_v0p4, not {first.label}")
+    seconds = ring_round(context, "ring_first", [first], smooth=smooth)
+    scale = max(1.0, RING_SIZED / first.ring / RING_SHAPE_SPREAD)
+    if rest:
+        seconds += ring_round(context, "ring", rest, scale, smooth)
+    return seconds
+
+
 def lock_probe(point, frequency):
     period = 1 / frequency
     return {"band": point.band, "vctrl": point.vctrl, "period": period,
@@ -220,13 +263,15 @@ def lock_probe(point, frequency):
             "vectors": "v(inject) v(out3) i(vdivider)"}
 
 
-def sweep(context, points, target=None, rounds=PROBES):
+def sweep(context, points, target=None, rounds=PROBES, smooth=False, scaled=False):
     """Ring frequency at each point, then both lock edges in a number of rounds.
 
     With target (Hz), the first lock round also drives the point whose ring
     lies nearest it at exactly that frequency, for latency and power.
+    smooth drives every round from SMOOTH_SOURCE, and scaled sets the ring
+    steps from this run's own ring (ring_frequencies).
     """
-    seconds = ring_frequencies(context, points)
+    seconds = ring_frequencies(context, points, scaled, smooth)
     threshold = context.vdd / 2
     extra = {}
     # an edge below the limit takes the limit, CLEAR and every step of both brackets
@@ -247,7 +292,7 @@ def sweep(context, points, target=None, rounds=PROBES):
             if abs(nearest.ring / target - 1) > 0.03:
                 target = nearest.ring
             probes.append(lock_probe(nearest, target))
-        tables, spent = run_round(context, f"lock_{round_number}", probes, RELEASE)
+        tables, spent = run_round(context, f"lock_{round_number}", probes, RELEASE, smooth=smooth)
         seconds += spent
         for (edge, offset), probe, table in zip(owners, probes, tables):
             edge.record(offset, locked(table, RELEASE, probe["stop"], threshold))

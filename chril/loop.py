@@ -1,6 +1,7 @@
-"""Transistor loop at 1050 MHz from the band and vctrl that the calibration rule picks."""
+"""Transistor loop at 1050 MHz from the band that the calibration rule picks and the warm ring's lock vctrl."""
 import math
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -8,6 +9,7 @@ from chril import measure, model
 from chril.common import BANDS, FREF, RATIOS, BenchError, run_ngspice, write_deck
 
 CODE = 4
+LADDER = (0.6, 1.1)
 HOLD_RELEASE = 40e-9
 PHASE_LEAD = 2e-9
 MODEL_STOP = 4e-6
@@ -15,9 +17,17 @@ MATCH_TRIES = 5
 MATCH_TOLERANCE = 5e-12
 VCTRL_TOLERANCE = 0.3e-3
 LOCK_WINDOW = 200e-9
-WARMING_RECORD = 400e-9
-# the sizing run starts from a 2 ns lead, and the transistor loop's first error lands up to about 1 ns away
-RECORD_MARGIN = 1.5
+STEPS_PER_CYCLE = 50
+# the ladder's log-linear estimate sits 55 to 100 mV above the lock vctrl at tt, ss and ff
+WARM_POINTS = (-0.10, -0.06)
+WARM_STOP = 70e-9
+WARM_SETTLE = 5e-9
+WARM_DRIFT = 5e-4
+RECORD_LIMIT = 2.5e-6
+RECORD_PIECE = 20e-9
+ERROR_BOUND = 100e-12
+REST_SPREAD = 10e-12
+REST_CYCLES = 10
 
 
 def ring_frequency(context, band, vctrl, label):
@@ -80,6 +90,65 @@ def find_vctrl(context, band, target, start, points, tries=6):
     raise BenchError(f"vctrl for {target / 1e6:.0f} MHz not found in {tries} runs: {list(zip(volts, freqs))}")
 
 
+def warm_point(ring, fb, release, settle=WARM_SETTLE, drift=WARM_DRIFT):
+    """Ring frequency from settle after release and the first fb edge's delay from release in ring cycles.
+
+    The frequency is taken over whole divide-by-3 cycles, and its two halves
+    must agree within drift, so that a ring still warming up fails.
+    """
+    ring = np.asarray(ring, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    edges = ring[ring > release + settle]
+    half = (edges.size - 1) // 6 * 3
+    if half < 6:
+        raise measure.MeasurementError(f"{edges.size} ring edges after release, 13 needed")
+    early = measure.frequency(edges[:half + 1])
+    late = measure.frequency(edges[half:2 * half + 1])
+    if abs(late / early - 1) > drift:
+        raise measure.MeasurementError(f"ring frequency moves {(late / early - 1) * 1e6:.0f} ppm within the record")
+    frequency = measure.frequency(edges[:2 * half + 1])
+    released = fb[fb > release]
+    if released.size == 0:
+        raise measure.MeasurementError("no fb edge after release")
+    return frequency, (released[0] - release) * frequency
+
+
+def warm_record(context, band, vctrl, step, label):
+    """Frequency and first fb delay in ring cycles of the warm ring at a forced vctrl."""
+    band2, band1, band0 = BANDS[band]
+    m_sel1, m_sel0 = RATIOS[21]
+    deck = write_deck(context, "loop_warm.sp", f"{label}.sp", {
+        "band2": band2, "band1": band1, "band0": band0, "m_sel1": m_sel1, "m_sel0": m_sel0,
+        "vctrl_set": f"{vctrl:.4f}", "hold_release": f"{HOLD_RELEASE:.3e}", "stop": f"{WARM_STOP:.3e}",
+        "step": f"{step:.3e}"})
+    deck.write_text(deck.read_text().replace("wrdata warm.txt", f"wrdata {label}.txt"))
+    record = deck.parent / f"{label}.txt"
+    record.unlink(missing_ok=True)
+    run_ngspice(deck)
+    wave = measure.read_wrdata(record, ["v(ring_out)", "v(fb)"])
+    threshold = context.vdd / 2
+    ring = measure.rising_edges(wave["time"], wave["v(ring_out)"], threshold)
+    fb = measure.rising_edges(wave["time"], wave["v(fb)"], threshold)
+    try:
+        return (vctrl, *warm_point(ring, fb, HOLD_RELEASE))
+    except measure.MeasurementError as error:
+        raise BenchError(f"{deck.name} at {vctrl:.4f} V: {error}") from None
+
+
+def warm_preset(records, target):
+    """Lock vctrl of the warm ring by log-linear interpolation, and the first fb delay at that frequency.
+
+    A lock further outside the two points than their spacing fails, as a missed search.
+    """
+    volts = [vctrl for vctrl, _, _ in records]
+    vctrl = measure.log_interpolate(volts, [frequency for _, frequency, _ in records], target)
+    spacing = max(volts) - min(volts)
+    if not min(volts) - spacing <= vctrl <= max(volts) + spacing:
+        raise measure.MeasurementError(f"lock vctrl {vctrl:.4f} V lies far outside the warm points {volts}")
+    cycles = float(np.mean([delay for _, _, delay in records]))
+    return vctrl, cycles / target
+
+
 def settling(reference, feedback, bound=100e-12, cycles=10):
     """Settling of the ref-to-fb error into bound, from the first reference edge, with cycles inside after it."""
     reference = np.asarray(reference, dtype=float)
@@ -96,11 +165,21 @@ def settling(reference, feedback, bound=100e-12, cycles=10):
     return settled - usable[0], usable, errors
 
 
-def record_stop(first_reference, model_settling, cycles=10, margin=RECORD_MARGIN):
-    """Transistor run length: margin times the model's settling and the measured cycles after the first reference edge."""
-    if model_settling < 0:
-        raise measure.MeasurementError(f"negative settling time {model_settling:.3g} s")
-    return first_reference + margin * model_settling + (cycles + 1) / FREF
+def at_rest(errors, bound=ERROR_BOUND, spread=REST_SPREAD, cycles=REST_CYCLES):
+    """Whether the last cycles' errors all lie within bound and within spread of each other."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError(f"{errors.size} phase errors, {cycles} finite ones needed")
+    last = errors[-cycles:]
+    return bool(np.all(np.abs(last) < bound) and np.ptp(last) < spread)
+
+
+def tail_drift(errors, cycles=REST_CYCLES):
+    """Least-squares slope in s per reference cycle of the last cycles' errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles or not np.all(np.isfinite(errors[-cycles:])):
+        raise measure.MeasurementError(f"{errors.size} phase errors, {cycles} finite ones needed")
+    return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
 
 
 def model_state(result, lock_times):
@@ -120,53 +199,60 @@ def settling_difference_pct(model_settling, transistor_settling):
 
 
 def run(context):
+    from chril import pump
     started = time.monotonic()
     target = 21 * FREF
-    # the forcing ladder hangs from the buffered vref
-    ladder = (0.6, 1.1)
-    band, estimates, counts = choose_band(context, target, ladder)
-    f_low, f_high = counts[band]
-    start = ladder[0] + (ladder[1] - ladder[0]) * (target - f_low) / (f_high - f_low)
-    vctrl, f_preset = find_vctrl(context, band, target, start,
-                                 [(ladder[0], f_low), (ladder[1], f_high)])
+    step = 1 / target / STEPS_PER_CYCLE
 
-    # model first, from the same codes, vctrl and phase lead, to size the transistor record
-    # the divide-by-3's pull on the ring eases for about a microsecond after release, which the model takes
-    # from a ring record at the preset
-    fits = model.fit(context, bands=(band,))
-    edges = model.warming_record(context, band, vctrl, HOLD_RELEASE, HOLD_RELEASE + WARMING_RECORD, 1 / target / 50)
-    model.put_warming(fits, edges, band, vctrl, HOLD_RELEASE)
-    sizing = model.preset(context, fits, band, CODE, 21, vctrl, phase_lead=PHASE_LEAD,
-                          release=HOLD_RELEASE, stop=MODEL_STOP, label="loop_model")
-    sizing_settled, _, sizing_errors = settling(sizing["ref"], sizing["fb"])
+    # band by the controller's rule, then the warm ring's lock vctrl near the ladder's estimate
+    counts = pump.ladder_counts(context, LADDER)
+    band, estimates = band_rule(counts, target)
+    estimate = measure.log_interpolate(LADDER, counts[band], target)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(warm_record, context, band, estimate + offset, step, f"loop_warm{index}")
+                for index, offset in enumerate(WARM_POINTS)]
+        records = [run.result() for run in runs]
+    vctrl, first_fb = warm_preset(records, target)
 
     band2, band1, band0 = BANDS[band]
     code2, code1, code0 = (CODE >> 2) & 1, (CODE >> 1) & 1, CODE & 1
     m_sel1, m_sel0 = RATIOS[21]
-    # the transistor reference goes where the model's goes, 2 ns ahead of the fitted first fb edge
-    transistor_lead = HOLD_RELEASE + 1 / FREF - sizing["ref_first"]
-    stop = record_stop(sizing["ref_first"], sizing_settled)
+    reference_first = HOLD_RELEASE + first_fb - PHASE_LEAD
     deck = write_deck(context, "loop.sp", "loop.sp", {
         "band2": band2, "band1": band1, "band0": band0,
         "code2": code2, "code1": code1, "code0": code0,
         "m_sel1": m_sel1, "m_sel0": m_sel0,
-        "vctrl_preset": f"{vctrl:.4f}", "stop": f"{stop:.4e}",
-        "hold_release": f"{HOLD_RELEASE:.3e}", "phase_lead": f"{transistor_lead:.4e}",
-        "step": f"{1 / target / 50:.3e}"})
-    figures, seconds = run_ngspice(deck)
-    if "loop.power_mw" not in figures:
-        raise BenchError("loop deck printed no power")
+        "vctrl_preset": f"{vctrl:.4f}", "hold_release": f"{HOLD_RELEASE:.3e}",
+        "ref_first": f"{reference_first:.4e}", "longest": f"{RECORD_LIMIT:.4e}",
+        "piece": f"{RECORD_PIECE:.3e}", "bound": f"{ERROR_BOUND:.3e}", "spread": f"{REST_SPREAD:.3e}",
+        "cycles": REST_CYCLES, "step": f"{step:.3e}"})
+
+    # the model's fits and its own run from the same preset go on beside the transistor loop
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(run_ngspice, deck)
+        fits = model.fit(context, bands=(band,))
+        model.put_warming(fits, band, [(volts, frequency) for volts, frequency, _ in records])
+        first_model = model.preset(context, fits, band, CODE, 21, vctrl, phase_lead=PHASE_LEAD,
+                                   release=HOLD_RELEASE, stop=MODEL_STOP, label="loop_model")
+        preset_settled, _, preset_errors = settling(first_model["ref"], first_model["fb"])
+        figures, seconds = transistors.result()
+    for name in ("loop.power_mw", "loop.settled_in_run", "loop.record_us"):
+        if name not in figures:
+            raise BenchError(f"loop deck printed no {name}")
 
     wave = measure.read_wrdata(context.folder / "loop.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
     threshold = context.vdd / 2
     reference = measure.rising_edges(wave["time"], wave["v(ref)"], threshold)
     feedback = measure.rising_edges(wave["time"], wave["v(fb)"], threshold)
     worst, mean, _ = measure.last_cycles_error(reference, feedback, cycles=10)
-    # a record that ends before the error settles stops the bench here
-    settled, _, errors = settling(reference, feedback)
+    # a record that ends before the error settles, or before it comes to rest, stops the bench here
+    settled, _, errors = settling(reference, feedback, bound=ERROR_BOUND)
+    if not at_rest(errors):
+        raise BenchError(f"the record ends with the last {REST_CYCLES} errors spread over"
+                         f" {np.ptp(errors[-REST_CYCLES:]) * 1e12:.1f} ps, not at rest")
 
-    # the model again from the transistor loop's own state: its first error, its vctrl at that edge,
-    # which sits a few mV below the preset, and its lock vctrl, which sits off the ring deck's
+    # the model again from the transistor loop's own state: its first error, its vctrl at that edge
+    # and its lock vctrl, which sits off the ring deck's
     # a few runs are needed, because the first up pulse also speeds the ring before fb arrives
     lock_window = wave["time"] >= wave["time"][-1] - LOCK_WINDOW
     transistor_lock = float(np.mean(wave["v(vctrl)"][lock_window]))
@@ -176,8 +262,8 @@ def run(context):
     deck_source = fits.sources["warming"]
     warming = dict(deck_warming)
     lead, shift = PHASE_LEAD, 0.0
-    state = model_state(sizing, wave["time"][lock_window])
-    model_seconds = sizing["seconds"]
+    state = model_state(first_model, wave["time"][lock_window])
+    model_seconds = first_model["seconds"]
     for attempt in range(MATCH_TRIES):
         lead += errors[0] - state[0]
         shift += transistor_start - state[1]
@@ -203,25 +289,21 @@ def run(context):
         "settling_us": settled * 1e6,
         "model_settling_us": model_settled * 1e6,
         "model_initial_phase_error_ps": model_errors[0] * 1e12,
-        "model_sizing_settling_us": sizing_settled * 1e6,
-        "model_sizing_initial_phase_error_ps": sizing_errors[0] * 1e12,
+        "model_preset_settling_us": preset_settled * 1e6,
+        "model_preset_initial_phase_error_ps": preset_errors[0] * 1e12,
         "settling_difference_pct": settling_difference_pct(model_settled, settled),
+        "tail_drift_ps_per_cycle": tail_drift(errors) * 1e12,
         "power_mw": figures["loop.power_mw"],
         "band": band,
         "vctrl_preset_v": vctrl,
-        "ring_preset_mhz": f_preset / 1e6,
-        "model_ring_preset_mhz": sizing["ring_frequency"] / 1e6,
-        "ring_warming_start_pct": deck_warming["offset"] * 100,
-        "ring_warming_pct": (deck_warming["offset"] + deck_warming["fast"] + deck_warming["slow"]) * 100,
-        "ring_warming_fast_ns": deck_warming["fast_tau"] * 1e9,
-        "ring_warming_slow_ns": deck_warming["slow_tau"] * 1e9,
-        "ring_warming_fit_error_ppm": deck_warming["error"] * 1e6,
+        "model_ring_preset_mhz": first_model["ring_frequency"] / 1e6,
+        "ring_warm_offset_pct": deck_warming["offset"] * 100,
         "model_lock_offset_pct": (warming["offset"] - deck_warming["offset"]) * 100,
         "model_vctrl_shift_mv": shift * 1e3,
         "transistor_lock_vctrl_v": transistor_lock,
         "vctrl_final_v": float(wave["v(vctrl)"][-1]),
-        "transistor_stop_us": stop * 1e6,
-        "transistor_phase_lead_ns": transistor_lead * 1e9,
+        "transistor_record_us": figures["loop.record_us"],
+        "transistor_reference_first_ns": reference_first * 1e9,
         "transistor_run_minutes": seconds / 60,
         "model_run_minutes": model_seconds / 60,
         "bench_minutes": (time.monotonic() - started) / 60,

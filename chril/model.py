@@ -18,6 +18,9 @@ POLE_BAND = 2
 POLE_STEP = (0.8, 0.95)
 STEP_AT = 20e-9
 HOLD_RELEASE = 12e-9
+STEP_RECORD = 50e-9
+# the record ends this long after the first fb edge that the band 2 tuning predicts
+STEP_FB_MARGIN = 1.5e-9
 
 
 class Fits(dict):
@@ -144,6 +147,20 @@ def _band_lines(band, supply):
     return lines
 
 
+def step_record(table=None):
+    """Length of the vctrl step record: just past the first fb edge, from band 2's tuning points, else STEP_RECORD.
+
+    The divide-by-21 gives its first fb edge within 21 ring cycles of the
+    release, at the low step frequency up to STEP_AT and the high one after.
+    """
+    if table is None:
+        return STEP_RECORD
+    coefficients, _ = fit_tuning(TUNING_POINTS, table)
+    low, high = (float(tuning_frequency(coefficients, v)) for v in POLE_STEP)
+    cycles = 21 - (STEP_AT - HOLD_RELEASE) * low
+    return min(STEP_AT + max(cycles, 0) / high + STEP_FB_MARGIN, STEP_RECORD)
+
+
 def ring_fit(context, temperatures=None, bands=tuple(BANDS)):
     """Tuning table of the bands (per temperature when asked), the vctrl pole and the divider latencies."""
     from chril import ring
@@ -152,10 +169,11 @@ def ring_fit(context, temperatures=None, bands=tuple(BANDS)):
         tables = ring.tuning_table(context, TUNING_POINTS, temperatures, bands=bands)
     else:
         tables = {None: ring.tuning_table(context, TUNING_POINTS, bands=bands)}
+    stop = step_record(tables[None].get(POLE_BAND)) if None in tables else STEP_RECORD
     runs = _band_lines(POLE_BAND, context.vdd)
     low, high = POLE_STEP
     runs += [f"alter @vctrl[pwl] = [ 0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {high} ]",
-             "tran 5p 50n",
+             f"tran 5p {stop:.4e}",
              "wrdata step.txt v(ring_out) v(out3) v(fb)"]
     deck = _deck(context, "fit_ring.sp", "fit_ring.sp", {}, runs)
     run_ngspice(deck)
@@ -172,19 +190,6 @@ def ring_fit(context, temperatures=None, bands=tuple(BANDS)):
             "latency": divider_latency(ring_edges, out3, fb, HOLD_RELEASE),
             "first_fb_cycles": (released[0] - HOLD_RELEASE) / ring_period,
             "seconds": time.monotonic() - started}
-
-
-def warming_record(context, band, vctrl, release, stop, step):
-    """Ring edges of the ring deck at a held vctrl, with the dividers released at release, up to stop."""
-    runs = _band_lines(band, context.vdd)
-    runs += [f"alter @vctrl[pwl] = [ 0 {vctrl:.4f} 1 {vctrl:.4f} ]",
-             f"alter vbuffer_enable dc = {context.vdd}",
-             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             "wrdata warming.txt v(ring_out)"]
-    deck = _deck(context, "fit_ring.sp", "fit_warming.sp", {"hold_release": f"{release:.4e}"}, runs)
-    run_ngspice(deck)
-    wave = measure.read_wrdata(context.folder / "warming.txt", ["v(ring_out)"])
-    return measure.rising_edges(wave["time"], wave["v(ring_out)"], context.vdd / 2)
 
 
 def divider_latency(ring, out3, fb, release, settle=4):
@@ -204,54 +209,6 @@ def divider_latency(ring, out3, fb, release, settle=4):
     return divide3, counter
 
 
-WARM_FAST_TAUS = np.logspace(np.log10(2e-9), np.log10(100e-9), 41)
-WARM_SLOW_TAUS = np.logspace(np.log10(50e-9), np.log10(2e-6), 41)
-
-
-def _window_rise(tau, start, stop):
-    """Mean of 1 - exp(-t/tau) over each window from start to stop."""
-    return 1 - tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / (stop - start)
-
-
-def fit_warming(edges, frequency, release=0.0, settle=5e-9, cycles=21,
-                fast_taus=WARM_FAST_TAUS, slow_taus=WARM_SLOW_TAUS):
-    """Offset, fast and slow rise of ln f after the dividers' release, against the tuning's frequency at the record's vctrl.
-
-    The ring's rising edges are taken in windows of cycles edges, a whole
-    number of divide-by-3 cycles, from settle after release. Each window's
-    ln f is matched to offset + sum of a_k (1 - exp(-t/tau_k)) averaged
-    over the window, with the two time constants found by a search and a
-    slow one at most the record's length.
-    """
-    edges = np.asarray(edges, dtype=float) - release
-    if frequency <= 0 or not np.isfinite(frequency):
-        raise measure.MeasurementError(f"reference frequency {frequency} is not positive")
-    edges = edges[edges > settle]
-    count = (edges.size - 1) // cycles
-    if count < 8:
-        raise measure.MeasurementError(f"{count} windows of {cycles} ring cycles after start-up, 8 needed")
-    starts = edges[0:count * cycles:cycles]
-    stops = edges[cycles:count * cycles + 1:cycles]
-    measured = np.log(cycles / (stops - starts) / frequency)
-    length = stops[-1]
-    best = None
-    for fast in fast_taus:
-        for slow in slow_taus:
-            if slow < 3 * fast or slow > length:
-                continue
-            matrix = np.column_stack([np.ones(count), _window_rise(fast, starts, stops), _window_rise(slow, starts, stops)])
-            solution, *_ = np.linalg.lstsq(matrix, measured, rcond=None)
-            residual = float(np.sum((matrix @ solution - measured)**2))
-            if best is None or residual < best[0]:
-                best = (residual, fast, slow, solution)
-    if best is None:
-        raise measure.MeasurementError(f"a record of {length * 1e9:.0f} ns is too short for the warming search")
-    residual, fast, slow, (offset, fast_rise, slow_rise) = best
-    return {"offset": float(offset), "fast": float(fast_rise), "fast_tau": float(fast),
-            "slow": float(slow_rise), "slow_tau": float(slow),
-            "error": float(np.sqrt(residual / count)), "span": (float(starts[0]), float(length))}
-
-
 # tuning sweeps over temperature
 
 SWEEP_START = CENTRE
@@ -266,7 +223,7 @@ SWEEP_DWELL = 1e-9
 SWEEP_STRETCH = {0: 1.6, 1: 1.25, 2: 1.0, 3: 1.0}
 SWEEP_RELEASE = 3e-9
 SWEEP_HOLD = 21e-9
-HOLD_STEP = 5e-12
+HOLD_STEP = 10e-12
 SWEEP_SKIP = 3
 SWEEP_TAUS = np.logspace(np.log10(0.2e-9), np.log10(5e-9), 65)
 SWEEP_GRID = 1e-12
@@ -521,12 +478,20 @@ def fit(context, temperatures=None, bands=tuple(BANDS)):
     return fits
 
 
-def put_warming(fits, edges, band, vctrl, release):
-    """Warming of the ring after the dividers' release, from a record at a held vctrl, against the band's fitted tuning there."""
-    frequency = float(tuning_frequency(fits[f"tuning_corner_{band}"], vctrl))
-    warming = fit_warming(edges, frequency, release)
-    fits.put("warming", warming, f"ring deck at {vctrl:.4f} V in band {band}, "
-             f"{warming['span'][0] * 1e9:.0f} to {warming['span'][1] * 1e9:.0f} ns after release")
+def put_warming(fits, band, points):
+    """Offset of the warm ring's ln f from the band's fitted tuning, from (vctrl, frequency) points.
+
+    The warm records start with the ring's band units uncharged and hold no
+    rise, so both rises are zero and the error is the points' spread.
+    """
+    if not points:
+        raise measure.MeasurementError("no warm ring points")
+    offsets = [math.log(frequency / float(tuning_frequency(fits[f"tuning_corner_{band}"], vctrl)))
+               for vctrl, frequency in points]
+    warming = {"offset": float(np.mean(offsets)), "fast": 0.0, "fast_tau": 10e-9, "slow": 0.0, "slow_tau": 300e-9,
+               "error": float(np.ptp(offsets) / 2)}
+    volts = ", ".join(f"{vctrl:.4f}" for vctrl, _ in points)
+    fits.put("warming", warming, f"warm ring deck at {volts} V in band {band}")
     return warming
 
 
@@ -567,7 +532,13 @@ def _tuning_sets(fits):
     return sets
 
 
-def write_model_files(context, fits, temperature, release=0.0):
+# the controller runs place one time point just after each rising ring edge (see the ring model)
+EDGE_SHARPNESS = 0.5
+EDGE_AFTER = 4e-12
+CONTROLLER_STEPS = 10
+
+
+def write_model_files(context, fits, temperature, release=0.0, edge_step=None):
     folder = context.folder
     source = ROOT / "model" / "chril_ring_model.va"
     shutil.copy(source, folder / source.name)
@@ -584,6 +555,8 @@ def write_model_files(context, fits, temperature, release=0.0):
         parameters.append(f"warm_start={release:.6g}")
         parameters += [f"warm_{name}={fits['warming'][name]:.6g}"
                        for name in ("offset", "fast", "fast_tau", "slow", "slow_tau")]
+    if edge_step is not None:
+        parameters += [f"sharpness={EDGE_SHARPNESS}", f"edge_after={EDGE_AFTER:.4g}", f"edge_step={edge_step:.4e}"]
     for (name, band), coefficients in _tuning_sets(fits).items():
         for k, value in enumerate(coefficients):
             parameters.append(f"b{band}_{name}_c{k}={value:.10g}")
@@ -697,7 +670,11 @@ def _temperature_name(temperature):
     return "room"
 
 
-def build_controller(context):
+_builds = {}
+
+
+def start_controller_build(context):
+    """Start vlnggen on the controller in the background, so that it builds while the block decks run."""
     folder = context.folder
     wrapper = ROOT / "model" / "chril_cosim.v"
     rtl = ROOT / "rtl" / "chril_control.sv"
@@ -705,13 +682,19 @@ def build_controller(context):
         if not path.is_file():
             raise BenchError(f"missing {path}")
     shutil.copy(wrapper, folder / wrapper.name)
-    library = folder / "chril_cosim.so"
-    if library.exists():
-        library.unlink()
-    result = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "chril_cosim",
-                             wrapper.name, str(rtl)], cwd=folder, capture_output=True, text=True)
-    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not library.is_file():
+    (folder / "chril_cosim.so").unlink(missing_ok=True)
+    with open(folder / "vlnggen.log", "w") as log:
+        _builds[folder] = subprocess.Popen(["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "chril_cosim",
+                                            wrapper.name, str(rtl)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def build_controller(context):
+    """chril_cosim.so in the run folder, from the build started earlier or from a new one."""
+    if context.folder not in _builds:
+        start_controller_build(context)
+    returncode = _builds.pop(context.folder).wait()
+    library = context.folder / "chril_cosim.so"
+    if returncode != 0 or not library.is_file():
         raise BenchError("vlnggen did not build chril_cosim.so (see vlnggen.log)")
     return library
 
@@ -809,13 +792,13 @@ def controller(context, fits, writes=(), stop=100e-6, temperature=None, label="c
         if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
             raise BenchError("temperature points must be two or more, in time order")
         temperature = points[0][1]
-    write_model_files(context, fits, temperature)
+    fastest = max(float(tuning_frequency(c, 1.1)) for c in _tuning_sets(fits).values())
+    step = 1 / (CONTROLLER_STEPS * min(fastest, 1.2e9))
+    write_model_files(context, fits, temperature, edge_step=step)
     build_controller(context)
     reset_release = 200e-9
     ref_first = 10e-9
     (context.folder / "registers.spice").write_text(register_sources(writes, reset_release, ref_first, stop))
-    fastest = max(float(tuning_frequency(c, 1.1)) for c in _tuning_sets(fits).values())
-    step = 1 / (25 * min(fastest, 1.2e9))
     deck = _deck(context, "controller.sp", f"{label}.sp", {
         "temperature": temperature, "reset_release": f"{reset_release:.6e}",
         "ref_first": f"{ref_first:.6e}", "stop": f"{stop:.6e}", "step": f"{step:.4e}"})
@@ -894,6 +877,7 @@ def _word(changes, names, at):
 
 def run(context):
     started = time.monotonic()
+    start_controller_build(context)
     fits = fit(context)
     lines = {}
     for name in ("ring_tau", "divide3_latency", "counter_latency", "first_fb_cycles", "pulse",

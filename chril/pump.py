@@ -15,13 +15,24 @@ C2 = 3.6e-12
 CHECK_POINTS = (0.4, 0.6, 0.875, 1.1, 1.35)
 VCTRL_RANGE = (0.4, 1.35)
 KVCO_STEP = 0.04
-# three decays leave the spur within 0.1 dB and the static offset within 0.1 ps of four decays at tt and ss
-SETTLE_DECAYS = 3
-WINDOW_CYCLES = 20
-OFFSET_DRIFT_PS = 1.0
+# the run starts from the lag where the pump's charge balances, so it is sized for half a decay
+# of the slowest pole and not three
+SETTLE_DECAYS = 0.5
+WINDOW_CYCLES = 10
+# offset drift allowed for each cycle between the centres of the window's halves
+DRIFT_PS_PER_CYCLE = 0.1
 MAX_POINTS = 8
+BALANCE_LIMIT = 500e-12
 START_UP = 8e-9
-RING_STOP = 24e-9
+# two divide-by-3 cycles after the start-up, at 50 steps a cycle of the target
+RING_EDGES = 7
+RING_STEP = 1 / (50 * RATIO * FREF)
+# the ladder only picks the band and the code, so it runs at 1.5 times the step; at ff
+# that moved its counts by at most 0.21% and changed neither
+LADDER_STEP = 1.5 * RING_STEP
+RING_LIMIT = 40e-9
+# every crossing pauses the run, and the fastest ring crosses about 45 times by its seventh edge
+RING_PAUSES = 80
 
 
 def code_bits(code):
@@ -105,16 +116,33 @@ def pump_currents(context, vctrl_points):
     return _currents(context, vctrl_points)[0]
 
 
-def reset_pulse(context):
-    """Up and dn pulse widths in s with ref and fb edges together, as (up, dn)."""
-    deck = write_deck(context, "pump_pulse.sp", "pump_pulse.sp", {})
+def balance_offset(together, late, lag):
+    """Feedback lag in s at which the pump's charge per cycle is zero, from the charge with
+    the edges together and with feedback lag late, by a straight line through the two."""
+    if not late > together:
+        raise BenchError(f"pump charge {together:.3g} C together and {late:.3g} C with fb late does not rise")
+    offset = -together * lag / (late - together)
+    if abs(offset) > BALANCE_LIMIT:
+        raise BenchError(f"pump charge balances {offset * 1e12:.0f} ps off, outside {BALANCE_LIMIT * 1e12:.0f} ps")
+    return offset
+
+
+def reset_pulse(context, code, vctrl):
+    """Up and dn pulse widths in s with ref and fb edges together, and the balancing lag in s."""
+    code2, code1, code0 = code_bits(code)
+    deck = write_deck(context, "pump_pulse.sp", "pump_pulse.sp", {
+        "vctrl_set": f"{vctrl:.5f}", "code2": code2, "code1": code1, "code0": code0})
     figures, _ = run_ngspice(deck)
     widths = []
     for name in ("up_width_ps", "dn_width_ps"):
         if name not in figures or figures[name] <= 0:
             raise BenchError(f"pump_pulse.sp: no {name}")
         widths.append(figures[name] * 1e-12)
-    return tuple(widths)
+    for name in ("together_fc", "late_fc", "lag_ps"):
+        if name not in figures:
+            raise BenchError(f"pump_pulse.sp: no {name}")
+    offset = balance_offset(figures["together_fc"] * 1e-15, figures["late_fc"] * 1e-15, figures["lag_ps"] * 1e-12)
+    return widths[0], widths[1], offset
 
 
 def ladder_runs(ladder):
@@ -136,87 +164,266 @@ def whole_divider_cycles(edges):
 
 
 def ring_file_frequency(path, threshold):
-    """Ring frequency from a ring deck's record, over whole divider cycles after the start-up."""
+    """Ring frequency from a ring deck's record, over the first RING_EDGES edges after the start-up."""
     wave = measure.read_wrdata(path, ["v(ring_out)"])
     edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], threshold)
     try:
-        return measure.frequency(whole_divider_cycles(edges))
+        edges = whole_divider_cycles(edges)
     except BenchError as error:
         raise BenchError(f"{path.name}: {error}") from None
+    if edges.size < RING_EDGES:
+        raise BenchError(f"{path.name}: {edges.size} ring edges after start-up, {RING_EDGES} needed")
+    return measure.frequency(edges[:RING_EDGES])
+
+
+def edge_loop(vdd):
+    """Control lines that run the ring until RING_EDGES rising edges after the start-up, or to its limit."""
+    half = f"{vdd / 2:g}"
+    return [
+        "let rises = 0",
+        "let pauses = 0",
+        f"stop when v(ring_out) > {half}",
+        "tran $&step $&limit 0 $&step",
+        f"while pauses < {RING_PAUSES}",
+        "  let pauses = pauses + 1",
+        "  let now = time[length(time) - 1]",
+        "  if now > limit - step",
+        "    break",
+        "  end",
+        "  if pauses % 2 = 1",
+        "    if now > start_up + step",
+        "      let rises = rises + 1",
+        "    end",
+        "  end",
+        "  if rises >= edges",
+        "    break",
+        "  end",
+        "  delete all",
+        "  if pauses % 2 = 1",
+        f"    stop when v(ring_out) < {half}",
+        "  else",
+        f"    stop when v(ring_out) > {half}",
+        "  end",
+        "  resume",
+        "end",
+        "delete all"]
+
+
+def band_lines(band, vdd):
+    return [f"alter {name} dc = {bit * vdd:g}" for name, bit in zip(("vband2", "vband1", "vband0"), BANDS[band])]
+
+
+def run_lines(band, volts, label, vdd):
+    """Control lines for one ring run at a vctrl (a number or a control variable),
+    at a band or, for band None, at the band already set."""
+    lines = [] if band is None else band_lines(band, vdd)
+    lines.append(f"alter vctrl dc = {volts}")
+    lines += edge_loop(vdd)
+    lines.append(f"wrdata ring_{label}.txt v(ring_out)")
+    return lines
+
+
+def frequency_lines(name, vdd):
+    """Control lines that set name to the run's frequency over the edges that ring_file_frequency takes."""
+    half = f"{vdd / 2:g}"
+    return [
+        "let t_first = 0",
+        "let t_last = 0",
+        f"meas tran t_first when v(ring_out)={half} rise=1 td=$&start_up",
+        f"meas tran t_last when v(ring_out)={half} rise={RING_EDGES} td=$&start_up",
+        f"let {name} = {RING_EDGES - 1}/(t_last - t_first)"]
+
+
+def ring_deck(context, name, band, volts, control):
+    """Ring deck from loop_ring.sp with its control block replaced."""
+    band2, band1, band0 = BANDS[band]
+    deck = write_deck(context, "loop_ring.sp", name, {
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{volts:.4f}",
+        "stop": f"{RING_LIMIT:.3e}", "step": f"{RING_STEP:.4e}"})
+    text = deck.read_text()
+    start, end = text.find("\n.control\n"), text.find("\n.endc\n")
+    if start < 0 or end < start or text.count("\n.endc\n") != 1:
+        raise BenchError(f"{deck.name}: no single control block")
+    head = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+            f"let step = {RING_STEP:.4e}", f"let limit = {RING_LIMIT:.3e}",
+            f"let start_up = {START_UP:.3e}", f"let edges = {RING_EDGES}"]
+    deck.write_text(text[:start + 1] + "\n".join(head + control) + text[end:])
+    return deck
+
+
+def ring_records(context, name, runs, step=RING_STEP):
+    """Frequency of each run in one ngspice process, by label."""
+    for _, _, label in runs:
+        (context.folder / f"ring_{label}.txt").unlink(missing_ok=True)
+    control = [f"let step = {step:.4e}"]
+    for band, volts, label in runs:
+        control += run_lines(band, f"{volts:.4f}", label, context.vdd) + ["destroy all"]
+    deck = ring_deck(context, name, runs[0][0], runs[0][1], control)
+    run_ngspice(deck)
+    return {label: ring_file_frequency(deck.parent / f"ring_{label}.txt", context.vdd / 2)
+            for _, _, label in runs}
 
 
 def ring_frequency(context, band, vctrl, label):
-    band2, band1, band0 = BANDS[band]
-    deck = write_deck(context, "loop_ring.sp", f"ring_{label}.sp", {
-        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}",
-        "stop": f"{RING_STOP:.3e}"})
-    record = deck.parent / f"ring_{label}.txt"
-    record.unlink(missing_ok=True)
-    run_ngspice(deck)
-    if not (deck.parent / "ring.txt").is_file():
-        raise BenchError(f"{deck.name}: no ring.txt")
-    (deck.parent / "ring.txt").replace(record)
-    return ring_file_frequency(record, context.vdd / 2)
-
-
-def append_runs(text, runs, vdd):
-    """Ring deck text with more runs after its own, each at another band and vctrl."""
-    if text.count("\n.endc\n") != 1 or "\nwrdata ring.txt v(ring_out)\n" not in text:
-        raise BenchError("loop_ring.sp: no single control block writing ring.txt")
-    lines = []
-    for band, volts, label in runs:
-        for name, bit in zip(("vband2", "vband1", "vband0"), BANDS[band]):
-            lines.append(f"alter {name} dc = {bit * vdd:g}")
-        lines += [f"alter vctrl dc = {volts:.4f}", "destroy all", "run", f"wrdata ring_{label}.txt v(ring_out)"]
-    return text.replace("\n.endc\n", "\n" + "\n".join(lines) + "\n.endc\n")
+    return ring_records(context, f"ring_{label}.sp", [(band, vctrl, label)])[label]
 
 
 def ladder_counts(context, ladder):
-    """Frequency of every band at both forced voltages, as counts[band] = (f_low, f_high).
+    """Frequency of every band at both forced voltages, as counts[band] = (f_low, f_high),
+    from one ngspice process."""
+    runs = ladder_runs(ladder)
+    frequencies = ring_records(context, "ring_ladder.sp", runs, LADDER_STEP)
+    counts = {}
+    for band, _, label in runs:
+        counts.setdefault(band, []).append(frequencies[label])
+    return {band: tuple(pair) for band, pair in counts.items()}
 
-    All runs share one ngspice process, so the ring and its loads are parsed once
-    (about a fifth of a separate run).
+
+LOCK_NAMES = ("estimate", "second", "lock")
+# made before the first run, so that destroy all leaves them
+LOCK_VALUES = ("estimate", "f_estimate", "f_second", "second", "slope", "lock", "low", "high")
+
+
+def lock_control(prefix, vdd):
+    """Control lines for the runs near the lock, at the band already set and from the control
+    variable estimate: the estimate, a second point towards the target, and a third at the
+    log-linear lock voltage only if it lies well outside them.
+
+    The deck picks its points as ring_gain would, so that one process serves all three, and
+    ring_gain checks every point against its own choice.
+    """
+    estimate, second, lock = (f"{prefix}_{name}" for name in LOCK_NAMES)
+    lines = run_lines(None, "$&estimate", estimate, vdd) + frequency_lines("f_estimate", vdd)
+    lines += ['echo "volts_estimate = $&estimate"', "destroy all",
+              "let second = estimate + kvco_step", "if f_estimate > target",
+              "  let second = estimate - kvco_step", "end"]
+    lines += run_lines(None, "$&second", second, vdd) + frequency_lines("f_second", vdd)
+    lines += ['echo "volts_second = $&second"', "destroy all",
+              "let slope = (log(f_second) - log(f_estimate))/(second - estimate)",
+              "let lock = floor(1e4*(estimate + (log(target) - log(f_estimate))/slope) + 0.5)/1e4",
+              "let low = estimate", "let high = second", "if second < estimate",
+              "  let low = second", "  let high = estimate", "end",
+              "if lock < low - kvco_step/2 | lock > high + kvco_step/2"]
+    lines += ["  " + line for line in run_lines(None, "$&lock", lock, vdd)]
+    lines += ['  echo "volts_lock = $&lock"', "  destroy all", "end"]
+    return lines
+
+
+def lock_head():
+    return [f"let target = {RATIO * FREF:.6e}", f"let kvco_step = {KVCO_STEP:g}"] + [
+        f"let {name} = 0" for name in LOCK_VALUES]
+
+
+def deck_runs(figures, folder, band, prefix, vdd):
+    """The near-lock runs that a deck reported, as {label: (vctrl, frequency)}, with each
+    record renamed to its band's label."""
+    runs = {}
+    for name in LOCK_NAMES:
+        volts = figures.get(f"volts_{name}")
+        if volts is None:
+            continue
+        label = f"b{band}_{name}"
+        record = folder / f"ring_{prefix}_{name}.txt"
+        if prefix != f"b{band}" and record.is_file():
+            record = record.replace(folder / f"ring_{label}.txt")
+        runs[label] = (volts, ring_file_frequency(record, vdd / 2))
+    return runs
+
+
+def lock_runs(context, band, estimate):
+    """Runs near the lock in a process of their own, as {label: (vctrl, frequency)}."""
+    for name in LOCK_NAMES:
+        (context.folder / f"ring_b{band}_{name}.txt").unlink(missing_ok=True)
+    control = lock_head() + [f"let estimate = {estimate:.4f}"] + band_lines(band, context.vdd)
+    deck = ring_deck(context, f"ring_b{band}_near_lock.sp", band, estimate,
+                     control + lock_control(f"b{band}", context.vdd))
+    figures, _ = run_ngspice(deck)
+    return deck_runs(figures, context.folder, band, f"b{band}", context.vdd)
+
+
+def band_rule_lines(ladder):
+    """Control lines that pick the band as loop.band_rule does, into best (-1 for none),
+    and set its bits and the log-linear estimate between its ladder counts."""
+    low, high = ladder
+    lines = ["let best = -1", "let nearest = 1e9"]
+    for band in BANDS:
+        lines += [f"let guess = {low:g} + {high - low:g}*(target - f_b{band}_low)/(f_b{band}_high - f_b{band}_low)",
+                  f"if f_b{band}_high > f_b{band}_low",
+                  "  if guess >= 0.45 & guess <= 1.3",
+                  "    if abs(guess - 0.875) < nearest",
+                  "      let nearest = abs(guess - 0.875)",
+                  f"      let best = {band}",
+                  "    end", "  end", "end"]
+    for band in BANDS:
+        lines += [f"if best = {band}", f"  let f_low = f_b{band}_low", f"  let f_high = f_b{band}_high", "end"]
+    lines.append(f"let estimate = floor(1e4*({low:g} + {high - low:g}*(log(target) - log(f_low))"
+                 "/(log(f_high) - log(f_low))) + 0.5)/1e4")
+    return lines
+
+
+def ladder_and_lock(context, ladder):
+    """Every band at both forced voltages, as counts[band] = (f_low, f_high), and the runs near
+    the lock of the band that the deck picked by the same rule, as {label: (vctrl, frequency)}.
+
+    All runs share one ngspice process, so the kit is parsed once.
     """
     runs = ladder_runs(ladder)
-    for name in ["ring.txt"] + [f"ring_{label}.txt" for _, _, label in runs]:
-        (context.folder / name).unlink(missing_ok=True)
-    band, volts, _ = runs[0]
-    band2, band1, band0 = BANDS[band]
-    deck = write_deck(context, "loop_ring.sp", "ring_ladder.sp", {
-        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{volts:.4f}",
-        "stop": f"{RING_STOP:.3e}"})
-    deck.write_text(append_runs(deck.read_text(), runs[1:], context.vdd))
-    run_ngspice(deck)
-    first = deck.parent / "ring.txt"
-    if not first.is_file():
-        raise BenchError(f"{deck.name}: no ring.txt from the first run")
-    first.replace(deck.parent / f"ring_{runs[0][2]}.txt")
+    for name in [label for _, _, label in runs] + [f"near_{name}" for name in LOCK_NAMES]:
+        (context.folder / f"ring_{name}.txt").unlink(missing_ok=True)
+    control = lock_head() + [f"let f_{label} = 0" for _, _, label in runs] + [
+        "let best = -1", "let nearest = 0", "let guess = 0", "let f_low = 0", "let f_high = 0"]
+    control.append(f"let step = {LADDER_STEP:.4e}")
+    for band, volts, label in runs:
+        control += run_lines(band, f"{volts:.4f}", label, context.vdd)
+        control += frequency_lines(f"f_{label}", context.vdd) + ["destroy all"]
+    control += band_rule_lines(ladder)
+    control.append('echo "near_band = $&best"')
+    for band in BANDS:
+        control += [f"if best = {band}"] + ["  " + line for line in band_lines(band, context.vdd)] + ["end"]
+    control.append(f"let step = {RING_STEP:.4e}")
+    control += ["if best >= 0"] + ["  " + line for line in lock_control("near", context.vdd)] + ["end"]
+    deck = ring_deck(context, "ring_ladder.sp", runs[0][0], runs[0][1], control)
+    figures, _ = run_ngspice(deck)
 
     counts = {}
     for band, _, label in runs:
-        frequency = ring_file_frequency(deck.parent / f"ring_{label}.txt", context.vdd / 2)
-        counts.setdefault(band, []).append(frequency)
-    return {band: tuple(pair) for band, pair in counts.items()}
+        counts.setdefault(band, []).append(ring_file_frequency(deck.parent / f"ring_{label}.txt", context.vdd / 2))
+    near = {}
+    if figures.get("near_band") in BANDS:
+        near = deck_runs(figures, deck.parent, int(figures["near_band"]), "near", context.vdd)
+    return {band: tuple(pair) for band, pair in counts.items()}, near
+
+
+def ring_point(context, band, volts, label, done):
+    """Frequency at volts, from the lock deck's run of that label if it ran there."""
+    if label in done and abs(done[label][0] - round(volts, 4)) < 0.5e-4:
+        return done[label][1]
+    return ring_frequency(context, band, volts, label)
 
 
 def ring_gain(context):
     """Band, lock voltage and local Kvco in Hz/V at 1050 MHz, with the counts the trim uses."""
     target = RATIO * FREF
-    counts = ladder_counts(context, LADDER)
+    counts, done = ladder_and_lock(context, LADDER)
     band, _ = loop.band_rule(counts, target)
     f_low, f_high = counts[band]
-    estimate = measure.log_interpolate(LADDER, [f_low, f_high], target)
+    estimate = round(measure.log_interpolate(LADDER, [f_low, f_high], target), 4)
+    if abs(done.get(f"b{band}_estimate", (math.inf,))[0] - estimate) >= 0.5e-4:
+        done = lock_runs(context, band, estimate)
+    runs = len(done)
 
     # one run at the estimate and one towards the target, a third only if the lock lies well outside
-    points = {estimate: ring_frequency(context, band, estimate, f"b{band}_estimate")}
-    second = estimate + (KVCO_STEP if points[estimate] < target else -KVCO_STEP)
-    points[second] = ring_frequency(context, band, second, f"b{band}_second")
+    points = {estimate: ring_point(context, band, estimate, f"b{band}_estimate", done)}
+    second = round(estimate + (KVCO_STEP if points[estimate] < target else -KVCO_STEP), 4)
+    points[second] = ring_point(context, band, second, f"b{band}_second", done)
     volts, freqs = zip(*sorted(points.items()))
     vlock = measure.log_interpolate(volts, freqs, target)
     if not volts[0] - KVCO_STEP / 2 <= vlock <= volts[-1] + KVCO_STEP / 2:
-        points[vlock] = ring_frequency(context, band, vlock, f"b{band}_lock")
+        vlock = round(vlock, 4)
+        points[vlock] = ring_point(context, band, vlock, f"b{band}_lock", done)
         volts, freqs = zip(*sorted(points.items()))
         vlock = measure.log_interpolate(volts, freqs, target)
+    runs = max(runs, len(points))
 
     nearest = sorted(points, key=lambda v: abs(v - vlock))[:2]
     low, high = sorted(nearest)
@@ -224,7 +431,24 @@ def ring_gain(context):
         raise BenchError(f"band {band}: frequency does not rise with vctrl near {vlock:.3f} V")
     kvco = target * math.log(points[high] / points[low]) / (high - low)
     return {"band": band, "vlock": vlock, "kvco": kvco, "f_low": f_low, "f_high": f_high,
-            "ring_runs": 2 * len(counts) + len(points)}
+            "ring_runs": 2 * len(counts) + runs}
+
+
+def offset_drift(errors):
+    """Change in s of the mean phase error from the first half of the window to the second.
+
+    Fails when it exceeds DRIFT_PS_PER_CYCLE for each cycle between the halves' centres.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or errors.size % 2 or not np.all(np.isfinite(errors)):
+        raise BenchError(f"{errors.size} phase errors, an even number of 4 or more is needed")
+    half = errors.size // 2
+    drift = abs(errors[half:].mean() - errors[:half].mean())
+    limit = DRIFT_PS_PER_CYCLE * 1e-12 * half
+    if drift > limit:
+        raise BenchError(f"static offset still moving by {drift * 1e12:.2f} ps across the window,"
+                         f" limit {limit * 1e12:.2f} ps")
+    return float(drift)
 
 
 def settle_time(current, kvco):
@@ -261,10 +485,10 @@ def run(context):
     for number in range(8):
         figures[f"ip_code{number}_ua"] = float(0.5 * (up[number, -1] + down[number, -1]) * 1e6)
 
-    up_width, dn_width = reset_pulse(context)
-    figures.update(reset_up_ps=up_width * 1e12, reset_dn_ps=dn_width * 1e12)
+    up_width, dn_width, balance = reset_pulse(context, code, gain["vlock"])
+    figures.update(reset_up_ps=up_width * 1e12, reset_dn_ps=dn_width * 1e12, balance_offset_ps=balance * 1e12)
 
-    # closed loop from the lock voltage, sized from the loop's slowest pole
+    # closed loop from the lock voltage and the balancing lag, sized from the loop's slowest pole
     current = 0.5 * (up[code, -1] + down[code, -1])
     window = WINDOW_CYCLES / FREF
     stop = settle_time(current, gain["kvco"]) + window
@@ -273,7 +497,7 @@ def run(context):
     deck = write_deck(context, "pump.sp", "pump.sp", {
         "vlock": f"{gain['vlock']:.6f}", "kvco": f"{gain['kvco']:.6e}", "ratio": RATIO,
         "fref": f"{FREF:.6e}", "code2": code2, "code1": code1, "code0": code0,
-        "stop": f"{stop:.4e}", "cwindow": f"{window_capacitance:.4e}"})
+        "stop": f"{stop:.4e}", "cwindow": f"{window_capacitance:.4e}", "excess0": f"{-balance * FREF:.6e}"})
     _, seconds = run_ngspice(deck)
     wave = measure.read_wrdata(deck.parent / "pump_loop.txt",
                                ["v(vctrl)", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
@@ -286,10 +510,7 @@ def run(context):
     reference = measure.rising_edges(time, wave["v(ref)"], half)
     feedback = measure.rising_edges(time, wave["v(fb)"], half)
     _, _, errors = measure.last_cycles_error(reference, feedback, cycles=WINDOW_CYCLES)
-    first, second = errors[:WINDOW_CYCLES // 2].mean(), errors[WINDOW_CYCLES // 2:].mean()
-    drift_ps = abs(second - first) * 1e12
-    if drift_ps > OFFSET_DRIFT_PS:
-        raise BenchError(f"static offset still moving by {drift_ps:.2f} ps across the window")
+    drift_ps = offset_drift(errors) * 1e12
 
     # lock pulses over the window
     widths = {}

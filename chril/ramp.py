@@ -114,7 +114,7 @@ def fit(context):
         frequency = float(model.tuning_frequency(fits[f"tuning_{COLD}_{band}"], vctrl))
         return 1 / (STEPS_A_CYCLE * STEP_MARGIN * frequency)
 
-    # the divide-by-3's latency moves by about 60 ps between 15 and 5 ps steps, so holds take the finer
+    # holds run at 10 ps steps, at which the divide-by-3's latency reads within 0.7 ps of 5 ps steps (1.6 ps at 15 ps)
     plan = [(temperature, latency_band, model.HOLD_STEP, hold) for temperature in model.TEMPERATURES]
     plan += [(temperature, band, step(band, fits[f"span_{COLD}_{band}"][1]), None)
              for temperature in model.TEMPERATURES[1:] for band in bands]
@@ -144,6 +144,7 @@ def fit(context):
 
 def run(context):
     started = time.monotonic()
+    model.start_controller_build(context)
     fits = fit(context)
     fit_seconds = time.monotonic() - started
     for name in ("ring_tau", "divide3_latency", "counter_latency", "divider_delay_cold", "divider_delay_hot",

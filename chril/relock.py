@@ -193,6 +193,7 @@ def controller_exit(context, fits, temperature):
 def run(context):
     started = time.monotonic()
     temperature = park_temperature(context)
+    model.start_controller_build(context)
 
     # band, code and lock voltage by the controller's rules on the fitted ring
     fits = model.fit(context)

@@ -1,77 +1,136 @@
 """Ring tuning, range, band overlap and temperature drift with the ring's loop loads."""
 import itertools
 import math
+import os
+import re
+from collections import namedtuple
 
+from chril import kit
 from chril.common import BenchError, run_ngspice, write_deck
 
 BANDS = (0, 1, 2, 3)
-VCTRL_SLOTS = 24
-TEMPERATURE_SLOTS = 3
 LOW, MIDDLE, HIGH = 0.4, 0.875, 1.35
-GRID = (0.4, 0.45, 0.6, 0.75, 0.875, 1.0, 1.1, 1.2, 1.3, 1.35)
-SECANT = (0.6, 1.1)
-LINEAR_SPAN = (0.45, 1.30)
 COLD, HOT = -40, 125
 
+# one run of the ring deck: temperature None keeps the header's; the step and the limit follow the
+# frequency of the earlier point given by reference, or guess where reference is None
+Point = namedtuple("Point", "temperature band vctrl reference guess reach floor")
+
 _decks = itertools.count()
+_POINTS = re.compile(r"^let point_count .*?^\* end of points$", re.M | re.S)
 
 
-def _guess(band, vctrl):
-    # near the slowest corner, so that the first run's stop is long enough
+def guess_frequency(band, vctrl):
+    """A frequency near the slowest corner's, so that a first run's limit is long enough."""
     return 0.35e9 * 1.3 ** band * math.exp(0.7 * (vctrl - LOW))
+
+
+def corner_temperature(context):
+    """The corner's own temperature in C, as signoff or chril.kit sets it in the header."""
+    if "SIGNOFF_HEADER" not in os.environ:
+        return kit.CORNERS[context.corner]["temp"]
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError(f"SIGNOFF_TEMP is {os.environ.get('SIGNOFF_TEMP')!r}, not a temperature") from None
+
+
+def _compose(name, values, form):
+    # a trailing 0 keeps one point a vector, because ngspice can't index a vector of one
+    return f"compose {name} values " + " ".join(f"({form % value})" for value in [*values, 0])
+
+
+def point_frequencies(context, points):
+    """Frequency in Hz of each point, run in the given order in one deck."""
+    if not points:
+        raise BenchError("no ring points to run")
+    fixed = False
+    for index, point in enumerate(points):
+        if point.band not in BANDS:
+            raise BenchError(f"point {index}: band {point.band} is not one of {BANDS}")
+        if point.reference is None:
+            if not point.guess or point.guess <= 0:
+                raise BenchError(f"point {index}: neither a reference nor a guess")
+        elif not 0 <= point.reference < index:
+            raise BenchError(f"point {index}: reference {point.reference} is not an earlier point")
+        if not (point.reach > 0 and point.floor > 0):
+            raise BenchError(f"point {index}: reach and floor must be positive")
+        # an option temp can't be undone, so header points go first
+        if point.temperature is None and fixed:
+            raise BenchError(f"point {index} keeps the header's temperature after a fixed one")
+        fixed = fixed or point.temperature is not None
+
+    lines = [
+        f"let point_count = {len(points)}",
+        _compose("vctrl_values", [p.vctrl for p in points], "%.5f"),
+        _compose("band_values", [p.band for p in points], "%d"),
+        _compose("temp_values", [27 if p.temperature is None else p.temperature for p in points], "%g"),
+        _compose("fixed_values", [p.temperature is not None for p in points], "%d"),
+        _compose("reference_values", [-1 if p.reference is None else p.reference for p in points], "%d"),
+        _compose("guess_values", [p.guess or 0 for p in points], "%.4e"),
+        _compose("reach_values", [p.reach for p in points], "%g"),
+        _compose("floor_values", [p.floor for p in points], "%g"),
+        "* end of points",
+    ]
+    deck = write_deck(context, "ring.sp", f"ring_{next(_decks)}.sp", {})
+    text, count = _POINTS.subn(lambda _: "\n".join(lines), deck.read_text(), count=1)
+    if count != 1:
+        raise BenchError("ring.sp has no block of points")
+    deck.write_text(text)
+    figures, _ = run_ngspice(deck)
+
+    frequencies = []
+    for index in range(len(points)):
+        key = f"f_{index}"
+        if key not in figures:
+            raise BenchError(f"{deck.name}: no {key} in the log")
+        if not figures[key] > 0:
+            raise BenchError(f"{deck.name}: {key} is {figures[key]}")
+        frequencies.append(figures[key])
+    return frequencies
 
 
 def tuning_table(context, vctrl_points, temperatures=None, bands=BANDS):
     """Frequency in Hz as table[band][i] for vctrl_points[i], or table[temperature][band][i] when temperatures are given."""
-    points = sorted(set(float(v) for v in vctrl_points))
-    if not points or len(points) > VCTRL_SLOTS:
-        raise BenchError(f"between 1 and {VCTRL_SLOTS} vctrl points are needed, not {len(points)}")
+    volts = sorted(set(float(v) for v in vctrl_points))
+    if not volts:
+        raise BenchError("no vctrl points")
     temps = list(temperatures) if temperatures else []
-    if len(temps) > TEMPERATURE_SLOTS:
-        raise BenchError(f"at most {TEMPERATURE_SLOTS} temperatures in one deck")
+    if len(set(temps)) != len(temps):
+        raise BenchError(f"temperatures {temps} repeat")
     bands = sorted(bands)
-    if bands != list(range(bands[0], bands[-1] + 1)) or bands[0] < 0 or bands[-1] > 3:
+    if not bands or bands != list(range(bands[0], bands[-1] + 1)) or bands[0] < 0 or bands[-1] > 3:
         raise BenchError(f"bands {bands} are not a run of 0 to 3")
 
-    parameters = {"band_first": bands[0], "band_last": bands[-1],
-                  "temp_count": len(temps), "vctrl_count": len(points),
-                  "f_guess": f"{_guess(bands[0], points[0]):.4e}"}
-    for index in range(TEMPERATURE_SLOTS):
-        parameters[f"temp_{index}"] = temps[index] if index < len(temps) else 27
-    for index in range(VCTRL_SLOTS):
-        parameters[f"vctrl_{index}"] = f"{points[index]:.5f}" if index < len(points) else 0
-    deck = write_deck(context, "ring.sp", f"ring_{next(_decks)}.sp", parameters)
-    figures, _ = run_ngspice(deck)
-
-    runs = temps or [None]
-    table = {}
-    for t_index, temperature in enumerate(runs):
-        bands_table = {}
+    # the step of each run follows the last frequency in its band, the band's first at a new band,
+    # and the temperature's first at a new temperature, so each band starts at the lowest vctrl.
+    # The first run allows for twice the guess, a new temperature for a change by half
+    points = []
+    for temperature in temps or [None]:
+        temperature_first = len(points)
         for band in bands:
-            row = []
-            for v_index in range(len(points)):
-                key = f"f_b{band}_t{t_index}_v{v_index}"
-                if key not in figures:
-                    raise BenchError(f"{deck.name}: no {key} in the log")
-                if not figures[key] > 0:
-                    raise BenchError(f"{deck.name}: {key} is {figures[key]}")
-                row.append(figures[key])
-            lookup = dict(zip(points, row))
-            bands_table[band] = [lookup[float(v)] for v in vctrl_points]
-        table[temperature] = bands_table
+            band_first = len(points)
+            for vctrl in volts:
+                if not points:
+                    step = (None, guess_frequency(bands[0], volts[0]), 2, 1.6)
+                elif len(points) == temperature_first:
+                    step = (previous_temperature_first, None, 1.6, 1.6)
+                elif len(points) == band_first:
+                    step = (previous_band_first, None, 1.35, 1.3)
+                else:
+                    step = (len(points) - 1, None, 1.35, 1.3)
+                points.append(Point(temperature, band, vctrl, *step))
+            previous_band_first = band_first
+        previous_temperature_first = temperature_first
+    frequencies = iter(point_frequencies(context, points))
+
+    table = {}
+    for temperature in temps or [None]:
+        table[temperature] = {}
+        for band in bands:
+            lookup = {vctrl: next(frequencies) for vctrl in volts}
+            table[temperature][band] = [lookup[float(v)] for v in vctrl_points]
     return table if temps else table[None]
-
-
-def log_value(volts, frequencies, vctrl):
-    """Frequency at vctrl, log-linear between the grid points either side."""
-    pairs = sorted(zip(volts, frequencies))
-    for (v0, f0), (v1, f1) in zip(pairs, pairs[1:]):
-        if v0 <= vctrl <= v1:
-            if f0 <= 0 or f1 <= 0:
-                raise BenchError("frequencies must be positive")
-            share = (vctrl - v0) / (v1 - v0)
-            return math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
-    raise BenchError(f"{vctrl} V lies outside the grid {pairs[0][0]} to {pairs[-1][0]} V")
 
 
 def band_overlap(ranges):
@@ -101,39 +160,21 @@ def temperature_drift(cold, hot):
     return changes[worst], changes
 
 
-def secant_ratios(volts, frequencies, secant=SECANT, span=LINEAR_SPAN):
-    """Local d(ln f)/dvctrl of each grid segment inside span, over the secant slope."""
-    pairs = sorted(zip(volts, frequencies))
-    f_low = log_value(volts, frequencies, secant[0])
-    f_high = log_value(volts, frequencies, secant[1])
-    slope = (math.log(f_high) - math.log(f_low)) / (secant[1] - secant[0])
-    if slope <= 0:
-        raise BenchError("the secant slope is not positive")
-    ratios = []
-    for (v0, f0), (v1, f1) in zip(pairs, pairs[1:]):
-        if v0 >= span[0] - 1e-9 and v1 <= span[1] + 1e-9:
-            ratios.append((math.log(f1) - math.log(f0)) / (v1 - v0) / slope)
-    if not ratios:
-        raise BenchError(f"no grid segment inside {span}")
-    return ratios
-
-
-def worst_ratio(ratios):
-    return max(ratios, key=lambda ratio: abs(math.log(ratio)) if ratio > 0 else math.inf)
-
-
 def run(context):
-    table = tuning_table(context, GRID)
-    drift_table = tuning_table(context, (LOW, MIDDLE, HIGH), (COLD, HOT))
+    # the corner's own temperature gives the range, and at ss and ff it is one of the drift's ends
+    corner = corner_temperature(context)
+    temperatures = [corner] + [t for t in (COLD, HOT) if t != corner]
+    tables = tuning_table(context, (LOW, MIDDLE, HIGH), temperatures)
+    table = tables[corner]
     figures = {}
 
     ranges = []
     for band in BANDS:
-        frequencies = table[band]
-        ranges.append((frequencies[0], frequencies[-1]))
-        figures[f"f_b{band}_low_mhz"] = frequencies[0] / 1e6
-        figures[f"f_b{band}_high_mhz"] = frequencies[-1] / 1e6
-        figures[f"span_b{band}"] = frequencies[-1] / frequencies[0]
+        low, _, high = table[band]
+        ranges.append((low, high))
+        figures[f"f_b{band}_low_mhz"] = low / 1e6
+        figures[f"f_b{band}_high_mhz"] = high / 1e6
+        figures[f"span_b{band}"] = high / low
     figures["f_lowest_mhz"] = min(low for low, _ in ranges) / 1e6
     figures["f_highest_mhz"] = max(high for _, high in ranges) / 1e6
 
@@ -141,18 +182,9 @@ def run(context):
     figures["overlap_least_pct"] = least
     for band, overlap in enumerate(overlaps):
         figures[f"overlap_b{band}_b{band + 1}_pct"] = overlap
-        step = (log_value(GRID, table[band + 1], MIDDLE) / log_value(GRID, table[band], MIDDLE))
-        figures[f"step_b{band}_b{band + 1}"] = step
+        figures[f"step_b{band}_b{band + 1}"] = table[band + 1][1] / table[band][1]
 
-    all_ratios = []
-    for band in BANDS:
-        ratios = secant_ratios(GRID, table[band])
-        all_ratios += ratios
-        figures[f"secant_ratio_b{band}_least"] = min(ratios)
-        figures[f"secant_ratio_b{band}_most"] = max(ratios)
-    figures["secant_ratio_worst"] = worst_ratio(all_ratios)
-
-    cold, hot = drift_table[COLD], drift_table[HOT]
+    cold, hot = tables[COLD], tables[HOT]
     changes = {}
     for band in BANDS:
         band_worst, band_changes = temperature_drift(

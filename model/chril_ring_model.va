@@ -13,6 +13,11 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     parameter real vdd = 1.8;
     parameter real sharpness = 40;
 
+    // with edge_after > 0 a time point is placed edge_after past every rising crossing of out,
+    // in steps of at most edge_step
+    parameter real edge_after = 0 from [0:inf);
+    parameter real edge_step = 1e-9 from (0:inf);
+
     // change of the ring-to-fb latency from its room value at -40 and 125 C
     parameter real delay_cold = 0;
     parameter real delay_hot = 0;
@@ -42,7 +47,8 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     // warming states, 0 at a cold start (uic) and 1 after a long run
     electrical warm_fast_state, warm_slow_state;
 
-    real x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits, delay, running;
+    integer whole;
+    real cycle, ahead, behind, x, span_point, lnf, slope, f, t, weight_cold, weight_room, weight_hot, bits, delay, running;
     real c0, c1, c2, c3;
 
     analog begin
@@ -112,5 +118,21 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
         delay = weight_cold * delay_cold + weight_hot * delay_hot;
         V(out) <+ vdd / 2 * (1 + tanh(sharpness * sin(2 * `M_PI * (V(phase) - f * delay))));
         V(freq) <+ f * 1e-9;
+
+        // the time point lands past the output's rc and threshold, and never in between
+        if (edge_after > 0 && f > 0) begin
+            cycle = V(phase) - f * delay;
+            // a real assigned to an integer is rounded to the nearest
+            whole = cycle;
+            ahead = (whole - cycle) / f;
+            if (ahead < 0) ahead = ahead + 1 / f;
+            behind = 1 / f - ahead;
+            if (behind < edge_after - 0.1e-12) begin
+                $bound_step(edge_after - behind);
+            end else begin
+                whole = (ahead + edge_after) / edge_step + 0.5;
+                $bound_step((ahead + edge_after) / whole);
+            end
+        end
     end
 endmodule

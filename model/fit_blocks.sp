@@ -74,7 +74,8 @@ echo "c1 = $&c1_value"
 echo "c2 = $&c2_value"
 
 * detector pulse in lock, the second pulse, because the first follows the start-up
-tran 5p 25n
+* steps of 10 ps read the pulses within 0.3 ps of 5 ps steps, and the record ends past the second pulse
+tran 5p 23n 0 10p
 wrdata pulse.txt v(up) v(dn)
 .endc
 .end

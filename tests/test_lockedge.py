@@ -125,6 +125,44 @@ def test_control_block_sets_band_vctrl_and_source():
     assert lines[-2:] == [".endc", ".end"]
 
 
+def test_smooth_source_crosses_mid_swing_as_the_pulse_does():
+    line = lockedge.source_line(2e-9, 1.8, smooth=True)
+    assert line.startswith("alter @vphase[sin] = [ 0 ")
+    _, gain, frequency, delay, damping, phase = line.split(" = [")[1].split()[:6]
+    assert float(gain) == pytest.approx(2 / (2 * np.pi * 5e8 * 50e-12), rel=1e-5)
+    assert float(frequency) == pytest.approx(5e8)
+    assert (float(delay), float(damping), float(phase)) == pytest.approx((0, 0, -4.5))
+
+    # mid-swing 25 ps after each pulse corner, with the pulse's slope of vdd per 50 ps
+    def wave(time):
+        return 0.9 * (1 + np.tanh(float(gain) * np.sin(2 * np.pi * 5e8 * time + np.radians(float(phase)))))
+    assert wave(25e-12) == pytest.approx(0.9, abs=1e-6)
+    assert wave(1.025e-9) == pytest.approx(0.9, abs=1e-6)
+    assert (wave(26e-12) - wave(24e-12)) / 2e-12 == pytest.approx(1.8 / 50e-12, rel=1e-3)
+    assert (wave(1.026e-9) - wave(1.024e-9)) / 2e-12 == pytest.approx(-1.8 / 50e-12, rel=1e-3)
+    assert wave(0) < 0.25 and wave(0.5e-9) > 1.79 and wave(1.5e-9) < 0.01
+
+
+def test_pulse_source_line_is_unchanged():
+    line = lockedge.source_line(2e-9, 1.8)
+    assert line == "alter @vsource[pulse] = [ 0 1.8 0 5.000e-11 5.000e-11 9.500000e-10 2.000000e-09 ]"
+
+
+def test_smooth_deck_swaps_the_pulse_line():
+    lines = ["title", "Vsource source 0 pulse(0 {vdd} 0 50p 50p 1n 2n)", "Xs1 source_b source vdd 0 inv", ".end"]
+    swapped = lockedge.smooth_source(lines)
+    assert swapped == ["title", *lockedge.SMOOTH_SOURCE, "Xs1 source_b source vdd 0 inv", ".end"]
+    block = lockedge.control_block([lockedge.lock_probe(lockedge.Point(1, 0.4), 5e8)], 1.8, smooth=True)
+    assert sum(line.startswith("alter @vphase[sin]") for line in block) == 1
+    assert not any("@vsource" in line for line in block)
+
+
+@pytest.mark.parametrize("lines", [["title", ".end"], ["Vsource source 0 pulse(0 1 0)"] * 2])
+def test_smooth_deck_without_one_pulse_line_fails(lines):
+    with pytest.raises(lockedge.BenchError):
+        lockedge.smooth_source(lines)
+
+
 def trapezoid(times, rises, high_time, vdd=1.8, edge=40e-12):
     corners = [(0.0, 0.0)]
     for rise in rises:
@@ -161,7 +199,7 @@ def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
     rings = {0: 400e6, 1: 600e6}
     ranges = {0: (0.12, 0.07), 1: (0.30, 0.03)}
 
-    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
         tables = []
         for probe in probes:
             band = probe["band"]
@@ -192,7 +230,7 @@ def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
 def test_wide_lock_range_takes_one_lock_round(monkeypatch):
     rounds = {}
 
-    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
         rounds[name] = len(probes)
         return [synthetic(probe, 600e6, 0.2, 0.2) for probe in probes], 1.0
 
@@ -204,7 +242,7 @@ def test_wide_lock_range_takes_one_lock_round(monkeypatch):
 
 
 def test_ring_faster_than_its_record_step_fails(monkeypatch):
-    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
         return [synthetic(probe, 1.2e9, 0.2, 0.2) for probe in probes], 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)
@@ -220,7 +258,7 @@ def test_ring_record_steps_cover_every_point():
 
 
 def test_timing_run_that_does_not_lock_fails(monkeypatch):
-    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
         return [synthetic(probe, 600e6, -0.02, 0.05) for probe in probes], 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)
@@ -229,7 +267,7 @@ def test_timing_run_that_does_not_lock_fails(monkeypatch):
 
 
 def test_far_target_falls_back_to_the_ring(monkeypatch):
-    def fake_round(context, name, probes, release, enable=lockedge.ENABLE):
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
         return [synthetic(probe, 600e6, 0.1, 0.1) for probe in probes], 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)
@@ -272,3 +310,64 @@ def test_running_frequency_needs_enough_edges():
     time, wave = ring_wave(11e-9, [3e-9], 2.5e-9, 18e-9)
     with pytest.raises(measure.MeasurementError):
         lockedge.running_frequency(time, wave, 0.9)
+
+
+ALL_POINTS = [(b, v) for b in range(4) for v in (0.4, 0.875, 1.35)]
+
+
+def scaled_rounds(monkeypatch, rings):
+    rounds = {}
+
+    def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
+        rounds[name] = (probes, smooth)
+        tables = []
+        for probe in probes:
+            ring = rings[probe["band"], probe["vctrl"]]
+            if name.startswith("ring"):
+                probe = dict(probe, period=1 / ring)
+            tables.append(synthetic(probe, ring, 0.2, 0.2))
+        return tables, 1.0
+
+    monkeypatch.setattr(lockedge, "run_round", fake_round)
+    return rounds
+
+
+def test_scaled_ring_steps_follow_band_0_at_0p4(monkeypatch):
+    # a ring at two thirds of the ff ring's speed, with the ff table's shape
+    rings = {point: 506e6 / 1.5 * 35e-12 / lockedge.RING_STEP[point] for point in ALL_POINTS}
+    rounds = scaled_rounds(monkeypatch, rings)
+    points = [lockedge.Point(b, v) for b, v in ALL_POINTS]
+    lockedge.sweep(FakeContext(), points, smooth=True, scaled=True)
+    first, smooth_first = rounds["ring_first"]
+    rest, smooth_rest = rounds["ring"]
+    assert smooth_first and smooth_rest and rounds["lock_0"][1]
+    assert [(p["band"], p["vctrl"]) for p in first] == [(0, 0.4)]
+    assert first[0]["step"] == pytest.approx(35e-12)
+    assert len(rest) == 11
+    for probe in rest:
+        scale = 1.5 / lockedge.RING_SHAPE_SPREAD
+        assert probe["step"] == pytest.approx(lockedge.RING_STEP[probe["band"], probe["vctrl"]] * scale, rel=2e-3)
+    assert points[11].ring == pytest.approx(rings[3, 1.35], rel=1e-3)
+
+
+def test_scaled_ring_steps_never_fall_below_the_table(monkeypatch):
+    rings = {point: 520e6 * 35e-12 / lockedge.RING_STEP[point] for point in ALL_POINTS}
+    rounds = scaled_rounds(monkeypatch, rings)
+    lockedge.sweep(FakeContext(), [lockedge.Point(b, v) for b, v in ALL_POINTS], scaled=True)
+    for probe in rounds["ring"][0]:
+        assert probe["step"] == pytest.approx(lockedge.RING_STEP[probe["band"], probe["vctrl"]])
+
+
+def test_scaled_ring_faster_than_its_share_fails(monkeypatch):
+    rings = {point: 506e6 / 1.5 * 35e-12 / lockedge.RING_STEP[point] for point in ALL_POINTS}
+    rings[3, 1.35] *= 1.3
+    scaled_rounds(monkeypatch, rings)
+    with pytest.raises(lockedge.BenchError, match="b3_v1p35.*steps a period"):
+        lockedge.sweep(FakeContext(), [lockedge.Point(b, v) for b, v in ALL_POINTS], scaled=True)
+
+
+def test_scaled_ring_steps_need_band_0_at_0p4_first(monkeypatch):
+    rings = {point: 1e9 for point in ALL_POINTS}
+    scaled_rounds(monkeypatch, rings)
+    with pytest.raises(lockedge.BenchError, match="b0_v0p4"):
+        lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.4), lockedge.Point(0, 0.4)], scaled=True)

@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from chril import loop
+from chril import loop, model
 from chril.measure import MeasurementError
 
 PERIOD = 20e-9
@@ -34,14 +36,6 @@ def test_settling_fails_when_the_record_ends_too_soon():
         loop.settling(reference, [])
 
 
-def test_record_is_the_model_with_margin_and_ten_cycles():
-    stop = loop.record_stop(58e-9, 0.7e-6)
-    assert stop == pytest.approx(58e-9 + 1.05e-6 + 11 * PERIOD, abs=1e-15)
-    assert loop.record_stop(58e-9, 0.7e-6, margin=2) == pytest.approx(58e-9 + 1.4e-6 + 11 * PERIOD, abs=1e-15)
-    with pytest.raises(MeasurementError):
-        loop.record_stop(58e-9, -1e-9)
-
-
 def test_difference_is_taken_on_the_transistor_time():
     assert loop.settling_difference_pct(0.70e-6, 0.74e-6) == pytest.approx(5.4054, abs=1e-3)
     assert loop.settling_difference_pct(0.74e-6, 0.70e-6) == pytest.approx(5.7143, abs=1e-3)
@@ -63,3 +57,93 @@ def test_model_state_reads_first_error_start_and_lock():
         loop.model_state(result, np.array([350e-9, 450e-9]))
     with pytest.raises(MeasurementError):
         loop.model_state(result, np.array([]))
+
+
+def ring_edges(frequency, stop=80e-9, start=8e-9, creep=0.0, release=40e-9):
+    """Rising edges of a ring at frequency, rising by creep (a fraction) from release to stop."""
+    time = np.arange(start, stop, 1e-12)
+    rate = frequency * (1 + creep * np.clip((time - release) / (stop - release), 0, None))
+    phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    return np.interp(np.arange(0, math.floor(phase[-1]) + 1), phase, time)
+
+
+def test_warm_point_reads_frequency_and_first_fb():
+    ring = ring_edges(1.05e9)
+    frequency, cycles = loop.warm_point(ring, [20e-9, 61.2e-9, 81.2e-9], 40e-9)
+    assert frequency == pytest.approx(1.05e9, rel=1e-5)
+    assert cycles == pytest.approx(21.2e-9 * 1.05e9, rel=1e-5)
+
+
+def test_warm_point_fails_on_a_warming_ring_a_short_record_or_no_fb():
+    with pytest.raises(MeasurementError):
+        loop.warm_point(ring_edges(1.05e9, creep=0.004), [61.2e-9], 40e-9)
+    with pytest.raises(MeasurementError):
+        loop.warm_point(ring_edges(1.05e9, stop=50e-9), [61.2e-9], 40e-9)
+    with pytest.raises(MeasurementError):
+        loop.warm_point(ring_edges(1.05e9), [20e-9], 40e-9)
+    with pytest.raises(MeasurementError):
+        loop.warm_point([], [61.2e-9], 40e-9)
+
+
+def test_warm_preset_interpolates_in_either_order():
+    records = [(0.86, 1043.6e6, 22.0), (0.90, 1076.5e6, 22.4)]
+    slope = math.log(1076.5 / 1043.6) / 0.04
+    expected = 0.86 + math.log(1050 / 1043.6) / slope
+    for order in (records, records[::-1]):
+        vctrl, delay = loop.warm_preset(order, 1050e6)
+        assert vctrl == pytest.approx(expected, abs=1e-6)
+        assert delay == pytest.approx(22.2 / 1050e6, rel=1e-9)
+
+
+def test_warm_preset_fails_far_outside_or_on_a_falling_tuning():
+    with pytest.raises(MeasurementError):
+        loop.warm_preset([(0.86, 900e6, 22.0), (0.90, 920e6, 22.0)], 1050e6)
+    with pytest.raises(MeasurementError):
+        loop.warm_preset([(0.86, 1076.5e6, 22.0), (0.90, 1043.6e6, 22.0)], 1050e6)
+
+
+def test_warm_offset_is_taken_against_the_fitted_tuning():
+    fits = model.Fits()
+    fits.put("tuning_corner_2", [math.log(1e9), 1.0, 0.0, 0.0], "test")
+    points = [(0.875, 1e9 * 1.01), (0.925, 1e9 * math.exp(0.05) * 1.03)]
+    warming = model.put_warming(fits, 2, points)
+    assert warming["offset"] == pytest.approx((math.log(1.01) + math.log(1.03)) / 2, abs=1e-9)
+    assert warming["error"] == pytest.approx((math.log(1.03) - math.log(1.01)) / 2, abs=1e-9)
+    assert warming["fast"] == warming["slow"] == 0
+    assert model.put_warming(fits, 2, points[::-1])["offset"] == pytest.approx(warming["offset"], abs=1e-12)
+    with pytest.raises(MeasurementError):
+        model.put_warming(fits, 2, [])
+    with pytest.raises(KeyError):
+        model.put_warming(fits, 1, points)
+
+
+def test_rest_needs_the_last_cycles_inside_and_flat():
+    resting = np.array([900, -300, 120, 40, -8, -7, -6, -5, -5, -4, -4, -4, -4, -4], dtype=float) * 1e-12
+    assert loop.at_rest(resting)
+    # one cycle fewer brings the 40 ps error back into the last ten
+    assert not loop.at_rest(resting[:-1])
+    assert not loop.at_rest(np.concatenate([resting, [-20e-12]]))
+    assert not loop.at_rest(np.concatenate([resting, [12e-12]]))
+    assert loop.at_rest(np.concatenate([resting, [2e-12]]))
+    # inside the spread but outside the bound on either side
+    assert not loop.at_rest(np.full(10, 101e-12))
+    assert not loop.at_rest(np.full(10, -101e-12))
+    assert loop.at_rest(np.full(10, -99e-12))
+    with pytest.raises(MeasurementError):
+        loop.at_rest(resting[-9:])
+    with pytest.raises(MeasurementError):
+        loop.at_rest(np.concatenate([resting, [np.nan]]))
+
+
+def test_tail_drift_known_slope_and_sign():
+    rising = 3e-12 + 0.9e-12 * np.arange(14)
+    assert loop.tail_drift(rising) == pytest.approx(0.9e-12, rel=1e-9)
+    assert loop.tail_drift(rising[::-1]) == pytest.approx(-0.9e-12, rel=1e-9)
+    assert loop.tail_drift(np.full(10, 7e-12)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_tail_drift_short_or_nan_fails():
+    with pytest.raises(MeasurementError):
+        loop.tail_drift(np.zeros(9))
+    with pytest.raises(MeasurementError):
+        loop.tail_drift(np.concatenate([np.zeros(9), [np.nan]]))

@@ -378,38 +378,6 @@ def test_hold_latencies_known_answer():
         model.counter_delay(out3, fb[:0], release=3e-9)
 
 
-def warming_edges(frequency, offset, fast, fast_tau, slow, slow_tau, stop=440e-9, release=40e-9):
-    time = np.arange(0, stop, 2e-12)
-    since = np.maximum(time - release, 0)
-    rise = offset + fast * (1 - np.exp(-since / fast_tau)) + slow * (1 - np.exp(-since / slow_tau))
-    phase = np.concatenate([[0], np.cumsum(frequency * np.exp(rise[1:]) * np.diff(time))])
-    cycles = np.arange(1, math.floor(phase[-1]) + 1)
-    return np.interp(cycles, phase, time)
-
-
-@pytest.mark.parametrize("fast, slow", [(0.006, 0.004), (-0.004, 0.006)])
-def test_warming_fit_known_answer(fast, slow):
-    edges = warming_edges(1.05e9, -0.005, fast, 20e-9, slow, 180e-9)
-    warming = model.fit_warming(edges, 1.05e9, release=40e-9)
-    assert warming["fast_tau"] == pytest.approx(20e-9, rel=0.15)
-    assert warming["slow_tau"] == pytest.approx(180e-9, rel=0.15)
-    assert warming["offset"] == pytest.approx(-0.005, abs=3e-4)
-    assert warming["offset"] + warming["fast"] + warming["slow"] == pytest.approx(-0.005 + fast + slow, abs=3e-4)
-    # against a tuning 1% faster the whole curve sits 1% lower
-    slower = model.fit_warming(edges, 1.05e9 * math.exp(0.01), release=40e-9)
-    assert slower["offset"] == pytest.approx(warming["offset"] - 0.01, abs=1e-6)
-
-
-def test_warming_fit_needs_a_record():
-    edges = warming_edges(1.05e9, 0, 0.006, 20e-9, 0.004, 180e-9)
-    with pytest.raises(MeasurementError):
-        model.fit_warming(edges[edges < 140e-9], 1.05e9, release=40e-9)
-    with pytest.raises(MeasurementError):
-        model.fit_warming(edges[edges < 80e-9], 1.05e9, release=40e-9)
-    with pytest.raises(MeasurementError):
-        model.fit_warming(edges, 0.0, release=40e-9)
-
-
 def test_fit_of_one_band_is_refused_elsewhere():
     fits = model.Fits()
     fits.put("tuning_corner_2", [20.8, 0.8, 0, 0], "test")
@@ -421,3 +389,71 @@ def test_fit_of_one_band_is_refused_elsewhere():
         model.preset(None, fits, 1, 4, 21, 0.9, temperature=27)
     with pytest.raises(BenchError):
         model.controller(None, fits, temperature=27)
+
+
+def test_step_record_ends_past_the_first_fb_edge():
+    # band 2 at 700 MHz at 0.8 V and 770 MHz at 0.95 V: 5.6 cycles before the step, 15.4 after it
+    coefficients = [math.log(700e6) + 0.075 * math.log(1.1) / 0.15, math.log(1.1) / 0.15, 0, 0]
+    table = model.tuning_frequency(coefficients, VOLTS)
+    expected = model.STEP_AT + (21 - 8e-9 * 700e6) / 770e6 + model.STEP_FB_MARGIN
+    assert model.step_record(table) == pytest.approx(expected, rel=1e-6)
+    assert model.step_record(table * 2) < model.step_record(table)
+    # a slow ring, or no band 2 table, keeps the full record
+    assert model.step_record(table / 2) == model.STEP_RECORD
+    assert model.step_record(None) == model.STEP_RECORD
+
+
+def test_step_record_refuses_a_bad_table():
+    coefficients = [math.log(700e6), 0.6, 0, 0]
+    table = model.tuning_frequency(coefficients, VOLTS)
+    with pytest.raises(MeasurementError):
+        model.step_record(table[::-1])
+    with pytest.raises(MeasurementError):
+        model.step_record(table[:3])
+
+
+def test_controller_build_fails_on_a_broken_wrapper(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "model").mkdir(parents=True)
+    (root / "rtl").mkdir()
+    (root / "model" / "chril_cosim.v").write_text("module chril_cosim(d_in, d_out);\n  input wire [15:0 d_in;\n")
+    (root / "rtl" / "chril_control.sv").write_text((model.ROOT / "rtl" / "chril_control.sv").read_text())
+    monkeypatch.setattr(model, "ROOT", root)
+
+    class Folder:
+        folder = tmp_path
+
+    model.start_controller_build(Folder())
+    with pytest.raises(BenchError):
+        model.build_controller(Folder())
+    (root / "rtl" / "chril_control.sv").unlink()
+    with pytest.raises(BenchError):
+        model.build_controller(Folder())
+
+
+def model_line_fits():
+    fits = model.Fits()
+    volts = np.array(model.PUMP_POINTS)
+    fits.put("pump", {code: (volts, (code + 1) * 6.5e-6 * np.ones(5), (code + 1) * 6.5e-6 * np.ones(5))
+                      for code in range(8)}, "test")
+    for name, value in (("ring_tau", 1.5e-9), ("divide3_latency", 1e-9), ("counter_latency", 0.27e-9),
+                        ("pulse", 0.28e-9), ("window_low", 0.45), ("window_high", 1.3)):
+        fits.put(name, value, "test")
+    for band in range(4):
+        fits.put(f"tuning_corner_{band}", cubic_band(c0=math.log(400e6 * 1.3**band)), "test")
+    return fits
+
+
+def test_edge_steps_only_for_the_controller(tmp_path):
+    class Folder:
+        folder = tmp_path
+        vdd = 1.8
+
+    model.write_model_files(Folder(), model_line_fits(), 27)
+    plain = (tmp_path / "ring_model.spice").read_text()
+    assert "edge_after" not in plain and "sharpness" not in plain
+    model.write_model_files(Folder(), model_line_fits(), 27, edge_step=80e-12)
+    lines = (tmp_path / "ring_model.spice").read_text().splitlines()
+    assert "+ edge_step=8.0000e-11" in lines
+    assert f"+ edge_after={model.EDGE_AFTER:.4g}" in lines
+    assert f"+ sharpness={model.EDGE_SHARPNESS}" in lines

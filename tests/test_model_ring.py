@@ -91,3 +91,61 @@ def test_warming_after_start(folder, warming):
     rate = 1e9 * np.exp(offset + fast * (1 - np.exp(-since / 5e-9)) + slow * (1 - np.exp(-since / 20e-9)))
     cycles = float(np.sum((rate[1:] + rate[:-1]) / 2 * np.diff(time)))
     assert simulate(folder, warming=warming)["cycles"] == pytest.approx(cycles, rel=2e-4)
+
+
+EDGE_DECK = """chril_ring_model edges through a threshold bridge
+.option num_threads=1 method=trap
+.model ring_oscillator chril_ring_model(tau=1n vdd=1.8 sharpness=0.5 edge_after={edge_after} edge_step=93.7p
++ b2_hot_c0={{log(1e9)}} b2_hot_c1=0.7 delay_hot={delay})
+vctrl vctrl 0 0.875
+vtemp temp 0 125
+vband2 band2 0 0
+vband1 band1 0 1.8
+vband0 band0 0 1.8
+venable enable 0 1.8
+nring vctrl temp band2 band1 band0 enable out freq lag phase ring_oscillator
+aout [out] [out_d] threshold
+.model threshold adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+aback [out_d] [back] edges
+.model edges dac_bridge(out_low=0 out_high=1.8 t_rise=1p t_fall=1p)
+.ic v(lag)=0.875 v(phase)=0
+.control
+pre_osdi chril_ring_model.osdi
+tran 93.7p 30n 0 93.7p uic
+meas tran edge20 when v(back)=0.9 rise=21
+meas tran edge21 when v(back)=0.9 rise=22
+meas tran edge22 when v(back)=0.9 rise=23
+meas tran edge23 when v(back)=0.9 rise=24
+meas tran edge24 when v(back)=0.9 rise=25
+meas tran edge25 when v(back)=0.9 rise=26
+meas tran edge26 when v(back)=0.9 rise=27
+meas tran edge27 when v(back)=0.9 rise=28
+meas tran edge28 when v(back)=0.9 rise=29
+meas tran edge29 when v(back)=0.9 rise=30
+.endc
+.end
+"""
+
+
+def bridged_edges(folder, edge_after, delay=0):
+    """Bridged rising edges at phases 20 to 29 (the 21st to 30th rises, counting the start)."""
+    (folder / "edges.sp").write_text(EDGE_DECK.format(edge_after=edge_after, delay=delay))
+    result = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=folder, capture_output=True, text=True)
+    edges = {}
+    for line in result.stdout.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip().startswith("edge"):
+            edges[int(fields[0].strip()[4:])] = float(fields[1].split()[0])
+    if sorted(edges) != list(range(20, 30)):
+        raise AssertionError(result.stdout + result.stderr)
+    return np.array([edges[k] for k in range(20, 30)])
+
+
+@pytest.mark.parametrize("delay", [0, 100e-12])
+def test_time_point_follows_each_rising_edge(folder, delay):
+    # out rises through 0.9 V each ns plus the hot latency change, and the bridges add 1.5 ps
+    edges = np.arange(20, 30) * 1e-9 + delay + 1.5e-12
+    late = bridged_edges(folder, 4e-12, delay) - edges
+    assert np.all(np.abs(late - 4e-12) < 1e-12)
+    # without the bound the bridge waits for the next time point of the 93.7 ps grid
+    assert np.max(bridged_edges(folder, 0, delay) - edges) > 20e-12

@@ -83,11 +83,22 @@ def test_run_crosses_the_temperature_ends(tmp_path, monkeypatch):
     def tuning(band, vctrl, temperature):
         return 420e6 * 1.3 ** band * math.exp(0.59 * (vctrl - 0.4)) * (0.95 if temperature > 0 else 1.0)
 
-    def fake_table(context, points, temperatures=None, bands=(0, 1, 2, 3)):
-        return {t: {b: [tuning(b, v, t) for v in points] for b in bands} for t in temperatures}
+    decks = []
 
-    monkeypatch.setattr(tempends, "tuning_table", fake_table)
+    def fake_points(context, points):
+        decks.append(points)
+        return [tuning(point.band, point.vctrl, point.temperature) for point in points]
+
+    monkeypatch.setattr(tempends, "point_frequencies", fake_points)
     figures = tempends.run(context)
+    assert decks[0] == tempends.forced_points()
+
+    # every search in the first round's deck, each run stepped from its own target
+    assert len(decks[1]) == 8
+    assert all(point.reference is None and point.guess in (600e6, 750e6, 900e6, 1050e6) for point in decks[1])
+    assert [point.temperature for point in decks[1]] == [-40] * 4 + [125] * 4
+    assert sum(len(deck) for deck in decks[1:]) <= 10
+
     assert figures["band_n12_cold_to_hot"] == 0
     # chosen cold at 0.6 + 0.5 * (600 - f(0.6)) / (f(1.1) - f(0.6)), used hot 5% slower
     shift = math.log(1 / 0.95) / 0.59
@@ -97,6 +108,48 @@ def test_run_crosses_the_temperature_ends(tmp_path, monkeypatch):
     assert figures["vctrl_highest_v"] == max(value for key, value in figures.items()
                                              if key.startswith("vctrl_n"))
     assert figures["vctrl_lowest_v"] < figures["vctrl_highest_v"]
+
+
+def test_forced_points_step_from_earlier_runs():
+    points = tempends.forced_points()
+    assert len(points) == 2 * (2 * 4 + 1)
+    for temperature in (-40, 125):
+        at = [point for point in points if point.temperature == temperature]
+        assert [(point.band, point.vctrl) for point in at] == [
+            (0, 0.6), (0, 1.1), (1, 0.6), (1, 0.875), (1, 1.1), (2, 0.6), (2, 1.1), (3, 0.6), (3, 1.1)]
+    assert points[0].reference is None and points[0].guess > 0
+    for index, point in enumerate(points[1:], 1):
+        reference = points[point.reference]
+        assert point.reference < index
+        assert point.reach >= 1.35
+        # a wider vctrl step in the band reaches further, by the guess's exp(0.7 V) a volt
+        if reference.band == point.band and reference.temperature == point.temperature:
+            assert point.reach == pytest.approx(1.35 * math.exp(0.7 * (point.vctrl - reference.vctrl)))
+    assert points[9].reference == 0 and points[9].reach == 1.6
+
+
+def test_centre_estimate_takes_the_shape_bands_bow():
+    # the shape band sits 70% of the way up in ln f at the centre
+    shape = [(0.6, 400e6), (0.875, 400e6 * 2 ** 0.7), (1.1, 800e6)]
+    forced = {2: [(0.6, 600e6), (1.1, 1500e6)]}
+    assert tempends.centre_estimate(forced, 2, shape) == pytest.approx(600e6 * 2.5 ** 0.7)
+    assert tempends.centre_estimate(forced, 2, shape) != pytest.approx(600e6 * 2.5 ** 0.3)
+
+
+def test_first_runs_come_from_the_caller():
+    rounds = []
+
+    def frequencies_at(requests):
+        rounds.append(dict(requests))
+        return {key: curve(vctrl) for key, vctrl in requests.items()}
+
+    known = [(v, curve(v)) for v in tempends.FORCED]
+    locked = tempends.lock_vctrls(frequencies_at, {"a": (560e6, known), "b": (700e6, known)},
+                                  first={"a": exact(560e6)})
+    assert rounds[0]["a"] == exact(560e6)
+    assert locked["a"] == exact(560e6)
+    assert rounds[0]["b"] == tempends.next_vctrl(known, 700e6)
+    assert locked["b"] == pytest.approx(exact(700e6), abs=0.004)
 
 
 def test_lock_vctrl_does_not_stall_on_a_flat_top():
@@ -156,3 +209,40 @@ def test_lock_vctrl_with_the_centre_point_needs_one_run_on_a_parabola():
     vctrl = tempends.lock_vctrl(frequency_at, 8e8, known)
     assert len(calls) == 1
     assert tuning(vctrl) == pytest.approx(8e8, rel=1e-9)
+
+
+def test_searches_share_rounds_and_lock_in_any_order():
+    curves = {"a": lambda v: curve(v), "b": lambda v: 1.3 * curve(v)}
+    rounds = []
+
+    def frequencies_at(requests):
+        rounds.append(dict(requests))
+        return {key: curves[key](vctrl) for key, vctrl in requests.items()}
+
+    searches = {"a": (560e6, [(v, curves["a"](v)) for v in tempends.FORCED]),
+                "b": (900e6, [(v, curves["b"](v)) for v in tempends.FORCED])}
+    locked = tempends.lock_vctrls(frequencies_at, searches)
+    assert locked["a"] == pytest.approx(exact(560e6), abs=0.004)
+    assert locked["b"] == pytest.approx(exact(900e6 / 1.3), abs=0.004)
+    assert set(rounds[0]) == {"a", "b"}
+    assert all(len(requests) <= 2 for requests in rounds)
+
+    rounds.clear()
+    reversed_locked = tempends.lock_vctrls(frequencies_at, dict(reversed(list(searches.items()))))
+    assert reversed_locked == locked
+
+
+def test_a_search_without_its_frequency_fails():
+    with pytest.raises(BenchError):
+        tempends.lock_vctrls(lambda requests: {}, {"a": (560e6, [(v, curve(v)) for v in tempends.FORCED])})
+
+
+def test_one_missed_search_fails_the_rest():
+    def frequencies_at(requests):
+        return {key: (curve(vctrl) if key == "a" else 500e6 + 100e6 * math.tanh(vctrl))
+                for key, vctrl in requests.items()}
+
+    searches = {"a": (560e6, [(v, curve(v)) for v in tempends.FORCED]),
+                "b": (900e6, [(v, 500e6 + 100e6 * math.tanh(v)) for v in tempends.FORCED])}
+    with pytest.raises(BenchError, match="900 MHz"):
+        tempends.lock_vctrls(frequencies_at, searches)
