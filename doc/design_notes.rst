@@ -232,7 +232,7 @@ Ring lag that grows at low vctrl
    The ramp bench fits each band from one vctrl sweep through a single-pole lag, but the ring's lag grows at low vctrl, so the sweep read up to 2 to 4% high at 0.65 V against the static table. A slower descent below 0.75 V brings this to 1.4 to 1.7%. At 27 °C the sweeps agree with the static table within ±0.5% from 0.8 to 1.25 V.
 
 Latency read from the step size
-   At a 15 ps step the divide-by-3 latency read about 60 ps longer than at 5 ps (535 against 471 ps), so the ramp bench's latency holds run at 5 ps.
+   At a 15 ps step the divide-by-3 latency read about 60 ps longer than at 5 ps (535 against 471 ps), so the ramp bench's latency holds ran at 5 ps. They now run at 10 ps, which reads the latency of the drawn divider within 0.65 ps of 5 ps (15 ps reads 1.6 ps off).
 
 All bands in one sweep
    Sweeping all four bands in one run put band 2 1.3% low at 0.95 V. Each band now runs from its own operating point. The cause was not isolated.
@@ -241,10 +241,10 @@ Tracking error against ramp rate
    At 16.5 °C/µs the ss error at N = 12 reached 803 ps against 412 ps at 8.25 °C/µs, because the error that follows a ramp grows with its rate and code 1 gives that ratio its lowest loop gain. The bench ramps at 8.25 °C/µs.
 
 Ring speeding up after release
-   In the CI run on the drawn divider the model settled 22% faster than the transistors at tt (0.50 against 0.64 µs), because the transistor loop undershot further. With the divide-by-3 and counter attached, the ring at a fixed vctrl gains 0.6 to 1% over about 1 µs after release, with time constants near 20 and 200 ns (at the ss preset 1048.0 MHz at 10 ns, 1054.1 at 200 ns and 1055.5 at 680 ns), and the ring alone holds flat. The tuning table is read within about 10 ns of enable and misses it. The model's ring carries a warming term with two time constants from release, fitted in the loop bench from a 400 ns ring record at the preset, and defaulting to zero in the other benches. The transistor loop's vctrl also starts 2 to 5 mV below the preset, so the matched model run starts from the transistor loop's vctrl at its first edge and moves its warming offset so that it locks at the transistor loop's vctrl. Its dynamics still come from the block fits alone. The agreement read 6.9% at tt and 16.7% at ff.
+   In the CI run on the drawn divider the model settled 22% faster than the transistors at tt (0.50 against 0.64 µs), because the transistor loop undershot further. With the divide-by-3 and counter attached, the ring at a fixed vctrl gains 0.6 to 1% over about 1 µs after release, with time constants near 20 and 200 ns (at the ss preset 1048.0 MHz at 10 ns, 1054.1 at 200 ns and 1055.5 at 680 ns), and the tuning table, read within about 10 ns of enable, misses it. The model's ring first carried a warming term with two time constants from release, fitted in the loop bench from a 400 ns ring record. The cause was found later in the ring, not in the divider. A record with hold never released drifts the same way (tt, band 2: 1052.3 to 1055.6 MHz over 280 ns) with the bias nodes within 0.05 mV. The open band units on stage 1 have floating bottom plates, and stage 1 is parked at vdd in standby, so those capacitors start charged. After enable the plates swing about 0.5 V below ground and the off band switch slowly pumps them up. With the plates started uncharged the ring holds 1063.82 MHz flat from 57 to 176 ns. The loop bench now starts them uncharged (``.ic``), as in a ring that has been running, and its model carries only a flat offset against the fitted tuning. The same drift must follow every standby exit of the circuit as drawn, which the model benches do not carry. Shorting the unused units to their stage, as the divide-by-3 already does, would remove it, and is not yet made.
 
 Model fit cost
-   The fit took 7.8 of 13 minutes of the model bench at tt. It now reads five tuning points instead of seven (within 0.13 to 0.46% of the seven-point fit, below that fit's own error), the loop bench fits only the band it presets, and the detector pulse run is 25 ns instead of 62. The transistor record is 1.5 times the model's settling instead of twice, which still holds any run that meets the 20% agreement.
+   The fit took 7.8 of 13 minutes of the model bench at tt. It now reads five tuning points instead of seven (within 0.13 to 0.46% of the seven-point fit, below that fit's own error), the loop bench fits only the band it presets, and the detector pulse run is 25 ns instead of 62.
 
 Controller
 ----------
@@ -334,7 +334,7 @@ Search for the preset voltage
    With the ladder at exactly 0.6 and 1.1 V the preset search kept the far ladder point as one end of its bracket and crept toward the target like regula falsi, missing 0.2% after four runs at ff. It now takes the secant through the two runs nearest the target, with at most six runs.
 
 Search for the lock voltage at the other temperature end
-   In the first CI run the tempends bench failed at ss: for 750 MHz its search kept the forced 0.6 V point as one end of its bracket, reached 751.6 MHz (0.21% off, against 0.2%) and then crept away from the target for five runs. It then took the secant through the two runs nearest the target, with at most six runs, as the loop bench's preset search does. That needed 33 ring runs at tt, so the search now steps with a parabola in ln f through the three nearest points, the forced deck also gives 0.875 V, and the secant is kept for the case with no root nearby (14 runs at tt, 14 at ss, 13 at ff).
+   In the first CI run the tempends bench failed at ss: for 750 MHz its search kept the forced 0.6 V point as one end of its bracket, reached 751.6 MHz (0.21% off, against 0.2%) and then crept away from the target for five runs. It then took the secant through the two runs nearest the target, with at most six runs, as the loop bench's preset search does. That needed 33 ring runs at tt, so the search now steps with a parabola in ln f through the three nearest points, the forced deck also gives 0.875 V, and the secant is kept for the case with no root nearby (18 forced points, then 12 to 15 search runs in two or three rounds).
 
 Bench run time
 --------------
@@ -346,7 +346,7 @@ Counter and buffer simulated where they load nothing measured
    The ring deck and the pump's ring deck ran the counter and the buffer as transistors, though the counter loads only out3 behind the divide-by-3 and the buffer's latches and driver load nothing that those decks measure. Each is now its input charge at tt (20 fF on out3, 10 fF on ring_out). The ring's frequencies moved by at most 0.08% at tt and ss, and a band 3 run took 19 s instead of 43 s.
 
 Ring records sized for the slowest start
-   Every ring point ran a fixed 8 ns of start-up and 10 to 16 periods, sized for ss at −40 °C, where the margin left beyond the last measured edge was only about 5 ns. The deck now pauses at each crossing of ring_out and ends at the tenth fall, with a limit twice as long that costs nothing unless the ring fails to start. A ``resume`` after a run has reached its stop time starts the analysis again, so the deck checks the time before each one. The first pause prints "Too many iterations without convergence", left from the operating point's first attempt before gmin stepping, which is not an error.
+   Every ring point ran a fixed 8 ns of start-up and 10 to 16 periods, sized for ss at −40 °C, where the margin left beyond the last measured edge was only about 5 ns. The deck now pauses at each crossing of ring_out and ends at the tenth rise, with a limit twice as long that costs nothing unless the ring fails to start. A ``resume`` after a run has reached its stop time starts the analysis again, so the deck checks the time before each one.
 
 Floating node after removing the counter
    With the counter gone from the pump's ring deck, the 25 fF wire load left on fb floated. The operating point failed and ngspice fell back to a transient operating point without an error, so the divider started from another state and the ring ran 0.75% fast. The wire load went with the counter.
@@ -361,5 +361,58 @@ Lock-edge search order
    The search started at 5% and stepped out, so the 21 of 24 edges that lock at 15% took two probes each. Each edge is now probed at 15% first, then at 10%, then at 5%, then bisected, which gives the same grid and the same result for a contiguous lock range. The timepoints of the divider bench fell by 36 to 42% at tt, ss, ff and in two mismatch samples, with every margin unchanged but one edge of sample 1, which sits on 15% and moved up one step. Lock probes that enabled and released 1 ns earlier were tried and dropped, because the inject phase at release moved band 1 at 0.4 V from 15 to 10% at tt. A shorter release was dropped too, since at 0.4 V bias_p is still 1.23 V at 6 ns (tt) against 0.59 V settled.
 
 Ring records of the lock-edge search
-   The ring round's step was sized by band for the ff ring at 1.35 V, so records at 0.4 V ran at up to 185 steps a period at tt, and the first 1 ns of each ran before the ring was enabled. The step is now set by band and vctrl, with a failing check below 50 steps a period, and the ring round enables at its start. Shorter records were not taken, because at 0.875 V the ring still drifts at the end of the record and a 16 ns stop reads 0.2 to 0.4% low.
+   The ring round's step was sized by band for the ff ring at 1.35 V, so records at 0.4 V ran at up to 185 steps a period at tt, and the first 1 ns of each ran before the ring was enabled. The step is now set by band and vctrl, scaled by the run's own ring speed (see below), with a failing check below 50 steps a period, and the ring round enables at its start. Shorter records were not taken, because at 0.875 V the ring still drifts at the end of the record and a 16 ns stop reads 0.2 to 0.4% low.
 
+Operating point's first attempt
+   The plain Newton attempt at the operating point failed at 300 of the 324 ring points of a CI run and at every operating point of the pump's currents deck, each time before gmin stepping succeeded. The ring and currents decks set ``option noopiter`` and start with gmin stepping, which gives the same frequencies at tt (2 ppm at ff and 125 °C) and currents, and runs about 15% faster in the currents deck.
+
+Ring grid and drift table in one deck
+   The ring bench ran a ten-point grid in every band and then the drift table at −40 and 125 °C. It now runs 0.4, 0.875 and 1.35 V in every band at the corner's own temperature and at both ends (36 points at tt, 24 at ss and ff, where the corner is one end). The secant-ratio figures, which are no row and needed 16 more points, are no longer printed by the bench. Every shared frequency is within 0.04% of the old deck's.
+
+Ring record length
+   The measured frequency is read over six periods from the fourth rise and is still settling then (band 3 at 1.35 V drifts 0.35% over the next 30 periods at tt). Reading fewer rises moved it by up to 0.15%, and 50 instead of 67 steps a cycle by up to 0.08%, so neither was taken. Each point now ends at the tenth rise, the last edge it reads.
+
+One-element vectors in ngspice
+   ``compose`` with a single value gives a scalar, and ``vector(1)[0]`` reads empty, so each point list in the ring deck carries a spare trailing entry.
+
+Frequency steps below the search tolerance
+   The ring's measured frequency is not smooth in vctrl at the 0.1 to 0.2% level (898.26 MHz at 0.6958 V and 902.09 MHz at 0.6966 V, band 2 at 125 °C, tt), about the size of the tempends search's 0.2% tolerance, so about half of the searches need a second run. The tempends searches now run in rounds, one ngspice process a round, at 55 steps a cycle of their target.
+
+Pulse corners in the lock probes
+   Every corner of the 50 ps inject pulse is a breakpoint, where ngspice cuts the step to a tenth and restarts at first order, so the lock probes ran up to 48% above their 50 steps a period. The divider bench drives its inject inverters from a tanh of a sine with the pulse's slope and timing at mid-swing, and its lock rounds take about 20% fewer points. One edge of one mismatch sample (band 3, 1.35 V, high) moved from 5 to 10%: with the pulse it settled only in the fifth pull-in period, and with 90 more input periods both sources lock there at exactly 3.000.
+
+Ring steps sized for ff at every corner
+   The divider's ring round ran at 76 to 125 steps a period at tt and ss, because its steps were sized for the ff ring. Band 0 at 0.4 V now runs first, and the other points' steps are scaled by its speed against the ff ring, less an 8% spread seen over the corners and samples, never below the ff steps and with the failing check below 50 steps a period kept. The ring round fell from 29.8k to 19.2k points at tt.
+
+Marginal lock probe at 50 steps
+   At ss, band 3 at 1.35 V, the low edge probed at 10% is unlocked at 50 steps a period and locked at 100 and 200, and slips at 25 and 35. The ss figure at that edge (5%) may read one step low. The probes keep 50 steps a period.
+
+Pump ring runs
+   The pump bench's ring runs each ran a fixed 24 ns at 10 ps steps in a process of their own. They now share one process, stop after seven rising edges past the start-up at 50 steps a cycle of 1050 MHz, and the ladder, which only picks the band and the code, runs at 1.5 times that step (counts within 0.21% at ff, band and code unchanged).
+
+Locked pump run settling for nothing
+   The locked pump run started with no phase error and had to pump the whole static offset (up to 33 ps), so it needed three decays and 20 cycles. The detector pulse deck now also measures the pump's charge with the edges together and with feedback 30 ps late, and the lag at which the two balance presets the locked run's phase. The run is sized for half a decay and a ten-cycle window, and its settling check allows 0.1 ps of drift a cycle between the window's halves, as before. Two mismatch samples' spurs moved by about 4 and 5 dB (−93.5 to −97.6 and −100.1 to −95.3 dBc), because neither the old nor the new record is at rest there (−98.2 and −103.4 dBc from 1 µs runs).
+
+Sample ladders that do not repeat
+   Rerunning the CI ladder deck of one pump mismatch sample gives the same counts as fresh single runs, and those differ from the CI record by up to 0.96%. The cause was not found.
+
+Model ring as the controller run's cost
+   The adc_bridge passes an edge at the next time point, and the 200 Ω and 10 fF RC on the model's output made the step control close in on every crossing: at ss 4.3 M time points and 0.89 M rejected points for 105 µs, with ±20 to 55 ppm of numerical frequency error a reference cycle in lock. The Verilog-A ring now places a time point 4 ps after each rising crossing with ``$bound_step`` and splits the rest of the cycle into equal steps of at most a tenth of a period, and the output is less sharp. The controller runs take 0.7 to 1.7 minutes instead of 3.6 to 5.4, with edges 4.0 ± 0.07 ps after the crossing and ±2 ppm a cycle in lock. OpenVAF stops on ``ceil()`` ("intrinsic llvm.ceil.f64 not found"), so the rounding is a real-to-integer assignment. A first bound dropped points between the oscillator's crossing and the RC node's, so 112 of 1232 edges came 37 to 40 ps late; the step splitting removed them.
+
+Model fit records
+   The vctrl step record ran about 20 ns past the first fb edge that it needs and now ends 1.5 ns after the edge that band 2's tuning predicts. The ring pole at ff moved from 0.871 to 0.933 ns and the divide-by-3 latency by −2.4 ps. The divider latency holds and the detector pulse run step at 10 ps instead of 5 ps, which reads the latency within 0.65 ps and the pulses within 0.25 ps, so the note on latency read from the step size no longer applies at 10 ps (a 15 ps step still reads 1.6 ps off). The controller's library is built while the fits run.
+
+Droop runs in one process
+   Merging the relock bench's three droop runs with ``alterparam`` and ``reset`` took 53 s for two runs against 27.5 s for one, because ``reset`` costs as much as a new process. They stay separate.
+
+Loop record sized from the model
+   The transistor loop ran 1.5 times the model's settling after a preset read from ring runs within 10 ns of enable, so at ss its settling (1.26 µs) was a vctrl slew from the 1.037 V preset to the 1.018 V lock point, and the set-up before the transistor run took about 13 minutes at every corner. The band now comes from the pump's ladder in one process, the preset vctrl and the first fb delay from two short records of the warm ring (``benches/loop_warm.sp``), and the model's fit and first run go on beside the transistor run. The transistor record ends itself in 20 ns pieces once its last ten errors lie within 100 ps and within 10 ps of each other, with a 2.5 µs limit that fails the bench. Settling is now the loop's response to its 2 ns phase step (0.48, 0.82 and 0.30 µs at tt, ss and ff).
+
+Static error read from a creeping tail
+   After the 2 ns step the error creeps for over a microsecond, with a time constant near R·C1 (about 0.33 µs). Ending at ten cycles within 100 ps read 35.7 ps of static error at tt where a record at rest reads about 2.5 ps. The rest rule of ten errors within 10 ps still takes a tail that rises about 0.9 ps a cycle at ss, where the bench reads 2.8 ps while a run started near lock and held to 0.1 ps a cycle rested at 24.3 ps (tt 8.0 ps). The bench prints the tail's slope (``tail_drift_ps_per_cycle``) beside the figure. A drift bound in the bench's record would add about 0.7 µs at ss.
+
+Lock run started at the balance offset
+   The static error was tried as a second transistor run beside the settling run, started at the pump's charge-balance lag. It took 1.0 to 1.1 µs to come to rest, longer than the single run's tail, so the bench took 26.8 and 25.8 minutes at tt and ss against 20.2 and 23.9, and it was dropped. The warm deck's first fb edge sat 21 ps (tt) and −86 ps (ss) off the loop deck's, and the balance lag (+4.7 and −2.8 ps) is a poor estimate of the rest error (+8.0 and +24.3 ps).
+
+A parameter named limit
+   ``limit`` is a built-in function of ngspice's expressions, so ``.param limit=`` stops the deck with an expression error. The loop deck's record limit is named ``longest``.
