@@ -135,7 +135,7 @@ The plan was reviewed before design work against the specification and its limit
    * - R14
      - The lock-edge search at 12 bias points with about 7 bisection runs an edge came to about 30 minutes a corner, and 4 core-hours with the mismatch samples.
      - moderate
-     - The search tests ±15% first and halves down to the 5% limit on the grid of a three-probe search, so an edge that locks at 15% takes one probe, and an edge below the limit takes one probe more. Each round of probes is one ngspice deck with a .control loop.
+     - The search tests ±15% first and halves down to the 5% limit on the grid of a three-probe search, so an edge that locks at 15% takes one probe, and an edge below the limit takes one probe more. Each round of probes is one ngspice deck with a .control loop. The inject source is a tanh of a sine with the pulse's mid-swing slope, so that its corners set no breakpoints, and the ring round's steps follow the run's own ring speed.
      - divider bench minutes recorded in the README.
    * - D1
      - The first drawing of the divide-by-3 put each gate's pmos and nmos halves about 20 µm apart and carried 779 fF of wiring. The trigger-to-switch delay grew from 0.27 to 0.9 ns and the extracted divider divided by 6 at band 3 and tt.
