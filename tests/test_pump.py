@@ -438,7 +438,8 @@ def test_missing_or_absurd_window_load_fails():
             pump.window_load(figures)
 
 
-def test_currents_deck_gets_the_points_and_reports_the_window(tmp_path, monkeypatch):
+def fake_decks(tmp_path, monkeypatch):
+    """A context in tmp_path, and the parameters that each written deck was given."""
     class Context:
         folder = tmp_path
     seen = {}
@@ -446,11 +447,16 @@ def test_currents_deck_gets_the_points_and_reports_the_window(tmp_path, monkeypa
     def deck(context, template, name, parameters):
         seen.update(parameters)
         return tmp_path / name
+    monkeypatch.setattr(pump, "write_deck", deck)
+    return Context, seen
+
+
+def test_currents_deck_gets_the_points_and_reports_the_window(tmp_path, monkeypatch):
+    Context, seen = fake_decks(tmp_path, monkeypatch)
 
     def simulate(path):
         (tmp_path / "pump_currents.log").write_text(LOG.format(rows=log_rows([0.4, 0.9])))
         return {"window_load_f": 1.2e-13}, 1.0
-    monkeypatch.setattr(pump, "write_deck", deck)
     monkeypatch.setattr(pump, "run_ngspice", simulate)
     table, leakage, window = pump._currents(Context, [0.4, 0.9])
     assert seen["count"] == 2 and seen["point1"] == "0.90000" and seen["point2"] == "0.00000"
@@ -471,14 +477,7 @@ def test_balance_offset_without_a_rising_charge_or_far_off_fails():
 
 
 def pulse_run(tmp_path, monkeypatch, figures):
-    class Context:
-        folder = tmp_path
-    seen = {}
-
-    def deck(context, template, name, parameters):
-        seen.update(parameters)
-        return tmp_path / name
-    monkeypatch.setattr(pump, "write_deck", deck)
+    Context, seen = fake_decks(tmp_path, monkeypatch)
     monkeypatch.setattr(pump, "run_ngspice", lambda path: (figures, 1.0))
     return pump.reset_pulse(Context, 6, 0.88223), seen
 
