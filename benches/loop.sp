@@ -68,8 +68,6 @@ Xdut vdd 0 ref fb clk_out vctrl vc_low vc_high band2 band1 band0 code2 code1 cod
 + pump_enable ring_enable buffer_enable pfd_reset hold c1_connect force_lo force_hi chril_analog
 
 .ic v(vctrl)={vctrl_preset} v(xdut.xfilter.series)={vctrl_preset} v(xdut.xfilter.c1_plate)={vctrl_preset}
-* the open band units on the ring's first stage start uncharged, as in a ring that has been running
-.ic v(xdut.xring.unit0_1)={vdd*band0} v(xdut.xring.unit1_1)={vdd*band1} v(xdut.xring.unit2_1)={vdd*band2}
 
 .csparam supply={vdd}
 .csparam window_time={window}

@@ -40,11 +40,6 @@ Cwire_out3 out3 0 10f
 Cwire_fb fb 0 25f
 Cload clk_out 0 0.5p
 
-* warm band units
-* the open units on stage 1 start uncharged, as those on stages 2 and 3 do. Parked at vdd they would
-* start charged, get pumped below ground for microseconds and speed the ring up by about 1%.
-.ic v(xring.unit0_1)={vdd*band0} v(xring.unit1_1)={vdd*band1} v(xring.unit2_1)={vdd*band2}
-
 .option method=trap num_threads=1
 .save v(ring_out) v(fb)
 .tran {step} {stop} 0 {step}

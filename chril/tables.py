@@ -3,6 +3,7 @@ import hashlib
 import math
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from chril import kit, loop
@@ -107,7 +108,10 @@ def main(argv):
     command = "python3 -m chril.tables " + " ".join(corners)
     netlists = snapshot()
     digest = ring_digest(WORK / "netlists" / RING.name)
-    measured = {corner: measure_corner(corner, netlists) for corner in corners}
+    # one ngspice run at a time for each corner
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        runs = {corner: pool.submit(measure_corner, corner, netlists) for corner in corners}
+        measured = {corner: run.result() for corner, run in runs.items()}
 
     # written together, so that a failed corner leaves no mixed set
     for corner, table in measured.items():

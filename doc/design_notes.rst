@@ -222,6 +222,9 @@ Lowest band just outside the estimate window at ff
 Tuning flat at the top
    Widening the V-to-I moved the flat region below 0.5 V, but the top still flattens, because the ring is limited there by its inverters rather than by its current (band 0 at tt rises only from 795 to 826 MHz between 1.2 and 1.35 V while the current rises 31%). A second V-to-I branch with a higher threshold made it worse, and doubling the starving widths sped the ring up evenly without changing the shape. The local slope still falls to 0.29 of the secant, so the trim's correction table carries the shape.
 
+Floating plates of the open band units
+   An open band unit's bottom plate floated behind its off switch, so it kept the charge that standby or the last band change left on it. Stage 1 parks at vdd, so after every enable its open units started charged, were pumped up from below ground by the off switch, and the ring crept faster for microseconds (tt, band 3 at 0.9 V: 1339.6 MHz 30 ns after enable, 1347.5 MHz at 2.8 µs and still rising). A plate started uncharged held 1365.5 MHz, and at 125 °C the switch's leakage pulled it down again by 0.28% over 3 µs, so the plate had no single resting state. Every unit now has a minimum nfet, on while the unit is open, that ties its plate to its stage, as the divide-by-3 does with its units, and the ring is flat from 20 ns after enable to within 0.01 MHz. The ties load an open unit's stage more than the floating plate did (band 3 ran 9.6% slower), so the 1.2 µm fixed MIM on each stage is replaced by an nfet and pfet gate pair of w=0.42 (a MIM cannot be drawn that small), and each unit's area grew 4 to 6%. The tuning deck then read within ±0.8% of the old ring's first readings at tt in every band at 0.4, 0.875 and 1.35 V, and the divider's lock edges stayed on the same grid steps, with three edges one step wider (divider bench at tt, ss and ff). At ss the ring now runs 2 to 6% faster than the old ring's first readings, most in band 3 (ss top 1187 against 1130 MHz), and at ff band 3 runs 4% slower (2150 against 2232 MHz at 1.35 V).
+
 Model
 -----
 
@@ -241,7 +244,7 @@ Tracking error against ramp rate
    At 16.5 °C/µs the ss error at N = 12 reached 803 ps against 412 ps at 8.25 °C/µs, because the error that follows a ramp grows with its rate and code 1 gives that ratio its lowest loop gain. The bench ramps at 8.25 °C/µs.
 
 Ring speeding up after release
-   In the CI run on the drawn divider the model settled 22% faster than the transistors at tt (0.50 against 0.64 µs), because the transistor loop undershot further. With the divide-by-3 and counter attached, the ring at a fixed vctrl gains 0.6 to 1% over about 1 µs after release, with time constants near 20 and 200 ns (at the ss preset 1048.0 MHz at 10 ns, 1054.1 at 200 ns and 1055.5 at 680 ns), and the tuning table, read within about 10 ns of enable, misses it. The model's ring first carried a warming term with two time constants from release, fitted in the loop bench from a 400 ns ring record. The cause was found later in the ring, not in the divider. A record with hold never released drifts the same way (tt, band 2: 1052.3 to 1055.6 MHz over 280 ns) with the bias nodes within 0.05 mV. The open band units on stage 1 have floating bottom plates, and stage 1 is parked at vdd in standby, so those capacitors start charged. After enable the plates swing about 0.5 V below ground and the off band switch slowly pumps them up. With the plates started uncharged the ring holds 1063.82 MHz flat from 57 to 176 ns. The loop bench now starts them uncharged (``.ic``), as in a ring that has been running, and its model carries only a flat offset against the fitted tuning. The same drift must follow every standby exit of the circuit as drawn, which the model benches do not carry. Shorting the unused units to their stage, as the divide-by-3 already does, would remove it, and is not yet made.
+   In the CI run on the drawn divider the model settled 22% faster than the transistors at tt (0.50 against 0.64 µs), because the transistor loop undershot further. With the divide-by-3 and counter attached, the ring at a fixed vctrl gains 0.6 to 1% over about 1 µs after release, with time constants near 20 and 200 ns (at the ss preset 1048.0 MHz at 10 ns, 1054.1 at 200 ns and 1055.5 at 680 ns), and the tuning table, read within about 10 ns of enable, misses it. The model's ring first carried a warming term with two time constants from release, fitted in the loop bench from a 400 ns ring record. The cause was found later in the ring, not in the divider. A record with hold never released drifts the same way (tt, band 2: 1052.3 to 1055.6 MHz over 280 ns) with the bias nodes within 0.05 mV. The open band units on stage 1 have floating bottom plates, and stage 1 is parked at vdd in standby, so those capacitors start charged. After enable the plates swing about 0.5 V below ground and the off band switch slowly pumps them up. With the plates started uncharged the ring holds 1063.82 MHz flat from 57 to 176 ns. The loop bench then started them uncharged (``.ic``), and its model carried only a flat offset against the fitted tuning. The open units are now tied to their stage (Ring, Floating plates of the open band units), and the ``.ic`` is gone.
 
 Model fit cost
    The fit took 7.8 of 13 minutes of the model bench at tt. It now reads five tuning points instead of seven (within 0.13 to 0.46% of the seven-point fit, below that fit's own error), the loop bench fits only the band it presets, and the detector pulse run is 25 ns instead of 62.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, and the drawing of the divide-by-3 with its extraction into the loop added D1 to D6. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, and the drawing of the divide-by-3 with its extraction into the loop added D1 to D7. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +168,8 @@ The plan was reviewed before design work against the specification and its limit
      - moderate
      - None yet. Both stay open in ``signoff/pending``; the tempends search needs a tolerance that its frequency reading can resolve, and the pump's reference cascode would have to follow the code. The spur at that crossing is −84.2 dBc against −32 dBc.
      - ``make crossings`` (tempends and pump at ff_hot), not run by CI.
+   * - D7
+     - An open band unit's bottom plate floated behind its off switch and kept the charge that standby or a band change left on it. Stage 1 parks at vdd, so after every standby exit its open units started charged and the ring crept up by 0.6 to 1% over microseconds, which neither the tuning tables nor the model benches carry, and a plate started uncharged rested about 1.3% faster than one pumped up from below ground (tt, band 3 at 0.9 V), so the ring had no single speed at a given band and vctrl.
+     - serious
+     - Every unit's plate is tied to its stage by a minimum nfet while the unit is open, as in the divide-by-3. The stages' fixed MIMs became gate pairs and the units grew 4 to 6% in area, which keeps the tt tuning within ±0.8% of the readings the divider was centred on. The loop decks' ``.ic`` on the plates is gone.
+     - ring bench rows at tt, ss and ff; divider bench at tt, ss and ff on the extracted divider; a 600 ns ring record after enable, flat within 0.01 MHz at tt in bands 1 and 3 (run by hand, Ring notes).
