@@ -27,7 +27,12 @@ RECORD_LIMIT = 2.5e-6
 RECORD_PIECE = 20e-9
 ERROR_BOUND = 100e-12
 REST_SPREAD = 10e-12
+# the deck ends its record inside the bench's own rest rule, because in one ss_cold record its meas
+# found the last ten errors within 10 ps where the bench's reading of the same points spread 10.1 to 10.5 ps
+DECK_SPREAD = 9e-12
 REST_CYCLES = 10
+# the loop deck counts a cycle once its record runs this far past the cycle's reference edge
+CYCLE_COMPLETE = 10.5e-9
 
 
 def ring_frequency(context, band, vctrl, label):
@@ -165,6 +170,15 @@ def settling(reference, feedback, bound=100e-12, cycles=10):
     return settled - usable[0], usable, errors
 
 
+def complete_cycles(reference, end, margin=CYCLE_COMPLETE):
+    """Reference edges that the record runs margin past, the cycles that the loop deck judged its rest on."""
+    reference = np.asarray(reference, dtype=float)
+    complete = reference[reference <= end - margin]
+    if complete.size == 0:
+        raise measure.MeasurementError(f"no reference edge {margin * 1e9:.1f} ns before the record's end")
+    return complete
+
+
 def at_rest(errors, bound=ERROR_BOUND, spread=REST_SPREAD, cycles=REST_CYCLES):
     """Whether the last cycles' errors all lie within bound and within spread of each other."""
     errors = np.asarray(errors, dtype=float)
@@ -224,7 +238,7 @@ def run(context):
         "m_sel1": m_sel1, "m_sel0": m_sel0,
         "vctrl_preset": f"{vctrl:.4f}", "hold_release": f"{HOLD_RELEASE:.3e}",
         "ref_first": f"{reference_first:.4e}", "longest": f"{RECORD_LIMIT:.4e}",
-        "piece": f"{RECORD_PIECE:.3e}", "bound": f"{ERROR_BOUND:.3e}", "spread": f"{REST_SPREAD:.3e}",
+        "piece": f"{RECORD_PIECE:.3e}", "bound": f"{ERROR_BOUND:.3e}", "spread": f"{DECK_SPREAD:.3e}",
         "cycles": REST_CYCLES, "step": f"{step:.3e}"})
 
     # the model's fits and its own run from the same preset go on beside the transistor loop
@@ -242,7 +256,7 @@ def run(context):
 
     wave = measure.read_wrdata(context.folder / "loop.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
     threshold = context.vdd / 2
-    reference = measure.rising_edges(wave["time"], wave["v(ref)"], threshold)
+    reference = complete_cycles(measure.rising_edges(wave["time"], wave["v(ref)"], threshold), wave["time"][-1])
     feedback = measure.rising_edges(wave["time"], wave["v(fb)"], threshold)
     worst, mean, _ = measure.last_cycles_error(reference, feedback, cycles=10)
     # a record that ends before the error settles, or before it comes to rest, stops the bench here

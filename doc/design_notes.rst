@@ -171,6 +171,9 @@ Edges scattered by the default charge tolerance
 Sink cascode too narrow for code 7
    At w=24 the sink cascode's gate-source voltage rose with the code and pulled the sinks 6% low at code 7, so up and down differed by 2.6% at tt and 3.3% at ff. A w=96 cascode held ±0.45% but its drain junction moved the static offset to −30 ps. A w=48 cascode (reference cascode w=12) holds 1.1% at every corner with the offset within ±7 ps.
 
+Mismatch read with the dummy railed
+   At ff, 125 °C and 1.71 V the pump bench reads 3.54% of up/down mismatch against the 3% target. Its DC read steers the whole up current into the dummy node, which the follower can sink only about 8 µA of, so the dummy and up_sum rise within 0.1 V of vdd and the idle low-threshold output switch leaks up to 1.6 µA into vctrl, which the read subtracts from the sinks. The node currents of the same read give at most 1.39%. In the loop the dummy sits at vctrl and this state does not occur. Longer up switches (output l=0.5, dummy l=0.6) bring the read to 1.51%, but they move the static offset by up to 3 ps and shorten the up reset pulse, so they were not taken. The case stays open.
+
 Ring
 ----
 
@@ -223,7 +226,10 @@ Tuning flat at the top
    Widening the V-to-I moved the flat region below 0.5 V, but the top still flattens, because the ring is limited there by its inverters rather than by its current (band 0 at tt rises only from 795 to 826 MHz between 1.2 and 1.35 V while the current rises 31%). A second V-to-I branch with a higher threshold made it worse, and doubling the starving widths sped the ring up evenly without changing the shape. The local slope still falls to 0.29 of the secant, so the trim's correction table carries the shape.
 
 Floating plates of the open band units
-   An open band unit's bottom plate floated behind its off switch, so it kept the charge that standby or the last band change left on it. Stage 1 parks at vdd, so after every enable its open units started charged, were pumped up from below ground by the off switch, and the ring crept faster for microseconds (tt, band 3 at 0.9 V: 1339.6 MHz 30 ns after enable, 1347.5 MHz at 2.8 µs and still rising). A plate started uncharged held 1365.5 MHz, and at 125 °C the switch's leakage pulled it down again by 0.28% over 3 µs, so the plate had no single resting state. Every unit now has a minimum nfet, on while the unit is open, that ties its plate to its stage, as the divide-by-3 does with its units, and the ring is flat from 20 ns after enable to within 0.01 MHz. The ties load an open unit's stage more than the floating plate did (band 3 ran 9.6% slower), so the 1.2 µm fixed MIM on each stage is replaced by an nfet and pfet gate pair of w=0.42 (a MIM cannot be drawn that small), and each unit's area grew 4 to 6%. The tuning deck then read within ±0.8% of the old ring's first readings at tt in every band at 0.4, 0.875 and 1.35 V, and the divider's lock edges stayed on the same grid steps, with three edges one step wider (divider bench at tt, ss and ff). At ss the ring now runs 2 to 6% faster than the old ring's first readings, most in band 3 (ss top 1187 against 1130 MHz), and at ff band 3 runs 4% slower (2150 against 2232 MHz at 1.35 V).
+   An open band unit's bottom plate floated behind its off switch, so it kept the charge that standby or the last band change left on it. Stage 1 parks at vdd, so after every enable its open units started charged, were pumped up from below ground by the off switch, and the ring crept faster for microseconds (tt, band 3 at 0.9 V: 1339.6 MHz 30 ns after enable, 1347.5 MHz at 2.8 µs and still rising). A plate started uncharged held 1365.5 MHz, and at 125 °C the switch's leakage pulled it down by 0.28% over 3 µs, so the plate had no single resting state. Every unit now has a minimum nfet, on while the unit is open, that ties its plate to its stage, as the divide-by-3 does with its units.
+
+Ties that load band 3
+   The first ties ran band 3 9.6% slow at tt, because a tied plate puts its switch's drain junction straight onto the stage. A gate pair in place of the 1.2 µm fixed MIM matched the tt tuning, but it does not follow the cap corners as the divider's MIM fixed part does, and the drawn divider's band 3 low edge fell to 3.4% at tt with passives low. The band switches are now folded about a shared drain, which halves the junction on the plate, and the fixed MIM is 1 µm square, the least that can be drawn. The tt tuning then reads within 0.2% of the old ring's first readings in every band at 0.875 V (0.9% at band 3 and 0.4 V), and the ring is flat after enable (band 3 at 0.9 V held 1338.50 MHz within 0.01 MHz from 20 to 600 ns at tt, and 1358.82 MHz from 20 ns to 2.9 µs at 125 °C). Band 3 still sits 2.1 to 2.7% above the old readings at ss and 2.5 to 4.5% below them at ff, because the ties' junctions do not scale like MIM, so the divide-by-3's fixed part went from 7.3 to 7.5 µm square.
 
 Model
 -----

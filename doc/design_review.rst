@@ -171,5 +171,5 @@ The plan was reviewed before design work against the specification and its limit
    * - D7
      - An open band unit's bottom plate floated behind its off switch and kept the charge that standby or a band change left on it. Stage 1 parks at vdd, so after every standby exit its open units started charged and the ring crept up by 0.6 to 1% over microseconds, which neither the tuning tables nor the model benches carry, and a plate started uncharged rested about 1.3% faster than one pumped up from below ground (tt, band 3 at 0.9 V), so the ring had no single speed at a given band and vctrl.
      - serious
-     - Every unit's plate is tied to its stage by a minimum nfet while the unit is open, as in the divide-by-3. The stages' fixed MIMs became gate pairs and the units grew 4 to 6% in area, which keeps the tt tuning within ±0.8% of the readings the divider was centred on. The loop decks' ``.ic`` on the plates is gone.
-     - ring bench rows at tt, ss and ff; divider bench at tt, ss and ff on the extracted divider; a 600 ns ring record after enable, flat within 0.01 MHz at tt in bands 1 and 3 (run by hand, Ring notes).
+     - Every unit's plate is tied to its stage by a minimum nfet while the unit is open, as in the divide-by-3. The band switches are folded about their drain and the fixed MIM is 1 µm square, which keeps the tt tuning within 0.9% of the readings the divider was centred on, and the divide-by-3's fixed part went from 7.3 to 7.5 µm square for the ties' tilt over corners. The loop decks' ``.ic`` on the plates is gone.
+     - ring bench rows at tt, ss and ff; divider and divide3 benches at tt, ss and ff on the extracted divider, and divide3 at the crossings; ring records after enable in band 3 at 0.9 V, flat within 0.01 MHz from 20 to 600 ns at tt and from 20 ns to 2.9 µs at 125 °C (run by hand, Ring notes).

@@ -144,7 +144,7 @@ XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * wiring on cd, so its ground share is trimmed for the layout. Every unit has 0.78 of the area first fitted
 * to band 0 at 0.4 V and band 3 at 1.35 V, because the ring's band steps shrink faster with vctrl than
 * the divider's, most at ff, and bands 0 to 2 fell behind the ring there at the higher vctrl points.
-XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=7.30 l=7.30 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, and 6.90 ran it 5% fast at 1.35 V once the units shrank
+XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=7.50 l=7.50 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, 6.90 ran it 5% fast at 1.35 V once the units shrank, and 7.30 left band 3 2 to 3% fast at ff once the ring's open units were tied
 XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 $ first cut 5.32, which left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic
 XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=11.95 l=11.95 $ first cut 13.53, which left band 0 only 1.25% above the ring at ff and 1.35 V
 XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 $ first cut 5.63, scaled with its unit

@@ -87,40 +87,36 @@ XMpark2 stage_2 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 XMpark3 stage_3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fixed load
-* a small fixed load keeps band 3 current-limited, without it the fastest band flattens below 0.6 V.
-* With the open units tied to their stage, the 1.2 um mim that served here is more than band 3 needs,
-* and a mim cannot be drawn small enough, so a gate pair of about 1.1 fF takes its place
-XMbase1n vss stage_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nfet and pfet halves even out the load over the swing
-XMbase1p vdd stage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbase2n vss stage_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbase2p vdd stage_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbase3n vss stage_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbase3p vdd stage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* a small fixed cap keeps band 3 current-limited, without it the fastest band flattens below 0.6 V.
+* it is a mim like the divider's fixed part, so that band 3 follows the divider over the cap corners
+XCbase_1 stage_1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the least mim that can be drawn, since the ties load band 3 too
+XCbase_2 stage_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCbase_3 stage_3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * band units, graded for 1.3x steps at 0.875 V
-* each unit is 4 to 6% larger in area than before the ties, which load an open unit's stage more than its floating plate did
-XCu0_1 stage_1 unit0_1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XCu1_1 stage_1 unit1_1 sky130_fd_pr__cap_mim_m3_1 w=2.185 l=2.185
-XCu2_1 stage_1 unit2_1 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
-XCu0_2 stage_2 unit0_2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XCu1_2 stage_2 unit1_2 sky130_fd_pr__cap_mim_m3_1 w=2.185 l=2.185
-XCu2_2 stage_2 unit2_2 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
-XCu0_3 stage_3 unit0_3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
-XCu1_3 stage_3 unit1_3 sky130_fd_pr__cap_mim_m3_1 w=2.185 l=2.185
-XCu2_3 stage_3 unit2_3 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+XCu0_1 stage_1 unit0_1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCu1_1 stage_1 unit1_1 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+XCu2_1 stage_1 unit2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XCu0_2 stage_2 unit0_2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCu1_2 stage_2 unit1_2 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+XCu2_2 stage_2 unit2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XCu0_3 stage_3 unit0_3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCu1_3 stage_3 unit1_3 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
+XCu2_3 stage_3 unit2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 
 * band switches, on while the band bit is low
 * w=4 halves the first cut's switch resistance, which hid part of each unit near the top of the range at ss,
-* so the band steps there spread from 1.33 to 1.42
-XMu0_1 unit0_1 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu1_1 unit1_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu2_1 unit2_1 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu0_2 unit0_2 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu1_2 unit1_2 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu2_2 unit2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu0_3 unit0_3 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu1_3 unit1_3 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu2_3 unit2_3 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* so the band steps there spread from 1.33 to 1.42. Each is folded about its drain, because an open unit's
+* tie puts that drain junction straight onto the stage
+XMu0_1 unit0_1 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu1_1 unit1_1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu2_1 unit2_1 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu0_2 unit0_2 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu1_2 unit1_2 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu2_2 unit2_2 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu0_3 unit0_3 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu1_3 unit1_3 band1_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMu2_3 unit2_3 band2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * open units tied to their stage
 * a floating plate kept whatever charge standby or a band change left on it, so the ring ran up to 1%

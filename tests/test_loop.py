@@ -147,3 +147,28 @@ def test_tail_drift_short_or_nan_fails():
         loop.tail_drift(np.zeros(9))
     with pytest.raises(MeasurementError):
         loop.tail_drift(np.concatenate([np.zeros(9), [np.nan]]))
+
+
+def test_complete_cycles_drop_an_edge_the_deck_had_not_judged():
+    reference = 100e-9 + 20e-9 * np.arange(6)
+    # the record ends 5 ns after the last reference edge, so the deck had not counted that cycle
+    kept = loop.complete_cycles(reference, reference[-1] + 5e-9)
+    assert kept.size == 5 and kept[-1] == pytest.approx(reference[-2])
+    # and 10.5 ns after it, so it had
+    assert loop.complete_cycles(reference, reference[-1] + 10.5e-9).size == 6
+
+
+def test_complete_cycles_window_decides_rest_on_a_creeping_tail():
+    # a tail creeping 1 ps a cycle whose last edge moves 2.5 ps: the last ten complete cycles span
+    # 9 ps, and with the edge the deck had not judged they span 10.5 ps
+    reference = 100e-9 + 20e-9 * np.arange(12)
+    errors = -20e-12 + 1e-12 * np.arange(12)
+    errors[-1] = errors[-2] + 2.5e-12
+    kept = loop.complete_cycles(reference, reference[-1] + 4e-9)
+    assert loop.at_rest(errors[:kept.size])
+    assert not loop.at_rest(errors)
+
+
+def test_complete_cycles_fails_on_a_record_shorter_than_a_cycle():
+    with pytest.raises(MeasurementError):
+        loop.complete_cycles([100e-9], 105e-9)
