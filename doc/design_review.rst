@@ -166,7 +166,7 @@ The plan was reviewed before design work against the specification and its limit
    * - D6
      - At the crossings the tempends bench failed at ff and 125 °C (its 600 MHz search at −40 °C stopped 0.21% from the target against a 0.2% tolerance), and the pump's up/down mismatch at ff, 125 °C and 1.71 V reached 3.54% against the 3% target, with the sinks near triode under the shared cascode.
      - moderate
-     - None yet. Both stay open in ``signoff/pending``; the tempends search needs a tolerance that its frequency reading can resolve, and the pump's reference cascode would have to follow the code. The spur at that crossing is −84.2 dBc against −32 dBc.
+     - The tempends search steps by a parabola in ln f and runs in rounds, and at ff_hot it now finds 0.519 and 0.920 V. The pump's figure is its DC read, which rails the dummy node so that the idle output switch leaks 1.6 µA into vctrl; its node currents give 1.39%, and the state does not occur in the loop (design notes, Mismatch read with the dummy railed). The read stays open in ``signoff/pending``. The spur at that crossing is −84.3 dBc against −32 dBc.
      - ``make crossings`` (tempends and pump at ff_hot), not run by CI.
    * - D7
      - An open band unit's bottom plate floated behind its off switch and kept the charge that standby or a band change left on it. Stage 1 parks at vdd, so after every standby exit its open units started charged and the ring crept up by 0.6 to 1% over microseconds, which neither the tuning tables nor the model benches carry, and a plate started uncharged rested about 1.3% faster than one pumped up from below ground (tt, band 3 at 0.9 V), so the ring had no single speed at a given band and vctrl.

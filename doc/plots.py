@@ -1,9 +1,10 @@
 """Makes the committed plots in doc/.
 
 ring_tuning.png: model/tables/ring_{tt,ss,ff}.csv, schematic ring runs written by `make tables`.
-lock_transient.png: the waveform of `make loop` (schematic, tt), which must have been run first.
-cold_start.png: the model's controller run of `make bench-model CORNER=...` (CORNER, default tt),
-which must have been run first.
+lock_transient.png: the loop records of `signoff sim signoff/chril.toml loop --corner C --out build/loop_C`
+for tt and ss (extracted divide-by-3), which must have been run first.
+cold_start.png: the model's controller run of `signoff sim signoff/chril.toml model --corner C
+--out build/model_C` (CORNER, default tt), which must have been run first.
 """
 import os
 import sys
@@ -52,24 +53,27 @@ def ring_tuning():
     figure.savefig(ROOT / "doc" / "ring_tuning.png")
 
 
-def lock_transient():
-    wave_file = ROOT / "build" / "bench" / "loop" / "tt" / "loop.txt"
-    wave = measure.read_wrdata(wave_file, ["v(ref)", "v(fb)", "v(vctrl)"])
-    reference = measure.rising_edges(wave["time"], wave["v(ref)"], 0.9)
-    feedback = measure.rising_edges(wave["time"], wave["v(fb)"], 0.9)
-    reference = reference[reference <= feedback[-1] + 10e-9]
-    errors = measure.phase_errors(reference, feedback)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), dpi=100, sharex=True)
-    top.plot(wave["time"] * 1e6, wave["v(vctrl)"], lw=0.8)
-    top.set_ylabel("vctrl (V)")
-    top.set_title("Transistor loop at tt, 1050 MHz (make loop)", fontsize=9)
-    bottom.plot(reference * 1e6, errors * 1e12, ".-", ms=3)
-    bottom.axhline(100, color="0.6", lw=0.8)
-    bottom.axhline(-100, color="0.6", lw=0.8)
-    bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
-        axis.grid(True, alpha=0.3)
+def lock_transient(corners=("tt", "ss")):
+    figure, axes = plt.subplots(2, len(corners), figsize=(8, 4.5), dpi=100, sharex=True, squeeze=False)
+    for column, corner in enumerate(corners):
+        folder = ROOT / "build" / f"loop_{corner}" / "spec" / "loop" / corner
+        wave = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
+        threshold = float(wave["v(ref)"].max()) / 2
+        reference = measure.rising_edges(wave["time"], wave["v(ref)"], threshold)
+        feedback = measure.rising_edges(wave["time"], wave["v(fb)"], threshold)
+        reference = reference[reference <= feedback[-1] + 10e-9]
+        errors = measure.phase_errors(reference, feedback)
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(wave["time"] * 1e6, wave["v(vctrl)"], lw=0.8)
+        top.set_title(f"Transistor loop at {corner}, 1050 MHz, extracted divide-by-3", fontsize=9)
+        bottom.plot(reference * 1e6, errors * 1e12, ".-", ms=3)
+        bottom.axhline(100, color="0.6", lw=0.8)
+        bottom.axhline(-100, color="0.6", lw=0.8)
+        bottom.set_xlabel("time (us)")
+        for axis in (top, bottom):
+            axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("vctrl (V)")
+    axes[1][0].set_ylabel("fb - ref (ps)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_transient.png")
 
@@ -81,7 +85,7 @@ def staircase(changes, names, stop):
 
 
 def cold_start(corner):
-    folder = ROOT / "build" / "bench" / "model" / corner
+    folder = ROOT / "build" / f"model_{corner}" / "spec" / "model" / corner
     changes = model.read_vcd(folder / "controller.vcd")
     wave = measure.read_wrdata(folder / "controller.txt", ["vctrl"])
     stop = float(wave["time"][-1])
@@ -91,7 +95,7 @@ def cold_start(corner):
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5.5, 5.0), dpi=100, sharex=True)
     top.plot(wave["time"] * 1e6, wave["vctrl"], lw=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Model cold start at {corner}: calibration, lock and hops (make bench-model)", fontsize=9)
+    top.set_title(f"Model cold start at {corner}: calibration, lock and hops (model bench)", fontsize=9)
     middle.step(band_times * 1e6, band, where="post")
     middle.set_ylabel("band")
     bottom.step(code_times * 1e6, code, where="post", color="C1")

@@ -2,7 +2,7 @@
 
 CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40 to 125 °C. A 50 MHz reference is compared with the feedback clock in a tri-state NAND phase-frequency detector, whose pulses steer a current-steering charge pump into a second-order passive filter. The filter voltage (vctrl) sets the current of a three-stage current-starved ring with a thermometer-coded band bank. The ring is divided by 3 in a relaxation injection-locked divider, whose mirrors copy the ring's starving current and whose capacitor is a scaled replica of the ring's band bank, so that its free-running rate tracks a third of the ring over band, vctrl and corner. A TSPC counter then divides by 4 to 7, giving N = 12, 15, 18 and 21 (600, 750, 900 and 1050 MHz). The ring also drives a CMOS output buffer into 0.5 pF.
 
-A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a buffered copy of vref, so calibration forces exactly 0.6 and 1.1 V at every supply, and the pump's unit current is a fraction of vref across a replica of the filter resistor, so Ip·R holds over corner and supply. The ring's offset current mixes the bias's PTAT current with a CTAT current made in the ring, which holds its temperature drift within 10%. The controller (`rtl/chril_control.sv`) calibrates the band and pump code of every ratio from fb counts at the two forced voltages, hops between ratios, parks the loop in standby and watches lock and drift.
+A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a buffered copy of vref, so calibration forces exactly 0.6 and 1.1 V at every supply, and the pump's unit current is a fraction of vref across a replica of the filter resistor, so Ip·R holds over corner and supply. The ring's offset current mixes the bias's PTAT current with a CTAT current made in the ring, which holds its temperature drift within 10%. Each open band unit's bottom plate is tied to its stage, so the ring runs at one speed for a given band and vctrl, whatever standby or the last band change left behind. The controller (`rtl/chril_control.sv`) calibrates the band and pump code of every ratio from fb counts at the two forced voltages, hops between ratios, parks the loop in standby and watches lock and drift.
 
 ```
  ref 50 MHz ──► PFD ──up/dn──► pump ──► vctrl ──► V-to-I + ring + band bank ──┬──► buffer ──► clk_out (0.5 pF)
@@ -76,30 +76,30 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt, from a run of `make loop` by hand on the schematic divide-by-3, before it was drawn; it was not made again from the extracted divider. `doc/cold_start.png` shows the model's band, pump code and vctrl from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21, from `make bench-model CORNER=ss` run by hand. `make plots` remakes all three from those runs.
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt) on commit e25399d's netlists, run by hand outside CI. `make plots` remakes all three from those runs.
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The blocks' figures below come from those runs. The drawn divider changed while they went on, so the ring, tempends, model and loop runs used earlier drawings of the divide-by-3, and only the divide3 runs used the final one.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side.
 
-| Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Divide-by-3 in the run |
+| Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
-| bias (bias), least current | 7.03 µA | 15.39 µA | 8.55 µA | 12.67 µA | none |
-| window (window), trips low and high | 0.455, 1.289 V | 0.465, 1.292 V | 0.457, 1.296 V | 0.457, 1.297 V | none |
-| filter (filter deck), forced points | 0.598, 1.097 V | 0.600, 1.099 V | 0.601, 1.102 V | 0.602, 1.103 V | none |
-| counter (counter deck), ratios 4 to 7 at 350 and 600 MHz | exact | exact | exact | exact | none |
-| buffer (buffer deck), duty into 0.5 pF | 49.5% | 49.8% | 50.2% | 50.2% | none |
-| detector and pump (pump), spur | −101.1 dBc | −84.2 dBc | −97.7 dBc | −96.3 dBc | schematic |
-| detector and pump, up/down mismatch (3% target) | 0.57% | 3.54% (missed) | 0.71% | 0.60% | schematic |
-| ring (ring), range low and high | 236.9, 1121.9 MHz | 488.5, 1824.6 MHz | 257.7, 1467.5 MHz | 455.2, 1688.6 MHz | schematic at ss_cold, earlier drawing elsewhere |
-| ring (ring), overlap and drift | 57.8%, 6.9% | 62.0%, 4.2% | 59.8%, 4.9% | 64.5%, 4.3% | as above |
-| ring (tempends), lowest and highest locked vctrl | 0.636, 1.105 V | bench failed | 0.687, 0.989 V | 0.575, 0.963 V | earlier drawing |
-| model (model), bandwidth least and greatest, phase margin | 1.98, 2.87 MHz, 55.6° | 2.85, 4.18 MHz, 55.9° | bench failed | 2.52, 3.15 MHz, 55.4° | earlier drawing |
-| loop (loop), last-ten-cycle error and power | 18.7 ps, 4.68 mW | 3.8 ps, 5.37 mW | 53.3 ps, 4.92 mW | 12.9 ps, 5.22 mW | earlier drawing |
-| loop, model_agreement | 11.7% | 3.2% | 56.2% (missed) | 15.0% | earlier drawing |
-| divide-by-3 (divide3), least lock margin | 7.5% | 10% | 5% | 5% | final drawing |
+| bias (bias), least current | 7.03 µA | 15.39 µA | 8.55 µA | 12.67 µA | schematic |
+| window (window), trips low and high | 0.455, 1.289 V | 0.465, 1.292 V | 0.457, 1.296 V | 0.457, 1.297 V | schematic |
+| filter (filter deck), forced points | 0.598, 1.097 V | 0.600, 1.099 V | 0.601, 1.102 V | 0.602, 1.103 V | schematic |
+| counter (counter deck), ratios 4 to 7 at 350 and 600 MHz | exact | exact | exact | exact | schematic |
+| buffer (buffer deck), duty into 0.5 pF | 49.5% | 49.8% | 50.2% | 50.2% | schematic |
+| detector and pump (pump), spur | −109.5 dBc | −84.3 dBc | −97.8 dBc | −96.8 dBc | extracted |
+| detector and pump, up/down mismatch read (3% target) | 0.57% | 3.54% (missed) | 0.71% | 0.60% | extracted |
+| ring (ring), range low and high | 235.9, 1141.4 MHz | 487.7, 1805.8 MHz | 259.6, 1486.3 MHz | 453.2, 1669.1 MHz | extracted |
+| ring (ring), overlap and drift | 57.1%, 8.1% | 62.4%, 7.3% | 59.3%, 6.0% | 64.9%, 6.8% | extracted |
+| ring (tempends), lowest and highest locked vctrl | 0.627, 1.065 V | 0.519, 0.920 V | 0.680, 0.986 V | 0.576, 0.811 V | extracted |
+| model (model), bandwidth least and greatest, phase margin | 1.99, 3.05 MHz, 55.2° | 2.81, 4.13 MHz, 56.0° | 2.14, 3.00 MHz, 55.0° | 2.46, 3.11 MHz, 55.4° | model |
+| loop (loop), last-ten-cycle error and power | 13.8 ps, 4.64 mW | 15.8 ps, 5.32 mW | 4.9 ps, 4.90 mW | 18.5 ps, 5.25 mW | extracted |
+| loop, model_agreement | 15.9% | 0.0% | 6.2% | 22.2% (missed) | model and extracted |
+| divide-by-3 (divide3), least lock margin | 7.5% | 10% | 5% | 6.25% | extracted |
 
-Four cases stay open and are listed in `signoff/pending`. The tempends bench failed at ff_hot because its 600 MHz search at −40 °C stopped 0.21% from the target against a 0.2% tolerance, with its two nearest points in the wrong order, although both lie inside 0.4 to 1.35 V. The model failed at tt with passives high, where the fitted divider latency (0.92 ns) exceeded the 0.74 ns ring period of band 3 at 1.1 V and the model's flops dropped edges; the model has since carried the latency in a line of buffers (design review D3), and the crossing was not run again. model_agreement at tt with passives high was judged with that earlier model. The pump's up/down mismatch at ff_hot is 3.54% against the 3% design target, because the shared sink cascode sits near triode at ff and 125 °C; the spur there still meets its row by 52 dB.
+Two cases stay open and are listed in `signoff/pending`. model_agreement at tt with passives low reads 22.2%: the transistors settle in 0.36 µs and the model in 0.44 µs, because the model's error recovers more slowly from the same undershoot (−117 against −51 ps 20 cycles after release); the cause is not found. The earlier crossing run, on the ring before its units were tied, read 15.0% there. The pump's up/down mismatch read at ff_hot is 3.54% against the 3% design target, because the bench's DC read rails the dummy node and the idle output switch leaks up to 1.6 µA into vctrl; the node currents of the same read give 1.39% (design notes, Mismatch read with the dummy railed). The crossings that were open before (tempends at ff_hot and the model at tt with passives high) are met in this run.
 
 ### Bench minutes in CI
 
