@@ -17,60 +17,60 @@ A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a
 
 The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit 9980770, with an empty HOME, on this 8-core machine (CI run below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit 2daea21, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, slowest band at 0.4 V | ≤ 600 MHz | 337.6 | 244.1 | 505.2 | extracted | ring |
-| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1573.9 | 1130.1 | 2232.2 | extracted | ring |
-| band_overlap | ≥ 40% | 63.3 | 56.5 | 66.6 | extracted | ring |
-| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 3.9 | 7.3 | 9.1 | extracted | ring |
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 337.8 | 244.7 | 504.5 | extracted | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1577.6 | 1159.2 | 2179.5 | extracted | ring |
+| band_overlap | ≥ 40% | 63.3 | 54.5 | 67.7 | extracted | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 5.1 | 8.1 | 8.8 | extracted | ring |
 | divider_lock, least margin | ≥ 5% | 10 | 5 | 5 | extracted | divider |
 | divider_lock_mismatch, 5 samples | ≥ 5% | 5 (5 to 10) | | | extracted | divider |
-| divider_lock_drawn | ≥ 5% | 10 | 8.75 | 8.75 | extracted | divide3 |
-| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.696 | 0.638 | 0.526 | extracted | tempends |
-| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.908 | 1.105 | 0.814 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −102.4 | −88.8 | −92.1 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.3 (−114.0 to −95.3) | | | extracted | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.36 | 4.78 | 5.95 | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 12.9 | 5.7 | 12.1 | extracted | loop |
-| model_agreement, settling difference | ≤ 20% | 4.2 | 7.3 | 6.7 | model and extracted | loop |
+| divider_lock_drawn | ≥ 5% | 11.25 | 11.25 | 7.5 | extracted | divide3 |
+| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.693 | 0.627 | 0.527 | extracted | tempends |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.911 | 1.065 | 0.815 | extracted | tempends |
+| reference_spur | ≤ −32 dBc | −102.6 | −89.9 | −92.5 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.1 (−113.0 to −95.1) | | | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.38 | 4.77 | 5.97 | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 17.6 | 25.1 | 9.7 | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 4.0 | 8.9 | 14.3 | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.87 | 2.20 | 2.07 | model | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.82 | 3.51 | 3.02 | model | model |
-| phase_margin, least of four ratios | ≥ 50° | 55.3 | 52.7 | 53.3 | model | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.14 | 1.62 | 0.92 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.14 | 2.86 | model | model |
-| static_phase_error (stretch) | ≤ 50 ps | 7.0 | 2.8 | 10.1 | extracted | loop |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.88 | 2.22 | 2.06 | model | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.83 | 2.73 | 3.02 | model | model |
+| phase_margin, least of four ratios | ≥ 50° | 55.4 | 55.3 | 53.2 | model | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.12 | 1.44 | 1.06 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.26 | 2.88 | model | model |
+| static_phase_error (stretch) | ≤ 50 ps | 12.2 | 20.7 | 8.5 | extracted | loop |
 | logic_bench, failed checks | 0 | 1 (missed) | | | model | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 146 | 388 | 92 | model, extracted divider | ramp |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 146 | 388 | 91 | model, extracted divider | ramp |
 | jitter at ss | ≤ 15 ps | | not built | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
 
-Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider margins are read on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and three mismatch samples meet the 5% limit with no resolved margin above it. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
+Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the warm ring, whose open band units on stage 1 start uncharged as in a ring that has been running (design notes, Ring speeding up after release). The model's fit and first run go on beside the transistor run, which ends itself once its last ten errors lie within 100 ps and within 10 ps of each other. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. Settling into 100 ps after the 2 ns phase step took 0.48 µs on the transistors and 0.46 µs in the model at tt, 0.82 and 0.88 µs at ss, and 0.30 and 0.32 µs at ff. The last ten errors of each record still rise by 1.0, 1.0 and 0.5 ps a cycle at tt, ss and ff (tail_drift_ps_per_cycle), so the static error and the last-ten-cycle error are read from a tail that has not fully come to rest. At ss a transistor run of the same loop started near lock and held to 0.1 ps a cycle rested at 24.3 ps (a two-run variant of the bench, run once outside CI and not kept), where the bench reads 2.8 ps; both lie inside the 50 ps limit.
+The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which ends itself once its last ten errors lie within 100 ps and within 9 ps of each other, and the bench then requires the same ten cycles to lie within 10 ps by its own reading. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. Settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors of each record still rise by 0.87, 0.83 and 0.46 ps a cycle at tt, ss and ff (tail_drift_ps_per_cycle), so the static error and the last-ten-cycle error are read from a tail that has not fully come to rest. On the ring before its band units were tied, a transistor run at ss started near lock and held to 0.1 ps a cycle rested at 24.3 ps (a two-run variant of the bench, run once outside CI and not kept), where that bench read 2.8 ps; both lie inside the 50 ps limit.
 
 ### Other figures
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Band chosen and warm preset vctrl at 1050 MHz | band 2, 0.869 V | band 3, 0.986 V | band 1, 0.747 V | extracted | loop bench in the CI run |
-| Settling from the preset phase step to 100 ps, transistors and matched model | 0.48, 0.46 µs (2.02 ns step) | 0.82, 0.88 µs (1.91 ns) | 0.30, 0.32 µs (1.86 ns) | extracted, model | loop bench in the CI run |
+| Band chosen and preset vctrl at 1050 MHz | band 2, 0.883 V | band 3, 0.976 V | band 1, 0.755 V | extracted | loop bench in the CI run |
+| Settling from the preset phase step to 100 ps, transistors and matched model | 0.50, 0.48 µs (1.97 ns step) | 0.90, 0.98 µs (2.39 ns) | 0.28, 0.32 µs (1.78 ns) | extracted, model | loop bench in the CI run |
 | Forced points of the ladder | 0.601, 1.102 V | 0.600, 1.098 V | 0.599, 1.098 V | schematic | `make filter CORNER=…` |
 | Forcing source resistance, low and high point | 2183, 936 Ω | 2650, 1238 Ω | 1811, 628 Ω | schematic | `make filter CORNER=…` |
 | Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench by hand |
 | vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench by hand |
-| Detector reset pulses at the lock code and vctrl, up and dn | 204, 218 ps | 258, 289 ps | 165, 173 ps | schematic | pump bench in the CI run |
-| Pump up/down mismatch, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
-| C1 and vctrl-side droop over 100 µs at 125 °C | −0.39, −20.7 mV | −0.21, −17.9 mV | −0.59, −23.6 mV | schematic | relock bench in the CI run |
+| Detector reset pulses at the lock code and vctrl, up and dn | 204, 218 ps | 263, 289 ps | 165, 173 ps | schematic | pump bench in the CI run |
+| Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
+| C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −20.8 mV | −0.25, −18.7 mV | −0.58, −23.6 mV | schematic | relock bench in the CI run |
 | clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench, earlier CI run |
-| Divide-by-3 power, and latency from hold release to out3 | 1.33 mW, 1.70 ns | 1.02 mW, 1.49 ns | 1.15 mW, 1.17 ns | extracted | divider bench in the CI run |
-| Ring spans and adjacent steps | 2.10 to 2.43, 1.25 to 1.27 | 1.98 to 2.27, 1.27 to 1.29 | 2.04 to 2.46, 1.22 to 1.25 | extracted | ring bench in the CI run |
-| Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, whose grid the bench no longer runs |
+| Divide-by-3 power, and latency from hold release to out3 | 1.33 mW, 1.70 ns | 1.04 mW, 1.37 ns | 1.12 mW, 1.49 ns | extracted | divider bench in the CI run |
+| Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
+| Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
 
 A 20-sample fixed-seed mismatch run of the window comparator with its vref, run once at tt outside CI (`signoff sim signoff/chril.toml window --samples 20`), gave vc_high from 1.285 to 1.313 V (σ 7.1 mV) and vc_low from 0.447 to 0.466 V (σ 5.3 mV), with a vref σ of 5.3 mV. The jitter budget is not built, so no random jitter or phase noise figure is given.
 
@@ -103,23 +103,23 @@ Two cases stay open and are listed in `signoff/pending`. model_agreement at tt w
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 9980770 on this machine (8 cores), with up to eight runs side by side. The whole run took 45.3 minutes, over its 45-minute bound by 15 s: make all and make test took 0.5, the spec stage of `signoff/chril.toml` 44.0 and its fault 0.7. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (24.4 minutes in) and ended beside it. signoff starts the runs in the order of the specification's rows, so the loop bench's three runs started 13.7 to 15.3 minutes in, after the ring, divider, tempends and pump runs, and the loop at ss set the end. The runs of `signoff/chril.toml` add up to 272.5 run-minutes, against 434 in the run before the benches were cut (commit a71abb7, 69 minutes). In the first run on commit 562675c, with the drawn divider's configuration beside the spec stage from the start, the whole took 46.9 minutes.
+Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 2daea21 on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 15.5 minutes: make all and make test took 0.35, the spec stage of `signoff/chril.toml` 14.1 and its fault 0.6. signoff now starts the loop bench's three runs first, since the specification's rows list them first, and the loop at ss (11.2 minutes) ended 11.6 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (13.8 minutes in) and ended 15.5 minutes in. The runs of `signoff/chril.toml` add up to 109.5 run-minutes. The run before (commit 9980770) took 45.3 minutes for 272.5 run-minutes with the loop runs starting 13.7 to 15.3 minutes in, on the same machine while it was loaded, and wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (warm preset, then transistors to rest, model beside) | 24.9 | 28.8 | 24.5 | |
-| relock (droop, fit and model exit, at 125 °C) | 6.9 | 6.7 | 6.8 | |
-| model | 6.4 | 6.5 | 6.9 | |
-| ramp | 8.6 | 7.8 | 10.7 | |
-| pump | 2.5 | 2.6 | 3.2 | 2.4 to 2.8 each, 10 samples |
-| divider | 10.0 | 7.9 | 13.2 | 7.5 to 10.0 each, 5 samples |
-| ring | 3.5 | 2.0 | 2.2 | |
-| tempends | 2.5 | 2.6 | 3.0 | |
-| window | 0.3 | 0.4 | 0.4 | |
-| bias | 0.6 | 0.7 | 0.6 | |
-| logic | 1.0 | | | |
+| loop (ring records, then transistors to rest, model beside) | 9.1 | 11.2 | 9.3 | |
+| relock (droop, fit and model exit, at 125 °C) | 2.8 | 2.7 | 2.8 | |
+| model | 2.2 | 2.1 | 2.5 | |
+| ramp | 3.2 | 2.9 | 4.4 | |
+| pump | 1.1 | 1.2 | 1.4 | 1.0 to 1.3 each, 10 samples |
+| divider | 3.3 | 2.9 | 4.4 | 3.8 to 4.0 each, 5 samples |
+| ring | 1.2 | 0.7 | 0.8 | |
+| tempends | 1.2 | 1.1 | 1.3 | |
+| window | 0.1 | 0.1 | 0.2 | |
+| bias | 0.4 | 0.4 | 0.4 | |
+| logic | 0.7 | | | |
 | reset | 0.1 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 4.9 | 4.7 | 5.5 | |
+| divide3 (`signoff/chril_divide3.toml`) | 1.5 | 1.5 | 1.7 | |
 
 ## Drawn divide-by-3
 
@@ -130,7 +130,7 @@ Each figure is the wall time of one run on one ngspice thread, from the fresh-cl
 | Area (LVS) | 3989.5 µm² | `signoff run signoff/chril_divide3.toml` in the CI run |
 | Extracted wiring capacitance | 429 fF, 49 fF of it on cd | the same run |
 | DRC (KLayout deck and Magic) | no violation | the same run |
-| LVS | 126 devices and 10 ports match | the same run |
+| LVS | 134 devices and 10 ports match | the same run |
 
 `doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the kick and step plates of every pair, and LVS catches it.
 
@@ -165,7 +165,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench by hand on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 34 minutes on one thread), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench by hand on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
