@@ -229,7 +229,7 @@ Floating plates of the open band units
    An open band unit's bottom plate floated behind its off switch, so it kept the charge that standby or the last band change left on it. Stage 1 parks at vdd, so after every enable its open units started charged, were pumped up from below ground by the off switch, and the ring crept faster for microseconds (tt, band 3 at 0.9 V: 1339.6 MHz 30 ns after enable, 1347.5 MHz at 2.8 µs and still rising). A plate started uncharged held 1365.5 MHz, and at 125 °C the switch's leakage pulled it down by 0.28% over 3 µs, so the plate had no single resting state. Every unit now has a minimum nfet, on while the unit is open, that ties its plate to its stage, as the divide-by-3 does with its units.
 
 Ties that load band 3
-   The first ties ran band 3 9.6% slow at tt, because a tied plate puts its switch's drain junction straight onto the stage. A gate pair in place of the 1.2 µm fixed MIM matched the tt tuning, but it does not follow the cap corners as the divider's MIM fixed part does, and the drawn divider's band 3 low edge fell to 3.4% at tt with passives low. The band switches are now folded about a shared drain, which halves the junction on the plate, and the fixed MIM is 1 µm square, the least that can be drawn. The tt tuning then reads within 0.2% of the old ring's first readings in every band at 0.875 V (0.9% at band 3 and 0.4 V), and the ring is flat after enable (band 3 at 0.9 V held 1338.50 MHz within 0.01 MHz from 20 to 600 ns at tt, and 1358.82 MHz from 20 ns to 2.9 µs at 125 °C). Band 3 still sits 2.1 to 2.7% above the old readings at ss and 2.5 to 4.5% below them at ff, because the ties' junctions do not scale like MIM, so the divide-by-3's fixed part went from 7.3 to 7.5 µm square.
+   The first ties ran band 3 9.6% slow at tt, because a tied plate puts its switch's drain junction straight onto the stage. A gate pair in place of the 1.2 µm fixed MIM matched the tt tuning, but it does not follow the cap corners as the divider's MIM fixed part does, and the drawn divider's band 3 low edge fell to 3.4% at tt with passives low. The band switches are now folded about a shared drain, which halves the junction on the plate, and the fixed MIM is 1 µm square, the least that can be drawn. The tt tuning then reads within 0.2% of the old ring's first readings in every band at 0.875 V (0.9% at band 3 and 0.4 V), and the ring is flat after enable (band 3 at 0.9 V held 1338.50 MHz within 0.01 MHz from 20 to 600 ns at tt, and 1358.82 MHz from 20 ns to 2.9 µs with tt devices at 125 °C). Band 3 still sits 2.1 to 2.7% above the old readings at ss and 2.5 to 4.5% below them at ff, because the ties' junctions do not scale like MIM, so the divide-by-3's fixed part went from 7.3 to 7.5 µm square. The divide3 bench then read 11.25, 11.25 and 7.5% at tt, ss and ff (8.75, 11.25 and 6.25% with the 7.3 µm part) and 6.25% at tt with passives low, and the divider bench held its 10, 5 and 5% grid steps.
 
 Model
 -----
