@@ -103,7 +103,7 @@ Two cases stay open and are listed in `signoff/pending`. model_agreement at tt w
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 2daea21 on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 15.5 minutes: make all and make test took 0.35, the spec stage of `signoff/chril.toml` 14.1 and its fault 0.6. signoff now starts the loop bench's three runs first, since the specification's rows list them first, and the loop at ss (11.2 minutes) ended 11.6 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (13.8 minutes in) and ended 15.5 minutes in. The runs of `signoff/chril.toml` add up to 109.5 run-minutes. The run before (commit 9980770) took 45.3 minutes for 272.5 run-minutes with the loop runs starting 13.7 to 15.3 minutes in, on the same machine while it was loaded, and wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 2daea21 on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 15.5 minutes: make all and make test took 0.35, the spec stage of `signoff/chril.toml` 14.1 and its fault 0.6. signoff now starts the loop bench's three runs first, since the specification's rows list them first, and the loop at ss (11.2 minutes) ended 11.6 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (13.8 minutes in) and ended 15.5 minutes in. The runs of `signoff/chril.toml` add up to 109.5 run-minutes. A second fresh-clone run on commit 8a3458a, which changes only the design notes, the README and `signoff/pending` after 2daea21, gave every figure the same and took 18.5 minutes (132.6 run-minutes, the loop at ss 16.5 minutes). The run before (commit 9980770) took 45.3 minutes for 272.5 run-minutes with the loop runs starting 13.7 to 15.3 minutes in, on the same machine while it was loaded, and wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
