@@ -5,11 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from chril import measure, model
+from chril import fitting, measure, model, pump
+from chril.calibration import LADDER, band_rule
 from chril.common import BANDS, FREF, RATIOS, BenchError, run_ngspice, write_deck
+from chril.ring import ring_frequency
 
 CODE = 4
-LADDER = (0.6, 1.1)
 HOLD_RELEASE = 40e-9
 PHASE_LEAD = 2e-9
 MODEL_STOP = 4e-6
@@ -33,35 +34,6 @@ DECK_SPREAD = 9e-12
 REST_CYCLES = 10
 # the loop deck counts a cycle once its record runs this far past the cycle's reference edge
 CYCLE_COMPLETE = 10.5e-9
-
-
-def ring_frequency(context, band, vctrl, label):
-    band2, band1, band0 = BANDS[band]
-    deck = write_deck(context, "loop_ring.sp", f"ring_{label}.sp", {
-        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}"})
-    run_ngspice(deck)
-    wave_file = deck.parent / "ring.txt"
-    wave = measure.read_wrdata(wave_file, ["v(ring_out)"])
-    wave_file.rename(deck.parent / f"ring_{label}.txt")
-    edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], context.vdd / 2)
-    # the first 8 ns hold the start-up from the enable step
-    edges = edges[edges > 8e-9]
-    if edges.size < 4:
-        raise BenchError(f"{deck.name}: {edges.size} ring edges after start-up, too few")
-    return measure.frequency(edges)
-
-
-def band_rule(counts, target):
-    """The controller's rule: the band whose lock-voltage estimate lies nearest 0.875 V."""
-    estimates = {}
-    for band, (f_low, f_high) in counts.items():
-        if f_high <= f_low:
-            raise BenchError(f"band {band}: frequency does not rise with vctrl")
-        estimates[band] = 0.6 + 0.5 * (target - f_low) / (f_high - f_low)
-    usable = {band: v for band, v in estimates.items() if 0.45 <= v <= 1.30}
-    if not usable:
-        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz: estimates {estimates}")
-    return min(usable, key=lambda b: abs(usable[b] - 0.875)), estimates
 
 
 def choose_band(context, target, ladder):
@@ -213,7 +185,6 @@ def settling_difference_pct(model_settling, transistor_settling):
 
 
 def run(context):
-    from chril import pump
     started = time.monotonic()
     target = 21 * FREF
     step = 1 / target / STEPS_PER_CYCLE
@@ -244,8 +215,8 @@ def run(context):
     # the model's fits and its own run from the same preset go on beside the transistor loop
     with ThreadPoolExecutor(max_workers=1) as pool:
         transistors = pool.submit(run_ngspice, deck)
-        fits = model.fit(context, bands=(band,))
-        model.put_warming(fits, band, [(volts, frequency) for volts, frequency, _ in records])
+        fits = fitting.fit(context, bands=(band,))
+        fitting.put_warming(fits, band, [(volts, frequency) for volts, frequency, _ in records])
         first_model = model.preset(context, fits, band, CODE, 21, vctrl, phase_lead=PHASE_LEAD,
                                    release=HOLD_RELEASE, stop=MODEL_STOP, label="loop_model")
         preset_settled, _, preset_errors = settling(first_model["ref"], first_model["fb"])
@@ -271,7 +242,7 @@ def run(context):
     lock_window = wave["time"] >= wave["time"][-1] - LOCK_WINDOW
     transistor_lock = float(np.mean(wave["v(vctrl)"][lock_window]))
     transistor_start = float(np.interp(reference[0], wave["time"], wave["v(vctrl)"]))
-    slope = float(model.tuning_slope(fits[f"tuning_corner_{band}"], vctrl))
+    slope = float(fitting.tuning_slope(fits[f"tuning_corner_{band}"], vctrl))
     deck_warming = dict(fits["warming"])
     deck_source = fits.sources["warming"]
     warming = dict(deck_warming)

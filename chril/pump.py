@@ -3,12 +3,11 @@ import math
 
 import numpy as np
 
-from chril import loop, measure, spur
+from chril import measure, spur
+from chril.calibration import CENTRE, LADDER, USABLE, band_rule, trim_code
 from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
 
 RATIO = 21
-LADDER = (0.6, 1.1)
-TRIM_TARGET = 0.733
 RESISTOR = 9.1e3
 C1 = 36e-12
 C2 = 3.6e-12
@@ -37,17 +36,6 @@ RING_PAUSES = 80
 
 def code_bits(code):
     return (code >> 2) & 1, (code >> 1) & 1, code & 1
-
-
-def trim_code(f_low, f_high):
-    """The controller's gain trim from the counts at the two forced voltages.
-
-    The controller's small correction table by lock position is not applied.
-    """
-    spread = (f_high - f_low) / (f_high + f_low)
-    if spread <= 0:
-        raise BenchError("ring frequency does not rise between the forced voltages")
-    return min(range(8), key=lambda code: abs((1 + code) * spread - TRIM_TARGET))
 
 
 def _currents(context, vctrl_points):
@@ -342,16 +330,16 @@ def lock_runs(context, band, estimate):
 
 
 def band_rule_lines(ladder):
-    """Control lines that pick the band as loop.band_rule does, into best (-1 for none),
+    """Control lines that pick the band as calibration.band_rule does, into best (-1 for none),
     and set its bits and the log-linear estimate between its ladder counts."""
     low, high = ladder
     lines = ["let best = -1", "let nearest = 1e9"]
     for band in BANDS:
         lines += [f"let guess = {low:g} + {high - low:g}*(target - f_b{band}_low)/(f_b{band}_high - f_b{band}_low)",
                   f"if f_b{band}_high > f_b{band}_low",
-                  "  if guess >= 0.45 & guess <= 1.3",
-                  "    if abs(guess - 0.875) < nearest",
-                  "      let nearest = abs(guess - 0.875)",
+                  f"  if guess >= {USABLE[0]:g} & guess <= {USABLE[1]:g}",
+                  f"    if abs(guess - {CENTRE:g}) < nearest",
+                  f"      let nearest = abs(guess - {CENTRE:g})",
                   f"      let best = {band}",
                   "    end", "  end", "end"]
     for band in BANDS:
@@ -405,7 +393,7 @@ def ring_gain(context):
     """Band, lock voltage and local Kvco in Hz/V at 1050 MHz, with the counts the trim uses."""
     target = RATIO * FREF
     counts, done = ladder_and_lock(context, LADDER)
-    band, _ = loop.band_rule(counts, target)
+    band, _ = band_rule(counts, target)
     f_low, f_high = counts[band]
     estimate = round(measure.log_interpolate(LADDER, [f_low, f_high], target), 4)
     if abs(done.get(f"b{band}_estimate", (math.inf,))[0] - estimate) >= 0.5e-4:
@@ -466,7 +454,7 @@ def run(context):
 
     # ring gain and trim
     gain = ring_gain(context)
-    code = trim_code(gain["f_low"], gain["f_high"])
+    code = trim_code(gain["f_low"], gain["f_high"], RATIO * FREF)
     figures.update(band=gain["band"], code=code, vlock_v=gain["vlock"],
                    kvco_mhz_per_v=gain["kvco"] / 1e6, ring_runs=gain["ring_runs"])
 

@@ -3,11 +3,11 @@ import time
 
 import numpy as np
 
-from chril import loop, measure, model
+from chril import fitting, measure, model
+from chril.calibration import CENTRE, LADDER, USABLE, band_rule
 from chril.common import BANDS, FREF, RATIOS, BenchError
 
 COLD, HOT = -40, 125
-LADDER = (0.6, 1.1)
 TIE = 0.02
 RATIO_WRITE_AT = 1e-6
 RAMP_TIME = 20e-6
@@ -19,7 +19,7 @@ STOP = SECOND_RAMP + RAMP_TIME + 0.3e-6
 RAMPS = ((21, FIRST_RAMP, COLD, HOT), (12, SECOND_RAMP, HOT, COLD))
 STEPS_A_CYCLE = 50
 STEP_MARGIN = 1.2
-NAMES = dict(zip(model.TEMPERATURES, ("cold", "room", "hot")))
+NAMES = dict(zip(fitting.TEMPERATURES, ("cold", "room", "hot")))
 
 
 def ratio_index(ratio):
@@ -42,12 +42,12 @@ def temperature_points(ramps, ramp_time, stop):
 
 def predicted_bands(fits, ratio, key=COLD, tie=TIE):
     """Bands the controller's rule can pick for a ratio from the fitted tuning at the ladder points, near-ties included."""
-    counts = {band: tuple(float(model.tuning_frequency(fits[f"tuning_{key}_{band}"], v)) for v in LADDER)
+    counts = {band: tuple(float(fitting.tuning_frequency(fits[f"tuning_{key}_{band}"], v)) for v in LADDER)
               for band in BANDS}
-    best, estimates = loop.band_rule(counts, ratio * FREF)
-    distance = abs(estimates[best] - model.CENTRE)
+    best, estimates = band_rule(counts, ratio * FREF)
+    distance = abs(estimates[best] - CENTRE)
     return sorted(band for band, estimate in estimates.items()
-                  if 0.45 <= estimate <= 1.30 and abs(estimate - model.CENTRE) <= distance + tie)
+                  if USABLE[0] <= estimate <= USABLE[1] and abs(estimate - CENTRE) <= distance + tie)
 
 
 def ramp_errors(reference, feedback, start, stop, least=10):
@@ -101,28 +101,28 @@ def steady(changes, names, start, stop):
 
 def fit(context):
     """Block fits at the corner, every band swept at -40 C, then the bands the ratios use at 27 and 125 C and their latencies."""
-    fits = model.Fits()
-    model.put_blocks(fits, model.blocks_fit(context))
-    seconds = model.sweep_fit(context, fits, [(COLD, band, None, None) for band in BANDS], "sweep_cold")
+    fits = fitting.Fits()
+    fitting.put_blocks(fits, fitting.blocks_fit(context))
+    seconds = fitting.sweep_fit(context, fits, [(COLD, band, None, None) for band in BANDS], "sweep_cold")
 
     used = {ratio: predicted_bands(fits, ratio) for ratio, *_ in RAMPS}
     bands = sorted(set().union(*used.values()))
     latency_band = used[21][0]
-    hold = min(max(model.lock_voltage(fits[f"tuning_{COLD}_{latency_band}"], 21 * FREF), model.SWEEP_LOW), 1.3)
+    hold = min(max(fitting.lock_voltage(fits[f"tuning_{COLD}_{latency_band}"], 21 * FREF), fitting.SWEEP_LOW), 1.3)
 
     def step(band, vctrl):
-        frequency = float(model.tuning_frequency(fits[f"tuning_{COLD}_{band}"], vctrl))
+        frequency = float(fitting.tuning_frequency(fits[f"tuning_{COLD}_{band}"], vctrl))
         return 1 / (STEPS_A_CYCLE * STEP_MARGIN * frequency)
 
     # holds run at 10 ps steps, at which the divide-by-3's latency reads within 0.7 ps of 5 ps steps (1.6 ps at 15 ps)
-    plan = [(temperature, latency_band, model.HOLD_STEP, hold) for temperature in model.TEMPERATURES]
+    plan = [(temperature, latency_band, fitting.HOLD_STEP, hold) for temperature in fitting.TEMPERATURES]
     plan += [(temperature, band, step(band, fits[f"span_{COLD}_{band}"][1]), None)
-             for temperature in model.TEMPERATURES[1:] for band in bands]
-    seconds += model.sweep_fit(context, fits, plan, "sweep_warm")
+             for temperature in fitting.TEMPERATURES[1:] for band in bands]
+    seconds += fitting.sweep_fit(context, fits, plan, "sweep_warm")
 
-    divide3 = [fits[f"divide3_latency_{temperature}_{latency_band}"] for temperature in model.TEMPERATURES]
+    divide3 = [fits[f"divide3_latency_{temperature}_{latency_band}"] for temperature in fitting.TEMPERATURES]
     counter = []
-    for temperature in model.TEMPERATURES:
+    for temperature in fitting.TEMPERATURES:
         found = [value for name, value in fits.items() if name.startswith(f"counter_latency_{temperature}_")]
         if not found:
             raise BenchError(f"no sweep at {temperature} C reached an fb edge")
@@ -150,12 +150,12 @@ def run(context):
     for name in ("ring_tau", "divide3_latency", "counter_latency", "divider_delay_cold", "divider_delay_hot",
                  "pulse", "window_low", "window_high"):
         print(f"fit {name}: {fits[name]:.4g} from {fits.sources[name]}")
-    for temperature in model.TEMPERATURES:
+    for temperature in fitting.TEMPERATURES:
         for band in BANDS:
             name = f"tuning_{temperature}_{band}"
             if name in fits:
                 print(f"fit {name} ln f coefficients {[round(c, 4) for c in fits[name]]} "
-                      f"in powers of (vctrl - {model.CENTRE} V), {fits.sources[name]}")
+                      f"in powers of (vctrl - {fitting.CENTRE} V), {fits.sources[name]}")
 
     writes = [(RATIO_WRITE_AT, 0, ratio_index(21) << 2), (HOP_AT, 0, ratio_index(12) << 2)]
     points = temperature_points(RAMPS, RAMP_TIME, STOP)
@@ -172,7 +172,7 @@ def run(context):
         if steady(changes, ["m_sel0", "m_sel1"], start, stop) != ratio_index(ratio):
             raise BenchError(f"m_sel is not N = {ratio} during its ramp")
         band = {0: 0, 1: 1, 3: 2, 7: 3}.get(steady(changes, ["band0", "band1", "band2"], start, stop))
-        if not all(f"tuning_{temperature}_{band}" in fits for temperature in model.TEMPERATURES):
+        if not all(f"tuning_{temperature}_{band}" in fits for temperature in fitting.TEMPERATURES):
             raise BenchError(f"N = {ratio} ramps in band {band}, which was not swept at every temperature")
         errors[ratio] = ramp_errors(result["ref"], result["fb"], start, stop)
         flags = status(changes, start, stop)
@@ -192,7 +192,7 @@ def run(context):
     lines["phase_error_greatest_ps"] = worst * 1e12
     lines["ramp_rate_c_per_us"] = (HOT - COLD) / (RAMP_TIME * 1e6)
 
-    for temperature in model.TEMPERATURES:
+    for temperature in fitting.TEMPERATURES:
         for band in BANDS:
             key = f"{temperature}_{band}"
             if f"tuning_error_{key}" in fits:

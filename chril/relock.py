@@ -5,7 +5,8 @@ import time
 
 import numpy as np
 
-from chril import loop, measure, model
+from chril import fitting, measure, model
+from chril.calibration import LADDER, band_rule, trim_code
 from chril.common import BANDS, FREF, RATIOS, ROOT, BenchError, run_ngspice, write_deck
 
 PARK_TEMPERATURE = 125.0
@@ -65,14 +66,6 @@ def worst(values):
     if not values:
         raise measure.MeasurementError("no values to pick a worst from")
     return max(values, key=abs)
-
-
-def trim_code(f_low, f_high, target=0.733):
-    """The controller's gain trim: (1 + code)(c1 - c0)/(c1 + c0) nearest the target, codes 0 to 7."""
-    if f_high <= f_low:
-        raise measure.MeasurementError("the band does not speed up between the forced points")
-    spread = (f_high - f_low) / (f_high + f_low)
-    return min(range(8), key=lambda code: abs((1 + code) * spread - target))
 
 
 def droop(context, band, code, vctrl, label):
@@ -196,14 +189,13 @@ def run(context):
     model.start_controller_build(context)
 
     # band, code and lock voltage by the controller's rules on the fitted ring
-    fits = model.fit(context)
+    fits = fitting.fit(context)
     target = 21 * FREF
-    ladder = (0.6 * context.vdd / 1.8, 1.1 * context.vdd / 1.8)
-    counts = {band: tuple(float(model.tuning_frequency(fits[f"tuning_corner_{band}"], v)) for v in ladder)
+    counts = {band: tuple(float(fitting.tuning_frequency(fits[f"tuning_corner_{band}"], v)) for v in LADDER)
               for band in BANDS}
-    band, estimates = loop.band_rule(counts, target)
-    code = trim_code(*counts[band])
-    vctrl = model.lock_voltage(fits[f"tuning_corner_{band}"], target)
+    band, estimates = band_rule(counts, target)
+    code = trim_code(*counts[band], target)
+    vctrl = fitting.lock_voltage(fits[f"tuning_corner_{band}"], target)
 
     # droop on transistors
     levels = {"lock": vctrl, "low": 0.45, "high": 1.30}

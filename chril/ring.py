@@ -5,8 +5,8 @@ import os
 import re
 from collections import namedtuple
 
-from chril import kit
-from chril.common import BenchError, run_ngspice, write_deck
+from chril import kit, measure
+from chril.common import BANDS as BAND_BITS, BenchError, run_ngspice, write_deck
 
 BANDS = (0, 1, 2, 3)
 LOW, MIDDLE, HIGH = 0.4, 0.875, 1.35
@@ -88,6 +88,23 @@ def point_frequencies(context, points):
             raise BenchError(f"{deck.name}: {key} is {figures[key]}")
         frequencies.append(figures[key])
     return frequencies
+
+
+def ring_frequency(context, band, vctrl, label):
+    """Frequency of one loop_ring.sp run at a forced vctrl, over every edge after the start-up."""
+    band2, band1, band0 = BAND_BITS[band]
+    deck = write_deck(context, "loop_ring.sp", f"ring_{label}.sp", {
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}"})
+    run_ngspice(deck)
+    wave_file = deck.parent / "ring.txt"
+    wave = measure.read_wrdata(wave_file, ["v(ring_out)"])
+    wave_file.rename(deck.parent / f"ring_{label}.txt")
+    edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], context.vdd / 2)
+    # the first 8 ns hold the start-up from the enable step
+    edges = edges[edges > 8e-9]
+    if edges.size < 4:
+        raise BenchError(f"{deck.name}: {edges.size} ring edges after start-up, too few")
+    return measure.frequency(edges)
 
 
 def tuning_table(context, vctrl_points, temperatures=None, bands=BANDS):

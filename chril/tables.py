@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from chril import kit, loop
+from chril import kit, ring
 from chril.common import BANDS, LEAVES, ROOT, BenchError
 
 VCTRL_POINTS = (0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.25, 1.30, 1.35)
@@ -47,7 +47,7 @@ def ring_digest(path=RING):
 
 def measure_corner(corner, netlists, points=VCTRL_POINTS):
     run = CornerRun(corner, netlists)
-    return {band: [loop.ring_frequency(run, band, vctrl, f"b{band}_{vctrl:.2f}") for vctrl in points]
+    return {band: [ring.ring_frequency(run, band, vctrl, f"b{band}_{vctrl:.2f}") for vctrl in points]
             for band in BANDS}
 
 

@@ -2,12 +2,10 @@
 import math
 
 from chril import measure
+from chril.calibration import CENTRE, LADDER as FORCED, band_rule as choose_band
 from chril.common import FREF, RATIOS, BenchError
 from chril.ring import BANDS, COLD, HOT, Point, guess_frequency, point_frequencies
 
-FORCED = (0.6, 1.1)
-USABLE = (0.45, 1.30)
-CENTRE = 0.875
 SHAPE_BAND = 1
 SEARCH_LIMITS = (0.2, 1.6)
 TOLERANCE = 0.002
@@ -17,20 +15,6 @@ PARABOLA_REACH = 0.1
 # limit allows twenty cycles at a quarter of it
 STEP_REACH = 1.1
 STEP_FLOOR = 4
-
-
-def choose_band(counts, target):
-    """The controller's rule on counts[band] = (f at 0.6 V, f at 1.1 V): the usable band whose estimate lies nearest 0.875 V."""
-    estimates = {}
-    for band, (f_low, f_high) in counts.items():
-        if not f_high > f_low > 0:
-            raise BenchError(f"band {band}: {f_low} and {f_high} do not rise with vctrl")
-        estimates[band] = FORCED[0] + (FORCED[1] - FORCED[0]) * (target - f_low) / (f_high - f_low)
-    usable = {band: v for band, v in estimates.items() if USABLE[0] <= v <= USABLE[1]}
-    if not usable:
-        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz: estimates {estimates}")
-    band = min(usable, key=lambda b: (abs(usable[b] - CENTRE), b))
-    return band, estimates
 
 
 def parabola_vctrl(points, target, guess):

@@ -425,3 +425,6 @@ Lock run started at the balance offset
 
 A parameter named limit
    ``limit`` is a built-in function of ngspice's expressions, so ``.param limit=`` stops the deck with an expression error. The loop deck's record limit is named ``longest``.
+
+Trim bins too coarse for the ring's top
+   With the tied band units the logic bench's trim_gain_ss case read 1.43 times the nominal loop gain at N = 12. The trim table had seven bins of 125 mV, and the ss estimate of 0.954 V fell just inside the bin whose entry suits estimates near 1.05 V, where the ring's local slope has dropped to about 0.56 of its secant. The scale changes by 12 to 25% for every 31 mV of estimate above 0.85 V, so the table now has 28 bins of 31.25 mV, generated from the tt table by ``python3 -m chril.calibration`` and compared with the controller's parameter by a test. A flat table (ss 1.52, tt 0.63), the earlier typical-shape table (ss 1.52) and a table fitted to all three corners (worst 0.70, which lowered the ss bandwidth toward 1.5 MHz) were tried before. The remaining error is mostly the code's step, since (1 + code) moves by 50% between codes 1 and 2.

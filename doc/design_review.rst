@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, and the drawing of the divide-by-3 with its extraction into the loop added D1 to D7. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, and a separate review of the changed gain-trim rule added V1 to V8. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +173,68 @@ The plan was reviewed before design work against the specification and its limit
      - serious
      - Every unit's plate is tied to its stage by a minimum nfet while the unit is open, as in the divide-by-3. The band switches are folded about their drain and the fixed MIM is 1 µm square, which keeps the tt tuning within 0.9% of the readings the divider was centred on, and the divide-by-3's fixed part went from 7.3 to 7.5 µm square for the ties' tilt over corners. The loop decks' ``.ic`` on the plates is gone.
      - ring bench rows at tt, ss and ff; divider and divide3 benches at tt, ss and ff on the extracted divider, and divide3 at the crossings; ring records after enable in band 3 at 0.9 V, flat within 0.01 MHz from 20 to 600 ns at tt and from 20 ns to 2.9 µs at 125 °C (run by hand, Ring notes).
+   * - T1
+     - The logic bench's trim_gain_ss case gave 1.43 times the nominal Ip·Kvco/N at N = 12 against the bench's ±30%, so logic_bench failed and the planted fault logic_trim_reversed could not be judged. The trim table's 125 mV bins put the ss estimate of 0.954 V into a bin whose entry suits estimates near 1.05 V, and the entries held an earlier ring's shape.
+     - serious
+     - The table has 28 bins of 31.25 mV from 0.45 V with 9-bit entries, generated from the tt tuning table alone by ``python3 -m chril.calibration`` (each bin's mean of 4g over the local slope of ln f at the true lock point, over every band and lock frequency whose estimate falls in it). The target is 755/1024, so that (1 + code)·λ aims at 2.95 /V, the nominal that the bench judges. The benches' Python copy of the rule applies the same table. The ss and ff tables are not used by the table.
+     - logic bench trim_gain cases at tt, ss and ff (0.81 to 1.19, 0.88 to 1.19 and 0.78 to 1.13 times nominal), the fault logic_trim_reversed (five failures against none), the model bench's bandwidth and phase-margin rows at tt, ss and ff, and ``tests/test_calibration.py``, which also holds the controller's parameter to the generator's output.
+   * - T2
+     - The loop bench read static_phase_error and the last-ten error from a tail that still moved by 0.5 to 1.0 ps a cycle. At ss a run held to 0.1 ps a cycle rested at 24.3 ps where the bench read 2.8 ps.
+     - moderate
+     - STATIC_PHASE_FIX
+     - STATIC_PHASE_COVER
+   * - T3
+     - ``doc/lock_transient.png`` came from the schematic divide-by-3 before it was drawn.
+     - minor
+     - The plot is made by ``doc/plots.py`` from the loop bench's records at tt and ss, which run the extracted divider.
+     - ``make plots`` after a CI run; the README names the run.
+   * - T4
+     - The pump, loop and model modules imported each other in a circle, the model module both fitted the blocks and ran the model, and the band rule and the trim had three and two copies (the tempends bench and the relock bench kept their own).
+     - minor
+     - The controller's rules that benches share (ladder, band rule, lock-voltage estimate, gain trim) are in ``chril/calibration.py``, the block fits in ``chril/fitting.py`` and the model's runs in ``chril/model.py``, and no module imports one that imports it back. The relock bench had scaled its ladder with vdd, while the filter's ladder comes from vref and the model forces 0.6 and 1.1 V, so its estimate was off at ss and ff. It now uses the fixed ladder.
+     - the full pytest run, ``tests/test_imports.py`` (no import cycle), and the relock bench at tt, ss and ff.
+   * - T5
+     - signoff starts a configuration's runs in the order of its rows, so the transistor loop, the longest run, started 26 to 28 minutes into the spec stage and CI took 70 minutes.
+     - serious
+     - The locked limits list the loop's rows first. CI took 15.5 to 16.9 minutes on three fresh clones on a quiet 8-core machine.
+     - ``.ci/run`` on a fresh clone, its stage times in the README.
+   * - V1
+     - With (1 + code) at 2 or 3 the code's step alone spans 0.80 to 1.20 times nominal, so a shape error above about 8% breaks the ±30% budget. A ring halfway between the tt and ss tables (a blend of the tables, not a simulation) reached 1.31 times nominal at N = 15.
+     - moderate
+     - Not taken. A finer step needs a 4-bit code, and the specification fixes a 3-bit binary code. A correction by c₁/c₀ as well as the estimate (a line in g for each bin, fitted to the tt, ss and ff tables in a scratch script, not kept) left the shape error over estimates from 0.5 to 1.1 V at −44 to +27% on the four crossing corners' tables, against −55 to +36% for the table from tt alone, the worst at ss and −40 °C below 0.55 V. The local slope read from tables in 100 mV steps also jumps at every point.
+     - logic bench at tt, ss and ff only. Corners between them are not judged.
+   * - V2
+     - A ring 6% slower than the ss table needs more than code 7 at N = 21 (0.72 times nominal, 0.54 at 8% slower).
+     - moderate
+     - Not taken. At ss the 1050 MHz point uses code 6 of 7, and more headroom needs the top band or the pump's top current raised.
+     - open
+   * - V3
+     - The review found bandwidth undefined, and by the unity-gain reading half the cases would fail.
+     - minor
+     - None needed. The limits define it as the closed-loop −3 dB bandwidth, which the model bench computes.
+     - model bench bandwidth rows
+   * - V4
+     - A half-period sampling delay in a linear estimate takes the phase margin to 48.9° at 1.3 times nominal.
+     - moderate
+     - Not taken. The model bench's phase margin (52.5 to 56.6° at tt, ss and ff) is the continuous-time loop's from the block fits and carries no sampling delay.
+     - open
+   * - V5
+     - An estimate above about 1.18 V means a true lock beyond the window's 1.29 V trip, and an ss ring 10% slow is accepted at 1.208 V with 0.46 times nominal gain.
+     - moderate
+     - Not taken, because it changes the band acceptance that the logic bench and the loop benches mirror.
+     - open
+   * - V6
+     - The ff ring flattens below 0.45 V, and a ring 14% faster than the ff table gives 0.69 times nominal at N = 12. On a tuning table measured at ff, 125 °C and 1.71 V (a scratch run of the tables' measurement, not kept), the 600 MHz estimate of band 0 is 0.4496 V, just under the 0.45 V acceptance, although the ring locks there at 0.517 V, so calibration at N = 12 would fail at that crossing.
+     - serious
+     - Not taken. The estimate reads low at hot corners and high at ff and −40 °C (0.42 to 0.445 V true lock for a 0.45 V estimate), so no single acceptance edge suits both. Listed under crossings in ``signoff/pending``.
+     - open
+   * - V7
+     - The estimate window, centre and bin edges are not integers in the estimate's units, and the word widths were not stated.
+     - minor
+     - The controller adds 307 to the estimate and takes bits 10 to 6 as the bin, clamped to 27. The target fits 12 bits and the product 14.
+     - logic bench calibration_estimates cases
+   * - V8
+     - The nominal loop gain used 2.95 /V but the target 751/1024 gave 2.934 /V, and the table's sampling was not stated.
+     - minor
+     - The target is 755/1024, and the table comes from its generator, whose output a test compares with the controller's parameter.
+     - ``tests/test_calibration.py``

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from chril import loop, model
+from chril import fitting, loop
 from chril.measure import MeasurementError
 
 PERIOD = 20e-9
@@ -103,18 +103,18 @@ def test_warm_preset_fails_far_outside_or_on_a_falling_tuning():
 
 
 def test_warm_offset_is_taken_against_the_fitted_tuning():
-    fits = model.Fits()
+    fits = fitting.Fits()
     fits.put("tuning_corner_2", [math.log(1e9), 1.0, 0.0, 0.0], "test")
     points = [(0.875, 1e9 * 1.01), (0.925, 1e9 * math.exp(0.05) * 1.03)]
-    warming = model.put_warming(fits, 2, points)
+    warming = fitting.put_warming(fits, 2, points)
     assert warming["offset"] == pytest.approx((math.log(1.01) + math.log(1.03)) / 2, abs=1e-9)
     assert warming["error"] == pytest.approx((math.log(1.03) - math.log(1.01)) / 2, abs=1e-9)
     assert warming["fast"] == warming["slow"] == 0
-    assert model.put_warming(fits, 2, points[::-1])["offset"] == pytest.approx(warming["offset"], abs=1e-12)
+    assert fitting.put_warming(fits, 2, points[::-1])["offset"] == pytest.approx(warming["offset"], abs=1e-12)
     with pytest.raises(MeasurementError):
-        model.put_warming(fits, 2, [])
+        fitting.put_warming(fits, 2, [])
     with pytest.raises(KeyError):
-        model.put_warming(fits, 1, points)
+        fitting.put_warming(fits, 1, points)
 
 
 def test_rest_needs_the_last_cycles_inside_and_flat():

@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from chril import model
+from chril import fitting, model
 from chril.common import BenchError, FREF
 from chril.measure import MeasurementError
 from model.linear import loop_figures
 
-VOLTS = np.array(model.TUNING_POINTS)
+VOLTS = np.array(fitting.TUNING_POINTS)
 
 
 def cubic_band(c0=math.log(900e6), c1=0.6, c2=-0.1, c3=-0.2):
@@ -17,31 +17,31 @@ def cubic_band(c0=math.log(900e6), c1=0.6, c2=-0.1, c3=-0.2):
 
 def test_tuning_fit_recovers_cubic():
     coefficients = cubic_band()
-    frequencies = model.tuning_frequency(coefficients, VOLTS)
-    fitted, error = model.fit_tuning(VOLTS, frequencies)
+    frequencies = fitting.tuning_frequency(coefficients, VOLTS)
+    fitted, error = fitting.fit_tuning(VOLTS, frequencies)
     assert fitted == pytest.approx(coefficients, abs=1e-9)
     assert error < 1e-9
 
 
 def test_tuning_fit_rejects_bad_tables():
-    frequencies = model.tuning_frequency(cubic_band(), VOLTS)
+    frequencies = fitting.tuning_frequency(cubic_band(), VOLTS)
     with pytest.raises(MeasurementError):
-        model.fit_tuning(VOLTS, frequencies[::-1])
+        fitting.fit_tuning(VOLTS, frequencies[::-1])
     with pytest.raises(MeasurementError):
-        model.fit_tuning(VOLTS[:3], frequencies[:3])
+        fitting.fit_tuning(VOLTS[:3], frequencies[:3])
     with pytest.raises(MeasurementError):
-        model.fit_tuning(VOLTS, np.where(VOLTS > 1, 0, frequencies))
+        fitting.fit_tuning(VOLTS, np.where(VOLTS > 1, 0, frequencies))
 
 
 def test_local_slope_and_lock_voltage():
     coefficients = cubic_band()
     # d ln f / dv at 0.875 V is c1, and 0.2 V above it c1 + 2 c2 x + 3 c3 x^2
-    assert model.tuning_slope(coefficients, 0.875) == pytest.approx(0.6)
-    assert model.tuning_slope(coefficients, 1.075) == pytest.approx(0.6 - 0.04 - 0.024)
-    target = float(model.tuning_frequency(coefficients, 1.0))
-    assert model.lock_voltage(coefficients, target) == pytest.approx(1.0, abs=1e-9)
+    assert fitting.tuning_slope(coefficients, 0.875) == pytest.approx(0.6)
+    assert fitting.tuning_slope(coefficients, 1.075) == pytest.approx(0.6 - 0.04 - 0.024)
+    target = float(fitting.tuning_frequency(coefficients, 1.0))
+    assert fitting.lock_voltage(coefficients, target) == pytest.approx(1.0, abs=1e-9)
     with pytest.raises(MeasurementError):
-        model.lock_voltage(coefficients, 5e9)
+        fitting.lock_voltage(coefficients, 5e9)
 
 
 def pole_edges(f1, f2, tau, step, stop=50e-9):
@@ -54,7 +54,7 @@ def pole_edges(f1, f2, tau, step, stop=50e-9):
 
 @pytest.mark.parametrize("f1, f2", [(1.0e9, 1.2e9), (1.2e9, 1.0e9)])
 def test_pole_fit_known_answer(f1, f2):
-    tau, first, last = model.fit_pole(pole_edges(f1, f2, 1.5e-9, 20e-9), 20e-9)
+    tau, first, last = fitting.fit_pole(pole_edges(f1, f2, 1.5e-9, 20e-9), 20e-9)
     assert tau == pytest.approx(1.5e-9, rel=0.05)
     assert first == pytest.approx(f1, rel=1e-4)
     assert last == pytest.approx(f2, rel=1e-3)
@@ -63,26 +63,26 @@ def test_pole_fit_known_answer(f1, f2):
 def test_pole_fit_needs_edges_after_the_step():
     edges = pole_edges(1.0e9, 1.2e9, 1e-9, 20e-9)
     with pytest.raises(MeasurementError):
-        model.fit_pole(edges[edges < 22e-9], 20e-9)
+        fitting.fit_pole(edges[edges < 22e-9], 20e-9)
 
 
 def test_divider_latency_known_answer():
     ring = np.arange(0, 100) * 1e-9 + 0.2e-9
     out3 = ring[6::3] + 0.3e-9
     fb = out3[6::7] + 0.15e-9
-    divide3, counter = model.divider_latency(ring, out3, fb, release=5e-9)
+    divide3, counter = fitting.divider_latency(ring, out3, fb, release=5e-9)
     assert divide3 == pytest.approx(0.3e-9)
     assert counter == pytest.approx(0.15e-9)
     with pytest.raises(MeasurementError):
-        model.divider_latency(ring, out3[:4], fb, release=5e-9)
+        fitting.divider_latency(ring, out3[:4], fb, release=5e-9)
 
 
 def test_pulse_width():
     time = np.linspace(0, 40e-9, 40001)
     pulse = np.where(((time > 2e-9) & (time < 2.2e-9)) | ((time > 22e-9) & (time < 22.25e-9)), 1.8, 0)
-    assert model.pulse_width(time, pulse, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
+    assert fitting.pulse_width(time, pulse, 0.9) == pytest.approx(0.25e-9, abs=2e-12)
     with pytest.raises(MeasurementError):
-        model.pulse_width(time, np.zeros_like(time), 0.9)
+        fitting.pulse_width(time, np.zeros_like(time), 0.9)
 
 
 def test_cycle_frequencies_from_phase():
@@ -175,8 +175,8 @@ def test_register_sources():
 
 
 def plan_fits(slope=0.59, unit=8e-6):
-    fits = model.Fits()
-    volts = np.array(model.PUMP_POINTS)
+    fits = fitting.Fits()
+    volts = np.array(fitting.PUMP_POINTS)
     fits.put("pump", {code: (volts, np.full(volts.size, unit * (1 + code)), np.full(volts.size, unit * (1 + code)))
                       for code in range(8)}, "test")
     fits.put("tuning_corner_2", [math.log(900e6), slope, 0, 0], "test")
@@ -187,20 +187,20 @@ def plan_fits(slope=0.59, unit=8e-6):
 
 
 def test_loop_point_matches_plan():
-    point = model.loop_point(plan_fits(), band=2, code=4, vctrl=0.9)
+    point = fitting.loop_point(plan_fits(), band=2, code=4, vctrl=0.9)
     plan = loop_figures(ip=40e-6, kvco_per_n=0.59 * FREF, r=9.1e3, c1=36e-12, c2=3.6e-12)
     assert point["ip"] == pytest.approx(40e-6)
     assert point["bandwidth_hz"] == pytest.approx(plan["bandwidth_hz"], rel=1e-6)
     assert point["bandwidth_hz"] == pytest.approx(2.507e6, rel=0.01)
     assert point["phase_margin_deg"] == pytest.approx(56.4, abs=0.3)
     # one code lower is 32 uA, a weaker loop
-    lower = model.loop_point(plan_fits(), band=2, code=3, vctrl=0.9)
+    lower = fitting.loop_point(plan_fits(), band=2, code=3, vctrl=0.9)
     assert lower["bandwidth_hz"] < point["bandwidth_hz"]
 
 
 def test_loop_point_needs_the_band_fit():
     with pytest.raises(BenchError):
-        model.loop_point(plan_fits(), band=3, code=4, vctrl=1.0)
+        fitting.loop_point(plan_fits(), band=3, code=4, vctrl=1.0)
 
 
 def synthetic_run(codes, settle=0.4e-6):
@@ -247,7 +247,7 @@ def test_summary_picks_least_and_greatest(codes):
     fits = synthetic_fits()
     result, hops, stop = synthetic_run(codes)
     lines = model.summarise(Corner(), fits, result, hops, stop)
-    expected = [model.loop_point(fits, band, code, v) for band, code, v in zip((1, 2, 2), codes, (0.7, 0.9, 1.0))]
+    expected = [fitting.loop_point(fits, band, code, v) for band, code, v in zip((1, 2, 2), codes, (0.7, 0.9, 1.0))]
     bandwidths = [point["bandwidth_hz"] / 1e6 for point in expected]
     margins = [point["phase_margin_deg"] for point in expected]
     assert len(set(np.round(bandwidths, 6))) == 3
@@ -278,12 +278,12 @@ def test_summary_fails_on_calibration_failed():
 def test_lag_of_a_step_and_a_ramp():
     time = np.linspace(0, 20e-9, 2001)
     step = [(0.0, 0.5), (5e-9, 0.5), (5.001e-9, 1.0), (20e-9, 1.0)]
-    lagged = model.lagged(time, step, 2e-9)
+    lagged = fitting.lagged(time, step, 2e-9)
     assert np.interp(5e-9 + 2e-9, time, lagged) == pytest.approx(1.0 - 0.5 * math.exp(-1), abs=2e-4)
     assert np.interp(4e-9, time, lagged) == pytest.approx(0.5)
     # a ramp of 0.1 V/ns lags by 0.1 V/ns times tau once settled
     ramp = [(0.0, 0.5), (2e-9, 0.5), (20e-9, 2.3)]
-    assert np.interp(18e-9, time, model.lagged(time, ramp, 1e-9)) == pytest.approx(2.1 - 0.1, abs=1e-6)
+    assert np.interp(18e-9, time, fitting.lagged(time, ramp, 1e-9)) == pytest.approx(2.1 - 0.1, abs=1e-6)
 
 
 def sweep_edges(coefficients, tau, points, stop, step=0.1e-12):
@@ -295,7 +295,7 @@ def sweep_edges(coefficients, tau, points, stop, step=0.1e-12):
     decay = math.exp(-step / tau)
     for index in range(1, time.size):
         lag[index] = vctrl[index - 1] + (lag[index - 1] - vctrl[index - 1]) * decay
-    phase = np.cumsum(model.tuning_frequency(coefficients, lag)) * step + 0.37
+    phase = np.cumsum(fitting.tuning_frequency(coefficients, lag)) * step + 0.37
     cycles = np.arange(1, math.floor(phase[-1]) + 1)
     return np.interp(cycles, phase, time)
 
@@ -303,16 +303,16 @@ def sweep_edges(coefficients, tau, points, stop, step=0.1e-12):
 @pytest.fixture(scope="module")
 def swept():
     coefficients = [math.log(1.0e9), 0.9, -1.1, 0.6]
-    points, _ = model.sweep_schedule()
+    points, _ = fitting.sweep_schedule()
     return coefficients, points, sweep_edges(coefficients, 1.3e-9, points, points[-1][0])
 
 
 def test_sweep_fit_recovers_tuning_and_lag(swept):
     coefficients, points, edges = swept
-    fitted, tau, error, span = model.fit_sweep(edges, points)
+    fitted, tau, error, span = fitting.fit_sweep(edges, points)
     assert tau == pytest.approx(1.3e-9, rel=0.05)
     volts = np.linspace(0.6, 1.2, 7)
-    assert model.tuning_frequency(fitted, volts) == pytest.approx(model.tuning_frequency(coefficients, volts), rel=2e-3)
+    assert fitting.tuning_frequency(fitted, volts) == pytest.approx(fitting.tuning_frequency(coefficients, volts), rel=2e-3)
     assert error < 2e-3
     assert span[0] < 0.6 and span[1] > 1.25
 
@@ -320,31 +320,31 @@ def test_sweep_fit_recovers_tuning_and_lag(swept):
 def test_sweep_fit_sees_a_doubled_lag(swept):
     coefficients, points, _ = swept
     edges = sweep_edges(coefficients, 2.6e-9, points, points[-1][0])
-    _, tau, _, _ = model.fit_sweep(edges, points)
+    _, tau, _, _ = fitting.fit_sweep(edges, points)
     assert tau == pytest.approx(2.6e-9, rel=0.05)
 
 
 def test_sweep_fit_needs_edges(swept):
     _, points, edges = swept
     with pytest.raises(MeasurementError):
-        model.fit_sweep(edges[:12], points)
+        fitting.fit_sweep(edges[:12], points)
 
 
 def test_sweep_schedules():
-    points, top = model.sweep_schedule()
+    points, top = fitting.sweep_schedule()
     times = [t for t, _ in points]
     assert times == sorted(times) and len(set(times)) == len(times)
-    assert dict(points)[top] == model.SWEEP_HIGH
-    assert points[-1][1] == model.SWEEP_LOW
-    stretched, stretched_top = model.sweep_schedule(stretch=2.0)
-    assert stretched_top - model.SWEEP_RISE == pytest.approx(2 * (top - model.SWEEP_RISE))
-    assert stretched[-2][0] - model.SWEEP_RISE == pytest.approx(2 * (points[-2][0] - model.SWEEP_RISE))
-    held, _ = model.sweep_schedule(hold=0.9)
-    assert held == [(0.0, 0.9), (model.SWEEP_HOLD, 0.9)]
+    assert dict(points)[top] == fitting.SWEEP_HIGH
+    assert points[-1][1] == fitting.SWEEP_LOW
+    stretched, stretched_top = fitting.sweep_schedule(stretch=2.0)
+    assert stretched_top - fitting.SWEEP_RISE == pytest.approx(2 * (top - fitting.SWEEP_RISE))
+    assert stretched[-2][0] - fitting.SWEEP_RISE == pytest.approx(2 * (points[-2][0] - fitting.SWEEP_RISE))
+    held, _ = fitting.sweep_schedule(hold=0.9)
+    assert held == [(0.0, 0.9), (fitting.SWEEP_HOLD, 0.9)]
 
 
 def test_tuning_sets_fall_back_to_the_nearest_fit():
-    fits = model.Fits()
+    fits = fitting.Fits()
     for band in range(4):
         fits.put(f"tuning_-40_{band}", [20.0 + band, 1, 0, 0], "test")
     fits.put("tuning_125_2", [21.0, 1, 0, 0], "test")
@@ -356,30 +356,30 @@ def test_tuning_sets_fall_back_to_the_nearest_fit():
     assert sets[("room", 2)] == [20.5, 1, 0, 0]
     assert sets[("hot", 2)] == [21.0, 1, 0, 0]
     with pytest.raises(BenchError):
-        model._tuning_sets(model.Fits())
+        model._tuning_sets(fitting.Fits())
 
 
 def test_controller_rejects_unordered_temperature_points():
     with pytest.raises(BenchError):
-        model.controller(None, model.Fits(), temperature=[(0.0, -40), (0.0, 125)])
+        model.controller(None, fitting.Fits(), temperature=[(0.0, -40), (0.0, 125)])
     with pytest.raises(BenchError):
-        model.controller(None, model.Fits(), temperature=[(0.0, -40)])
+        model.controller(None, fitting.Fits(), temperature=[(0.0, -40)])
 
 
 def test_hold_latencies_known_answer():
     ring = np.arange(0, 40) * 1e-9 + 4.8e-9
     out3 = ring[1::3] + 0.47e-9
     fb = out3[7::7] + 0.2e-9
-    assert model.ring_to_out3(ring, out3, release=3e-9) == pytest.approx(0.47e-9)
-    assert model.counter_delay(out3, fb, release=3e-9) == pytest.approx(0.2e-9)
+    assert fitting.ring_to_out3(ring, out3, release=3e-9) == pytest.approx(0.47e-9)
+    assert fitting.counter_delay(out3, fb, release=3e-9) == pytest.approx(0.2e-9)
     with pytest.raises(MeasurementError):
-        model.ring_to_out3(ring, out3[:4], release=3e-9)
+        fitting.ring_to_out3(ring, out3[:4], release=3e-9)
     with pytest.raises(MeasurementError):
-        model.counter_delay(out3, fb[:0], release=3e-9)
+        fitting.counter_delay(out3, fb[:0], release=3e-9)
 
 
 def test_fit_of_one_band_is_refused_elsewhere():
-    fits = model.Fits()
+    fits = fitting.Fits()
     fits.put("tuning_corner_2", [20.8, 0.8, 0, 0], "test")
     fits.put("tuning_bands", (2,), "test")
     sets = model._tuning_sets(fits)
@@ -394,22 +394,22 @@ def test_fit_of_one_band_is_refused_elsewhere():
 def test_step_record_ends_past_the_first_fb_edge():
     # band 2 at 700 MHz at 0.8 V and 770 MHz at 0.95 V: 5.6 cycles before the step, 15.4 after it
     coefficients = [math.log(700e6) + 0.075 * math.log(1.1) / 0.15, math.log(1.1) / 0.15, 0, 0]
-    table = model.tuning_frequency(coefficients, VOLTS)
-    expected = model.STEP_AT + (21 - 8e-9 * 700e6) / 770e6 + model.STEP_FB_MARGIN
-    assert model.step_record(table) == pytest.approx(expected, rel=1e-6)
-    assert model.step_record(table * 2) < model.step_record(table)
+    table = fitting.tuning_frequency(coefficients, VOLTS)
+    expected = fitting.STEP_AT + (21 - 8e-9 * 700e6) / 770e6 + fitting.STEP_FB_MARGIN
+    assert fitting.step_record(table) == pytest.approx(expected, rel=1e-6)
+    assert fitting.step_record(table * 2) < fitting.step_record(table)
     # a slow ring, or no band 2 table, keeps the full record
-    assert model.step_record(table / 2) == model.STEP_RECORD
-    assert model.step_record(None) == model.STEP_RECORD
+    assert fitting.step_record(table / 2) == fitting.STEP_RECORD
+    assert fitting.step_record(None) == fitting.STEP_RECORD
 
 
 def test_step_record_refuses_a_bad_table():
     coefficients = [math.log(700e6), 0.6, 0, 0]
-    table = model.tuning_frequency(coefficients, VOLTS)
+    table = fitting.tuning_frequency(coefficients, VOLTS)
     with pytest.raises(MeasurementError):
-        model.step_record(table[::-1])
+        fitting.step_record(table[::-1])
     with pytest.raises(MeasurementError):
-        model.step_record(table[:3])
+        fitting.step_record(table[:3])
 
 
 def test_controller_build_fails_on_a_broken_wrapper(tmp_path, monkeypatch):
@@ -432,8 +432,8 @@ def test_controller_build_fails_on_a_broken_wrapper(tmp_path, monkeypatch):
 
 
 def model_line_fits():
-    fits = model.Fits()
-    volts = np.array(model.PUMP_POINTS)
+    fits = fitting.Fits()
+    volts = np.array(fitting.PUMP_POINTS)
     fits.put("pump", {code: (volts, (code + 1) * 6.5e-6 * np.ones(5), (code + 1) * 6.5e-6 * np.ones(5))
                       for code in range(8)}, "test")
     for name, value in (("ring_tau", 1.5e-9), ("divide3_latency", 1e-9), ("counter_latency", 0.27e-9),

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from chril import loop, measure, pump
+from chril import calibration, measure, pump
 from chril.common import BANDS, BenchError
 from chril.measure import MeasurementError
 
@@ -24,21 +24,6 @@ def use_ring(monkeypatch, frequency):
     monkeypatch.setattr(pump, "ladder_and_lock", counts)
     monkeypatch.setattr(pump, "ring_frequency", frequency)
     monkeypatch.setattr(pump, "lock_runs", lambda context, band, estimate: {})
-
-
-def test_trim_picks_code_four_at_the_planned_gain():
-    f_low = 500e6
-    assert pump.trim_code(f_low, f_low * math.exp(0.59 * 0.5)) == 4
-
-
-def test_trim_follows_the_gain_and_the_order():
-    f_low = 500e6
-    steep = pump.trim_code(f_low, f_low * math.exp(1.18 * 0.5))
-    shallow = pump.trim_code(f_low, f_low * math.exp(0.295 * 0.5))
-    assert steep == 2
-    assert shallow == 7
-    with pytest.raises(BenchError):
-        pump.trim_code(f_low * math.exp(0.59 * 0.5), f_low)
 
 
 def test_code_bits():
@@ -178,15 +163,15 @@ def test_deck_band_rule_matches_the_controller_rule(tmp_path, counts):
     lines = pump.lock_head() + ["let best = -1", "let nearest = 0", "let guess = 0", "let f_low = 0", "let f_high = 0"]
     for band, (f_low, f_high) in counts.items():
         lines += [f"let f_b{band}_low = {f_low:.6e}", f"let f_b{band}_high = {f_high:.6e}"]
-    lines += pump.band_rule_lines(pump.LADDER) + ['echo "best = $&best"', 'echo "estimate = $&estimate"']
+    lines += pump.band_rule_lines(calibration.LADDER) + ['echo "best = $&best"', 'echo "estimate = $&estimate"']
     figures = nutmeg(lines, tmp_path)
     try:
-        band, _ = loop.band_rule(counts, TARGET)
+        band, _ = calibration.band_rule(counts, TARGET)
     except BenchError:
         assert figures["best"] == -1
         return
     assert figures["best"] == band
-    estimate = round(measure.log_interpolate(pump.LADDER, counts[band], TARGET), 4)
+    estimate = round(measure.log_interpolate(calibration.LADDER, counts[band], TARGET), 4)
     assert figures["estimate"] == pytest.approx(estimate, abs=1e-9)
 
 
@@ -535,7 +520,7 @@ def ladder_deck_answers(tmp_path, monkeypatch, figures, near=("estimate", "secon
         return figures, 1.0
     monkeypatch.setattr(pump, "write_deck", ring_deck_writer(tmp_path, {}))
     monkeypatch.setattr(pump, "run_ngspice", simulate)
-    counts, runs = pump.ladder_and_lock(Context, pump.LADDER)
+    counts, runs = pump.ladder_and_lock(Context, calibration.LADDER)
     return counts, runs, seen["text"]
 
 
@@ -600,6 +585,6 @@ def test_ladder_counts_alone_run_every_band_in_one_deck(tmp_path, monkeypatch):
         return {}, 1.0
     monkeypatch.setattr(pump, "write_deck", ring_deck_writer(tmp_path, {}))
     monkeypatch.setattr(pump, "run_ngspice", simulate)
-    counts = pump.ladder_counts(Context, pump.LADDER)
+    counts = pump.ladder_counts(Context, calibration.LADDER)
     assert len(decks) == 1 and f"let step = {pump.LADDER_STEP:.4e}" in decks[0] and "ring_near" not in decks[0]
     assert counts[1] == (pytest.approx(0.75e9, rel=1e-4), pytest.approx(1.1e9, rel=1e-4))

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chril import model, ramp
+from chril import fitting, model, ramp
 from chril.common import FREF, BenchError
 from chril.measure import MeasurementError
 
@@ -117,10 +117,10 @@ def test_temperature_points():
 
 def band_fits(frequencies):
     """Fits whose bands run log-linearly through the given (0.6 V, 1.1 V) frequencies at -40 C."""
-    fits = model.Fits()
+    fits = fitting.Fits()
     for band, (low, high) in frequencies.items():
         slope = math.log(high / low) / 0.5
-        fits.put(f"tuning_-40_{band}", [math.log(low) + slope * (model.CENTRE - 0.6), slope, 0, 0], "test")
+        fits.put(f"tuning_-40_{band}", [math.log(low) + slope * (fitting.CENTRE - 0.6), slope, 0, 0], "test")
     return fits
 
 

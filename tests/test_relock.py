@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chril import measure, relock
+from chril import calibration, measure, relock
 from chril.common import BenchError, Context
 from chril.measure import MeasurementError
 
@@ -52,16 +52,6 @@ def test_worst_keeps_sign_in_either_order():
     assert relock.worst([4e-3, 1e-3]) == 4e-3
     with pytest.raises(MeasurementError):
         relock.worst([])
-
-
-def test_trim_code_follows_the_rule():
-    # spread (c1 - c0)/(c1 + c0) = 0.15 puts 0.733 nearest code 4 (0.75)
-    assert relock.trim_code(850e6, 1150e6) == 4
-    # twice the gain halves the code's current
-    assert relock.trim_code(700e6, 1300e6) == 1
-    assert relock.trim_code(990e6, 1010e6) == 7
-    with pytest.raises(MeasurementError):
-        relock.trim_code(1150e6, 850e6)
 
 
 def test_cycle_ppm_from_the_phase():
