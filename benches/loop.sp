@@ -23,11 +23,7 @@ chril transistor loop locking at 1050 MHz
 .param hold_release=40n
 .param ref_first=58n
 .param window=200n
-.param longest=2.5u
-.param piece=20n
-.param bound=100p
-.param spread=10p
-.param cycles=10
+.param longest=2.7u
 .param step=19p
 
 Vdd vdd 0 {vdd}
@@ -71,68 +67,12 @@ Xdut vdd 0 ref fb clk_out vctrl vc_low vc_high band2 band1 band0 code2 code1 cod
 
 .csparam supply={vdd}
 .csparam window_time={window}
-.csparam ref_start={ref_first}
-.csparam limit_time={longest}
-.csparam piece_time={piece}
-.csparam error_bound={bound}
-.csparam error_spread={spread}
-.csparam settle_cycles={cycles}
 .option method=trap num_threads=1
 .save v(ref) v(fb) v(vctrl) i(vdd)
 .tran {step} {longest} 0 {step}
 
 .control
-let threshold = supply / 2
-let period = 20n
-let pieces = floor(limit_time / piece_time)
-let next = ref_start + (settle_cycles + 1) * period
-stop when time > $&next
 run
-
-* the record ends once the last cycles each hold an fb edge within the bound of their reference edge
-* and the errors have come to rest within the spread, so that the static error is measured in lock
-* every fb edge is looked for from 10 ns ahead of its reference edge, so it pairs with the nearest one
-let settled = 0
-let piece_count = 0
-while piece_count < pieces
-  let piece_count = piece_count + 1
-  let now = time[length(time) - 1]
-  let last_edge = floor((now - ref_start - 10.5n) / period)
-  let inside = 0
-  let lowest = 1
-  let highest = -1
-  let edge = last_edge - settle_cycles + 1
-  while edge <= last_edge
-    let from = ref_start + edge * period - 10n
-    let ref_at = 0
-    let fb_at = 1
-    meas tran ref_at when v(ref)=$&threshold rise=1 td=$&from
-    meas tran fb_at when v(fb)=$&threshold rise=1 td=$&from
-    let error = fb_at - ref_at
-    if abs(error) < error_bound
-      let inside = inside + 1
-    end
-    if error < lowest
-      let lowest = error
-    end
-    if error > highest
-      let highest = error
-    end
-    let edge = edge + 1
-  end
-  if inside = settle_cycles & highest - lowest < error_spread
-    let settled = 1
-    break
-  end
-  if now > limit_time - piece_time
-    break
-  end
-  let next = now + piece_time
-  delete all
-  stop when time > $&next
-  resume
-end
-echo "loop.settled_in_run = $&settled"
 
 let stop_time = time[length(time) - 1]
 let window_start = stop_time - window_time

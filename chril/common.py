@@ -2,7 +2,7 @@
 
 Under signoff the corner's models and the leaf netlist come from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR.
-Run by hand, the tt header is written by chril.kit, the leaves are read
+Run outside signoff, the tt header is written by chril.kit, the leaves are read
 from ip/ and the run folder is build/bench/NAME/CORNER.
 """
 import math

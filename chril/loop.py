@@ -24,15 +24,14 @@ WARM_POINTS = (-0.10, -0.06)
 WARM_STOP = 70e-9
 WARM_SETTLE = 5e-9
 WARM_DRIFT = 5e-4
-RECORD_LIMIT = 2.5e-6
-RECORD_PIECE = 20e-9
+# a fixed count of cycles, because the tail creeps in steps and pauses, so that a rest rule on ten
+# cycles can stop in a pause several ps from rest
+RECORD_CYCLES = 130
 ERROR_BOUND = 100e-12
 REST_SPREAD = 10e-12
-# the deck ends its record inside the bench's own rest rule, because in one ss_cold record its meas
-# found the last ten errors within 10 ps where the bench's reading of the same points spread 10.1 to 10.5 ps
-DECK_SPREAD = 9e-12
+REST_DRIFT = 0.1e-12
 REST_CYCLES = 10
-# the loop deck counts a cycle once its record runs this far past the cycle's reference edge
+# a cycle counts once the record runs this far past its reference edge
 CYCLE_COMPLETE = 10.5e-9
 
 
@@ -143,7 +142,7 @@ def settling(reference, feedback, bound=100e-12, cycles=10):
 
 
 def complete_cycles(reference, end, margin=CYCLE_COMPLETE):
-    """Reference edges that the record runs margin past, the cycles that the loop deck judged its rest on."""
+    """Reference edges that the record runs margin past, the cycles that the bench reads."""
     reference = np.asarray(reference, dtype=float)
     complete = reference[reference <= end - margin]
     if complete.size == 0:
@@ -166,6 +165,15 @@ def tail_drift(errors, cycles=REST_CYCLES):
     if errors.size < cycles or not np.all(np.isfinite(errors[-cycles:])):
         raise measure.MeasurementError(f"{errors.size} phase errors, {cycles} finite ones needed")
     return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
+
+
+def resting_drift(errors, limit=REST_DRIFT, cycles=REST_CYCLES):
+    """Slope of the last cycles' errors, which must stay under limit a cycle for the record to be at rest."""
+    drift = tail_drift(errors, cycles)
+    if abs(drift) >= limit:
+        raise measure.MeasurementError(f"the last {cycles} errors still move {drift * 1e12:.2f} ps a cycle"
+                                       f" after {len(errors)} cycles, not at rest")
+    return drift
 
 
 def model_state(result, lock_times):
@@ -203,14 +211,14 @@ def run(context):
     code2, code1, code0 = (CODE >> 2) & 1, (CODE >> 1) & 1, CODE & 1
     m_sel1, m_sel0 = RATIOS[21]
     reference_first = HOLD_RELEASE + first_fb - PHASE_LEAD
+    # half a cycle over the count leaves exactly RECORD_CYCLES complete cycles
+    record_end = reference_first + (RECORD_CYCLES + 0.5) / FREF
     deck = write_deck(context, "loop.sp", "loop.sp", {
         "band2": band2, "band1": band1, "band0": band0,
         "code2": code2, "code1": code1, "code0": code0,
         "m_sel1": m_sel1, "m_sel0": m_sel0,
         "vctrl_preset": f"{vctrl:.4f}", "hold_release": f"{HOLD_RELEASE:.3e}",
-        "ref_first": f"{reference_first:.4e}", "longest": f"{RECORD_LIMIT:.4e}",
-        "piece": f"{RECORD_PIECE:.3e}", "bound": f"{ERROR_BOUND:.3e}", "spread": f"{DECK_SPREAD:.3e}",
-        "cycles": REST_CYCLES, "step": f"{step:.3e}"})
+        "ref_first": f"{reference_first:.4e}", "longest": f"{record_end:.4e}", "step": f"{step:.3e}"})
 
     # the model's fits and its own run from the same preset go on beside the transistor loop
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -221,7 +229,7 @@ def run(context):
                                    release=HOLD_RELEASE, stop=MODEL_STOP, label="loop_model")
         preset_settled, _, preset_errors = settling(first_model["ref"], first_model["fb"])
         figures, seconds = transistors.result()
-    for name in ("loop.power_mw", "loop.settled_in_run", "loop.record_us"):
+    for name in ("loop.power_mw", "loop.record_us"):
         if name not in figures:
             raise BenchError(f"loop deck printed no {name}")
 
@@ -235,6 +243,7 @@ def run(context):
     if not at_rest(errors):
         raise BenchError(f"the record ends with the last {REST_CYCLES} errors spread over"
                          f" {np.ptp(errors[-REST_CYCLES:]) * 1e12:.1f} ps, not at rest")
+    drift = resting_drift(errors)
 
     # the model again from the transistor loop's own state: its first error, its vctrl at that edge
     # and its lock vctrl, which sits off the ring deck's
@@ -277,7 +286,7 @@ def run(context):
         "model_preset_settling_us": preset_settled * 1e6,
         "model_preset_initial_phase_error_ps": preset_errors[0] * 1e12,
         "settling_difference_pct": settling_difference_pct(model_settled, settled),
-        "tail_drift_ps_per_cycle": tail_drift(errors) * 1e12,
+        "tail_drift_ps_per_cycle": drift * 1e12,
         "power_mw": figures["loop.power_mw"],
         "band": band,
         "vctrl_preset_v": vctrl,

@@ -31,7 +31,7 @@ def park_temperature(context):
         if temperature != PARK_TEMPERATURE:
             raise BenchError(f"standby is judged at {PARK_TEMPERATURE:g} C, signoff gave {temperature:g} C")
         return temperature
-    # run by hand the header carries the corner's own temperature
+    # outside signoff the header carries the corner's own temperature
     text = context.header.read_text()
     text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {PARK_TEMPERATURE:g}", text)
     if count != 1:

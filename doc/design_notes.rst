@@ -428,3 +428,6 @@ A parameter named limit
 
 Trim bins too coarse for the ring's top
    With the tied band units the logic bench's trim_gain_ss case read 1.43 times the nominal loop gain at N = 12. The trim table had seven bins of 125 mV, and the ss estimate of 0.954 V fell just inside the bin whose entry suits estimates near 1.05 V, where the ring's local slope has dropped to about 0.56 of its secant. The scale changes by 12 to 25% for every 31 mV of estimate above 0.85 V, so the table now has 28 bins of 31.25 mV, generated from the tt table by ``python3 -m chril.calibration`` and compared with the controller's parameter by a test. A flat table (ss 1.52, tt 0.63), the earlier typical-shape table (ss 1.52) and a table fitted to all three corners (worst 0.70, which lowered the ss bandwidth toward 1.5 MHz) were tried before. The remaining error is mostly the code's step, since (1 + code) moves by 50% between codes 1 and 2.
+
+Static error read at rest
+   Even inside the 10 ps rest rule the tail still rose 0.83 to 0.87 ps a cycle at tt and ss, and it creeps in steps and pauses, not as one decay. Two records run for 197 cycles (4.0 µs) from the bench's own preset rested at +4.28 ps at tt and +0.69 ps at ss, where the bench had read 12.17 and 20.66 ps. A fit of rest + a·exp(−n/τ) to the bench's tails was refused by a 0.1 ps rms residual limit at both corners (1.49 and 0.43 ps), and with a 0.5 ps limit it put ss at −15.8 ps. A rule of ten cycles moving less than 0.1 ps a cycle stopped in a pause at tt, 3.8 ps from rest, and the deck's ``meas`` kept edge times only to about 1 ps. The record is now a fixed 130 cycles (2.66 µs) with no stop rule in the deck, and the bench fails unless its last ten errors move less than 0.1 ps a cycle. At 130 cycles the same records read 4.16 ps at tt and 0.49 ps at ss, with 0.010 and 0.049 ps a cycle of drift left. These runs were made outside CI and not kept.

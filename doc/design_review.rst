@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it by hand. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, and a separate review of the changed gain-trim rule added V1 to V8. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, and a separate review of the changed gain-trim rule added V1 to V8. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ The plan was reviewed before design work against the specification and its limit
      - An open band unit's bottom plate floated behind its off switch and kept the charge that standby or a band change left on it. Stage 1 parks at vdd, so after every standby exit its open units started charged and the ring crept up by 0.6 to 1% over microseconds, which neither the tuning tables nor the model benches carry, and a plate started uncharged rested about 1.3% faster than one pumped up from below ground (tt, band 3 at 0.9 V), so the ring had no single speed at a given band and vctrl.
      - serious
      - Every unit's plate is tied to its stage by a minimum nfet while the unit is open, as in the divide-by-3. The band switches are folded about their drain and the fixed MIM is 1 µm square, which keeps the tt tuning within 0.9% of the readings the divider was centred on, and the divide-by-3's fixed part went from 7.3 to 7.5 µm square for the ties' tilt over corners. The loop decks' ``.ic`` on the plates is gone.
-     - ring bench rows at tt, ss and ff; divider and divide3 benches at tt, ss and ff on the extracted divider, and divide3 at the crossings; ring records after enable in band 3 at 0.9 V, flat within 0.01 MHz from 20 to 600 ns at tt and from 20 ns to 2.9 µs at 125 °C (run by hand, Ring notes).
+     - ring bench rows at tt, ss and ff; divider and divide3 benches at tt, ss and ff on the extracted divider, and divide3 at the crossings; ring records after enable in band 3 at 0.9 V, flat within 0.01 MHz from 20 to 600 ns at tt and from 20 ns to 2.9 µs at 125 °C (run outside CI, Ring notes).
    * - T1
      - The logic bench's trim_gain_ss case gave 1.43 times the nominal Ip·Kvco/N at N = 12 against the bench's ±30%, so logic_bench failed and the planted fault logic_trim_reversed could not be judged. The trim table's 125 mV bins put the ss estimate of 0.954 V into a bin whose entry suits estimates near 1.05 V, and the entries held an earlier ring's shape.
      - serious
@@ -181,8 +181,8 @@ The plan was reviewed before design work against the specification and its limit
    * - T2
      - The loop bench read static_phase_error and the last-ten error from a tail that still moved by 0.5 to 1.0 ps a cycle. At ss a run held to 0.1 ps a cycle rested at 24.3 ps where the bench read 2.8 ps.
      - moderate
-     - STATIC_PHASE_FIX
-     - STATIC_PHASE_COVER
+     - The transistor record is a fixed 130 reference cycles (2.66 µs) with no stop rule in the deck, and the bench fails unless its last ten errors move less than 0.1 ps a cycle. A fit of the tail's decay was tried and refused by its own residual limit, because the tail creeps in steps and pauses (design notes, Static error read at rest).
+     - loop bench at tt, ss and ff (tail_drift_ps_per_cycle under 0.1), ``tests/test_loop.py`` (a tail creeping 0.2 ps a cycle either way fails, the record holds its 130 cycles).
    * - T3
      - ``doc/lock_transient.png`` came from the schematic divide-by-3 before it was drawn.
      - minor

@@ -149,18 +149,39 @@ def test_tail_drift_short_or_nan_fails():
         loop.tail_drift(np.concatenate([np.zeros(9), [np.nan]]))
 
 
-def test_complete_cycles_drop_an_edge_the_deck_had_not_judged():
+def test_resting_drift_in_both_directions():
+    # a tail that creeps 0.2 ps a cycle up or down is not at rest, one that moves 0.05 ps a cycle is
+    creeping = 4e-12 + 0.2e-12 * np.arange(20)
+    with pytest.raises(MeasurementError):
+        loop.resting_drift(creeping)
+    with pytest.raises(MeasurementError):
+        loop.resting_drift(creeping[::-1])
+    resting = np.concatenate([creeping[:10], 6e-12 + 0.05e-12 * np.arange(10)])
+    assert loop.resting_drift(resting) == pytest.approx(0.05e-12, rel=1e-9)
+    assert loop.resting_drift(-resting) == pytest.approx(-0.05e-12, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        loop.resting_drift(np.zeros(5))
+
+
+def test_record_holds_the_counted_cycles():
+    # the deck's record ends half a cycle after the last counted reference edge
+    reference = 60e-9 + 20e-9 * np.arange(loop.RECORD_CYCLES + 1)
+    end = reference[0] + (loop.RECORD_CYCLES + 0.5) * 20e-9
+    assert loop.complete_cycles(reference[reference <= end], end).size == loop.RECORD_CYCLES
+
+
+def test_complete_cycles_drop_an_unfinished_edge():
     reference = 100e-9 + 20e-9 * np.arange(6)
-    # the record ends 5 ns after the last reference edge, so the deck had not counted that cycle
+    # the record ends 5 ns after the last reference edge, so that cycle is not counted
     kept = loop.complete_cycles(reference, reference[-1] + 5e-9)
     assert kept.size == 5 and kept[-1] == pytest.approx(reference[-2])
-    # and 10.5 ns after it, so it had
+    # and 10.5 ns after it, so it is
     assert loop.complete_cycles(reference, reference[-1] + 10.5e-9).size == 6
 
 
 def test_complete_cycles_window_decides_rest_on_a_creeping_tail():
     # a tail creeping 1 ps a cycle whose last edge moves 2.5 ps: the last ten complete cycles span
-    # 9 ps, and with the edge the deck had not judged they span 10.5 ps
+    # 9 ps, and with the unfinished edge they span 10.5 ps
     reference = 100e-9 + 20e-9 * np.arange(12)
     errors = -20e-12 + 1e-12 * np.arange(12)
     errors[-1] = errors[-2] + 2.5e-12

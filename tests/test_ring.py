@@ -122,7 +122,7 @@ def test_corner_temperature(context, monkeypatch):
         with pytest.raises(BenchError):
             ring.corner_temperature(context)
 
-    # by hand, the corner's own temperature from chril.kit
+    # outside signoff, the corner's own temperature from chril.kit
     monkeypatch.delenv("SIGNOFF_HEADER")
     context.corner = "ss"
     assert ring.corner_temperature(context) == 125

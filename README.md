@@ -52,7 +52,7 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit 2d
 
 Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which ends itself once its last ten errors lie within 100 ps and within 9 ps of each other, and the bench then requires the same ten cycles to lie within 10 ps by its own reading. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. Settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors of each record still rise by 0.87, 0.83 and 0.46 ps a cycle at tt, ss and ff (tail_drift_ps_per_cycle), so the static error and the last-ten-cycle error are read from a tail that has not fully come to rest. On the ring before its band units were tied, a transistor run at ss started near lock and held to 0.1 ps a cycle rested at 24.3 ps (a two-run variant of the bench, run once outside CI and not kept), where that bench read 2.8 ps; both lie inside the 50 ps limit.
+The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. LOOP_RESULTS
 
 ### Other figures
 
@@ -62,8 +62,8 @@ The loop bench picks the band by the controller's rule from the pump's ladder co
 | Settling from the preset phase step to 100 ps, transistors and matched model | 0.50, 0.48 µs (1.97 ns step) | 0.90, 0.98 µs (2.39 ns) | 0.28, 0.32 µs (1.78 ns) | extracted, model | loop bench in the CI run |
 | Forced points of the ladder | 0.601, 1.102 V | 0.600, 1.098 V | 0.599, 1.098 V | schematic | `make filter CORNER=…` |
 | Forcing source resistance, low and high point | 2183, 936 Ω | 2650, 1238 Ω | 1811, 628 Ω | schematic | `make filter CORNER=…` |
-| Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench by hand |
-| vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench by hand |
+| Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench, run outside CI |
+| vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench, run outside CI |
 | Detector reset pulses at the lock code and vctrl, up and dn | 204, 218 ps | 263, 289 ps | 165, 173 ps | schematic | pump bench in the CI run |
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
 | C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −20.8 mV | −0.25, −18.7 mV | −0.58, −23.6 mV | schematic | relock bench in the CI run |
@@ -76,7 +76,7 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt) on commit e25399d's netlists, run by hand outside CI. `make plots` remakes all three from those runs.
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt) on commit e25399d's netlists, run outside CI. `make plots` remakes all three from those runs.
 
 ### Crossings
 
@@ -154,7 +154,7 @@ Each figure is the wall time of one run on one ngspice thread, from the fresh-cl
 | 2 | pump | 2:0 code of the selected ratio, written only in manual |
 | 3 | status | 0 ready, 1 locked, 2 lost_lock (write 1 to clear), 3 calibration_failed, 4 drift, 5 vc_low, 6 vc_high |
 
-The controller waits 500 reference cycles (10 µs) after reset before its first count. Calibration forces each band to 0.6 and 1.1 V with the pump off and the detector in reset, counts fb over 256 reference cycles after a 2 µs settling wait, and ends about 73.5 µs after reset. Each ratio takes the band whose lock-voltage estimate lies nearest 0.875 V between 0.45 and 1.30 V, and the code whose (1 + code)·(c₁ − c₀)/(c₁ + c₀) lies nearest 0.733 scaled by a seven-entry table (125 mV bins from 0.45 V) taken from the typical ring's secant over its local slope. A standby exit with no drift pending raises buffer_enable 92 reference cycles after the pump is enabled, 1.90 µs after the exit, which the relock bench shows is after the loop has relocked at every corner (0.86 to 1.68 µs).
+The controller waits 500 reference cycles (10 µs) after reset before its first count. Calibration forces each band to 0.6 and 1.1 V with the pump off and the detector in reset, counts fb over 256 reference cycles after a 2 µs settling wait, and ends about 73.5 µs after reset. Each ratio takes the band whose lock-voltage estimate lies nearest 0.875 V between 0.45 and 1.30 V, and the code whose (1 + code)·(c₁ − c₀)/(c₁ + c₀) lies nearest 755/1024 scaled by a 28-entry table (31.25 mV bins of the estimate from 0.45 V). The table holds the typical ring's secant over its local slope at the lock point, so that (1 + code) times the local slope of ln f aims at 2.95 /V, and `python3 -m chril.calibration` generates it from `model/tables/ring_tt.csv`. A standby exit with no drift pending raises buffer_enable 92 reference cycles after the pump is enabled, 1.90 µs after the exit, which the relock bench shows is after the loop has relocked at every corner (0.86 to 1.68 µs).
 
 ## Set-up
 
@@ -165,7 +165,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench by hand on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner; the controller's trim table must then be generated again from the tt table, which a test checks), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
