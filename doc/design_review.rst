@@ -187,7 +187,7 @@ The plan was reviewed before design work against the specification and its limit
      - ``doc/lock_transient.png`` came from the schematic divide-by-3 before it was drawn.
      - minor
      - The plot is made by ``doc/plots.py`` from the loop bench's records at tt and ss, which run the extracted divider.
-     - ``make plots`` after a CI run; the README names the run.
+     - ``RUN=build/signoff/chril make plots`` after a CI run. The committed plot comes from the CI run of 34bc27f, which the README names.
    * - T4
      - The pump, loop and model modules imported each other in a circle, the model module both fitted the blocks and ran the model, and the band rule and the trim had three and two copies (the tempends bench and the relock bench kept their own).
      - minor
@@ -196,7 +196,7 @@ The plan was reviewed before design work against the specification and its limit
    * - T5
      - signoff starts a configuration's runs in the order of its rows, so the transistor loop, the longest run, started 26 to 28 minutes into the spec stage and CI took 70 minutes.
      - serious
-     - The locked limits list the loop's rows first. CI took 15.5 to 16.9 minutes on three fresh clones on a quiet 8-core machine.
+     - The locked limits list the loop's rows first. CI took 15.5 to 16.9 minutes on three fresh clones on a quiet 8-core machine, and 24.9 minutes on a fresh clone of 34bc27f once the loop's record was fixed at 130 cycles (T2), with the loop at ff the last run to end. The wait in ``.ci/run`` still starts the drawn divider's configuration only once the long one starts its last bench, so that both never compete for the eight cores.
      - ``.ci/run`` on a fresh clone, its stage times in the README.
    * - V1
      - With (1 + code) at 2 or 3 the code's step alone spans 0.80 to 1.20 times nominal, so a shape error above about 8% breaks the ±30% budget. A ring halfway between the tt and ss tables (a blend of the tables, not a simulation) reached 1.31 times nominal at N = 15.

@@ -5,6 +5,8 @@ lock_transient.png: the loop records of `signoff sim signoff/chril.toml loop --c
 for tt and ss (extracted divide-by-3), which must have been run first.
 cold_start.png: the model's controller run of `signoff sim signoff/chril.toml model --corner C
 --out build/model_C` (CORNER, default tt), which must have been run first.
+With RUN set to a sign-off run folder (build/signoff/chril after `signoff run signoff/chril.toml`),
+both read that run's spec/loop/C and spec/model/C instead.
 """
 import os
 import sys
@@ -20,6 +22,12 @@ sys.path.insert(0, str(ROOT))
 from chril import measure, model  # noqa: E402
 
 CORNER_STYLE = {"tt": "-", "ss": "--", "ff": ":"}
+
+
+def run_folder(bench, corner):
+    if os.environ.get("RUN"):
+        return Path(os.environ["RUN"]).resolve() / "spec" / bench / corner
+    return ROOT / "build" / f"{bench}_{corner}" / "spec" / bench / corner
 
 
 def read_table(path):
@@ -56,7 +64,7 @@ def ring_tuning():
 def lock_transient(corners=("tt", "ss")):
     figure, axes = plt.subplots(2, len(corners), figsize=(8, 4.5), dpi=100, sharex=True, squeeze=False)
     for column, corner in enumerate(corners):
-        folder = ROOT / "build" / f"loop_{corner}" / "spec" / "loop" / corner
+        folder = run_folder("loop", corner)
         wave = measure.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
         threshold = float(wave["v(ref)"].max()) / 2
         reference = measure.rising_edges(wave["time"], wave["v(ref)"], threshold)
@@ -85,7 +93,7 @@ def staircase(changes, names, stop):
 
 
 def cold_start(corner):
-    folder = ROOT / "build" / f"model_{corner}" / "spec" / "model" / corner
+    folder = run_folder("model", corner)
     changes = model.read_vcd(folder / "controller.vcd")
     wave = measure.read_wrdata(folder / "controller.txt", ["vctrl"])
     stop = float(wave["time"][-1])

@@ -17,7 +17,7 @@ A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a
 
 The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit 2daea21, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit 34bc27f, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -30,29 +30,29 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit 2d
 | divider_lock_drawn | ≥ 5% | 11.25 | 11.25 | 7.5 | extracted | divide3 |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.693 | 0.627 | 0.527 | extracted | tempends |
 | temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.911 | 1.065 | 0.815 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −102.6 | −89.9 | −92.5 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.1 (−113.0 to −95.1) | | | extracted | pump |
+| reference_spur | ≤ −32 dBc | −101.6 | −87.3 | −93.6 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.6 (−111.9 to −95.6) | | | extracted | pump |
 | power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.38 | 4.77 | 5.97 | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 17.6 | 25.1 | 9.7 | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 4.2 | 0.7 | 15.9 | extracted | loop |
 | model_agreement, settling difference | ≤ 20% | 4.0 | 8.9 | 14.3 | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.88 | 2.22 | 2.06 | model | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.83 | 2.73 | 3.02 | model | model |
-| phase_margin, least of four ratios | ≥ 50° | 55.4 | 55.3 | 53.2 | model | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.12 | 1.44 | 1.06 | model, droop from extracted | relock |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.88 | 2.22 | 1.95 | model | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.83 | 2.43 | 3.02 | model | model |
+| phase_margin, least of four ratios | ≥ 50° | 55.4 | 56.1 | 52.5 | model | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.12 | 1.08 | 1.00 | model, droop from extracted | relock |
 | frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.26 | 2.88 | model | model |
-| static_phase_error (stretch) | ≤ 50 ps | 12.2 | 20.7 | 8.5 | extracted | loop |
-| logic_bench, failed checks | 0 | 1 (missed) | | | model | logic |
+| static_phase_error (stretch), at rest | ≤ 50 ps | 4.2 | 0.5 | 15.9 | extracted | loop |
+| logic_bench, failed checks | 0 | 0 | | | model | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 146 | 388 | 91 | model, extracted divider | ramp |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 222 | 388 | 91 | model, extracted divider | ramp |
 | jitter at ss | ≤ 15 ps | | not built | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
 
 Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. LOOP_RESULTS
+The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. In the CI run, settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors moved 0.005, 0.041 and −0.002 ps a cycle at tt, ss and ff, and the static error read at rest is 4.2, 0.5 and 15.9 ps. Records run for 197 cycles from the same preset outside CI rested within 0.2 ps of the 130-cycle figure at tt and ss (design notes, Static error read at rest).
 
 ### Other figures
 
@@ -64,7 +64,7 @@ The loop bench picks the band by the controller's rule from the pump's ladder co
 | Forcing source resistance, low and high point | 2183, 936 Ω | 2650, 1238 Ω | 1811, 628 Ω | schematic | `make filter CORNER=…` |
 | Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench, run outside CI |
 | vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench, run outside CI |
-| Detector reset pulses at the lock code and vctrl, up and dn | 204, 218 ps | 263, 289 ps | 165, 173 ps | schematic | pump bench in the CI run |
+| Detector reset pulses at the lock code and vctrl, up and dn | 203, 218 ps | 262, 289 ps | 166, 173 ps | schematic | pump bench in the CI run |
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
 | C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −20.8 mV | −0.25, −18.7 mV | −0.58, −23.6 mV | schematic | relock bench in the CI run |
 | clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench, earlier CI run |
@@ -76,7 +76,7 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt) on commit e25399d's netlists, run outside CI. `make plots` remakes all three from those runs.
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit 34bc27f. `RUN=build/signoff/chril make plots` remakes all three from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt).
 
 ### Crossings
 
@@ -103,23 +103,23 @@ Two cases stay open and are listed in `signoff/pending`. model_agreement at tt w
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 2daea21 on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 15.5 minutes: make all and make test took 0.35, the spec stage of `signoff/chril.toml` 14.1 and its fault 0.6. signoff now starts the loop bench's three runs first, since the specification's rows list them first, and the loop at ss (11.2 minutes) ended 11.6 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (13.8 minutes in) and ended 15.5 minutes in. The runs of `signoff/chril.toml` add up to 109.5 run-minutes. A second fresh-clone run on commit 8a3458a, which changes only the design notes, the README and `signoff/pending` after 2daea21, gave every figure the same and took 18.5 minutes (132.6 run-minutes, the loop at ss 16.5 minutes). The run before (commit 9980770) took 45.3 minutes for 272.5 run-minutes with the loop runs starting 13.7 to 15.3 minutes in, on the same machine while it was loaded, and wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 34bc27f on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 24.9 minutes: make all and make test took 0.4, the spec stage of `signoff/chril.toml` 23.8 and its fault 0.7. signoff starts the loop bench's three runs first, since the specification's rows list them first, and the loop at ff (23.8 minutes, of which 22.7 for the transistor record of 130 reference cycles) ended 24.2 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (16.5 minutes in) and ended 18.2 minutes in. The runs of `signoff/chril.toml` add up to 148.0 run-minutes. Before the loop's record was fixed at 130 cycles, the run of commit 2daea21 took 15.5 minutes (109.5 run-minutes), with the loop's transistor record ending itself after 1.3 to 2.0 µs. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then transistors to rest, model beside) | 9.1 | 11.2 | 9.3 | |
-| relock (droop, fit and model exit, at 125 °C) | 2.8 | 2.7 | 2.8 | |
-| model | 2.2 | 2.1 | 2.5 | |
-| ramp | 3.2 | 2.9 | 4.4 | |
-| pump | 1.1 | 1.2 | 1.4 | 1.0 to 1.3 each, 10 samples |
-| divider | 3.3 | 2.9 | 4.4 | 3.8 to 4.0 each, 5 samples |
-| ring | 1.2 | 0.7 | 0.8 | |
-| tempends | 1.2 | 1.1 | 1.3 | |
-| window | 0.1 | 0.1 | 0.2 | |
-| bias | 0.4 | 0.4 | 0.4 | |
-| logic | 0.7 | | | |
+| loop (ring records, then 130 reference cycles on transistors, model beside) | 21.3 | 21.8 | 23.8 | |
+| relock (droop, fit and model exit, at 125 °C) | 2.5 | 2.6 | 2.6 | |
+| model | 2.2 | 2.3 | 2.5 | |
+| ramp | 3.3 | 3.3 | 4.3 | |
+| pump | 1.0 | 1.1 | 1.4 | 1.0 to 1.3 each, 10 samples |
+| divider | 3.4 | 3.1 | 4.4 | 4.1 to 4.6 each, 5 samples |
+| ring | 1.3 | 0.8 | 0.8 | |
+| tempends | 1.2 | 1.1 | 1.4 | |
+| window | 0.2 | 0.1 | 0.1 | |
+| bias | 0.3 | 0.3 | 0.2 | |
+| logic | 0.6 | | | |
 | reset | 0.1 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 1.5 | 1.5 | 1.7 | |
+| divide3 (`signoff/chril_divide3.toml`) | 1.4 | 1.4 | 1.6 | |
 
 ## Drawn divide-by-3
 
