@@ -196,7 +196,7 @@ The plan was reviewed before design work against the specification and its limit
    * - T5
      - signoff starts a configuration's runs in the order of its rows, so the transistor loop, the longest run, started 26 to 28 minutes into the spec stage and CI took 70 minutes.
      - serious
-     - The locked limits list the loop's rows first. CI took 15.5 to 16.9 minutes on three fresh clones on a quiet 8-core machine, and 24.9 minutes on a fresh clone of 34bc27f once the loop's record was fixed at 130 cycles (T2), with the loop at ff the last run to end. The wait in ``.ci/run`` still starts the drawn divider's configuration only once the long one starts its last bench, so that both never compete for the eight cores.
+     - The locked limits list the loop's rows first. CI took 15.5 to 16.9 minutes on three fresh clones on a quiet 8-core machine, and 24.9 minutes on a fresh clone of 34bc27f once the loop's record was fixed at 130 cycles (T2), with the loop at ff the last run to end. The wait in ``.ci/run`` still starts the drawn divider's configuration only once the long one starts its last bench, so that its runs do not hold back the long configuration's benches.
      - ``.ci/run`` on a fresh clone, its stage times in the README.
    * - V1
      - With (1 + code) at 2 or 3 the code's step alone spans 0.80 to 1.20 times nominal, so a shape error above about 8% breaks the ±30% budget. A ring halfway between the tt and ss tables (a blend of the tables, not a simulation) reached 1.31 times nominal at N = 15.
