@@ -3,7 +3,7 @@ CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
 BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp logic reset
 CORNER ?= tt
 
-.PHONY: all kit rtl layout crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl layout crossings tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl layout
 
@@ -29,6 +29,11 @@ filter: kit
 	mkdir -p build/benches/filter
 	sed -e 's#\.\./build/kit/tt#$(CURDIR)/build/kit/$(CORNER)#' -e 's#\.\./ip/#$(CURDIR)/ip/#' benches/filter.sp > build/benches/filter/filter_$(CORNER).sp
 	cd build/benches/filter && ngspice -b filter_$(CORNER).sp
+
+power-blocks: kit
+	mkdir -p build/benches/power
+	sed -e 's#\.\./build/kit/tt#$(CURDIR)/build/kit/tt#' -e 's#\.\./ip/#$(CURDIR)/ip/#' benches/power_blocks.sp > build/benches/power/power_blocks.sp
+	cd build/benches/power && ngspice -b power_blocks.sp | tee power_blocks.log | grep '^power\.'
 
 loop: kit
 	$(PYTHON) -m chril.bench loop
