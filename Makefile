@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
 BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp logic reset
 CORNER ?= tt
+COMPARE_CORNERS ?= ss ff tt
 
-.PHONY: all kit rtl layout crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl layout layout-cells divider-compare crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl layout
 
@@ -18,6 +19,15 @@ rtl:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/chril_divide3.py build/gds/chril_divide3.gds
+
+layout-cells:
+	mkdir -p build/gds
+	$(PYTHON) layout/chril_divide3_cells.py build/gds/chril_divide3_cells.gds
+
+divider-compare: kit layout layout-cells
+	signoff extract signoff/chril_divide3.toml chril_divide3
+	signoff extract compare/chril_divide3_cells.toml chril_divide3_cells
+	$(PYTHON) -m chril.compare3 --schematic-cells $(COMPARE_CORNERS)
 
 crossings: kit layout
 	$(PYTHON) crossings/run.py

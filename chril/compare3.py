@@ -26,6 +26,8 @@ RELEASE = lockedge.RELEASE
 PULL_IN = 5
 COUNT = 10
 STEPS_PER_CYCLE = 50
+PERIOD_TOLERANCE = 0.10
+MEAN_TOLERANCE = 0.005
 RESOLUTION = 20e6
 # absolute for the flops, which divide from DC, and from the ring's own frequency for the relaxation
 # divider, which divides only in a band around its free-running rate
@@ -53,9 +55,24 @@ class Context:
                 raise BenchError(f"missing input {path}")
 
 
+def read_probe(path):
+    return measure.read_wrdata(path, VECTORS.split())
+
+
 def divides_by_three(table, stop, threshold, count=COUNT):
-    """True when each of the last count output periods spans exactly three input periods."""
-    return lockedge.locked(table, RELEASE, stop, threshold, window=count)
+    """True when each of the last count output periods holds three input edges and lasts about three
+    input periods, and together they last three times count input periods.
+
+    A period may stray by PERIOD_TOLERANCE, because the counter's input load moves with its state
+    and shifts the flops' output edges by up to 20 ps (3.4% of the input period at ff and 1750 MHz).
+    """
+    if not lockedge.locked(table, RELEASE, stop, threshold, window=count, tolerance=3 * PERIOD_TOLERANCE):
+        return False
+    time = table["time"]
+    inject = measure.rising_edges(time, table["v(inject)"], threshold)
+    out3 = measure.rising_edges(time, table["v(out3)"], threshold)
+    span = out3[-1] - out3[-(count + 1)]
+    return abs(span / (3 * count * measure.period(inject[inject > RELEASE])) - 1) <= MEAN_TOLERANCE
 
 
 def supply_power(table, count, vdd, current="i(vdivider)"):
@@ -64,9 +81,11 @@ def supply_power(table, count, vdd, current="i(vdivider)"):
     out3 = measure.rising_edges(time, table["v(out3)"], vdd / 2)
     if out3.size < count + 1:
         raise measure.MeasurementError(f"{out3.size} output edges, {count + 1} needed for power")
-    window = (time >= out3[-(count + 1)]) & (time <= out3[-1])
-    charge = np.trapezoid(table[current][window], time[window])
-    return -charge / (out3[-1] - out3[-(count + 1)]) * vdd
+    start, end = out3[-(count + 1)], out3[-1]
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    charge = np.trapezoid(np.interp(times, time, table[current]), times)
+    return -charge / (end - start) * vdd
 
 
 def bracket(results):
@@ -116,7 +135,7 @@ def run_probes(context, template, name, probes, parameters=None):
     tables = []
     for number in range(len(probes)):
         path = deck.parent / f"probe_{number}.txt"
-        table = measure.read_wrdata(path, VECTORS.split())
+        table = read_probe(path)
         path.rename(deck.parent / f"{name}_probe_{number}.txt")
         tables.append(table)
     return tables, seconds
@@ -157,10 +176,10 @@ class Divider:
         return good, bad, extra_tables
 
 
-def power_figures(table, entry, vdd, label):
-    if not divides_by_three(table, entry["stop"], vdd / 2):
-        raise BenchError(f"{label}: no divide-by-3 at {entry['frequency'] / 1e6:.0f} MHz, so no power")
-    return {"power_mw": supply_power(table, COUNT, vdd) * 1e3,
+def power_figures(table, entry, vdd):
+    """Power at the target input, marked when the output there is not a divide-by-3."""
+    return {"divides_at_target": divides_by_three(table, entry["stop"], vdd / 2),
+            "power_mw": supply_power(table, COUNT, vdd) * 1e3,
             "drive_power_mw": supply_power(table, COUNT, vdd, "i(vdrive)") * 1e3}
 
 
@@ -183,7 +202,7 @@ def cells_corner(corner, schematic=False):
     good, bad, (power_table,) = divider.search(CELL_FREQUENCIES, extra=[power_probe])
     row = {"corner": corner, "divider": "cells", "source": source, "edge_mhz": good / 1e6,
            "first_fail_mhz": bad / 1e6 if bad else None, "ring_mhz": None, "band": None, "vctrl_v": None}
-    row.update(power_figures(power_table, power_probe, context.vdd, f"cells at {corner}"))
+    row.update(power_figures(power_table, power_probe, context.vdd))
     row.update(ngspice_minutes=divider.seconds / 60, wall_minutes=(time.monotonic() - started) / 60)
     return row
 
@@ -214,13 +233,13 @@ def relaxation_corner(corner):
     row = {"corner": corner, "divider": "relaxation", "source": "extracted", "edge_mhz": good / 1e6,
            "first_fail_mhz": bad / 1e6 if bad else None, "ring_mhz": point.ring / 1e6, "band": band,
            "vctrl_v": round(vctrl, 4), "ring_at_bias_mhz": ring_at_bias / 1e6}
-    row.update(power_figures(power_table, power_probe, context.vdd, f"relaxation at {corner}"))
+    row.update(power_figures(power_table, power_probe, context.vdd))
     row.update(ngspice_minutes=divider.seconds / 60, wall_minutes=(time.monotonic() - started) / 60)
     return row
 
 
 FIELDS = ["corner", "divider", "source", "edge_mhz", "first_fail_mhz", "ring_mhz", "band", "vctrl_v",
-          "ring_at_bias_mhz", "power_mw", "drive_power_mw", "ngspice_minutes", "wall_minutes"]
+          "ring_at_bias_mhz", "divides_at_target", "power_mw", "drive_power_mw", "ngspice_minutes", "wall_minutes"]
 
 
 def main(argv):
@@ -258,9 +277,10 @@ def main(argv):
         fails = f"{row['first_fail_mhz']:.0f}" if row["first_fail_mhz"] else "none"
         band = "" if row["band"] is None else str(row["band"])
         vctrl = "" if row["vctrl_v"] is None else f"{row['vctrl_v']:.3f}"
+        # power where the output is not a divide-by-3 is printed in brackets
+        power = f"{row['power_mw']:.3f}" if row["divides_at_target"] else f"({row['power_mw']:.3f})"
         print(f"{row['corner']:6} {row['divider']:10} {row['source']:9} {row['edge_mhz']:9.0f} {fails:>9}"
-              f" {row['power_mw']:9.3f} {row['drive_power_mw']:9.3f} {band:>4} {vctrl:>6}"
-              f" {row['wall_minutes']:7.1f}")
+              f" {power:>9} {row['drive_power_mw']:9.3f} {band:>4} {vctrl:>6} {row['wall_minutes']:7.1f}")
     return 1 if failed else 0
 
 
