@@ -147,6 +147,12 @@ MIM top plates under met4
 Schematic divider without its wiring
    The divider is centred on its extracted netlist, and the schematic no longer carries estimated wire loads. On the schematic alone band 0 at 0.4 V did not lock even 5% from the ring at tt, so the divider bench read 0% (``signoff sim signoff/chril.toml divider --corner tt --schematic``), where the extraction read 10%. Every bench that holds the divider runs the extraction under signoff, and `make bench-divider` on the schematic leaves is no measure of its margin.
 
+Standard-cell divider slower than 1050 MHz at ss
+   Two sky130_fd_sc_hd__dfxtp_1 and a sky130_fd_sc_hd__nor2_1, drawn and extracted, divided by 3 only up to 1016 MHz at ss and divided by 4 at 1050 MHz (`make divider-compare` on commit 3eb1571). The path from q1 through the nor into the first flop must settle within one input period, and the extracted wiring and the cells' own parasitics slow it from 1484 MHz (kit cell netlists alone) to 1016 MHz. The relaxation divider is kept, and divides up to 1363 MHz at ss at the top of the ring's range.
+
+Standard-cell divider refused by the lock rule
+   Judged by the lock-edge search's rule, which bounds each output period to three input periods within 0.03 input periods, the extracted standard-cell divider at ff failed at 1515 to 1750 MHz and passed at 2000 MHz (first run of the comparison on commit 67651c2, stopped once this was seen). Its output periods moved by up to 20 ps in a pattern of seven output periods, because the counter's clock input at N = 21 changes its load with its state. The comparison now asks for three input edges in each of ten output periods, each period within 10% and the ten within 0.5% of 30 input periods.
+
 Phase detector and charge pump
 ------------------------------
 

@@ -134,6 +134,30 @@ Each figure is the wall time of one run on one ngspice thread, from the fresh-cl
 
 `doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the kick and step plates of every pair, and LVS catches it.
 
+### Standard-cell divide-by-3 for comparison
+
+The standard-cell alternative is two sky130_fd_sc_hd__dfxtp_1 and one sky130_fd_sc_hd__nor2_1 (`compare/chril_divide3_cells.spice`), where d1 = NOR(q1, out3) and d2 = q1, so the flops step through 00, 10 and 01 and the unused state 11 falls into that cycle. `layout/chril_divide3_cells.py` places the three cells from the kit's cell GDS in one row between two tap cells, and joins them with met1 tracks above the vdd rail and met2 drops to the pins. The drawing measures 97.4 µm², passes DRC and LVS (`signoff run compare/chril_divide3_cells.toml --only drc,lvs`), and its extraction holds 29.3 fF of wiring, 11.4 fF of it on the four nets between the cells. It is drawn for this comparison only and is not part of the IP.
+
+`make divider-compare` (not run by CI) draws both dividers, extracts both with `signoff extract`, and runs `python3 -m chril.compare3 --schematic-cells ss ff tt`, two ngspice runs side by side. Both dividers are driven from a pulse source with 50 ps edges through a kit-transistor inverter and a copy of the ring's output driver on their own supply, with 15 fF of wire, and both drive the counter's clock input at N = 21 with 10 fF of wire (`benches/compare3_cells.sp`, `benches/compare3_relaxation.sp`). An input frequency counts as divided by 3 when each of the last ten output periods holds three input edges and lasts three input periods within 10%, and the ten together last 30 input periods within 0.5%. The record runs 6 ns, then five output periods for pull-in, then the ten that are judged. The per-period bound is wider than the lock-edge search's, because the counter's input load changes with its state and moves the flops' output edges by up to 20 ps.
+
+The flops are run at 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4 and 5 GHz. The relaxation divider is biased by the ring's schematic at band 3 and vctrl 1.35 V, as the divider bench sets it for its upper lock edge, and run at 0, 5, 10, 15, 20, 30 and 45% above the ring's frequency there. The highest input below the first failure is then bisected to 20 MHz or finer. Power is the divider's own supply over the ten judged output periods at a 1050 MHz input. The relaxation divider runs there at the band that the controller's rule picks from the ring's ladder frequencies, and at the vctrl where the ring, with its loop loads, runs within 0.2% of 1050 MHz. The drive power is that of the source's inverters, which charge the divider's input.
+
+The table gives one run of `make divider-compare` on commit 3eb1571 (run folder `build/compare3/`, 10.2 minutes of wall time). Every figure is from the extracted netlists, except the rows marked schematic, which run the kit cells' own netlists with no wiring.
+
+| Corner | Divider | Source | Highest input divided by 3 (first failure) | Power at 1050 MHz | Input drive power | Bias at 1050 MHz | Run minutes |
+|---|---|---|---|---|---|---|---|
+| ss | standard cells | extracted | 1016 MHz (1031) | 0.159 mW, divides by 4 | 0.137 mW | | 1.2 |
+| ss | standard cells | schematic | 1484 MHz (1500) | 0.102 mW | 0.124 mW | | 1.3 |
+| ss | relaxation | extracted | 1363 MHz (1377), ring 1160 MHz | 1.116 mW | 0.132 mW | band 3, 0.978 V | 2.8 |
+| ff | standard cells | extracted | 2094 MHz (2109) | 0.227 mW | 0.160 mW | | 1.5 |
+| ff | standard cells | schematic | 2375 MHz (2391) | 0.129 mW | 0.143 mW | | 1.6 |
+| ff | relaxation | extracted | 2466 MHz (2479), ring 2180 MHz | 1.561 mW | 0.155 mW | band 1, 0.751 V | 3.4 |
+| tt | standard cells | extracted | 1469 MHz (1484) | 0.204 mW | 0.149 mW | | 1.2 |
+| tt | standard cells | schematic | 1938 MHz (1953) | 0.115 mW | 0.133 mW | | 1.4 |
+| tt | relaxation | extracted | 1777 MHz (1797), ring 1580 MHz | 1.344 mW | 0.143 mW | band 2, 0.883 V | 3.0 |
+
+Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below the 1050 MHz top of the range, and at 1050 MHz it divides by 4 there. Its loop from q1 through the nor to the first flop's input must settle within one input period, and the extracted wiring and the cells' own parasitics take about a third of its speed at ss (1484 MHz without them). The relaxation divider, at the top of the ring's range, divides up to 17.5, 12.5 and 13.1% above the ring at ss, tt and ff, and at ss it reaches 1363 MHz. The standard cells draw 14 to 15% of the relaxation divider's power at 1050 MHz and take 1/40 of its area, and the two load their driver about equally. The comparison covers the upper edge only, since the flops divide down to DC while the relaxation divider's lower lock edge is judged by the divider and divide3 benches.
+
 ## Controller
 
 `rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. The OpenROAD flow is not run yet. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
@@ -165,7 +189,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner; the controller's trim table must then be generated again from the tt table, which a test checks), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner; the controller's trim table must then be generated again from the tt table, which a test checks), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -182,7 +206,8 @@ The configuration `signoff/chril.toml` is of kind models, which judges the figur
 | `benches/` | plain ngspice testbenches and the decks that the command benches run |
 | `chril/` | corner headers, measurement code, and one module a command bench (`python3 -m chril.bench NAME`) |
 | `model/` | the behavioural loop (Verilog-A ring, XSPICE dividers and detector, d_cosim wrapper), the ring tuning tables and the linear loop equations |
-| `layout/` | the klayout.db script that draws the divide-by-3 |
+| `layout/` | the klayout.db scripts that draw the divide-by-3 and the standard-cell divider it is compared with |
+| `compare/` | the standard-cell divide-by-3's schematic and the configuration that extracts it |
 | `crossings/` | the crossing configurations and their runner, outside CI |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | design review, design notes, plots and the scripts that make them |
