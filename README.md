@@ -121,6 +121,19 @@ Each figure is the wall time of one run on one ngspice thread, from the fresh-cl
 | reset | 0.1 | | | |
 | divide3 (`signoff/chril_divide3.toml`) | 1.5 | 1.5 | 1.7 | |
 
+### Planted faults
+
+Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the project with `patch -p1` and must fail its row there. logic_bench catches the logic fault `logic_trim_reversed` (5 failed checks in the run below) and LVS the layout fault `layout_stacked_plates_shorted` (see Drawn divide-by-3). The two circuit faults are these.
+
+| Fault | Slip | Row | Patched, tt / ss / ff | Unpatched, tt / ss / ff |
+|---|---|---|---|---|
+| `pump_code_port_reversed` | the pump's `.subckt` line lists the code port lsb first, so bit 0 switches the four-unit source and sink and bit 2 the one-unit pair | bandwidth_high (model) | 4.30 / 3.76 / 6.76 MHz, missed at ff | 2.83 / 2.43 / 3.02 MHz |
+| `window_low_tap_one_unit_down` | the low comparator's reference gate is on ladder_6, one ladder unit below tap_low | window_low (schematic) | 0.391 / 0.391 / 0.390 V, missed at every corner | 0.457 / 0.456 / 0.456 V |
+
+The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 1, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.46 MHz at N = 21 on code 6), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners and met every model row (4.44 MHz greatest, at tt), because it leaves codes 1 and 6 alone and ff uses code 1 only.
+
+The patched pump figures come from `signoff run signoff/chril.toml --only faults -j 2` (run folder `build/faults_run`, stopped once the pump fault had run), and the patched window figures from `signoff run signoff/chril.toml --only =spec --items=window_low -j 1` on a patched copy, which is the command that the fault check ran in the pump fault's copy. The unpatched figures come from the same commands with `--items=bandwidth_high` and `--items=window_low` on the clean tree. Every run was on the netlists of commit 34bc27f, the model with its blocks fitted to schematics and the extracted divide-by-3. The pump fault's three model runs took 2.3, 2.5 and 2.6 minutes (tt, ss, ff) and the window fault's three runs 25 s together.
+
 ## Drawn divide-by-3
 
 `layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The twelve MIM capacitors of Cd (its fixed part, three band units, and their kick and step shares) stand in one line beyond the upper channel, their top plates joined on met4 to cd and each bottom plate taken to its own track on met3. One substrate ground (vss) is used, and the n-wells are tied to vdd.
