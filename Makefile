@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
-BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp logic reset
+BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp noise logic reset
 CORNER ?= tt
 
 .PHONY: all kit rtl layout crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))

@@ -431,3 +431,12 @@ Trim bins too coarse for the ring's top
 
 Static error read at rest
    Even inside the 10 ps rest rule the tail still rose 0.83 to 0.87 ps a cycle at tt and ss, and it creeps in steps and pauses, not as one decay. Two records run for 197 cycles (4.0 µs) from the bench's own preset rested at +4.28 ps at tt and +0.69 ps at ss, where the bench had read 12.17 and 20.66 ps. A fit of rest + a·exp(−n/τ) to the bench's tails was refused by a 0.1 ps rms residual limit at both corners (1.49 and 0.43 ps), and with a 0.5 ps limit it put ss at −15.8 ps. A rule of ten cycles moving less than 0.1 ps a cycle stopped in a pause at tt, 3.8 ps from rest, and the deck's ``meas`` kept edge times only to about 1 ps. The record is now a fixed 130 cycles (2.66 µs) with no stop rule in the deck, and the bench fails unless its last ten errors move less than 0.1 ps a cycle. At 130 cycles the same records read 4.16 ps at tt and 0.49 ps at ss, with 0.010 and 0.049 ps a cycle of drift left. These runs were made outside CI and not kept.
+
+Noise plot names
+   A ``noise`` command after an ``op`` or ``ac`` in the same process names its spectral plot noise2 and its integrated plot noise3, so ``setplot noise1`` stopped the first bias deck with "no such plot". The noise decks now use ``setplot previous`` after each ``noise`` and write the spectral plot as an ascii raw file, which the bench reads and checks (a missing, truncated or non-finite file fails, as do generators that do not add up to the total within 1%).
+
+Noise operating points
+   A held stage node leaves the ring's operating point to gmin stepping, and the first ``noise`` run stopped with "Too many iterations without convergence" although a plain ``op`` had converged. The noise decks set ``noopiter``, as the pump current deck does. No deck uses KLU, and no nfet_g5v0d10v5 is on any noise path.
+
+Starving mirror flicker
+   The noise bench's estimate at ss is 11.5 ps against 15 ps, and the starving reference's flicker sets most of it: XMrefn alone gives 8.5 ps and XMrefc 4.1 ps (per-device integration of the bias deck of a schematic-divider run outside signoff), both at w=4 l=0.5. Flicker falls with gate area, so a reference and stage starving devices of four times the area at the same W/L would cut this share by about half, but that moves the ring's tuning and every ring, divider and loop row, so it was not applied. The bias deck weights bias_n and bias_p for half of the tuning each, which is an assumption of equal pull-up and pull-down delay.

@@ -46,7 +46,7 @@ The plan was reviewed before design work against the specification and its limit
      - The ring's offset current reached the ring unfiltered, so bias noise alone gave 16 to 18 ps of jitter at ss against 15 ps.
      - serious
      - The offset current is filtered below 250 kHz. The filter sits on the offset branch only (see S1).
-     - Noise bench with and without the filter, not built yet (listed in signoff/pending).
+     - Noise bench, jitter_bias_ps with the filter and jitter_bias_unfiltered_ps with it shorted (1.27 and 4.39 ps at ss, estimate).
    * - R8
      - A ±15% lock range with ±10% tracking left a 3.5% margin against the 5% row, and small mirror copies had σ ≈ 4.3%.
      - serious

@@ -5,6 +5,8 @@ lock_transient.png: the loop records of `signoff sim signoff/chril.toml loop --c
 for tt and ss (extracted divide-by-3), which must have been run first.
 cold_start.png: the model's controller run of `signoff sim signoff/chril.toml model --corner C
 --out build/model_C` (CORNER, default tt), which must have been run first.
+phase_noise.png: phase_noise.csv of `signoff sim signoff/chril.toml noise --corner ss --out build/noise_ss`,
+the noise budget's estimate by source, which must have been run first.
 """
 import os
 import sys
@@ -48,7 +50,7 @@ def ring_tuning():
     axis.set_ylabel("ring frequency (MHz)")
     axis.set_title("Ring tuning at tt, ss and ff, schematic (make tables)", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "ring_tuning.png")
 
@@ -107,7 +109,37 @@ def cold_start(corner):
     figure.savefig(ROOT / "doc" / "cold_start.png")
 
 
+NOISE_LABELS = {"ring": "ring stages", "vtoi": "V-to-I", "mirror": "starving mirror", "ctat": "ctat offset",
+                "bias": "bias and ptat offset", "pump": "detector and pump", "resistor": "filter resistor",
+                "dividers": "dividers"}
+
+
+def phase_noise(corner="ss"):
+    path = ROOT / "build" / f"noise_{corner}" / "spec" / "noise" / corner / "phase_noise.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines()]
+    if len(rows) < 3 or rows[0][0] != "frequency":
+        raise SystemExit(f"{path}: not a phase noise table")
+    names = rows[0][1:]
+    data = np.array([[float(field) for field in row] for row in rows[1:]])
+    frequency = data[:, 0]
+    figure, axis = plt.subplots(figsize=(5.5, 4.0), dpi=100)
+    for column, name in enumerate(names, start=1):
+        axis.semilogx(frequency, 10 * np.log10(np.maximum(data[:, column], 1e-30)), lw=1,
+                      label=NOISE_LABELS.get(name, name))
+    axis.semilogx(frequency, 10 * np.log10(data[:, 1:].sum(axis=1)), "k", lw=1.6, label="sum")
+    axis.axvspan(10e3, 25e6, color="0.92", zorder=0)
+    axis.set_ylim(-160, -70)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise at 1050 MHz, {corner}, estimate (noise bench)", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "phase_noise.png")
+
+
 if __name__ == "__main__":
     ring_tuning()
     lock_transient()
     cold_start(os.environ.get("CORNER", "tt"))
+    phase_noise()

@@ -1,0 +1,53 @@
+chril ring impulse sensitivity, charge kicks on stage_1 against a kick-free record
+.include ../build/kit/tt.spice
+.include ../ip/chril_bias.spice
+.include ../ip/chril_ring.spice
+.include ../ip/chril_divide3.spice
+.include ../ip/chril_counter.spice
+.include ../ip/chril_buffer.spice
+
+.param band2=1
+.param band1=1
+.param band0=1
+.param vctrl_set=1.0
+.param stop=400n
+.param step=5p
+
+Vdd vdd 0 {vdd}
+Vctrl vctrl 0 {vctrl_set}
+Vband2 band2 0 {vdd*band2}
+Vband1 band1 0 {vdd*band1}
+Vband0 band0 0 {vdd*band0}
+Vm_sel1 m_sel1 0 {vdd}
+Vm_sel0 m_sel0 0 {vdd}
+Vring_enable ring_enable 0 pwl(0 0 1n 0 1.1n {vdd})
+Vhold hold 0 0
+Vbuffer_enable buffer_enable 0 {vdd}
+
+* the ring with its loop loads, as in chril_analog
+Xbias vdd 0 ib_pump ib_window ib_ring vref chril_bias
+XMpump_load ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwindow_load ib_window ib_window vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xring vdd 0 vctrl band2 band1 band0 ring_enable ib_ring ring_out bias_p bias_n chril_ring
+Xdivide3 vdd 0 ring_out bias_p bias_n band2 band1 band0 hold out3 chril_divide3
+Xcounter vdd 0 out3 m_sel1 m_sel0 hold fb chril_counter
+Xbuffer vdd 0 ring_out buffer_enable clk_out chril_buffer
+Cwire_ring_out ring_out 0 15f
+Cwire_out3 out3 0 10f
+Cload clk_out 0 0.5p
+
+* kicks into stage_1, written by chril.noise; the kick-free record keeps the same breakpoints at zero charge
+Ikick 0 xring.stage_1 pwl(0 0)
+
+.option method=trap num_threads=1
+.save v(ring_out) v(xring.stage_1) v(out3) v(fb) v(bias_n) v(bias_p) v(xring.stage_2) v(xring.stage_3)
+.tran {step} {stop} 0 {step}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata isf.txt v(ring_out) v(xring.stage_1) v(xring.stage_2) v(xring.stage_3) v(out3) v(fb) v(bias_n) v(bias_p)
+.endc
+.end

@@ -1,0 +1,550 @@
+"""Jitter estimate at 1050 MHz from .noise at the locked bias points and the ring's impulse sensitivity."""
+import math
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from chril import fitting, measure, pump
+from chril.calibration import trim_code
+from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
+from chril.kit import CORNERS
+from model.linear import loop_figures, open_loop
+
+RATIO = 21
+BAND = (10e3, 25e6)
+BOLTZMANN = 1.380649e-23
+STEPS_PER_CYCLE = 200
+STAGES = 3
+
+# kicks on stage_1, one a window, each at a later phase
+KICKS = 24
+KICK_SPACING = 9
+KICK_SETTLE = 3
+KICK_CHARGE = 1e-15
+KICK_STEPS = 2
+FIRST_KICK = 30e-9
+
+# bias points of the cycle for the stage noise
+PHASES = 16
+
+# device groups of the starving bias, by name inside the ring and the bias block
+VTOI = {"xmvi", "xrvi", "xmvid", "xmvic", "xmvien"}
+MIRROR = {"xmrefn", "xmrefc", "xmrefp"}
+CTAT = {"xmctatfeed", "xmctathigh", "xmctatlow", "xmctat", "xrctat"}
+GRID_POINTS = 400
+
+
+class NoiseError(BenchError):
+    pass
+
+
+# raw files
+
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file of one real plot, by name."""
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such noise output")
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise NoiseError(f"{path.name}: no variable or point count in the header") from None
+    if header.get("Flags") != "real" or index == len(lines):
+        raise NoiseError(f"{path.name}: not a real ascii raw file")
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise NoiseError(f"{path.name}: garbled variable line {line!r}")
+        names.append(fields[1])
+    start = index + 1 + count
+    if start >= len(lines) or lines[start] != "Values:":
+        raise NoiseError(f"{path.name}: no values section")
+    values = [line.split() for line in lines[start + 1:] if line.strip()]
+    if len(values) != count * points:
+        raise NoiseError(f"{path.name}: {len(values)} value lines, {count * points} expected (truncated)")
+    data = np.empty((points, count))
+    try:
+        for point in range(points):
+            block = values[point * count:(point + 1) * count]
+            if len(block[0]) != 2 or int(block[0][0]) != point:
+                raise ValueError
+            data[point, 0] = float(block[0][1])
+            data[point, 1:] = [float(row[0]) for row in block[1:]]
+    except (ValueError, IndexError):
+        raise NoiseError(f"{path.name}: garbled value near point {point}") from None
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path.name}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+MOS_GENERATORS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+OTHER_GENERATORS = ("_1overf", "_thermal", "_ib", "_ic", "_rb", "_rc", "_re")
+
+
+def generator(name):
+    """Device instance and flicker flag of a per-generator noise vector, or None for a total.
+
+    MOS generators read onoise.m.PATH.MODEL.KIND, resistors and bipolars onoise_r.PATH.PART_KIND.
+    """
+    for prefix in ("onoise.", "onoise_"):
+        if name.startswith(prefix):
+            parts = name[len(prefix):].split(".")
+            break
+    else:
+        return None
+    if len(parts) >= 5 and parts[-1] in MOS_GENERATORS:
+        return ".".join(parts[1:-2]), parts[-1] == "1overf"
+    if len(parts) >= 4 and parts[-1].endswith(OTHER_GENERATORS):
+        return ".".join(parts[1:-1]), parts[-1].endswith("_1overf")
+    return None
+
+
+def noise_spectra(raw):
+    """Frequency, total density and each device's density and flicker part, all squared, from a noise raw file.
+
+    A total that is zero, or that differs from the sum of the generators by more than 1%, fails.
+    """
+    if "frequency" not in raw or "onoise_spectrum" not in raw:
+        raise NoiseError("noise output has no frequency or onoise_spectrum")
+    frequency = raw["frequency"]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("noise frequencies do not rise")
+    total = raw["onoise_spectrum"] ** 2
+    if not np.all(total > 0):
+        raise NoiseError("output noise is zero somewhere, which a held or shorted output gives")
+    whole = {}
+    flicker = {}
+    for name, values in raw.items():
+        found = generator(name)
+        if found is None:
+            continue
+        device, slow = found
+        whole[device] = whole.get(device, 0.0) + values ** 2
+        flicker.setdefault(device, np.zeros_like(frequency))
+        if slow:
+            flicker[device] = flicker[device] + values ** 2
+    if not whole:
+        raise NoiseError("noise output has no device contributions")
+    summed = sum(whole.values())
+    if np.any(np.abs(summed / total - 1) > 0.01):
+        raise NoiseError("device contributions do not add up to the output noise")
+    return frequency, total, whole, flicker
+
+
+# impulse sensitivity
+
+def kick_times(start, period, kicks=KICKS, spacing=KICK_SPACING):
+    """One kick every spacing cycles, each 1/kicks of a cycle later in its window than the one before."""
+    return np.array([start + (k * spacing + k / kicks) * period for k in range(kicks)])
+
+
+def kick_source(times, charge, width):
+    """PWL points of triangular kicks that each carry charge."""
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for start in times:
+        points += [(start, 0.0), (start + width / 2, peak), (start + width, 0.0)]
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+
+
+def edge_shifts(reference, kicked, times, period, settle=KICK_SETTLE):
+    """Mean edge delay of the kicked record against the reference in the window after each kick,
+    from settle cycles after it to the next kick, over whole divide-by-3 cycles, and before the first."""
+    reference = np.asarray(reference, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    if reference.size < 4 or kicked.size < 4:
+        raise NoiseError("too few edges in the kick records")
+    # edges pair by nearest, and a shift near half a cycle is a lost or extra edge
+    paired = kicked[np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)]
+    earlier = kicked[np.clip(np.searchsorted(kicked, reference) - 1, 0, kicked.size - 1)]
+    nearest = np.where(np.abs(paired - reference) < np.abs(earlier - reference), paired, earlier)
+    shift = nearest - reference
+    if np.any(np.abs(shift) > 0.25 * period):
+        raise NoiseError(f"an edge moved {np.max(np.abs(shift)) * 1e12:.0f} ps, more than a quarter cycle")
+    bounds = [times[0] - (times[1] - times[0]) + settle * period, *(times + settle * period)]
+    ends = [times[0], *times[1:], reference[-1] + period / 2]
+    shifts = []
+    for low, high in zip(bounds, ends):
+        window = shift[(reference > low) & (reference < high)]
+        whole = window.size // 3 * 3
+        if whole < 3:
+            raise NoiseError(f"{window.size} edges in a kick window, 3 needed")
+        shifts.append(float(window[:whole].mean()))
+    return np.array(shifts)
+
+
+def isf(shifts, charge, period):
+    """Phase shift per unit charge in rad/C of each kick, from the cumulative edge delays.
+
+    Charge into the node that moves the edges earlier advances the phase, so h is positive there.
+    """
+    steps = np.diff(np.asarray(shifts, dtype=float))
+    return -2 * math.pi * steps / period / charge
+
+
+def kick_phases(times, width, rises, period):
+    """Phase in cycles of each kick's centre after the reference record's last stage_1 rise."""
+    rises = np.asarray(rises, dtype=float)
+    phases = []
+    for start in times:
+        centre = start + width / 2
+        before = rises[rises <= centre]
+        if before.size == 0:
+            raise NoiseError("a kick comes before the first stage_1 rise")
+        phases.append(((centre - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def periodic_interpolate(phases, values, at):
+    order = np.argsort(phases)
+    return np.interp(np.asarray(at) % 1.0, np.asarray(phases)[order], np.asarray(values)[order], period=1.0)
+
+
+# noise of the cyclostationary stage
+
+def stage_spectrum(h_at_points, whole, flicker):
+    """Phase-equivalent current density in A^2/Hz weighted by h: white parts by their mean of h^2 S,
+    each device's flicker by its mean of h sqrt(S) squared, since only the ISF's dc part upconverts it."""
+    h = np.asarray(h_at_points, dtype=float)
+    white = 0.0
+    slow = 0.0
+    for name in whole:
+        part_white = np.array([np.maximum(whole[name][j] - flicker[name][j], 0) for j in range(h.size)])
+        part_flicker = np.array([flicker[name][j] for j in range(h.size)])
+        white = white + np.mean(h[:, None] ** 2 * part_white, axis=0)
+        slow = slow + np.mean(h[:, None] * np.sqrt(part_flicker), axis=0) ** 2
+    return white, slow
+
+
+def phase_noise_from_rate(rate, frequency):
+    """L(f) of a free-running phase driven by a white rate density S (rad^2/s^2/Hz, one-sided)."""
+    return rate / (2 * (2 * math.pi * np.asarray(frequency)) ** 2)
+
+
+# loop shaping
+
+def loop_gain(frequency, ip, kvco, r, c1, c2, ratio=RATIO):
+    return open_loop(frequency, ip, kvco / ratio, r, c1, c2)
+
+
+def resistor_transfer(frequency, r, c1, c2):
+    """vctrl per volt of noise in series with R, with the pump open."""
+    s = 2j * math.pi * np.asarray(frequency)
+    return (1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))
+
+
+def integrated_jitter(frequency, phase_noise, f0, band=BAND):
+    """sigma_t = sqrt(2 * integral of L(f) df) / (2 pi f0) over band, L in 1/Hz on a log grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase_noise = np.asarray(phase_noise, dtype=float)
+    if frequency[0] > band[0] * 1.0001 or frequency[-1] < band[1] * 0.9999:
+        raise NoiseError(f"the spectrum spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not the band")
+    if not np.all(np.isfinite(phase_noise)) or np.any(phase_noise < 0):
+        raise NoiseError("phase noise is negative or not finite")
+    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), GRID_POINTS * 4)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(phase_noise, 1e-300))))
+    integral = np.trapezoid(values, grid)
+    return math.sqrt(2 * integral) / (2 * math.pi * f0)
+
+
+def on_grid(frequency, density, grid):
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+# benches
+
+def locked_point(context):
+    """Band, lock vctrl, Kvco and trim code at 1050 MHz by the controller's own rules."""
+    gain = pump.ring_gain(context)
+    code = trim_code(gain["f_low"], gain["f_high"], RATIO * FREF)
+    return gain["band"], gain["vlock"], gain["kvco"], code
+
+
+def kick_records(context, band, vctrl):
+    """Ring records with and without kicks, run side by side, and the kick times and width."""
+    f0 = RATIO * FREF
+    step = 1 / f0 / STEPS_PER_CYCLE
+    width = KICK_STEPS * step
+    times = kick_times(FIRST_KICK, 1 / f0)
+    stop = times[-1] + KICK_SPACING / f0
+    band2, band1, band0 = BANDS[band]
+    decks = []
+    for label, charge in (("isf_kicked", KICK_CHARGE), ("isf_reference", 0.0)):
+        deck = write_deck(context, "noise_isf.sp", f"{label}.sp", {
+            "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}",
+            "stop": f"{stop:.4e}", "step": f"{step:.4e}"})
+        text = deck.read_text()
+        if text.count("Ikick 0 xring.stage_1 pwl(0 0)") != 1 or text.count("wrdata isf.txt") != 1:
+            raise NoiseError("noise_isf.sp has no single kick source or record line")
+        text = text.replace("Ikick 0 xring.stage_1 pwl(0 0)",
+                            f"Ikick 0 xring.stage_1 pwl({kick_source(times, charge, width)})")
+        deck.write_text(text.replace("wrdata isf.txt", f"wrdata {label}.txt"))
+        (context.folder / f"{label}.txt").unlink(missing_ok=True)
+        decks.append(deck)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        seconds = max(result[1] for result in pool.map(run_ngspice, decks))
+    names = ["v(ring_out)", "v(xring.stage_1)", "v(xring.stage_2)", "v(xring.stage_3)",
+             "v(out3)", "v(fb)", "v(bias_n)", "v(bias_p)"]
+    kicked = measure.read_wrdata(context.folder / "isf_kicked.txt", names)
+    reference = measure.read_wrdata(context.folder / "isf_reference.txt", names)
+    return kicked, reference, times, width, seconds
+
+
+def ring_isf(context, kicked, reference, times, width):
+    """h (rad/C) and phase of each kick, the ring's period, q_max and the stage_1 rises of the reference."""
+    threshold = context.vdd / 2
+    reference_edges = measure.rising_edges(reference["time"], reference["v(ring_out)"], threshold)
+    kicked_edges = measure.rising_edges(kicked["time"], kicked["v(ring_out)"], threshold)
+    late = reference_edges[reference_edges > FIRST_KICK / 2]
+    period = measure.period(late)
+    shifts = edge_shifts(reference_edges[reference_edges > FIRST_KICK / 2],
+                         kicked_edges[kicked_edges > FIRST_KICK / 4], times, period)
+    h = isf(shifts, KICK_CHARGE, period)
+    rises = measure.rising_edges(reference["time"], reference["v(xring.stage_1)"], threshold)
+    phases = kick_phases(times, width, rises, period)
+
+    # q_max from the node's step at the end of each kick; losses during the kick only lower the step
+    ends = times + width
+    steps = (np.interp(ends, kicked["time"], kicked["v(xring.stage_1)"])
+             - np.interp(ends, reference["time"], reference["v(xring.stage_1)"]))
+    if np.max(steps) <= 0:
+        raise NoiseError("no kick raised stage_1")
+    capacitance = KICK_CHARGE / np.max(steps)
+    return h, phases, period, capacitance * context.vdd, rises, shifts[0]
+
+
+def stage_points(reference, rises, period, phases=PHASES):
+    """Stage voltages at phases of one kick-free cycle and the mean starving gate voltages over it."""
+    rises = np.asarray(rises, dtype=float)
+    start = rises[rises < FIRST_KICK][-1]
+    at = start + (np.arange(phases) + 0.5) / phases * period
+    voltages = [np.interp(at, reference["time"], reference[f"v(xring.stage_{n})"]) for n in (1, 2, 3)]
+    inside = (reference["time"] >= start) & (reference["time"] <= start + period)
+    return (np.arange(phases) + 0.5) / phases, np.column_stack(voltages), (
+        float(np.mean(reference["v(bias_n)"][inside])), float(np.mean(reference["v(bias_p)"][inside])))
+
+
+def stage_noise(context, band, vctrl, voltages, gates):
+    """Each stage_1 device's density and flicker part at each point of the cycle, in A^2/Hz."""
+    band2, band1, band0 = BANDS[band]
+    deck = write_deck(context, "noise_ring.sp", "noise_ring.sp", {
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}",
+        "bias_n_set": f"{gates[0]:.5f}", "bias_p_set": f"{gates[1]:.5f}"})
+    lines = []
+    for index, (v1, v2, v3) in enumerate(voltages):
+        (context.folder / f"noise_ring{index}.raw").unlink(missing_ok=True)
+        lines += [f"alter vhold1 dc = {v1:.5f}", f"alter vhold2 dc = {v2:.5f}", f"alter vhold3 dc = {v3:.5f}",
+                  "noise v(sense) vhold1 dec 10 1k 100meg 1", "setplot previous",
+                  f"write noise_ring{index}.raw all", "destroy all"]
+    text = deck.read_text()
+    if text.count("* phases\n") != 1:
+        raise NoiseError("noise_ring.sp has no phases marker")
+    deck.write_text(text.replace("* phases\n", "\n".join(lines) + "\n"))
+    _, seconds = run_ngspice(deck)
+    frequency = None
+    whole = {}
+    flicker = {}
+    for index in range(len(voltages)):
+        raw = read_raw(context.folder / f"noise_ring{index}.raw")
+        this, _, devices, slow = noise_spectra(raw)
+        if frequency is None:
+            frequency = this
+        elif this.shape != frequency.shape or np.any(np.abs(this / frequency - 1) > 1e-9):
+            raise NoiseError("the phase points' noise runs have different frequencies")
+        for name in devices:
+            whole.setdefault(name, []).append(devices[name])
+            flicker.setdefault(name, []).append(slow[name])
+    return frequency, {n: np.array(v) for n, v in whole.items()}, {n: np.array(v) for n, v in flicker.items()}, seconds
+
+
+def group_of(device):
+    """Source group of a device on the starving path, by its instance path."""
+    if device.startswith("xbias."):
+        return "bias"
+    if device.startswith("xring."):
+        name = device[len("xring."):]
+        if name in VTOI:
+            return "vtoi"
+        if name in MIRROR:
+            return "mirror"
+        if name in CTAT:
+            return "ctat"
+        return "bias"
+    return "other"
+
+
+def bias_groups(raw):
+    """vctrl-referred density in V^2/Hz of each starving-bias group, from one noise run."""
+    frequency, total, whole, _ = noise_spectra(raw)
+    if "inoise_spectrum" not in raw:
+        raise NoiseError("the bias noise output has no inoise_spectrum")
+    referred = (raw["inoise_spectrum"] ** 2) / total
+    groups = {"vtoi": 0.0, "mirror": 0.0, "ctat": 0.0, "bias": 0.0, "other": 0.0}
+    for name, value in whole.items():
+        groups[group_of(name)] = groups[group_of(name)] + value * referred
+    return frequency, groups
+
+
+def bias_noise(context, band, vctrl):
+    """Starving-bias groups as they stand and with the offset's filter shorted."""
+    band2, band1, band0 = BANDS[band]
+    deck = write_deck(context, "noise_bias.sp", "noise_bias.sp", {
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}"})
+    for name in ("noise_bias", "noise_bias_unfiltered"):
+        (context.folder / f"{name}.raw").unlink(missing_ok=True)
+    figures, seconds = run_ngspice(deck)
+    if abs(figures.get("sense_gain", 0) - 1) > 0.01:
+        raise NoiseError(f"noise_bias.sp: the sense node follows vctrl by {figures.get('sense_gain')!r}, not 1")
+    frequency, groups = bias_groups(read_raw(context.folder / "noise_bias.raw"))
+    shorted_frequency, shorted = bias_groups(read_raw(context.folder / "noise_bias_unfiltered.raw"))
+    if shorted_frequency.shape != frequency.shape:
+        raise NoiseError("the bias noise runs have different frequencies")
+    return frequency, groups, shorted, seconds
+
+
+def pump_noise(context, code, vctrl):
+    """Pump current density in A^2/Hz with both switches on, its flicker part, and with both off."""
+    code2, code1, code0 = pump.code_bits(code)
+    deck = write_deck(context, "noise_pump.sp", "noise_pump.sp", {
+        "code2": code2, "code1": code1, "code0": code0, "vctrl_set": f"{vctrl:.4f}"})
+    for name in ("on", "off"):
+        (context.folder / f"noise_pump_{name}.raw").unlink(missing_ok=True)
+    _, seconds = run_ngspice(deck)
+    frequency, on, _, flicker = noise_spectra(read_raw(context.folder / "noise_pump_on.raw"))
+    off_frequency, off, _, _ = noise_spectra(read_raw(context.folder / "noise_pump_off.raw"))
+    if off_frequency.shape != frequency.shape:
+        raise NoiseError("the pump's on and off noise runs have different frequencies")
+    return frequency, on, sum(flicker.values()), off, seconds
+
+
+def passives(context):
+    """R, C1, C2 and the detector's reset pulses at the corner, from the model's blocks deck."""
+    deck = fitting.model_deck(context, "fit_blocks.sp", "fit_blocks.sp", {})
+    figures, seconds = run_ngspice(deck)
+    for name in ("resistance", "c1", "c2"):
+        if name not in figures:
+            raise NoiseError(f"fit_blocks.sp printed no {name}")
+    wave = measure.read_wrdata(context.folder / "pulse.txt", ["v(up)", "v(dn)"])
+    threshold = context.vdd / 2
+    pulses = [fitting.pulse_width(wave["time"], wave[f"v({name})"], threshold) for name in ("up", "dn")]
+    return figures["resistance"], figures["c1"], figures["c2"], float(np.mean(pulses)), seconds
+
+
+def budget(frequency, sources, f0):
+    """Each source's jitter in s and the root sum of squares, by integrating L(f) over the band."""
+    shares = {name: integrated_jitter(frequency, values, f0) for name, values in sources.items()}
+    total = integrated_jitter(frequency, sum(sources.values()), f0)
+    return shares, total
+
+
+def run(context):
+    started = time.monotonic()
+    f0 = RATIO * FREF
+    temperature = CORNERS.get(context.corner, {}).get("temp")
+    if temperature is None:
+        raise NoiseError(f"no temperature for corner {context.corner}")
+    kelvin = temperature + 273.15
+
+    # locked point and passives
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = pool.submit(passives, context)
+        band, vctrl, kvco, code = locked_point(context)
+        r, c1, c2, pulse, _ = blocks.result()
+    currents = pump.pump_currents(context, [vctrl])
+    ip = float(0.5 * (currents[code, 0, 0] + currents[code, 0, 1]))
+
+    # impulse sensitivity, then the stage noise at the kick-free cycle's points
+    kicked, reference, times, width, isf_seconds = kick_records(context, band, vctrl)
+    h, phases, period, q_max, rises, baseline = ring_isf(context, kicked, reference, times, width)
+    points, voltages, gates = stage_points(reference, rises, period)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stage = pool.submit(stage_noise, context, band, vctrl, voltages, gates)
+        bias_frequency, groups, shorted, _ = bias_noise(context, band, vctrl)
+        pump_frequency, pump_on, pump_flicker, pump_off, _ = pump_noise(context, code, vctrl)
+        ring_frequency, whole, flicker, _ = stage.result()
+
+    # stage spectra weighted by h at the same points, three stages alike
+    h_points = periodic_interpolate(phases, h, points)
+    white, slow = stage_spectrum(h_points, whole, flicker)
+    grid = np.logspace(3, 8, GRID_POINTS)
+    ring_free = STAGES * phase_noise_from_rate(on_grid(ring_frequency, white + slow, grid), grid)
+    white_rate = STAGES * float(np.interp(10e6, ring_frequency, white))
+
+    # loop from the corner's own fits
+    gain = loop_gain(grid, ip, kvco, r, c1, c2)
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+    low_pass = np.abs(gain / (1 + gain)) ** 2
+    figures = loop_figures(ip=ip, kvco_per_n=kvco / RATIO, r=r, c1=c1, c2=c2)
+
+    sources = {"ring": ring_free * high_pass}
+    for name in ("vtoi", "mirror", "ctat", "bias"):
+        density = groups[name] + (groups["other"] if name == "bias" else 0.0)
+        sources[name] = kvco ** 2 * on_grid(bias_frequency, density, grid) / (2 * grid ** 2) * high_pass
+
+    unfiltered = shorted["bias"] + shorted["other"]
+    bias_unfiltered = kvco ** 2 * on_grid(bias_frequency, unfiltered, grid) / (2 * grid ** 2) * high_pass
+
+    duty = pulse * FREF
+    pump_white = np.maximum(pump_on - pump_flicker, 0)
+    pump_density = duty * pump_white + duty ** 2 * pump_flicker + (1 - duty) * pump_off
+    sources["pump"] = on_grid(pump_frequency, pump_density, grid) * (2 * math.pi * RATIO / ip) ** 2 / 2 * low_pass
+
+    resistor = 4 * BOLTZMANN * kelvin * r * np.abs(resistor_transfer(grid, r, c1, c2)) ** 2
+    sources["resistor"] = kvco ** 2 * resistor / (2 * grid ** 2) * high_pass
+
+    # dividers: the ring's own white jitter rate over their measured latency, sampled at fref
+    threshold = context.vdd / 2
+    ring_edges = measure.rising_edges(reference["time"], reference["v(ring_out)"], threshold)
+    out3 = measure.rising_edges(reference["time"], reference["v(out3)"], threshold)
+    fb = measure.rising_edges(reference["time"], reference["v(fb)"], threshold)
+    try:
+        divide3, counter = fitting.divider_latency(ring_edges, out3, fb, FIRST_KICK / 4)
+    except measure.MeasurementError as error:
+        raise NoiseError(f"divider latency: {error}") from None
+    jitter_rate = white_rate / (2 * math.pi * f0) ** 2
+    edge_variance = jitter_rate * (divide3 + counter)
+    sources["dividers"] = (2 * math.pi * f0) ** 2 * edge_variance / FREF * low_pass * np.ones_like(grid)
+
+    shares, total = budget(grid, sources, f0)
+    write_spectra(context.folder / "phase_noise.csv", grid, sources)
+
+    gamma = h * q_max
+    lines = {"jitter_rms_ps": total * 1e12}
+    for name, value in shares.items():
+        lines[f"jitter_{name}_ps"] = value * 1e12
+    lines.update(
+        jitter_bias_unfiltered_ps=integrated_jitter(grid, bias_unfiltered, f0) * 1e12,
+        phase_noise_1mhz_dbc_hz=10 * math.log10(float(np.interp(1e6, grid, sum(sources.values())))),
+        ring_free_1mhz_dbc_hz=10 * math.log10(float(np.interp(1e6, grid, ring_free))),
+        gamma_rms=float(np.sqrt(np.mean(gamma ** 2))),
+        gamma_dc=float(np.mean(gamma)),
+        q_max_fc=q_max * 1e15,
+        kicks=len(h),
+        kick_baseline_fs=baseline * 1e15,
+        ring_mhz=1 / period / 1e6,
+        band=band, code=code, vlock_v=vctrl,
+        kvco_mhz_per_v=kvco / 1e6, ip_ua=ip * 1e6,
+        r_kohm=r / 1e3, c1_pf=c1 * 1e12, c2_pf=c2 * 1e12,
+        pump_duty_pct=duty * 100,
+        bandwidth_mhz=figures["bandwidth_hz"] / 1e6,
+        divider_latency_ns=(divide3 + counter) * 1e9,
+        isf_minutes=isf_seconds / 60,
+        bench_minutes=(time.monotonic() - started) / 60)
+    return lines
+
+
+def write_spectra(path, frequency, sources):
+    names = list(sources)
+    rows = ["frequency," + ",".join(names)]
+    for index, f in enumerate(frequency):
+        rows.append(f"{f:.6e}," + ",".join(f"{sources[name][index]:.6e}" for name in names))
+    path.write_text("\n".join(rows) + "\n")

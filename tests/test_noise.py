@@ -1,0 +1,162 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chril import noise
+from chril.common import BenchError
+
+CASES = Path(__file__).parent / "cases"
+F0 = 1050e6
+PERIOD = 952e-12
+Q_MAX = 20e-15
+
+
+def sigma(integral, f0=F0):
+    return math.sqrt(2 * integral) / (2 * math.pi * f0)
+
+
+# integration
+
+def test_white_frequency_noise_integral():
+    # L = A / f^2 integrates to A (1/f1 - 1/f2)
+    grid = np.logspace(3, 8, 200)
+    level = 1e3
+    expected = sigma(level * (1 / 10e3 - 1 / 25e6))
+    assert noise.integrated_jitter(grid, level / grid ** 2, F0) == pytest.approx(expected, rel=1e-3)
+    assert noise.integrated_jitter(grid, 4 * level / grid ** 2, F0) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_flat_phase_noise_integral():
+    grid = np.logspace(3, 8, 50)
+    expected = sigma(1e-12 * (25e6 - 10e3))
+    assert noise.integrated_jitter(grid, np.full(grid.size, 1e-12), F0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_flicker_corner_of_a_current_source():
+    # S = Sw (1 + fc/f) at h gives L = h^2 S / (8 pi^2 f^2), whose integral is known
+    grid = np.logspace(3, 8, 400)
+    white, corner, h = 1e-24, 1e6, 2e13
+    spectrum = noise.phase_noise_from_rate(h ** 2 * white * (1 + corner / grid), grid)
+    f1, f2 = 10e3, 25e6
+    integral = h ** 2 * white / (8 * math.pi ** 2) * ((1 / f1 - 1 / f2) + corner / 2 * (1 / f1 ** 2 - 1 / f2 ** 2))
+    assert noise.integrated_jitter(grid, spectrum, F0) == pytest.approx(sigma(integral), rel=2e-3)
+
+
+def test_flicker_takes_the_dc_part_and_white_the_rms():
+    points = (np.arange(16) + 0.5) / 16
+    h = 1e13 * (0.2 + np.cos(2 * math.pi * points))
+    frequency = np.array([1e3, 1e6])
+    white_density = np.tile([1e-24, 1e-24], (16, 1))
+    flicker_density = np.tile([4e-22, 4e-25], (16, 1))
+    whole = {"device": white_density + flicker_density}
+    flicker = {"device": flicker_density}
+    white, slow = noise.stage_spectrum(h, whole, flicker)
+    assert white == pytest.approx(1e26 * (0.04 + 0.5) * white_density[0], rel=1e-9)
+    assert slow == pytest.approx(1e26 * 0.04 * flicker_density[0], rel=1e-9)
+    # an ISF of the other sign upconverts the same flicker
+    _, slow_negative = noise.stage_spectrum(-h, whole, flicker)
+    assert slow_negative == pytest.approx(slow, rel=1e-12)
+
+
+def test_band_outside_the_spectrum_fails():
+    grid = np.logspace(5, 8, 20)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(grid, 1 / grid ** 2, F0)
+
+
+def test_budget_adds_in_squares():
+    grid = np.logspace(3, 8, 200)
+    shares, total = noise.budget(grid, {"a": 1e3 / grid ** 2, "b": 3e3 / grid ** 2}, F0)
+    assert total == pytest.approx(math.hypot(shares["a"], shares["b"]), rel=1e-6)
+    assert shares["b"] == pytest.approx(math.sqrt(3) * shares["a"], rel=1e-6)
+
+
+def test_resistor_reaches_vctrl_through_the_capacitive_divider():
+    low = noise.resistor_transfer([1.0], 9e3, 36e-12, 3.6e-12)[0]
+    assert abs(low) == pytest.approx(36 / 39.6, rel=1e-6)
+    high = noise.resistor_transfer([1e9], 9e3, 36e-12, 3.6e-12)[0]
+    assert abs(high) < 0.01
+
+
+# impulse sensitivity
+
+def kick_case():
+    data = np.loadtxt(CASES / "noise_kicks.txt", skiprows=1)
+    stage = np.loadtxt(CASES / "noise_stage1.txt")
+    times = noise.kick_times(30e-9, PERIOD, kicks=24, spacing=9)
+    return data[:, 0], data[:, 1], stage, times
+
+
+def test_isf_from_a_synthetic_kick_record():
+    reference, kicked, stage, times = kick_case()
+    width = 2 * 4.76e-12
+    shifts = noise.edge_shifts(reference[reference > 15e-9], kicked[kicked > 15e-9], times, PERIOD, settle=3)
+    assert shifts[0] == 0
+    h = noise.isf(shifts, 1e-15, PERIOD)
+    phases = noise.kick_phases(times, width, stage, PERIOD)
+    expected = np.array([0.1 + 0.5 * math.sin(2 * math.pi * p) for p in phases]) / Q_MAX
+    assert h == pytest.approx(expected, rel=1e-6, abs=1e-6 * 0.5 / Q_MAX)
+    gamma = h * Q_MAX
+    assert np.mean(gamma) == pytest.approx(0.1, abs=0.01)
+    assert math.sqrt(np.mean((gamma - np.mean(gamma)) ** 2)) == pytest.approx(0.5 / math.sqrt(2), rel=0.03)
+
+
+def test_kicks_walk_once_round_the_cycle():
+    _, _, stage, times = kick_case()
+    phases = noise.kick_phases(times, 2 * 4.76e-12, stage, PERIOD)
+    assert np.ptp(np.diff(phases)[np.diff(phases) > 0]) < 1e-6
+    assert np.diff(phases)[0] == pytest.approx(1 / 24, rel=1e-6)
+
+
+def test_swapped_records_give_the_opposite_sign():
+    reference, kicked, _, times = kick_case()
+    forward = noise.isf(noise.edge_shifts(reference[reference > 15e-9], kicked[kicked > 15e-9], times, PERIOD, 3),
+                        1e-15, PERIOD)
+    backward = noise.isf(noise.edge_shifts(kicked[kicked > 15e-9], reference[reference > 15e-9], times, PERIOD, 3),
+                         1e-15, PERIOD)
+    assert backward == pytest.approx(-forward, rel=1e-3, abs=1e-3 * np.max(np.abs(forward)))
+
+
+def test_lost_edge_fails():
+    reference, kicked, _, times = kick_case()
+    with pytest.raises(noise.NoiseError):
+        noise.edge_shifts(reference[reference > 15e-9], np.delete(kicked[kicked > 15e-9], 100), times, PERIOD, 3)
+
+
+def test_periodic_interpolation_wraps():
+    phases = np.array([0.1, 0.9, 0.5])
+    values = np.array([1.0, 3.0, 0.0])
+    assert noise.periodic_interpolate(phases, values, [0.0])[0] == pytest.approx(2.0)
+    assert noise.periodic_interpolate(phases, values, [1.3])[0] == pytest.approx(0.5)
+
+
+# noise output files
+
+def test_known_noise_output():
+    frequency, total, whole, flicker = noise.noise_spectra(noise.read_raw(CASES / "noise_known_raw.txt"))
+    assert list(frequency) == [1e3, 1e4, 1e5, 1e6]
+    assert set(whole) == {"xring.xmi1p", "xring.xrvi"}
+    assert flicker["xring.xmi1p"][0] == pytest.approx(1e-20)
+    assert whole["xring.xmi1p"][3] == pytest.approx(1e-22 + 1e-24)
+    assert flicker["xring.xrvi"][0] == 0
+    assert total[3] == pytest.approx(1e-22 + 1e-24 + 4e-24)
+
+
+@pytest.mark.parametrize("name", ["noise_truncated_raw.txt", "noise_garbled_raw.txt", "noise_nan_raw.txt", "no_such_raw.txt"])
+def test_broken_noise_output_fails(name):
+    with pytest.raises(BenchError):
+        noise.noise_spectra(noise.read_raw(CASES / name))
+
+
+def test_generator_names():
+    assert noise.generator("onoise.m.xring.xmvi.msky130_fd_pr__nfet_01v8_lvt.1overf") == ("xring.xmvi", True)
+    assert noise.generator("onoise.m.xring.xmvi.msky130_fd_pr__nfet_01v8_lvt.id") == ("xring.xmvi", False)
+    assert noise.generator("onoise_r.xring.xrctat.rbody_thermal") == ("xring.xrctat", False)
+    assert noise.generator("onoise.m.xring.xmvi.msky130_fd_pr__nfet_01v8_lvt") is None
+    assert noise.group_of("xring.xmvi") == "vtoi"
+    assert noise.group_of("xring.xmctat") == "ctat"
+    assert noise.group_of("xring.xmrefn") == "mirror"
+    assert noise.group_of("xring.xmoff") == "bias"
+    assert noise.group_of("xbias.xmn1a") == "bias"

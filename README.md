@@ -47,7 +47,7 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit 2d
 | logic_bench, failed checks | 0 | 1 (missed) | | | model | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
 | temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 146 | 388 | 91 | model, extracted divider | ramp |
-| jitter at ss | ≤ 15 ps | | not built | | | |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps | | 11.5 | | model estimate from .noise and the ring's ISF, extracted divider | noise |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
 
 Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
@@ -72,11 +72,31 @@ The loop bench picks the band by the controller's rule from the pump's ladder co
 | Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
 | Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
 
-A 20-sample fixed-seed mismatch run of the window comparator with its vref, run once at tt outside CI (`signoff sim signoff/chril.toml window --samples 20`), gave vc_high from 1.285 to 1.313 V (σ 7.1 mV) and vc_low from 0.447 to 0.466 V (σ 5.3 mV), with a vref σ of 5.3 mV. The jitter budget is not built, so no random jitter or phase noise figure is given.
+A 20-sample fixed-seed mismatch run of the window comparator with its vref, run once at tt outside CI (`signoff sim signoff/chril.toml window --samples 20`), gave vc_high from 1.285 to 1.313 V (σ 7.1 mV) and vc_low from 0.447 to 0.466 V (σ 5.3 mV), with a vref σ of 5.3 mV.
+
+### Noise budget
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`chril/noise.py`, decks `benches/noise_*.sp`) finds the band, the lock vctrl and the pump code at 1050 MHz by the controller's own rules from ring runs at the corner, as the pump bench does. One transient of the ring with its divide-by-3, counter and buffer loads, at 200 steps a cycle, carries 24 kicks of 1 fC into stage_1, one every nine cycles and each 1/24 of a cycle later than the one before, and the edge shift against a kick-free record with the same breakpoints gives the impulse sensitivity at 24 phases. .noise with the three stage nodes and the starving gates held at 16 points of the kick-free cycle gives each stage_1 device's current noise, whose white part is weighted by the ISF's mean square and whose flicker is weighted by the square of its own ISF-weighted mean, for three alike stages. The starving bias (V-to-I, the starving mirror, the CTAT and PTAT offset parts and the bias block) is read by .noise referred to vctrl, with each starving gate weighted for half of the tuning, and turns into frequency noise through Kvco. The pump's current noise is taken with both switches on for the detector's reset pulse and off for the rest of the cycle, and the filter resistor's noise from 4kTR. The dividers are given the ring's own white jitter rate over their measured latency, which is a rough bound. Every source is shaped by the loop's transfer function at the corner (Ip at the trimmed code, Kvco at the lock point, R, C1 and C2 from the blocks deck), and L(f) is integrated from 10 kHz to 25 MHz, σ = √(2∫L df)/(2π f0).
+
+The figures below come from `signoff sim signoff/chril.toml noise --corner ss --samples 0 -j 1 --out build/noise_ss` on the commit that added the bench (run folder `build/noise_ss`, extracted divide-by-3), which took 3.7 minutes on two cores.
+
+| Source | Jitter at ss (ps rms, estimate) |
+|---|---|
+| Starving mirror (XMrefn, XMrefc, XMrefp), mostly flicker | 9.51 |
+| Ring stages, white and upconverted flicker | 5.16 |
+| V-to-I (XMvi, XRvi and its mirror) | 2.79 |
+| Detector and pump | 1.93 |
+| Bias block and PTAT offset, after the 250 kHz filter | 1.27 |
+| Filter resistor | 1.00 |
+| CTAT offset part, unfiltered | 0.84 |
+| Dividers | 0.12 |
+| Root sum of squares | 11.48 |
+
+The locked point was band 3 at 0.977 V and pump code 6 (Kvco 429 MHz/V, Ip 45.0 µA, loop bandwidth 2.30 MHz), with Γrms 0.30 and Γdc 0.057 for q_max 11.2 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 4.39 ps in place of 1.27 ps. The estimate totals −88.6 dBc/Hz at 1 MHz, and `doc/phase_noise.png` shows it by source.
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt) on commit e25399d's netlists, run outside CI. `make plots` remakes all three from those runs.
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, and `model` at tt) on commit e25399d's netlists, run outside CI. `doc/phase_noise.png` is the noise budget's estimate by source at ss from the noise run above. `make plots` remakes all four from those runs.
 
 ### Crossings
 
