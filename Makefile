@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
-BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp logic reset
+BENCHES = ring tempends divider divide3 pump window bias model relock loop ramp logic reset flow
 CORNER ?= tt
 
-.PHONY: all kit rtl layout crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl flow layout crossings tables filter loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl layout
 
@@ -14,6 +14,9 @@ rtl:
 	mkdir -p build/rtl
 	verilator --lint-only -Wall rtl/chril_control.sv
 	yosys -q -c rtl/synth.tcl -l build/rtl/synth.log
+
+flow:
+	flow/run.sh build/flow/run
 
 layout:
 	mkdir -p build/gds

@@ -12,7 +12,7 @@ from chril.common import BenchError, Context
 from chril.measure import MeasurementError
 
 BENCHES = ("ring", "tempends", "divider", "divide3", "pump", "window", "bias",
-           "model", "relock", "loop", "ramp", "logic", "reset")
+           "model", "relock", "loop", "ramp", "logic", "reset", "flow")
 
 
 def main(argv):
