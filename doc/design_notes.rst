@@ -267,6 +267,9 @@ Detector released a cycle late
 Recovery path of the fb request
    The first request-launch scheme had a 10 ns recovery path from rst_n. The flop on the falling edge of ref now takes rst_n directly.
 
+Ripple adders on the estimate path
+   In the first OpenROAD flow run the path from compute_ratio through the lock-voltage estimate to compute_band missed setup by 4.87 ns at the slow corner (ss, 100 °C, 1.60 V, 5% derate), and timing repair could not close it. The platform maps every adder onto its half- and full-adder cells, whose ripple chains ABC cannot restructure. With the adder map left empty in ``flow/config.mk``, ABC maps the arithmetic for speed, the synthesised area falls from 27,897 to 25,957 µm², and the routed block meets setup with 1.394 ns to spare at the slow corner. The RTL is unchanged.
+
 Loop bring-up
 -------------
 

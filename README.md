@@ -48,9 +48,11 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit 2d
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
 | temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 146 | 388 | 91 | model, extracted divider | ramp |
 | jitter at ss | ≤ 15 ps | | not built | | | |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | | |
+| logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.394 | | | routed layout | flow |
+| logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.144 | | | routed layout | flow |
+| logic_route_violations | 0 | 0 | | | routed layout | flow |
 
-Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
+The three flow rows come from a later run outside CI, `signoff sim signoff/chril.toml flow --corner tt --samples 0 -j 1 --out build/flow_check` on commit c8d2727, and stand in the tt column because the flow times its own Liberty corners (Controller, below). Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
 The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. LOOP_RESULTS
 
@@ -119,6 +121,7 @@ Each figure is the wall time of one run on one ngspice thread, from the fresh-cl
 | bias | 0.4 | 0.4 | 0.4 | |
 | logic | 0.7 | | | |
 | reset | 0.1 | | | |
+| flow (`signoff sim` run outside CI, above) | 8.0 | | | |
 | divide3 (`signoff/chril_divide3.toml`) | 1.5 | 1.5 | 1.7 | |
 
 ## Drawn divide-by-3
@@ -136,7 +139,19 @@ Each figure is the wall time of one run on one ngspice thread, from the fresh-cl
 
 ## Controller
 
-`rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. The OpenROAD flow is not run yet. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
+`rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
+
+`flow/run.sh` (`make flow`) takes the controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with `flow/config.mk` and the constraints in `flow/chril_control.sdc`, in a run folder under `build/flow`. ref is clocked at 50 MHz and fb at 200 MHz, the highest rate that calibration reaches at ff, and every delay carries a 5% derate. Paths between the two clocks, and from rst_n, vc_low and vc_high, are bounded to 5 ns with no hold check, because each enters the snapshot handshake or a two-flop synchroniser. The flow repairs and times a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, and the flow bench reads each corner's worst slack on the extracted routed block. The table gives the figures of `signoff sim signoff/chril.toml flow --corner tt --samples 0 -j 1 --out build/flow_check` on commit c8d2727. Power is OpenSTA's vectorless estimate with its default input activity, and counts fb at 200 MHz, four times its rate in lock.
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Worst setup slack | 1.394 ns | 3.890 ns |
+| Worst hold slack | 0.334 ns | 0.144 ns |
+| Power, vectorless estimate | 2.66 mW | 3.87 mW |
+| Logic cells, tap and fill cells left out | 2984 | |
+| Their area | 27,713 µm² | |
+| Core area at 40% utilisation | 64,232 µm² | |
+| Violations left by the detailed router | 0 | |
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -165,13 +180,13 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner; the controller's trim table must then be generated again from the tt table, which a test checks), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make flow` runs it through the OpenROAD flow (about 8 minutes on two cores), `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads (about 7 minutes, one ngspice run at a time for each corner; the controller's trim table must then be generated again from the tt table, which a test checks), `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## What the sign-off configuration does not check
 
-The configuration `signoff/chril.toml` is of kind models, which judges the figures that the benches print but does not check that the corners are the specification's, that the blocks are transistors, or that a figure comes from a simulation. The project covers these three in its own tests. `tests/test_netlists.py` compares the corners of `chril/kit.py` with the locked corners, and checks that every leaf in `ip/` is built from kit transistors with junction areas, holds no ideal element, source or `m=` on an own subcircuit, and that `chril_analog` instantiates each leaf once. `tests/test_bench.py` checks that the benches' decks take the corner's header and netlist, and that a failed simulation stops a bench with an error in place of a figure. Each bench's own tests check its measurement on cases with known answers, and that a missing, truncated or garbled input fails.
+The configuration `signoff/chril.toml` is of kind models, which judges the figures that the benches print but does not check that the corners are the specification's, that the blocks are transistors, or that a figure comes from a simulation. The project covers these three in its own tests. `tests/test_netlists.py` compares the corners of `chril/kit.py` with the locked corners, and checks that every leaf in `ip/` is built from kit transistors with junction areas, holds no ideal element, source or `m=` on an own subcircuit, and that `chril_analog` instantiates each leaf once. `tests/test_bench.py` checks that the benches' decks take the corner's header and netlist, and that a failed simulation stops a bench with an error in place of a figure. `tests/test_flow.py` checks that the flow bench picks the worst corner and fails on a missing report or section. Each bench's own tests check its measurement on cases with known answers, and that a missing, truncated or garbled input fails.
 
 ## Layout of the repository
 
@@ -184,6 +199,7 @@ The configuration `signoff/chril.toml` is of kind models, which judges the figur
 | `model/` | the behavioural loop (Verilog-A ring, XSPICE dividers and detector, d_cosim wrapper), the ring tuning tables and the linear loop equations |
 | `layout/` | the klayout.db script that draws the divide-by-3 |
 | `crossings/` | the crossing configurations and their runner, outside CI |
+| `flow/` | the OpenROAD flow script, its configuration and the controller's constraints |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | design review, design notes, plots and the scripts that make them |
 | `tests/` | tests of the measurement code, the logic and reset testbenches, and the planted faults; `tests/cases/` holds the inputs that the project writes |
