@@ -8,22 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from lockedge_make_cases import EDGE, OUT3_DELAY, PERIOD, RELEASE, VDD, trapezoid
+
 HERE = Path(__file__).parent
-VDD = 1.8
-EDGE = 40e-12
-PERIOD = 1e-9
-RELEASE = 6e-9
 STOP = 51e-9
-OUT3_DELAY = 0.3e-9
 CURRENT_STEP = 15e-9
-
-
-def trapezoid(rises, high_time):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
-                   (rise + high_time - EDGE / 2, VDD), (rise + high_time + EDGE / 2, 0.0)]
-    return np.array(points)
 
 
 def write(name, inject_rises, out3_rises, stop=STOP, cut=None, header="time v(inject) v(out3) i(vdivider) i(vdrive)"):
