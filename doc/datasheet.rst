@@ -1,0 +1,627 @@
+CHRIL clock generator
+=====================
+
+CHRIL is an integer-N charge-pump PLL for SKY130 that makes 600, 750, 900 and 1050 MHz from a 50 MHz reference, at 1.8 V ±5% from −40 to 125 °C. A tri-state NAND phase-frequency detector drives a current-steering charge pump with a 3-bit binary current code into a second-order passive filter. The filter voltage (vctrl) sets the starving current of a three-stage current-starved ring with a thermometer-coded switched-capacitor band bank. The ring is divided by 3 in a relaxation injection-locked divider, whose mirrors copy the ring's starving current and whose capacitor is a scaled replica of the ring's band bank, so that the divider's free-running rate follows a third of the ring over band, vctrl and corner. A TSPC counter then divides by 4 to 7. The ring also drives a CMOS output buffer into 0.5 pF. A SystemVerilog controller, clocked by the reference, calibrates the band and pump code of every ratio, hops between ratios, parks the loop in standby and watches lock and drift.
+
+Block diagram
+-------------
+
+::
+
+    ref 50 MHz ──► PFD ──up/dn──► pump ──► vctrl ──► V-to-I + ring + band bank ──┬──► buffer ──► clk_out (0.5 pF)
+                    ▲              ▲ code   │ R, C1, C2       │ bias_p/bias_n     │
+                    │ fb           │        │ force 0.6/1.1 V ▼                   │ ring_out
+                    └── TSPC ÷M ◄──┼── relaxation ÷3 ◄──────── (replica bank) ◄──┘
+                          ▲ m_sel  │        ▲ hold
+    window comparator ──vc_low/vc_high──► controller ──► band, code, m_sel, hold, enables, c1_connect, force_lo/hi
+
+.. list-table:: Ratios
+   :header-rows: 1
+
+   * - N
+     - M
+     - clk_out
+     - Divide-by-3 output
+   * - 12
+     - 4
+     - 600 MHz
+     - 200 MHz
+   * - 15
+     - 5
+     - 750 MHz
+     - 250 MHz
+   * - 18
+     - 6
+     - 900 MHz
+     - 300 MHz
+   * - 21
+     - 7
+     - 1050 MHz
+     - 350 MHz
+
+The blocks are hand-written SPICE subcircuits in ``ip/``, one a file, and the controller is ``rtl/chril_control.sv``.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Circuit
+   * - Bias (``chril_bias``)
+     - Beta-multiplier with start-up, bandgap vref, the pump's unit current from vref across a replica of the filter resistor, and the ring's PTAT offset current.
+   * - Detector (``chril_pfd``)
+     - Tri-state NAND phase-frequency detector with a delay in its reset.
+   * - Pump (``chril_pump``)
+     - Cascoded current-steering pump with a buffered dummy branch, 3-bit binary code, unit current set so that Ip·R holds over corner and supply.
+   * - Filter (``chril_filter``)
+     - R, C1 and C2 in res_high_po and cap_mim_m3_1 with C1/C2 near 10, the standby switch on C1 and the forcing ladder for 0.6 and 1.1 V, hung from a buffered copy of vref.
+   * - Ring (``chril_ring``)
+     - V-to-I, three current-starved stages with a 3-bit thermometer band bank, the 250 kHz filter at the starving gates and a CTAT offset current made in the ring.
+   * - Window comparator (``chril_window``)
+     - Transistor comparators at 0.46 and 1.29 V on vctrl.
+   * - Divide-by-3 (``chril_divide3``)
+     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, so the output is high for two injection cycles and low for one. Drawn with klayout.db and extracted.
+   * - Counter (``chril_counter``)
+     - TSPC divide-by-4-to-7.
+   * - Buffer (``chril_buffer``)
+     - CMOS buffer into 0.5 pF.
+
+Ports
+-----
+
+The analog top ``chril_analog`` wires the blocks and is driven by the controller.
+
+.. list-table:: Analog ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5%
+   * - ref
+     - in
+     - 50 MHz reference
+   * - fb
+     - out
+     - feedback divider output, to the detector and the controller
+   * - clk_out
+     - out
+     - output clock into 0.5 pF
+   * - vctrl
+     - out
+     - control voltage, for test only
+   * - vc_low, vc_high
+     - out
+     - window comparator, vctrl below 0.46 V or above 1.29 V
+   * - band2, band1, band0
+     - in
+     - thermometer band code
+   * - code2, code1, code0
+     - in
+     - pump current code, Ip = (1 + code) units
+   * - m_sel1, m_sel0
+     - in
+     - counter ratio M − 4
+   * - pump_enable, ring_enable, buffer_enable
+     - in
+     - block enables
+   * - pfd_reset, hold
+     - in
+     - detector reset and divider hold
+   * - c1_connect
+     - in
+     - connects C1 to vctrl, opened in standby
+   * - force_lo, force_hi
+     - in
+     - force vctrl to 0.6 or 1.1 V for calibration
+
+.. list-table:: Controller ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref, rst_n
+     - in
+     - reference clock, asynchronous reset, released only once vdd is in range
+   * - fb
+     - in
+     - feedback divider output, counted in its own domain
+   * - reg_select[1:0], reg_write, reg_wdata[7:0], reg_rdata[7:0]
+     - in/out
+     - register access in the ref domain
+   * - vc_low, vc_high
+     - in
+     - window comparator, synchronised
+   * - band[2:0], code[2:0], m_sel[1:0]
+     - out
+     - thermometer band, pump code, M − 4
+   * - pump_enable, ring_enable, buffer_enable, pfd_reset, hold, c1_connect, force_lo, force_hi
+     - out
+     - loop, standby and calibration switches
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - reg_select
+     - Register
+     - Bits
+   * - 0
+     - control
+     - 0 standby, 1 recalibrate (reads 1 while waiting), 3:2 ratio, 4 manual
+   * - 1
+     - band
+     - 1:0 band of the selected ratio, written only in manual
+   * - 2
+     - pump
+     - 2:0 pump code of the selected ratio, written only in manual
+   * - 3
+     - status
+     - 0 ready, 1 locked, 2 lost_lock (write 1 to clear), 3 calibration_failed, 4 drift, 5 vc_low, 6 vc_high
+
+Operation
+---------
+
+Calibration
+   After reset the controller waits 500 reference cycles (10 µs) for the bias and the ring's bias to settle. With the counter at N = 12, the pump off, the detector in reset and C1 connected, each band is forced to 0.6 V and then 1.1 V, and after a 2 µs settling wait fb is counted over 256 reference cycles, giving c₀ and c₁. Calibration ends about 73.5 µs after reset. For each ratio the band whose linear lock-voltage estimate 0.6 + 0.5·(T − c₀)/(c₁ − c₀), with T = 256·N/12, lies nearest 0.875 V between 0.45 and 1.30 V is taken. If there is none, calibration_failed is set for that ratio and its previous band is kept. The pump code is the one for which (1 + code)·(c₁ − c₀)/(c₁ + c₀) lies nearest 755/1024, scaled by a 28-entry table indexed by the estimate in 31.25 mV bins, which holds the typical ring's secant over its local slope at the lock point. The loop then closes with vctrl forced for 1 µs to the ladder point nearer the estimate.
+
+Lock
+   Lock is declared when the fb count over 32 reference cycles equals 32 for four windows in a row, and buffer_enable then rises, so the output never shows the ring's free-running or forced frequency. lost_lock is set when a count misses by 2 or more.
+
+Hop
+   Writing a new ratio loads that ratio's stored band and code and a new m_sel. When the band changes, vctrl is forced for 1 µs to the ladder point nearer the stored estimate before the loop closes.
+
+Standby
+   Standby disables the pump, ring and buffer, opens c1_connect, holds both dividers and resets the detector, with band, code and the charge on C1 kept. At exit the ring and C1 are restored, two reference cycles later the dividers and detector are released on a reference edge, and the pump is enabled on the next edge. With no drift pending, buffer_enable rises 92 reference cycles after the pump is enabled, 1.90 µs after the exit.
+
+Drift recalibration
+   When vc_low or vc_high stays asserted for 8 reference cycles while locked, drift is set. The next standby exit measures the current band and its neighbour in the flagged direction for the selected ratio (about 30 µs) before the loop closes, and the other ratios are marked for the same at their next selection.
+
+Manual
+   With manual set, the band and pump registers write the selected ratio's band and code directly.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit f770196, with an empty HOME and no other simulation running. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Bench
+   * - Frequency range, slowest band at 0.4 V (range_low)
+     - ≤ 600 MHz
+     - 337.8
+     - 244.7
+     - 504.5
+     - extracted
+     - ring
+   * - Frequency range, fastest band at 1.35 V (range_high)
+     - ≥ 1050 MHz
+     - 1577.6
+     - 1159.2
+     - 2179.5
+     - extracted
+     - ring
+   * - Overlap of adjacent bands (band_overlap)
+     - ≥ 40%
+     - 63.3
+     - 54.5
+     - 67.7
+     - extracted
+     - ring
+   * - Divide-by-3 lock margin, every band, vctrl 0.4 to 1.35 V (divider_lock)
+     - ≥ 5%
+     - 10
+     - 5
+     - 5
+     - extracted
+     - divider
+   * - The same, 5 mismatch samples (divider_lock_mismatch)
+     - ≥ 5%
+     - 5 (5 to 10)
+     - 
+     - 
+     - extracted
+     - divider
+   * - Drawn divide-by-3 lock margin (divider_lock_drawn)
+     - ≥ 5%
+     - 11.25
+     - 11.25
+     - 7.5
+     - extracted
+     - divide3
+   * - Lowest locked vctrl, band chosen at the other temperature end (temperature_ends_low)
+     - ≥ 0.4 V
+     - 0.693
+     - 0.627
+     - 0.527
+     - extracted
+     - tempends
+   * - Highest locked vctrl, band chosen at the other temperature end (temperature_ends_high)
+     - ≤ 1.35 V
+     - 0.911
+     - 1.065
+     - 0.815
+     - extracted
+     - tempends
+   * - Relock after 100 µs of standby at 125 °C (standby_relock)
+     - ≤ 2 µs
+     - 1.12
+     - 1.08
+     - 1.00
+     - model, droop from extracted
+     - relock
+   * - Bandwidth after gain trim, least of four ratios (bandwidth_low)
+     - ≥ 1.5 MHz
+     - 1.88
+     - 2.22
+     - 1.95
+     - model
+     - model
+   * - Bandwidth after gain trim, greatest of four ratios (bandwidth_high)
+     - ≤ 4.5 MHz
+     - 2.83
+     - 2.43
+     - 3.02
+     - model
+     - model
+   * - Phase margin after gain trim, least of four ratios (phase_margin)
+     - ≥ 50°
+     - 55.4
+     - 56.1
+     - 52.5
+     - model
+     - model
+   * - Integrated jitter, 10 kHz to 25 MHz at 1050 MHz (jitter)
+     - ≤ 15 ps rms
+     - 
+     - 11.5 (estimate)
+     - 
+     - model estimate
+     - noise
+   * - Reference spur at 1050 MHz (reference_spur)
+     - ≤ −32 dBc
+     - −101.6
+     - −87.3
+     - −93.6
+     - extracted
+     - pump
+   * - The same, 10 mismatch samples (reference_spur_mismatch)
+     - ≤ −32 dBc
+     - −95.6 (−111.9 to −95.6)
+     - 
+     - 
+     - extracted
+     - pump
+   * - Power at 1050 MHz into 0.5 pF (power, binding at tt)
+     - ≤ 14 mW
+     - 5.38
+     - 4.77
+     - 5.97
+     - extracted
+     - loop
+   * - Settling to 100 ppm after a hop to an adjacent point (frequency_hop, stretch)
+     - ≤ 5 µs
+     - 2.88
+     - 3.26
+     - 2.88
+     - model
+     - model
+   * - Static phase error at rest, no trim (static_phase_error, stretch)
+     - ≤ 50 ps
+     - 4.2
+     - 0.5
+     - 15.9
+     - extracted
+     - loop
+   * - Lock on transistors, last ten cycles (lock_typical, lock_corners)
+     - ≤ 100 ps
+     - 4.2
+     - 0.7
+     - 15.9
+     - extracted
+     - loop
+   * - Model against transistors, settling after a phase step (model_agreement)
+     - ≤ 20%
+     - 4.0
+     - 8.9
+     - 14.3
+     - model and extracted
+     - loop
+   * - Temperature ramp −40 to 125 °C in 20 µs in lock, largest error (temperature_ramp)
+     - ≤ 1000 ps
+     - 222
+     - 388
+     - 91
+     - model, extracted divider
+     - ramp
+   * - Ring drift −40 to 125 °C at fixed band and vctrl (ring_temperature_drift)
+     - ≤ 10%
+     - 5.1
+     - 8.1
+     - 8.8
+     - extracted
+     - ring
+   * - Bias current after a 1 µs or 100 µs supply ramp (bias_startup)
+     - ≥ 5 µA
+     - 10.16
+     - 10.62
+     - 10.35
+     - schematic
+     - bias
+   * - vc_low trip, falling vctrl (window_low)
+     - 0.41 to 0.50 V
+     - 0.457
+     - 0.456
+     - 0.456
+     - schematic
+     - window
+   * - vc_high trip, rising vctrl (window_high)
+     - 1.25 to 1.34 V
+     - 1.297
+     - 1.294
+     - 1.290
+     - schematic
+     - window
+   * - Controller bench, failed checks (logic_bench)
+     - 0
+     - 0
+     - 
+     - 
+     - model
+     - logic
+   * - Controller outputs unknown after reset (logic_reset)
+     - 0
+     - 0
+     - 
+     - 
+     - RTL
+     - reset
+   * - Controller setup slack, slow and fast corners, 5% derate (logic_setup_slack)
+     - ≥ 0 ns
+     - 1.394 (worst of slow and fast)
+     - 
+     - 
+     - routed layout
+     - flow
+   * - Controller hold slack, slow and fast corners, 5% derate (logic_hold_slack)
+     - ≥ 0 ns
+     - 0.144 (worst of slow and fast)
+     - 
+     - 
+     - routed layout
+     - flow
+   * - Controller route violations (logic_route_violations)
+     - 0
+     - 0
+     - 
+     - 
+     - routed layout
+     - flow
+
+Area
+----
+
+The divide-by-3 is drawn, and its area is the LVS area from its sign-off run. The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the drawn divide-by-3 shows, 22.2 µm² a device. The filter's MIM capacitors and the controller's routed core set most of the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (µm²)
+     - Source
+   * - Divide-by-3
+     - 3,990
+     - drawn, LVS area from ``signoff run signoff/chril_divide3.toml``
+   * - Bias
+     - 15,840
+     - estimate
+   * - Detector
+     - 1,820
+     - estimate
+   * - Pump
+     - 3,430
+     - estimate
+   * - Filter
+     - 25,520
+     - estimate
+   * - Ring
+     - 5,270
+     - estimate
+   * - Window comparator
+     - 5,500
+     - estimate
+   * - Counter
+     - 3,030
+     - estimate
+   * - Buffer
+     - 830
+     - estimate
+   * - Controller
+     - 64,230
+     - routed core at 40% utilisation (27,713 µm² of cells), flow bench
+   * - Total
+     - 129,450
+     - estimate, with the drawn divider
+
+Power
+-----
+
+Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against the loop bench's 5.38 mW with the extracted divider, and the divider bench gives the extracted divide-by-3 1.33 mW at 1050 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at 1050 MHz, tt (mW)
+     - Source
+   * - Output buffer into 0.5 pF
+     - 2.44
+     - schematic
+   * - Divide-by-3
+     - 1.24 (1.33 extracted)
+     - schematic (divider bench, extracted)
+   * - V-to-I and ring
+     - 1.19
+     - schematic
+   * - Pump
+     - 0.13
+     - schematic
+   * - Bias
+     - 0.10
+     - schematic
+   * - Counter
+     - 0.06
+     - schematic
+   * - Window comparator
+     - 0.05
+     - schematic
+   * - Detector
+     - 0.04
+     - schematic
+   * - Filter and its ladder
+     - 0.02
+     - schematic
+   * - Analog total
+     - 5.27 (5.38 with the extracted divider)
+     - schematic (loop bench, extracted)
+   * - Controller
+     - 2.66 (slow), 3.87 (fast)
+     - vectorless estimate of the routed block, flow bench, fb at 200 MHz
+
+Jitter
+------
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The figures come from the noise bench at ss in the fresh-clone CI run of commit f770196, at band 3, vctrl 0.977 V and pump code 6, with the extracted divide-by-3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter at ss (ps rms, estimate)
+   * - Starving mirror, mostly flicker
+     - 9.51
+   * - Ring stages, white and upconverted flicker
+     - 5.16
+   * - V-to-I
+     - 2.79
+   * - Detector and pump
+     - 1.93
+   * - Bias block and PTAT offset, after the 250 kHz filter
+     - 1.27
+   * - Filter resistor
+     - 1.00
+   * - CTAT offset part, unfiltered
+     - 0.84
+   * - Dividers
+     - 0.12
+   * - Root sum of squares, against 15
+     - 11.48
+
+The starving mirror's flicker is the largest share. Its reference devices are 4 µm by 0.5 µm, and about four times their area at the same aspect ratio would roughly halve that share, at the cost of a change to the ring's tuning that every ring, divider and loop row would have to be run again for. The estimate totals −88.6 dBc/Hz at 1 MHz offset.
+
+Divide-by-3 against a standard-cell divider
+-------------------------------------------
+
+A divide-by-3 of two sky130_fd_sc_hd__dfxtp_1 and one sky130_fd_sc_hd__nor2_1 was drawn from the kit's cell GDS for comparison only, and both it and the relaxation divider were simulated from their extracted layouts with the same drive (a pulse source through an inverter and a copy of the ring's output driver) and the same load (the counter's clock input). A frequency counts as divided by 3 when each of ten output periods holds three input edges and lasts three input periods within 10%, and the ten last 30 input periods within 0.5%. The figures come from one run of ``make divider-compare`` on commit 3eb1571, run outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider
+     - Highest input divided by 3, ss
+     - Highest input divided by 3, ff
+     - Power at 1050 MHz, ss
+     - Power at 1050 MHz, ff
+     - Area
+   * - Standard cells, extracted
+     - 1016 MHz
+     - 2094 MHz
+     - 0.159 mW (divides by 4)
+     - 0.227 mW
+     - 97 µm²
+   * - Standard cells, no wiring
+     - 1484 MHz
+     - 2375 MHz
+     - 0.102 mW
+     - 0.129 mW
+     -
+   * - Relaxation, extracted
+     - 1363 MHz
+     - 2466 MHz
+     - 1.116 mW
+     - 1.561 mW
+     - 3990 µm²
+
+With its wiring the standard-cell divider fails below the top of the range at ss, and at 1050 MHz it divides by 4 there. The relaxation divider's upper edge tracks the ring and stays 17.5% above the ring's fastest point at ss. The standard cells take about 15% of the relaxation divider's power and 1/40 of its area. An earlier schematic run without wire loads had the flip-flop divider dividing by 3 up to 2.0 GHz at ss (1.71 V, 125 °C) and failing at 2.5 GHz. That run's drive and load are not on record, and with this comparison's drive and load the same cells without wiring divide up to 1484 MHz at ss.
+
+Controller implementation
+-------------------------
+
+The controller is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run.sh``), repaired and timed at a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, with ref clocked at 50 MHz, fb at the 200 MHz that calibration reaches at ff and a 5% derate on every delay. The paths between ref and fb are the snapshot handshake and are bounded to one fb period. The figures come from the flow bench in the fresh-clone CI run of commit f770196.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - 1.394 ns
+     - 3.890 ns
+   * - Worst hold slack
+     - 0.334 ns
+     - 0.144 ns
+   * - Power, vectorless estimate with fb at 200 MHz
+     - 2.66 mW
+     - 3.87 mW
+   * - Cells, tap and fill left out
+     - 2984
+     -
+   * - Cell area
+     - 27,713 µm²
+     -
+   * - Violations left by the router
+     - 0
+     -
+
+The power is OpenSTA's vectorless estimate with its default input activity and counts fb at four times its rate in lock, so it overstates the controller's power in lock. It lies above the architecture's 0.5 mW budget for the logic, and the analog blocks' 5.38 mW plus the fast corner's 3.87 mW still lie under the 14 mW limit.
+
+Plots
+-----
+
+.. figure:: ring_tuning.png
+
+   Ring tuning of the four bands at tt, ss and ff (schematic ring runs of ``make tables``).
+
+.. figure:: lock_transient.png
+
+   vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, after a 2 ns phase step at 1050 MHz (loop bench in the fresh-clone CI run of commit 34bc27f, whose loop figures the CI run of f770196 repeats exactly).
+
+.. figure:: cold_start.png
+
+   The model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21 (model bench in the fresh-clone CI run of commit 34bc27f).
+
+.. figure:: phase_noise.png
+
+   Phase noise by source at ss and 1050 MHz, an estimate (``signoff sim signoff/chril.toml noise --corner ss`` on commit 2d68c0d, whose figures the CI run of f770196 repeats).
+
+.. figure:: divide3_layout.png
+
+   The drawn divide-by-3 (``layout/chril_divide3.py``).
+
+Sources of the figures
+----------------------
+
+Extracted marks a figure from a run in which the drawn divide-by-3 is simulated from its extracted layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. Schematic marks a run without the divider. Model figures come from the behavioural loop in ngspice (Verilog-A ring, XSPICE dividers, the controller through d_cosim), fitted by the same bench to block simulations at the same corner. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C). Jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.

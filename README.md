@@ -17,7 +17,7 @@ A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a
 
 The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit 34bc27f, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit f770196, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit 34
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.144 | | | routed layout | flow |
 | logic_route_violations | 0 | 0 | | | routed layout | flow |
 
-The three flow rows come from a later run outside CI, `signoff sim signoff/chril.toml flow --corner tt --samples 0 -j 1 --out build/flow_check` on commit c8d2727, and stand in the tt column because the flow times its own Liberty corners (Controller, below). Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). Every row is met, and both configurations give SIGNOFF PASS in that run. Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
 The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. In the CI run, settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors moved 0.005, 0.041 and −0.002 ps a cycle at tt, ss and ff, and the static error read at rest is 4.2, 0.5 and 15.9 ps. Records run for 197 cycles from the same preset outside CI rested within 0.2 ps of the 130-cycle figure at tt and ss (design notes, Static error read at rest).
 
@@ -80,7 +80,7 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`chril/noise.py`, decks `benches/noise_*.sp`) finds the band, the lock vctrl and the pump code at 1050 MHz by the controller's own rules from ring runs at the corner, as the pump bench does. One transient of the ring with its divide-by-3, counter and buffer loads, at 200 steps a cycle, carries 24 kicks of 1 fC into stage_1, one every nine cycles and each 1/24 of a cycle later than the one before, and the edge shift against a kick-free record with the same breakpoints gives the impulse sensitivity at 24 phases. .noise with the three stage nodes and the starving gates held at 16 points of the kick-free cycle gives each stage_1 device's current noise, whose white part is weighted by the ISF's mean square and whose flicker is weighted by the square of its own ISF-weighted mean, for three alike stages. The starving bias (V-to-I, the starving mirror, the CTAT and PTAT offset parts and the bias block) is read by .noise referred to vctrl, with each starving gate weighted for half of the tuning, and turns into frequency noise through Kvco. The pump's current noise is taken with both switches on for the detector's reset pulse and off for the rest of the cycle, and the filter resistor's noise from 4kTR. The dividers are given the ring's own white jitter rate over their measured latency, which is a rough bound. Every source is shaped by the loop's transfer function at the corner (Ip at the trimmed code, Kvco at the lock point, R, C1 and C2 from the blocks deck), and L(f) is integrated from 10 kHz to 25 MHz, σ = √(2∫L df)/(2π f0).
 
-The figures below come from `signoff sim signoff/chril.toml noise --corner ss --samples 0 -j 1 --out build/noise_ss` on the commit that added the bench (run folder `build/noise_ss`, extracted divide-by-3), which took 3.7 minutes on two cores.
+The figures below come from the noise bench at ss in the CI run (extracted divide-by-3, 4.5 minutes), and the same figures came from `signoff sim signoff/chril.toml noise --corner ss --samples 0 -j 1 --out build/noise_ss` on commit 2d68c0d.
 
 | Source | Jitter at ss (ps rms, estimate) |
 |---|---|
@@ -98,7 +98,7 @@ The locked point was band 3 at 0.977 V and pump code 6 (Kvco 429 MHz/V, Ip 45.0 
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit 34bc27f. `doc/phase_noise.png` is the noise budget's estimate by source at ss from the noise run above. `RUN=build/signoff/chril make plots` remakes all four from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, `model` at tt and `noise` at ss).
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit 34bc27f, whose loop and model figures the CI run of f770196 repeats exactly. `doc/phase_noise.png` is the noise budget's estimate by source at ss from `signoff sim` on commit 2d68c0d, whose figures the CI run repeats. `RUN=build/signoff/chril make plots` remakes all four from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, `model` at tt and `noise` at ss).
 
 ### Crossings
 
@@ -125,24 +125,25 @@ Two cases stay open and are listed in `signoff/pending`. model_agreement at tt w
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread, from the fresh-clone run of `.ci/run` on commit 34bc27f on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 24.9 minutes: make all and make test took 0.4, the spec stage of `signoff/chril.toml` 23.8 and its fault 0.7. signoff starts the loop bench's three runs first, since the specification's rows list them first, and the loop at ff (23.8 minutes, of which 22.7 for the transistor record of 130 reference cycles) ended 24.2 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (16.5 minutes in) and ended 18.2 minutes in. The runs of `signoff/chril.toml` add up to 148.0 run-minutes. Before the loop's record was fixed at 130 cycles, the run of commit 2daea21 took 15.5 minutes (109.5 run-minutes), with the loop's transistor record ending itself after 1.3 to 2.0 µs. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread (the flow on two cores), from the fresh-clone run of `.ci/run` on commit f770196 on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 32.0 minutes: make all and make test took 0.4, the spec stage of `signoff/chril.toml` 26.7 and its three faults 4.9. signoff starts the loop bench's three runs and the flow first, since the specification's rows list them first, and the loop at ff (26.7 minutes, of which 25.6 for the transistor record of 130 reference cycles) ended 27.1 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (21.0 minutes in) and ended 22.6 minutes in. The runs of `signoff/chril.toml`'s spec stage add up to 176.9 run-minutes. The run of commit 34bc27f, before the flow, the noise bench and the circuit faults were added, took 24.9 minutes (148.0 run-minutes), and the run of commit 2daea21, before the loop's record was fixed at 130 cycles, 15.5 minutes. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then 130 reference cycles on transistors, model beside) | 21.3 | 21.8 | 23.8 | |
-| relock (droop, fit and model exit, at 125 °C) | 2.5 | 2.6 | 2.6 | |
-| model | 2.2 | 2.3 | 2.5 | |
-| ramp | 3.3 | 3.3 | 4.3 | |
-| pump | 1.0 | 1.1 | 1.4 | 1.0 to 1.3 each, 10 samples |
-| divider | 3.4 | 3.1 | 4.4 | 4.1 to 4.6 each, 5 samples |
-| ring | 1.3 | 0.8 | 0.8 | |
-| tempends | 1.2 | 1.1 | 1.4 | |
-| window | 0.2 | 0.1 | 0.1 | |
-| bias | 0.3 | 0.3 | 0.2 | |
+| loop (ring records, then 130 reference cycles on transistors, model beside) | 23.8 | 22.6 | 26.7 | |
+| flow (no corners, two cores) | 10.1 | | | |
+| relock (droop, fit and model exit, at 125 °C) | 2.7 | 2.6 | 3.1 | |
+| model | 2.7 | 2.7 | 3.1 | |
+| ramp | 3.4 | 3.4 | 4.4 | |
+| noise (ss only) | | 4.5 | | |
+| pump | 1.3 | 1.2 | 1.4 | 1.0 to 1.3 each, 10 samples |
+| divider | 4.2 | 3.8 | 4.9 | 4.1 to 5.0 each, 5 samples |
+| ring | 1.5 | 1.0 | 1.0 | |
+| tempends | 1.5 | 1.5 | 1.6 | |
+| window | 0.1 | 0.1 | 0.2 | |
+| bias | 0.3 | 0.3 | 0.3 | |
 | logic | 0.6 | | | |
-| reset | 0.1 | | | |
-| flow (no corners) | FLOW_MINUTES | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 1.4 | 1.4 | 1.6 | |
+| reset | 0.04 | | | |
+| divide3 (`signoff/chril_divide3.toml`) | 1.3 | 1.3 | 1.6 | |
 
 ### Planted faults
 
@@ -155,7 +156,7 @@ Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the pro
 
 The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 1, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.46 MHz at N = 21 on code 6), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners and met every model row (4.44 MHz greatest, at tt), because it leaves codes 1 and 6 alone and ff uses code 1 only.
 
-The patched pump figures come from `signoff run signoff/chril.toml --only faults -j 2` (run folder `build/faults_run`, stopped once the pump fault had run), and the patched window figures from `signoff run signoff/chril.toml --only =spec --items=window_low -j 1` on a patched copy, which is the command that the fault check ran in the pump fault's copy. The unpatched figures come from the same commands with `--items=bandwidth_high` and `--items=window_low` on the clean tree. Every run was on the netlists of commit 34bc27f, the model with its blocks fitted to schematics and the extracted divide-by-3. The pump fault's three model runs took 2.3, 2.5 and 2.6 minutes (tt, ss, ff) and the window fault's three runs 25 s together.
+In the CI run the faults stage caught all three of `signoff/chril.toml`'s faults in 4.9 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 6.76 MHz at ff (3.76 to 6.76 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. The patched tt and ss pump figures in the table come from `signoff run signoff/chril.toml --only faults -j 2` on the netlists of commit 34bc27f (run folder `build/faults_run`, stopped once the pump fault had run), and the unpatched figures from the CI run.
 
 ## Drawn divide-by-3
 
@@ -198,7 +199,7 @@ Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below t
 
 `rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
 
-`flow/run.sh` (`make flow`) takes the controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with `flow/config.mk` and the constraints in `flow/chril_control.sdc`, in a run folder under `build/flow`. ref is clocked at 50 MHz and fb at 200 MHz, the highest rate that calibration reaches at ff, and every delay carries a 5% derate. Paths between the two clocks, and from rst_n, vc_low and vc_high, are bounded to 5 ns with no hold check, because each enters the snapshot handshake or a two-flop synchroniser. The flow repairs and times a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, and the flow bench reads each corner's worst slack on the extracted routed block. The table gives the figures of `signoff sim signoff/chril.toml flow --corner tt --samples 0 -j 1 --out build/flow_check` on commit c8d2727. Power is OpenSTA's vectorless estimate with its default input activity, and counts fb at 200 MHz, four times its rate in lock.
+`flow/run.sh` (`make flow`) takes the controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with `flow/config.mk` and the constraints in `flow/chril_control.sdc`, in a run folder under `build/flow`. ref is clocked at 50 MHz and fb at 200 MHz, the highest rate that calibration reaches at ff, and every delay carries a 5% derate. Paths between the two clocks, and from rst_n, vc_low and vc_high, are bounded to 5 ns with no hold check, because each enters the snapshot handshake or a two-flop synchroniser. The flow repairs and times a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, and the flow bench reads each corner's worst slack on the extracted routed block. The table gives the flow bench's figures in the CI run, which equal those of `signoff sim signoff/chril.toml flow --corner tt --samples 0 -j 1 --out build/flow_check` on commit c8d2727. Power is OpenSTA's vectorless estimate with its default input activity, and counts fb at 200 MHz, four times its rate in lock.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
