@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit f770196, with an empty HOME and no other simulation running. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit f770196, with an empty HOME and no other simulation running. Both sign-off configurations gave SIGNOFF PASS in that run, and again with ``--release`` on a fresh clone of commit d0aee9d, which changes only a test-case generator. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
