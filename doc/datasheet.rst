@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit f770196, with an empty HOME and no other simulation running. Both sign-off configurations gave SIGNOFF PASS in that run, and again with ``--release`` on a fresh clone of commit d0aee9d, which changes only a test-case generator. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit f770196, with an empty HOME and no other simulation running. The transistor loop rows (power, lock, model agreement and static phase error) run with pump code 4 preset at every corner, where the trim picks code 3, 6 and 1 for N = 21 at tt, ss and ff, so they describe a loop with 1.25, 0.71 and 2.5 times the trimmed pump current at tt, ss and ff. Both sign-off configurations gave SIGNOFF PASS in that run, and again with ``--release`` on a fresh clone of commit d0aee9d, which changes only a test-case generator. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, and a separate review of the changed gain-trim rule added V1 to V8. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, a separate review of the changed gain-trim rule added V1 to V8, and a last reading of the loop bench added L1. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,8 @@ The plan was reviewed before design work against the specification and its limit
      - minor
      - The target is 755/1024, and the table comes from its generator, whose output a test compares with the controller's parameter.
      - ``tests/test_calibration.py``
+   * - L1
+     - The transistor loop bench presets pump code 4 at every corner, while the controller's trim picks code 3, 6 and 1 for N = 21 at tt, ss and ff (model bench). The transistor lock, settling and static-error figures are therefore those of a loop with 1.25, 0.71 and 2.5 times the trimmed pump current at tt, ss and ff, and the trimmed loop at 1050 MHz is shown only by the model.
+     - moderate
+     - Not taken yet. The bench should take the trim's code from its own ladder counts, as the pump and noise benches do, and its 130-cycle record must then be checked for rest at ff, where code 1 gives the lowest loop gain. The model and model_agreement rows compare the two loops from the same preset, so the agreement row stands.
+     - open, listed as loop_trimmed_code in ``signoff/pending``

@@ -56,7 +56,7 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit f7
 
 The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). Every row is met, and both configurations give SIGNOFF PASS in that run. `signoff run signoff/chril.toml --release` and `signoff run signoff/chril_divide3.toml --release`, run afterwards on a fresh clone of commit d0aee9d (which adds only a test-case generator's change to f770196), both gave SIGNOFF PASS, with 28 of 28 rows met and 3 of 3 faults caught in the first and every check passed in the second. Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. In the CI run, settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors moved 0.005, 0.041 and −0.002 ps a cycle at tt, ss and ff, and the static error read at rest is 4.2, 0.5 and 15.9 ps. Records run for 197 cycles from the same preset outside CI rested within 0.2 ps of the 130-cycle figure at tt and ss (design notes, Static error read at rest).
+The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. It presets pump code 4 at every corner, not the code that the trim picks for N = 21 (3, 6 and 1 at tt, ss and ff in the model bench), so its transistor figures belong to a loop with 1.25, 0.71 and 2.5 times the trimmed pump current at tt, ss and ff; this stays open in `signoff/pending` (design review L1). The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. In the CI run, settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors moved 0.005, 0.041 and −0.002 ps a cycle at tt, ss and ff, and the static error read at rest is 4.2, 0.5 and 15.9 ps. Records run for 197 cycles from the same preset outside CI rested within 0.2 ps of the 130-cycle figure at tt and ss (design notes, Static error read at rest).
 
 ### Other figures
 
