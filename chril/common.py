@@ -9,6 +9,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -83,14 +84,28 @@ def write_deck(context, template, name, parameters):
 
 
 def run_ngspice(deck):
-    """Run a deck in batch mode in its own folder and return its printed figures."""
+    """Run a deck in batch mode in its own folder and return its printed figures and wall time."""
+    figures, seconds, _ = run_ngspice_cpu(deck)
+    return figures, seconds
+
+
+def run_ngspice_cpu(deck):
+    """As run_ngspice, with the processor seconds of the ngspice process itself as a third value."""
     started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # output goes to files, so that nothing blocks before wait4 reaps the child
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stdout, stderr=stderr,
+                                   text=True)
+        # wait4 reports this child's own usage, where other threads' children would mix into RUSAGE_CHILDREN
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        log = stdout.read() + stderr.read()
+    cpu = usage.ru_utime + usage.ru_stime
     (deck.parent / (deck.stem + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {deck}")
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
@@ -105,4 +120,4 @@ def run_ngspice(deck):
             if not math.isfinite(value):
                 raise BenchError(f"{deck.name}: {match.group(1)} is {value}")
             figures[match.group(1)] = value
-    return figures, time.monotonic() - started
+    return figures, time.monotonic() - started, cpu

@@ -5,7 +5,7 @@ import numpy as np
 
 from chril import measure, pump, ring, window
 from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
-from model.linear import loop_figures
+from model.linear import loop_figures, sampled_loop_figures
 
 TUNING_POINTS = (0.5, 0.65, 0.95, 1.25, 1.4)
 TEMPERATURES = (-40, 27, 125)
@@ -165,6 +165,13 @@ def ring_fit(context, temperatures=None, bands=tuple(BANDS)):
     else:
         tables = {None: ring.tuning_table(context, TUNING_POINTS, bands=bands)}
     stop = step_record(tables[None].get(POLE_BAND)) if None in tables else STEP_RECORD
+    fitted = pole_fit(context, stop)
+    fitted.update(tables=tables, seconds=time.monotonic() - started)
+    return fitted
+
+
+def pole_fit(context, stop=STEP_RECORD):
+    """The ring's vctrl pole, the divider latencies and the first fb edge in ring cycles, from one vctrl step."""
     runs = _band_lines(POLE_BAND, context.vdd)
     low, high = POLE_STEP
     runs += [f"alter @vctrl[pwl] = [ 0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {high} ]",
@@ -181,10 +188,18 @@ def ring_fit(context, temperatures=None, bands=tuple(BANDS)):
     if released.size == 0:
         raise BenchError("fit_ring.sp: no fb edge after hold release")
     ring_period = measure.period(ring_edges[ring_edges > HOLD_RELEASE])
-    return {"tables": tables, "pole": fit_pole(ring_edges[ring_edges > 8e-9], STEP_AT),
+    return {"pole": fit_pole(ring_edges[ring_edges > 8e-9], STEP_AT),
             "latency": divider_latency(ring_edges, out3, fb, HOLD_RELEASE),
-            "first_fb_cycles": (released[0] - HOLD_RELEASE) / ring_period,
-            "seconds": time.monotonic() - started}
+            "first_fb_cycles": (released[0] - HOLD_RELEASE) / ring_period}
+
+
+def load_fit(context, r, c1, c2):
+    """The other blocks' capacitance on vctrl from the load deck, less C2 and the r-c1 branch."""
+    deck = model_deck(context, "fit_load.sp", "fit_load.sp", {"frequency": f"{LOAD_FREQUENCY:.4e}"})
+    figures, _ = run_ngspice(deck)
+    if "vctrl_capacitance" not in figures:
+        raise BenchError("fit_load.sp printed no vctrl_capacitance")
+    return vctrl_load(figures["vctrl_capacitance"], LOAD_FREQUENCY, r, c1, c2)
 
 
 def divider_latency(ring, out3, fb, release, settle=4):
@@ -220,7 +235,9 @@ SWEEP_RELEASE = 3e-9
 SWEEP_HOLD = 21e-9
 HOLD_STEP = 10e-12
 SWEEP_SKIP = 3
-SWEEP_TAUS = np.logspace(np.log10(0.2e-9), np.log10(5e-9), 65)
+# the earlier 0.2 to 5 ns grid's own points, carried on from 49 ps to 51 ns, so that a ring with more
+# capacitance on its starving gates still finds its lag inside the grid
+SWEEP_TAUS = 0.2e-9 * 25 ** (np.arange(-28, 111) / 64)
 SWEEP_GRID = 1e-12
 SWEEP_FIRST_STEP = 15e-12
 SWEEP_GROWTH = 1.35
@@ -412,6 +429,23 @@ def sweep_fit(context, fits, plan, label):
 
 
 PUMP_POINTS = (0.4, 0.6, 0.875, 1.1, 1.35)
+# far above the filter's zero, where the r-c1 branch adds 1% of c2 to the reading
+LOAD_FREQUENCY = 20e6
+
+
+def vctrl_load(capacitance, frequency, r, c1, c2):
+    """Capacitance of the other blocks on vctrl, from the whole node's reading at frequency less the filter's own.
+
+    The r-c1 branch reads as c1 / (1 + (w r c1)^2) at frequency w.
+    """
+    values = (capacitance, frequency, r, c1, c2)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"vctrl load inputs {values} must be finite and positive")
+    omega = 2 * math.pi * frequency
+    load = capacitance - c2 - c1 / (1 + (omega * r * c1)**2)
+    if not 0 <= load < c2:
+        raise BenchError(f"vctrl load {load * 1e12:.3f} pF is outside 0 to C2 ({c2 * 1e12:.3f} pF)")
+    return load
 
 
 def blocks_fit(context):
@@ -428,13 +462,14 @@ def blocks_fit(context):
     for name in ("resistance", "c1", "c2"):
         if name not in figures:
             raise BenchError(f"fit_blocks.sp printed no {name}")
+    load = load_fit(context, figures["resistance"], figures["c1"], figures["c2"])
     folder = context.folder
     threshold = context.vdd / 2
     trips = window.run(context)
     wave = measure.read_wrdata(folder / "pulse.txt", ["v(up)", "v(dn)"])
     pulse = (pulse_width(wave["time"], wave["v(up)"], threshold), pulse_width(wave["time"], wave["v(dn)"], threshold))
     return {"pump": currents_by_code, "window": (trips["trip_low_v"], trips["trip_high_v"]), "pulse": pulse,
-            "r": figures["resistance"], "c1": figures["c1"], "c2": figures["c2"],
+            "r": figures["resistance"], "c1": figures["c1"], "c2": figures["c2"], "vctrl_load": load,
             "seconds": time.monotonic() - started}
 
 
@@ -473,20 +508,34 @@ def fit(context, temperatures=None, bands=tuple(BANDS)):
 
 
 def put_warming(fits, band, points):
-    """Offset of the warm ring's ln f from the band's fitted tuning, from (vctrl, frequency) points.
+    """Offset and slope of the warm ring's ln f against the band's fitted tuning, from (vctrl, frequency) points.
 
-    The warm records start with the ring's band units uncharged and hold no
-    rise, so both rises are zero and the error is the points' spread.
+    The offset is taken at the points' mean vctrl, and the slope, from two or
+    more points, corrects the fitted local Kvco near lock. The warm records
+    start with the ring's band units uncharged and hold no rise, so both rises
+    are zero, and the error is the largest residual of that line.
     """
     if not points:
         raise measure.MeasurementError("no warm ring points")
-    offsets = [math.log(frequency / float(tuning_frequency(fits[f"tuning_corner_{band}"], vctrl)))
-               for vctrl, frequency in points]
-    warming = {"offset": float(np.mean(offsets)), "fast": 0.0, "fast_tau": 10e-9, "slow": 0.0, "slow_tau": 300e-9,
-               "error": float(np.ptp(offsets) / 2)}
-    volts = ", ".join(f"{vctrl:.4f}" for vctrl, _ in points)
-    fits.put("warming", warming, f"warm ring deck at {volts} V in band {band}")
+    volts = np.array([vctrl for vctrl, _ in points], dtype=float)
+    offsets = np.array([math.log(frequency / float(tuning_frequency(fits[f"tuning_corner_{band}"], vctrl)))
+                        for vctrl, frequency in points])
+    centre = float(np.mean(volts))
+    slope = 0.0
+    if np.ptp(volts) > 0:
+        slope = float(np.polyfit(volts - centre, offsets, 1)[0])
+    residuals = offsets - np.mean(offsets) - slope * (volts - centre)
+    warming = {"offset": float(np.mean(offsets)), "slope": slope, "centre": centre,
+               "fast": 0.0, "fast_tau": 10e-9, "slow": 0.0, "slow_tau": 300e-9,
+               "error": float(np.max(np.abs(residuals)))}
+    listed = ", ".join(f"{vctrl:.4f}" for vctrl, _ in points)
+    fits.put("warming", warming, f"warm ring deck at {listed} V in band {band}")
     return warming
+
+
+def warm_log_offset(warming, vctrl):
+    """ln f that the warm ring adds to the fitted tuning at vctrl."""
+    return warming["offset"] + warming["slope"] * (vctrl - warming["centre"])
 
 
 def put_blocks(fits, blocks):
@@ -499,19 +548,35 @@ def put_blocks(fits, blocks):
     fits.put("r", blocks["r"], "blocks deck, res_high_po w=1.41 l=38.3")
     fits.put("c1", blocks["c1"], "blocks deck, cap_mim_m3_1 as in chril_filter")
     fits.put("c2", blocks["c2"], "blocks deck, cap_mim_m3_1 as in chril_filter")
+    fits.put("vctrl_load", blocks["vctrl_load"], f"load deck, the other blocks on vctrl at {CENTRE} V and"
+             f" {LOAD_FREQUENCY / 1e6:.0f} MHz, less C2 and the r-c1 branch")
 
 
 # loop analysis
 
 def loop_point(fits, band, code, vctrl, temperature_key="corner"):
-    """Bandwidth, margin and their inputs at one ratio from the local tuning slope and the code's pump current."""
+    """Bandwidth, margin and their inputs at one ratio, on the loop sampled at the reference rate.
+
+    The local tuning slope and the code's pump current set the gain, the other
+    blocks' load on vctrl adds to C2, and the ring's fitted pole and the two
+    dividers' fitted latencies stay in the loop.
+    The continuous-time figures without them are returned as well.
+    """
     coefficients = fits.get(f"tuning_{temperature_key}_{band}")
     if coefficients is None:
         raise BenchError(f"no tuning fit for band {band}")
+    for name in ("ring_tau", "divide3_latency", "counter_latency", "vctrl_load"):
+        if name not in fits:
+            raise BenchError(f"no {name} fit for the sampled loop")
     slope = float(tuning_slope(coefficients, vctrl))
     up, dn = pump_at(fits["pump"], code, vctrl)
     ip = (up + dn) / 2
     kvco_per_n = slope * FREF
-    figures = loop_figures(ip=ip, kvco_per_n=kvco_per_n, r=fits["r"], c1=fits["c1"], c2=fits["c2"])
-    figures.update(ip=ip, slope=slope, kvco_per_n=kvco_per_n)
+    passives = dict(ip=ip, kvco_per_n=kvco_per_n, r=fits["r"], c1=fits["c1"], c2=fits["c2"] + fits["vctrl_load"])
+    delay = fits["divide3_latency"] + fits["counter_latency"]
+    figures = sampled_loop_figures(**passives, fref=FREF, ring_tau=fits["ring_tau"], delay=delay)
+    continuous = loop_figures(**passives)
+    figures.update(ip=ip, slope=slope, kvco_per_n=kvco_per_n, delay=delay, ring_tau=fits["ring_tau"],
+                   continuous_phase_margin_deg=continuous["phase_margin_deg"],
+                   continuous_bandwidth_hz=continuous["bandwidth_hz"])
     return figures

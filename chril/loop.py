@@ -1,4 +1,4 @@
-"""Transistor loop at 1050 MHz from the band that the calibration rule picks and the warm ring's lock vctrl."""
+"""Transistor loop at 1050 MHz from the band and pump code that the calibration rules pick and the warm ring's lock vctrl."""
 import math
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -6,11 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from chril import fitting, measure, model, pump
-from chril.calibration import LADDER, band_rule
-from chril.common import BANDS, FREF, RATIOS, BenchError, run_ngspice, write_deck
+from chril.calibration import LADDER, band_rule, trim_code
+from chril.common import BANDS, FREF, RATIOS, BenchError, run_ngspice, run_ngspice_cpu, write_deck
 from chril.ring import ring_frequency
 
-CODE = 4
 HOLD_RELEASE = 40e-9
 PHASE_LEAD = 2e-9
 MODEL_STOP = 4e-6
@@ -24,15 +23,20 @@ WARM_POINTS = (-0.10, -0.06)
 WARM_STOP = 70e-9
 WARM_SETTLE = 5e-9
 WARM_DRIFT = 5e-4
-# a fixed count of cycles, because the tail creeps in steps and pauses, so that a rest rule on ten
-# cycles can stop in a pause several ps from rest
-RECORD_CYCLES = 130
+# a fixed count of reference cycles at each corner with no stop rule in the deck, because the tail creeps
+# in steps and pauses; in 160-cycle records the error came to rest after 87, 124 and 71 cycles at tt, ss
+# and ff, at 6.6 to 8.0 s of one core a cycle, and any other corner, such as a crossing, runs the longest
+RECORD_CYCLES = {"tt": 105, "ss": 140, "ff": 90}
 ERROR_BOUND = 100e-12
 REST_SPREAD = 10e-12
 REST_DRIFT = 0.1e-12
 REST_CYCLES = 10
 # a cycle counts once the record runs this far past its reference edge
 CYCLE_COMPLETE = 10.5e-9
+
+
+def record_cycles(corner):
+    return RECORD_CYCLES.get(corner, max(RECORD_CYCLES.values()))
 
 
 def choose_band(context, target, ladder):
@@ -176,6 +180,20 @@ def resting_drift(errors, limit=REST_DRIFT, cycles=REST_CYCLES):
     return drift
 
 
+def rest_cycle(errors, cycles=REST_CYCLES):
+    """Count of reference cycles after which every later window of cycles is at rest, or None if the last is not."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError(f"{errors.size} phase errors, {cycles} finite ones needed")
+    first = None
+    for end in range(errors.size, cycles - 1, -1):
+        window = errors[end - cycles:end]
+        if not (at_rest(window, cycles=cycles) and abs(tail_drift(window, cycles)) < REST_DRIFT):
+            break
+        first = end
+    return first
+
+
 def model_state(result, lock_times):
     """First ref-to-fb error, vctrl at the first reference edge and mean vctrl over lock_times of a model run."""
     _, _, errors = settling(result["ref"], result["fb"])
@@ -201,6 +219,7 @@ def run(context):
     counts = pump.ladder_counts(context, LADDER)
     band, estimates = band_rule(counts, target)
     estimate = measure.log_interpolate(LADDER, counts[band], target)
+    code = trim_code(*counts[band], target)
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(warm_record, context, band, estimate + offset, step, f"loop_warm{index}")
                 for index, offset in enumerate(WARM_POINTS)]
@@ -208,11 +227,12 @@ def run(context):
     vctrl, first_fb = warm_preset(records, target)
 
     band2, band1, band0 = BANDS[band]
-    code2, code1, code0 = (CODE >> 2) & 1, (CODE >> 1) & 1, CODE & 1
+    code2, code1, code0 = (code >> 2) & 1, (code >> 1) & 1, code & 1
     m_sel1, m_sel0 = RATIOS[21]
     reference_first = HOLD_RELEASE + first_fb - PHASE_LEAD
-    # half a cycle over the count leaves exactly RECORD_CYCLES complete cycles
-    record_end = reference_first + (RECORD_CYCLES + 0.5) / FREF
+    # half a cycle over the count leaves exactly that many complete cycles
+    cycles = record_cycles(context.corner)
+    record_end = reference_first + (cycles + 0.5) / FREF
     deck = write_deck(context, "loop.sp", "loop.sp", {
         "band2": band2, "band1": band1, "band0": band0,
         "code2": code2, "code1": code1, "code0": code0,
@@ -222,13 +242,13 @@ def run(context):
 
     # the model's fits and its own run from the same preset go on beside the transistor loop
     with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(run_ngspice, deck)
+        transistors = pool.submit(run_ngspice_cpu, deck)
         fits = fitting.fit(context, bands=(band,))
         fitting.put_warming(fits, band, [(volts, frequency) for volts, frequency, _ in records])
-        first_model = model.preset(context, fits, band, CODE, 21, vctrl, phase_lead=PHASE_LEAD,
+        first_model = model.preset(context, fits, band, code, 21, vctrl, phase_lead=PHASE_LEAD,
                                    release=HOLD_RELEASE, stop=MODEL_STOP, label="loop_model")
         preset_settled, _, preset_errors = settling(first_model["ref"], first_model["fb"])
-        figures, seconds = transistors.result()
+        figures, seconds, cpu = transistors.result()
     for name in ("loop.power_mw", "loop.record_us"):
         if name not in figures:
             raise BenchError(f"loop deck printed no {name}")
@@ -251,7 +271,7 @@ def run(context):
     lock_window = wave["time"] >= wave["time"][-1] - LOCK_WINDOW
     transistor_lock = float(np.mean(wave["v(vctrl)"][lock_window]))
     transistor_start = float(np.interp(reference[0], wave["time"], wave["v(vctrl)"]))
-    slope = float(fitting.tuning_slope(fits[f"tuning_corner_{band}"], vctrl))
+    slope = float(fitting.tuning_slope(fits[f"tuning_corner_{band}"], vctrl)) + fits["warming"]["slope"]
     deck_warming = dict(fits["warming"])
     deck_source = fits.sources["warming"]
     warming = dict(deck_warming)
@@ -263,7 +283,7 @@ def run(context):
         shift += transistor_start - state[1]
         warming["offset"] += slope * (state[2] - transistor_lock)
         fits.put("warming", dict(warming), deck_source + ", offset moved to the transistor loop's lock vctrl")
-        matched = model.preset(context, fits, band, CODE, 21, vctrl + shift, c1=vctrl + shift, phase_lead=lead,
+        matched = model.preset(context, fits, band, code, 21, vctrl + shift, c1=vctrl + shift, phase_lead=lead,
                                release=HOLD_RELEASE, stop=MODEL_STOP, label=f"loop_model_matched{attempt}")
         model_seconds += matched["seconds"]
         model_settled, _, model_errors = settling(matched["ref"], matched["fb"])
@@ -287,8 +307,10 @@ def run(context):
         "model_preset_initial_phase_error_ps": preset_errors[0] * 1e12,
         "settling_difference_pct": settling_difference_pct(model_settled, settled),
         "tail_drift_ps_per_cycle": drift * 1e12,
+        "rest_cycles": rest_cycle(errors),
         "power_mw": figures["loop.power_mw"],
         "band": band,
+        "code": code,
         "vctrl_preset_v": vctrl,
         "model_ring_preset_mhz": first_model["ring_frequency"] / 1e6,
         "ring_warm_offset_pct": deck_warming["offset"] * 100,
@@ -297,8 +319,10 @@ def run(context):
         "transistor_lock_vctrl_v": transistor_lock,
         "vctrl_final_v": float(wave["v(vctrl)"][-1]),
         "transistor_record_us": figures["loop.record_us"],
+        "transistor_record_cycles": cycles,
         "transistor_reference_first_ns": reference_first * 1e9,
         "transistor_run_minutes": seconds / 60,
+        "transistor_cpu_minutes": cpu / 60,
         "model_run_minutes": model_seconds / 60,
         "bench_minutes": (time.monotonic() - started) / 60,
     }

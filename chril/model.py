@@ -59,7 +59,7 @@ def write_model_files(context, fits, temperature, release=0.0, edge_step=None):
     if "warming" in fits:
         parameters.append(f"warm_start={release:.6g}")
         parameters += [f"warm_{name}={fits['warming'][name]:.6g}"
-                       for name in ("offset", "fast", "fast_tau", "slow", "slow_tau")]
+                       for name in ("offset", "slope", "centre", "fast", "fast_tau", "slow", "slow_tau")]
     if edge_step is not None:
         parameters += [f"sharpness={EDGE_SHARPNESS}", f"edge_after={EDGE_AFTER:.4g}", f"edge_step={edge_step:.4e}"]
     for (name, band), coefficients in _tuning_sets(fits).items():
@@ -90,6 +90,7 @@ def write_model_files(context, fits, temperature, release=0.0, edge_step=None):
         "force_ron": 2e3,
         "window_low_trip": fits["window_low"],
         "window_high_trip": fits["window_high"],
+        "vctrl_load": fits["vctrl_load"],
     }
     for code in range(8):
         values[f"pump_up_{code}"] = up[code]
@@ -125,7 +126,7 @@ def preset(context, fits, band, code, ratio, vctrl, c1=None, phase_lead=2e-9, re
     coefficients = sets[(_temperature_name(temperature), band)]
     f_ring = float(fitting.tuning_frequency(coefficients, vctrl))
     if "warming" in fits:
-        f_ring *= math.exp(fits["warming"]["offset"])
+        f_ring *= math.exp(fitting.warm_log_offset(fits["warming"], vctrl))
     c1 = vctrl if c1 is None else c1
 
     if standby_exit:
@@ -372,7 +373,7 @@ def run(context):
     fits = fitting.fit(context)
     lines = {}
     for name in ("ring_tau", "divide3_latency", "counter_latency", "first_fb_cycles", "pulse",
-                 "window_low", "window_high", "r", "c1", "c2"):
+                 "window_low", "window_high", "r", "c1", "c2", "vctrl_load"):
         print(f"fit {name}: {fits[name]:.4g} from {fits.sources[name]}")
     for band in BANDS:
         print(f"fit band {band} tuning {[round(f / 1e6, 1) for f in fits[f'table_corner_{band}']]} MHz "
@@ -393,6 +394,7 @@ def run(context):
     lines["filter_r_kohm"] = fits["r"] / 1e3
     lines["filter_c1_pf"] = fits["c1"] * 1e12
     lines["filter_c2_pf"] = fits["c2"] * 1e12
+    lines["vctrl_load_pf"] = fits["vctrl_load"] * 1e12
     lines["fit_minutes"] = (time.monotonic() - started) / 60
 
     writes = [(at, 0, _ratio_index(ratio) << 2) for ratio, at in HOPS]
@@ -439,6 +441,8 @@ def summarise(context, fits, result, hops, stop):
         lines[f"n{ratio}_slope_per_v"] = point["slope"]
         lines[f"n{ratio}_bandwidth_mhz"] = point["bandwidth_hz"] / 1e6
         lines[f"n{ratio}_phase_margin_deg"] = point["phase_margin_deg"]
+        lines[f"n{ratio}_continuous_bandwidth_mhz"] = point["continuous_bandwidth_hz"] / 1e6
+        lines[f"n{ratio}_continuous_phase_margin_deg"] = point["continuous_phase_margin_deg"]
         lock_rises = [t for t in rising(locked) if t > (at or 0) + 100e-9]
         if lock_rises:
             lines[f"n{ratio}_lock_declared_us"] = lock_rises[0] * 1e6

@@ -9,7 +9,7 @@ from chril import fitting, measure, pump
 from chril.calibration import trim_code
 from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
 from chril.kit import CORNERS
-from model.linear import loop_figures, open_loop
+from model.linear import open_loop, sampled_loop_figures, sampled_open_loop
 
 RATIO = 21
 BAND = (10e3, 25e6)
@@ -232,8 +232,18 @@ def phase_noise_from_rate(rate, frequency):
 
 # loop shaping
 
-def loop_gain(frequency, ip, kvco, r, c1, c2, ratio=RATIO):
-    return open_loop(frequency, ip, kvco / ratio, r, c1, c2)
+def loop_gain(frequency, ip, kvco, r, c1, c2, ring_tau, delay, ratio=RATIO):
+    """Open-loop gain with the ring's pole and the dividers' latency, sampled at fref below fref/2.
+
+    At and above fref/2 the continuous gain with the same lags stands in, since
+    the band integrated ends at 25 MHz.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * math.pi * frequency
+    continuous = open_loop(frequency, ip, kvco / ratio, r, c1, c2) / (1 + s * ring_tau) * np.exp(-s * delay)
+    below = frequency < FREF / 2
+    sampled = sampled_open_loop(np.where(below, frequency, FREF / 4), ip, kvco / ratio, r, c1, c2, FREF, ring_tau, delay)
+    return np.where(below, sampled, continuous)
 
 
 def resistor_transfer(frequency, r, c1, c2):
@@ -427,16 +437,21 @@ def pump_noise(context, code, vctrl):
 
 
 def passives(context):
-    """R, C1, C2 and the detector's reset pulses at the corner, from the model's blocks deck."""
+    """R, C1, C2 with the other blocks' load on vctrl, the detector's reset pulses and the ring's vctrl pole
+    at the corner, from the model's blocks, load and ring step decks."""
+    started = time.monotonic()
     deck = fitting.model_deck(context, "fit_blocks.sp", "fit_blocks.sp", {})
-    figures, seconds = run_ngspice(deck)
+    figures, _ = run_ngspice(deck)
     for name in ("resistance", "c1", "c2"):
         if name not in figures:
             raise NoiseError(f"fit_blocks.sp printed no {name}")
     wave = measure.read_wrdata(context.folder / "pulse.txt", ["v(up)", "v(dn)"])
     threshold = context.vdd / 2
     pulses = [fitting.pulse_width(wave["time"], wave[f"v({name})"], threshold) for name in ("up", "dn")]
-    return figures["resistance"], figures["c1"], figures["c2"], float(np.mean(pulses)), seconds
+    load = fitting.load_fit(context, figures["resistance"], figures["c1"], figures["c2"])
+    tau, _, _ = fitting.pole_fit(context)["pole"]
+    return {"r": figures["resistance"], "c1": figures["c1"], "c2": figures["c2"] + load, "load": load,
+            "pulse": float(np.mean(pulses)), "ring_tau": tau, "seconds": time.monotonic() - started}
 
 
 def budget(frequency, sources, f0):
@@ -458,7 +473,8 @@ def run(context):
     with ThreadPoolExecutor(max_workers=2) as pool:
         blocks = pool.submit(passives, context)
         band, vctrl, kvco, code = locked_point(context)
-        r, c1, c2, pulse, _ = blocks.result()
+        fitted = blocks.result()
+    r, c1, c2, pulse = fitted["r"], fitted["c1"], fitted["c2"], fitted["pulse"]
     currents = pump.pump_currents(context, [vctrl])
     ip = float(0.5 * (currents[code, 0, 0] + currents[code, 0, 1]))
 
@@ -479,11 +495,22 @@ def run(context):
     ring_free = STAGES * phase_noise_from_rate(on_grid(ring_frequency, white + slow, grid), grid)
     white_rate = STAGES * float(np.interp(10e6, ring_frequency, white))
 
-    # loop from the corner's own fits
-    gain = loop_gain(grid, ip, kvco, r, c1, c2)
+    # divider latencies from the kick-free record
+    threshold = context.vdd / 2
+    ring_edges = measure.rising_edges(reference["time"], reference["v(ring_out)"], threshold)
+    out3 = measure.rising_edges(reference["time"], reference["v(out3)"], threshold)
+    fb = measure.rising_edges(reference["time"], reference["v(fb)"], threshold)
+    try:
+        divide3, counter = fitting.divider_latency(ring_edges, out3, fb, FIRST_KICK / 4)
+    except measure.MeasurementError as error:
+        raise NoiseError(f"divider latency: {error}") from None
+
+    # loop from the corner's own fits, as the model bench takes it
+    gain = loop_gain(grid, ip, kvco, r, c1, c2, fitted["ring_tau"], divide3 + counter)
     high_pass = np.abs(1 / (1 + gain)) ** 2
     low_pass = np.abs(gain / (1 + gain)) ** 2
-    figures = loop_figures(ip=ip, kvco_per_n=kvco / RATIO, r=r, c1=c1, c2=c2)
+    figures = sampled_loop_figures(ip=ip, kvco_per_n=kvco / RATIO, r=r, c1=c1, c2=c2, fref=FREF,
+                                   ring_tau=fitted["ring_tau"], delay=divide3 + counter)
 
     sources = {"ring": ring_free * high_pass}
     for name in ("vtoi", "mirror", "ctat", "bias"):
@@ -502,14 +529,6 @@ def run(context):
     sources["resistor"] = kvco ** 2 * resistor / (2 * grid ** 2) * high_pass
 
     # dividers: the ring's own white jitter rate over their measured latency, sampled at fref
-    threshold = context.vdd / 2
-    ring_edges = measure.rising_edges(reference["time"], reference["v(ring_out)"], threshold)
-    out3 = measure.rising_edges(reference["time"], reference["v(out3)"], threshold)
-    fb = measure.rising_edges(reference["time"], reference["v(fb)"], threshold)
-    try:
-        divide3, counter = fitting.divider_latency(ring_edges, out3, fb, FIRST_KICK / 4)
-    except measure.MeasurementError as error:
-        raise NoiseError(f"divider latency: {error}") from None
     jitter_rate = white_rate / (2 * math.pi * f0) ** 2
     edge_variance = jitter_rate * (divide3 + counter)
     sources["dividers"] = (2 * math.pi * f0) ** 2 * edge_variance / FREF * low_pass * np.ones_like(grid)
@@ -533,7 +552,8 @@ def run(context):
         ring_mhz=1 / period / 1e6,
         band=band, code=code, vlock_v=vctrl,
         kvco_mhz_per_v=kvco / 1e6, ip_ua=ip * 1e6,
-        r_kohm=r / 1e3, c1_pf=c1 * 1e12, c2_pf=c2 * 1e12,
+        r_kohm=r / 1e3, c1_pf=c1 * 1e12, c2_pf=c2 * 1e12, vctrl_load_pf=fitted["load"] * 1e12,
+        ring_pole_ns=fitted["ring_tau"] * 1e9, phase_margin_deg=figures["phase_margin_deg"],
         pump_duty_pct=duty * 100,
         bandwidth_mhz=figures["bandwidth_hz"] / 1e6,
         divider_latency_ns=(divide3 + counter) * 1e9,

@@ -43,10 +43,10 @@ XC1r c1_plate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 XC1s c1_plate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 XC1t c1_plate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=25.55
 
-* c2, 3.6 pf
-* trimmed for the tap switch junctions and wire on vctrl
+* c2, 3.6 pf on the whole vctrl node
+* trimmed for the 0.30 pf that the switches, pump, v-to-i, window and wires add at tt (model's load deck)
 XC2a vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
-XC2b vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28.54
+XC2b vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=24.75
 
 * forcing enable
 XMenn1 force_enable_b force_lo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

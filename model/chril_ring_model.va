@@ -23,9 +23,11 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
     parameter real delay_hot = 0;
 
     // ln f on top of the tuning from warm_start, when the dividers leave hold,
-    // warm_offset + sum of warm_k (1 - exp(-t / warm_k_tau))
+    // warm_offset + warm_slope (vlag - warm_centre) + sum of warm_k (1 - exp(-t / warm_k_tau))
     parameter real warm_start = 0;
     parameter real warm_offset = 0;
+    parameter real warm_slope = 0;
+    parameter real warm_centre = 0.875;
     parameter real warm_fast = 0;
     parameter real warm_fast_tau = 10e-9 from (0:inf);
     parameter real warm_slow = 0;
@@ -107,7 +109,7 @@ module chril_ring_model(vctrl, temp, band2, band1, band0, enable, out, freq, lag
         lnf = c0 + span_point * (c1 + span_point * (c2 + span_point * c3));
         slope = c1 + span_point * (2 * c2 + span_point * 3 * c3);
         lnf = lnf + slope * (x - centre - span_point);
-        lnf = lnf + warm_offset + warm_fast * V(warm_fast_state) + warm_slow * V(warm_slow_state);
+        lnf = lnf + warm_offset + warm_slope * (x - warm_centre) + warm_fast * V(warm_fast_state) + warm_slow * V(warm_slow_state);
         f = exp(lnf);
         if (V(enable) < vdd / 2) f = 0;
 

@@ -54,7 +54,7 @@ XC1s c1_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 XC1t c1_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=25.55
 Vc2 c2_top 0 dc 0 ac 1
 XC2a c2_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
-XC2b c2_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28.54
+XC2b c2_top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24.75
 
 .option method=trap num_threads=1
 

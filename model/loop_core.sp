@@ -91,8 +91,10 @@ xc1q c1_plate 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 xc1r c1_plate 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 xc1s c1_plate 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 xc1t c1_plate 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=25.55
+* the other blocks' measured load on vctrl
+cvctrl_load vctrl 0 {vctrl_load}
 xc2a vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
-xc2b vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28.54
+xc2b vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24.75
 
 * forcing ladder
 vforce_lo force_lo_point 0 0.6

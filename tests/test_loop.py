@@ -108,9 +108,23 @@ def test_warm_offset_is_taken_against_the_fitted_tuning():
     points = [(0.875, 1e9 * 1.01), (0.925, 1e9 * math.exp(0.05) * 1.03)]
     warming = fitting.put_warming(fits, 2, points)
     assert warming["offset"] == pytest.approx((math.log(1.01) + math.log(1.03)) / 2, abs=1e-9)
-    assert warming["error"] == pytest.approx((math.log(1.03) - math.log(1.01)) / 2, abs=1e-9)
+    assert warming["centre"] == pytest.approx(0.9)
+    # the warm ring is 2% steeper over 50 mV than the fit: 0.4 /V more slope
+    assert warming["slope"] == pytest.approx((math.log(1.03) - math.log(1.01)) / 0.05, abs=1e-9)
+    assert warming["error"] == pytest.approx(0, abs=1e-12)
+    assert fitting.warm_log_offset(warming, 0.875) == pytest.approx(math.log(1.01), abs=1e-9)
+    assert fitting.warm_log_offset(warming, 0.925) == pytest.approx(math.log(1.03), abs=1e-9)
     assert warming["fast"] == warming["slow"] == 0
-    assert fitting.put_warming(fits, 2, points[::-1])["offset"] == pytest.approx(warming["offset"], abs=1e-12)
+    reversed_order = fitting.put_warming(fits, 2, points[::-1])
+    assert reversed_order["offset"] == pytest.approx(warming["offset"], abs=1e-12)
+    assert reversed_order["slope"] == pytest.approx(warming["slope"], abs=1e-12)
+    # a shallower warm ring gives a negative slope
+    shallow = fitting.put_warming(fits, 2, [(0.875, 1e9), (0.925, 1e9 * math.exp(0.05) * 0.99)])
+    assert shallow["slope"] == pytest.approx(math.log(0.99) / 0.05, abs=1e-9)
+    single = fitting.put_warming(fits, 2, points[:1])
+    assert single["slope"] == 0 and single["offset"] == pytest.approx(math.log(1.01), abs=1e-9)
+    three = fitting.put_warming(fits, 2, points + [(0.9, 1e9 * math.exp(0.025) * 1.03)])
+    assert three["error"] > 0.005
     with pytest.raises(MeasurementError):
         fitting.put_warming(fits, 2, [])
     with pytest.raises(KeyError):
@@ -133,6 +147,25 @@ def test_rest_needs_the_last_cycles_inside_and_flat():
         loop.at_rest(resting[-9:])
     with pytest.raises(MeasurementError):
         loop.at_rest(np.concatenate([resting, [np.nan]]))
+
+
+def test_rest_cycle_counts_from_the_last_window_that_moves():
+    # an exponential tail of 30 ps and 8 cycles, then flat: the drift falls under 0.1 ps a cycle at
+    # cycle 28 (30 ps e^(-n/8)/8 < 0.1 ps when n > 8 ln 37.5 = 29), so rest comes 10 cycles later
+    tail = 4e-12 - 30e-12 * np.exp(-np.arange(80) / 8)
+    first = loop.rest_cycle(tail)
+    assert 30 <= first <= 40
+    assert loop.at_rest(tail[:first]) and abs(loop.tail_drift(tail[:first])) < loop.REST_DRIFT
+    assert not abs(loop.tail_drift(tail[:first - 1])) < loop.REST_DRIFT or not loop.at_rest(tail[:first - 1])
+    # a step of 3 ps late in the record moves rest past it
+    stepped = np.concatenate([tail, np.full(15, tail[-1] + 3e-12)])
+    assert loop.rest_cycle(stepped) == 90
+    # a tail still creeping at its end never rests
+    assert loop.rest_cycle(4e-12 + 0.3e-12 * np.arange(40)) is None
+    with pytest.raises(MeasurementError):
+        loop.rest_cycle(np.concatenate([tail, [np.nan]]))
+    with pytest.raises(MeasurementError):
+        loop.rest_cycle(tail[:9])
 
 
 def test_tail_drift_known_slope_and_sign():
@@ -163,11 +196,19 @@ def test_resting_drift_in_both_directions():
         loop.resting_drift(np.zeros(5))
 
 
-def test_record_holds_the_counted_cycles():
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_record_holds_the_counted_cycles(corner):
     # the deck's record ends half a cycle after the last counted reference edge
-    reference = 60e-9 + 20e-9 * np.arange(loop.RECORD_CYCLES + 1)
-    end = reference[0] + (loop.RECORD_CYCLES + 0.5) * 20e-9
-    assert loop.complete_cycles(reference[reference <= end], end).size == loop.RECORD_CYCLES
+    cycles = loop.record_cycles(corner)
+    reference = 60e-9 + 20e-9 * np.arange(cycles + 1)
+    end = reference[0] + (cycles + 0.5) * 20e-9
+    assert loop.complete_cycles(reference[reference <= end], end).size == cycles
+
+
+def test_record_by_corner():
+    assert loop.record_cycles("ss") > loop.record_cycles("tt") > loop.record_cycles("ff")
+    # a crossing runs the longest record
+    assert loop.record_cycles("ss_cold") == loop.record_cycles("tt_passives_low") == loop.record_cycles("ss")
 
 
 def test_complete_cycles_drop_an_unfinished_edge():

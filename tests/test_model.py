@@ -6,7 +6,7 @@ import pytest
 from chril import fitting, model
 from chril.common import BenchError, FREF
 from chril.measure import MeasurementError
-from model.linear import loop_figures
+from model.linear import loop_figures, sampled_loop_figures
 
 VOLTS = np.array(fitting.TUNING_POINTS)
 
@@ -183,24 +183,68 @@ def plan_fits(slope=0.59, unit=8e-6):
     fits.put("r", 9.1e3, "test")
     fits.put("c1", 36e-12, "test")
     fits.put("c2", 3.6e-12, "test")
+    fits.put("ring_tau", 1.25e-9, "test")
+    fits.put("divide3_latency", 0.85e-9, "test")
+    fits.put("counter_latency", 0.2e-9, "test")
+    fits.put("vctrl_load", 0.3e-12, "test")
     return fits
 
 
 def test_loop_point_matches_plan():
     point = fitting.loop_point(plan_fits(), band=2, code=4, vctrl=0.9)
-    plan = loop_figures(ip=40e-6, kvco_per_n=0.59 * FREF, r=9.1e3, c1=36e-12, c2=3.6e-12)
+    passives = dict(ip=40e-6, kvco_per_n=0.59 * FREF, r=9.1e3, c1=36e-12, c2=3.6e-12)
+    plan = loop_figures(**passives)
+    loaded = loop_figures(**dict(passives, c2=3.9e-12))
+    sampled = sampled_loop_figures(**dict(passives, c2=3.9e-12), fref=FREF, ring_tau=1.25e-9, delay=1.05e-9)
     assert point["ip"] == pytest.approx(40e-6)
-    assert point["bandwidth_hz"] == pytest.approx(plan["bandwidth_hz"], rel=1e-6)
-    assert point["bandwidth_hz"] == pytest.approx(2.507e6, rel=0.01)
-    assert point["phase_margin_deg"] == pytest.approx(56.4, abs=0.3)
+    assert point["continuous_bandwidth_hz"] == pytest.approx(loaded["bandwidth_hz"], rel=1e-6)
+    assert point["continuous_phase_margin_deg"] == pytest.approx(loaded["phase_margin_deg"], abs=1e-9)
+    assert plan["phase_margin_deg"] == pytest.approx(56.4, abs=0.3)
+    assert point["bandwidth_hz"] == pytest.approx(sampled["bandwidth_hz"], rel=1e-9)
+    assert point["phase_margin_deg"] == pytest.approx(sampled["phase_margin_deg"], abs=1e-9)
+    # the sampling, the ring's pole, 1.05 ns of latency and 0.3 pF more on vctrl take 2 to 3.5 degrees at 1.56 MHz
+    assert 2 < plan["phase_margin_deg"] - point["phase_margin_deg"] < 3.5
     # one code lower is 32 uA, a weaker loop
     lower = fitting.loop_point(plan_fits(), band=2, code=3, vctrl=0.9)
     assert lower["bandwidth_hz"] < point["bandwidth_hz"]
 
 
+def test_vctrl_load_known_answer():
+    r, c1, c2 = 9.1e3, 36e-12, 3.6e-12
+    omega = 2 * math.pi * 20e6
+    branch = c1 / (1 + (omega * r * c1)**2)
+    assert fitting.vctrl_load(c2 + 0.3e-12 + branch, 20e6, r, c1, c2) == pytest.approx(0.3e-12, rel=1e-9)
+    # the branch is 21 fF here, so leaving it out would read 0.321 pF
+    assert branch == pytest.approx(21e-15, rel=0.05)
+
+
+@pytest.mark.parametrize("capacitance, r", [(3.5e-12, 9.1e3), (8e-12, 9.1e3), (float("nan"), 9.1e3),
+                                            (3.9e-12, -9.1e3), (3.9e-12, 0)])
+def test_vctrl_load_garbled_or_implausible_fails(capacitance, r):
+    with pytest.raises(BenchError):
+        fitting.vctrl_load(capacitance, 20e6, r, 36e-12, 3.6e-12)
+
+
 def test_loop_point_needs_the_band_fit():
     with pytest.raises(BenchError):
         fitting.loop_point(plan_fits(), band=3, code=4, vctrl=1.0)
+
+
+@pytest.mark.parametrize("name", ["ring_tau", "divide3_latency", "counter_latency", "vctrl_load"])
+def test_loop_point_needs_the_lags(name):
+    fits = plan_fits()
+    del fits[name]
+    with pytest.raises(BenchError):
+        fitting.loop_point(fits, band=2, code=4, vctrl=0.9)
+
+
+@pytest.mark.parametrize("name, value", [("ring_tau", -1e-9), ("divide3_latency", float("nan")),
+                                         ("counter_latency", "0.2n")])
+def test_loop_point_garbled_lags_fail(name, value):
+    fits = plan_fits()
+    fits.put(name, value, "test")
+    with pytest.raises((TypeError, ValueError)):
+        fitting.loop_point(fits, band=2, code=4, vctrl=0.9)
 
 
 def synthetic_run(codes, settle=0.4e-6):
@@ -324,6 +368,25 @@ def test_sweep_fit_sees_a_doubled_lag(swept):
     assert tau == pytest.approx(2.6e-9, rel=0.05)
 
 
+@pytest.mark.parametrize("tau", [6e-9, 30e-9])
+def test_sweep_fit_finds_long_lags_inside_the_grid(swept, tau):
+    coefficients, points, _ = swept
+    edges = sweep_edges(coefficients, tau, points, points[-1][0])
+    _, fitted, _, _ = fitting.fit_sweep(edges, points)
+    assert fitted == pytest.approx(tau, rel=0.02)
+
+
+def test_sweep_fit_fails_with_the_lag_at_the_end_of_the_grid(swept):
+    coefficients, points, edges = swept
+    with pytest.raises(MeasurementError, match="search limit"):
+        fitting.fit_sweep(edges, points, taus=np.logspace(-10, -9, 11))
+    with pytest.raises(MeasurementError, match="search limit"):
+        fitting.fit_sweep(edges, points, taus=np.logspace(-8.5, -7.5, 11))
+    beyond = sweep_edges(coefficients, 80e-9, points, points[-1][0])
+    with pytest.raises(MeasurementError, match="search limit"):
+        fitting.fit_sweep(beyond, points)
+
+
 def test_sweep_fit_needs_edges(swept):
     _, points, edges = swept
     with pytest.raises(MeasurementError):
@@ -437,7 +500,7 @@ def model_line_fits():
     fits.put("pump", {code: (volts, (code + 1) * 6.5e-6 * np.ones(5), (code + 1) * 6.5e-6 * np.ones(5))
                       for code in range(8)}, "test")
     for name, value in (("ring_tau", 1.5e-9), ("divide3_latency", 1e-9), ("counter_latency", 0.27e-9),
-                        ("pulse", 0.28e-9), ("window_low", 0.45), ("window_high", 1.3)):
+                        ("pulse", 0.28e-9), ("window_low", 0.45), ("window_high", 1.3), ("vctrl_load", 0.3e-12)):
         fits.put(name, value, "test")
     for band in range(4):
         fits.put(f"tuning_corner_{band}", cubic_band(c0=math.log(400e6 * 1.3**band)), "test")

@@ -6,6 +6,7 @@ import pytest
 
 from chril import noise
 from chril.common import BenchError
+from model.linear import open_loop, sampled_loop_figures, sampled_open_loop
 
 CASES = Path(__file__).parent / "cases"
 F0 = 1050e6
@@ -160,3 +161,23 @@ def test_generator_names():
     assert noise.group_of("xring.xmrefn") == "mirror"
     assert noise.group_of("xring.xmoff") == "bias"
     assert noise.group_of("xbias.xmn1a") == "bias"
+
+
+def test_loop_gain_is_the_sampled_loop_below_half_the_reference():
+    loop = dict(ip=40e-6, kvco=21 * 0.59 * 50e6, r=9.1e3, c1=36e-12, c2=3.6e-12, ring_tau=1.25e-9, delay=1.05e-9)
+    grid = np.array([1e5, 1.5e6, 10e6, 24e6, 30e6, 80e6])
+    gain = noise.loop_gain(grid, **loop)
+    below = grid < 25e6
+    sampled = sampled_open_loop(grid[below], 40e-6, 0.59 * 50e6, 9.1e3, 36e-12, 3.6e-12, 50e6, 1.25e-9, 1.05e-9)
+    assert np.allclose(gain[below], sampled, rtol=1e-12)
+    s = 2j * np.pi * grid[~below]
+    continuous = open_loop(grid[~below], 40e-6, 0.59 * 50e6, 9.1e3, 36e-12, 3.6e-12) / (1 + s * 1.25e-9) * np.exp(-s * 1.05e-9)
+    assert np.allclose(gain[~below], continuous, rtol=1e-12)
+    # the margin read from this gain is the model bench's
+    figures = sampled_loop_figures(ip=40e-6, kvco_per_n=0.59 * 50e6, r=9.1e3, c1=36e-12, c2=3.6e-12, fref=50e6,
+                                   ring_tau=1.25e-9, delay=1.05e-9)
+    at_crossover = noise.loop_gain(np.array([figures["crossover_hz"]]), **loop)[0]
+    assert abs(at_crossover) == pytest.approx(1, rel=1e-6)
+    assert 180 + np.degrees(np.angle(at_crossover)) == pytest.approx(figures["phase_margin_deg"], abs=1e-6)
+    # a ratio twice as large halves the gain
+    assert np.allclose(noise.loop_gain(grid, **loop, ratio=42), gain / 2, rtol=1e-12)
