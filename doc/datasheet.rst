@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit f770196, with an empty HOME and no other simulation running. The transistor loop rows (power, lock, model agreement and static phase error) run with pump code 4 preset at every corner, where the trim picks code 3, 6 and 1 for N = 21 at tt, ss and ff, so they describe a loop with 1.25, 0.71 and 2.5 times the trimmed pump current at tt, ss and ff. Both sign-off configurations gave SIGNOFF PASS in that run, and again with ``--release`` on a fresh clone of commit d0aee9d, which changes only a test-case generator. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 0aed47e, with an empty HOME and no other simulation running. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (code 3, 6 and 1 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. Both sign-off configurations gave SIGNOFF PASS in that run. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -257,92 +257,92 @@ Every row of the specification is listed with its figure at the three corners fr
      - tempends
    * - Relock after 100 µs of standby at 125 °C (standby_relock)
      - ≤ 2 µs
+     - 1.10
      - 1.12
-     - 1.08
-     - 1.00
+     - 0.94
      - model, droop from extracted
      - relock
    * - Bandwidth after gain trim, least of four ratios (bandwidth_low)
      - ≥ 1.5 MHz
-     - 1.88
-     - 2.22
-     - 1.95
-     - model
+     - 1.92
+     - 2.29
+     - 2.00
+     - model, sampled loop
      - model
    * - Bandwidth after gain trim, greatest of four ratios (bandwidth_high)
      - ≤ 4.5 MHz
-     - 2.83
-     - 2.43
-     - 3.02
-     - model
+     - 2.93
+     - 2.50
+     - 3.15
+     - model, sampled loop
      - model
    * - Phase margin after gain trim, least of four ratios (phase_margin)
      - ≥ 50°
-     - 55.4
-     - 56.1
-     - 52.5
-     - model
+     - 53.9
+     - 54.1
+     - 51.3
+     - model, sampled loop
      - model
    * - Integrated jitter, 10 kHz to 25 MHz at 1050 MHz (jitter)
      - ≤ 15 ps rms
      - 
-     - 11.5 (estimate)
+     - 11.7 (estimate)
      - 
      - model estimate
      - noise
    * - Reference spur at 1050 MHz (reference_spur)
      - ≤ −32 dBc
-     - −101.6
-     - −87.3
-     - −93.6
+     - −101.1
+     - −86.8
+     - −93.1
      - extracted
      - pump
    * - The same, 10 mismatch samples (reference_spur_mismatch)
      - ≤ −32 dBc
-     - −95.6 (−111.9 to −95.6)
+     - −95.0 (−111.7 to −95.0)
      - 
      - 
      - extracted
      - pump
    * - Power at 1050 MHz into 0.5 pF (power, binding at tt)
      - ≤ 14 mW
-     - 5.38
-     - 4.77
-     - 5.97
+     - 5.37
+     - 4.79
+     - 5.92
      - extracted
      - loop
    * - Settling to 100 ppm after a hop to an adjacent point (frequency_hop, stretch)
      - ≤ 5 µs
      - 2.88
      - 3.26
-     - 2.88
+     - 2.90
      - model
      - model
    * - Static phase error at rest, no trim (static_phase_error, stretch)
      - ≤ 50 ps
-     - 4.2
-     - 0.5
-     - 15.9
+     - 2.2
+     - 4.3
+     - 21.0
      - extracted
      - loop
    * - Lock on transistors, last ten cycles (lock_typical, lock_corners)
      - ≤ 100 ps
-     - 4.2
-     - 0.7
-     - 15.9
+     - 2.4
+     - 4.4
+     - 21.4
      - extracted
      - loop
    * - Model against transistors, settling after a phase step (model_agreement)
      - ≤ 20%
-     - 4.0
-     - 8.9
-     - 14.3
+     - 3.2
+     - 11.4
+     - 3.1
      - model and extracted
      - loop
    * - Temperature ramp −40 to 125 °C in 20 µs in lock, largest error (temperature_ramp)
      - ≤ 1000 ps
      - 222
-     - 388
+     - 389
      - 91
      - model, extracted divider
      - ramp
@@ -434,7 +434,7 @@ The divide-by-3 is drawn, and its area is the LVS area from its sign-off run. Th
      - 3,430
      - estimate
    * - Filter
-     - 25,520
+     - 25,400
      - estimate
    * - Ring
      - 5,270
@@ -452,13 +452,13 @@ The divide-by-3 is drawn, and its area is the LVS area from its sign-off run. Th
      - 64,230
      - routed core at 40% utilisation (27,713 µm² of cells), flow bench
    * - Total
-     - 129,450
+     - 129,330
      - estimate, with the drawn divider
 
 Power
 -----
 
-Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against the loop bench's 5.38 mW with the extracted divider, and the divider bench gives the extracted divide-by-3 1.33 mW at 1050 MHz.
+Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against 5.37 mW from the loop bench with the extracted divider and the trimmed code 3 (CI run of 0aed47e), and the divider bench gives the extracted divide-by-3 1.33 mW at 1050 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +494,7 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
      - 0.02
      - schematic
    * - Analog total
-     - 5.27 (5.38 with the extracted divider)
+     - 5.27 (5.37 with the extracted divider, loop bench)
      - schematic (loop bench, extracted)
    * - Controller
      - 2.66 (slow), 3.87 (fast)
@@ -503,7 +503,7 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
 Jitter
 ------
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The figures come from the noise bench at ss in the fresh-clone CI run of commit f770196, at band 3, vctrl 0.977 V and pump code 6, with the extracted divide-by-3.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The loop is the one that the bandwidth and phase-margin rows are taken on (54.9° and 2.35 MHz at this point). The figures come from the noise bench at ss in the fresh-clone CI run of commit 0aed47e, at band 3, vctrl 0.977 V and pump code 6, with the extracted divide-by-3.
 
 .. list-table::
    :header-rows: 1
@@ -511,25 +511,25 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
    * - Source
      - Jitter at ss (ps rms, estimate)
    * - Starving mirror, mostly flicker
-     - 9.51
+     - 9.65
    * - Ring stages, white and upconverted flicker
-     - 5.16
+     - 5.24
    * - V-to-I
-     - 2.79
+     - 2.83
    * - Detector and pump
-     - 1.93
+     - 1.96
    * - Bias block and PTAT offset, after the 250 kHz filter
-     - 1.27
+     - 1.28
    * - Filter resistor
-     - 1.00
+     - 1.01
    * - CTAT offset part, unfiltered
-     - 0.84
+     - 0.86
    * - Dividers
-     - 0.12
+     - 0.13
    * - Root sum of squares, against 15
-     - 11.48
+     - 11.66
 
-The starving mirror's flicker is the largest share. Its reference devices are 4 µm by 0.5 µm, and about four times their area at the same aspect ratio would roughly halve that share, at the cost of a change to the ring's tuning that every ring, divider and loop row would have to be run again for. The estimate totals −88.6 dBc/Hz at 1 MHz offset.
+The starving mirror's flicker is the largest share. Its reference devices are 4 µm by 0.5 µm, and about four times their area at the same aspect ratio would roughly halve that share, at the cost of a change to the ring's tuning that every ring, divider and loop row would have to be run again for. The estimate totals −88.5 dBc/Hz at 1 MHz offset.
 
 Divide-by-3 against a standard-cell divider
 -------------------------------------------
@@ -569,7 +569,7 @@ With its wiring the standard-cell divider fails below the top of the range at ss
 Controller implementation
 -------------------------
 
-The controller is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run.sh``), repaired and timed at a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, with ref clocked at 50 MHz, fb at the 200 MHz that calibration reaches at ff and a 5% derate on every delay. The paths between ref and fb are the snapshot handshake and are bounded to one fb period. The figures come from the flow bench in the fresh-clone CI run of commit f770196.
+The controller is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run.sh``), repaired and timed at a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, with ref clocked at 50 MHz, fb at the 200 MHz that calibration reaches at ff and a 5% derate on every delay. The paths between ref and fb are the snapshot handshake and are bounded to one fb period. The figures come from the flow bench in the fresh-clone CI run of commit 0aed47e, and equal those of the run of f770196.
 
 .. list-table::
    :header-rows: 1
@@ -607,15 +607,15 @@ Plots
 
 .. figure:: lock_transient.png
 
-   vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, after a 2 ns phase step at 1050 MHz (loop bench in the fresh-clone CI run of commit 34bc27f, whose loop figures the CI run of f770196 repeats exactly).
+   vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, after a 2 ns phase step at 1050 MHz, at the trimmed code (loop bench in the fresh-clone CI run of commit 0aed47e).
 
 .. figure:: cold_start.png
 
-   The model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21 (model bench in the fresh-clone CI run of commit 34bc27f).
+   The model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21 (model bench in the fresh-clone CI run of commit 0aed47e).
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at ss and 1050 MHz, an estimate (``signoff sim signoff/chril.toml noise --corner ss`` on commit 2d68c0d, whose figures the CI run of f770196 repeats).
+   Phase noise by source at ss and 1050 MHz, an estimate (noise bench in the fresh-clone CI run of commit 0aed47e).
 
 .. figure:: divide3_layout.png
 

@@ -72,6 +72,9 @@ Charge injection onto C1
 Forcing resistance over its limit at ss
    With 800 Ω units in the vref ladder the forcing Thevenin resistance was 3012 Ω at ss, over the 3 kΩ limit. 700 Ω units give 2650 Ω, and the bottom unit is shortened by the enable switch's 17 Ω.
 
+C2 on the whole node
+   The filter's C2 was sized as 3.6 pF of MIM with the tap switches and wire, but everything else on vctrl, the pump, the V-to-I gate and the window comparator among it, adds 0.30 pF at tt (load deck), so the node held 3.83 pF and C1/C2 was 9.3. The least phase margin of the sampled loop was 50.7° at ff, N = 18. The MIM's second unit is now 24.75 µm long in place of 28.54 µm, which leaves 3.30 pF of MIM and about 3.6 pF on the node at tt (3.22 pF at ff and 4.04 pF at ss), and the least margin is 51.3°. Between the CI runs of f770196 and 0aed47e the reference spur rose by 0.5 dB at every corner (−86.8 dBc at ss) and the vctrl-side droop in standby by 6% (−19.8 to −25.1 mV), and the relock stayed within 1.12 µs.
+
 Counter and output buffer
 -------------------------
 
@@ -261,6 +264,15 @@ Ring speeding up after release
 Model fit cost
    The fit took 7.8 of 13 minutes of the model bench at tt. It now reads five tuning points instead of seven (within 0.13 to 0.46% of the seven-point fit, below that fit's own error), the loop bench fits only the band it presets, and the detector pulse run is 25 ns instead of 62.
 
+Tuning fit's slope at the lock point
+   The model's ring took its local Kvco from a cubic in ln f over five points from 0.5 to 1.4 V. In the loop bench at the trimmed code (outside CI, on the filter before its C2 was trimmed) the two warm ring records 40 mV apart near lock put the true slope 5.0% below the cubic at tt, 3.5% below at ss, 8.6% above at ff and 3.9% above at tt with passives low, and the model settled 9.4% slower than the transistors at ff and 14.8% slower at tt with passives low. The warm records now give the model a slope as well as an offset against the fitted tuning, taken at their mean vctrl. Rerun on the same transistor records, the difference fell to 0.0% at ff and 11.1% at tt with passives low, stayed at 3.2% at tt, and rose from 8.8 to 17.6% at ss, where the model now settles later than the transistors for a reason that was not found.
+
+Load of the other blocks on vctrl
+   The model's vctrl carried the filter's MIM C2 alone. An AC run of the whole analog top at the lock point, less C2 and the R-C1 branch, reads 0.28 to 0.33 pF more from the pump's output and follower inputs, the filter's tap switches, the ring's V-to-I gate, the window comparator's inputs and the wires, which put 3.83 pF on the node at tt where the plan has 3.6 pF. A fit of the same run from 0.1 to 100 MHz matches the model's R (with its 300 Ω standby switch), C1 and C2 plus this load within 2%. The load deck (``model/fit_load.sp``) now measures it at 0.875 V and 20 MHz, the model adds it to vctrl, and the loop analysis adds it to C2. C2's MIM is trimmed by the tt load (Loop filter, C2 on the whole node).
+
+Sampling at the reference
+   Review V4 estimated the detector's sampling as half a reference period of delay, 5.6° at a 1.56 MHz crossover. The impulse-invariant loop, which ``tests/test_linear.py`` checks against a time-domain run of real-width charge pulses within 0.5%, loses only 0.5° to the sampling on the plan loop, because each charge packet lands on C2 at once and the ring's phase leaves every packet with zero slope. A half-period delay would apply to a current held over the whole reference cycle. The phase-margin and bandwidth rows are taken on the sampled loop with the ring's fitted pole and the dividers' fitted latencies (the model bench), and the noise bench shapes its sources with the same loop.
+
 Controller
 ----------
 
@@ -440,6 +452,9 @@ Trim bins too coarse for the ring's top
 
 Static error read at rest
    Even inside the 10 ps rest rule the tail still rose 0.83 to 0.87 ps a cycle at tt and ss, and it creeps in steps and pauses, not as one decay. Two records run for 197 cycles (4.0 µs) from the bench's own preset rested at +4.28 ps at tt and +0.69 ps at ss, where the bench had read 12.17 and 20.66 ps. A fit of rest + a·exp(−n/τ) to the bench's tails was refused by a 0.1 ps rms residual limit at both corners (1.49 and 0.43 ps), and with a 0.5 ps limit it put ss at −15.8 ps. A rule of ten cycles moving less than 0.1 ps a cycle stopped in a pause at tt, 3.8 ps from rest, and the deck's ``meas`` kept edge times only to about 1 ps. The record is now a fixed 130 cycles (2.66 µs) with no stop rule in the deck, and the bench fails unless its last ten errors move less than 0.1 ps a cycle. At 130 cycles the same records read 4.16 ps at tt and 0.49 ps at ss, with 0.010 and 0.049 ps a cycle of drift left. These runs were made outside CI and not kept.
+
+Loop record by corner
+   With the trimmed code the loop's error came to rest (the rest rule of ten errors within 10 ps moving under 0.1 ps a cycle) after 87, 124 and 71 reference cycles at tt, ss and ff, and after 63 at tt with passives low, in 160-cycle records run outside CI, so a fixed 130 cycles was 40 cycles short at ss and 60 too long at ff. The ss tail crosses zero near cycle 90 and then creeps up by 4.7 ps, with steps of 0.3 to 0.5 ps at cycles 117 and 125. The model's own error wanders by about 2 ps and never meets the rest rule, and the transistors came to rest 2.0 to 3.4 times their settling time, so the record is a fixed count by corner (105, 140 and 90 cycles), with the longest for any other corner. The transistor run took 6.6 to 8.0 s of one core a cycle, read from the ngspice process's own usage. KLU in the loop deck gave the same fb edges within 0.001 ps over 20 cycles at tt and ran 13% faster than the default solver.
 
 Noise plot names
    A ``noise`` command after an ``op`` or ``ac`` in the same process names its spectral plot noise2 and its integrated plot noise3, so ``setplot noise1`` stopped the first bias deck with "no such plot". The noise decks now use ``setplot previous`` after each ``noise`` and write the spectral plot as an ascii raw file, which the bench reads and checks (a missing, truncated or non-finite file fails, as do generators that do not add up to the total within 1%).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and its limits, by working concrete cases through it. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, a separate review of the changed gain-trim rule added V1 to V8, and a last reading of the loop bench added L1. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before design work against the specification and its limits, by working concrete cases through it. A second reading of the plan later added the cases S1 to S5. The review of the first transistor loop added F1 to F6, a second review of the plan added R9 to R14, the drawing of the divide-by-3 with its extraction into the loop added D1 to D7, a review of the loop after the drawing added T1 to T5, a separate review of the changed gain-trim rule added V1 to V8, a last reading of the loop bench added L1, a review of the plan before the ring, the detector and the pump are drawn added W1 to W5 (W1, W2 and W5 belong to the drawn ring and stand in ``signoff/pending`` until it is built), and a review of the trimmed C2 and the sampled loop added Y1 to Y3. That review was given only the specification, the rule and the tt, ss and ff tuning tables, and worked every ratio at the three corners through the rule. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ The plan was reviewed before design work against the specification and its limit
    * - T2
      - The loop bench read static_phase_error and the last-ten error from a tail that still moved by 0.5 to 1.0 ps a cycle. At ss a run held to 0.1 ps a cycle rested at 24.3 ps where the bench read 2.8 ps.
      - moderate
-     - The transistor record is a fixed 130 reference cycles (2.66 µs) with no stop rule in the deck, and the bench fails unless its last ten errors move less than 0.1 ps a cycle. A fit of the tail's decay was tried and refused by its own residual limit, because the tail creeps in steps and pauses (design notes, Static error read at rest).
+     - The transistor record is a fixed count of reference cycles with no stop rule in the deck (130 at first, now set by corner, W4), and the bench fails unless its last ten errors move less than 0.1 ps a cycle. A fit of the tail's decay was tried and refused by its own residual limit, because the tail creeps in steps and pauses (design notes, Static error read at rest).
      - loop bench at tt, ss and ff (tail_drift_ps_per_cycle under 0.1), ``tests/test_loop.py`` (a tail creeping 0.2 ps a cycle either way fails, the record holds its 130 cycles).
    * - T3
      - ``doc/lock_transient.png`` came from the schematic divide-by-3 before it was drawn.
@@ -214,10 +214,10 @@ The plan was reviewed before design work against the specification and its limit
      - None needed. The limits define it as the closed-loop −3 dB bandwidth, which the model bench computes.
      - model bench bandwidth rows
    * - V4
-     - A half-period sampling delay in a linear estimate takes the phase margin to 48.9° at 1.3 times nominal.
+     - A half-period sampling delay in a linear estimate takes the phase margin to 48.9° at 1.3 times nominal. The model bench's phase margin (52.5 to 56.6° at tt, ss and ff) was the continuous-time loop's from the block fits, with no sampling, no ring pole and no divider latency.
      - moderate
-     - Not taken. The model bench's phase margin (52.5 to 56.6° at tt, ss and ff) is the continuous-time loop's from the block fits and carries no sampling delay.
-     - open
+     - The rows are taken on the loop sampled at the reference, the impulse-invariant transform of the charge-pump loop with the ring's pole and the latencies inside it (``model/linear.py``). The sampling costs 0.5° on the plan loop, not the 5.6° of half a period, because each charge packet lands on C2 at once (design notes, Sampling at the reference). With the other blocks' load on vctrl added to C2 the least margin was 50.7° at ff, N = 18, and with C2's MIM trimmed for that load it is 51.3° there in the CI run of 0aed47e (53.9 and 54.1° least at tt and ss).
+     - ``tests/test_linear.py`` (continuous figures far above the crossover, 360·f_c·τ for a delay, the ring pole's phase, a time-domain run of real-width charge pulses, garbled inputs), ``tests/test_model.py``, and the model bench at tt, ss and ff in CI.
    * - V5
      - An estimate above about 1.18 V means a true lock beyond the window's 1.29 V trip, and an ss ring 10% slow is accepted at 1.208 V with 0.46 times nominal gain.
      - moderate
@@ -241,5 +241,30 @@ The plan was reviewed before design work against the specification and its limit
    * - L1
      - The transistor loop bench presets pump code 4 at every corner, while the controller's trim picks code 3, 6 and 1 for N = 21 at tt, ss and ff (model bench). The transistor lock, settling and static-error figures are therefore those of a loop with 1.25, 0.71 and 2.5 times the trimmed pump current at tt, ss and ff, and the trimmed loop at 1050 MHz is shown only by the model.
      - moderate
-     - Not taken yet. The bench should take the trim's code from its own ladder counts, as the pump and noise benches do, and its 130-cycle record must then be checked for rest at ff, where code 1 gives the lowest loop gain. The model and model_agreement rows compare the two loops from the same preset, so the agreement row stands.
-     - open, listed as loop_trimmed_code in ``signoff/pending``
+     - The loop bench takes the code by the controller's rule from its own ladder counts, as the pump and noise benches do, prints it, and presets the transistor deck and the model with it. Its records are sized by corner so that the error is at rest at every corner, ff with code 1 included (W4).
+     - The loop bench at tt, ss and ff in CI (codes 3, 6 and 1 in the CI run of 0aed47e), and ``tests/test_loop.py``.
+   * - W3
+     - Sixteen times the area on the ring's stage copies would lower the bias poles to 22 to 72 MHz (lag 4 to 7 ns), and no row would see it, because the phase margin left out the ring's fitted pole and the ramp bench's lag grid ended at 5 ns and failed there.
+     - serious
+     - The phase margin and bandwidth now include the ring's fitted pole (V4). The ramp bench's lag grid keeps its earlier points and runs from 49 ps to 51 ns, and a lag at either end of it fails. The AC run of bias_p and bias_n on the extracted ring belongs to the drawn ring and is pending.
+     - ``tests/test_model.py`` (lags of 6 and 30 ns found, a lag past either end of a grid refused), the model and ramp benches in CI; the bias poles on the extraction are pending under ring_span_drawn.
+   * - W4
+     - The loop bench's ff run took 26.7 minutes, and the drawn ring adds devices. Past 30 minutes the specification's two-run form would serve, but neither of its runs compares model and transistors on settling, so model_agreement would lose its figure.
+     - moderate
+     - One transistor step response stays at every corner. Its record is a fixed count of reference cycles by corner, 105, 140 and 90 at tt, ss and ff, from 160-cycle records that came to rest after 87, 124 and 71 cycles at 6.6 to 8.0 s of one core a cycle, and the rest rule stays. The model's own error wanders by about 2 ps and never meets the rest rule, and the transistors came to rest 2.0 to 3.4 times their settling, so no single factor on the model's settling fits every corner. The deck uses KLU, which gave the same fb edges within 0.001 ps in 13% less time.
+     - ``.ci/run`` on a fresh clone of 0aed47e, 27.7 minutes with the bench minutes in the README, and the bench's printed record cycles and processor minutes.
+   * - Y1
+     - At ff and N = 12 only code 1 meets both the margin and the bandwidth rows (code 0 gives 49.1°, code 2 4.65 MHz), and the controller picks it by 3.7% of the measured spread, so a ring 3.7% steeper than the ff table there would take code 0. Code 0 also fails the margin at ff, N = 15, 18 and 21 and at tt, N = 15. At ff and N = 18 the typical-shape table's entry is 11% below the ff ring's own, so the trim picks code 1 (51.3°) where its aim asks for code 2.
+     - moderate
+     - Not taken. The reviewer proposes choosing the code nearest in ratio (boundary at √(k(k + 1)), 1.414 between codes 0 and 1), which widens the ff, N = 12 decision to 10%; it changes the controller's trim rule, its mirror in ``chril/calibration.py``, the logic bench's cases and the flow, and is left for a change of its own.
+     - open
+   * - Y2
+     - The divide-by-3 latency is read from the last ring edge before each out3 edge, so at ff it reads 34 ps, modulo a ring period of about 0.47 ns. With 0.47 to 0.74 ns more delay the sampled margin at ff falls by 0.2° (51.3 to 51.05 to 51.15° at N = 18), and the model's divide-by-3 delay at ff is short by the same.
+     - minor
+     - Not taken. An injection-locked divider's edge has no one ring edge that causes it, so the latency is defined only up to whole ring periods, and the 0.2° is recorded here.
+     - open
+   * - Y3
+     - The noise bench shaped its sources with the continuous loop and the MIM C2 alone, 57.4° at ss and N = 21 against the judged 54.4°, which reads the ring-type shares 3.3 to 3.7% low.
+     - minor
+     - The noise bench takes the sampled loop with the ring's pole, the dividers' latencies and the other blocks' load on vctrl, below half the reference, and the continuous loop with the same lags above it. The estimate at ss went from 11.48 to 11.66 ps.
+     - ``tests/test_noise.py``, the noise bench at ss in CI.

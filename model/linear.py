@@ -32,6 +32,17 @@ def _bisect(function, low, high, steps=200):
     return math.sqrt(low*high)
 
 
+def _figures(crossover, margin, bandwidth, peak, r, c1, c2):
+    return {
+        "crossover_hz": crossover,
+        "phase_margin_deg": margin,
+        "bandwidth_hz": bandwidth,
+        "peaking_db": 20*math.log10(peak),
+        "zero_hz": 1/(2*np.pi*r*c1),
+        "pole_hz": (c1 + c2)/(2*np.pi*r*c1*c2) if c2 else math.inf,
+    }
+
+
 def loop_figures(ip, kvco_per_n, r, c1, c2):
     ip = _positive("ip", ip)
     kvco_per_n = _positive("kvco_per_n", kvco_per_n)
@@ -59,14 +70,7 @@ def loop_figures(ip, kvco_per_n, r, c1, c2):
     peak = grid[np.argmax(response)]
     bandwidth = _bisect(lambda f: closed(f) - 1/math.sqrt(2), peak, high)
 
-    return {
-        "crossover_hz": crossover,
-        "phase_margin_deg": margin,
-        "bandwidth_hz": bandwidth,
-        "peaking_db": 20*math.log10(response.max()),
-        "zero_hz": 1/(2*np.pi*r*c1),
-        "pole_hz": (c1 + c2)/(2*np.pi*r*c1*c2) if c2 else math.inf,
-    }
+    return _figures(crossover, margin, bandwidth, response.max(), r, c1, c2)
 
 
 def sampled_open_loop(f, ip, kvco_per_n, r, c1, c2, fref, ring_tau=0.0, delay=0.0):
@@ -137,14 +141,7 @@ def sampled_loop_figures(ip, kvco_per_n, r, c1, c2, fref, ring_tau=0.0, delay=0.
         raise ValueError("sampled closed loop does not fall 3 dB below fref/2")
     edge = peak + outside[0]
     bandwidth = _bisect(lambda f: abs(gain(f)/(1 + gain(f))) - 1/math.sqrt(2), grid[edge - 1], grid[edge])
-    return {
-        "crossover_hz": crossover,
-        "phase_margin_deg": margin,
-        "bandwidth_hz": bandwidth,
-        "peaking_db": 20*math.log10(closed.max()),
-        "zero_hz": 1/(2*np.pi*r*c1),
-        "pole_hz": (c1 + c2)/(2*np.pi*r*c1*c2) if c2 else math.inf,
-    }
+    return _figures(crossover, margin, bandwidth, closed.max(), r, c1, c2)
 
 
 def main():

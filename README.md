@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit f770196, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit 0aed47e, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -32,46 +32,50 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit f7
 | divider_lock_drawn | ≥ 5% | 11.25 | 11.25 | 7.5 | extracted | divide3 |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.693 | 0.627 | 0.527 | extracted | tempends |
 | temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.911 | 1.065 | 0.815 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −101.6 | −87.3 | −93.6 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.6 (−111.9 to −95.6) | | | extracted | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.38 | 4.77 | 5.97 | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 4.2 | 0.7 | 15.9 | extracted | loop |
-| model_agreement, settling difference | ≤ 20% | 4.0 | 8.9 | 14.3 | model and extracted | loop |
+| reference_spur | ≤ −32 dBc | −101.1 | −86.8 | −93.1 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.0 (−111.7 to −95.0) | | | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.37 | 4.79 | 5.92 | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 2.4 | 4.4 | 21.4 | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 3.2 | 11.4 | 3.1 | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.88 | 2.22 | 1.95 | model | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.83 | 2.43 | 3.02 | model | model |
-| phase_margin, least of four ratios | ≥ 50° | 55.4 | 56.1 | 52.5 | model | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.12 | 1.08 | 1.00 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.26 | 2.88 | model | model |
-| static_phase_error (stretch), at rest | ≤ 50 ps | 4.2 | 0.5 | 15.9 | extracted | loop |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.92 | 2.29 | 2.00 | model, sampled loop | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.93 | 2.50 | 3.15 | model, sampled loop | model |
+| phase_margin, least of four ratios | ≥ 50° | 53.9 | 54.1 | 51.3 | model, sampled loop | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.10 | 1.12 | 0.94 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.26 | 2.90 | model | model |
+| static_phase_error (stretch), at rest | ≤ 50 ps | 2.2 | 4.3 | 21.0 | extracted | loop |
 | logic_bench, failed checks | 0 | 0 | | | model | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 222 | 388 | 91 | model, extracted divider | ramp |
-| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps | | 11.5 | | model estimate from .noise and the ring's ISF, extracted divider | noise |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 222 | 389 | 91 | model, extracted divider | ramp |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps | | 11.7 | | model estimate from .noise and the ring's ISF, extracted divider | noise |
 | logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.394 | | | routed layout | flow |
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.144 | | | routed layout | flow |
 | logic_route_violations | 0 | 0 | | | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). Every row is met, and both configurations give SIGNOFF PASS in that run. `signoff run signoff/chril.toml --release` and `signoff run signoff/chril_divide3.toml --release`, run afterwards on a fresh clone of commit d0aee9d (which adds only a test-case generator's change to f770196), both gave SIGNOFF PASS, with 28 of 28 rows met and 3 of 3 faults caught in the first and every check passed in the second. Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). Every row is met, and both configurations give SIGNOFF PASS in that run, with 28 of 28 rows met and 3 of 3 faults caught in the first and every check passed in the second. Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench picks the band by the controller's rule from the pump's ladder counts, and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. It presets pump code 4 at every corner, not the code that the trim picks for N = 21 (3, 6 and 1 at tt, ss and ff in the model bench), so its transistor figures belong to a loop with 1.25, 0.71 and 2.5 times the trimmed pump current at tt, ss and ff; this stays open in `signoff/pending` (design review L1). The model's fit and first run go on beside the transistor run, which records a fixed 130 reference cycles (2.66 µs) after its first reference edge. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone. In the CI run, settling into 100 ps after the 2 ns phase step took 0.50 µs on the transistors and 0.48 µs in the model at tt, 0.90 and 0.98 µs at ss, and 0.28 and 0.32 µs at ff. The last ten errors moved 0.005, 0.041 and −0.002 ps a cycle at tt, ss and ff, and the static error read at rest is 4.2, 0.5 and 15.9 ps. Records run for 197 cycles from the same preset outside CI rested within 0.2 ps of the 130-cycle figure at tt and ss (design notes, Static error read at rest).
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2, 3 and 1 and code 3, 6 and 1 at tt, ss and ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 87, 124 and 71 cycles (rest_cycles), and the last ten errors moved 0.030, 0.037 and 0.004 ps a cycle. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the two warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps after the 2 ns phase step took 0.62 µs on the transistors and 0.64 µs in the model at tt, 0.70 and 0.78 µs at ss, and 0.64 and 0.66 µs at ff. The static error read at rest is 2.2, 4.3 and 21.0 ps, largest at ff, where code 1 gives the least pump current (18 µA) against the detector's and pump's offsets.
+
+The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). The least margin is 51.3° at ff and N = 18 on code 1, where the continuous-time loop without these lags gives 52.2°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
 ### Other figures
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
 | Band chosen and preset vctrl at 1050 MHz | band 2, 0.883 V | band 3, 0.976 V | band 1, 0.755 V | extracted | loop bench in the CI run |
-| Settling from the preset phase step to 100 ps, transistors and matched model | 0.50, 0.48 µs (1.97 ns step) | 0.90, 0.98 µs (2.39 ns) | 0.28, 0.32 µs (1.78 ns) | extracted, model | loop bench in the CI run |
+| Pump code preset by the trim | 3 | 6 | 1 | extracted | loop bench in the CI run |
+| Settling from the preset phase step to 100 ps, transistors and matched model | 0.62, 0.64 µs (1.98 ns step) | 0.70, 0.78 µs (2.39 ns) | 0.64, 0.66 µs (1.79 ns) | extracted, model | loop bench in the CI run |
+| Other blocks' load on vctrl at 0.875 V, and C2's MIM | 0.314, 3.301 pF | 0.330, 3.706 pF | 0.302, 2.919 pF | schematic, extracted divider | model bench in the CI run |
 | Forced points of the ladder | 0.601, 1.102 V | 0.600, 1.098 V | 0.599, 1.098 V | schematic | `make filter CORNER=…` |
 | Forcing source resistance, low and high point | 2183, 936 Ω | 2650, 1238 Ω | 1811, 628 Ω | schematic | `make filter CORNER=…` |
 | Ip·R (pump reference across the replica) | 73.1 mV | 72.6 mV | 73.5 mV | schematic | bias bench, run outside CI |
 | vref and its change from −40 to 125 °C | 1.203 V, 0.48% | 1.199 V, 0.45% | 1.198 V, 0.52% | schematic | bias bench, run outside CI |
-| Detector reset pulses at the lock code and vctrl, up and dn | 203, 218 ps | 262, 289 ps | 166, 173 ps | schematic | pump bench in the CI run |
+| Detector reset pulses at the lock code and vctrl, up and dn | 204, 218 ps | 264, 288 ps | 179, 164 ps | schematic | pump bench in the CI run |
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
-| C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −20.8 mV | −0.25, −18.7 mV | −0.58, −23.6 mV | schematic | relock bench in the CI run |
-| clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench, earlier CI run |
+| C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −22.1 mV | −0.25, −19.8 mV | −0.58, −25.1 mV | schematic | relock bench in the CI run |
+| clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in the CI run |
 | Divide-by-3 power, and latency from hold release to out3 | 1.33 mW, 1.70 ns | 1.04 mW, 1.37 ns | 1.12 mW, 1.49 ns | extracted | divider bench in the CI run |
 | Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
 | Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
@@ -80,31 +84,31 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 ### Noise budget
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`chril/noise.py`, decks `benches/noise_*.sp`) finds the band, the lock vctrl and the pump code at 1050 MHz by the controller's own rules from ring runs at the corner, as the pump bench does. One transient of the ring with its divide-by-3, counter and buffer loads, at 200 steps a cycle, carries 24 kicks of 1 fC into stage_1, one every nine cycles and each 1/24 of a cycle later than the one before, and the edge shift against a kick-free record with the same breakpoints gives the impulse sensitivity at 24 phases. .noise with the three stage nodes and the starving gates held at 16 points of the kick-free cycle gives each stage_1 device's current noise, whose white part is weighted by the ISF's mean square and whose flicker is weighted by the square of its own ISF-weighted mean, for three alike stages. The starving bias (V-to-I, the starving mirror, the CTAT and PTAT offset parts and the bias block) is read by .noise referred to vctrl, with each starving gate weighted for half of the tuning, and turns into frequency noise through Kvco. The pump's current noise is taken with both switches on for the detector's reset pulse and off for the rest of the cycle, and the filter resistor's noise from 4kTR. The dividers are given the ring's own white jitter rate over their measured latency, which is a rough bound. Every source is shaped by the loop's transfer function at the corner (Ip at the trimmed code, Kvco at the lock point, R, C1 and C2 from the blocks deck), and L(f) is integrated from 10 kHz to 25 MHz, σ = √(2∫L df)/(2π f0).
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`chril/noise.py`, decks `benches/noise_*.sp`) finds the band, the lock vctrl and the pump code at 1050 MHz by the controller's own rules from ring runs at the corner, as the pump bench does. One transient of the ring with its divide-by-3, counter and buffer loads, at 200 steps a cycle, carries 24 kicks of 1 fC into stage_1, one every nine cycles and each 1/24 of a cycle later than the one before, and the edge shift against a kick-free record with the same breakpoints gives the impulse sensitivity at 24 phases. .noise with the three stage nodes and the starving gates held at 16 points of the kick-free cycle gives each stage_1 device's current noise, whose white part is weighted by the ISF's mean square and whose flicker is weighted by the square of its own ISF-weighted mean, for three alike stages. The starving bias (V-to-I, the starving mirror, the CTAT and PTAT offset parts and the bias block) is read by .noise referred to vctrl, with each starving gate weighted for half of the tuning, and turns into frequency noise through Kvco. The pump's current noise is taken with both switches on for the detector's reset pulse and off for the rest of the cycle, and the filter resistor's noise from 4kTR. The dividers are given the ring's own white jitter rate over their measured latency, which is a rough bound. Every source is shaped by the loop's transfer function at the corner (Ip at the trimmed code, Kvco at the lock point, R, C1 and C2 from the blocks deck with the other blocks' load on vctrl from the load deck, the ring's vctrl pole and the dividers' latencies), on the loop sampled at the reference below 25 MHz as the model bench takes it, and L(f) is integrated from 10 kHz to 25 MHz, σ = √(2∫L df)/(2π f0).
 
-The figures below come from the noise bench at ss in the CI run (extracted divide-by-3, 4.5 minutes), and the same figures came from `signoff sim signoff/chril.toml noise --corner ss --samples 0 -j 1 --out build/noise_ss` on commit 2d68c0d.
+The figures below come from the noise bench at ss in the CI run (extracted divide-by-3, 5.0 minutes).
 
 | Source | Jitter at ss (ps rms, estimate) |
 |---|---|
-| Starving mirror (XMrefn, XMrefc, XMrefp), mostly flicker | 9.51 |
-| Ring stages, white and upconverted flicker | 5.16 |
-| V-to-I (XMvi, XRvi and its mirror) | 2.79 |
-| Detector and pump | 1.93 |
-| Bias block and PTAT offset, after the 250 kHz filter | 1.27 |
-| Filter resistor | 1.00 |
-| CTAT offset part, unfiltered | 0.84 |
-| Dividers | 0.12 |
-| Root sum of squares | 11.48 |
+| Starving mirror (XMrefn, XMrefc, XMrefp), mostly flicker | 9.65 |
+| Ring stages, white and upconverted flicker | 5.24 |
+| V-to-I (XMvi, XRvi and its mirror) | 2.83 |
+| Detector and pump | 1.96 |
+| Bias block and PTAT offset, after the 250 kHz filter | 1.28 |
+| Filter resistor | 1.01 |
+| CTAT offset part, unfiltered | 0.86 |
+| Dividers | 0.13 |
+| Root sum of squares | 11.66 |
 
-The locked point was band 3 at 0.977 V and pump code 6 (Kvco 429 MHz/V, Ip 45.0 µA, loop bandwidth 2.30 MHz), with Γrms 0.30 and Γdc 0.057 for q_max 11.2 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 4.39 ps in place of 1.27 ps. The estimate totals −88.6 dBc/Hz at 1 MHz, and `doc/phase_noise.png` shows it by source.
+The locked point was band 3 at 0.977 V and pump code 6 (Kvco 429 MHz/V, Ip 45.0 µA, loop bandwidth 2.35 MHz and phase margin 54.9° on the sampled loop), with Γrms 0.30 and Γdc 0.057 for q_max 11.2 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 4.47 ps in place of 1.28 ps. The estimate totals −88.5 dBc/Hz at 1 MHz, and `doc/phase_noise.png` shows it by source.
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit 34bc27f, whose loop and model figures the CI run of f770196 repeats exactly. `doc/phase_noise.png` is the noise budget's estimate by source at ss from `signoff sim` on commit 2d68c0d, whose figures the CI run repeats. `RUN=build/signoff/chril make plots` remakes all four from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, `model` at tt and `noise` at ss).
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit 0aed47e, and `doc/phase_noise.png`, the noise budget's estimate by source at ss, from the noise bench in the same run. `RUN=build/signoff/chril make plots` remakes all four from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, `model` at tt and `noise` at ss).
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
@@ -118,34 +122,34 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 | ring (ring), range low and high | 235.9, 1141.4 MHz | 487.7, 1805.8 MHz | 259.6, 1486.3 MHz | 453.2, 1669.1 MHz | extracted |
 | ring (ring), overlap and drift | 57.1%, 8.1% | 62.4%, 7.3% | 59.3%, 6.0% | 64.9%, 6.8% | extracted |
 | ring (tempends), lowest and highest locked vctrl | 0.627, 1.065 V | 0.519, 0.920 V | 0.680, 0.986 V | 0.576, 0.811 V | extracted |
-| model (model), bandwidth least and greatest, phase margin | 1.99, 3.05 MHz, 55.2° | 2.81, 4.13 MHz, 56.0° | 2.14, 3.00 MHz, 55.0° | 2.46, 3.11 MHz, 55.4° | model |
-| loop (loop), last-ten-cycle error and power | 13.8 ps, 4.64 mW | 15.8 ps, 5.32 mW | 4.9 ps, 4.90 mW | 18.5 ps, 5.25 mW | extracted |
-| loop, model_agreement | 15.9% | 0.0% | 6.2% | 22.2% (missed) | model and extracted |
+| model (model), bandwidth least and greatest, phase margin | 1.99, 3.05 MHz, 55.2° | 2.81, 4.13 MHz, 56.0° | 2.14, 3.00 MHz, 55.0° | 2.47, 2.67 MHz, 53.5° (sampled loop) | model |
+| loop (loop), last-ten-cycle error and power | 13.8 ps, 4.64 mW | 15.8 ps, 5.32 mW | 4.9 ps, 4.90 mW | 27.7 ps, 5.21 mW (code 2) | extracted |
+| loop, model_agreement | 15.9% | 0.0% | 6.2% | 11.1% | model and extracted |
 | divide-by-3 (divide3), least lock margin | 7.5% | 10% | 5% | 6.25% | extracted |
 
-Two cases stay open and are listed in `signoff/pending`. model_agreement at tt with passives low reads 22.2%: the transistors settle in 0.36 µs and the model in 0.44 µs, because the model's error recovers more slowly from the same undershoot (−117 against −51 ps 20 cycles after release); the cause is not found. The earlier crossing run, on the ring before its units were tied, read 15.0% there. The pump's up/down mismatch read at ff_hot is 3.54% against the 3% design target, because the bench's DC read rails the dummy node and the idle output switch leaks up to 1.6 µA into vctrl; the node currents of the same read give 1.39% (design notes, Mismatch read with the dummy railed). The crossings that were open before (tempends at ff_hot and the model at tt with passives high) are met in this run.
+model_agreement at tt with passives low read 22.2% in the e25399d run, with pump code 4 in the transistor loop where the trim picks code 2 there. With the trimmed code it read 14.8%, and with the model's ring slope taken from the warm records (3.9% steeper there than the cubic fit) and the other blocks' load on vctrl it reads 11.1% (transistors 0.54 µs, model 0.60 µs; design notes, Tuning fit's slope at the lock point). One case stays open and is listed in `signoff/pending`: the pump's up/down mismatch read at ff_hot is 3.54% against the 3% design target, because the bench's DC read rails the dummy node and the idle output switch leaks up to 1.6 µA into vctrl; the node currents of the same read give 1.39% (design notes, Mismatch read with the dummy railed). The crossings that were open before (tempends at ff_hot and the model at tt with passives high) are met in this run.
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread (the flow on two cores), from the fresh-clone run of `.ci/run` on commit f770196 on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 32.0 minutes: make all and make test took 0.4, the spec stage of `signoff/chril.toml` 26.7 and its three faults 4.9. signoff starts the loop bench's three runs and the flow first, since the specification's rows list them first, and the loop at ff (26.7 minutes, of which 25.6 for the transistor record of 130 reference cycles) ended 27.1 minutes into the run. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (21.0 minutes in) and ended 22.6 minutes in. The runs of `signoff/chril.toml`'s spec stage add up to 176.9 run-minutes. The run of commit 34bc27f, before the flow, the noise bench and the circuit faults were added, took 24.9 minutes (148.0 run-minutes), and the run of commit 2daea21, before the loop's record was fixed at 130 cycles, 15.5 minutes. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread (the flow on two cores), from the fresh-clone run of `.ci/run` on commit 0aed47e on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 27.7 minutes: make all and make test took 0.6, the spec stage of `signoff/chril.toml` 21.9 and its three faults 5.1. signoff starts the loop bench's three runs and the flow first, since the specification's rows list them first, and the loop at ss (21.9 minutes, of which 20.6 for the transistor record of 140 reference cycles and 18.7 of them the ngspice process's own processor time) ended last. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (21.5 minutes in) and ended 23.2 minutes in. The runs of `signoff/chril.toml`'s spec stage add up to 169.1 run-minutes. The run of commit f770196, with the loop's record fixed at 130 cycles at every corner and the default solver, took 32.0 minutes (176.9 run-minutes), with the loop at ff the longest at 26.7 minutes. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then 130 reference cycles on transistors, model beside) | 23.8 | 22.6 | 26.7 | |
-| flow (no corners, two cores) | 10.1 | | | |
-| relock (droop, fit and model exit, at 125 °C) | 2.7 | 2.6 | 3.1 | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 18.3 | 21.9 | 18.2 | |
+| flow (no corners, two cores) | 10.6 | | | |
+| relock (droop, fit and model exit, at 125 °C) | 2.8 | 3.0 | 3.0 | |
 | model | 2.7 | 2.7 | 3.1 | |
-| ramp | 3.4 | 3.4 | 4.4 | |
-| noise (ss only) | | 4.5 | | |
-| pump | 1.3 | 1.2 | 1.4 | 1.0 to 1.3 each, 10 samples |
-| divider | 4.2 | 3.8 | 4.9 | 4.1 to 5.0 each, 5 samples |
-| ring | 1.5 | 1.0 | 1.0 | |
-| tempends | 1.5 | 1.5 | 1.6 | |
-| window | 0.1 | 0.1 | 0.2 | |
+| ramp | 3.9 | 3.9 | 4.8 | |
+| noise (ss only) | | 5.0 | | |
+| pump | 1.4 | 1.2 | 1.6 | 1.1 to 1.3 each, 10 samples |
+| divider | 4.0 | 3.8 | 5.1 | 4.0 to 5.6 each, 5 samples |
+| ring | 1.5 | 1.0 | 1.1 | |
+| tempends | 1.5 | 1.6 | 1.7 | |
+| window | 0.2 | 0.1 | 0.1 | |
 | bias | 0.3 | 0.3 | 0.3 | |
-| logic | 0.6 | | | |
-| reset | 0.04 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 1.3 | 1.3 | 1.6 | |
+| logic | 0.7 | | | |
+| reset | 0.03 | | | |
+| divide3 (`signoff/chril_divide3.toml`) | 1.5 | 1.5 | 1.6 | |
 
 ### Planted faults
 
@@ -153,12 +157,12 @@ Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the pro
 
 | Fault | Slip | Row | Patched, tt / ss / ff | Unpatched, tt / ss / ff |
 |---|---|---|---|---|
-| `pump_code_port_reversed` | the pump's `.subckt` line lists the code port lsb first, so bit 0 switches the four-unit source and sink and bit 2 the one-unit pair | bandwidth_high (model) | 4.30 / 3.76 / 6.76 MHz, missed at ff | 2.83 / 2.43 / 3.02 MHz |
+| `pump_code_port_reversed` | the pump's `.subckt` line lists the code port lsb first, so bit 0 switches the four-unit source and sink and bit 2 the one-unit pair | bandwidth_high (model, sampled loop) | 4.46 / 3.88 / 7.26 MHz, missed at ff | 2.93 / 2.50 / 3.15 MHz |
 | `window_low_tap_one_unit_down` | the low comparator's reference gate is on ladder_6, one ladder unit below tap_low | window_low (schematic) | 0.391 / 0.391 / 0.390 V, missed at every corner | 0.457 / 0.456 / 0.456 V |
 
-The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 1, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.46 MHz at N = 21 on code 6), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners and met every model row (4.44 MHz greatest, at tt), because it leaves codes 1 and 6 alone and ff uses code 1 only.
+The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 2, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.49 MHz) and the phase margin under its limit at ss and ff (48.8 and 47.7°), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners on an earlier commit, with the continuous-time loop, and met every model row (4.44 MHz greatest, at tt), because it leaves codes 0, 1, 6 and 7 alone, which ss at N = 21 and every ratio at ff use.
 
-In the CI run the faults stage caught all three of `signoff/chril.toml`'s faults in 4.9 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 6.76 MHz at ff (3.76 to 6.76 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. The patched tt and ss pump figures in the table come from `signoff run signoff/chril.toml --only faults -j 2` on the netlists of commit 34bc27f (run folder `build/faults_run`, stopped once the pump fault had run), and the unpatched figures from the CI run.
+In the CI run the faults stage caught all three of `signoff/chril.toml`'s faults in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that run.
 
 ## Drawn divide-by-3
 
