@@ -454,7 +454,7 @@ Static error read at rest
    Even inside the 10 ps rest rule the tail still rose 0.83 to 0.87 ps a cycle at tt and ss, and it creeps in steps and pauses, not as one decay. Two records run for 197 cycles (4.0 µs) from the bench's own preset rested at +4.28 ps at tt and +0.69 ps at ss, where the bench had read 12.17 and 20.66 ps. A fit of rest + a·exp(−n/τ) to the bench's tails was refused by a 0.1 ps rms residual limit at both corners (1.49 and 0.43 ps), and with a 0.5 ps limit it put ss at −15.8 ps. A rule of ten cycles moving less than 0.1 ps a cycle stopped in a pause at tt, 3.8 ps from rest, and the deck's ``meas`` kept edge times only to about 1 ps. The record is now a fixed 130 cycles (2.66 µs) with no stop rule in the deck, and the bench fails unless its last ten errors move less than 0.1 ps a cycle. At 130 cycles the same records read 4.16 ps at tt and 0.49 ps at ss, with 0.010 and 0.049 ps a cycle of drift left. These runs were made outside CI and not kept.
 
 Loop record by corner
-   With the trimmed code the loop's error came to rest (the rest rule of ten errors within 10 ps moving under 0.1 ps a cycle) after 87, 124 and 71 reference cycles at tt, ss and ff, and after 63 at tt with passives low, in 160-cycle records run outside CI, so a fixed 130 cycles was 40 cycles short at ss and 60 too long at ff. The ss tail crosses zero near cycle 90 and then creeps up by 4.7 ps, with steps of 0.3 to 0.5 ps at cycles 117 and 125. The model's own error wanders by about 2 ps and never meets the rest rule, and the transistors came to rest 2.0 to 3.4 times their settling time, so the record is a fixed count by corner (105, 140 and 90 cycles), with the longest for any other corner. The transistor run took 6.6 to 8.0 s of one core a cycle, read from the ngspice process's own usage. KLU in the loop deck gave the same fb edges within 0.001 ps over 20 cycles at tt and ran 13% faster than the default solver.
+   With the trimmed code the loop's error came to rest (the rest rule of ten errors within 10 ps moving under 0.1 ps a cycle) after 87, 124 and 71 reference cycles at tt, ss and ff, and after 63 at tt with passives low, in 160-cycle records run outside CI, so a fixed 130 cycles was 40 cycles short at ss and 60 too long at ff. The ss tail crosses zero near cycle 90 and then creeps up by 4.7 ps, with steps of 0.3 to 0.5 ps at cycles 117 and 125. The model's own error wanders by about 2 ps and never meets the rest rule, and the transistors came to rest 2.0 to 3.4 times their settling time, so the record is a fixed count by corner (105, 140 and 90 cycles), with the longest for any other corner. The transistor run took 6.6 to 8.0 s of one core a cycle, read from the ngspice process's own usage. KLU in the loop deck gave the same fb edges within 0.001 ps over 20 cycles at tt and ran 13% faster than the default solver. At the end of the CI records (commit 0aed47e) the tt and ss tails still rose 0.030 and 0.037 ps a cycle, inside the rule, so the static error read there may sit a few ps under the error at full rest, and the ff tail repeats a 0.9 ps pattern every four cycles.
 
 Noise plot names
    A ``noise`` command after an ``op`` or ``ac`` in the same process names its spectral plot noise2 and its integrated plot noise3, so ``setplot noise1`` stopped the first bias deck with "no such plot". The noise decks now use ``setplot previous`` after each ``noise`` and write the spectral plot as an ascii raw file, which the bench reads and checks (a missing, truncated or non-finite file fails, as do generators that do not add up to the total within 1%).
