@@ -384,7 +384,7 @@ def group_of(device):
         name = device[len("xring."):]
         if name in VTOI:
             return "vtoi"
-        if name in MIRROR:
+        if name in MIRROR or name.split("_")[0] in MIRROR:
             return "mirror"
         if name in CTAT:
             return "ctat"

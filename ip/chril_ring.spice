@@ -52,10 +52,61 @@ XMvien vi_foot enable vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 XMvid vi_mirror vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMvic bias_n vi_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* starving reference, half the stage widths
-XMrefn bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrefc bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrefp bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* starving reference, half the stage widths per unit
+* each device is four chains of four units in series, each unit the stage copies' w and l=0.5, so the
+* gate area is sixteen times the copies' unit at the same W/L and the copy ratio holds; with one unit
+* a device (2 um2 of gate) its flicker was 9.5 of the 11.5 ps jitter estimate at ss
+* refn, the diode that the V-to-I and offset currents feed
+XMrefn_a1 bias_n bias_n refn_a1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefn_a2 refn_a1 bias_n refn_a2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_a3 refn_a2 bias_n refn_a3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_a4 refn_a3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+XMrefn_b1 bias_n bias_n refn_b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefn_b2 refn_b1 bias_n refn_b2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_b3 refn_b2 bias_n refn_b3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_b4 refn_b3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+XMrefn_c1 bias_n bias_n refn_c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefn_c2 refn_c1 bias_n refn_c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_c3 refn_c2 bias_n refn_c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_c4 refn_c3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+XMrefn_d1 bias_n bias_n refn_d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefn_d2 refn_d1 bias_n refn_d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_d3 refn_d2 bias_n refn_d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefn_d4 refn_d3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+* refc, the copy that feeds the pfet diode
+XMrefc_a1 bias_p bias_n refc_a1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefc_a2 refc_a1 bias_n refc_a2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_a3 refc_a2 bias_n refc_a3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_a4 refc_a3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+XMrefc_b1 bias_p bias_n refc_b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefc_b2 refc_b1 bias_n refc_b2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_b3 refc_b2 bias_n refc_b3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_b4 refc_b3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+XMrefc_c1 bias_p bias_n refc_c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefc_c2 refc_c1 bias_n refc_c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_c3 refc_c2 bias_n refc_c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_c4 refc_c3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+XMrefc_d1 bias_p bias_n refc_d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1 pd=8.58 ps=8.5
+XMrefc_d2 refc_d1 bias_n refc_d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_d3 refc_d2 bias_n refc_d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1 pd=8.5 ps=8.5
+XMrefc_d4 refc_d3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1 as=1.16 pd=8.5 ps=8.58
+* refp, the pfet diode whose gate the stages' pull-ups copy
+XMrefp_a1 bias_p bias_p refp_a1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.5 pd=20.58 ps=20.5
+XMrefp_a2 refp_a1 bias_p refp_a2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_a3 refp_a2 bias_p refp_a3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_a4 refp_a3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.9 pd=20.5 ps=20.58
+XMrefp_b1 bias_p bias_p refp_b1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.5 pd=20.58 ps=20.5
+XMrefp_b2 refp_b1 bias_p refp_b2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_b3 refp_b2 bias_p refp_b3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_b4 refp_b3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.9 pd=20.5 ps=20.58
+XMrefp_c1 bias_p bias_p refp_c1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.5 pd=20.58 ps=20.5
+XMrefp_c2 refp_c1 bias_p refp_c2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_c3 refp_c2 bias_p refp_c3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_c4 refp_c3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.9 pd=20.5 ps=20.58
+XMrefp_d1 bias_p bias_p refp_d1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.5 pd=20.58 ps=20.5
+XMrefp_d2 refp_d1 bias_p refp_d2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_d3 refp_d2 bias_p refp_d3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.5 pd=20.5 ps=20.5
+XMrefp_d4 refp_d3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.9 pd=20.5 ps=20.58
 
 * standby clamps
 XMstopp bias_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
