@@ -41,11 +41,11 @@ XMctatlow ctat_low ctat_low vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.
 XMctat vi_mirror ctat_top ctat_source vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ denser than the diodes, so its vgs falls less
 * the follower keeps running in standby and XMstopn sinks its copy, so vi_mirror is already biased at enable
 * and the ring starts about 7 ns after enable at tt. With the follower switched, bias_n took 13 ns to rise.
-XRctat ctat_source vss vss sky130_fd_pr__res_high_po w=1 l=28 $ about 30 uA at tt and 27 C
+XRctat ctat_source vss vss sky130_fd_pr__res_high_po w=1.41 l=39.93 $ about 30 uA at tt and 27 C
 
 * v-to-i, lvt so that current already flows at 0.4 V
 XMvi vi_mirror vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so the tuning slope starts below 0.5 V
-XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1 l=9 $ about 3.3 kohm, 174 uA at 1.35 V at tt
+XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1.41 l=13.14 $ about 3.3 kohm, 174 uA at 1.35 V at tt
 XMvien vi_foot enable vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 10 mV at full current
 
 * v-to-i mirror, low vsg keeps XMvi saturated at 1.35 V
@@ -197,12 +197,4 @@ XMd1p dummy_1 stage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMd1n dummy_1 stage_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd2p dummy_2 stage_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd2n dummy_2 stage_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire
-Cwire_stage_1 stage_1 vss 4f
-Cwire_stage_2 stage_2 vss 4f
-Cwire_stage_3 stage_3 vss 4f
-Cwire_bias_p bias_p vss 10f
-Cwire_bias_n bias_n vss 10f
-Cwire_restore_b restore_b vss 2f
 .ends chril_ring
