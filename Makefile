@@ -22,6 +22,7 @@ flow:
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/chril_divide3.py build/gds/chril_divide3.gds
+	$(PYTHON) layout/chril_ring.py build/gds/chril_ring.gds
 
 layout-cells:
 	mkdir -p build/gds
