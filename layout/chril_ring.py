@@ -153,7 +153,7 @@ def main(path):
     box("met2", left_end, -1.8, right_end, -0.45)
     box("met2", left_end - 0.6, -1.8, left_end, 1.8)
     box("met2", right_end, -1.8, right_end + 0.6, 1.8)
-    box("met2", left_end, -0.16, right_end, 0.16)
+    box("met2", left_end + 0.3, -0.16, right_end - 0.3, 0.16)
     x = left_end + 0.5
     while x < right_end - 0.3:
         square("via1", x, 0, 0.075)
@@ -328,7 +328,7 @@ def main(path):
             box("li", slot_x, y - reach, slot_x + 2.0, y + reach)
             for position in (0.5, 1.0, 1.5):
                 square("mcon", slot_x + position, y, 0.085)
-            box("met1", slot_x + 0.3, y - 0.16, slot_x + 1.7, y + 0.16)
+            box("met1", slot_x + 0.2, y - 0.16, slot_x + 1.8, y + 0.16)
         low_x.append(x0)
         high_x.append(end)
         box("psdm", x0 - 0.11, y - w / 2 - 0.11, end + 0.11, y + w / 2 + 0.11)
