@@ -12,6 +12,8 @@ EXTRA_LAYERS = {"lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13)}
 PORTS = "vdd vss vctrl band2 band1 band0 enable ib_ring ring_out bias_p bias_n".split()
 STAGES = ["stage_1", "stage_2", "stage_3"]
 LVT_GAP = 1.0
+# stage tracks three pitches apart, since at one pitch each pair coupled 6.8 fF
+STAGE_PITCH = 3 * TRACK_PITCH
 
 # hi-po heads: a 2.0 um contact slot, 0.08 um of poly past it
 HEAD = 2.08
@@ -236,10 +238,10 @@ def main(path):
     spans_upper = spans_of(stubs_upper)
     ring_span = (min(spans_upper[net][0] for net in STAGES), max(spans_upper[net][1] for net in STAGES))
     level_upper, channel_top = pack({net: span for net, span in spans_upper.items() if net not in STAGES},
-                                    top_upper + len(STAGES) * TRACK_PITCH)
+                                    top_upper + len(STAGES) * STAGE_PITCH)
     for index, net in enumerate(STAGES):
         spans_upper[net] = ring_span
-        level_upper[net] = top_upper + 0.5 + TRACK_PITCH * index
+        level_upper[net] = top_upper + 0.5 + STAGE_PITCH * index
     spans_lower = spans_of(stubs_lower)
     level_lower, channel_bottom = pack(spans_lower, top_lower)
 
