@@ -5,6 +5,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR.
 Run outside signoff, the tt header is written by chril.kit, the leaves are read
 from ip/ and the run folder is build/bench/NAME/CORNER.
 """
+import hashlib
 import math
 import os
 import re
@@ -22,10 +23,53 @@ FREF = 50e6
 RATIOS = {12: (0, 0), 15: (0, 1), 18: (1, 0), 21: (1, 1)}
 BANDS = {0: (0, 0, 0), 1: (0, 0, 1), 2: (0, 1, 1), 3: (1, 1, 1)}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 
 
 class BenchError(Exception):
     pass
+
+
+class Cell:
+    """One subcircuit as handed to a bench: extracted or schematic, its text and the md5 of that text."""
+
+    def __init__(self, name, lines):
+        self.name = name
+        self.kind = "extracted" if re.match(rf"^\* {re.escape(name)}, extracted\b", lines[0]) else "schematic"
+        self.text = "\n".join(lines) + "\n"
+        self.md5 = hashlib.md5(self.text.encode()).hexdigest()
+
+
+def handed_cells(paths):
+    """Every subcircuit in the netlists, by name, with the line that names it kept in front.
+
+    signoff opens each cell in its netlist with a line '* CELL' or '* CELL, extracted by Magic', so a cell's
+    text from that line to its .ends is the file under netlists/ that signoff handed over, and has its md5.
+    """
+    cells = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise BenchError(f"missing netlist {path}")
+        lines = path.read_text().splitlines()
+        start = name = None
+        for number, line in enumerate(lines):
+            opened = SUBCKT.match(line)
+            if opened:
+                if name is not None:
+                    raise BenchError(f"{path}: .subckt {opened.group(1)} inside {name}")
+                name = opened.group(1)
+                named = number > 0 and re.match(rf"^\* {re.escape(name)}(,|$)", lines[number - 1])
+                start = number - 1 if named else number
+            elif ENDS.match(line) and name is not None:
+                if name in cells:
+                    raise BenchError(f"{path}: {name} is defined twice")
+                cells[name] = Cell(name, lines[start:number + 1])
+                name = None
+        if name is not None:
+            raise BenchError(f"{path}: {name} has no .ends")
+    return cells
 
 
 class Context:

@@ -1,8 +1,9 @@
-"""Lock margin of the drawn divide-by-3 at the ring's two range ends, biased by the ring's schematic."""
+"""Lock margin of the drawn divide-by-3 at the ring's two range ends, with the ring and bias that signoff hands over."""
 from chril import lockedge
-from chril.common import ROOT, BenchError
+from chril.common import BenchError, handed_cells
 
 POINTS = ((0, 0.4), (3, 1.35))
+CELLS = ("chril_bias", "chril_ring", "chril_divide3")
 ROUNDS = 5
 
 
@@ -22,13 +23,10 @@ def report(points):
 
 
 def run(context):
-    # the analog configuration hands over the extracted divider alone
-    schematics = [ROOT / "ip" / "chril_bias.spice", ROOT / "ip" / "chril_ring.spice"]
-    divider = [path for path in context.netlists if path.name != "chril_bias.spice"
-               and path.name != "chril_ring.spice"]
-    if not divider:
-        raise BenchError("no divide-by-3 netlist")
-    context.netlists = schematics + divider
+    cells = handed_cells(context.netlists)
+    missing = [cell for cell in CELLS if cell not in cells]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the netlists handed over")
     points = [lockedge.Point(band, vctrl) for band, vctrl in POINTS]
     seconds, _ = lockedge.sweep(context, points, rounds=ROUNDS)
     lines = report(points)

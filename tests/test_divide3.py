@@ -36,24 +36,53 @@ class FakeContext:
         self.netlists = netlists
 
 
-def test_range_ends_only_with_the_schematic_ring_and_bias(monkeypatch, tmp_path):
+HANDED = """* The cells of bench divide3
+* chril_divide3, extracted by Magic
+.subckt chril_divide3 vdd vss inject bias_p bias_n band2 band1 band0 hold out3
+.ends chril_divide3
+
+* chril_bias
+.subckt chril_bias vdd vss ib_pump ib_window ib_ring vref
+.ends chril_bias
+
+* chril_ring
+.subckt chril_ring vdd vss vctrl band2 band1 band0 enable ib_ring ring_out bias_p bias_n
+.ends chril_ring
+"""
+
+
+def test_range_ends_with_the_netlists_handed_over(monkeypatch, tmp_path):
     seen = {}
 
     def fake_sweep(context, points, target=None, rounds=3):
         seen["points"] = [(p.band, p.vctrl) for p in points]
         seen["rounds"] = rounds
-        seen["netlists"] = [path.name for path in context.netlists]
+        seen["netlists"] = list(context.netlists)
         for p in points:
             p.ring = 1e9
         return 120.0, {}
 
     monkeypatch.setattr(lockedge, "sweep", fake_sweep)
-    extracted = tmp_path / "netlist.spice"
-    lines = divide3.run(FakeContext([extracted]))
+    handed = tmp_path / "cells.spice"
+    handed.write_text(HANDED)
+    lines = divide3.run(FakeContext([handed]))
     assert seen["points"] == [(0, 0.4), (3, 1.35)]
     assert seen["rounds"] == 5
-    assert seen["netlists"] == ["chril_bias.spice", "chril_ring.spice", "netlist.spice"]
+    assert seen["netlists"] == [handed]
     assert lines["run_minutes"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("cell", ["chril_bias", "chril_ring", "chril_divide3"])
+def test_netlists_without_a_cell_fail(tmp_path, cell):
+    handed = tmp_path / "cells.spice"
+    handed.write_text(HANDED.replace(f".subckt {cell} ", ".subckt other "))
+    with pytest.raises(BenchError, match=cell):
+        divide3.run(FakeContext([handed]))
+
+
+def test_no_netlist_fails(tmp_path):
+    with pytest.raises(BenchError):
+        divide3.run(FakeContext([tmp_path / "missing.spice"]))
 
 
 def test_no_divider_netlist_fails():
