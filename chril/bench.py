@@ -12,7 +12,7 @@ from chril.common import BenchError, Context
 from chril.measure import MeasurementError
 
 BENCHES = ("ring", "tempends", "divider", "divide3", "pump", "window", "bias",
-           "model", "relock", "loop", "ramp", "noise", "logic", "reset", "flow")
+           "model", "relock", "loop", "ramp", "noise", "logic", "reset", "flow", "tables")
 
 
 def main(argv):
