@@ -19,13 +19,15 @@ SIMULATOR_ERROR = re.compile(r"^(%Error|%Fatal|error:)")
 
 def write_tables(folder, source=tables.TABLES):
     """Copy each corner's table into the plain rows that the testbench reads, in Hz."""
-    digest = tables.ring_digest()
     for corner in CORNERS:
         path = Path(source) / f"ring_{corner}.csv"
         points, frequencies = tables.read_table(path)
-        if digest not in path.read_text():
-            print(f"note: {path.name} was not generated from the present ring netlist (md5 {digest})",
-                  file=sys.stderr)
+        try:
+            reasons = tables.stale(tables.read_provenance(path))
+        except BenchError as error:
+            reasons = [str(error)]
+        if reasons:
+            print(f"note: {path.name} does not hold the present ring: {'; '.join(reasons)}", file=sys.stderr)
         lines = [f"{len(points)} {kit.CORNERS[corner]['vdd']}"]
         for index, vctrl in enumerate(points):
             lines.append(f"{vctrl:.4f} " + " ".join(f"{frequencies[band][index]:.6e}" for band in BANDS))

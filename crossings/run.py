@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib.util
 import math
 import re
 import subprocess
@@ -12,21 +13,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chril import kit  # noqa: E402
-from chril.common import FIGURE  # noqa: E402
+from chril import bench as benches, calibration, kit, tables  # noqa: E402
+from chril.common import FIGURE, BenchError  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
 CONFIG = "crossings/chril_crossings.toml"
 DIVIDE3_CONFIG = "crossings/chril_divide3_crossings.toml"
+RING_CONFIG = "crossings/chril_ring_crossings.toml"
+CONFIGS = {"divide3": DIVIDE3_CONFIG, "ring_drawn": RING_CONFIG}
 DRAWN_DIVIDER = ROOT / "build" / "gds" / "chril_divide3.gds"
 CROSSINGS = ("ss_cold", "ff_hot", "tt_passives_high", "tt_passives_low")
 JOBS = 3
 
+# the ss table slowed by 6%, every frequency divided by 1.06
+SLOWED = ("ss_slowed", tables.TABLES / "ring_ss.csv", 1.06)
+
 # run order: short block benches, then the model and loop, the divide-by-3 last
 PLAN = (("bias", "bias"), ("window comparator", "window"), ("filter", "filter"),
         ("counter", "counter"), ("buffer", "buffer"), ("detector and pump", "pump"),
-        ("ring", "ring"), ("ring", "tempends"), ("model", "model"), ("loop", "loop"),
-        ("divide-by-3", "divider"))
+        ("ring", "ring"), ("ring", "tempends"), ("drawn ring", "ring_drawn"), ("tuning table", "tables"),
+        ("model", "model"), ("loop", "loop"), ("divide-by-3", "divider"))
 DECKS = {"filter": "filter.sp", "counter": "counter_tt.sp", "buffer": "buffer_tt.sp"}
 BLOCKS = dict((bench, block) for block, bench in PLAN) | {"divide3": "divide-by-3"}
 
@@ -57,6 +63,11 @@ TARGETS = {
         ("pulses passed", [("buffer.pulses", None, None)]),
         ("power at 1050 MHz into 0.5 pF, mW", [("buffer.power_mw", None, None)]),
     ],
+    "tables": [
+        (f"band {band} at 0.40 and 1.35 V, MHz", [(f"tables.f_b{band}_low_mhz", None, None),
+                                                  (f"tables.f_b{band}_high_mhz", None, None)])
+        for band in range(4)
+    ] + [("ring netlist extracted (1) or schematic (0)", [("tables.extracted", None, None)])],
     "pump": [
         ("up/down mismatch, 0.4 to 1.35 V, %", [("pump.mismatch_pct", None, 3)]),
         ("detector pulses in lock, up and dn, ps",
@@ -108,24 +119,39 @@ def expected_rows(rows, bench):
 
 
 def signoff_command(bench, corner, folder):
-    config = DIVIDE3_CONFIG if bench == "divide3" else CONFIG
+    config = CONFIGS.get(bench, CONFIG)
     return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
             "-j", "1", "--out", str(folder.relative_to(ROOT))]
 
 
-def divider_netlist(folder):
-    """Which divide-by-3 netlist signoff handed to a run, from the names in its netlists folder.
+def handed_netlist(folder, cell):
+    """Which netlist of cell signoff handed to a run, from the names in its netlists folder.
 
     signoff names a schematic CELL.schematic.spice and an extraction CELL.spice. The extraction's
     time is kept with it, because the drawing may change between runs.
     """
-    found = sorted((folder / "netlists").glob("chril_divide3.*"))
+    found = sorted((folder / "netlists").glob(f"{cell}.*"))
     if not found:
         return "none"
     if all(".schematic." in path.name for path in found):
         return "schematic"
     extracted = max(path.stat().st_mtime for path in found)
     return time.strftime("extracted layout, extracted %H:%M", time.localtime(extracted))
+
+
+def divider_netlist(folder):
+    return handed_netlist(folder, "chril_divide3")
+
+
+def missing_bench(bench):
+    """Why a command bench cannot run here, or None; such a bench fails rather than being left out."""
+    if bench in DECKS:
+        return None
+    if importlib.util.find_spec(f"chril.{bench}") is None:
+        return f"bench {bench} is missing: no chril/{bench}.py"
+    if bench not in benches.BENCHES:
+        return f"bench {bench} is missing: python3 -m chril.bench does not list it"
+    return None
 
 
 def deck_copy(template, corner, folder):
@@ -147,6 +173,10 @@ def run_one(bench, corner):
     """One bench at one crossing, its output and a trailer kept in build/crossings/BENCH_CORNER.log."""
     folder = OUT / f"{bench}_{corner}"
     log = OUT / f"{bench}_{corner}.log"
+    if missing_bench(bench):
+        log.unlink(missing_ok=True)
+        print(f"{bench} {corner}: not run, {missing_bench(bench)}", flush=True)
+        return bench
     if bench in DECKS:
         folder.mkdir(parents=True, exist_ok=True)
         deck = deck_copy(DECKS[bench], corner, folder)
@@ -312,17 +342,23 @@ def summarize(bench, corner, rows):
     block = BLOCKS[bench]
     base = dict(block=block, bench=bench, crossing=corner)
     path = OUT / f"{bench}_{corner}.log"
-    divider = "none" if bench in DECKS else divider_netlist(OUT / f"{bench}_{corner}")
+    folder = OUT / f"{bench}_{corner}"
+    divider = "none" if bench in DECKS else divider_netlist(folder)
+    ring = "none" if bench in DECKS else handed_netlist(folder, "chril_ring")
+    missing = missing_bench(bench)
+    if missing:
+        return [base | dict(figure="run", value="none", limit="", status=f"failed, {missing}", divider="none",
+                            ring="none", command="", minutes="")]
     try:
         trailer, figures, printed = read_log(path, bench)
     except CrossingError as error:
         # the command and its minutes still name the run that failed
         found = dict(TRAILER.findall(path.read_text())) if path.is_file() else {}
         return [base | dict(figure="run", value="none", limit="", status=f"failed, {error}", divider=divider,
-                            command=found.get("command", ""), minutes=found.get("minutes", ""))]
+                            ring=ring, command=found.get("command", ""), minutes=found.get("minutes", ""))]
     if not figures:
         return [base | dict(figure="run", value="none", limit="", status="failed, no figure printed",
-                            divider=divider, command=trailer["command"], minutes=trailer["minutes"])]
+                            divider=divider, ring=ring, command=trailer["command"], minutes=trailer["minutes"])]
     lines = []
     if bench not in DECKS:
         lines += row_lines(printed, rows, bench, corner)
@@ -332,7 +368,9 @@ def summarize(bench, corner, rows):
     if trailer["exit"] != "0" and all(line["status"] in ("met", "printed") for line in lines):
         lines.append(dict(figure="run", value="none", limit="",
                           status=f"failed, exit {trailer['exit']} with every row met"))
-    run = dict(divider=divider, command=trailer["command"], minutes=trailer["minutes"])
+    if bench == "ring_drawn" and not ring.startswith("extracted"):
+        lines.append(dict(figure="run", value="none", limit="", status=f"failed, the ring was handed over as {ring}"))
+    run = dict(divider=divider, ring=ring, command=trailer["command"], minutes=trailer["minutes"])
     return [base | line | run for line in lines]
 
 
@@ -341,8 +379,89 @@ def divide3_bench():
     return "divide3" if DRAWN_DIVIDER.is_file() else "divider"
 
 
+def window_trips(rows):
+    """The innermost trips that the specification allows: an estimate between them is inside the window."""
+    try:
+        return rows["window_low"]["max"], rows["window_high"]["min"]
+    except KeyError as error:
+        raise CrossingError(f"no window trip bound {error} in the specification") from None
+
+
+def crossing_table(corner):
+    return tables.measured_table(OUT / f"tables_{corner}", corner)
+
+
+def slowed_table(source, factor):
+    points, frequencies = tables.read_table(source)
+    if not factor >= 1:
+        raise CrossingError(f"a slowing factor of {factor} does not slow the ring")
+    return points, {band: [value / factor for value in series] for band, series in frequencies.items()}
+
+
+def netlist_named(path):
+    try:
+        return tables.read_provenance(path)["netlist"]
+    except BenchError:
+        return "not named"
+
+
+def calibration_lines(name, source, points, frequencies, trips, scale=None):
+    """The controller's calibration at each ratio on one table, then one line of its flags."""
+    low, high = trips
+    results = calibration.calibrate(points, frequencies, scale=scale)
+    lines = []
+    for ratio, result in results.items():
+        def volts(value):
+            return "none" if value is None else f"{value:.3f}"
+        inside = result["estimate"] is not None and low < result["estimate"] < high
+        lines.append(dict(table=name, source=source, ratio=f"N = {ratio}",
+                          band="none" if result["band"] is None else result["band"],
+                          code="none" if result["code"] is None else result["code"],
+                          estimate=volts(result["estimate"]), lock=volts(result["lock"]),
+                          flags="calibration_failed" if result["failed"] else
+                          ("inside the trips" if inside else "estimate outside the trips")))
+    failed = any(result["failed"] for result in results.values())
+    coded = all(result["code"] is not None for result in results.values())
+    inside = all(result["estimate"] is not None and low < result["estimate"] < high for result in results.values())
+    flags = (f"calibration_failed {'yes' if failed else 'no'}, a code for every ratio {'yes' if coded else 'no'},"
+             f" every estimate inside {low:g} to {high:g} V {'yes' if inside else 'no'}")
+    lines.append(dict(table=name, source=source, ratio="all", band="", code="", estimate="", lock="",
+                      flags=flags, status="met" if coded and inside and not failed else "missed"))
+    return lines
+
+
+def calibrations(corners, rows, slowed=SLOWED):
+    """Calibration lines on each crossing's table and on the slowed table; an unreadable table is one failed line."""
+    trips = window_trips(rows)
+    lines = []
+    name, source, factor = slowed
+    tables_read = [(corner, crossing_table(corner), None) for corner in corners]
+    tables_read.append((name, Path(source), factor))
+    for table_name, path, factor in tables_read:
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        try:
+            if factor is None:
+                points, frequencies = tables.read_table(path)
+            else:
+                points, frequencies = slowed_table(path, factor)
+            lines += calibration_lines(table_name, f"{shown}, ring {netlist_named(path)}", points, frequencies, trips)
+        except (BenchError, CrossingError) as error:
+            lines.append(dict(table=table_name, source=str(shown), ratio="all", band="", code="", estimate="",
+                              lock="", flags=f"failed, {error}", status="failed"))
+    return lines
+
+
+def calibration_table(lines):
+    columns = ("table", "source", "ratio", "band", "code", "estimate", "lock", "flags")
+    titles = ("table", "source", "ratio", "band", "code", "estimate, V", "true lock, V", "flags")
+    out = ["| " + " | ".join(titles) + " |", "|" + "---|" * len(columns)]
+    for line in lines:
+        out.append("| " + " | ".join(str(line[column]) for column in columns) + " |")
+    return "\n".join(out) + "\n"
+
+
 def table(lines):
-    columns = ("block", "bench", "crossing", "figure", "value", "limit", "status", "divider",
+    columns = ("block", "bench", "crossing", "figure", "value", "limit", "status", "divider", "ring",
                "command", "minutes")
     out = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for line in lines:
@@ -367,7 +486,7 @@ def main(argv):
             parser.error(f"unknown bench {', '.join(sorted(unknown))}")
         planned = [bench for bench in BLOCKS if bench in chosen]
     corners = [corner for corner in CROSSINGS if not options.corner or corner in options.corner]
-    rows = spec_rows(CONFIG) | spec_rows(DIVIDE3_CONFIG)
+    rows = spec_rows(CONFIG) | spec_rows(DIVIDE3_CONFIG) | spec_rows(RING_CONFIG)
 
     def resolve(bench):
         # the divide-by-3 takes the drawing if it lands while the other benches run
@@ -393,10 +512,17 @@ def main(argv):
                 name = "divide3"
             lines += summarize(name, corner, rows)
     text = table(lines)
+    calibrated = []
+    if "tables" in planned:
+        calibrated = calibrations(corners, rows)
+        text += ("\nThe controller's calibration (chril.calibration) on each crossing's tuning table and on the"
+                 f" ss table with every frequency divided by {SLOWED[2]}, with the trim scale of"
+                 " model/tables/ring_tt.csv.\n\n" + calibration_table(calibrated))
     (OUT / "summary.md").write_text(text)
     print(text, end="")
     binding = [line for line in lines if not line["limit"].endswith(("stretch)", "only)"))]
-    return 0 if all(line["status"] in ("met", "printed") for line in binding) else 1
+    met = all(line["status"] in ("met", "printed") for line in binding)
+    return 0 if met and all(line.get("status", "met") == "met" for line in calibrated) else 1
 
 
 if __name__ == "__main__":
