@@ -35,7 +35,7 @@ divider-compare: kit layout layout-cells
 crossings: kit layout
 	$(PYTHON) crossings/run.py
 
-tables: kit
+tables: kit layout
 	$(PYTHON) -m chril.tables
 
 filter: kit

@@ -100,3 +100,50 @@ def test_controller_holds_the_typical_scale():
 
 def test_verilog_parameter_lists_bin_zero_last():
     assert calibration.verilog_parameter((1, 2, 3)) == "{9'd3, 9'd2, 9'd1}"
+
+
+def doubling_ring(scale=1.0):
+    # each band doubles from 0.6 to 1.1 V, and the bands step by 1.3 from 400 MHz at 0.6 V
+    return {band: [scale * 400e6 * 1.3 ** band * 2 ** ((v - 0.6) / 0.5) for v in POINTS] for band in range(4)}
+
+
+def test_calibrate_known_band_estimate_and_lock():
+    results = calibration.calibrate(POINTS, doubling_ring(), scale=FLAT)
+    assert sorted(results) == [12, 15, 18, 21]
+    first = results[12]
+    assert first["band"] == 0
+    assert first["estimate"] == pytest.approx(0.85)
+    assert first["lock"] == pytest.approx(0.6 + 0.5 * math.log2(1.5))
+    assert first["code"] == trim_code(400e6, 800e6, 600e6, FLAT)
+    assert not first["failed"]
+    # 1050 MHz: band 2 (676 MHz at 0.6 V) gives 0.8765 V, nearest the centre
+    assert results[21]["band"] == 2
+    assert results[21]["estimate"] == pytest.approx(0.6 + 0.5 * (1050 - 676) / 676)
+
+
+def test_calibrate_on_a_slower_ring_locks_higher():
+    fast = calibration.calibrate(POINTS, doubling_ring(), scale=FLAT)
+    slow = calibration.calibrate(POINTS, doubling_ring(1 / 1.06), scale=FLAT)
+    assert slow[12]["band"] == fast[12]["band"]
+    assert slow[12]["lock"] == pytest.approx(fast[12]["lock"] + 0.5 * math.log2(1.06))
+    assert slow[12]["estimate"] > fast[12]["estimate"]
+
+
+def test_calibrate_marks_a_ratio_that_no_band_reaches():
+    # band 3 starts at 395.5 MHz: 600 MHz estimates 0.859 V, 1050 MHz 1.427 V beyond the acceptance
+    results = calibration.calibrate(POINTS, doubling_ring(0.45), scale=FLAT)
+    assert results[21] == dict(band=None, code=None, estimate=None, lock=None, failed=True)
+    assert results[12]["band"] == 3
+    assert results[12]["estimate"] == pytest.approx(0.6 + 0.5 * (600 - 0.45 * 878.8) / (0.45 * 878.8))
+
+
+def test_controller_comment_names_the_ring_of_its_table():
+    text = (ROOT / "rtl" / "chril_control.sv").read_text()
+    comment = re.findall(r"^\s*// ring netlist .*$", text, re.MULTILINE)
+    try:
+        source = tables.read_provenance(calibration.TYPICAL)
+    except BenchError:
+        # a table from before the tables bench names no ring, and then neither does the controller
+        assert comment == []
+        return
+    assert [line.strip() for line in comment] == ["//" + tables.provenance_line(source).removeprefix("#")]

@@ -235,3 +235,103 @@ def test_failure_reason_from_the_bench_log(tmp_path, monkeypatch):
     assert run.bench_failure(message) == "bench model failed: N = 21 not locked at 105.0 us"
     assert run.bench_failure(message.replace("build/model", "build/missing")) == message.replace(
         "build/model", "build/missing")
+
+
+def test_missing_drawn_ring_bench_fails_its_line(out, rows, monkeypatch):
+    monkeypatch.setattr(run.importlib.util, "find_spec", lambda name: None)
+    [line] = run.summarize("ring_drawn", "ss_cold", rows)
+    assert line["status"].startswith("failed, bench ring_drawn is missing")
+
+
+def test_bench_not_listed_by_the_bench_command_fails(out, rows, monkeypatch):
+    monkeypatch.setattr(run.benches, "BENCHES", ("ring",))
+    assert "does not list it" in run.missing_bench("tables")
+    assert run.missing_bench("counter") is None
+
+
+def test_drawn_ring_row_comes_from_its_config(rows):
+    all_rows = rows | run.spec_rows(run.RING_CONFIG)
+    assert run.expected_rows(all_rows, "ring_drawn") == ["ring_span_drawn"]
+    assert run.signoff_command("ring_drawn", "ff_hot", run.OUT / "x")[2] == run.RING_CONFIG
+    assert run.signoff_command("tables", "ff_hot", run.OUT / "x")[2] == run.CONFIG
+
+
+RING_DRAWN_MET = """crossings command: signoff sim crossings/chril_ring_crossings.toml ring_drawn --corner ss_cold
+ring_drawn ss_cold: span_margin_least_pct=7.5
+row ring_span_drawn, met: 7.5 % (at least 5) at ss_cold
+crossings exit: 0
+crossings minutes: 2.0
+"""
+
+
+@pytest.mark.parametrize("name, ring", [("chril_ring.schematic.spice", "schematic"),
+                                        ("chril_ring.spice", "extracted")])
+def test_drawn_ring_bench_on_the_schematic_fails(out, rows, monkeypatch, name, ring):
+    monkeypatch.setattr(run, "missing_bench", lambda bench: None)
+    (out / "ring_drawn_ss_cold" / "netlists").mkdir(parents=True)
+    (out / "ring_drawn_ss_cold" / "netlists" / name).write_text("* netlist\n")
+    lines = lines_of(out, rows | run.spec_rows(run.RING_CONFIG), "ring_drawn", "ss_cold", RING_DRAWN_MET)
+    assert lines[0]["status"] == "met"
+    assert lines[0]["ring"].startswith(ring)
+    failed = [line for line in lines if line["status"].startswith("failed")]
+    assert bool(failed) == (ring == "schematic")
+
+
+def test_window_trips_are_the_innermost_the_specification_allows(rows):
+    assert run.window_trips(rows) == (0.5, 1.25)
+    with pytest.raises(run.CrossingError):
+        run.window_trips({"window_low": {"max": 0.5}})
+
+
+def doubling_table(path, scale=1.0):
+    points = (0.4, 0.6, 0.8, 1.1, 1.35)
+    text = ["vctrl,band0,band1,band2,band3"]
+    for v in points:
+        text.append(f"{v}," + ",".join(f"{scale * 400 * 1.3 ** b * 2 ** ((v - 0.6) / 0.5):.4f}" for b in range(4)))
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def test_slowed_table_divides_every_frequency(tmp_path):
+    source = doubling_table(tmp_path / "ring_ss.csv")
+    points, frequencies = run.slowed_table(source, 1.06)
+    assert frequencies[0][1] == pytest.approx(400e6 / 1.06, rel=1e-6)
+    assert frequencies[3][-1] == pytest.approx(400e6 * 1.3 ** 3 * 2 ** 1.5 / 1.06, rel=1e-6)
+    with pytest.raises(run.CrossingError):
+        run.slowed_table(source, 1 / 1.06)
+
+
+def test_calibration_on_a_good_table_is_met(tmp_path):
+    points, frequencies = run.slowed_table(doubling_table(tmp_path / "ring.csv"), 1.0)
+    lines = run.calibration_lines("ss_cold", "ring.csv", points, frequencies, (0.5, 1.25))
+    assert [line["ratio"] for line in lines] == ["N = 12", "N = 15", "N = 18", "N = 21", "all"]
+    assert lines[0]["band"] == 0 and lines[0]["estimate"] == "0.850"
+    assert lines[-1]["status"] == "met"
+    assert lines[-1]["flags"] == ("calibration_failed no, a code for every ratio yes,"
+                                  " every estimate inside 0.5 to 1.25 V yes")
+
+
+@pytest.mark.parametrize("trips", [(0.86, 1.25), (0.5, 0.85)])
+def test_one_estimate_outside_the_trips_at_either_end_is_missed(tmp_path, trips):
+    # N = 12 estimates 0.850 V and N = 15 0.942 V, so either trip shuts out one of them
+    points, frequencies = run.slowed_table(doubling_table(tmp_path / "ring.csv"), 1.0)
+    lines = run.calibration_lines("tt", "ring.csv", points, frequencies, trips)
+    outside = [line["ratio"] for line in lines if line["flags"] == "estimate outside the trips"]
+    assert len(outside) >= 1
+    assert lines[-1]["status"] == "missed"
+    assert "every estimate inside" in lines[-1]["flags"] and lines[-1]["flags"].endswith("no")
+
+
+def test_calibration_failed_on_a_slow_table_is_missed(tmp_path):
+    points, frequencies = run.slowed_table(doubling_table(tmp_path / "ring.csv", 0.45), 1.0)
+    lines = run.calibration_lines("ss_cold", "ring.csv", points, frequencies, (0.5, 1.25))
+    assert lines[3]["flags"] == "calibration_failed" and lines[3]["code"] == "none"
+    assert lines[-1]["flags"].startswith("calibration_failed yes, a code for every ratio no")
+    assert lines[-1]["status"] == "missed"
+
+
+def test_missing_crossing_table_fails(out, rows, tmp_path):
+    slowed = ("ss_slowed", doubling_table(tmp_path / "ring_ss.csv"), 1.06)
+    lines = run.calibrations(["ff_hot"], rows, slowed)
+    assert lines[0]["table"] == "ff_hot" and lines[0]["status"] == "failed"
+    assert lines[-1]["table"] == "ss_slowed" and lines[-1]["status"] in ("met", "missed")
