@@ -30,6 +30,7 @@ layout-cells:
 divider-compare: kit layout layout-cells
 	signoff extract signoff/chril_divide3.toml chril_divide3
 	signoff extract compare/chril_divide3_cells.toml chril_divide3_cells
+	$(if $(wildcard layout/chril_ring.py),signoff extract signoff/chril.toml chril_ring)
 	$(PYTHON) -m chril.compare3 --schematic-cells $(COMPARE_CORNERS)
 
 crossings: kit layout

@@ -20,6 +20,7 @@ from chril.pump import ladder_counts
 
 OUT = ROOT / "build" / "compare3"
 EXTRACTED = ROOT / "build" / "extracted"
+RING_LAYOUT = ROOT / "layout" / "chril_ring.py"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TARGET = 21 * FREF
 RELEASE = lockedge.RELEASE
@@ -207,12 +208,21 @@ def cells_corner(corner, schematic=False):
     return row
 
 
+def ring_netlist():
+    """The ring's extraction once it is drawn, else its schematic."""
+    if not RING_LAYOUT.is_file():
+        return ROOT / "ip" / "chril_ring.spice"
+    extracted = EXTRACTED / "chril_ring.spice"
+    if not extracted.is_file():
+        raise BenchError(f"the ring is drawn but {extracted} is missing: run signoff extract signoff/chril.toml chril_ring")
+    return extracted
+
+
 def relaxation_corner(corner):
     started = time.monotonic()
-    schematics = [ROOT / "ip" / f"{leaf}.spice" for leaf in ("chril_bias", "chril_ring", "chril_buffer",
-                                                               "chril_counter")]
+    schematics = [ROOT / "ip" / f"{leaf}.spice" for leaf in ("chril_bias", "chril_buffer", "chril_counter")]
     context = Context(corner, OUT / corner / "relaxation_extracted",
-                      [*schematics, EXTRACTED / "chril_divide3.spice"])
+                      [*schematics, ring_netlist(), EXTRACTED / "chril_divide3.spice"])
 
     # the ring at the top of its range, by the divider bench's ring round
     point = lockedge.Point(*TOP)

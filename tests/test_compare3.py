@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from chril import compare3, measure
+from chril.common import BenchError
 
 CASES = Path(__file__).parent / "cases"
 STOP = compare3.RELEASE + 3 * (compare3.PULL_IN + compare3.COUNT) * 1e-9
@@ -78,3 +79,15 @@ def test_bracket_with_no_failure_is_open():
 def test_bracket_without_a_lowest_pass_fails(results):
     with pytest.raises(measure.MeasurementError):
         compare3.bracket(results)
+
+
+def test_relaxation_takes_the_ring_extraction_once_drawn(tmp_path, monkeypatch):
+    monkeypatch.setattr(compare3, "RING_LAYOUT", tmp_path / "chril_ring.py")
+    monkeypatch.setattr(compare3, "EXTRACTED", tmp_path / "extracted")
+    assert compare3.ring_netlist() == compare3.ROOT / "ip" / "chril_ring.spice"
+    (tmp_path / "chril_ring.py").write_text("draw()\n")
+    with pytest.raises(BenchError, match="signoff extract"):
+        compare3.ring_netlist()
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "chril_ring.spice").write_text("* chril_ring\n")
+    assert compare3.ring_netlist() == tmp_path / "extracted" / "chril_ring.spice"
