@@ -405,14 +405,16 @@ def netlist_named(path):
         return "not named"
 
 
+def volts(value):
+    return "none" if value is None else f"{value:.3f}"
+
+
 def calibration_lines(name, source, points, frequencies, trips, scale=None):
     """The controller's calibration at each ratio on one table, then one line of its flags."""
     low, high = trips
     results = calibration.calibrate(points, frequencies, scale=scale)
     lines = []
     for ratio, result in results.items():
-        def volts(value):
-            return "none" if value is None else f"{value:.3f}"
         inside = result["estimate"] is not None and low < result["estimate"] < high
         lines.append(dict(table=name, source=source, ratio=f"N = {ratio}",
                           band="none" if result["band"] is None else result["band"],
