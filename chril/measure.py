@@ -9,11 +9,12 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path, names=None):
+def read_wrdata(path, names=None, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by the header's vector names (the
-    first column is "time").
+    Returns a dict of numpy arrays keyed by the header's vector names. The
+    first column is the scale, "time" after a transient, "v-sweep" after a DC
+    sweep and "frequency" after an AC run, and must increase.
     """
     path = Path(path)
     if not path.is_file():
@@ -22,8 +23,8 @@ def read_wrdata(path, names=None):
     if not lines:
         raise MeasurementError(f"{path}: empty waveform file")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: first line is not a header starting with 'time'")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: first line is not a header starting with {scale!r}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -43,7 +44,7 @@ def read_wrdata(path, names=None):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite sample")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+        raise MeasurementError(f"{path}: {scale} does not increase")
     table = {name: data[:, column] for column, name in enumerate(header)}
     for name in names or []:
         if name not in table:
