@@ -109,3 +109,9 @@ def test_bad_files_fail(name):
 def test_missing_vector_fails():
     with pytest.raises(MeasurementError):
         measure.read_wrdata(CASES / "duty_thirty.txt", ["v(fb)"])
+
+
+def test_scale_other_than_time():
+    with pytest.raises(MeasurementError, match="v-sweep"):
+        measure.read_wrdata(CASES / "duty_thirty.txt", scale="v-sweep")
+    assert "time" in measure.read_wrdata(CASES / "duty_thirty.txt", scale="time")
