@@ -65,10 +65,14 @@ def parse_device(line, number=0):
 def read_subckt(text, cell):
     """Ports and devices of subcircuit cell, which must hold no subcircuit of its own."""
     cell = cell.lower()
+    lines = logical_lines(text)
+    definitions = sum(line.split()[:2] == [".subckt", cell] for _, line in lines)
+    if definitions > 1:
+        raise NetlistError(f"subcircuit {cell} is defined {definitions} times")
     ports = None
     devices = []
     names = set()
-    for number, line in logical_lines(text):
+    for number, line in lines:
         words = line.split()
         if ports is None:
             if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:

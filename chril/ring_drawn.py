@@ -46,6 +46,7 @@ def ring_devices(context):
         _, devices = netlist.read_subckt(text, "chril_ring")
     except netlist.NetlistError as error:
         raise BenchError(f"{path}: {error}") from None
+    # signoff hands the ring alone, so the bias block and the divider load come from their schematics
     context.netlists = [ROOT / "ip" / "chril_bias.spice", path, ROOT / "ip" / "chril_divide3.spice"]
     return devices
 

@@ -73,6 +73,7 @@ def test_any_source_and_shorted_dummy_left_out(flat):
     ".subckt flat_cell a\nC0 a b\n.ends\n",
     ".subckt flat_cell a\nX0 a b vss vss n w=1\nX0 a b vss vss n w=1\n.ends\n",
     "+ w=1\n.subckt flat_cell a\n.ends\n",
+    ".subckt flat_cell a\nC0 a b 1f\n.ends\n.subckt flat_cell a\nC0 a b 2f\n.ends\n",
     ".subckt flat_cell a\nX0\n.ends\n",
 ])
 def test_missing_or_garbled_netlists_fail(text):
