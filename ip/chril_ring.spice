@@ -113,22 +113,24 @@ XMstopp bias_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMstopn bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ also sinks the ctat follower copy in standby
 
 * stage 1
-* inverters stay at minimum length, because at l=0.3 the unstarved ring only reaches 1.1 GHz
+* inverters stay at minimum length, because at l=0.3 the unstarved ring only reaches 1.1 GHz. w=4 and 2
+* against 3 and 1.5 before the drawing: at ss band 3 is held by the stage's own drive into its wiring, and
+* the wider pair took the extracted top about 10% up
 XMs1p top_1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMi1p stage_1 stage_3 top_1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMi1n stage_1 stage_3 foot_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMi1p stage_1 stage_3 top_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for about equal edges
+XMi1n stage_1 stage_3 foot_1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs1n foot_1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stage 2
 XMs2p top_2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMi2p stage_2 stage_1 top_2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMi2n stage_2 stage_1 foot_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMi2p stage_2 stage_1 top_2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMi2n stage_2 stage_1 foot_2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs2n foot_2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stage 3
 XMs3p top_3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMi3p stage_3 stage_2 top_3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMi3n stage_3 stage_2 foot_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMi3p stage_3 stage_2 top_3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMi3n stage_3 stage_2 foot_3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs3n foot_3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * standby park in a consistent state
@@ -137,12 +139,8 @@ XMpark1 stage_1 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 XMpark2 stage_2 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMpark3 stage_3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* fixed load
-* a small fixed cap keeps band 3 current-limited, without it the fastest band flattens below 0.6 V.
-* it is a mim like the divider's fixed part, so that band 3 follows the divider over the cap corners
-XCbase_1 stage_1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the least mim that can be drawn, since the ties load band 3 too
-XCbase_2 stage_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCbase_3 stage_3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* no fixed load: the drawn stage's own wiring, about 7 fF, keeps band 3 current-limited, which a 1 um2 mim
+* per stage did on the schematic, and with that mim as well the extracted top at ss lost another 6%
 
 * band units, graded for 1.3x steps at 0.875 V
 XCu0_1 stage_1 unit0_1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
@@ -183,18 +181,20 @@ XMt1_3 unit1_3 band1 stage_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 XMt2_3 unit2_3 band2 stage_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * restore, nand with enable so ring_out rests low in standby
-XMr1p restore_b stage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its stage_3 pair at w=1, because its gates load stage_3 and, through the dummies, every stage; w=2 cost
+* the extracted top 10% at ss
+XMr1p restore_b stage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr1e restore_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr1n restore_b stage_3 restore_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1n restore_b stage_3 restore_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr1m restore_mid enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output driver, sized for 35 fF
 XMr2p ring_out restore_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMr2n ring_out restore_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* dummy loads matching the restore input
-XMd1p dummy_1 stage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1n dummy_1 stage_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2p dummy_2 stage_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2n dummy_2 stage_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy loads matching the restore input, so that the three stages carry the same load
+XMd1p dummy_1 stage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1n dummy_1 stage_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2p dummy_2 stage_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2n dummy_2 stage_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends chril_ring
