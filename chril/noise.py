@@ -1,13 +1,14 @@
 """Jitter estimate at 1050 MHz from .noise at the locked bias points and the ring's impulse sensitivity."""
 import math
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from chril import fitting, measure, pump
+from chril import fitting, measure, netlist, pump
 from chril.calibration import trim_code
-from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
+from chril.common import BANDS, FREF, BenchError, handed_cells, run_ngspice, write_deck
 from chril.kit import CORNERS
 from model.linear import open_loop, sampled_loop_figures, sampled_open_loop
 
@@ -29,9 +30,10 @@ FIRST_KICK = 30e-9
 PHASES = 16
 
 # device groups of the starving bias, by name inside the ring and the bias block
-VTOI = {"xmvi", "xrvi", "xmvid", "xmvic", "xmvien"}
-MIRROR = {"xmrefn", "xmrefc", "xmrefp"}
-CTAT = {"xmctatfeed", "xmctathigh", "xmctatlow", "xmctat", "xrctat"}
+# the starving bias's groups by the ring's nets, since an extraction numbers its devices
+VTOI_NETS = {"vi_source", "vi_foot"}
+CTAT_NETS = {"ctat_top", "ctat_low", "ctat_source"}
+MIRROR_NETS = {"bias_n", "bias_p", "vss", "vdd"}
 GRID_POINTS = 400
 
 
@@ -376,31 +378,52 @@ def stage_noise(context, band, vctrl, voltages, gates):
     return frequency, {n: np.array(v) for n, v in whole.items()}, {n: np.array(v) for n, v in flicker.items()}, seconds
 
 
-def group_of(device):
+def ring_group(device):
+    """Source group of one ring device by its nets: the V-to-I, the CTAT offset, the starving reference, or the rest."""
+    nets = set(device.nets)
+    gate = device.nets[1] if netlist.polarity(device) else None
+    if nets & CTAT_NETS:
+        return "ctat"
+    if nets & VTOI_NETS or gate == "vi_mirror":
+        return "vtoi"
+    if gate in ("bias_n", "bias_p") and all(net in MIRROR_NETS or re.match(r"^ref[ncp]_", net) for net in nets):
+        return "mirror"
+    return "bias"
+
+
+def ring_groups(netlists):
+    """Group of every ring device, keyed by its instance path in the benches, from the handed ring netlist."""
+    cells = handed_cells(netlists)
+    if "chril_ring" not in cells:
+        raise NoiseError("no chril_ring in the netlists handed over")
+    try:
+        _, devices = netlist.read_subckt(cells["chril_ring"].text, "chril_ring")
+    except netlist.NetlistError as error:
+        raise NoiseError(f"chril_ring: {error}") from None
+    return {f"xring.{device.name}": ring_group(device) for device in devices}
+
+
+def group_of(device, groups):
     """Source group of a device on the starving path, by its instance path."""
     if device.startswith("xbias."):
         return "bias"
     if device.startswith("xring."):
-        name = device[len("xring."):]
-        if name in VTOI:
-            return "vtoi"
-        if name in MIRROR or name.split("_")[0] in MIRROR:
-            return "mirror"
-        if name in CTAT:
-            return "ctat"
-        return "bias"
+        if device not in groups:
+            raise NoiseError(f"{device} is not a device of the ring netlist")
+        return groups[device]
     return "other"
 
 
-def bias_groups(raw):
-    """vctrl-referred density in V^2/Hz of each starving-bias group, from one noise run."""
+def bias_groups(raw, ring):
+    """vctrl-referred density in V^2/Hz of each starving-bias group, from one noise run, with ring from ring_groups."""
     frequency, total, whole, _ = noise_spectra(raw)
     if "inoise_spectrum" not in raw:
         raise NoiseError("the bias noise output has no inoise_spectrum")
     referred = (raw["inoise_spectrum"] ** 2) / total
     groups = {"vtoi": 0.0, "mirror": 0.0, "ctat": 0.0, "bias": 0.0, "other": 0.0}
     for name, value in whole.items():
-        groups[group_of(name)] = groups[group_of(name)] + value * referred
+        group = group_of(name, ring)
+        groups[group] = groups[group] + value * referred
     return frequency, groups
 
 
@@ -414,8 +437,9 @@ def bias_noise(context, band, vctrl):
     figures, seconds = run_ngspice(deck)
     if abs(figures.get("sense_gain", 0) - 1) > 0.01:
         raise NoiseError(f"noise_bias.sp: the sense node follows vctrl by {figures.get('sense_gain')!r}, not 1")
-    frequency, groups = bias_groups(read_raw(context.folder / "noise_bias.raw"))
-    shorted_frequency, shorted = bias_groups(read_raw(context.folder / "noise_bias_unfiltered.raw"))
+    ring = ring_groups(context.netlists)
+    frequency, groups = bias_groups(read_raw(context.folder / "noise_bias.raw"), ring)
+    shorted_frequency, shorted = bias_groups(read_raw(context.folder / "noise_bias_unfiltered.raw"), ring)
     if shorted_frequency.shape != frequency.shape:
         raise NoiseError("the bias noise runs have different frequencies")
     return frequency, groups, shorted, seconds

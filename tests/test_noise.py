@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from chril import noise
-from chril.common import BenchError
+from chril.common import ROOT, BenchError
 from model.linear import open_loop, sampled_loop_figures, sampled_open_loop
 
 CASES = Path(__file__).parent / "cases"
@@ -156,11 +156,34 @@ def test_generator_names():
     assert noise.generator("onoise.m.xring.xmvi.msky130_fd_pr__nfet_01v8_lvt.id") == ("xring.xmvi", False)
     assert noise.generator("onoise_r.xring.xrctat.rbody_thermal") == ("xring.xrctat", False)
     assert noise.generator("onoise.m.xring.xmvi.msky130_fd_pr__nfet_01v8_lvt") is None
-    assert noise.group_of("xring.xmvi") == "vtoi"
-    assert noise.group_of("xring.xmctat") == "ctat"
-    assert noise.group_of("xring.xmrefn") == "mirror"
-    assert noise.group_of("xring.xmoff") == "bias"
-    assert noise.group_of("xbias.xmn1a") == "bias"
+
+
+def test_ring_groups_by_nets_on_the_schematic():
+    groups = noise.ring_groups([ROOT / "ip" / "chril_ring.spice"])
+    named = {"vtoi": {"xmvi", "xrvi", "xmvid", "xmvic", "xmvien"},
+             "ctat": {"xmctatfeed", "xmctathigh", "xmctatlow", "xmctat", "xrctat"}}
+    for group, names in named.items():
+        assert {name[len("xring."):] for name, found in groups.items() if found == group} == names
+    mirror = {name for name, found in groups.items() if found == "mirror"}
+    assert len(mirror) == 48 and all(name.startswith("xring.xmref") for name in mirror)
+    assert groups["xring.xmoff"] == "bias" and groups["xring.xms1n"] == "bias" and groups["xring.xmstopn"] == "bias"
+    assert noise.group_of("xring.xmvi", groups) == "vtoi"
+    assert noise.group_of("xbias.xmn1a", groups) == "bias"
+    assert noise.group_of("xdivide3.x1", groups) == "other"
+
+
+def test_ring_groups_of_an_extraction_by_nets():
+    groups = noise.ring_groups([CASES / "ring_drawn_extracted.spice"])
+    assert groups["xring.x7"] == "mirror" and groups["xring.x13"] == "mirror"
+    assert groups["xring.x0"] == "bias" and groups["xring.x15"] == "bias"
+    with pytest.raises(BenchError):
+        noise.group_of("xring.xmvi", groups)
+
+
+def test_ring_groups_need_the_ring(tmp_path):
+    (tmp_path / "other.spice").write_text(".subckt chril_bias vdd vss\nR1 vdd vss 1k\n.ends chril_bias\n")
+    with pytest.raises(BenchError):
+        noise.ring_groups([tmp_path / "other.spice"])
 
 
 def test_loop_gain_is_the_sampled_loop_below_half_the_reference():
