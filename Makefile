@@ -4,7 +4,7 @@ BENCHES = ring ring_drawn tempends divider divide3 pump window bias model relock
 CORNER ?= tt
 COMPARE_CORNERS ?= ss ff tt
 
-.PHONY: all kit rtl flow layout layout-cells divider-compare crossings tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl flow layout extract layout-cells divider-compare crossings tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl layout
 
@@ -24,6 +24,14 @@ layout:
 	$(PYTHON) layout/chril_divide3.py build/gds/chril_divide3.gds
 	$(PYTHON) layout/chril_ring.py build/gds/chril_ring.gds
 
+# drawn cells are simulated from their extraction, outside signoff too
+DRAWN = chril_divide3 chril_ring
+DRAWN_SED = $(foreach cell,$(DRAWN),-e 's#\.\./\(\.\./\)*ip/$(cell)\.spice#$(CURDIR)/build/extracted/$(cell).spice#')
+
+extract: layout
+	signoff extract signoff/chril_divide3.toml chril_divide3
+	signoff extract signoff/chril_ring.toml chril_ring
+
 layout-cells:
 	mkdir -p build/gds
 	$(PYTHON) layout/chril_divide3_cells.py build/gds/chril_divide3_cells.gds
@@ -31,7 +39,7 @@ layout-cells:
 divider-compare: kit layout layout-cells
 	signoff extract signoff/chril_divide3.toml chril_divide3
 	signoff extract compare/chril_divide3_cells.toml chril_divide3_cells
-	$(if $(wildcard layout/chril_ring.py),signoff extract signoff/chril.toml chril_ring)
+	signoff extract signoff/chril_ring.toml chril_ring
 	$(PYTHON) -m chril.compare3 --schematic-cells $(COMPARE_CORNERS)
 
 crossings: kit layout
@@ -45,9 +53,9 @@ filter: kit
 	sed -e 's#\.\./build/kit/tt#$(CURDIR)/build/kit/$(CORNER)#' -e 's#\.\./ip/#$(CURDIR)/ip/#' benches/filter.sp > build/benches/filter/filter_$(CORNER).sp
 	cd build/benches/filter && ngspice -b filter_$(CORNER).sp
 
-power-blocks: kit
+power-blocks: kit extract
 	mkdir -p build/benches/power
-	sed -e 's#\.\./build/kit/tt#$(CURDIR)/build/kit/tt#' -e 's#\.\./ip/#$(CURDIR)/ip/#' benches/power_blocks.sp > build/benches/power/power_blocks.sp
+	sed $(DRAWN_SED) -e 's#\.\./build/kit/tt#$(CURDIR)/build/kit/tt#' -e 's#\.\./ip/#$(CURDIR)/ip/#' benches/power_blocks.sp > build/benches/power/power_blocks.sp
 	cd build/benches/power && ngspice -b power_blocks.sp | tee power_blocks.log | grep '^power\.'
 
 loop: kit
@@ -57,14 +65,14 @@ model-seed: kit
 	mkdir -p build/model
 	cd build/model && ngspice -b $(CURDIR)/model/loop_behavioural.sp
 
-swap: kit
+swap: kit extract
 	mkdir -p build/swap
-	cd build/swap && for deck in $(CURDIR)/model/swap/step*.sp; do ngspice -b $$deck > $$(basename $$deck .sp).log || exit 1; done
+	cd build/swap && for deck in $(CURDIR)/model/swap/step*.sp; do sed $(DRAWN_SED) -e 's#\.\./\.\./#$(CURDIR)/#' $$deck > $$(basename $$deck); ngspice -b $$(basename $$deck) > $$(basename $$deck .sp).log || exit 1; done
 
 test: kit
 	$(PYTHON) -m pytest -q tests
 
-$(addprefix bench-,$(BENCHES)): bench-%: kit
+$(addprefix bench-,$(BENCHES)): bench-%: kit extract
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m chril.bench $*
 
 plots: kit layout

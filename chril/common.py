@@ -72,6 +72,13 @@ def handed_cells(paths):
     return cells
 
 
+def leaf_netlist(leaf):
+    """A leaf's netlist outside signoff: the extraction of a drawn leaf (make extract), else its schematic."""
+    if (ROOT / "layout" / f"{leaf}.py").is_file():
+        return ROOT / "build" / "extracted" / f"{leaf}.spice"
+    return ROOT / "ip" / f"{leaf}.spice"
+
+
 class Context:
     def __init__(self, name):
         self.name = name
@@ -86,7 +93,7 @@ class Context:
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(kit.header(self.corner))
-            self.netlists = [ROOT / "ip" / f"{leaf}.spice" for leaf in LEAVES]
+            self.netlists = [leaf_netlist(leaf) for leaf in LEAVES]
             self.vdd = kit.CORNERS[self.corner]["vdd"]
         for path in [self.header, *self.netlists]:
             if not path.is_file():

@@ -214,7 +214,7 @@ def ring_netlist():
         return ROOT / "ip" / "chril_ring.spice"
     extracted = EXTRACTED / "chril_ring.spice"
     if not extracted.is_file():
-        raise BenchError(f"the ring is drawn but {extracted} is missing: run signoff extract signoff/chril.toml chril_ring")
+        raise BenchError(f"the ring is drawn but {extracted} is missing: run signoff extract signoff/chril_ring.toml chril_ring")
     return extracted
 
 

@@ -86,13 +86,18 @@ def probe(device):
 
 
 def role_current(table, found, name):
-    """Summed drain current in A of one role at every point, which must be positive throughout."""
+    """Summed drain current in A of one role at every point, which must be positive throughout.
+
+    ngspice reports a kit transistor's id in the sense that it conducts, whichever end the netlist lists
+    first (an op run of one nfet listed both ways read 1.289e-4 A for each), so a reversed device of the
+    extraction adds as read.
+    """
     total = 0
-    for device, orientation in found:
+    for device, _ in found:
         vector = probe(device)
         if vector not in table:
             raise measure.MeasurementError(f"no current {vector} for {name}")
-        total = total + orientation * table[vector]
+        total = total + table[vector]
     if not np.all(total > 0):
         raise measure.MeasurementError(f"{name} carries no forward current at some points")
     return total

@@ -102,3 +102,10 @@ def test_vctrl_search_out_of_range_fails(monkeypatch, context):
     monkeypatch.setattr(loop, "ring_frequency", lambda context, band, vctrl, label: 500e6 + 100e6 * vctrl)
     with pytest.raises((bench.BenchError, MeasurementError)):
         loop.find_vctrl(context, 0, 1050e6, 1.0, [(0.6, 560e6), (1.1, 610e6)])
+
+
+def test_outside_signoff_a_drawn_leaf_is_its_extraction():
+    from chril.common import ROOT, leaf_netlist
+    assert leaf_netlist("chril_ring") == ROOT / "build" / "extracted" / "chril_ring.spice"
+    assert leaf_netlist("chril_divide3") == ROOT / "build" / "extracted" / "chril_divide3.spice"
+    assert leaf_netlist("chril_pump") == ROOT / "ip" / "chril_pump.spice"

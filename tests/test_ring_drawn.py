@@ -96,19 +96,19 @@ def test_held_levels_put_the_input_on_the_rail():
 
 
 def copy_table(roles, reference, stages):
-    """Drain currents as the probes read them, each role split evenly over its devices."""
+    """Drain currents as ngspice reports them, positive in either orientation, each role split evenly."""
     table = {"v-sweep": SWEEP}
     for name, current in [("down_reference", reference), ("up_reference", reference)] + [
             (f"{side}_{stage}", ratio * reference) for (side, stage), ratio in stages.items()]:
         for device, orientation in roles[name]:
-            table[ring_drawn.probe(device)] = orientation * current / len(roles[name])
+            table[ring_drawn.probe(device)] = current / len(roles[name])
     return table
 
 
-def test_copy_ratio_counts_reversed_devices_forward(roles):
+def test_copy_ratio_adds_reversed_devices_as_read(roles):
     reference = 20e-6 + 150e-6 * (SWEEP - 0.4)
     table = copy_table(roles, reference, {("down", 1): 2.0})
-    assert table["@m.xring.x1.msky130_fd_pr__nfet_01v8[id]"][0] < 0
+    assert [orientation for _, orientation in roles["down_1"]].count(-1) == 1
     assert ring_drawn.copy_ratio(table, roles, "down", 1) == pytest.approx(np.full(SWEEP.size, 2.0))
 
 
