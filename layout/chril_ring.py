@@ -168,7 +168,7 @@ def main(path):
     cursor = left_end
     for k, (start, end) in zip((1, 2, 3), block_spans[1:4]):
         cursor = max(cursor, start - 0.5)
-        for name in (f"XCu0_{k}", f"XCu1_{k}", f"XCu2_{k}", f"XCbase_{k}"):
+        for name in (f"XCu0_{k}", f"XCu1_{k}", f"XCu2_{k}"):
             top, bottom, width, length = capacitors[name]
             cx = cursor + 0.74
             caps[name] = dict(x=cx, w=width, l=length, strip=cx - 0.44, net=bottom, top=top)
