@@ -5,19 +5,40 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chril_divide3 import MIM_CLEAR, STRIP_GAP, TRACK_PITCH, TYPE_GAP, Layout, draw_row, fingers, free_x, pack, place
+from chril_divide3 import MIM_CLEAR, PITCH, STRIP_GAP, TYPE_GAP, Layout, draw_row, fingers, free_x, pack, place
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRA_LAYERS = {"lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13)}
 PORTS = "vdd vss vctrl band2 band1 band0 enable ib_ring ring_out bias_p bias_n".split()
-STAGES = ["stage_1", "stage_2", "stage_3"]
 LVT_GAP = 1.0
-# stage tracks three pitches apart, since at one pitch each pair coupled 6.8 fF
-STAGE_PITCH = 3 * TRACK_PITCH
 
 # hi-po heads: a 2.0 um contact slot, 0.08 um of poly past it
 HEAD = 2.08
 RES_PITCH = 1.6
+
+# The three stages stand side by side as columns, starving pfets, inverter pfet, a corridor, inverter nfet
+# and starving nfets from the shared vss rail up. Their starving strips are shared, so the stage pitch is two
+# starving fingers, and every stage node lives in the corridor: its inverter drains, the next stage's gate
+# and its gate load, with short links between the columns. Each stage's band units stand in a group beside
+# the core at corridor height, their MIMs in a line and each unit's switch and tie next to its own plate.
+# The groups are mirror images: stage 1 upper left, stage 2 upper right, stage 3 lower right.
+STRAP_GAP = 0.375
+ROW_GAP = 0.6
+CORRIDOR = 2.0
+WRAP, PAD, EXIT = -0.5, 0.0, 0.5
+BUS_PITCH = 0.46
+BUS = ["band0", "band0_b", "band1", "band1_b", "band2", "band2_b", "enable_b", "enable"]
+RISERS = BUS + ["bias_n"]
+
+# unit group, in its own frame: u away from the core, v away from the corridor's middle
+LANDING = 0.5
+MIM_BOTTOM = 0.8
+FIRST_MIM = 1.7
+MIM_PITCH = 4.1
+DEVICE_GAP = 0.6
+GATE_PAD = 6.3
+VSS_LINE = 6.9
+BUS_BOTTOM = 9.2
 
 
 def read_netlist():
@@ -39,8 +60,8 @@ def read_netlist():
     return devices, capacitors, resistors
 
 
-def groups(devices):
-    """Upper row: control inverters, the three stages and the output driver. Lower row: the bias."""
+def bias_row(devices):
+    """The bias, then the band and enable inverters and the output driver, in one row below the rail."""
     unit_p = devices["XMrefp_a1"]["w"]
     unit_n = devices["XMrefn_a1"]["w"]
     widest = max(unit_p, unit_n)
@@ -56,25 +77,12 @@ def groups(devices):
             names += [f"{prefix}_{letter}{unit}" for unit in order]
         return " ".join(names)
 
-    upper = [["XMenp", "XMb0p", "XMb1p", "XMb2p", "XMenn", "XMb0n", "XMb1n", "XMb2n"]]
-    for k in (1, 2, 3):
-        # the copies take the reference's finger width, which keeps the narrow-width error alike
-        pull = [split(f"XMs{k}p", unit_p), f"XMi{k}p"]
-        push = [f"XMi{k}n", split(f"XMs{k}n", unit_n)]
-        (pull if devices[f"XMpark{k}"]["kind"] == "pfet" else push).append(f"XMpark{k}")
-        if k < 3:
-            pull.append(f"XMd{k}p")
-            push.append(f"XMd{k}n")
-        else:
-            pull.append("XMr1p XMr1e")
-            push.append("XMr1n XMr1m")
-        push += [split(f"XMu0_{k}"), f"XMt0_{k} XMt1_{k}", f"XMt2_{k}", split(f"XMu1_{k}"), split(f"XMu2_{k}")]
-        upper.append(pull + push)
-    upper.append([split("XMr2p"), split("XMr2n")])
-    lower = [["XMstopp", "XMoffen", "XMoffdump", "XMctatfeed XMib XMoff", split("XMvid"), split("XMvic"),
-              chains("XMrefp"), "XMstopn", "XMdump", split("XMvien"), split("XMctathigh"),
-              split("XMctatlow"), split("XMctat"), split("XMvi"), chains("XMrefn"), chains("XMrefc")]]
-    return upper, lower
+    return [["XMstopp", "XMoffen", "XMoffdump", "XMctatfeed XMib XMoff", split("XMvid"), split("XMvic")],
+            ["XMstopn", "XMdump", split("XMvien"), split("XMctathigh"), split("XMctatlow"), split("XMctat"),
+             split("XMvi")],
+            [chains("XMrefp"), chains("XMrefn"), chains("XMrefc")],
+            ["XMenp", "XMb0p", "XMb1p", "XMb2p", split("XMr2p"), "XMenn", "XMb0n", "XMb1n", "XMb2n",
+             split("XMr2n")]]
 
 
 def place_row(devices, blocks):
@@ -104,6 +112,458 @@ def place_row(devices, blocks):
     return placed, spans, runs
 
 
+class Frame:
+    """Draws through a mirror and a shift: x = x0 + sx * u, y = y0 + sy * v."""
+
+    def __init__(self, drawing, x0, y0, sx=1, sy=1):
+        self.drawing, self.x0, self.y0, self.sx, self.sy = drawing, x0, y0, sx, sy
+
+    def at(self, u, v):
+        return self.x0 + self.sx * u, self.y0 + self.sy * v
+
+    def box(self, layer, u0, v0, u1, v1):
+        self.drawing.box(layer, *self.at(u0, v0), *self.at(u1, v1))
+
+    def square(self, layer, u, v, half):
+        self.box(layer, u - half, v - half, u + half, v + half)
+
+
+def mos(d, x, y0, w, l, gates):
+    """One diffusion strip: columns from x on, diffusion from y0 to y0 + w, every column contacted on li."""
+    step = max(PITCH, l / 2 + 0.2)
+    columns = [x + 2 * step * i for i in range(gates + 1)]
+    d.box("diff", columns[0] - 0.15, y0, columns[-1] + 0.15, y0 + w)
+    count = int((w - 0.29) / 0.34 + 1e-6) + 1
+    first = y0 + (w - (count - 1) * 0.34) / 2
+    last = first + (count - 1) * 0.34
+    for cx in columns:
+        for index in range(count):
+            d.square("licon", cx, first + 0.34 * index, 0.085)
+        d.box("li", cx - 0.085, min(first - 0.165, y0 - 0.05), cx + 0.085, max(last + 0.165, y0 + w + 0.05))
+    for cx in columns[:-1]:
+        d.box("poly", cx + step - l / 2, y0 - 0.13, cx + step + l / 2, y0 + w + 0.13)
+    return columns, [cx + step for cx in columns[:-1]], first, last
+
+
+def gate_pad(d, x, l, edge, y):
+    """Poly from a gate's end to a contact pad at y."""
+    d.box("poly", x - l / 2, edge, x + l / 2, y)
+    half = max(l / 2, 0.135)
+    d.box("poly", x - half, y - 0.165, x + half, y + 0.165)
+    d.square("licon", x, y, 0.085)
+    d.square("npc", x, y, 0.185)
+    d.box("li", x - 0.085, y - 0.2, x + 0.085, y + 0.2)
+
+
+def mcon(d, x, y):
+    d.square("mcon", x, y, 0.085)
+    d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via1(d, x, y):
+    d.square("via1", x, y, 0.075)
+    d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    d.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(d, x, y):
+    d.square("via2", x, y, 0.1)
+    d.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    d.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(d, x, y):
+    d.square("via3", x, y, 0.1)
+    d.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    d.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def landing(d, x, y):
+    """From met1 up to met4 at one point."""
+    via1(d, x, y)
+    via2(d, x, y)
+    via3(d, x, y)
+
+
+def mim(d, u, v, width, length):
+    """A MIM with its met3 plate, its top plate on met4 and the top contacts in two rows."""
+    d.box("capm", u, v, u + width, v + length)
+    d.box("met3", u - 0.14, v - 0.14, u + width + 0.14, v + length + 0.14)
+    d.box("met4", u + 0.1, v + 0.1, u + width - 0.1, v + length - 0.1)
+    count = int((width - 0.6) / 0.4 + 1e-6) + 1
+    first = u + (width - 0.4 * (count - 1)) / 2
+    for index in range(count):
+        for row in (0.5, 0.9):
+            d.square("via3", first + 0.4 * index, v + row, 0.1)
+
+
+def draw_group(d, k, devices, capacitors, park):
+    """Stage k's band units in the frame d; returns the bus stubs (u, v, net) and the vss line's ends."""
+    stubs = []
+    edges = []
+    tie_w = devices[f"XMt0_{k}"]["w"]
+    switch = devices[f"XMu0_{k}"]
+    switch_w = switch["w"] / switch["nf"]
+    landing(d, 0.0, LANDING)
+    d.box("met4", -0.25, LANDING - 0.25, 0.25, MIM_BOTTOM + 0.6)
+    tallest = max(capacitors[f"XCu{unit}_{k}"][3] for unit in range(3))
+    bottom = MIM_BOTTOM + tallest + DEVICE_GAP
+    top = bottom + switch_w
+    last_plate = 0.0
+    for unit in range(3):
+        _, _, width, length = capacitors[f"XCu{unit}_{k}"]
+        a = FIRST_MIM + MIM_PITCH * unit
+        mim(d, a, MIM_BOTTOM, width, length)
+        last_plate = a + width - 0.1
+        # tie next to the plate's near corner, switch beyond it, folded about the unit drain
+        t = a + 0.3
+        columns, gates, first, _ = mos(d, t, top - tie_w, tie_w, devices[f"XMt{unit}_{k}"]["l"], 1)
+        tie_y = first
+        gate_pad(d, gates[0], devices[f"XMt{unit}_{k}"]["l"], top + 0.13, GATE_PAD)
+        mcon(d, gates[0], GATE_PAD)
+        stubs.append((gates[0], GATE_PAD, f"band{unit}"))
+        u = t + 2.26
+        columns, gates, first, last = mos(d, u - 0.68, bottom, switch_w, switch["l"], 2)
+        for gx in gates:
+            d.box("poly", gx - switch["l"] / 2, top, gx + switch["l"] / 2, GATE_PAD)
+        d.box("poly", gates[0] - switch["l"] / 2, GATE_PAD - 0.165, gates[1] + switch["l"] / 2, GATE_PAD + 0.165)
+        d.square("licon", u, GATE_PAD, 0.085)
+        d.square("npc", u, GATE_PAD, 0.185)
+        d.box("li", u - 0.085, GATE_PAD - 0.2, u + 0.085, GATE_PAD + 0.2)
+        mcon(d, u, GATE_PAD)
+        stubs.append((u, GATE_PAD, f"band{unit}_b"))
+        # unit node: plate tab up to the switch's drain, and over met2 to the tie's drain
+        step = bottom - 0.3
+        d.box("met3", min(u - 0.165, a + width - 0.2), MIM_BOTTOM + length - 0.2, u + 0.165, step + 0.165)
+        via2(d, u, step)
+        via1(d, u, step)
+        mcon(d, u, first)
+        d.box("met1", u - 0.13, step, u + 0.13, first)
+        link = (tie_y + last) / 2
+        mcon(d, t + 0.68, tie_y)
+        mcon(d, u, last)
+        via1(d, t + 0.68, link)
+        via1(d, u, link)
+        d.box("met2", t + 0.68, link - 0.13, u, link + 0.13)
+        # stage: the tie's source up to met4 and down onto its own top plate
+        mcon(d, t, tie_y)
+        landing(d, t, tie_y)
+        d.box("met4", t - 0.25, MIM_BOTTOM + length - 0.5, t + 0.25, tie_y + 0.25)
+        # vss: the switch's outer columns up to the vss line
+        for cx in (u - 0.68, u + 0.68):
+            mcon(d, cx, last)
+            via1(d, cx, VSS_LINE)
+            d.box("met1", cx - 0.13, last, cx + 0.13, VSS_LINE)
+            edges.append(cx)
+    # top plates joined along their lower edge
+    d.box("met4", -0.25, MIM_BOTTOM + 0.1, last_plate, MIM_BOTTOM + 0.6)
+    if park:
+        device = devices[park]
+        w = device["w"]
+        columns, gates, first, last = mos(d, 0.35, 2.0, w, device["l"], 1)
+        d.box("li", 0.265, LANDING - 0.1, 0.435, 2.0)
+        mcon(d, 0.35, LANDING)
+        d.box("met1", 0.0, LANDING - 0.16, 0.35, LANDING + 0.16)
+        gate_pad(d, gates[0], device["l"], 2.0 + w + 0.13, 2.0 + w + 0.385)
+        mcon(d, gates[0], 2.0 + w + 0.385)
+        stubs.append((gates[0], 2.0 + w + 0.385, device["gate"]))
+        mcon(d, columns[1], last)
+        d.box("met1", columns[1] - 0.07, last, columns[1] + 0.07, VSS_LINE)
+        via1(d, columns[1], VSS_LINE)
+        edges.append(columns[1])
+        d.box("nsdm", columns[0] - 0.275, 1.875, columns[1] + 0.275, 2.0 + w + 0.125)
+    # a substrate tap under the vss line, tied to it at every switch
+    d.box("tap", min(edges) - 0.3, VSS_LINE - 0.15, max(edges) + 0.3, VSS_LINE + 0.15)
+    d.box("psdm", min(edges) - 0.425, VSS_LINE - 0.275, max(edges) + 0.425, VSS_LINE + 0.275)
+    d.box("li", min(edges) - 0.3, VSS_LINE - 0.15, max(edges) + 0.3, VSS_LINE + 0.15)
+    for cx in edges:
+        d.square("licon", cx, VSS_LINE, 0.085)
+        d.square("mcon", cx, VSS_LINE, 0.085)
+    # implant over the switches and ties
+    d.box("nsdm", FIRST_MIM + 0.3 - 0.275, bottom - 0.125, edges[-1 if not park else -2] + 0.275, top + 0.125)
+    return stubs, (min(edges), max(edges))
+
+
+def draw_ring(drawing, devices, capacitors, x0):
+    """The ring core, its gate loads and band units; returns the points where nets drop to the bias row."""
+    d = drawing
+    box = d.box
+
+    def X(u):
+        return x0 + u
+
+    sp, sn, ip, in_ = devices["XMs1p"], devices["XMs1n"], devices["XMi1p"], devices["XMi1n"]
+    wsp, wsn = devices["XMrefp_a1"]["w"], devices["XMrefn_a1"]["w"]
+    step_p, step_n = max(PITCH, sp["l"] / 2 + 0.2), max(PITCH, sn["l"] / 2 + 0.2)
+    fingers_p, fingers_n = round(sp["w"] / wsp), round(sn["w"] / wsn)
+    pitch = 2 * step_p * fingers_p
+    assert fingers_p == fingers_n == 2 and abs(pitch - 2 * step_n * fingers_n) < 1e-9
+    l_inv = ip["l"]
+    inv_step = max(PITCH, l_inv / 2 + 0.2)
+
+    p_strap = 2.125
+    p_starve = p_strap + STRAP_GAP
+    p_row = p_starve + wsp + ROW_GAP + ip["w"]
+    n_row = p_row + CORRIDOR
+    n_starve = n_row + in_["w"] + ROW_GAP
+    n_strap = n_starve + wsn + STRAP_GAP
+    top_tap = n_strap + 0.675
+    mid = (p_row + n_row) / 2
+    wrap, pad_y, exit_y = mid + WRAP, mid + PAD, mid + EXIT
+    xs = [X(pitch * k) for k in range(3)]
+
+    # starving strips, vdd from the band below, vss to a tap rail above
+    columns_p, gates_p, first_p, last_p = mos(d, X(-step_p * 2), p_starve, wsp, sp["l"], 6)
+    columns_n, gates_n, first_n, last_n = mos(d, X(-step_n * 2), n_starve, wsn, sn["l"], 6)
+    for gx in gates_p:
+        box("poly", gx - sp["l"] / 2, p_strap, gx + sp["l"] / 2, p_starve)
+    for gx in gates_n:
+        box("poly", gx - sn["l"] / 2, n_starve + wsn, gx + sn["l"] / 2, n_strap)
+    bias_p_x = columns_p[-1] + 0.5
+    bias_n_x = columns_n[0] - 0.55
+    box("poly", gates_p[0] - sp["l"] / 2, p_strap - 0.165, bias_p_x + 0.135, p_strap + 0.165)
+    box("poly", bias_n_x - 0.135, n_strap - 0.165, gates_n[-1] + sn["l"] / 2, n_strap + 0.165)
+    for x, y in ((bias_p_x, p_strap), (bias_n_x, n_strap)):
+        d.square("licon", x, y, 0.085)
+        d.square("npc", x, y, 0.185)
+        box("li", x - 0.085, y - 0.2, x + 0.085, y + 0.2)
+        mcon(d, x, y)
+        via1(d, x, y)
+        via2(d, x, y)
+    for cx in columns_p[::2]:
+        box("li", cx - 0.085, 0.95, cx + 0.085, first_p)
+        mcon(d, cx, first_p)
+        box("met1", cx - 0.13, 0.95, cx + 0.13, first_p + 0.145)
+        d.square("via1", cx, 1.45, 0.075)
+        d.square("licon", cx, 1.1, 0.085)
+        d.square("mcon", cx, 1.1, 0.085)
+    for cx in columns_n[::2]:
+        box("li", cx - 0.085, last_n, cx + 0.085, top_tap + 0.15)
+        d.square("licon", cx, top_tap, 0.085)
+        d.square("mcon", cx, top_tap, 0.085)
+    box("tap", columns_n[0] - 0.25, top_tap - 0.15, columns_n[-1] + 0.25, top_tap + 0.15)
+    box("psdm", columns_n[0] - 0.375, top_tap - 0.275, columns_n[-1] + 0.375, top_tap + 0.275)
+    box("li", columns_n[0] - 0.25, top_tap - 0.15, columns_n[-1] + 0.25, top_tap + 0.15)
+    box("met1", columns_n[0] - 0.3, top_tap - 0.2, columns_n[-1] + 0.3, top_tap + 0.2)
+
+    # inverters: drains joined across the corridor, gates on one poly contacted in its middle
+    for k, x in enumerate(xs):
+        mos(d, x, p_row - ip["w"], ip["w"], l_inv, 1)
+        mos(d, x, n_row, in_["w"], l_inv, 1)
+        box("li", x - 0.085, p_starve + wsp, x + 0.085, p_row - ip["w"])
+        box("li", x - 0.085, n_row + in_["w"], x + 0.085, n_starve)
+        box("li", x + 2 * inv_step - 0.085, p_row, x + 2 * inv_step + 0.085, n_row)
+        gx = x + inv_step
+        box("poly", gx - l_inv / 2, p_row, gx + l_inv / 2, n_row)
+        gate_pad(d, gx, l_inv, p_row, pad_y)
+    box("lvtn", xs[0] - 0.33, n_row - 0.18, xs[-1] + 2 * inv_step + 0.33, n_row + in_["w"] + 0.18)
+
+    # gate loads beside the core: each a pfet below the corridor and an nfet above it on one gate
+    def load(x, p_nets, n_nets, p_w, n_w):
+        p = mos(d, x, p_row - p_w, p_w, l_inv, len(p_nets) - 1)
+        n = mos(d, x, n_row, n_w, l_inv, len(n_nets) - 1)
+        return p, n
+
+    def corridor_gate(x, low, high):
+        box("poly", x - l_inv / 2, p_row, x + l_inv / 2, n_row)
+        gate_pad(d, x, l_inv, p_row, pad_y)
+        box("li", x - 0.085, min(low, pad_y - 0.2), x + 0.085, max(high, pad_y + 0.2))
+
+    def corridor_drain(x):
+        box("li", x - 0.085, p_row, x + 0.085, n_row)
+
+    # stage 1's dummy on the left, its vdd and vss from the starving strips' end columns
+    wd = devices["XMd1p"]["w"]
+    left = columns_p[0]
+    load(left - 2 * inv_step, ["dummy_1", "vdd"], ["dummy_1", "vss"], wd, devices["XMd1n"]["w"])
+    box("li", left - 0.085, p_starve + wsp, left + 0.085, p_row - wd)
+    box("li", left - 0.085, n_row + devices["XMd1n"]["w"], left + 0.085, n_starve)
+    corridor_gate(left - inv_step, pad_y, exit_y + 0.115)
+    corridor_drain(left - 2 * inv_step)
+    mcon(d, left - inv_step, exit_y)
+
+    # stage 1's park, a pfet, vdd over met1 from the dummy's column
+    park1 = devices["XMpark1"]
+    park_x = left - 2 * inv_step - 0.15 - STRIP_GAP - 0.15 - 2 * inv_step
+    cols, gates, first, _ = mos(d, park_x, p_row - park1["w"], park1["w"], park1["l"], 1)
+    box("li", cols[0] - 0.085, p_row, cols[0] + 0.085, exit_y + 0.115)
+    mcon(d, cols[0], exit_y)
+    mcon(d, cols[1], first)
+    d.square("mcon", left, p_row - wd + 0.84, 0.085)
+    box("met1", cols[1] - 0.13, first - 0.16, left + 0.13, p_row)
+    enable_left = p_row - park1["w"] - 0.365
+    gate_pad(d, gates[0], park1["l"], p_row - park1["w"] - 0.13, enable_left)
+    mcon(d, gates[0], enable_left)
+    enable_left_y = enable_left - 0.7
+    box("met1", gates[0] - 0.13, enable_left_y, gates[0] + 0.13, enable_left)
+    via1(d, gates[0], enable_left_y)
+    via2(d, gates[0], enable_left_y)
+    points = defaultdict(list)
+    points["enable"].append((gates[0], enable_left_y))
+    points["bias_p"].append((bias_p_x, p_strap))
+
+    # stage 2's dummy on the right, past the last drain, its vdd and vss over met1 from the strips' end columns
+    right = columns_p[-1]
+    dx = right + 2 * inv_step
+    wd2 = devices["XMd2p"]["w"]
+    load(dx, ["vdd", "dummy_2"], ["vss", "dummy_2"], wd2, devices["XMd2n"]["w"])
+    corridor_gate(dx + inv_step, pad_y, exit_y + 0.115)
+    corridor_drain(dx + 2 * inv_step)
+    mcon(d, dx + inv_step, exit_y)
+    mcon(d, right, last_p)
+    box("met1", right - 0.13, last_p - 0.16, dx + 0.13, last_p + 0.16)
+    box("met1", dx - 0.13, last_p - 0.16, dx + 0.13, p_row - wd2 + 0.16)
+    mcon(d, right, first_n)
+    box("met1", right - 0.13, first_n - 0.16, dx + 0.13, first_n + 0.16)
+
+    # the restore input beyond it: its enable pfet beside the stage 3 pfet, the enable nfet in series above
+    r1p = devices["XMr1p"]
+    restore = dx + 2 * inv_step + 0.15 + STRIP_GAP + 0.15
+    cols, gates, first, _ = mos(d, restore, p_row - r1p["w"], r1p["w"], l_inv, 2)
+    r1n = devices["XMr1n"]
+    ncols, ngates, nfirst, _ = mos(d, cols[1], n_row, r1n["w"], l_inv, 1)
+    corridor_gate(gates[1], wrap - 0.115, pad_y)
+    corridor_drain(cols[1])
+    mcon(d, gates[1], wrap)
+    for cx in (dx, cols[0], cols[2]):
+        mcon(d, cx, first)
+    box("met1", dx - 0.13, first - 0.16, cols[2] + 0.13, first + 0.16)
+    enable_pad = p_row - r1p["w"] - 0.365
+    gate_pad(d, gates[0], l_inv, p_row - r1p["w"] - 0.13, enable_pad)
+    mcon(d, gates[0], enable_pad)
+    via1(d, gates[0], enable_pad)
+    enable_right = gates[0] - 0.52
+    box("met2", enable_right - 0.185, enable_pad - 0.14, gates[0] + 0.16, enable_pad + 0.14)
+    via2(d, enable_right, enable_pad)
+    points["enable"].append((enable_right, enable_pad))
+    restore_y = enable_pad - 0.635
+    box("li", cols[1] - 0.085, restore_y - 0.15, cols[1] + 0.085, p_row - r1p["w"])
+    mcon(d, cols[1], restore_y)
+    via1(d, cols[1], restore_y)
+    via2(d, cols[1], restore_y)
+    points["restore_b"].append((cols[1], restore_y))
+    r1m = devices["XMr1m"]
+    mcols, mgates, mfirst, mlast = mos(d, ncols[1] + 0.15 + STRIP_GAP + 0.15, n_row, r1m["w"], r1m["l"], 1)
+    box("li", ncols[1], n_row + 0.415, mcols[0], n_row + 0.585)
+    jumper = mlast - 0.34
+    box("li", dx - 0.085, n_row, dx + 0.085, jumper + 0.115)
+    mcon(d, dx, jumper)
+    mcon(d, mcols[1], jumper)
+    box("met1", dx - 0.13, jumper - 0.16, mcols[1] + 0.13, jumper + 0.16)
+    box("met1", dx - 0.13, jumper, dx + 0.13, first_n + 0.16)
+    enable_top = n_row + r1m["w"] + 0.385
+    gate_pad(d, mgates[0], r1m["l"], n_row + r1m["w"] + 0.13, enable_top)
+    mcon(d, mgates[0], enable_top)
+    restore_end = mcols[1] + 0.15
+
+    # n-taps at both ends of the pfet row, within latch-up reach of every pfet there
+    tap_left, tap_right = park_x - 0.15 - 0.27 - 0.3, cols[2] + 0.15 + 0.27
+    for x in (tap_left, tap_right):
+        box("tap", x, p_row - 1.0, x + 0.3, p_row)
+        box("li", x, p_row - 1.0, x + 0.3, p_row)
+        for y in (p_row - 0.75, p_row - 0.25):
+            d.square("licon", x + 0.15, y, 0.085)
+        box("nsdm", x - 0.125, p_row - 1.125, x + 0.425, p_row + 0.125)
+    mcon(d, tap_left + 0.15, p_row - 0.25)
+    box("met1", tap_left + 0.02, p_row - 0.41, park_x + 2 * inv_step, p_row)
+    box("li", cols[2], p_row - 0.6, tap_right + 0.15, p_row - 0.4)
+
+    # implants and wells of the core and its loads
+    p_left, p_right = tap_left, tap_right + 0.3
+    n_left, n_right = left - 2 * inv_step - 0.15, restore_end
+    box("nwell", p_left - 0.3, 0.7, p_right + 0.3, p_row + 0.18)
+    box("psdm", park_x - 0.275, p_starve - 0.125, cols[2] + 0.275, p_row + 0.125)
+    box("nsdm", n_left - 0.125, n_row - 0.125, n_right + 0.125, n_starve + wsn + 0.125)
+    box("tap", p_left - 0.1, 0.95, p_right + 0.1, 1.25)
+    box("nsdm", p_left - 0.225, 0.825, p_right + 0.225, 1.375)
+    box("li", p_left - 0.1, 0.95, p_right + 0.1, 1.25)
+    for x in (p_left + 0.15, p_right - 0.15):
+        d.square("licon", x, 1.1, 0.085)
+        d.square("mcon", x, 1.1, 0.085)
+        box("met1", x - 0.13, 0.95, x + 0.13, 1.61)
+        d.square("via1", x, 1.45, 0.075)
+
+    # links in the corridor: stage 1 and 2 on li to the next gate, stage 3 back on met1
+    for k in range(2):
+        box("li", xs[k] + 2 * inv_step, pad_y - 0.085, xs[k + 1] + inv_step, pad_y + 0.085)
+    box("li", xs[0] + inv_step - 0.085, wrap - 0.115, xs[0] + inv_step + 0.085, pad_y)
+    box("li", xs[2] + inv_step - 0.085, pad_y, xs[2] + inv_step + 0.085, exit_y + 0.115)
+    mcon(d, xs[0] + inv_step, wrap)
+    mcon(d, xs[2] + 2 * inv_step, wrap)
+    mcon(d, xs[0] + 2 * inv_step, exit_y)
+    mcon(d, xs[2] + inv_step, exit_y)
+
+    groups = {}
+    group_left = park_x - 0.9
+    group_right = restore_end + 0.45
+    box("met1", group_left, exit_y - 0.115, xs[0] + 2 * inv_step, exit_y + 0.115)
+    box("met1", xs[2] + inv_step, exit_y - 0.115, group_right, exit_y + 0.115)
+    box("met1", xs[0] + inv_step, wrap - 0.115, group_right, wrap + 0.115)
+    frames = {1: Frame(d, group_left, mid, -1, 1), 2: Frame(d, group_right, mid, 1, 1),
+              3: Frame(d, group_right, mid, 1, -1)}
+    parks = {1: None, 2: "XMpark2", 3: "XMpark3"}
+    for k, frame in frames.items():
+        groups[k] = (frame,) + draw_group(frame, k, devices, capacitors, parks[k])
+
+    # vss lines: stage 1's down the far left, stage 2's to the core's tap rail and down the far right
+    # past stage 3's to the shared rail
+    outer = MIM_PITCH * 2 + FIRST_MIM + 0.3 + 2.26 + 0.68 + 0.8
+    for k, (frame, stubs, (low, high)) in groups.items():
+        start = low if k != 1 else low
+        frame.box("met2", start - 0.13, VSS_LINE - 0.13, outer + 0.13, VSS_LINE + 0.13)
+    frame = groups[1][0]
+    via1(frame, outer, VSS_LINE)
+    x_far_left = frame.at(outer, 0)[0]
+    box("met2", x_far_left - 0.13, 2.3, x_far_left + 0.13, mid + VSS_LINE)
+    via1(d, x_far_left, 2.3)
+    box("met1", x_far_left - 0.13, 0.0, x_far_left + 0.13, 2.3)
+    frame = groups[2][0]
+    via1(frame, outer, VSS_LINE)
+    x_far_right = frame.at(outer, 0)[0]
+    via1(groups[3][0], outer, VSS_LINE)
+    box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + VSS_LINE)
+    low2 = groups[2][2][0]
+    x_bridge = frame.at(low2, 0)[0]
+    box("met1", columns_n[-1], top_tap - 0.2, columns_n[-1] + 0.6, top_tap + 0.2)
+    via1(d, columns_n[-1] + 0.45, top_tap)
+    box("met2", columns_n[-1] + 0.29, top_tap - 0.13, x_bridge + 0.13, top_tap + 0.13)
+    box("met2", x_bridge - 0.13, mid + VSS_LINE, x_bridge + 0.13, top_tap + 0.13)
+
+    # band and enable bus: one set over the top of the core for stages 1 and 2, one below stage 3's units
+    riser_x = {net: x_far_right + 1.2 + 0.8 * index for index, net in enumerate(RISERS)}
+    bus_top = {net: mid + BUS_BOTTOM + BUS_PITCH * index for index, net in enumerate(BUS)}
+    bus_low = {net: mid - BUS_BOTTOM - BUS_PITCH * index for index, net in enumerate(BUS)}
+    spans = defaultdict(list)
+    for k in (1, 2):
+        frame, stubs, _ = groups[k]
+        for u, v, net in stubs:
+            x, y0 = frame.at(u, v)
+            box("met1", x - 0.07, y0, x + 0.07, bus_top[net])
+            via1(d, x, bus_top[net])
+            spans[("top", net)].append(x)
+    frame, stubs, _ = groups[3]
+    for u, v, net in stubs:
+        x, y0 = frame.at(u, v)
+        box("met1", x - 0.07, bus_low[net], x + 0.07, y0)
+        via1(d, x, bus_low[net])
+        spans[("low", net)].append(x)
+    # the restore's enable nfet takes enable from the top bus
+    box("met1", mgates[0] - 0.07, enable_top, mgates[0] + 0.07, bus_top["enable"])
+    via1(d, mgates[0], bus_top["enable"])
+    spans[("top", "enable")].append(mgates[0])
+    for (side, net), xs_net in spans.items():
+        y = (bus_top if side == "top" else bus_low)[net]
+        box("met2", min(xs_net) - 0.16, y - 0.13, riser_x[net] + 0.185, y + 0.13)
+        via2(d, riser_x[net], y)
+    bias_y = bus_top[BUS[-1]] + 0.8
+    box("met3", bias_n_x - 0.165, n_strap, bias_n_x + 0.165, bias_y + 0.165)
+    box("met3", bias_n_x - 0.165, bias_y - 0.165, riser_x["bias_n"] + 0.165, bias_y + 0.165)
+    for net in RISERS:
+        top = bias_y if net == "bias_n" else bus_top[net]
+        points[net].append((riser_x[net], top))
+    return points, (x_far_left - 0.13, riser_x["bias_n"] + 0.165, bias_y + 0.165)
+
+
 def main(path):
     devices, capacitors, resistors = read_netlist()
     drawing = Layout()
@@ -112,15 +572,13 @@ def main(path):
         drawing.index[name] = drawing.layout.layer(*number)
     box, square = drawing.box, drawing.square
 
-    upper_blocks, lower_blocks = groups(devices)
-    upper, block_spans, upper_runs = place_row(devices, upper_blocks)
-    lower, _, lower_runs = place_row(devices, lower_blocks)
-    right_end = max(upper[-1][1][-1][0], lower[-1][1][-1][0]) + 0.9
+    lower, block_spans, lower_runs = place_row(devices, bias_row(devices))
+    right_end = lower[-1][1][-1][0] + 0.9
     left_end = -0.9
 
     # which nets need a stub
     columns_of = defaultdict(int)
-    for strip, columns in upper + lower:
+    for strip, columns in lower:
         for _, net in columns:
             columns_of[net] += 1
         for finger in strip:
@@ -132,14 +590,18 @@ def main(path):
     def routed(net):
         return net not in ("vdd", "vss") and (columns_of[net] > 1 or net in PORTS)
 
-    stubs_upper, top_upper = draw_row(drawing, 1, upper, routed)
     stubs_lower, top_lower = draw_row(drawing, -1, lower, routed)
 
     # low threshold implant over each run of lvt strips
-    for sign, top, runs in ((1, top_upper, upper_runs), (-1, top_lower, lower_runs)):
-        diff_top = top - 0.6
-        for low, high, _, widths in runs:
-            box("lvtn", low - 0.33, sign * (diff_top - max(widths) - 0.18), high + 0.33, sign * (diff_top + 0.18))
+    diff_top = top_lower - 0.6
+    for low, high, _, widths in lower_runs:
+        box("lvtn", low - 0.33, -(diff_top - max(widths) - 0.18), high + 0.33, -(diff_top + 0.18))
+
+    # the ring above the rail, its risers over the inverters at the right end of the bias row
+    x0 = block_spans[-1][1] - 40.0
+    points, (ring_left, ring_right, ring_top) = draw_ring(drawing, devices, capacitors, x0)
+    left_end = min(left_end, ring_left - 0.5)
+    right_end = max(right_end, ring_right + 0.5)
 
     # rails: vss on met1 and a met2 lane, vdd on two met2 bands joined at the ends
     box("tap", left_end, -0.2, right_end, 0.2)
@@ -163,17 +625,6 @@ def main(path):
     drawing.label("met1", "vss", left_end + 0.3, 0)
     drawing.label("met2", "vdd", left_end + 0.3, 1.2)
 
-    # stage capacitors in a line over each stage, bottom plates reached by met3 strips on their left
-    caps = {}
-    cursor = left_end
-    for k, (start, end) in zip((1, 2, 3), block_spans[1:4]):
-        cursor = max(cursor, start - 0.5)
-        for name in (f"XCu0_{k}", f"XCu1_{k}", f"XCu2_{k}"):
-            top, bottom, width, length = capacitors[name]
-            cx = cursor + 0.74
-            caps[name] = dict(x=cx, w=width, l=length, strip=cx - 0.44, net=bottom, top=top)
-            cursor = cx + width + MIM_CLEAR
-
     # resistors below the bias row: the filter as a folded chain, then the ctat and v-to-i resistors
     x_res = left_end + 2.0
     bars = []
@@ -194,8 +645,7 @@ def main(path):
         drops.append((bar["ends"][0], bar["x"] + 1.0, bar, 0))
         drops.append((bar["ends"][1], bar["x"] + bar["l"] + HEAD + 1.0, bar, 1))
 
-    taken = [(cap["strip"] - 0.3, cap["strip"] + 0.3) for cap in caps.values()]
-    taken += [(x - 0.3, x + 0.3) for _, x, _, _ in drops]
+    taken = [(x - 0.3, x + 0.3) for _, x, _, _ in drops]
 
     filters = {}
     cursor = x_res + 4.0
@@ -205,106 +655,74 @@ def main(path):
         filters[name] = dict(x=strip + 0.44, w=width, l=length, strip=strip, net=bottom, top=top)
         cursor = strip + 0.44 + width + MIM_CLEAR
 
-    # crossings between the channels, the stage drops, and the filter's top plate drop
-    riser_x = {}
-    for net in sorted(set(stubs_upper) & set(stubs_lower)):
-        xs = sorted(px for px, _ in stubs_upper[net] + stubs_lower[net])
-        riser_x[net] = free_x(xs[len(xs) // 2], taken, 0.165)
+    # the ring's drops to the channel, and the filter's top plate drop
+    for net, ends in points.items():
+        for x, _ in ends:
+            assert all(x + 0.165 + 0.3 <= low or x - 0.165 - 0.3 >= high for low, high in taken), net
+            taken.append((x - 0.165, x + 0.165))
     top_x = {}
-    for k in (1, 2, 3):
-        xs = sorted(cap["x"] for cap in caps.values() if cap["top"] == f"stage_{k}")
-        top_x[f"stage_{k}"] = free_x(xs[0], taken, 0.2)
     filter_net = filters["XCf1"]["top"]
     xs = sorted(px for px, _ in stubs_lower[filter_net])
     top_x[filter_net] = free_x(xs[len(xs) // 2], taken, 0.2)
 
-    # channel spans; the three stage tracks share one span and the lowest levels
     extra = defaultdict(list)
-    for cap in caps.values():
-        if cap["net"] != "vss":
-            extra[cap["net"]].append(cap["strip"])
+    for cap in filters.values():
+        extra[cap["net"]].append(cap["strip"])
     for net, x, _, _ in drops:
         extra[net].append(x)
-    for net, x in list(riser_x.items()) + list(top_x.items()):
+    for net, x in top_x.items():
         extra[net].append(x)
+    for net, ends in points.items():
+        extra[net] += [x for x, _ in ends]
 
-    def spans_of(stubs):
-        spans = {}
-        for net, points in stubs.items():
-            xs = [px for px, _ in points] + extra[net]
-            spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
-        return spans
-
-    spans_upper = spans_of(stubs_upper)
-    ring_span = (min(spans_upper[net][0] for net in STAGES), max(spans_upper[net][1] for net in STAGES))
-    level_upper, channel_top = pack({net: span for net, span in spans_upper.items() if net not in STAGES},
-                                    top_upper + len(STAGES) * STAGE_PITCH)
-    for index, net in enumerate(STAGES):
-        spans_upper[net] = ring_span
-        level_upper[net] = top_upper + 0.5 + STAGE_PITCH * index
-    spans_lower = spans_of(stubs_lower)
+    spans_lower = {}
+    for net, points_lower in stubs_lower.items():
+        xs = [px for px, _ in points_lower] + extra[net]
+        spans_lower[net] = (min(xs) - 0.3, max(xs) + 0.3)
     level_lower, channel_bottom = pack(spans_lower, top_lower)
 
-    for sign, stubs, spans, level in ((1, stubs_upper, spans_upper, level_upper),
-                                      (-1, stubs_lower, spans_lower, level_lower)):
-        for net, (start, end) in spans.items():
-            height = sign * level[net]
-            box("met2", start, height - 0.13, end, height + 0.13)
-            for px, py in stubs[net]:
-                box("met1", px - 0.07, sign * py, px + 0.07, height)
-                box("met1", px - 0.13, height - 0.16, px + 0.13, height + 0.16)
-                box("met2", px - 0.16, height - 0.13, px + 0.16, height + 0.13)
-                square("via1", px, height, 0.075)
-            if net in PORTS:
-                drawing.label("met2", net, start + 0.2, height)
+    for net, (start, end) in spans_lower.items():
+        height = -level_lower[net]
+        box("met2", start, height - 0.13, end, height + 0.13)
+        for px, py in stubs_lower[net]:
+            box("met1", px - 0.07, -py, px + 0.07, height)
+            box("met1", px - 0.13, height - 0.16, px + 0.13, height + 0.16)
+            box("met2", px - 0.16, height - 0.13, px + 0.16, height + 0.13)
+            square("via1", px, height, 0.075)
+        if net in PORTS:
+            drawing.label("met2", net, start + 0.2, height)
 
-    def via2(x, y):
-        square("via2", x, y, 0.1)
-        box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-        box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-    def via3(x, y):
-        square("via3", x, y, 0.1)
-        box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    for net, x in riser_x.items():
-        via2(x, level_upper[net])
-        via2(x, -level_lower[net])
-        box("met3", x - 0.165, -level_lower[net] - 0.165, x + 0.165, level_upper[net] + 0.165)
-
-    def mim(cap, cy, reach):
-        cx, width, length = cap["x"], cap["w"], cap["l"]
-        box("capm", cx, cy, cx + width, cy + length)
-        box("met3", cx - 0.14, cy - 0.14, cx + width + 0.14, cy + length + 0.14)
-        box("met4", cx + 0.1, cy + 0.1, cx + width - 0.1, cy + min(1.3, length - 0.1))
-        count = int((width - 0.6) / 0.4 + 1e-6) + 1
-        first = cx + (width - 0.4 * (count - 1)) / 2
-        rows = [0.5, 0.9] if length >= 1.6 else [length / 2]
-        for i in range(count):
-            for row in rows:
-                square("via3", first + 0.4 * i, cy + row, 0.1)
-        strip = cap["strip"]
-        box("met3", strip - 0.3, min(reach, cy) - 0.3, strip + 0.3, max(reach, cy + length) + 0.3)
-        box("met3", strip, cy - 0.14, cx, cy + length + 0.14)
-        via2(strip, reach)
+    for net, ends in points.items():
+        for x, y in ends:
+            via2(drawing, x, -level_lower[net])
+            box("met3", x - 0.165, -level_lower[net] - 0.165, x + 0.165, y + 0.165)
 
     def join_tops(group, cy, net_level, x):
         # top plates joined on met4 and brought to their track
         low = min(cap["x"] for cap in group)
         high = max(cap["x"] + cap["w"] for cap in group)
         box("met4", low + 0.1, cy + 0.1, high - 0.1, cy + 1.0)
-        via2(x, net_level)
+        via2(drawing, x, net_level)
         box("met3", x - 0.2, net_level - 0.165, x + 0.2, net_level + 0.7)
-        via3(x, net_level + 0.45)
+        square("via3", x, net_level + 0.45, 0.1)
+        box("met3", x - 0.2, net_level + 0.25, x + 0.2, net_level + 0.65)
+        box("met4", x - 0.2, net_level + 0.25, x + 0.2, net_level + 0.65)
         box("met4", x - 0.2, min(net_level + 0.25, cy + 0.1), x + 0.2, max(net_level + 0.65, cy + 1.0))
 
-    base = channel_top + 2.3
-    for k in (1, 2, 3):
-        group = [cap for cap in caps.values() if cap["top"] == f"stage_{k}"]
-        for cap in group:
-            mim(cap, base, 0.0 if cap["net"] == "vss" else level_upper[cap["net"]])
-        join_tops(group, base, level_upper[f"stage_{k}"], top_x[f"stage_{k}"])
+    def filter_mim(cap, cy, reach):
+        cx, width, length = cap["x"], cap["w"], cap["l"]
+        box("capm", cx, cy, cx + width, cy + length)
+        box("met3", cx - 0.14, cy - 0.14, cx + width + 0.14, cy + length + 0.14)
+        box("met4", cx + 0.1, cy + 0.1, cx + width - 0.1, cy + min(1.3, length - 0.1))
+        count = int((width - 0.6) / 0.4 + 1e-6) + 1
+        first = cx + (width - 0.4 * (count - 1)) / 2
+        for i in range(count):
+            for row in (0.5, 0.9):
+                square("via3", first + 0.4 * i, cy + row, 0.1)
+        strip = cap["strip"]
+        box("met3", strip - 0.3, min(reach, cy) - 0.3, strip + 0.3, max(reach, cy + length) + 0.3)
+        box("met3", strip, cy - 0.14, cx, cy + length + 0.14)
+        via2(drawing, strip, reach)
 
     # hi-po resistors: body under the poly resistor marker, heads with a 0.19 x 2.0 slot per row
     res_top = -(channel_bottom + 2.0)
@@ -348,14 +766,14 @@ def main(path):
         y = y_of[bar["name"]]
         reach = 0.0 if net == "vss" else -level_lower[net]
         square("via1", x, y, 0.075)
-        via2(x, y)
+        via2(drawing, x, y)
         box("met3", x - 0.165, y - 0.165, x + 0.165, reach + 0.165)
-        via2(x, reach)
+        via2(drawing, x, reach)
 
     # filter capacitors below the resistors, bottom plates up to the vdd band
     cy = res_bottom - 3.0 - max(cap["l"] for cap in filters.values())
     for cap in filters.values():
-        mim(cap, cy, -1.1)
+        filter_mim(cap, cy, -1.1)
     join_tops(list(filters.values()), cy, -level_lower[filter_net], top_x[filter_net])
 
     drawing.write(path)
