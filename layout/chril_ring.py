@@ -32,12 +32,12 @@ RISERS = BUS + ["bias_n"]
 
 # unit group, in its own frame: u away from the core, v away from the corridor's middle
 LANDING = 0.5
-MIM_BOTTOM = 0.8
+BAR = 1.1
+MIM_BOTTOM = 1.6
+MIM_REACH = 1.6
 FIRST_MIM = 1.7
 MIM_PITCH = 4.1
 DEVICE_GAP = 0.6
-GATE_PAD = 6.3
-VSS_LINE = 6.9
 BUS_BOTTOM = 9.2
 
 
@@ -185,53 +185,54 @@ def landing(d, x, y):
     via3(d, x, y)
 
 
-def mim(d, u, v, width, length):
-    """A MIM with its met3 plate, its top plate on met4 and the top contacts in two rows."""
+def mim(d, u, v, width, length, contacts):
+    """A MIM with its met3 plate and a top contact on met4 at each point given."""
     d.box("capm", u, v, u + width, v + length)
     d.box("met3", u - 0.14, v - 0.14, u + width + 0.14, v + length + 0.14)
-    d.box("met4", u + 0.1, v + 0.1, u + width - 0.1, v + length - 0.1)
-    count = int((width - 0.6) / 0.4 + 1e-6) + 1
-    first = u + (width - 0.4 * (count - 1)) / 2
-    for index in range(count):
-        for row in (0.5, 0.9):
-            d.square("via3", first + 0.4 * index, v + row, 0.1)
+    for cu, cv in contacts:
+        d.square("via3", cu, cv, 0.1)
+        d.square("met4", cu, cv, 0.25)
 
 
 def draw_group(d, k, devices, capacitors, park):
-    """Stage k's band units in the frame d; returns the bus stubs (u, v, net) and the vss line's ends."""
-    stubs = []
-    edges = []
-    tie_w = devices[f"XMt0_{k}"]["w"]
+    """Stage k's band units in the frame d; returns the bus stubs (u, v, net), the vss line's ends and its v."""
+    stubs, edges = [], []
+    tie = devices[f"XMt0_{k}"]
     switch = devices[f"XMu0_{k}"]
     switch_w = switch["w"] / switch["nf"]
-    landing(d, 0.0, LANDING)
-    d.box("met4", -0.25, LANDING - 0.25, 0.25, MIM_BOTTOM + 0.6)
     tallest = max(capacitors[f"XCu{unit}_{k}"][3] for unit in range(3))
+    # the tie's met3 landing keeps its 1.34 um from the tallest plate, the switch spans it
+    tie_y = MIM_BOTTOM + tallest + MIM_REACH
     bottom = MIM_BOTTOM + tallest + DEVICE_GAP
     top = bottom + switch_w
-    last_plate = 0.0
+    gate_y = top + 0.5
+    vss_y = gate_y + 0.6
+    landing(d, 0.0, LANDING)
+    d.box("met4", -0.25, LANDING - 0.25, 0.25, BAR + 0.15)
+    last = 0.0
     for unit in range(3):
         _, _, width, length = capacitors[f"XCu{unit}_{k}"]
         a = FIRST_MIM + MIM_PITCH * unit
-        mim(d, a, MIM_BOTTOM, width, length)
-        last_plate = a + width - 0.1
-        # tie next to the plate's near corner, switch beyond it, folded about the unit drain
         t = a + 0.3
-        columns, gates, first, _ = mos(d, t, top - tie_w, tie_w, devices[f"XMt{unit}_{k}"]["l"], 1)
-        tie_y = first
-        gate_pad(d, gates[0], devices[f"XMt{unit}_{k}"]["l"], top + 0.13, GATE_PAD)
-        mcon(d, gates[0], GATE_PAD)
-        stubs.append((gates[0], GATE_PAD, f"band{unit}"))
+        low, high = MIM_BOTTOM + 0.35, MIM_BOTTOM + length - 0.35
+        mim(d, a, MIM_BOTTOM, width, length, [(t, low), (t, high)])
+        d.box("met4", t - 0.25, BAR - 0.15, t + 0.25, low)
+        last = t + 0.25
+        # tie beside the plate's near edge, switch beyond it, folded about the unit drain
+        columns, gates, _, _ = mos(d, t, tie_y - tie["w"] / 2, tie["w"], tie["l"], 1)
+        gate_pad(d, gates[0], tie["l"], tie_y + tie["w"] / 2 + 0.13, gate_y)
+        mcon(d, gates[0], gate_y)
+        stubs.append((gates[0], gate_y, f"band{unit}"))
         u = t + 2.26
-        columns, gates, first, last = mos(d, u - 0.68, bottom, switch_w, switch["l"], 2)
+        columns, gates, first, last_contact = mos(d, u - 0.68, bottom, switch_w, switch["l"], 2)
         for gx in gates:
-            d.box("poly", gx - switch["l"] / 2, top, gx + switch["l"] / 2, GATE_PAD)
-        d.box("poly", gates[0] - switch["l"] / 2, GATE_PAD - 0.165, gates[1] + switch["l"] / 2, GATE_PAD + 0.165)
-        d.square("licon", u, GATE_PAD, 0.085)
-        d.square("npc", u, GATE_PAD, 0.185)
-        d.box("li", u - 0.085, GATE_PAD - 0.2, u + 0.085, GATE_PAD + 0.2)
-        mcon(d, u, GATE_PAD)
-        stubs.append((u, GATE_PAD, f"band{unit}_b"))
+            d.box("poly", gx - switch["l"] / 2, top, gx + switch["l"] / 2, gate_y)
+        d.box("poly", gates[0] - switch["l"] / 2, gate_y - 0.165, gates[1] + switch["l"] / 2, gate_y + 0.165)
+        d.square("licon", u, gate_y, 0.085)
+        d.square("npc", u, gate_y, 0.185)
+        d.box("li", u - 0.085, gate_y - 0.2, u + 0.085, gate_y + 0.2)
+        mcon(d, u, gate_y)
+        stubs.append((u, gate_y, f"band{unit}_b"))
         # unit node: plate tab up to the switch's drain, and over met2 to the tie's drain
         step = bottom - 0.3
         d.box("met3", min(u - 0.165, a + width - 0.2), MIM_BOTTOM + length - 0.2, u + 0.165, step + 0.165)
@@ -239,49 +240,50 @@ def draw_group(d, k, devices, capacitors, park):
         via1(d, u, step)
         mcon(d, u, first)
         d.box("met1", u - 0.13, step, u + 0.13, first)
-        link = (tie_y + last) / 2
+        near = first + 0.34 * round((tie_y - first) / 0.34)
         mcon(d, t + 0.68, tie_y)
-        mcon(d, u, last)
-        via1(d, t + 0.68, link)
-        via1(d, u, link)
-        d.box("met2", t + 0.68, link - 0.13, u, link + 0.13)
+        mcon(d, u, near)
+        d.box("met1", u - 0.13, min(near, tie_y) - 0.16, u + 0.13, max(near, tie_y) + 0.16)
+        via1(d, t + 0.68, tie_y)
+        via1(d, u, tie_y)
+        d.box("met2", t + 0.68, tie_y - 0.13, u, tie_y + 0.13)
         # stage: the tie's source up to met4 and down onto its own top plate
         mcon(d, t, tie_y)
         landing(d, t, tie_y)
-        d.box("met4", t - 0.25, MIM_BOTTOM + length - 0.5, t + 0.25, tie_y + 0.25)
+        d.box("met4", t - 0.25, high, t + 0.25, tie_y)
         # vss: the switch's outer columns up to the vss line
         for cx in (u - 0.68, u + 0.68):
-            mcon(d, cx, last)
-            via1(d, cx, VSS_LINE)
-            d.box("met1", cx - 0.13, last, cx + 0.13, VSS_LINE)
+            mcon(d, cx, last_contact)
+            via1(d, cx, vss_y)
+            d.box("met1", cx - 0.13, last_contact, cx + 0.13, vss_y)
             edges.append(cx)
-    # top plates joined along their lower edge
-    d.box("met4", -0.25, MIM_BOTTOM + 0.1, last_plate, MIM_BOTTOM + 0.6)
+    # top plates joined below their lower edge
+    d.box("met4", -0.25, BAR - 0.15, last, BAR + 0.15)
     if park:
         device = devices[park]
         w = device["w"]
-        columns, gates, first, last = mos(d, 0.35, 2.0, w, device["l"], 1)
+        columns, gates, first, last_contact = mos(d, 0.35, 2.0, w, device["l"], 1)
         d.box("li", 0.265, LANDING - 0.1, 0.435, 2.0)
         mcon(d, 0.35, LANDING)
         d.box("met1", 0.0, LANDING - 0.16, 0.35, LANDING + 0.16)
         gate_pad(d, gates[0], device["l"], 2.0 + w + 0.13, 2.0 + w + 0.385)
         mcon(d, gates[0], 2.0 + w + 0.385)
         stubs.append((gates[0], 2.0 + w + 0.385, device["gate"]))
-        mcon(d, columns[1], last)
-        d.box("met1", columns[1] - 0.07, last, columns[1] + 0.07, VSS_LINE)
-        via1(d, columns[1], VSS_LINE)
+        mcon(d, columns[1], last_contact)
+        d.box("met1", columns[1] - 0.07, last_contact, columns[1] + 0.07, vss_y)
+        via1(d, columns[1], vss_y)
         edges.append(columns[1])
         d.box("nsdm", columns[0] - 0.275, 1.875, columns[1] + 0.275, 2.0 + w + 0.125)
     # a substrate tap under the vss line, tied to it at every switch
-    d.box("tap", min(edges) - 0.3, VSS_LINE - 0.15, max(edges) + 0.3, VSS_LINE + 0.15)
-    d.box("psdm", min(edges) - 0.425, VSS_LINE - 0.275, max(edges) + 0.425, VSS_LINE + 0.275)
-    d.box("li", min(edges) - 0.3, VSS_LINE - 0.15, max(edges) + 0.3, VSS_LINE + 0.15)
+    d.box("tap", min(edges) - 0.3, vss_y - 0.15, max(edges) + 0.3, vss_y + 0.15)
+    d.box("psdm", min(edges) - 0.425, vss_y - 0.275, max(edges) + 0.425, vss_y + 0.275)
+    d.box("li", min(edges) - 0.3, vss_y - 0.15, max(edges) + 0.3, vss_y + 0.15)
     for cx in edges:
-        d.square("licon", cx, VSS_LINE, 0.085)
-        d.square("mcon", cx, VSS_LINE, 0.085)
+        d.square("licon", cx, vss_y, 0.085)
+        d.square("mcon", cx, vss_y, 0.085)
     # implant over the switches and ties
     d.box("nsdm", FIRST_MIM + 0.3 - 0.275, bottom - 0.125, edges[-1 if not park else -2] + 0.275, top + 0.125)
-    return stubs, (min(edges), max(edges))
+    return stubs, (min(edges), max(edges)), vss_y
 
 
 def draw_ring(drawing, devices, capacitors, x0):
@@ -504,30 +506,30 @@ def draw_ring(drawing, devices, capacitors, x0):
     parks = {1: None, 2: "XMpark2", 3: "XMpark3"}
     for k, frame in frames.items():
         groups[k] = (frame,) + draw_group(frame, k, devices, capacitors, parks[k])
+    vss_line = groups[1][3]
 
     # vss lines: stage 1's down the far left, stage 2's to the core's tap rail and down the far right
     # past stage 3's to the shared rail
     outer = MIM_PITCH * 2 + FIRST_MIM + 0.3 + 2.26 + 0.68 + 0.8
-    for k, (frame, stubs, (low, high)) in groups.items():
-        start = low if k != 1 else low
-        frame.box("met2", start - 0.13, VSS_LINE - 0.13, outer + 0.13, VSS_LINE + 0.13)
+    for k, (frame, stubs, (low, high), _) in groups.items():
+        frame.box("met2", low - 0.13, vss_line - 0.13, outer + 0.13, vss_line + 0.13)
     frame = groups[1][0]
-    via1(frame, outer, VSS_LINE)
+    via1(frame, outer, vss_line)
     x_far_left = frame.at(outer, 0)[0]
-    box("met2", x_far_left - 0.13, 2.3, x_far_left + 0.13, mid + VSS_LINE)
+    box("met2", x_far_left - 0.13, 2.3, x_far_left + 0.13, mid + vss_line)
     via1(d, x_far_left, 2.3)
     box("met1", x_far_left - 0.13, 0.0, x_far_left + 0.13, 2.3)
     frame = groups[2][0]
-    via1(frame, outer, VSS_LINE)
+    via1(frame, outer, vss_line)
     x_far_right = frame.at(outer, 0)[0]
-    via1(groups[3][0], outer, VSS_LINE)
-    box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + VSS_LINE)
+    via1(groups[3][0], outer, vss_line)
+    box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + vss_line)
     low2 = groups[2][2][0]
     x_bridge = frame.at(low2, 0)[0]
     box("met1", columns_n[-1], top_tap - 0.2, columns_n[-1] + 0.6, top_tap + 0.2)
     via1(d, columns_n[-1] + 0.45, top_tap)
     box("met2", columns_n[-1] + 0.29, top_tap - 0.13, x_bridge + 0.13, top_tap + 0.13)
-    box("met2", x_bridge - 0.13, mid + VSS_LINE, x_bridge + 0.13, top_tap + 0.13)
+    box("met2", x_bridge - 0.13, mid + vss_line, x_bridge + 0.13, top_tap + 0.13)
 
     # band and enable bus: one set over the top of the core for stages 1 and 2, one below stage 3's units
     riser_x = {net: x_far_right + 1.2 + 0.8 * index for index, net in enumerate(RISERS)}
@@ -535,13 +537,13 @@ def draw_ring(drawing, devices, capacitors, x0):
     bus_low = {net: mid - BUS_BOTTOM - BUS_PITCH * index for index, net in enumerate(BUS)}
     spans = defaultdict(list)
     for k in (1, 2):
-        frame, stubs, _ = groups[k]
+        frame, stubs, _, _ = groups[k]
         for u, v, net in stubs:
             x, y0 = frame.at(u, v)
             box("met1", x - 0.07, y0, x + 0.07, bus_top[net])
             via1(d, x, bus_top[net])
             spans[("top", net)].append(x)
-    frame, stubs, _ = groups[3]
+    frame, stubs, _, _ = groups[3]
     for u, v, net in stubs:
         x, y0 = frame.at(u, v)
         box("met1", x - 0.07, bus_low[net], x + 0.07, y0)
