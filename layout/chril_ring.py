@@ -38,7 +38,8 @@ MIM_REACH = 1.6
 FIRST_MIM = 1.7
 MIM_PITCH = 4.1
 DEVICE_GAP = 0.6
-BUS_BOTTOM = 9.2
+BUS_BOTTOM = 8.4
+RISE = 1.5
 
 
 def read_netlist():
@@ -498,11 +499,15 @@ def draw_ring(drawing, devices, capacitors, x0):
     groups = {}
     group_left = park_x - 0.9
     group_right = restore_end + 0.45
-    box("met1", group_left, exit_y - 0.115, xs[0] + 2 * inv_step, exit_y + 0.115)
-    box("met1", xs[2] + inv_step, exit_y - 0.115, group_right, exit_y + 0.115)
-    box("met1", xs[0] + inv_step, wrap - 0.115, group_right, wrap + 0.115)
-    frames = {1: Frame(d, group_left, mid, -1, 1), 2: Frame(d, group_right, mid, 1, 1),
-              3: Frame(d, group_right, mid, 1, -1)}
+    box("met1", group_left - 0.115, exit_y - 0.115, xs[0] + 2 * inv_step, exit_y + 0.115)
+    box("met1", xs[2] + inv_step, exit_y - 0.115, group_right + 0.115, exit_y + 0.115)
+    box("met1", xs[0] + inv_step, wrap - 0.115, group_right + 0.115, wrap + 0.115)
+    # the groups stand clear of the corridor, entered by a short rise, so that the two on the right keep apart
+    for x, y in ((group_left, exit_y), (group_right, exit_y), (group_right, wrap)):
+        reach = RISE if y > mid else -RISE
+        box("met1", x - 0.115, min(y, y + reach), x + 0.115, max(y, y + reach))
+    frames = {1: Frame(d, group_left, mid + RISE, -1, 1), 2: Frame(d, group_right, mid + RISE, 1, 1),
+              3: Frame(d, group_right, mid - RISE, 1, -1)}
     parks = {1: None, 2: "XMpark2", 3: "XMpark3"}
     for k, frame in frames.items():
         groups[k] = (frame,) + draw_group(frame, k, devices, capacitors, parks[k])
@@ -516,25 +521,25 @@ def draw_ring(drawing, devices, capacitors, x0):
     frame = groups[1][0]
     via1(frame, outer, vss_line)
     x_far_left = frame.at(outer, 0)[0]
-    box("met2", x_far_left - 0.13, 2.3, x_far_left + 0.13, mid + vss_line)
+    box("met2", x_far_left - 0.13, 2.3, x_far_left + 0.13, mid + RISE + vss_line)
     via1(d, x_far_left, 2.3)
     box("met1", x_far_left - 0.13, 0.0, x_far_left + 0.13, 2.3)
     frame = groups[2][0]
     via1(frame, outer, vss_line)
     x_far_right = frame.at(outer, 0)[0]
     via1(groups[3][0], outer, vss_line)
-    box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + vss_line)
+    box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + RISE + vss_line)
     low2 = groups[2][2][0]
     x_bridge = frame.at(low2, 0)[0]
     box("met1", columns_n[-1], top_tap - 0.2, columns_n[-1] + 0.6, top_tap + 0.2)
     via1(d, columns_n[-1] + 0.45, top_tap)
     box("met2", columns_n[-1] + 0.29, top_tap - 0.13, x_bridge + 0.13, top_tap + 0.13)
-    box("met2", x_bridge - 0.13, mid + vss_line, x_bridge + 0.13, top_tap + 0.13)
+    box("met2", x_bridge - 0.13, top_tap - 0.13, x_bridge + 0.13, mid + RISE + vss_line)
 
     # band and enable bus: one set over the top of the core for stages 1 and 2, one below stage 3's units
     riser_x = {net: x_far_right + 1.2 + 0.8 * index for index, net in enumerate(RISERS)}
-    bus_top = {net: mid + BUS_BOTTOM + BUS_PITCH * index for index, net in enumerate(BUS)}
-    bus_low = {net: mid - BUS_BOTTOM - BUS_PITCH * index for index, net in enumerate(BUS)}
+    bus_top = {net: mid + RISE + BUS_BOTTOM + BUS_PITCH * index for index, net in enumerate(BUS)}
+    bus_low = {net: mid - RISE - BUS_BOTTOM - BUS_PITCH * index for index, net in enumerate(BUS)}
     spans = defaultdict(list)
     for k in (1, 2):
         frame, stubs, _, _ = groups[k]
