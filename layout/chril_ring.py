@@ -24,7 +24,7 @@ RES_PITCH = 1.6
 # The groups are mirror images: stage 1 upper left, stage 2 upper right, stage 3 lower right.
 STRAP_GAP = 0.375
 ROW_GAP = 0.6
-CORRIDOR = 2.0
+CORRIDOR = 0.8
 WRAP, PAD, EXIT = -0.5, 0.0, 0.5
 BUS_PITCH = 0.46
 BUS = ["band0", "band0_b", "band1", "band1_b", "band2", "band2_b", "enable_b", "enable"]
@@ -32,12 +32,13 @@ RISERS = BUS + ["bias_n"]
 
 # unit group, in its own frame: u away from the core, v away from the corridor's middle
 LANDING = 0.5
-BAR = 1.1
-MIM_BOTTOM = 1.6
+MIM_BOTTOM = 0.8
 MIM_REACH = 1.6
+MIM_GAP = 1.5
 FIRST_MIM = 1.7
-MIM_PITCH = 4.1
+UNIT_GAP = 0.3
 DEVICE_GAP = 0.6
+PARK = 2.0
 BUS_BOTTOM = 8.4
 RISE = 1.5
 
@@ -201,30 +202,31 @@ def draw_group(d, k, devices, capacitors, park):
     tie = devices[f"XMt0_{k}"]
     switch = devices[f"XMu0_{k}"]
     switch_w = switch["w"] / switch["nf"]
-    tallest = max(capacitors[f"XCu{unit}_{k}"][3] for unit in range(3))
-    # the tie's met3 landing keeps its 1.34 um from the tallest plate, the switch spans it
-    tie_y = MIM_BOTTOM + tallest + MIM_REACH
-    bottom = MIM_BOTTOM + tallest + DEVICE_GAP
-    top = bottom + switch_w
-    gate_y = top + 0.5
-    vss_y = gate_y + 0.6
+    sizes = [capacitors[f"XCu{unit}_{k}"][2:] for unit in range(3)]
+    tallest = max(length for _, length in sizes)
+    vss_y = MIM_BOTTOM + tallest + DEVICE_GAP + switch_w + 1.1
     landing(d, 0.0, LANDING)
-    d.box("met4", -0.25, LANDING - 0.25, 0.25, BAR + 0.15)
-    last = 0.0
-    for unit in range(3):
-        _, _, width, length = capacitors[f"XCu{unit}_{k}"]
-        a = FIRST_MIM + MIM_PITCH * unit
+    bar = MIM_BOTTOM + 0.35
+    d.box("met4", -0.25, LANDING, 0.25, bar + 0.15)
+    a = FIRST_MIM
+    low_device = None
+    for unit, (width, length) in enumerate(sizes):
+        # each unit at its own plate's height: the tie's met3 landing keeps its 1.34 um from the plate,
+        # the switch spans it and sits clear of the plate's tab
         t = a + 0.3
-        low, high = MIM_BOTTOM + 0.35, MIM_BOTTOM + length - 0.35
-        mim(d, a, MIM_BOTTOM, width, length, [(t, low), (t, high)])
-        d.box("met4", t - 0.25, BAR - 0.15, t + 0.25, low)
-        last = t + 0.25
-        # tie beside the plate's near edge, switch beyond it, folded about the unit drain
+        high = MIM_BOTTOM + length - 0.35
+        mim(d, a, MIM_BOTTOM, width, length, [(t, bar), (t, high)])
+        last = t
+        tie_y = MIM_BOTTOM + length + MIM_REACH
+        bottom = MIM_BOTTOM + length + DEVICE_GAP
+        top = bottom + switch_w
+        gate_y = top + 0.5
+        low_device = bottom if low_device is None else min(low_device, bottom)
         columns, gates, _, _ = mos(d, t, tie_y - tie["w"] / 2, tie["w"], tie["l"], 1)
         gate_pad(d, gates[0], tie["l"], tie_y + tie["w"] / 2 + 0.13, gate_y)
         mcon(d, gates[0], gate_y)
         stubs.append((gates[0], gate_y, f"band{unit}"))
-        u = t + 2.26
+        u = t + 0.68 + 0.15 + UNIT_GAP + 0.15 + 0.68
         columns, gates, first, last_contact = mos(d, u - 0.68, bottom, switch_w, switch["l"], 2)
         for gx in gates:
             d.box("poly", gx - switch["l"] / 2, top, gx + switch["l"] / 2, gate_y)
@@ -251,30 +253,32 @@ def draw_group(d, k, devices, capacitors, park):
         # stage: the tie's source up to met4 and down onto its own top plate
         mcon(d, t, tie_y)
         landing(d, t, tie_y)
-        d.box("met4", t - 0.25, high, t + 0.25, tie_y)
+        d.box("met4", t - 0.15, high, t + 0.15, tie_y)
         # vss: the switch's outer columns up to the vss line
         for cx in (u - 0.68, u + 0.68):
             mcon(d, cx, last_contact)
             via1(d, cx, vss_y)
             d.box("met1", cx - 0.13, last_contact, cx + 0.13, vss_y)
             edges.append(cx)
-    # top plates joined below their lower edge
-    d.box("met4", -0.25, BAR - 0.15, last, BAR + 0.15)
+        d.box("nsdm", t - 0.275, bottom - 0.125, u + 0.955, top + 0.125)
+        a += max(width + MIM_GAP, u + 0.165 + 1.34 + 0.01 - a)
+    # top plates joined along their lower edge
+    d.box("met4", -0.15, bar - 0.15, last + 0.15, bar + 0.15)
     if park:
         device = devices[park]
         w = device["w"]
-        columns, gates, first, last_contact = mos(d, 0.35, 2.0, w, device["l"], 1)
-        d.box("li", 0.265, LANDING - 0.1, 0.435, 2.0)
+        columns, gates, first, last_contact = mos(d, 0.35, PARK, w, device["l"], 1)
+        d.box("li", 0.265, LANDING - 0.1, 0.435, PARK)
         mcon(d, 0.35, LANDING)
         d.box("met1", 0.0, LANDING - 0.16, 0.35, LANDING + 0.16)
-        gate_pad(d, gates[0], device["l"], 2.0 + w + 0.13, 2.0 + w + 0.385)
-        mcon(d, gates[0], 2.0 + w + 0.385)
-        stubs.append((gates[0], 2.0 + w + 0.385, device["gate"]))
+        gate_pad(d, gates[0], device["l"], PARK + w + 0.13, PARK + w + 0.385)
+        mcon(d, gates[0], PARK + w + 0.385)
+        stubs.append((gates[0], PARK + w + 0.385, device["gate"]))
         mcon(d, columns[1], last_contact)
         d.box("met1", columns[1] - 0.07, last_contact, columns[1] + 0.07, vss_y)
         via1(d, columns[1], vss_y)
         edges.append(columns[1])
-        d.box("nsdm", columns[0] - 0.275, 1.875, columns[1] + 0.275, 2.0 + w + 0.125)
+        d.box("nsdm", columns[0] - 0.275, PARK - 0.125, columns[1] + 0.275, PARK + w + 0.125)
     # a substrate tap under the vss line, tied to it at every switch
     d.box("tap", min(edges) - 0.3, vss_y - 0.15, max(edges) + 0.3, vss_y + 0.15)
     d.box("psdm", min(edges) - 0.425, vss_y - 0.275, max(edges) + 0.425, vss_y + 0.275)
@@ -282,8 +286,6 @@ def draw_group(d, k, devices, capacitors, park):
     for cx in edges:
         d.square("licon", cx, vss_y, 0.085)
         d.square("mcon", cx, vss_y, 0.085)
-    # implant over the switches and ties
-    d.box("nsdm", FIRST_MIM + 0.3 - 0.275, bottom - 0.125, edges[-1 if not park else -2] + 0.275, top + 0.125)
     return stubs, (min(edges), max(edges)), vss_y
 
 
@@ -413,9 +415,6 @@ def draw_ring(drawing, devices, capacitors, x0):
     corridor_gate(dx + inv_step, pad_y, exit_y + 0.115)
     corridor_drain(dx + 2 * inv_step)
     mcon(d, dx + inv_step, exit_y)
-    mcon(d, right, last_p)
-    box("met1", right - 0.13, last_p - 0.16, dx + 0.13, last_p + 0.16)
-    box("met1", dx - 0.13, last_p - 0.16, dx + 0.13, p_row - wd2 + 0.16)
     mcon(d, right, first_n)
     box("met1", right - 0.13, first_n - 0.16, dx + 0.13, first_n + 0.16)
 
@@ -431,6 +430,10 @@ def draw_ring(drawing, devices, capacitors, x0):
     for cx in (dx, cols[0], cols[2]):
         mcon(d, cx, first)
     box("met1", dx - 0.13, first - 0.16, cols[2] + 0.13, first + 0.16)
+    # their vdd from the starving strip's end column, up the far side, away from the last stage's drain
+    mcon(d, right, last_p)
+    box("met1", right - 0.13, last_p - 0.16, cols[2] + 0.13, last_p + 0.16)
+    box("met1", cols[2] - 0.13, last_p - 0.16, cols[2] + 0.13, first)
     enable_pad = p_row - r1p["w"] - 0.365
     gate_pad(d, gates[0], l_inv, p_row - r1p["w"] - 0.13, enable_pad)
     mcon(d, gates[0], enable_pad)
@@ -512,10 +515,10 @@ def draw_ring(drawing, devices, capacitors, x0):
     for k, frame in frames.items():
         groups[k] = (frame,) + draw_group(frame, k, devices, capacitors, parks[k])
     vss_line = groups[1][3]
+    outer = max(groups[1][2][1], groups[2][2][1]) + 0.8
 
     # vss lines: stage 1's down the far left, stage 2's to the core's tap rail and down the far right
     # past stage 3's to the shared rail
-    outer = MIM_PITCH * 2 + FIRST_MIM + 0.3 + 2.26 + 0.68 + 0.8
     for k, (frame, stubs, (low, high), _) in groups.items():
         frame.box("met2", low - 0.13, vss_line - 0.13, outer + 0.13, vss_line + 0.13)
     frame = groups[1][0]
@@ -531,10 +534,10 @@ def draw_ring(drawing, devices, capacitors, x0):
     box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + RISE + vss_line)
     low2 = groups[2][2][0]
     x_bridge = frame.at(low2, 0)[0]
-    box("met1", columns_n[-1], top_tap - 0.2, columns_n[-1] + 0.6, top_tap + 0.2)
-    via1(d, columns_n[-1] + 0.45, top_tap)
-    box("met2", columns_n[-1] + 0.29, top_tap - 0.13, x_bridge + 0.13, top_tap + 0.13)
-    box("met2", x_bridge - 0.13, top_tap - 0.13, x_bridge + 0.13, mid + RISE + vss_line)
+    vss_top = mid + RISE + vss_line
+    box("met1", columns_n[-1], top_tap - 0.2, columns_n[-1] + 0.6, vss_top + 0.16)
+    via1(d, columns_n[-1] + 0.45, vss_top)
+    box("met2", columns_n[-1] + 0.29, vss_top - 0.13, x_bridge + 0.13, vss_top + 0.13)
 
     # band and enable bus: one set over the top of the core for stages 1 and 2, one below stage 3's units
     riser_x = {net: x_far_right + 1.2 + 0.8 * index for index, net in enumerate(RISERS)}
