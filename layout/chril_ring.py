@@ -448,34 +448,34 @@ def draw_ring(drawing, devices, capacitors, x0):
     via1(d, cols[1], restore_y)
     via2(d, cols[1], restore_y)
     points["restore_b"].append((cols[1], restore_y))
+    # the enable nfet stacked above the stage 3 nfet on the same column, restore_mid joined on li
     r1m = devices["XMr1m"]
-    mcols, mgates, mfirst, mlast = mos(d, ncols[1] + 0.15 + STRIP_GAP + 0.15, n_row, r1m["w"], r1m["l"], 1)
-    box("li", ncols[1], n_row + 0.415, mcols[0], n_row + 0.585)
-    jumper = mlast - 0.34
+    stack = n_row + r1n["w"] + 0.6
+    mcols, mgates, mfirst, mlast = mos(d, ncols[0], stack, r1m["w"], r1m["l"], 1)
+    box("li", ncols[1] - 0.085, n_row + r1n["w"], ncols[1] + 0.085, stack)
+    jumper = mfirst + 0.34
     box("li", dx - 0.085, n_row, dx + 0.085, jumper + 0.115)
     mcon(d, dx, jumper)
-    mcon(d, mcols[1], jumper)
-    box("met1", dx - 0.13, jumper - 0.16, mcols[1] + 0.13, jumper + 0.16)
+    mcon(d, mcols[0], jumper)
+    box("met1", dx - 0.13, jumper - 0.16, mcols[0] + 0.13, jumper + 0.16)
     box("met1", dx - 0.13, jumper, dx + 0.13, first_n + 0.16)
-    enable_top = n_row + r1m["w"] + 0.385
-    gate_pad(d, mgates[0], r1m["l"], n_row + r1m["w"] + 0.13, enable_top)
+    enable_top = stack + r1m["w"] + 0.385
+    gate_pad(d, mgates[0], r1m["l"], stack + r1m["w"] + 0.13, enable_top)
     mcon(d, mgates[0], enable_top)
-    restore_end = mcols[1] + 0.15
+    restore_end = ncols[1] + 0.15
 
-    # n-taps at both ends of the pfet row, within latch-up reach of every pfet there
-    tap_left, tap_right = park_x - 0.15 - 0.27 - 0.3, cols[2] + 0.15 + 0.27
-    for x in (tap_left, tap_right):
-        box("tap", x, p_row - 1.0, x + 0.3, p_row)
-        box("li", x, p_row - 1.0, x + 0.3, p_row)
-        for y in (p_row - 0.75, p_row - 0.25):
-            d.square("licon", x + 0.15, y, 0.085)
-        box("nsdm", x - 0.125, p_row - 1.125, x + 0.425, p_row + 0.125)
+    # an n-tap at the left end of the pfet row, within latch-up reach of every pfet there
+    tap_left = park_x - 0.15 - 0.27 - 0.3
+    box("tap", tap_left, p_row - 1.0, tap_left + 0.3, p_row)
+    box("li", tap_left, p_row - 1.0, tap_left + 0.3, p_row)
+    for y in (p_row - 0.75, p_row - 0.25):
+        d.square("licon", tap_left + 0.15, y, 0.085)
+    box("nsdm", tap_left - 0.125, p_row - 1.125, tap_left + 0.425, p_row + 0.125)
     mcon(d, tap_left + 0.15, p_row - 0.25)
     box("met1", tap_left + 0.02, p_row - 0.41, park_x + 2 * inv_step, p_row)
-    box("li", cols[2], p_row - 0.6, tap_right + 0.15, p_row - 0.4)
 
     # implants and wells of the core and its loads
-    p_left, p_right = tap_left, tap_right + 0.3
+    p_left, p_right = tap_left, cols[2] + 0.15
     n_left, n_right = left - 2 * inv_step - 0.15, restore_end
     box("nwell", p_left - 0.3, 0.7, p_right + 0.3, p_row + 0.18)
     box("psdm", park_x - 0.275, p_starve - 0.125, cols[2] + 0.275, p_row + 0.125)
