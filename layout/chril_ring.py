@@ -427,6 +427,7 @@ def draw_ring(drawing, devices, capacitors, x0):
     corridor_gate(gates[1], wrap - 0.115, pad_y)
     corridor_drain(cols[1])
     mcon(d, gates[1], wrap)
+    via1(d, gates[1], wrap)
     for cx in (dx, cols[0], cols[2]):
         mcon(d, cx, first)
     box("met1", dx - 0.13, first - 0.16, cols[2] + 0.13, first + 0.16)
@@ -494,8 +495,9 @@ def draw_ring(drawing, devices, capacitors, x0):
         box("li", xs[k] + 2 * inv_step, pad_y - 0.085, xs[k + 1] + inv_step, pad_y + 0.085)
     box("li", xs[0] + inv_step - 0.085, wrap - 0.115, xs[0] + inv_step + 0.085, pad_y)
     box("li", xs[2] + inv_step - 0.085, pad_y, xs[2] + inv_step + 0.085, exit_y + 0.115)
-    mcon(d, xs[0] + inv_step, wrap)
-    mcon(d, xs[2] + 2 * inv_step, wrap)
+    for x in (xs[0] + inv_step, xs[2] + 2 * inv_step):
+        mcon(d, x, wrap)
+        via1(d, x, wrap)
     mcon(d, xs[0] + 2 * inv_step, exit_y)
     mcon(d, xs[2] + inv_step, exit_y)
 
@@ -504,11 +506,11 @@ def draw_ring(drawing, devices, capacitors, x0):
     group_right = restore_end + 0.45
     box("met1", group_left - 0.115, exit_y - 0.115, xs[0] + 2 * inv_step, exit_y + 0.115)
     box("met1", xs[2] + inv_step, exit_y - 0.115, group_right + 0.115, exit_y + 0.115)
-    box("met1", xs[0] + inv_step, wrap - 0.115, group_right + 0.115, wrap + 0.115)
+    box("met2", xs[0] + inv_step, wrap - 0.115, group_right + 0.115, wrap + 0.115)
     # the groups stand clear of the corridor, entered by a short rise, so that the two on the right keep apart
-    for x, y in ((group_left, exit_y), (group_right, exit_y), (group_right, wrap)):
-        reach = RISE if y > mid else -RISE
-        box("met1", x - 0.115, min(y, y + reach), x + 0.115, max(y, y + reach))
+    for x, y, layer in ((group_left, exit_y, "met1"), (group_right, exit_y, "met1"), (group_right, wrap, "met2")):
+        end = mid + RISE + LANDING if y > mid else mid - RISE - LANDING
+        box(layer, x - 0.115, min(y, end), x + 0.115, max(y, end))
     frames = {1: Frame(d, group_left, mid + RISE, -1, 1), 2: Frame(d, group_right, mid + RISE, 1, 1),
               3: Frame(d, group_right, mid - RISE, 1, -1)}
     parks = {1: None, 2: "XMpark2", 3: "XMpark3"}
