@@ -324,9 +324,9 @@ def draw_ring(drawing, devices, capacitors, x0):
         box("poly", gx - sp["l"] / 2, p_strap, gx + sp["l"] / 2, p_starve)
     for gx in gates_n:
         box("poly", gx - sn["l"] / 2, n_starve + wsn, gx + sn["l"] / 2, n_strap)
-    bias_p_x = columns_p[-1] + 0.5
+    bias_p_x = columns_p[0] - 0.5
     bias_n_x = columns_n[0] - 0.55
-    box("poly", gates_p[0] - sp["l"] / 2, p_strap - 0.165, bias_p_x + 0.135, p_strap + 0.165)
+    box("poly", bias_p_x - 0.135, p_strap - 0.165, gates_p[-1] + sp["l"] / 2, p_strap + 0.165)
     box("poly", bias_n_x - 0.135, n_strap - 0.165, gates_n[-1] + sn["l"] / 2, n_strap + 0.165)
     for x, y in ((bias_p_x, p_strap), (bias_n_x, n_strap)):
         d.square("licon", x, y, 0.085)
@@ -407,40 +407,36 @@ def draw_ring(drawing, devices, capacitors, x0):
     points["enable"].append((gates[0], enable_left_y))
     points["bias_p"].append((bias_p_x, p_strap))
 
-    # stage 2's dummy on the right, past the last drain, its vdd and vss over met1 from the strips' end columns
+    # the restore input first on the right: its stage 3 pfet beside its enable pfet, the stage 3 nfet with
+    # the enable nfet stacked above it, vdd and vss over met1 from the starving strips' end columns
     right = columns_p[-1]
-    dx = right + 2 * inv_step
-    wd2 = devices["XMd2p"]["w"]
-    load(dx, ["vdd", "dummy_2"], ["vss", "dummy_2"], wd2, devices["XMd2n"]["w"])
-    corridor_gate(dx + inv_step, pad_y, exit_y + 0.115)
-    corridor_drain(dx + 2 * inv_step)
-    mcon(d, dx + inv_step, exit_y)
-    mcon(d, right, first_n)
-    box("met1", right - 0.13, first_n - 0.16, dx + 0.13, first_n + 0.16)
-
-    # the restore input beyond it: its enable pfet beside the stage 3 pfet, the enable nfet in series above
-    r1p = devices["XMr1p"]
-    restore = dx + 2 * inv_step + 0.15 + STRIP_GAP + 0.15
-    cols, gates, first, _ = mos(d, restore, p_row - r1p["w"], r1p["w"], l_inv, 2)
-    r1n = devices["XMr1n"]
-    ncols, ngates, nfirst, _ = mos(d, cols[1], n_row, r1n["w"], l_inv, 1)
-    corridor_gate(gates[1], wrap - 0.115, pad_y)
+    rx = right + 2 * inv_step
+    r1p, r1n, r1m = devices["XMr1p"], devices["XMr1n"], devices["XMr1m"]
+    cols, gates, first, _ = mos(d, rx, p_row - r1p["w"], r1p["w"], l_inv, 2)
+    ncols, ngates, _, _ = mos(d, rx, n_row, r1n["w"], l_inv, 1)
+    corridor_gate(gates[0], wrap - 0.115, pad_y)
     corridor_drain(cols[1])
-    mcon(d, gates[1], wrap)
-    via1(d, gates[1], wrap)
-    for cx in (dx, cols[0], cols[2]):
-        mcon(d, cx, first)
-    box("met1", dx - 0.13, first - 0.16, cols[2] + 0.13, first + 0.16)
-    # their vdd from the starving strip's end column, up the far side, away from the last stage's drain
+    mcon(d, gates[0], wrap)
+    via1(d, gates[0], wrap)
+    stack = n_row + r1n["w"] + 0.6
+    mcols, mgates, mfirst, mlast = mos(d, rx, stack, r1m["w"], r1m["l"], 1)
+    box("li", rx - 0.085, n_row + r1n["w"], rx + 0.085, stack)
+    row = mfirst + 0.34 * round((first_n - mfirst) / 0.34)
+    mcon(d, right, first_n)
+    mcon(d, mcols[1], row)
+    box("met1", right - 0.13, min(row, first_n) - 0.16, mcols[1] + 0.13, max(row, first_n) + 0.16)
+    enable_top = stack + r1m["w"] + 0.385
+    gate_pad(d, mgates[0], r1m["l"], stack + r1m["w"] + 0.13, enable_top)
+    mcon(d, mgates[0], enable_top)
     mcon(d, right, last_p)
-    box("met1", right - 0.13, last_p - 0.16, cols[2] + 0.13, last_p + 0.16)
-    box("met1", cols[2] - 0.13, last_p - 0.16, cols[2] + 0.13, first)
+    box("met1", right - 0.13, last_p - 0.16, rx + 0.13, last_p + 0.16)
+    box("met1", rx - 0.13, last_p - 0.16, rx + 0.13, first)
     enable_pad = p_row - r1p["w"] - 0.365
-    gate_pad(d, gates[0], l_inv, p_row - r1p["w"] - 0.13, enable_pad)
-    mcon(d, gates[0], enable_pad)
-    via1(d, gates[0], enable_pad)
-    enable_right = gates[0] - 0.52
-    box("met2", enable_right - 0.185, enable_pad - 0.14, gates[0] + 0.16, enable_pad + 0.14)
+    gate_pad(d, gates[1], l_inv, p_row - r1p["w"] - 0.13, enable_pad)
+    mcon(d, gates[1], enable_pad)
+    via1(d, gates[1], enable_pad)
+    enable_right = rx
+    box("met2", enable_right - 0.185, enable_pad - 0.14, gates[1] + 0.16, enable_pad + 0.14)
     via2(d, enable_right, enable_pad)
     points["enable"].append((enable_right, enable_pad))
     restore_y = enable_pad - 0.635
@@ -449,21 +445,23 @@ def draw_ring(drawing, devices, capacitors, x0):
     via1(d, cols[1], restore_y)
     via2(d, cols[1], restore_y)
     points["restore_b"].append((cols[1], restore_y))
-    # the enable nfet stacked above the stage 3 nfet on the same column, restore_mid joined on li
-    r1m = devices["XMr1m"]
-    stack = n_row + r1n["w"] + 0.6
-    mcols, mgates, mfirst, mlast = mos(d, ncols[0], stack, r1m["w"], r1m["l"], 1)
-    box("li", ncols[1] - 0.085, n_row + r1n["w"], ncols[1] + 0.085, stack)
-    jumper = mfirst + 0.34
-    box("li", dx - 0.085, n_row, dx + 0.085, jumper + 0.115)
-    mcon(d, dx, jumper)
-    mcon(d, mcols[0], jumper)
-    box("met1", dx - 0.13, jumper - 0.16, mcols[0] + 0.13, jumper + 0.16)
-    box("met1", dx - 0.13, jumper, dx + 0.13, first_n + 0.16)
-    enable_top = stack + r1m["w"] + 0.385
-    gate_pad(d, mgates[0], r1m["l"], stack + r1m["w"] + 0.13, enable_top)
-    mcon(d, mgates[0], enable_top)
-    restore_end = ncols[1] + 0.15
+    stage3_entry = cols[2] + 0.15 + STRIP_GAP / 2
+
+    # stage 2's dummy beyond it
+    dx = cols[2] + 0.15 + STRIP_GAP + 0.15
+    wd2 = devices["XMd2p"]["w"]
+    load(dx, ["vdd", "dummy_2"], ["vss", "dummy_2"], wd2, devices["XMd2n"]["w"])
+    corridor_gate(dx + inv_step, pad_y, exit_y + 0.115)
+    corridor_drain(dx + 2 * inv_step)
+    mcon(d, dx + inv_step, exit_y)
+    for cx in (rx, cols[2], dx):
+        mcon(d, cx, first)
+    box("met1", rx - 0.13, first - 0.16, dx + 0.13, first + 0.16)
+    box("li", dx - 0.085, n_row, dx + 0.085, mfirst + 0.115)
+    mcon(d, dx, mfirst)
+    mcon(d, mcols[1], mfirst)
+    box("met1", mcols[1] - 0.13, mfirst - 0.16, dx + 0.13, mfirst + 0.16)
+    restore_end = dx + 2 * inv_step + 0.15
 
     # an n-tap at the left end of the pfet row, within latch-up reach of every pfet there
     tap_left = park_x - 0.15 - 0.27 - 0.3
@@ -475,16 +473,18 @@ def draw_ring(drawing, devices, capacitors, x0):
     mcon(d, tap_left + 0.15, p_row - 0.25)
     box("met1", tap_left + 0.02, p_row - 0.41, park_x + 2 * inv_step, p_row)
 
-    # implants and wells of the core and its loads
-    p_left, p_right = tap_left, cols[2] + 0.15
+    # implants and wells of the core and its loads; right of the starving strip only the pfet row
+    p_left, p_core, p_right = tap_left, columns_p[-1] + 0.15, restore_end
     n_left, n_right = left - 2 * inv_step - 0.15, restore_end
-    box("nwell", p_left - 0.3, 0.7, p_right + 0.3, p_row + 0.18)
-    box("psdm", park_x - 0.275, p_starve - 0.125, cols[2] + 0.275, p_row + 0.125)
+    box("nwell", p_left - 0.3, 0.7, p_core + 0.3, p_row + 0.18)
+    box("nwell", p_core, p_row - 1.18, p_right + 0.3, p_row + 0.18)
+    box("psdm", park_x - 0.275, p_starve - 0.125, p_core + 0.125, p_row + 0.125)
+    box("psdm", p_core, p_row - 1.125, p_right + 0.125, p_row + 0.125)
     box("nsdm", n_left - 0.125, n_row - 0.125, n_right + 0.125, n_starve + wsn + 0.125)
-    box("tap", p_left - 0.1, 0.95, p_right + 0.1, 1.25)
-    box("nsdm", p_left - 0.225, 0.825, p_right + 0.225, 1.375)
-    box("li", p_left - 0.1, 0.95, p_right + 0.1, 1.25)
-    for x in (p_left + 0.15, p_right - 0.15):
+    box("tap", p_left - 0.1, 0.95, p_core + 0.1, 1.25)
+    box("nsdm", p_left - 0.225, 0.825, p_core + 0.225, 1.375)
+    box("li", p_left - 0.1, 0.95, p_core + 0.1, 1.25)
+    for x in (p_left + 0.15, p_core - 0.15):
         d.square("licon", x, 1.1, 0.085)
         d.square("mcon", x, 1.1, 0.085)
         box("met1", x - 0.13, 0.95, x + 0.13, 1.61)
@@ -504,15 +504,16 @@ def draw_ring(drawing, devices, capacitors, x0):
     groups = {}
     group_left = park_x - 0.9
     group_right = restore_end + 0.45
+    group_low = stage3_entry
     box("met1", group_left - 0.115, exit_y - 0.115, xs[0] + 2 * inv_step, exit_y + 0.115)
     box("met1", xs[2] + inv_step, exit_y - 0.115, group_right + 0.115, exit_y + 0.115)
-    box("met2", xs[0] + inv_step, wrap - 0.115, group_right + 0.115, wrap + 0.115)
+    box("met2", xs[0] + inv_step, wrap - 0.115, group_low + 0.115, wrap + 0.115)
     # the groups stand clear of the corridor, entered by a short rise, so that the two on the right keep apart
-    for x, y, layer in ((group_left, exit_y, "met1"), (group_right, exit_y, "met1"), (group_right, wrap, "met2")):
+    for x, y, layer in ((group_left, exit_y, "met1"), (group_right, exit_y, "met1"), (group_low, wrap, "met2")):
         end = mid + RISE + LANDING if y > mid else mid - RISE - LANDING
         box(layer, x - 0.115, min(y, end), x + 0.115, max(y, end))
     frames = {1: Frame(d, group_left, mid + RISE, -1, 1), 2: Frame(d, group_right, mid + RISE, 1, 1),
-              3: Frame(d, group_right, mid - RISE, 1, -1)}
+              3: Frame(d, group_low, mid - RISE, 1, -1)}
     parks = {1: None, 2: "XMpark2", 3: "XMpark3"}
     for k, frame in frames.items():
         groups[k] = (frame,) + draw_group(frame, k, devices, capacitors, parks[k])
@@ -521,8 +522,9 @@ def draw_ring(drawing, devices, capacitors, x0):
 
     # vss lines: stage 1's down the far left, stage 2's to the core's tap rail and down the far right
     # past stage 3's to the shared rail
+    reach = {1: outer, 2: outer, 3: outer + group_right - group_low}
     for k, (frame, stubs, (low, high), _) in groups.items():
-        frame.box("met2", low - 0.13, vss_line - 0.13, outer + 0.13, vss_line + 0.13)
+        frame.box("met2", low - 0.13, vss_line - 0.13, reach[k] + 0.13, vss_line + 0.13)
     frame = groups[1][0]
     via1(frame, outer, vss_line)
     x_far_left = frame.at(outer, 0)[0]
@@ -532,7 +534,7 @@ def draw_ring(drawing, devices, capacitors, x0):
     frame = groups[2][0]
     via1(frame, outer, vss_line)
     x_far_right = frame.at(outer, 0)[0]
-    via1(groups[3][0], outer, vss_line)
+    via1(groups[3][0], reach[3], vss_line)
     box("met1", x_far_right - 0.13, 0.0, x_far_right + 0.13, mid + RISE + vss_line)
     low2 = groups[2][2][0]
     x_bridge = frame.at(low2, 0)[0]
