@@ -41,6 +41,8 @@ DEVICE_GAP = 0.6
 PARK = 2.0
 BUS_BOTTOM = 8.4
 RISE = 1.5
+# stage 1 enters its units a little further out, which evens its wiring with the other two stages
+LEFT_REACH = 2.0
 
 
 def read_netlist():
@@ -502,7 +504,7 @@ def draw_ring(drawing, devices, capacitors, x0):
     mcon(d, xs[2] + inv_step, exit_y)
 
     groups = {}
-    group_left = park_x - 0.9
+    group_left = park_x - 0.9 - LEFT_REACH
     group_right = restore_end + 0.45
     group_low = stage3_entry
     box("met1", group_left - 0.115, exit_y - 0.115, xs[0] + 2 * inv_step, exit_y + 0.115)
