@@ -663,31 +663,28 @@ def main(path):
 
     taken = [(x - 0.3, x + 0.3) for _, x, _, _ in drops]
 
+    # filter capacitors above the rail at the left end, their vdd plates dropped onto the vdd band
     filters = {}
-    cursor = x_res + 4.0
+    cursor = left_end + 0.5
     for name in ("XCf1", "XCf2"):
         top, bottom, width, length = capacitors[name]
-        strip = free_x(cursor + 0.3, taken, 0.3)
+        strip = cursor + 0.3
         filters[name] = dict(x=strip + 0.44, w=width, l=length, strip=strip, net=bottom, top=top)
         cursor = strip + 0.44 + width + MIM_CLEAR
+    filter_net = filters["XCf1"]["top"]
+    last = filters["XCf2"]
+    filter_x = free_x(last["x"] + last["w"] + 1.6, taken, 0.2)
 
-    # the ring's drops to the channel, and the filter's top plate drop
+    # the ring's drops to the channel
     for net, ends in points.items():
         for x, _ in ends:
             assert all(x + 0.165 + 0.3 <= low or x - 0.165 - 0.3 >= high for low, high in taken), net
             taken.append((x - 0.165, x + 0.165))
-    top_x = {}
-    filter_net = filters["XCf1"]["top"]
-    xs = sorted(px for px, _ in stubs_lower[filter_net])
-    top_x[filter_net] = free_x(xs[len(xs) // 2], taken, 0.2)
 
     extra = defaultdict(list)
-    for cap in filters.values():
-        extra[cap["net"]].append(cap["strip"])
     for net, x, _, _ in drops:
         extra[net].append(x)
-    for net, x in top_x.items():
-        extra[net].append(x)
+    extra[filter_net].append(filter_x)
     for net, ends in points.items():
         extra[net] += [x for x, _ in ends]
 
@@ -712,18 +709,6 @@ def main(path):
         for x, y in ends:
             via2(drawing, x, -level_lower[net])
             box("met3", x - 0.165, -level_lower[net] - 0.165, x + 0.165, y + 0.165)
-
-    def join_tops(group, cy, net_level, x):
-        # top plates joined on met4 and brought to their track
-        low = min(cap["x"] for cap in group)
-        high = max(cap["x"] + cap["w"] for cap in group)
-        box("met4", low + 0.1, cy + 0.1, high - 0.1, cy + 1.0)
-        via2(drawing, x, net_level)
-        box("met3", x - 0.2, net_level - 0.165, x + 0.2, net_level + 0.7)
-        square("via3", x, net_level + 0.45, 0.1)
-        box("met3", x - 0.2, net_level + 0.25, x + 0.2, net_level + 0.65)
-        box("met4", x - 0.2, net_level + 0.25, x + 0.2, net_level + 0.65)
-        box("met4", x - 0.2, min(net_level + 0.25, cy + 0.1), x + 0.2, max(net_level + 0.65, cy + 1.0))
 
     def filter_mim(cap, cy, reach):
         cx, width, length = cap["x"], cap["w"], cap["l"]
@@ -786,11 +771,14 @@ def main(path):
         box("met3", x - 0.165, y - 0.165, x + 0.165, reach + 0.165)
         via2(drawing, x, reach)
 
-    # filter capacitors below the resistors, bottom plates up to the vdd band
-    cy = res_bottom - 3.0 - max(cap["l"] for cap in filters.values())
+    # filter capacitors: top plates joined on met4 along their lower edge and dropped to their track
+    cy = 2.6
     for cap in filters.values():
-        filter_mim(cap, cy, -1.1)
-    join_tops(list(filters.values()), cy, -level_lower[filter_net], top_x[filter_net])
+        filter_mim(cap, cy, 1.1)
+    box("met4", filters["XCf1"]["x"] + 0.1, cy + 0.1, filter_x + 0.2, cy + 1.0)
+    square("via3", filter_x, cy + 0.5, 0.1)
+    box("met3", filter_x - 0.2, -level_lower[filter_net] - 0.165, filter_x + 0.2, cy + 0.75)
+    via2(drawing, filter_x, -level_lower[filter_net])
 
     drawing.write(path)
 
