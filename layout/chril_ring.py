@@ -492,7 +492,7 @@ def draw_ring(drawing, devices, capacitors, x0):
         box("met1", x - 0.13, 0.95, x + 0.13, 1.61)
         d.square("via1", x, 1.45, 0.075)
 
-    # links in the corridor: stage 1 and 2 on li to the next gate, stage 3 back on met1
+    # links in the corridor: stage 1 and 2 on li to the next gate, stage 3 back across on met2
     for k in range(2):
         box("li", xs[k] + 2 * inv_step, pad_y - 0.085, xs[k + 1] + inv_step, pad_y + 0.085)
     box("li", xs[0] + inv_step - 0.085, wrap - 0.115, xs[0] + inv_step + 0.085, pad_y)
