@@ -240,6 +240,13 @@ Floating plates of the open band units
 Ties that load band 3
    The first ties ran band 3 9.6% slow at tt, because a tied plate puts its switch's drain junction straight onto the stage. A gate pair in place of the 1.2 µm fixed MIM matched the tt tuning, but it does not follow the cap corners as the divider's MIM fixed part does, and the drawn divider's band 3 low edge fell to 3.4% at tt with passives low. The band switches are now folded about a shared drain, which halves the junction on the plate, and the fixed MIM is 1 µm square, the least that can be drawn. The tt tuning then reads within 0.2% of the old ring's first readings in every band at 0.875 V (0.9% at band 3 and 0.4 V), and the ring is flat after enable (band 3 at 0.9 V held 1338.50 MHz within 0.01 MHz from 20 to 600 ns at tt, and 1358.82 MHz from 20 ns to 2.9 µs with tt devices at 125 °C). Band 3 still sits 2.1 to 2.7% above the old readings at ss and 2.5 to 4.5% below them at ff, because the ties' junctions do not scale like MIM, so the divide-by-3's fixed part went from 7.3 to 7.5 µm square. The divide3 bench then read 11.25, 11.25 and 7.5% at tt, ss and ff (8.75, 11.25 and 6.25% with the 7.3 µm part) and 6.25% at tt with passives low, and the divider bench held its 10, 5 and 5% grid steps.
 
+Drawn ring 2.3 times slower than its schematic
+   The first extraction ran the ring at 0.44 to 0.5 of its schematic frequency, mostly from the wiring on the stage nodes. Each stage node carried 17 to 21 fF of wiring, because the three stage tracks ran the length of the upper row and the link from stage 3 back to stage 1 crossed it; about 3 fF of each was coupling to a neighbouring stage's track, and stage_3 had 2.6 fF to enable. Each unit's plate node carried 8 to 9 fF, from the band lines and bias_p and bias_n running under the MIMs' bottom plates, and in band 3 every unit is tied onto its stage, so that load landed on the stage as well. top_k and foot_k carried 5.5 fF each.
+
+   The three stages now stand side by side as columns that share their starving strips, with the inverter pfets below and the nfets above a 0.8 µm corridor that holds only the gate contacts. Each stage's drains, the next stage's gate and its gate load (the dummies, or the restore input for stage 3) are joined by links of 1.5 to 4 µm, stage 3's link back across the core on met2, and top_k and foot_k are straight li lines from the starving finger to the inverter. Each stage's units stand in a mirrored group beside the core (stage 1 upper left, stage 2 upper right, stage 3 lower right), entered by a short rise so that the two groups on the right keep apart. The MIMs stand in a line over bare substrate, each unit's tie and switch next to its own plate, and the band lines run in a bus beyond the devices. Magic counts met4 lying over a MIM as coupling to its bottom plate (0.57 fF for a covered 2.4 µm plate against 0.27 fF for one contact), so each top plate is contacted by a single via3 at each edge. Stage 1 enters its group 2 µm further out, which evens its wiring with the other two. The control inverters and the output driver moved into the bias row and the filter capacitors above the rail at the left end, which took the block from 11103 to 8623 µm².
+
+   Extracted, each stage node now carries 5.8, 5.8 and 6.1 fF of wiring, each unit node 1.5 to 1.9 fF, top_k 1.8 fF and foot_k 0.8 fF, and the block's wiring fell from 655 fF (the first drawing, without its fixed MIMs) to 592 fF.
+
 Model
 -----
 
