@@ -45,7 +45,7 @@ XRctat ctat_source vss vss sky130_fd_pr__res_high_po w=1.41 l=39.93 $ about 30 u
 
 * v-to-i, lvt so that current already flows at 0.4 V
 XMvi vi_mirror vctrl vi_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so the tuning slope starts below 0.5 V
-XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1.41 l=13.14 $ about 3.3 kohm, 174 uA at 1.35 V at tt
+XRvi vi_source vi_foot vss sky130_fd_pr__res_high_po w=1.41 l=18 $ about 4.5 kohm; at l=13.14 the drawn ring's band 3 reached 2.4 GHz at ff, near the divider's ceiling
 XMvien vi_foot enable vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 10 mV at full current
 
 * v-to-i mirror, low vsg keeps XMvi saturated at 1.35 V
@@ -142,16 +142,17 @@ XMpark3 stage_3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 * no fixed load: the drawn stage's own wiring, about 7 fF, keeps band 3 current-limited, which a 1 um2 mim
 * per stage did on the schematic, and with that mim as well the extracted top at ss lost another 6%
 
-* band units, graded for 1.3x steps at 0.875 V
-XCu0_1 stage_1 unit0_1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCu1_1 stage_1 unit1_1 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
-XCu2_1 stage_1 unit2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-XCu0_2 stage_2 unit0_2 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCu1_2 stage_2 unit1_2 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
-XCu2_2 stage_2 unit2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-XCu0_3 stage_3 unit0_3 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCu1_3 stage_3 unit1_3 sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12
-XCu2_3 stage_3 unit2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+* band units, graded for 1.3x steps at 0.875 V on the schematic. 1.16 times the first cut's sides, so that
+* band 0 on the drawn ring stays under 600 MHz up to 0.55 V at ff, 125 C and 1.71 V, where it ran 639 MHz at 0.45 V
+XCu0_1 stage_1 unit0_1 sky130_fd_pr__cap_mim_m3_1 w=2.78 l=2.78
+XCu1_1 stage_1 unit1_1 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+XCu2_1 stage_1 unit2_1 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XCu0_2 stage_2 unit0_2 sky130_fd_pr__cap_mim_m3_1 w=2.78 l=2.78
+XCu1_2 stage_2 unit1_2 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+XCu2_2 stage_2 unit2_2 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XCu0_3 stage_3 unit0_3 sky130_fd_pr__cap_mim_m3_1 w=2.78 l=2.78
+XCu1_3 stage_3 unit1_3 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46
+XCu2_3 stage_3 unit2_3 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 
 * band switches, on while the band bit is low
 * w=4 halves the first cut's switch resistance, which hid part of each unit near the top of the range at ss,
@@ -188,9 +189,14 @@ XMr1e restore_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr1n restore_b stage_3 restore_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr1m restore_mid enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output driver, sized for 35 fF
-XMr2p ring_out restore_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMr2n ring_out restore_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* output driver, sized for 35 fF, behind two tapering inverters
+* the w=1 restore could not swing the driver's gates at ff, where band 3 runs at 2.3 GHz, and ring_out stopped
+XMr3p restore restore_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the driver's gate load on restore_b
+XMr3n restore restore_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr4p ring_out_b restore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr4n ring_out_b restore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr2p ring_out ring_out_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMr2n ring_out ring_out_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * dummy loads matching the restore input, so that the three stages carry the same load
 XMd1p dummy_1 stage_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
