@@ -85,8 +85,9 @@ def bias_row(devices):
             ["XMstopn", "XMdump", split("XMvien"), split("XMctathigh"), split("XMctatlow"), split("XMctat"),
              split("XMvi")],
             [chains("XMrefp"), chains("XMrefn"), chains("XMrefc")],
-            ["XMenp", "XMb0p", "XMb1p", "XMb2p", split("XMr3p"), split("XMr4p"), split("XMr2p"), "XMenn", "XMb0n",
-             "XMb1n", "XMb2n", split("XMr3n"), split("XMr4n"), split("XMr2n")]]
+            ["XMenp", "XMb0p", "XMb1p", "XMb2p", split("XMr3p"), split("XMr4p"), split("XMr2p"), "XMkd1p", "XMkd2p",
+             "XMkd3p", "XMkp1", "XMkp2", "XMenn", "XMb0n", "XMb1n", "XMb2n", split("XMr3n"), split("XMr4n"),
+             split("XMr2n"), "XMkd1n", "XMkd2n", "XMkd3n", "XMkn1", "XMkn2"]]
 
 
 def place_row(devices, blocks):
