@@ -250,6 +250,9 @@ Drawn ring 2.3 times slower than its schematic
 Ring centred on its extraction
    On the first extraction band 3 at 1.30 V ran 584 MHz at ss against 1175.8 MHz on the schematic, and the ring there was held by its stages' own drive into the wiring more than by the starving current: 4 fF more per stage cost 12.5% at ss, the 3/1.5 µm inverters at 4/2 µm gave 10.5%, the w=2 restore input and dummies at w=1 10%, and the 1 µm² fixed MIM 6 to 11% (probes of edited extractions, outside signoff). The inverters are now 4/2 µm, the restore input and dummies w=1, and the fixed MIMs are gone, since the drawn stage's own 6 fF of wiring keeps band 3 current-limited. On the second drawing band 3 at ff and 1.30 V ran 2376 MHz with a w=2 restore and did not run at all with w=1: the restore's output carries 13 fF of wiring to the driver in the bias row, and the w=1 NAND could not swing the driver's 9 µm of gate, so ring_out stopped. The driver now sits behind two inverters of 2/1 and 4/2 µm. Band 0 at ff, 125 °C and 1.71 V ran 639 MHz at 0.45 V, and the controller's estimate there reads about 0.07 V under the true lock, so the units are 1.16 times their sides and XRvi is 18 µm long (was 13.14), which also keeps band 3 at ff and 1.35 V under the divider's ceiling. The extraction of commit f7e8f64 then gave, at band 0 and 0.45 V and band 3 and 1.30 V: tt 327.8 and 1650.3 MHz, ss 249.2 and 1256.6 MHz, ff 465.1 and 2250.3 MHz, ss at −40 °C 221.1 and 1192.4 MHz, and ff at 125 °C and 1.71 V 505.5 and 1993.7 MHz, with band 0 at 0.55 V at 592.4 MHz there and band 3 at ff and 1.35 V at 2292.7 MHz (ring tuning deck through ``chril.ring.point_frequencies`` with the extracted divide-by-3, outside signoff).
 
+Slow start with the enlarged reference
+   With the sixteen-unit reference the tables bench failed at band 0 and 0.4 V: the ring's first rising edge came 23 ns after enable at tt, where the deck's 30 ns record and its 8 ns start-up cut left three edges. bias_n settled about 9 ns after enable, but bias_p stayed at the supply until 12 ns and reached its level at about 25 ns, since the refc copy slews the refp chains' 80 µm² of gate with the small current of the low end. The benches' records and start-up cuts assume a start within about 8 ns, and so does the loop's preset. A start-up kick now pulls bias_p down through two series nfets and lifts bias_n through two series pfets for the three long-channel gate delays after enable. With the kick at w=1 and 2 µm bias_p fell 0.3 V past its level and the period took about 10 ns to settle; at w=0.6 and 1.2 µm the ring's first edge comes 5.6, 7.2 and 4.4 ns after enable at 0.4 V and 5.0, 6.2 and 4.1 ns at 1.35 V at tt, ss and ff, and its second period is within 3% of the settled one except at ff and 0.4 V, where the first is 48% long (loop_ring deck with the extraction of commit f7e8f64 and the kick devices added to it, outside signoff). The kick's devices cost the block 1800 µm², because the bias row grew past the stage core.
+
 Bias poles of the enlarged reference
    The AC run of bias_p and bias_n from vctrl on the extraction (ring_drawn bench, commit f7e8f64) reads bias_p at 38.4 to 77.5 MHz and bias_n at 62.3 to 111.2 MHz over vctrl 0.4 to 1.35 V at ss, against a budget of 100 MHz. A reference built as four 0.5 µm units in series has an L of 2 µm, and its own pole falls with the square of L while its flicker falls with its gate area, so the two trade at a fixed W/L. On the schematic, the pfet reference as two chains of two units took bias_p at tt and 0.4 V from 60.6 to 80.8 MHz, and the single-unit reference of the earlier ring read bias_p 77.8 MHz and bias_n 116 MHz at ss and 0.4 V, under the budget as well, since bias_p follows bias_n through the refc copy and carries both poles (scratch runs of the same AC deck outside signoff). The sixteen-unit reference stays for its flicker, and the poles stand open in ``signoff/pending``.
 
