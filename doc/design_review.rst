@@ -243,16 +243,31 @@ The plan was reviewed before design work against the specification and its limit
      - moderate
      - The loop bench takes the code by the controller's rule from its own ladder counts, as the pump and noise benches do, prints it, and presets the transistor deck and the model with it. Its records are sized by corner so that the error is at rest at every corner, ff with code 1 included (W4).
      - The loop bench at tt, ss and ff in CI (codes 3, 6 and 1 in the CI run of 0aed47e), and ``tests/test_loop.py``.
+   * - W1
+     - The divide3 bench biased the drawn divider from ip/chril_ring.spice itself, and ``make tables`` measured the same schematic for the tuning and trim tables, so once the ring was drawn divider_lock and divider_lock_drawn would judge one Cd against two rings, and the trim table would describe a ring that is not in the loop.
+     - serious
+     - Every configuration that holds the ring (``signoff/chril.toml``, ``signoff/chril_divide3.toml``, ``signoff/chril_ring.toml``, ``model/chril_tables.toml`` and the crossing configurations) lists it with its layout, so signoff hands each bench its extraction. Runs outside signoff (``make bench-NAME``, ``make power-blocks``, ``make swap``) take the drawn cells from ``build/extracted`` after ``make extract``. Each tuning table names the ring netlist that made it with its md5s, and the trim table in the controller copies that line.
+     - The ring, divider, divide3 and ring_drawn benches in CI; ``make tables`` @@TABLES_RUN@@; ``tests/test_tables.py``, ``tests/test_calibration.py`` and ``tests/test_bench.py`` (a drawn leaf's netlist outside signoff is its extraction).
+   * - W2
+     - Sixteen times the area on the ring's stage copies would add 20 to 40 fF of drain charge on top_k and foot_k and shift the divider's mirrors against the ring's copies.
+     - serious
+     - XMrefn, XMrefc and XMrefp alone are each four chains of four of the copies' L = 0.5 µm units, so their gate area is sixteen times a copy unit's at the same W/L, and the copies and the divider's mirrors keep their sizes. The ring_drawn bench reads each stage's pull-down and pull-up over the reference chains with the stage nodes held, from vctrl 0.40 to 1.35 V: down 2.04 to 2.33, 2.02 to 2.40 and 2.02 to 2.29, up 1.80 to 2.27, 1.78 to 2.25 and 1.82 to 2.29 at tt, ss and ff against a drawn ratio of 2 (signoff sim of commit f7e8f64). The jitter estimate at ss on the extracted ring is @@JITTER@@.
+     - The noise bench at ss and the ring_drawn bench at tt, ss and ff in CI.
    * - W3
      - Sixteen times the area on the ring's stage copies would lower the bias poles to 22 to 72 MHz (lag 4 to 7 ns), and no row would see it, because the phase margin left out the ring's fitted pole and the ramp bench's lag grid ended at 5 ns and failed there.
      - serious
-     - The phase margin and bandwidth now include the ring's fitted pole (V4). The ramp bench's lag grid keeps its earlier points and runs from 49 ps to 51 ns, and a lag at either end of it fails. The AC run of bias_p and bias_n on the extracted ring belongs to the drawn ring and is pending.
-     - ``tests/test_model.py`` (lags of 6 and 30 ns found, a lag past either end of a grid refused), the model and ramp benches in CI; the bias poles on the extraction are pending under ring_span_drawn.
+     - The phase margin and bandwidth now include the ring's fitted pole (V4). The ramp bench's lag grid keeps its earlier points and runs from 49 ps to 51 ns, and a lag at either end of it fails. The ring_drawn bench runs the AC of bias_p and bias_n from vctrl on the extraction at 0.4, 0.875 and 1.35 V. With the reference's L of 2 µm the poles stay under the 100 MHz budget: bias_p 38.4 to 77.5 MHz and bias_n 62.3 to 111.2 MHz at ss (signoff sim of commit f7e8f64), and the single-unit reference read 77.8 MHz for bias_p at ss and 0.4 V on the schematic as well (design notes, Bias poles of the enlarged reference). Not met; listed as bias_poles in ``signoff/pending``.
+     - ``tests/test_model.py`` (lags of 6 and 30 ns found, a lag past either end of a grid refused), ``tests/test_ring_drawn.py`` (a pole read from a known one- and two-pole response), the model and ramp benches and the ring_drawn bench in CI.
    * - W4
      - The loop bench's ff run took 26.7 minutes, and the drawn ring adds devices. Past 30 minutes the specification's two-run form would serve, but neither of its runs compares model and transistors on settling, so model_agreement would lose its figure.
      - moderate
      - One transistor step response stays at every corner. Its record is a fixed count of reference cycles by corner, 105, 140 and 90 at tt, ss and ff, from 160-cycle records that came to rest after 87, 124 and 71 cycles at 6.6 to 8.0 s of one core a cycle, and the rest rule stays. The model's own error wanders by about 2 ps and never meets the rest rule, and the transistors came to rest 2.0 to 3.4 times their settling, so no single factor on the model's settling fits every corner. The deck uses KLU, which gave the same fb edges within 0.001 ps in 13% less time.
      - ``.ci/run`` on a fresh clone of 0aed47e, 27.7 minutes with the bench minutes in the README, and the bench's printed record cycles and processor minutes.
+   * - W5
+     - At the ss process the ring ran slower cold than hot at its top (1141.4 against 1159.2 MHz at 1.35 V), so a ring centred for exactly 5% at ss would read about 3.4% at ss and −40 °C.
+     - moderate
+     - The drawn ring is centred with its top at ss well above 5% (ring_span_drawn @@SS_SPAN@@ at ss in CI), and ``make crossings`` carries ring_span_drawn: @@CROSS_SPAN@@.
+     - ``make crossings`` @@CROSS_RUN@@, and the ring_drawn bench at tt, ss and ff in CI.
    * - Y1
      - At ff and N = 12 only code 1 meets both the margin and the bandwidth rows (code 0 gives 49.1°, code 2 4.65 MHz), and the controller picks it by 3.7% of the measured spread, so a ring 3.7% steeper than the ff table there would take code 0. Code 0 also fails the margin at ff, N = 15, 18 and 21 and at tt, N = 15. At ff and N = 18 the typical-shape table's entry is 11% below the ff ring's own, so the trim picks code 1 (51.3°) where its aim asks for code 2.
      - moderate
