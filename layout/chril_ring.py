@@ -150,6 +150,26 @@ def mos(d, x, y0, w, l, gates):
     return columns, [cx + step for cx in columns[:-1]], first, last
 
 
+def notched(d, x, top, widths, l):
+    """A strip whose gates differ in width, all up to top; each column contacted as high as its wider side."""
+    step = max(PITCH, l / 2 + 0.2)
+    columns = [x + 2 * step * i for i in range(len(widths) + 1)]
+    gates = [cx + step for cx in columns[:-1]]
+    for index, w in enumerate(widths):
+        d.box("diff", columns[index] - 0.15, top - w, columns[index + 1] + 0.15, top)
+        d.box("poly", gates[index] - l / 2, top - w - 0.13, gates[index] + l / 2, top + 0.13)
+    firsts = []
+    for index, cx in enumerate(columns):
+        w = max(widths[max(index - 1, 0):index + 1])
+        count = int((w - 0.29) / 0.34 + 1e-6) + 1
+        first = top - w + (w - (count - 1) * 0.34) / 2
+        for row in range(count):
+            d.square("licon", cx, first + 0.34 * row, 0.085)
+        d.box("li", cx - 0.085, min(first - 0.165, top - w - 0.05), cx + 0.085, top + 0.05)
+        firsts.append(first)
+    return columns, gates, firsts
+
+
 def gate_pad(d, x, l, edge, y):
     """Poly from a gate's end to a contact pad at y."""
     d.box("poly", x - l / 2, edge, x + l / 2, y)
@@ -397,7 +417,7 @@ def draw_ring(drawing, devices, capacitors, x0):
     box("li", cols[0] - 0.085, p_row, cols[0] + 0.085, exit_y + 0.115)
     mcon(d, cols[0], exit_y)
     mcon(d, cols[1], first)
-    d.square("mcon", left, p_row - wd + 0.84, 0.085)
+    d.square("mcon", left, p_row - 0.16, 0.085)
     box("met1", cols[1] - 0.13, first - 0.16, left + 0.13, p_row)
     enable_left = p_row - park1["w"] - 0.365
     gate_pad(d, gates[0], park1["l"], p_row - park1["w"] - 0.13, enable_left)
@@ -414,8 +434,10 @@ def draw_ring(drawing, devices, capacitors, x0):
     # the enable nfet stacked above it, vdd and vss over met1 from the starving strips' end columns
     right = columns_p[-1]
     rx = right + 2 * inv_step
-    r1p, r1n, r1m = devices["XMr1p"], devices["XMr1n"], devices["XMr1m"]
-    cols, gates, first, _ = mos(d, rx, p_row - r1p["w"], r1p["w"], l_inv, 2)
+    r1p, r1e, r1n, r1m = devices["XMr1p"], devices["XMr1e"], devices["XMr1n"], devices["XMr1m"]
+    cols, gates, firsts = notched(d, rx, p_row, [r1p["w"], r1e["w"]], l_inv)
+    first = firsts[2]
+    r1p_low = p_row - max(r1p["w"], r1e["w"])
     ncols, ngates, _, _ = mos(d, rx, n_row, r1n["w"], l_inv, 1)
     corridor_gate(gates[0], wrap - 0.115, pad_y)
     corridor_drain(cols[1])
@@ -434,8 +456,8 @@ def draw_ring(drawing, devices, capacitors, x0):
     mcon(d, right, last_p)
     box("met1", right - 0.13, last_p - 0.16, rx + 0.13, last_p + 0.16)
     box("met1", rx - 0.13, last_p - 0.16, rx + 0.13, first)
-    enable_pad = p_row - r1p["w"] - 0.365
-    gate_pad(d, gates[1], l_inv, p_row - r1p["w"] - 0.13, enable_pad)
+    enable_pad = r1p_low - 0.365
+    gate_pad(d, gates[1], l_inv, p_row - r1e["w"] - 0.13, enable_pad)
     mcon(d, gates[1], enable_pad)
     via1(d, gates[1], enable_pad)
     enable_right = rx
@@ -443,15 +465,15 @@ def draw_ring(drawing, devices, capacitors, x0):
     via2(d, enable_right, enable_pad)
     points["enable"].append((enable_right, enable_pad))
     restore_y = enable_pad - 0.635
-    box("li", cols[1] - 0.085, restore_y - 0.15, cols[1] + 0.085, p_row - r1p["w"])
+    box("li", cols[1] - 0.085, restore_y - 0.15, cols[1] + 0.085, r1p_low)
     mcon(d, cols[1], restore_y)
     via1(d, cols[1], restore_y)
     via2(d, cols[1], restore_y)
     points["restore_b"].append((cols[1], restore_y))
     stage3_entry = cols[2] + 0.15 + STRIP_GAP / 2
 
-    # stage 2's dummy beyond it
-    dx = cols[2] + 0.15 + STRIP_GAP + 0.15
+    # stage 2's dummy beyond it, its vdd column clear of stage 3's park tie below
+    dx = stage3_entry + 0.7
     wd2 = devices["XMd2p"]["w"]
     load(dx, ["vdd", "dummy_2"], ["vss", "dummy_2"], wd2, devices["XMd2n"]["w"])
     corridor_gate(dx + inv_step, pad_y, exit_y + 0.115)
@@ -480,9 +502,10 @@ def draw_ring(drawing, devices, capacitors, x0):
     p_left, p_core, p_right = tap_left, columns_p[-1] + 0.15, restore_end
     n_left, n_right = left - 2 * inv_step - 0.15, restore_end
     box("nwell", p_left - 0.3, 0.7, p_core + 0.3, p_row + 0.18)
-    box("nwell", p_core, p_row - 1.18, p_right + 0.3, p_row + 0.18)
+    p_low = min(r1p_low, p_row - wd2)
+    box("nwell", p_core, p_low - 0.18, p_right + 0.3, p_row + 0.18)
     box("psdm", park_x - 0.275, p_starve - 0.125, p_core + 0.125, p_row + 0.125)
-    box("psdm", p_core, p_row - 1.125, p_right + 0.125, p_row + 0.125)
+    box("psdm", p_core, p_low - 0.125, p_right + 0.125, p_row + 0.125)
     box("nsdm", n_left - 0.125, n_row - 0.125, n_right + 0.125, n_starve + wsn + 0.125)
     box("tap", p_left - 0.1, 0.95, p_core + 0.1, 1.25)
     box("nsdm", p_left - 0.225, 0.825, p_core + 0.225, 1.375)
