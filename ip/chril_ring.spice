@@ -198,8 +198,9 @@ XMt1_3 unit1_3 band1 stage_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 XMt2_3 unit2_3 band2 stage_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * restore, nand with enable so ring_out rests low in standby
-* its stage_3 pair at w=1, because its gates load stage_3 and, through the dummies, every stage; w=2 cost
-* the extracted top 10% at ss
+* its stage_3 nfet at w=1, because its gate loads stage_3 and, through the dummies, every stage. The pfet at
+* w=1 took restore_b only to 1.24 V into its 13 fF of wiring at ff, band 3 and 1.2 V, where the ring runs about
+* 2.05 GHz, and ring_out stopped; at w=2, the dummies alike, it swings fully and ring_out runs 2185 MHz at 1.35 V
 XMr1p restore_b stage_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr1e restore_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr1n restore_b stage_3 restore_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
