@@ -14,6 +14,10 @@ COLD, HOT = -40, 125
 
 # one run of the ring deck: temperature None keeps the header's; the step and the limit follow the
 # frequency of the earlier point given by reference, or guess where reference is None
+# the drawn ring's period settles about 12 ns after its first edge at tt and 20 ns at ss, at 0.4 V
+START_UP = 22e-9
+RECORD = 45e-9
+
 Point = namedtuple("Point", "temperature band vctrl reference guess reach floor")
 
 _decks = itertools.count()
@@ -94,14 +98,13 @@ def ring_frequency(context, band, vctrl, label):
     """Frequency of one loop_ring.sp run at a forced vctrl, over every edge after the start-up."""
     band2, band1, band0 = BAND_BITS[band]
     deck = write_deck(context, "loop_ring.sp", f"ring_{label}.sp", {
-        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}"})
+        "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}", "stop": f"{RECORD:.3e}"})
     run_ngspice(deck)
     wave_file = deck.parent / "ring.txt"
     wave = measure.read_wrdata(wave_file, ["v(ring_out)"])
     wave_file.rename(deck.parent / f"ring_{label}.txt")
     edges = measure.rising_edges(wave["time"], wave["v(ring_out)"], context.vdd / 2)
-    # the first 8 ns hold the start-up from the enable step
-    edges = edges[edges > 8e-9]
+    edges = edges[edges > START_UP]
     if edges.size < 4:
         raise BenchError(f"{deck.name}: {edges.size} ring edges after start-up, too few")
     return measure.frequency(edges)

@@ -111,8 +111,9 @@ XMrefp_d4 refp_d3 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.5 as=2.
 * start-up kick
 * with the sixteen-unit reference bias_p hung at vdd for about 12 ns after enable and the ring started 20 to 25 ns
 * after it at 0.4 V. For the three slow gate delays after enable, XMkn pulls bias_p down and XMkp lifts bias_n,
-* and the ring starts 4 to 7 ns after enable at 0.4 and 1.35 V at tt, ss and ff with its period settled by the
-* second cycle. Each kick is small enough that its own diode holds it near the working point
+* and the ring starts 4 to 8 ns after enable at tt, ss and ff. The bias_n kick is the least pfet pair, since at
+* w=1.2 it lifted bias_n past its level and the ring ran up to 48% fast for 15 ns at ss and 0.4 V. Its period
+* still settles over about 12 ns at tt and 20 ns at ss after the first edge, which the benches leave out
 XMkd1p kick_1 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.3 ns a stage at tt
 XMkd1n kick_1 enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkd2p kick_late kick_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,8 +122,8 @@ XMkd3p kick_late_b kick_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.121
 XMkd3n kick_late_b kick_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkn1 bias_p enable kick_foot vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ w=1 took bias_p 0.3 V past its level
 XMkn2 kick_foot kick_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMkp1 bias_n enable_b kick_top vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMkp2 kick_top kick_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMkp1 bias_n enable_b kick_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkp2 kick_top kick_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * standby clamps
 XMstopp bias_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
