@@ -207,7 +207,7 @@ The plan was reviewed before design work against the specification and its limit
      - A ring 6% slower than the ss table needs more than code 7 at N = 21 (0.72 times nominal, 0.54 at 8% slower).
      - moderate
      - Not taken. At ss the 1050 MHz point uses code 6 of 7, and more headroom needs the top band or the pump's top current raised.
-     - open
+     - Open. The drawn ring is centred with margin at both ends for this (design notes, Ring centred on its extraction), and the calibrations at the crossings on its extraction are open under crossings_drawn_ring in ``signoff/pending``.
    * - V3
      - The review found bandwidth undefined, and by the unity-gain reading half the cases would fail.
      - minor
@@ -222,12 +222,12 @@ The plan was reviewed before design work against the specification and its limit
      - An estimate above about 1.18 V means a true lock beyond the window's 1.29 V trip, and an ss ring 10% slow is accepted at 1.208 V with 0.46 times nominal gain.
      - moderate
      - Not taken, because it changes the band acceptance that the logic bench and the loop benches mirror.
-     - open
+     - Open. The drawn ring is centred with margin at both ends for this (design notes, Ring centred on its extraction), and the calibrations at the crossings on its extraction are open under crossings_drawn_ring in ``signoff/pending``.
    * - V6
      - The ff ring flattens below 0.45 V, and a ring 14% faster than the ff table gives 0.69 times nominal at N = 12. On a tuning table measured at ff, 125 °C and 1.71 V (a scratch run of the tables' measurement, not kept), the 600 MHz estimate of band 0 is 0.4496 V, just under the 0.45 V acceptance, although the ring locks there at 0.517 V, so calibration at N = 12 would fail at that crossing.
      - serious
      - Not taken. The estimate reads low at hot corners and high at ff and −40 °C (0.42 to 0.445 V true lock for a 0.45 V estimate), so no single acceptance edge suits both. Listed under crossings in ``signoff/pending``.
-     - open
+     - Open. The drawn ring is centred with margin at both ends for this (design notes, Ring centred on its extraction), and the calibrations at the crossings on its extraction are open under crossings_drawn_ring in ``signoff/pending``.
    * - V7
      - The estimate window, centre and bin edges are not integers in the estimate's units, and the word widths were not stated.
      - minor
@@ -247,7 +247,7 @@ The plan was reviewed before design work against the specification and its limit
      - The divide3 bench biased the drawn divider from ip/chril_ring.spice itself, and ``make tables`` measured the same schematic for the tuning and trim tables, so once the ring was drawn divider_lock and divider_lock_drawn would judge one Cd against two rings, and the trim table would describe a ring that is not in the loop.
      - serious
      - Every configuration that holds the ring (``signoff/chril.toml``, ``signoff/chril_divide3.toml``, ``signoff/chril_ring.toml``, ``model/chril_tables.toml`` and the crossing configurations) lists it with its layout, so signoff hands each bench its extraction. Runs outside signoff (``make bench-NAME``, ``make power-blocks``, ``make swap``) take the drawn cells from ``build/extracted`` after ``make extract``. Each tuning table names the ring netlist that made it with its md5s, and the trim table in the controller copies that line.
-     - The ring, divider, divide3 and ring_drawn benches in CI; ``make tables`` @@TABLES_RUN@@; ``tests/test_tables.py``, ``tests/test_calibration.py`` and ``tests/test_bench.py`` (a drawn leaf's netlist outside signoff is its extraction).
+     - The ring, divider, divide3 and ring_drawn benches in CI; ``make tables`` on the netlists of commit bd0909b, whose tables and trim table are committed; ``tests/test_tables.py``, ``tests/test_calibration.py`` and ``tests/test_bench.py`` (a drawn leaf's netlist outside signoff is its extraction).
    * - W2
      - Sixteen times the area on the ring's stage copies would add 20 to 40 fF of drain charge on top_k and foot_k and shift the divider's mirrors against the ring's copies.
      - serious
@@ -266,8 +266,8 @@ The plan was reviewed before design work against the specification and its limit
    * - W5
      - At the ss process the ring ran slower cold than hot at its top (1141.4 against 1159.2 MHz at 1.35 V), so a ring centred for exactly 5% at ss would read about 3.4% at ss and −40 °C.
      - moderate
-     - The drawn ring is centred with its top at ss well above 5% (ring_span_drawn @@SS_SPAN@@ at ss in CI), and ``make crossings`` carries ring_span_drawn: @@CROSS_SPAN@@.
-     - ``make crossings`` @@CROSS_RUN@@, and the ring_drawn bench at tt, ss and ff in CI.
+     - The drawn ring is centred with its top at ss well above 5%: ring_span_drawn read 22.5% at ss (band 3 at 1.30 V, 1285.8 MHz, signoff sim of commit 2975914), and a scratch run of the ring deck on the extraction of commit f7e8f64 gave 1192.4 MHz at ss and −40 °C, 13.6% over 1050 MHz. ``make crossings`` carries ring_span_drawn in its table through ``crossings/chril_ring_crossings.toml``, but has not been run on the drawn ring yet.
+     - The ring_drawn bench at tt, ss and ff in CI; the crossing run is open (crossings_drawn_ring in ``signoff/pending``).
    * - Y1
      - At ff and N = 12 only code 1 meets both the margin and the bandwidth rows (code 0 gives 49.1°, code 2 4.65 MHz), and the controller picks it by 3.7% of the measured spread, so a ring 3.7% steeper than the ff table there would take code 0. Code 0 also fails the margin at ff, N = 15, 18 and 21 and at tt, N = 15. At ff and N = 18 the typical-shape table's entry is 11% below the ff ring's own, so the trim picks code 1 (51.3°) where its aim asks for code 2.
      - moderate
