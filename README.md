@@ -17,7 +17,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 ## Results
 
-The divide-by-3 is drawn (`layout/chril_divide3.py`), and every bench that holds it simulates its extracted netlist (Magic, capacitance only, through `signoff`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
+The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). The results table below comes from the CI run of commit 0aed47e, before the ring was drawn, and has not been remade since: the ring, its centring on the extraction and the divide-by-3's units have changed after it, and the figures of the drawn ring are those given under Drawn ring. Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
 The table gives the rows from one run of `.ci/run` on a fresh clone of commit 0aed47e, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
 
@@ -201,6 +201,20 @@ The table gives one run of `make divider-compare` on commit 3eb1571 (run folder 
 
 Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below the 1050 MHz top of the range, and at 1050 MHz it divides by 4 there. Its loop from q1 through the nor to the first flop's input must settle within one input period, and the extracted wiring and the cells' own parasitics take about a third of its speed at ss (1484 MHz without them). The relaxation divider, at the top of the ring's range, divides up to 17.5, 12.5 and 13.1% above the ring at ss, tt and ff, and at ss it reaches 1363 MHz. The standard cells draw 14 to 15% of the relaxation divider's power at 1050 MHz and take 1/40 of its area, and the two load their driver about equally. The comparison covers the upper edge only, since the flops divide down to DC while the relaxation divider's lower lock edge is judged by the divider and divide3 benches.
 
+## Drawn ring
+
+`layout/chril_ring.py` draws the ring in one klayout.db script that reads every size and net from `ip/chril_ring.spice` (plot in `doc/ring_layout.png`). The three stages stand side by side as columns that share their starving strips, with links of 1.5 to 4 µm between each stage's drains and the next stage's gate, and each stage's three band units in a group beside it, each unit's switch and tie next to its own plate. The starving reference, the CTAT diodes, the V-to-I, the control inverters, the output driver and the start-up kick stand in a bias row apart from the stages, and the filter capacitors at its left end. `signoff run signoff/chril_ring.toml --only drc,lvs,pex` on commit 06c23bf passed DRC in both decks and LVS, with an area of 10866 µm² and each stage node carrying 6.0, 6.0 and 6.2 fF of wiring (the extraction's C lines). The schematic has no estimated wire loads any more.
+
+`signoff/chril_ring.toml` signs the ring off alone with its row ring_span_drawn, from the ring_drawn bench, which runs the extraction biased by the bias block and loaded by the extracted divide-by-3 as in the loop. It reads band 0 at 0.45 V and band 3 at 1.30 V, each stage's pull-down and pull-up over the reference chains with the stage nodes held (vctrl 0.40 to 1.35 V), and the poles of bias_p and bias_n by an AC run from vctrl at 0.4, 0.875 and 1.35 V. `signoff sim signoff/chril_ring.toml ring_drawn` on commit 2975914 (the same ring netlist as 06c23bf but for the bias_n kick's width) gave:
+
+| Corner | band 0 at 0.45 V | band 3 at 1.30 V | ring_span_drawn | copy down | copy up | bias_p pole | bias_n pole |
+|---|---|---|---|---|---|---|---|
+| tt | 325.4 MHz | 1671.0 MHz | 45.8% | 2.04 to 2.33 | 1.80 to 2.27 | 56.0 to 98.6 MHz | 119.1 to 145.1 MHz |
+| ss | 256.3 MHz | 1285.8 MHz | 22.5% | 2.02 to 2.40 | 1.78 to 2.25 | 37.8 to 76.4 MHz | 61.3 to 109.6 MHz |
+| ff | 454.2 MHz | 2240.5 MHz | 24.3% | 2.02 to 2.29 | 1.82 to 2.29 | 92.4 to 136.6 MHz | 153.9 to 413.5 MHz |
+
+The drawn copy ratio is 2. The poles are under the design review's 100 MHz budget and stand in `signoff/pending` (bias_poles). The tuning tables in `model/tables/` and the controller's trim table were made from this extraction by `make tables` on the netlists of commit bd0909b. `doc/ring_tuning.png` has not been remade from them. The divide-by-3 is not yet recentred on the drawn ring, and the crossings have not been run on it; both stand in `signoff/pending`.
+
 ## Controller
 
 `rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
@@ -265,6 +279,6 @@ The configuration `signoff/chril.toml` is of kind models, which judges the figur
 | `compare/` | the standard-cell divide-by-3's schematic and the configuration that extracts it |
 | `crossings/` | the crossing configurations and their runner, outside CI |
 | `flow/` | the OpenROAD flow script, its configuration and the controller's constraints |
-| `signoff/` | the locked limits, the two configurations and the pending list |
+| `signoff/` | the locked limits, the three configurations and the pending list |
 | `doc/` | datasheet, design review, design notes, plots and the scripts that make them |
 | `tests/` | tests of the measurement code, the logic and reset testbenches, and the planted faults; `tests/cases/` holds the inputs that the project writes |
