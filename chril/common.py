@@ -79,6 +79,25 @@ def leaf_netlist(leaf):
     return ROOT / "ip" / f"{leaf}.spice"
 
 
+def add_undrawn(context, cells, names):
+    """Add the schematic of each named block that the analog configuration did not hand over.
+
+    An analog configuration lists beside its own block only drawn blocks, so an undrawn block that
+    biases it comes from ip/. A drawn block must come from signoff as its extraction.
+    """
+    for name in names:
+        if name in cells:
+            continue
+        if (ROOT / "layout" / f"{name}.py").is_file():
+            raise BenchError(f"{name} is drawn but was not handed over")
+        path = ROOT / "ip" / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"missing netlist {path}")
+        context.netlists.append(path)
+        cells.update(handed_cells([path]))
+    return cells
+
+
 class Context:
     def __init__(self, name):
         self.name = name

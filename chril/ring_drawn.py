@@ -5,13 +5,14 @@ import re
 import numpy as np
 
 from chril import measure, netlist, ring
-from chril.common import BenchError, handed_cells, run_ngspice, write_deck
+from chril.common import BenchError, add_undrawn, handed_cells, run_ngspice, write_deck
 
 SLOW = (0, 0.45)
 FAST = (3, 1.30)
 F_LOW, F_HIGH = 600e6, 1050e6
 STAGES = (1, 2, 3)
 CELLS = ("chril_bias", "chril_ring", "chril_divide3")
+UNDRAWN = ("chril_bias",)
 COPY_SWEEP = (0.40, 1.35, 0.05)
 POLE_VCTRL = (0.40, 0.875, 1.35)
 POLE_SWEEP = "dec 40 1e4 1e11"
@@ -35,7 +36,7 @@ def span_margins(f_slow, f_fast):
 
 def ring_devices(context):
     """The handed ring's devices; the bias block and the divider that loads the ring come in the same netlists."""
-    cells = handed_cells(context.netlists)
+    cells = add_undrawn(context, handed_cells(context.netlists), UNDRAWN)
     missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise BenchError(f"no {', '.join(missing)} in the netlists handed over")

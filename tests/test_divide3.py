@@ -1,7 +1,7 @@
 import pytest
 
 from chril import divide3, lockedge
-from chril.common import BenchError
+from chril.common import ROOT, BenchError, add_undrawn, handed_cells
 
 
 def point(band, vctrl, ring, low, high):
@@ -72,7 +72,7 @@ def test_range_ends_with_the_netlists_handed_over(monkeypatch, tmp_path):
     assert lines["run_minutes"] == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("cell", ["chril_bias", "chril_ring", "chril_divide3"])
+@pytest.mark.parametrize("cell", ["chril_ring", "chril_divide3"])
 def test_netlists_without_a_cell_fail(tmp_path, cell):
     handed = tmp_path / "cells.spice"
     handed.write_text(HANDED.replace(f".subckt {cell} ", ".subckt other "))
@@ -88,3 +88,34 @@ def test_no_netlist_fails(tmp_path):
 def test_no_divider_netlist_fails():
     with pytest.raises(BenchError):
         divide3.run(FakeContext([]))
+
+
+def test_the_undrawn_bias_comes_from_its_schematic(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_sweep(context, points, target=None, rounds=3):
+        seen["netlists"] = list(context.netlists)
+        for p in points:
+            p.ring = 1e9
+        return 60.0, {}
+
+    monkeypatch.setattr(lockedge, "sweep", fake_sweep)
+    handed = tmp_path / "cells.spice"
+    handed.write_text(HANDED.replace(".subckt chril_bias ", ".subckt other "))
+    divide3.run(FakeContext([handed]))
+    assert seen["netlists"] == [handed, ROOT / "ip" / "chril_bias.spice"]
+
+
+def test_a_drawn_block_not_handed_over_fails(tmp_path):
+    context = FakeContext([])
+    with pytest.raises(BenchError, match="chril_ring is drawn"):
+        add_undrawn(context, {}, ("chril_ring",))
+    assert context.netlists == []
+
+
+def test_a_handed_block_is_not_added_again(tmp_path):
+    handed = tmp_path / "cells.spice"
+    handed.write_text(HANDED)
+    context = FakeContext([handed])
+    add_undrawn(context, handed_cells([handed]), ("chril_bias",))
+    assert context.netlists == [handed]
