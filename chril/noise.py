@@ -1,6 +1,6 @@
 """Jitter estimate at 1050 MHz from .noise at the locked bias points and the ring's impulse sensitivity."""
 import math
-import re
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -29,12 +29,25 @@ FIRST_KICK = 30e-9
 # bias points of the cycle for the stage noise
 PHASES = 16
 
-# device groups of the starving bias, by name inside the ring and the bias block
-# the starving bias's groups by the ring's nets, since an extraction numbers its devices
+# source groups of the ring's devices by its nets, since an extraction numbers its devices and names
+# the inner nets of a series chain itself
 VTOI_NETS = {"vi_source", "vi_foot"}
 CTAT_NETS = {"ctat_top", "ctat_low", "ctat_source"}
-MIRROR_NETS = {"bias_n", "bias_p", "vss", "vdd"}
+STARVING_GATES = {"bias_n", "bias_p"}
+RAILS = {"vdd", "vss"}
+
+# ring nets that the decks hold, sense or kick by their hierarchical names
+DECK_NETS = ("stage_1", "stage_2", "stage_3", "ib_filtered")
+
 GRID_POINTS = 400
+
+
+def jobs():
+    """ngspice runs at once, 2 unless CHRIL_NOISE_JOBS sets 1 for a machine whose cores are shared."""
+    value = os.environ.get("CHRIL_NOISE_JOBS", "2")
+    if value not in ("1", "2"):
+        raise NoiseError(f"CHRIL_NOISE_JOBS is {value!r}, not 1 or 2")
+    return int(value)
 
 
 class NoiseError(BenchError):
@@ -302,7 +315,7 @@ def kick_records(context, band, vctrl):
         deck.write_text(text.replace("wrdata isf.txt", f"wrdata {label}.txt"))
         (context.folder / f"{label}.txt").unlink(missing_ok=True)
         decks.append(deck)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         seconds = max(result[1] for result in pool.map(run_ngspice, decks))
     names = ["v(ring_out)", "v(xring.stage_1)", "v(xring.stage_2)", "v(xring.stage_3)",
              "v(out3)", "v(fb)", "v(bias_n)", "v(bias_p)"]
@@ -378,57 +391,120 @@ def stage_noise(context, band, vctrl, voltages, gates):
     return frequency, {n: np.array(v) for n, v in whole.items()}, {n: np.array(v) for n, v in flicker.items()}, seconds
 
 
-def ring_group(device):
-    """Source group of one ring device by its nets: the V-to-I, the CTAT offset, the starving reference, or the rest."""
+def channel_sets(devices):
+    """Transistors joined through their channels, on any net but a rail or a starving gate, as sets of names."""
+    parent = {}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    owner = {}
+    for device in devices:
+        if netlist.polarity(device) is None:
+            continue
+        parent.setdefault(device.name, device.name)
+        drain, _, source, _ = device.nets
+        for net in {drain, source} - RAILS - STARVING_GATES:
+            if net in owner:
+                parent[root(device.name)] = root(owner[net])
+            else:
+                owner[net] = device.name
+    sets = {}
+    for name in parent:
+        sets.setdefault(root(name), set()).add(name)
+    return {name: sets[root(name)] for name in parent}
+
+
+def ring_group(device, joined, by_name):
+    """Source group of one ring device by its nets: the V-to-I, the CTAT offset, the starving reference,
+    the stages' copies of it, or the rest of the bias.
+
+    A transistor on a starving gate is a copy when its channel joins a transistor on another gate, as the
+    stages' inverters are, and part of the reference when its whole channel chain sits on starving gates
+    and ends on bias_n or bias_p.
+    """
     nets = set(device.nets)
-    gate = device.nets[1] if netlist.polarity(device) else None
+    kind = netlist.polarity(device)
+    gate = device.nets[1] if kind else None
     if nets & CTAT_NETS:
         return "ctat"
     if nets & VTOI_NETS or gate == "vi_mirror":
         return "vtoi"
-    if gate in ("bias_n", "bias_p") and all(net in MIRROR_NETS or re.match(r"^ref[ncp]_", net) for net in nets):
-        return "mirror"
+    if gate in STARVING_GATES:
+        chain = [by_name[name] for name in joined[device.name]]
+        if any(member.nets[1] not in STARVING_GATES for member in chain):
+            return "copies"
+        if any({member.nets[0], member.nets[2]} & STARVING_GATES for member in chain):
+            return "reference"
     return "bias"
 
 
-def ring_groups(netlists):
-    """Group of every ring device, keyed by its instance path in the benches, from the handed ring netlist."""
+def ring_devices(netlists):
+    """Ports and devices of the handed chril_ring, which must carry the nets that the decks reach into."""
     cells = handed_cells(netlists)
     if "chril_ring" not in cells:
         raise NoiseError("no chril_ring in the netlists handed over")
     try:
-        _, devices = netlist.read_subckt(cells["chril_ring"].text, "chril_ring")
+        ports, devices = netlist.read_subckt(cells["chril_ring"].text, "chril_ring")
     except netlist.NetlistError as error:
         raise NoiseError(f"chril_ring: {error}") from None
-    return {f"xring.{device.name}": ring_group(device) for device in devices}
+    nets = set(ports).union(*(device.nets for device in devices))
+    missing = [net for net in DECK_NETS if net not in nets]
+    if missing:
+        raise NoiseError(f"chril_ring has no net {', '.join(missing)}, which the noise decks hold or sense")
+    return ports, devices
+
+
+def ring_groups(netlists):
+    """Group of every ring device, keyed by its instance path in the benches, from the handed ring netlist."""
+    _, devices = ring_devices(netlists)
+    joined = channel_sets(devices)
+    by_name = {device.name: device for device in devices}
+    return {f"xring.{device.name}": ring_group(device, joined, by_name) for device in devices}
 
 
 def group_of(device, groups):
-    """Source group of a device on the starving path, by its instance path."""
+    """Source group of a noise generator's instance path on the starving path.
+
+    A kit device can be a subcircuit of its own, as the extraction's res_high_po_0p35 is around
+    res_high_po, so a ring path takes the group of the ring device that it lies in.
+    """
     if device.startswith("xbias."):
         return "bias"
     if device.startswith("xring."):
-        if device not in groups:
-            raise NoiseError(f"{device} is not a device of the ring netlist")
-        return groups[device]
+        parts = device.split(".")
+        for end in range(len(parts), 1, -1):
+            owner = ".".join(parts[:end])
+            if owner in groups:
+                return groups[owner]
+        raise NoiseError(f"{device} lies in no device of the ring netlist")
     return "other"
 
 
+BIAS_GROUPS = ("vtoi", "reference", "copies", "ctat", "bias", "other")
+
+
 def bias_groups(raw, ring):
-    """vctrl-referred density in V^2/Hz of each starving-bias group, from one noise run, with ring from ring_groups."""
-    frequency, total, whole, _ = noise_spectra(raw)
+    """vctrl-referred density in V^2/Hz of each starving-bias group and its flicker part, from one noise run,
+    with ring from ring_groups."""
+    frequency, total, whole, flicker = noise_spectra(raw)
     if "inoise_spectrum" not in raw:
         raise NoiseError("the bias noise output has no inoise_spectrum")
     referred = (raw["inoise_spectrum"] ** 2) / total
-    groups = {"vtoi": 0.0, "mirror": 0.0, "ctat": 0.0, "bias": 0.0, "other": 0.0}
+    groups = dict.fromkeys(BIAS_GROUPS, 0.0)
+    slow = dict.fromkeys(BIAS_GROUPS, 0.0)
     for name, value in whole.items():
         group = group_of(name, ring)
         groups[group] = groups[group] + value * referred
-    return frequency, groups
+        slow[group] = slow[group] + flicker[name] * referred
+    return frequency, groups, slow
 
 
-def bias_noise(context, band, vctrl):
-    """Starving-bias groups as they stand and with the offset's filter shorted."""
+def bias_noise(context, band, vctrl, ring):
+    """Starving-bias groups and their flicker parts as they stand, and the groups with the offset's filter shorted."""
     band2, band1, band0 = BANDS[band]
     deck = write_deck(context, "noise_bias.sp", "noise_bias.sp", {
         "band2": band2, "band1": band1, "band0": band0, "vctrl_set": f"{vctrl:.4f}"})
@@ -437,27 +513,39 @@ def bias_noise(context, band, vctrl):
     figures, seconds = run_ngspice(deck)
     if abs(figures.get("sense_gain", 0) - 1) > 0.01:
         raise NoiseError(f"noise_bias.sp: the sense node follows vctrl by {figures.get('sense_gain')!r}, not 1")
-    ring = ring_groups(context.netlists)
-    frequency, groups = bias_groups(read_raw(context.folder / "noise_bias.raw"), ring)
-    shorted_frequency, shorted = bias_groups(read_raw(context.folder / "noise_bias_unfiltered.raw"), ring)
+    frequency, groups, flicker = bias_groups(read_raw(context.folder / "noise_bias.raw"), ring)
+    shorted_frequency, shorted, _ = bias_groups(read_raw(context.folder / "noise_bias_unfiltered.raw"), ring)
     if shorted_frequency.shape != frequency.shape:
         raise NoiseError("the bias noise runs have different frequencies")
-    return frequency, groups, shorted, seconds
+    return frequency, groups, flicker, shorted, seconds
 
 
 def pump_noise(context, code, vctrl):
-    """Pump current density in A^2/Hz with both switches on, its flicker part, and with both off."""
+    """Pump current density in A^2/Hz with both switches on and with both off, each with its flicker part."""
     code2, code1, code0 = pump.code_bits(code)
     deck = write_deck(context, "noise_pump.sp", "noise_pump.sp", {
         "code2": code2, "code1": code1, "code0": code0, "vctrl_set": f"{vctrl:.4f}"})
     for name in ("on", "off"):
         (context.folder / f"noise_pump_{name}.raw").unlink(missing_ok=True)
     _, seconds = run_ngspice(deck)
-    frequency, on, _, flicker = noise_spectra(read_raw(context.folder / "noise_pump_on.raw"))
-    off_frequency, off, _, _ = noise_spectra(read_raw(context.folder / "noise_pump_off.raw"))
+    frequency, on, _, on_flicker = noise_spectra(read_raw(context.folder / "noise_pump_on.raw"))
+    off_frequency, off, _, off_flicker = noise_spectra(read_raw(context.folder / "noise_pump_off.raw"))
     if off_frequency.shape != frequency.shape:
         raise NoiseError("the pump's on and off noise runs have different frequencies")
-    return frequency, on, sum(flicker.values()), off, seconds
+    return frequency, on, sum(on_flicker.values()), off, sum(off_flicker.values()), seconds
+
+
+def stage_groups(whole, flicker, ring):
+    """The stage_1 devices' densities split into the starving copies and the rest of the stage."""
+    split = {"copies": ({}, {}), "stages": ({}, {})}
+    for name in whole:
+        part = "copies" if group_of(name, ring) == "copies" else "stages"
+        split[part][0][name] = whole[name]
+        split[part][1][name] = flicker[name]
+    for part, (devices, _) in split.items():
+        if not devices:
+            raise NoiseError(f"no stage_1 device of the {part} in the ring noise runs")
+    return split
 
 
 def passives(context):
@@ -492,11 +580,13 @@ def run(context):
     if temperature is None:
         raise NoiseError(f"no temperature for corner {context.corner}")
     kelvin = temperature + 273.15
+    ring = ring_groups(context.netlists)
 
     # locked point and passives
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         blocks = pool.submit(passives, context)
-        band, vctrl, kvco, code = locked_point(context)
+        point = pool.submit(locked_point, context)
+        band, vctrl, kvco, code = point.result()
         fitted = blocks.result()
     r, c1, c2, pulse = fitted["r"], fitted["c1"], fitted["c2"], fitted["pulse"]
     currents = pump.pump_currents(context, [vctrl])
@@ -506,18 +596,24 @@ def run(context):
     kicked, reference, times, width, isf_seconds = kick_records(context, band, vctrl)
     h, phases, period, q_max, rises, baseline = ring_isf(context, kicked, reference, times, width)
     points, voltages, gates = stage_points(reference, rises, period)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         stage = pool.submit(stage_noise, context, band, vctrl, voltages, gates)
-        bias_frequency, groups, shorted, _ = bias_noise(context, band, vctrl)
-        pump_frequency, pump_on, pump_flicker, pump_off, _ = pump_noise(context, code, vctrl)
+        bias = pool.submit(bias_noise, context, band, vctrl, ring)
+        pumped = pool.submit(pump_noise, context, code, vctrl)
         ring_frequency, whole, flicker, _ = stage.result()
+        bias_frequency, groups, bias_flicker, shorted, _ = bias.result()
+        pump_frequency, pump_on, pump_on_flicker, pump_off, pump_off_flicker, _ = pumped.result()
 
     # stage spectra weighted by h at the same points, three stages alike
     h_points = periodic_interpolate(phases, h, points)
-    white, slow = stage_spectrum(h_points, whole, flicker)
     grid = np.logspace(3, 8, GRID_POINTS)
-    ring_free = STAGES * phase_noise_from_rate(on_grid(ring_frequency, white + slow, grid), grid)
-    white_rate = STAGES * float(np.interp(10e6, ring_frequency, white))
+    white_rate = 0.0
+    free = {}
+    for name, (devices, slow_parts) in stage_groups(whole, flicker, ring).items():
+        white, slow = stage_spectrum(h_points, devices, slow_parts)
+        white_rate += STAGES * float(np.interp(10e6, ring_frequency, white))
+        free[name] = tuple(STAGES * phase_noise_from_rate(on_grid(ring_frequency, part, grid), grid)
+                           for part in (white, slow))
 
     # divider latencies from the kick-free record
     threshold = context.vdd / 2
@@ -536,35 +632,55 @@ def run(context):
     figures = sampled_loop_figures(ip=ip, kvco_per_n=kvco / RATIO, r=r, c1=c1, c2=c2, fref=FREF,
                                    ring_tau=fitted["ring_tau"], delay=divide3 + counter)
 
-    sources = {"ring": ring_free * high_pass}
-    for name in ("vtoi", "mirror", "ctat", "bias"):
+    # each source as its white and flicker parts of L(f)
+    def tuning(density):
+        return kvco ** 2 * on_grid(bias_frequency, density, grid) / (2 * grid ** 2) * high_pass
+
+    parts = {name: (white * high_pass, slow * high_pass) for name, (white, slow) in free.items()}
+    for name in ("reference", "copies", "vtoi", "ctat", "bias"):
         density = groups[name] + (groups["other"] if name == "bias" else 0.0)
-        sources[name] = kvco ** 2 * on_grid(bias_frequency, density, grid) / (2 * grid ** 2) * high_pass
+        slow = bias_flicker[name] + (bias_flicker["other"] if name == "bias" else 0.0)
+        bias_part = (tuning(np.maximum(density - slow, 0)), tuning(slow))
+        if name in parts:
+            parts[name] = (parts[name][0] + bias_part[0], parts[name][1] + bias_part[1])
+        else:
+            parts[name] = bias_part
 
-    unfiltered = shorted["bias"] + shorted["other"]
-    bias_unfiltered = kvco ** 2 * on_grid(bias_frequency, unfiltered, grid) / (2 * grid ** 2) * high_pass
+    bias_unfiltered = tuning(shorted["bias"] + shorted["other"])
 
+    # the pump's flicker in the reset pulse is sampled once a cycle, so it counts with the duty squared
     duty = pulse * FREF
-    pump_white = np.maximum(pump_on - pump_flicker, 0)
-    pump_density = duty * pump_white + duty ** 2 * pump_flicker + (1 - duty) * pump_off
-    sources["pump"] = on_grid(pump_frequency, pump_density, grid) * (2 * math.pi * RATIO / ip) ** 2 / 2 * low_pass
+    pump_white = duty * np.maximum(pump_on - pump_on_flicker, 0) + (1 - duty) * np.maximum(pump_off - pump_off_flicker, 0)
+    pump_slow = duty ** 2 * pump_on_flicker + (1 - duty) * pump_off_flicker
+    pump_scale = (2 * math.pi * RATIO / ip) ** 2 / 2 * low_pass
+    parts["pump"] = tuple(on_grid(pump_frequency, density, grid) * pump_scale for density in (pump_white, pump_slow))
 
     resistor = 4 * BOLTZMANN * kelvin * r * np.abs(resistor_transfer(grid, r, c1, c2)) ** 2
-    sources["resistor"] = kvco ** 2 * resistor / (2 * grid ** 2) * high_pass
+    parts["filter"] = (kvco ** 2 * resistor / (2 * grid ** 2) * high_pass, np.zeros_like(grid))
 
     # dividers: the ring's own white jitter rate over their measured latency, sampled at fref
     jitter_rate = white_rate / (2 * math.pi * f0) ** 2
     edge_variance = jitter_rate * (divide3 + counter)
-    sources["dividers"] = (2 * math.pi * f0) ** 2 * edge_variance / FREF * low_pass * np.ones_like(grid)
+    parts["dividers"] = ((2 * math.pi * f0) ** 2 * edge_variance / FREF * low_pass * np.ones_like(grid),
+                         np.zeros_like(grid))
 
+    sources = {name: white + slow for name, (white, slow) in parts.items()}
     shares, total = budget(grid, sources, f0)
     write_spectra(context.folder / "phase_noise.csv", grid, sources)
+    white_total = sum(white for white, _ in parts.values())
+    flicker_total = sum(slow for _, slow in parts.values())
+    ring_free = sum(white + slow for white, slow in free.values())
 
     gamma = h * q_max
     lines = {"jitter_rms_ps": total * 1e12}
     for name, value in shares.items():
         lines[f"jitter_{name}_ps"] = value * 1e12
+    for name, (_, slow) in parts.items():
+        if np.any(slow > 0):
+            lines[f"jitter_{name}_flicker_ps"] = integrated_jitter(grid, slow, f0) * 1e12
     lines.update(
+        jitter_white_ps=integrated_jitter(grid, white_total, f0) * 1e12,
+        jitter_flicker_ps=integrated_jitter(grid, flicker_total, f0) * 1e12,
         jitter_bias_unfiltered_ps=integrated_jitter(grid, bias_unfiltered, f0) * 1e12,
         phase_noise_1mhz_dbc_hz=10 * math.log10(float(np.interp(1e6, grid, sum(sources.values())))),
         ring_free_1mhz_dbc_hz=10 * math.log10(float(np.interp(1e6, grid, ring_free))),
