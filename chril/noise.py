@@ -451,6 +451,9 @@ def ring_devices(netlists):
         ports, devices = netlist.read_subckt(cells["chril_ring"].text, "chril_ring")
     except netlist.NetlistError as error:
         raise NoiseError(f"chril_ring: {error}") from None
+    for device in devices:
+        if device.model.startswith(("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")) and len(device.nets) != 4:
+            raise NoiseError(f"chril_ring: {device.name} is a transistor with {len(device.nets)} nets")
     nets = set(ports).union(*(device.nets for device in devices))
     missing = [net for net in DECK_NETS if net not in nets]
     if missing:

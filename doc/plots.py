@@ -117,9 +117,9 @@ def cold_start(corner):
     figure.savefig(ROOT / "doc" / "cold_start.png")
 
 
-NOISE_LABELS = {"ring": "ring stages", "vtoi": "V-to-I", "mirror": "starving mirror", "ctat": "ctat offset",
-                "bias": "bias and ptat offset", "pump": "detector and pump", "resistor": "filter resistor",
-                "dividers": "dividers"}
+NOISE_LABELS = {"stages": "ring stages", "copies": "stage copies of the reference", "reference": "starving reference",
+                "vtoi": "V-to-I", "ctat": "ctat offset", "bias": "bias and ptat offset", "pump": "detector and pump",
+                "filter": "filter resistor", "dividers": "dividers"}
 
 
 def phase_noise(corner="ss"):

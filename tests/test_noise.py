@@ -161,29 +161,93 @@ def test_generator_names():
 def test_ring_groups_by_nets_on_the_schematic():
     groups = noise.ring_groups([ROOT / "ip" / "chril_ring.spice"])
     named = {"vtoi": {"xmvi", "xrvi", "xmvid", "xmvic", "xmvien"},
-             "ctat": {"xmctatfeed", "xmctathigh", "xmctatlow", "xmctat", "xrctat"}}
+             "ctat": {"xmctatfeed", "xmctathigh", "xmctatlow", "xmctat", "xrctat"},
+             "copies": {"xms1p", "xms1n", "xms2p", "xms2n", "xms3p", "xms3n"}}
     for group, names in named.items():
         assert {name[len("xring."):] for name, found in groups.items() if found == group} == names
-    mirror = {name for name, found in groups.items() if found == "mirror"}
-    assert len(mirror) == 48 and all(name.startswith("xring.xmref") for name in mirror)
-    assert groups["xring.xmoff"] == "bias" and groups["xring.xms1n"] == "bias" and groups["xring.xmstopn"] == "bias"
+    reference = {name for name, found in groups.items() if found == "reference"}
+    assert len(reference) == 48 and all(name.startswith("xring.xmref") for name in reference)
+    assert groups["xring.xmoff"] == "bias" and groups["xring.xmi1n"] == "bias" and groups["xring.xmstopn"] == "bias"
     assert noise.group_of("xring.xmvi", groups) == "vtoi"
+    assert noise.group_of("xring.xrvi", groups) == "vtoi"
     assert noise.group_of("xbias.xmn1a", groups) == "bias"
     assert noise.group_of("xdivide3.x1", groups) == "other"
 
 
-def test_ring_groups_of_an_extraction_by_nets():
-    groups = noise.ring_groups([CASES / "ring_drawn_extracted.spice"])
-    assert groups["xring.x7"] == "mirror" and groups["xring.x13"] == "mirror"
-    assert groups["xring.x0"] == "bias" and groups["xring.x15"] == "bias"
+EXTRACTED = CASES / "ring_chains_extracted.spice"
+
+
+def test_ring_groups_of_an_extraction_by_channel_chains():
+    groups = noise.ring_groups([EXTRACTED])
+    found = {}
+    for name, group in groups.items():
+        found.setdefault(group, set()).add(name[len("xring."):])
+    # chains with inner nets named by the extractor and ends listed either way round
+    assert found["reference"] == {"x0", "x1", "x2", "x3", "x4", "x5", "x6"}
+    # split fingers of one stage's copy, and the next stage's copies
+    assert found["copies"] == {"x7", "x8", "x9", "x12", "x13"}
+    assert found["vtoi"] == {"x16", "x17"}
+    assert found["ctat"] == {"x24"}
+    # inverters, the filter's resistors, a dummy on bias_n and the wiring
+    assert {"x10", "x11", "x18", "x19", "x21", "x22", "x23", "cw0", "cw1"} <= found["bias"]
+
+
+def test_generators_inside_a_kit_subcircuit_take_their_ring_device():
+    groups = noise.ring_groups([EXTRACTED])
+    assert noise.generator("onoise_r.xring.x16.x0.rbody_thermal") == ("xring.x16.x0", False)
+    assert noise.group_of("xring.x16.x0", groups) == "vtoi"
+    assert noise.group_of("xring.x18.x0", groups) == "bias"
+    assert noise.group_of("xring.x0", groups) == "reference"
+    for stranger in ("xring.xmrefn_a1", "xring.x99.x0", "xring.x1x"):
+        with pytest.raises(BenchError):
+            noise.group_of(stranger, groups)
+
+
+def test_bias_groups_of_an_extraction():
+    groups = noise.ring_groups([EXTRACTED])
+    frequency, whole, flicker = noise.bias_groups(noise.read_raw(CASES / "noise_extracted_raw.txt"), groups)
+    assert list(frequency) == [1e3, 1e4, 1e5, 1e6]
+    # densities in 1e-18 V^2/Hz, referred by (1/3)^2
+    expected = {"reference": (14, 13), "copies": (4, 4), "vtoi": (5, 0), "ctat": (0, 0), "bias": (18, 16),
+                "other": (0.25, 0)}
+    for name, (total, slow) in expected.items():
+        assert whole[name] == pytest.approx(np.full(4, total * 1e-18 / 9), rel=1e-9, abs=1e-30)
+        assert flicker[name] == pytest.approx(np.full(4, slow * 1e-18 / 9), rel=1e-9, abs=1e-30)
+
+
+def test_stage_groups_split_the_copies_out():
+    groups = noise.ring_groups([EXTRACTED])
+    _, _, whole, flicker = noise.noise_spectra(noise.read_raw(CASES / "noise_extracted_raw.txt"))
+    split = noise.stage_groups(whole, flicker, groups)
+    assert set(split["copies"][0]) == {"xring.x7"}
+    assert split["copies"][1]["xring.x7"] == pytest.approx(np.full(4, 4e-18))
+    assert "xring.x16.x0" in split["stages"][0] and "xring.x0" in split["stages"][0]
+    without = {name: value for name, value in whole.items() if name != "xring.x7"}
     with pytest.raises(BenchError):
-        noise.group_of("xring.xmvi", groups)
+        noise.stage_groups(without, flicker, groups)
+
+
+@pytest.mark.parametrize("name", ["ring_chains_unlabelled.spice", "ring_chains_garbled.spice",
+                                  "ring_chains_truncated.spice", "no_such_ring.spice"])
+def test_broken_ring_netlist_fails(name):
+    with pytest.raises(BenchError):
+        noise.ring_groups([CASES / name])
 
 
 def test_ring_groups_need_the_ring(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt chril_bias vdd vss\nR1 vdd vss 1k\n.ends chril_bias\n")
     with pytest.raises(BenchError):
         noise.ring_groups([tmp_path / "other.spice"])
+
+
+def test_job_count(monkeypatch):
+    monkeypatch.delenv("CHRIL_NOISE_JOBS", raising=False)
+    assert noise.jobs() == 2
+    monkeypatch.setenv("CHRIL_NOISE_JOBS", "1")
+    assert noise.jobs() == 1
+    monkeypatch.setenv("CHRIL_NOISE_JOBS", "one")
+    with pytest.raises(BenchError):
+        noise.jobs()
 
 
 def test_loop_gain_is_the_sampled_loop_below_half_the_reference():

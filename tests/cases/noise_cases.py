@@ -6,6 +6,8 @@ and q_max = 20 fC, each edge moved by the phase that the kicks before it gave. T
 repeats in threes, as the divide-by-3 makes it. noise_stage1.txt holds the stage_1 rises.
 noise_known_raw.txt is a noise run with two devices, noise_truncated_raw.txt the same file cut short,
 noise_garbled_raw.txt one with a value that is not a number, and noise_nan_raw.txt one whose total is nan.
+noise_extracted_raw.txt is a bias noise run on ring_chains_extracted.spice, whose generators carry the
+extraction's numbered names and the kit's inner resistor x0, with the input noise a third of the output.
 """
 import math
 from pathlib import Path
@@ -71,6 +73,36 @@ def known(frequency):
     return 1e-11 * math.sqrt(1e6 / frequency), 1e-12, 2e-12
 
 
+# generator, density in V/sqrt(Hz) at every frequency
+EXTRACTED = (
+    ("onoise.m.xring.x0.msky130_fd_pr__nfet_01v8.1overf", 3e-9),
+    ("onoise.m.xring.x0.msky130_fd_pr__nfet_01v8.id", 1e-9),
+    ("onoise.m.xring.x5.msky130_fd_pr__pfet_01v8.1overf", 2e-9),
+    ("onoise.m.xring.x7.msky130_fd_pr__pfet_01v8.1overf", 2e-9),
+    ("onoise.m.xring.x10.msky130_fd_pr__pfet_01v8.id", 1e-9),
+    ("onoise_r.xring.x16.x0.rbody_thermal", 2e-9),
+    ("onoise_r.xring.x16.x0.rhead_thermal", 1e-9),
+    ("onoise_r.xring.x18.x0.rbody_1overf", 4e-9),
+    ("onoise.m.xbias.xmn1a.msky130_fd_pr__nfet_01v8.id", 1e-9),
+    ("onoise.m.xdivide3.x4.msky130_fd_pr__nfet_01v8.id", 5e-10),
+)
+
+
+def extracted_raw():
+    frequencies = [1e3, 1e4, 1e5, 1e6]
+    names = ["frequency", "onoise_spectrum", "inoise_spectrum"] + [name for name, _ in EXTRACTED]
+    total = math.sqrt(sum(value ** 2 for _, value in EXTRACTED))
+    lines = ["Title: noise case", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{value:.15e}" for value in (total, total / 3, *(value for _, value in EXTRACTED))]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     reference = edges(SPACING * KICKS + 60)
     stage = reference - STAGE_LEAD
@@ -84,6 +116,7 @@ def main():
     (HERE / "noise_truncated_raw.txt").write_text("\n".join(text.splitlines()[:-9]) + "\n")
     (HERE / "noise_garbled_raw.txt").write_text(text.replace("1.000000000000000e-12", "1.0000O0000000000e-12", 1))
     (HERE / "noise_nan_raw.txt").write_text(raw_text(known, total=float("nan")))
+    (HERE / "noise_extracted_raw.txt").write_text(extracted_raw())
 
 
 if __name__ == "__main__":
