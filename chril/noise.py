@@ -427,8 +427,7 @@ def ring_group(device, joined, by_name):
     and ends on bias_n or bias_p.
     """
     nets = set(device.nets)
-    kind = netlist.polarity(device)
-    gate = device.nets[1] if kind else None
+    gate = device.nets[1] if netlist.polarity(device) else None
     if nets & CTAT_NETS:
         return "ctat"
     if nets & VTOI_NETS or gate == "vi_mirror":
