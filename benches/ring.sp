@@ -41,8 +41,9 @@ option noopiter
 let half = supply/2
 
 * one entry a point: vctrl, band, temperature (the header's where fixed is 0), the earlier point
-* whose frequency sets the step (-1 for the guess), and the step's reach and floor. chril.ring
-* writes its own points in place of these, each list with a spare entry at the end
+* whose frequency sets the step (-1 for the guess), and the step's reach and floor, after the start-up
+* time and the count of periods read. chril.ring writes its own points in place of these, each list
+* with a spare entry at the end
 let point_count = 2
 compose vctrl_values values (0.4) (1.35) (0)
 compose band_values values (0) (0) (0)
@@ -52,6 +53,8 @@ compose reference_values values (-1) (0) (0)
 compose guess_values values (350e6) (0) (0)
 compose reach_values values (2) (1.35) (0)
 compose floor_values values (1.6) (1.3) (0)
+let start_up = 22n
+let periods = 6
 * end of points
 
 let frequencies = vector(point_count + 1)
@@ -71,8 +74,8 @@ while point < point_count
   let volts = vctrl_values[point]
   alter vctrl dc = $&volts
 
-  * 50 steps a cycle up to reach times the reference frequency, and a limit of 16 ns of start-up
-  * and twenty cycles down to 1/floor of it
+  * 50 steps a cycle up to reach times the reference frequency, and a limit of twice the periods
+  * and one more after the start-up down to 1/floor of it
   let reference = reference_values[point]
   if reference < 0
     let f_reference = guess_values[point]
@@ -82,26 +85,33 @@ while point < point_count
   let reach = reach_values[point]
   let floor = floor_values[point]
   let step = 1/(50*reach*f_reference)
-  let stop = 16n + 20*floor/f_reference
+  let stop = start_up + 2*(periods + 1)*floor/f_reference
 
-  * the run pauses at every crossing of ring_out and is left at the tenth rise, the last edge
-  * measured below. A resume after the limit would start the run again, so the time is checked first
-  let crossings = 0
+  * the period settles over about 20 ns after the ring's first edge at ss, behind the starving
+  * reference's gates and the start-up kick, so the run pauses at the start-up time and then at every
+  * crossing of ring_out, and is left at the last rise measured below. A resume after the limit would
+  * start the run again, so the time is checked first
+  let rises = 0
   let pauses = 0
-  stop when v(ring_out) > $&half
+  stop when time > $&start_up
   tran $&step $&stop 0 $&step
-  while pauses < 24
+  while pauses < 2*periods + 6
     let pauses = pauses + 1
     let now = time[length(time) - 1]
     if now > stop - step
       break
     end
-    let crossings = crossings + 1
-    if crossings >= 19
+    let level = v(ring_out)[length(time) - 1]
+    if level > half
+      if pauses > 1
+        let rises = rises + 1
+      end
+    end
+    if rises > periods
       break
     end
     delete all
-    if crossings % 2 = 1
+    if level > half
       stop when v(ring_out) < $&half
     else
       stop when v(ring_out) > $&half
@@ -110,15 +120,16 @@ while point < point_count
   end
   delete all
 
-  * six periods, two cycles of the divide-by-3, from the fourth rising edge
-  let t_start = 0
+  * the periods from the first rising edge after the start-up
   let t_first = 0
   let t_last = 0
-  meas tran t_start when v(ring_out)=$&half rise=3
-  let t_window = t_start + 10p
-  meas tran t_first when v(ring_out)=$&half rise=1 td=$&t_window
-  meas tran t_last when v(ring_out)=$&half rise=7 td=$&t_window
-  let frequency = 6/(t_last - t_first)
+  let rise_last = periods + 1
+  meas tran t_first when v(ring_out)=$&half rise=1 td=$&start_up
+  meas tran t_last when v(ring_out)=$&half rise=$&rise_last td=$&start_up
+  let frequency = 0
+  if t_last > t_first
+    let frequency = periods/(t_last - t_first)
+  end
   let frequencies[point] = frequency
   set p = "$&point"
   echo "f_{$p} = $&frequency"

@@ -17,6 +17,8 @@ COLD, HOT = -40, 125
 # the drawn ring's period settles about 12 ns after its first edge at tt and 20 ns at ss, at 0.4 V
 START_UP = 22e-9
 RECORD = 45e-9
+# six periods are two cycles of the divide-by-3, whose pull repeats every third period
+PERIODS = 6
 
 Point = namedtuple("Point", "temperature band vctrl reference guess reach floor")
 
@@ -45,7 +47,8 @@ def _compose(name, values, form):
 
 
 def point_frequencies(context, points):
-    """Frequency in Hz of each point, run in the given order in one deck."""
+    """Frequency in Hz of each point, run in the given order in one deck, over PERIODS periods from the
+    first rising edge after START_UP."""
     if not points:
         raise BenchError("no ring points to run")
     fixed = False
@@ -74,6 +77,8 @@ def point_frequencies(context, points):
         _compose("guess_values", [p.guess or 0 for p in points], "%.4e"),
         _compose("reach_values", [p.reach for p in points], "%g"),
         _compose("floor_values", [p.floor for p in points], "%g"),
+        f"let start_up = {START_UP:.4e}",
+        f"let periods = {PERIODS}",
         "* end of points",
     ]
     deck = write_deck(context, "ring.sp", f"ring_{next(_decks)}.sp", {})

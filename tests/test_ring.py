@@ -209,19 +209,28 @@ def standin(tmp_path, monkeypatch, delay):
                         (CASES / "ring_table_standin.spice").read_text())
 
 
-def test_deck_measures_a_known_clock_and_stops_at_the_tenth_rise(tmp_path, monkeypatch):
+def test_deck_measures_a_known_clock_and_stops_at_the_last_rise(tmp_path, monkeypatch):
     context = standin(tmp_path, monkeypatch, "6n")
     table = ring.tuning_table(context, (0.4, 0.875), bands=(0, 1))
     assert table == {band: [pytest.approx(400e6, rel=1e-4)] * 2 for band in (0, 1)}
 
-    # tenth rise at 6 ns + 9 periods + half an edge, paused within one step of 37 ps or less
+    # rises at 6 ns + k periods + half an edge, the first after the start-up at 23.525 ns and the last
+    # six periods on, paused within one step of 37 ps or less
     log = next(tmp_path.glob("ring_*.log")).read_text().splitlines()
     figures = {match.group(1): float(match.group(2)) for match in map(common.FIGURE.match, log) if match}
     ends = {key[4:]: value for key, value in figures.items() if key.startswith("end_")}
     assert len(ends) == 4
     for point, end in ends.items():
-        assert 28.525e-9 <= end <= 28.525e-9 + 37e-12
-        assert figures["limit_" + point] > 2 * end
+        assert 38.525e-9 <= end <= 38.525e-9 + 37e-12
+        assert figures["limit_" + point] >= ring.START_UP + 14 * 1.3 / 400e6 - 1e-12
+
+
+def test_deck_reads_the_clock_after_it_has_settled(tmp_path, monkeypatch):
+    # twice as fast at 2 ns, settling with 3 ns; from the fourth rise it reads 3% fast
+    context = ring_context(tmp_path, monkeypatch,
+                           ".param vdd=1.8 ring_delay=2n ring_period=2.5n ring_early=1.25n ring_settle=3n\n",
+                           (CASES / "ring_table_settling.spice").read_text())
+    assert ring.tuning_table(context, (0.4,), bands=(0,)) == {0: [pytest.approx(400e6, rel=1e-3)]}
 
 
 def test_deck_runs_points_with_their_own_guesses_and_temperatures(tmp_path, monkeypatch):
