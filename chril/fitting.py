@@ -12,9 +12,10 @@ TEMPERATURES = (-40, 27, 125)
 CENTRE = 0.875
 POLE_BAND = 2
 POLE_STEP = (0.8, 0.95)
-STEP_AT = 20e-9
-HOLD_RELEASE = 12e-9
-STEP_RECORD = 50e-9
+# the divider is released and the step's frequencies read once the ring has settled from its start-up
+HOLD_RELEASE = ring.START_UP
+STEP_AT = HOLD_RELEASE + 10e-9
+STEP_RECORD = STEP_AT + 30e-9
 # the record ends this long after the first fb edge that the band 2 tuning predicts
 STEP_FB_MARGIN = 1.5e-9
 
@@ -177,7 +178,7 @@ def pole_fit(context, stop=STEP_RECORD):
     runs += [f"alter @vctrl[pwl] = [ 0 {low} {STEP_AT} {low} {STEP_AT + 10e-12} {high} ]",
              f"tran 5p {stop:.4e}",
              "wrdata step.txt v(ring_out) v(out3) v(fb)"]
-    deck = model_deck(context, "fit_ring.sp", "fit_ring.sp", {}, runs)
+    deck = model_deck(context, "fit_ring.sp", "fit_ring.sp", {"hold_release": f"{HOLD_RELEASE:.4e}"}, runs)
     run_ngspice(deck)
     wave = measure.read_wrdata(context.folder / "step.txt", ["v(ring_out)", "v(out3)", "v(fb)"])
     threshold = context.vdd / 2
@@ -188,7 +189,7 @@ def pole_fit(context, stop=STEP_RECORD):
     if released.size == 0:
         raise BenchError("fit_ring.sp: no fb edge after hold release")
     ring_period = measure.period(ring_edges[ring_edges > HOLD_RELEASE])
-    return {"pole": fit_pole(ring_edges[ring_edges > 8e-9], STEP_AT),
+    return {"pole": fit_pole(ring_edges[ring_edges > ring.START_UP], STEP_AT),
             "latency": divider_latency(ring_edges, out3, fb, HOLD_RELEASE),
             "first_fb_cycles": (released[0] - HOLD_RELEASE) / ring_period}
 
@@ -225,16 +226,17 @@ SWEEP_START = CENTRE
 SWEEP_HIGH = 1.4
 SWEEP_KNEE = 0.75
 SWEEP_LOW = 0.5
-SWEEP_RISE = 8e-9
+# a sweep and a hold are read from the ring's settled start-up, and a sweep rises a few cycles later
+SWEEP_SETTLED = ring.START_UP
+SWEEP_RISE = SWEEP_SETTLED + 4e-9
 SWEEP_RATE = 0.075e9
 SWEEP_SLOW_RATE = 0.035e9
 SWEEP_DWELL = 1e-9
 # slow bands sweep for longer, so the slowest corner still gives enough edges
 SWEEP_STRETCH = {0: 1.6, 1: 1.25, 2: 1.0, 3: 1.0}
 SWEEP_RELEASE = 3e-9
-SWEEP_HOLD = 21e-9
+SWEEP_HOLD = SWEEP_SETTLED + 20e-9
 HOLD_STEP = 10e-12
-SWEEP_SKIP = 3
 # the earlier 0.2 to 5 ns grid's own points, carried on from 49 ps to 51 ns, so that a ring with more
 # capacitance on its starving gates still finds its lag inside the grid
 SWEEP_TAUS = 0.2e-9 * 25 ** (np.arange(-28, 111) / 64)
@@ -247,13 +249,13 @@ NEWTON_STEPS = 8
 def sweep_schedule(hold=None, stretch=1.0):
     """vctrl PWL of one run and the time of its top.
 
-    A sweep is held through the ring's start-up, rises to SWEEP_HIGH and falls
+    A sweep is held through the ring's settling, rises to SWEEP_HIGH and falls
     to SWEEP_LOW, slower below SWEEP_KNEE, where the ring's lag grows, with its
     rates divided by stretch. With hold (volts) the run stays there for
-    SWEEP_HOLD, long enough for the divider's latency.
+    SWEEP_HOLD, long enough for the divider's latency after the settling.
     """
     if hold is not None:
-        return [(0.0, hold), (SWEEP_HOLD, hold)], SWEEP_HOLD / 2
+        return [(0.0, hold), (SWEEP_HOLD, hold)], SWEEP_SETTLED
     top = SWEEP_RISE + (SWEEP_HIGH - SWEEP_START) / SWEEP_RATE * stretch
     knee = top + (SWEEP_HIGH - SWEEP_KNEE) / SWEEP_RATE * stretch
     bottom = knee + (SWEEP_KNEE - SWEEP_LOW) / SWEEP_SLOW_RATE * stretch
@@ -307,14 +309,15 @@ def _phase_fit(edges, grid, x):
     return coefficients, float(np.sum((at_edges - cycles)**2)), (at_edges[3:] - at_edges[:-3]) / 3 - 1
 
 
-def fit_sweep(edges, points, taus=SWEEP_TAUS, skip=SWEEP_SKIP):
+def fit_sweep(edges, points, taus=SWEEP_TAUS, settled=SWEEP_SETTLED):
     """Tuning cubic of ln f in (lagged vctrl - 0.875), lag tau, worst error and lagged span of a ring under a vctrl PWL.
 
     The lagged vctrl is the PWL through the oscillator model's own first-order
     pole, and the fit makes the model's phase meet the ring's rising edges after
-    the first skip, which hold the start-up.
+    settled, the end of the ring's start-up.
     """
-    edges = np.asarray(edges, dtype=float)[skip:]
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > settled]
     if edges.size < 10:
         raise measure.MeasurementError(f"{edges.size} ring edges after the start-up, 10 needed")
     grid = np.arange(edges[0], edges[-1] + SWEEP_GRID, SWEEP_GRID)
@@ -421,8 +424,8 @@ def sweep_fit(context, fits, plan, label):
             fits.put(f"span_{key}", span, f"{where}, lagged vctrl reached")
         else:
             ring = record["ring_out"]
-            frequency = measure.frequency(ring[ring > SWEEP_HOLD / 2])
-            divide3 = ring_to_out3(ring, record["out3"], SWEEP_RELEASE)
+            frequency = measure.frequency(ring[ring > SWEEP_SETTLED])
+            divide3 = ring_to_out3(ring, record["out3"], SWEEP_SETTLED)
             fits.put(f"divide3_latency_{key}", divide3, f"{where}, vctrl held at {hold:.3f} V ({frequency / 1e6:.0f} MHz)")
             fits.put(f"hold_frequency_{key}", frequency, f"{where}, vctrl held at {hold:.3f} V")
     return seconds

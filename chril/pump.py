@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from chril import measure, spur
+from chril import measure, ring, spur
 from chril.calibration import CENTRE, LADDER, USABLE, band_rule, trim_code
 from chril.common import BANDS, FREF, BenchError, run_ngspice, write_deck
 
@@ -22,16 +22,17 @@ WINDOW_CYCLES = 10
 DRIFT_PS_PER_CYCLE = 0.1
 MAX_POINTS = 8
 BALANCE_LIMIT = 500e-12
-START_UP = 8e-9
+# the ring's period settles over about 20 ns after its first edge at ss, so the counts start after it
+START_UP = ring.START_UP
 # two divide-by-3 cycles after the start-up, at 50 steps a cycle of the target
 RING_EDGES = 7
 RING_STEP = 1 / (50 * RATIO * FREF)
 # the ladder only picks the band and the code, so it runs at 1.5 times the step; at ff
 # that moved its counts by at most 0.21% and changed neither
 LADDER_STEP = 1.5 * RING_STEP
-RING_LIMIT = 40e-9
-# every crossing pauses the run, and the fastest ring crosses about 45 times by its seventh edge
-RING_PAUSES = 80
+RING_LIMIT = START_UP + 32e-9
+# the run pauses at the start-up and then at every crossing, twice for each edge counted
+RING_PAUSES = 2 * RING_EDGES + 6
 
 
 def code_bits(code):
@@ -165,12 +166,16 @@ def ring_file_frequency(path, threshold):
 
 
 def edge_loop(vdd):
-    """Control lines that run the ring until RING_EDGES rising edges after the start-up, or to its limit."""
+    """Control lines that run the ring until RING_EDGES rising edges after the start-up, or to its limit.
+
+    The run pauses first at the start-up and then at every crossing, so that the
+    edges before the start-up cost no pause.
+    """
     half = f"{vdd / 2:g}"
     return [
         "let rises = 0",
         "let pauses = 0",
-        f"stop when v(ring_out) > {half}",
+        "stop when time > $&start_up",
         "tran $&step $&limit 0 $&step",
         f"while pauses < {RING_PAUSES}",
         "  let pauses = pauses + 1",
@@ -178,8 +183,9 @@ def edge_loop(vdd):
         "  if now > limit - step",
         "    break",
         "  end",
-        "  if pauses % 2 = 1",
-        "    if now > start_up + step",
+        "  let level = v(ring_out)[length(time) - 1]",
+        f"  if level > {half}",
+        "    if pauses > 1",
         "      let rises = rises + 1",
         "    end",
         "  end",
@@ -187,7 +193,7 @@ def edge_loop(vdd):
         "    break",
         "  end",
         "  delete all",
-        "  if pauses % 2 = 1",
+        f"  if level > {half}",
         f"    stop when v(ring_out) < {half}",
         "  else",
         f"    stop when v(ring_out) > {half}",

@@ -6,7 +6,7 @@ chril ring vctrl step and divider latency for the behavioural model
 .include ../ip/chril_counter.spice
 .include ../ip/chril_buffer.spice
 
-.param hold_release=12n
+.param hold_release=22n
 
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 pwl(0 0.875 1 0.875)

@@ -60,6 +60,61 @@ def test_pole_fit_known_answer(f1, f2):
     assert last == pytest.approx(f2, rel=1e-3)
 
 
+def step_record_file(path, start_up_fast, settle=3e-9, d3=0.3e-9, dc=0.15e-9):
+    """A fit_ring.sp record: ring 700 MHz stepping to 770 MHz with a 1.5 ns pole at STEP_AT, the ring
+    start_up_fast times faster at enable and settling with settle, and the dividers' edges after release."""
+    enable, release, step = 1.1e-9, fitting.HOLD_RELEASE, fitting.STEP_AT
+    time = np.arange(0, fitting.STEP_RECORD, 5e-12)
+    frequency = np.where(time < step, 700e6, 770e6 - 70e6 * np.exp(-(time - step) / 1.5e-9))
+    frequency = frequency * (1 + (start_up_fast - 1) * np.exp(-np.maximum(time - enable, 0) / settle))
+    frequency[time < enable] = 0
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    ring = np.where(time > enable, 0.9 + 0.9 * np.sin(2 * np.pi * (phase - 0.25)), 0.0)
+    at_release = np.interp(release, time, phase)
+
+    def counted(delay):
+        # ring cycles completed since release, as seen delay later; -1 before release
+        seen = np.interp(time - delay, time, phase)
+        return np.where(time - delay > release, np.floor(seen - 0.25) - np.floor(at_release - 0.25), -1)
+    cycles = counted(d3)
+    out3 = np.where((cycles > 0) & (cycles % 3 == 0), 1.8, 0.0)
+    thirds = np.where(counted(d3 + dc) > 0, np.floor(counted(d3 + dc) / 3), -1)
+    fb = np.where((thirds >= 7) & (thirds % 7 == 0), 1.8, 0.0)
+    rows = [" time v(ring_out) v(out3) v(fb)"] + [f" {a:.15e} {b:.15e} {c:.15e} {d:.15e}"
+                                                   for a, b, c, d in zip(time, ring, out3, fb)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("start_up_fast", [1.0, 1.3])
+def test_pole_fit_reads_the_step_after_the_start_up(tmp_path, monkeypatch, start_up_fast):
+    class Context:
+        folder = tmp_path
+        vdd = 1.8
+    decks = []
+
+    def deck(context, template, name, parameters, runs=None):
+        decks.append((parameters, runs))
+        return tmp_path / name
+
+    def simulate(path):
+        step_record_file(tmp_path / "step.txt", start_up_fast)
+        return {}, 1.0
+    monkeypatch.setattr(fitting, "model_deck", deck)
+    monkeypatch.setattr(fitting, "run_ngspice", simulate)
+    fitted = fitting.pole_fit(Context)
+    parameters, runs = decks[0]
+    assert float(parameters["hold_release"]) == pytest.approx(fitting.HOLD_RELEASE)
+    assert fitting.HOLD_RELEASE >= 22e-9 and fitting.STEP_AT > fitting.HOLD_RELEASE
+    assert any(f"{fitting.STEP_AT}" in line for line in runs if line.startswith("alter @vctrl"))
+    tau, f1, f2 = fitted["pole"]
+    assert tau == pytest.approx(1.5e-9, rel=0.05)
+    assert f1 == pytest.approx(700e6, rel=1e-3)
+    assert f2 == pytest.approx(770e6, rel=2e-3)
+    divide3, counter = fitted["latency"]
+    assert divide3 == pytest.approx(0.3e-9, abs=10e-12)
+    assert counter == pytest.approx(0.15e-9, abs=10e-12)
+
+
 def test_pole_fit_needs_edges_after_the_step():
     edges = pole_edges(1.0e9, 1.2e9, 1e-9, 20e-9)
     with pytest.raises(MeasurementError):
@@ -330,8 +385,9 @@ def test_lag_of_a_step_and_a_ramp():
     assert np.interp(18e-9, time, fitting.lagged(time, ramp, 1e-9)) == pytest.approx(2.1 - 0.1, abs=1e-6)
 
 
-def sweep_edges(coefficients, tau, points, stop, step=0.1e-12):
-    """Rising edges of the model's oscillator under a vctrl PWL, integrated independently by small Euler steps."""
+def sweep_edges(coefficients, tau, points, stop, step=0.1e-12, start_up_fast=1.0):
+    """Rising edges of the model's oscillator under a vctrl PWL, integrated independently by small Euler steps,
+    start_up_fast times faster at the start and settling with 3 ns."""
     time = np.arange(0, stop, step)
     vctrl = np.interp(time, *zip(*points))
     lag = np.empty_like(time)
@@ -339,7 +395,8 @@ def sweep_edges(coefficients, tau, points, stop, step=0.1e-12):
     decay = math.exp(-step / tau)
     for index in range(1, time.size):
         lag[index] = vctrl[index - 1] + (lag[index - 1] - vctrl[index - 1]) * decay
-    phase = np.cumsum(fitting.tuning_frequency(coefficients, lag)) * step + 0.37
+    settling = 1 + (start_up_fast - 1) * np.exp(-time / 3e-9)
+    phase = np.cumsum(fitting.tuning_frequency(coefficients, lag) * settling) * step + 0.37
     cycles = np.arange(1, math.floor(phase[-1]) + 1)
     return np.interp(cycles, phase, time)
 
@@ -359,6 +416,15 @@ def test_sweep_fit_recovers_tuning_and_lag(swept):
     assert fitting.tuning_frequency(fitted, volts) == pytest.approx(fitting.tuning_frequency(coefficients, volts), rel=2e-3)
     assert error < 2e-3
     assert span[0] < 0.6 and span[1] > 1.25
+
+
+def test_sweep_fit_leaves_out_the_start_up(swept):
+    coefficients, points, _ = swept
+    edges = sweep_edges(coefficients, 1.3e-9, points, points[-1][0], start_up_fast=1.3)
+    fitted, tau, error, _ = fitting.fit_sweep(edges, points)
+    assert tau == pytest.approx(1.3e-9, rel=0.05)
+    assert error < 2e-3
+    assert fitting.tuning_frequency(fitted, 0.875) == pytest.approx(fitting.tuning_frequency(coefficients, 0.875), rel=2e-3)
 
 
 def test_sweep_fit_sees_a_doubled_lag(swept):
@@ -402,8 +468,10 @@ def test_sweep_schedules():
     stretched, stretched_top = fitting.sweep_schedule(stretch=2.0)
     assert stretched_top - fitting.SWEEP_RISE == pytest.approx(2 * (top - fitting.SWEEP_RISE))
     assert stretched[-2][0] - fitting.SWEEP_RISE == pytest.approx(2 * (points[-2][0] - fitting.SWEEP_RISE))
-    held, _ = fitting.sweep_schedule(hold=0.9)
+    assert fitting.SWEEP_RISE > fitting.SWEEP_SETTLED >= 22e-9
+    held, read_from = fitting.sweep_schedule(hold=0.9)
     assert held == [(0.0, 0.9), (fitting.SWEEP_HOLD, 0.9)]
+    assert read_from == fitting.SWEEP_SETTLED and fitting.SWEEP_HOLD >= read_from + 20e-9
 
 
 def test_tuning_sets_fall_back_to_the_nearest_fit():
@@ -455,10 +523,11 @@ def test_fit_of_one_band_is_refused_elsewhere():
 
 
 def test_step_record_ends_past_the_first_fb_edge():
-    # band 2 at 700 MHz at 0.8 V and 770 MHz at 0.95 V: 5.6 cycles before the step, 15.4 after it
+    # band 2 at 700 MHz at 0.8 V and 770 MHz at 0.95 V: 7 cycles from the release to the step, 14 after it
     coefficients = [math.log(700e6) + 0.075 * math.log(1.1) / 0.15, math.log(1.1) / 0.15, 0, 0]
     table = fitting.tuning_frequency(coefficients, VOLTS)
-    expected = fitting.STEP_AT + (21 - 8e-9 * 700e6) / 770e6 + fitting.STEP_FB_MARGIN
+    assert fitting.STEP_AT - fitting.HOLD_RELEASE == pytest.approx(10e-9)
+    expected = fitting.STEP_AT + (21 - 10e-9 * 700e6) / 770e6 + fitting.STEP_FB_MARGIN
     assert fitting.step_record(table) == pytest.approx(expected, rel=1e-6)
     assert fitting.step_record(table * 2) < fitting.step_record(table)
     # a slow ring, or no band 2 table, keeps the full record

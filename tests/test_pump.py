@@ -92,9 +92,10 @@ def test_run_lines_alter_band_and_vctrl_and_stop_on_the_edge_count():
     lines = pump.run_lines(2, "1.1000", "b2_high", 1.71)
     assert lines[:4] == ["alter vband2 dc = 0", "alter vband1 dc = 1.71", "alter vband0 dc = 1.71",
                          "alter vctrl dc = 1.1000"]
-    assert "stop when v(ring_out) > 0.855" in lines and "stop when v(ring_out) < 0.855" in [
-        line.strip() for line in lines]
-    assert "tran $&step $&limit 0 $&step" in lines
+    stripped = [line.strip() for line in lines]
+    assert "stop when v(ring_out) > 0.855" in stripped and "stop when v(ring_out) < 0.855" in stripped
+    # the first pause at the start-up, and the crossings after it
+    assert lines.index("stop when time > $&start_up") < lines.index("tran $&step $&limit 0 $&step")
     assert lines[-1] == "wrdata ring_b2_high.txt v(ring_out)"
     assert pump.run_lines(0, "$&lock", "b0_lock", 1.8)[:4] == [
         "alter vband2 dc = 0", "alter vband1 dc = 0", "alter vband0 dc = 0", "alter vctrl dc = $&lock"]
@@ -187,10 +188,12 @@ def test_lock_runs_set_the_band_and_estimate(tmp_path, monkeypatch):
     assert "wrdata ring_b3_second.txt" in text
 
 
-def ring_record(path, frequency, stop=30e-9, enable=1.1e-9, start_up=None):
-    time = np.arange(0, stop, 10e-12)
+def ring_record(path, frequency, after=22e-9, enable=1.1e-9, start_up=None):
+    """A ring record to after past the start-up, at start_up in Hz before it when given."""
+    time = np.arange(0, pump.START_UP + after, 10e-12)
     early = frequency if start_up is None else start_up
-    cycles = np.where(time < 8e-9, early * (time - enable), early * (8e-9 - enable) + frequency * (time - 8e-9))
+    settled = pump.START_UP
+    cycles = np.where(time < settled, early * (time - enable), early * (settled - enable) + frequency * (time - settled))
     wave = np.where(time > enable, 0.9 + 0.9 * np.sin(2 * np.pi * cycles), 0.0)
     rows = [" time v(ring_out)"] + [f" {t:.15e} {v:.15e}" for t, v in zip(time, wave)]
     path.write_text("\n".join(rows) + "\n")
@@ -210,15 +213,16 @@ def test_start_up_is_left_out(tmp_path):
 
 
 def test_ring_that_starts_late_fails(tmp_path):
-    path = ring_record(tmp_path / "ring_b0_low.txt", 1.05e9, stop=10e-9, enable=6e-9)
+    path = ring_record(tmp_path / "ring_b0_low.txt", 1.05e9, after=2e-9, enable=pump.START_UP - 2e-9)
     with pytest.raises(BenchError):
         pump.ring_file_frequency(path, 0.9)
 
 
 def test_frequency_is_taken_over_two_divider_cycles_after_the_start_up(tmp_path):
-    # the ring speeds up by half after 16 ns, past the seventh edge after the start-up at 1.05 GHz
-    time = np.arange(0, 30e-9, 5e-12)
-    cycles = np.where(time < 16e-9, 1.05e9 * time, 1.05e9 * 16e-9 + 1.575e9 * (time - 16e-9))
+    # the ring speeds up by half 8 ns after the start-up, past the seventh edge after it at 1.05 GHz
+    time = np.arange(0, pump.START_UP + 22e-9, 5e-12)
+    faster = pump.START_UP + 8e-9
+    cycles = np.where(time < faster, 1.05e9 * time, 1.05e9 * faster + 1.575e9 * (time - faster))
     wave = 0.9 + 0.9 * np.sin(2 * np.pi * cycles)
     path = tmp_path / "ring_b2_second.txt"
     path.write_text("time v(ring_out)\n" + "".join(f"{a:.15e} {b:.15e}\n" for a, b in zip(time, wave)))
@@ -227,17 +231,17 @@ def test_frequency_is_taken_over_two_divider_cycles_after_the_start_up(tmp_path)
 
 def test_ring_record_short_of_two_divider_cycles_fails(tmp_path):
     # six edges after the start-up pass the whole-cycle cut but not the count
-    path = ring_record(tmp_path / "ring_b0_low.txt", 0.5e9, stop=19.5e-9)
+    path = ring_record(tmp_path / "ring_b0_low.txt", 0.5e9, after=11.5e-9)
     with pytest.raises(BenchError):
         pump.ring_file_frequency(path, 0.9)
-    path = ring_record(tmp_path / "ring_b0_high.txt", 0.5e9, stop=22.5e-9)
+    path = ring_record(tmp_path / "ring_b0_high.txt", 0.5e9, after=14.5e-9)
     assert pump.ring_file_frequency(path, 0.9) == pytest.approx(0.5e9, rel=1e-4)
 
 
 def test_periods_in_threes_give_the_mean_frequency():
     # the divider's pull makes every third period 6 ps longer
     periods = np.tile([950e-12, 950e-12, 956e-12], 6)
-    edges = 8.5e-9 + np.concatenate(([0], np.cumsum(periods)))
+    edges = pump.START_UP + 0.5e-9 + np.concatenate(([0], np.cumsum(periods)))
     whole = pump.whole_divider_cycles(edges)
     assert whole.size == 19
     assert 18 / (whole[-1] - whole[0]) == pytest.approx(3 / 2856e-12, rel=1e-9)
@@ -247,8 +251,8 @@ def test_periods_in_threes_give_the_mean_frequency():
 
 
 def test_edges_before_the_start_up_are_left_out():
-    edges = np.array([5e-9, 6e-9, 7e-9, 9e-9, 10e-9, 11e-9, 12e-9, 13e-9])
-    assert list(pump.whole_divider_cycles(edges)) == [9e-9, 10e-9, 11e-9, 12e-9]
+    edges = pump.START_UP + np.array([-3e-9, -2e-9, -1e-9, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9])
+    assert list(pump.whole_divider_cycles(edges)) == list(pump.START_UP + np.array([1e-9, 2e-9, 3e-9, 4e-9]))
     with pytest.raises(BenchError):
         pump.whole_divider_cycles(edges[:6])
 
@@ -261,12 +265,35 @@ def test_ring_run_stops_on_its_edges_and_keeps_its_record(tmp_path, monkeypatch)
 
     def simulate(path):
         assert "wrdata ring_b2_estimate.txt" in path.read_text()
-        ring_record(tmp_path / "ring_b2_estimate.txt", 1.05e9, stop=15e-9)
+        ring_record(tmp_path / "ring_b2_estimate.txt", 1.05e9, after=7e-9)
         return {}, 1.0
     monkeypatch.setattr(pump, "write_deck", ring_deck_writer(tmp_path, seen))
     monkeypatch.setattr(pump, "run_ngspice", simulate)
     assert pump.ring_frequency(Context, 2, 0.88, "b2_estimate") == pytest.approx(1.05e9, rel=1e-4)
-    assert seen["stop"] == "4.000e-08" and seen["vctrl_set"] == "0.8800"
+    assert seen["stop"] == f"{pump.START_UP + 32e-9:.3e}" and seen["vctrl_set"] == "0.8800"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_edge_loop_stops_at_the_last_edge_after_the_start_up(tmp_path):
+    # rises at 2.125 ns + k ns, the first after the start-up 0.125 ns past it
+    step = 10e-12
+    head = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"let step = {step:.4e}",
+            f"let limit = {pump.RING_LIMIT:.3e}", f"let start_up = {pump.START_UP:.3e}", f"let edges = {pump.RING_EDGES}"]
+    lines = head + pump.run_lines(None, "0.8", "b1_low", 1.8) + pump.frequency_lines("f_b1_low", 1.8)
+    lines += ["let now = time[length(time) - 1]", 'echo "f_b1_low = $&f_b1_low"', 'echo "end = $&now"']
+    deck = tmp_path / "edges.sp"
+    deck.write_text("edges\nVctrl vctrl 0 0.8\nVring ring_out 0 pulse(0 1.8 2.1n 50p 50p 450p 1n)\n"
+                    "Rring ring_out 0 1k\n.option method=trap\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    last = pump.START_UP + 0.125e-9 + (pump.RING_EDGES - 1) * 1e-9
+    assert last <= figures["end"] <= last + step
+    assert figures["f_b1_low"] == pytest.approx(1e9, rel=1e-4)
+    assert pump.ring_file_frequency(tmp_path / "ring_b1_low.txt", 0.9) == pytest.approx(1e9, rel=1e-4)
 
 
 def test_ring_run_without_a_record_fails(tmp_path, monkeypatch):
@@ -287,7 +314,7 @@ def lock_deck_answers(tmp_path, monkeypatch, figures):
 
     def simulate(path):
         for label, frequency in (("b1_estimate", 1.08e9), ("b1_second", 1.04e9)):
-            ring_record(tmp_path / f"ring_{label}.txt", frequency, stop=15e-9)
+            ring_record(tmp_path / f"ring_{label}.txt", frequency, after=7e-9)
         return figures, 1.0
     monkeypatch.setattr(pump, "write_deck", ring_deck_writer(tmp_path, {}))
     monkeypatch.setattr(pump, "run_ngspice", simulate)
@@ -513,10 +540,10 @@ def ladder_deck_answers(tmp_path, monkeypatch, figures, near=("estimate", "secon
     def simulate(path):
         seen["text"] = path.read_text()
         for band in BANDS:
-            ring_record(tmp_path / f"ring_b{band}_low.txt", (0.5 + 0.25 * band) * 1e9, stop=25e-9)
-            ring_record(tmp_path / f"ring_b{band}_high.txt", (0.8 + 0.3 * band) * 1e9, stop=25e-9)
+            ring_record(tmp_path / f"ring_b{band}_low.txt", (0.5 + 0.25 * band) * 1e9, after=17e-9)
+            ring_record(tmp_path / f"ring_b{band}_high.txt", (0.8 + 0.3 * band) * 1e9, after=17e-9)
         for name, frequency in zip(near, (1.08e9, 1.04e9)):
-            ring_record(tmp_path / f"ring_near_{name}.txt", frequency, stop=15e-9)
+            ring_record(tmp_path / f"ring_near_{name}.txt", frequency, after=7e-9)
         return figures, 1.0
     monkeypatch.setattr(pump, "write_deck", ring_deck_writer(tmp_path, {}))
     monkeypatch.setattr(pump, "run_ngspice", simulate)
@@ -580,8 +607,8 @@ def test_ladder_counts_alone_run_every_band_in_one_deck(tmp_path, monkeypatch):
     def simulate(path):
         decks.append(path.read_text())
         for band in BANDS:
-            ring_record(tmp_path / f"ring_b{band}_low.txt", (0.5 + 0.25 * band) * 1e9, stop=25e-9)
-            ring_record(tmp_path / f"ring_b{band}_high.txt", (0.8 + 0.3 * band) * 1e9, stop=25e-9)
+            ring_record(tmp_path / f"ring_b{band}_low.txt", (0.5 + 0.25 * band) * 1e9, after=17e-9)
+            ring_record(tmp_path / f"ring_b{band}_high.txt", (0.8 + 0.3 * band) * 1e9, after=17e-9)
         return {}, 1.0
     monkeypatch.setattr(pump, "write_deck", ring_deck_writer(tmp_path, {}))
     monkeypatch.setattr(pump, "run_ngspice", simulate)
