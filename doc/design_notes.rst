@@ -259,6 +259,12 @@ Bias poles of the enlarged reference
 Drain current of a reversed device
    The ring_drawn bench first summed its starving devices' currents with a sign for each device that the extraction lists source first, and read no forward current in stage 1's pull-down. ngspice reports a kit transistor's id in the sense it conducts, whichever end is listed first: an op run of one nfet listed both ways read 1.289e-4 A for each. The bench now adds every device's id as read.
 
+Drift read inside the ring's settling
+   The ring deck read six periods from the fourth rising edge, 10 to 25 ns after enable, while the drawn ring's period was still settling behind the sixteen-unit reference and the start-up kick. Early periods at 125 °C ran up to 25% fast and at −40 °C up to 25% slow, so the drift read 23.4, 23.1 and 21.3% at ss, tt and ff. The deck now pauses at 22 ns, the start-up time of the tuning runs, and reads six periods from the first rising edge after it. On 90 ns records at ss (both ends, bands 0 and 3, 0.4, 0.875 and 1.35 V) and at tt and ff (band 3 at 0.4 V), six periods from 22 ns read within 0.11% of the periods after 50 ns, and starting at 26, 30 or 34 ns moved no point by more than 0.12%. The settled drift is 14.0, 12.3 and 8.5% at ss, tt and ff, largest at 0.875 V.
+
+Ring pole read from the start-up
+   The model fit stepped vctrl at 20 ns and fitted the ring's pole to the edges after 8 ns, so the settling was read as a slow pole of 11.5 ns at ss, which cost about 10° at the crossover. The divider is now released at 22 ns, vctrl steps at 32 ns, and the fit takes the edges after 22 ns. The pole at ss reads 4.0 ns, and the sampled loop's least margin went from 47.6 to 52.9°. The pump bench's ladder and lock runs count their seven edges after 22 ns, which moved its lock voltage at ss from 0.798 to 0.923 V, where the model's band 3 also locks, and the ramp bench's sweeps hold vctrl to 26 ns and are fitted, like its holds, from 22 ns.
+
 Model
 -----
 
