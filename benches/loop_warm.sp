@@ -13,7 +13,7 @@ chril warm ring and first fb edge at a forced vctrl
 .param m_sel0=1
 .param vctrl_set=0.9
 .param hold_release=40n
-.param stop=70n
+.param stop=90n
 .param step=19p
 
 Vdd vdd 0 {vdd}

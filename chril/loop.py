@@ -20,8 +20,10 @@ LOCK_WINDOW = 200e-9
 STEPS_PER_CYCLE = 50
 # the ladder's log-linear estimate sits 55 to 100 mV above the lock vctrl at tt, ss and ff
 WARM_POINTS = (-0.10, -0.06)
-WARM_STOP = 70e-9
-WARM_SETTLE = 5e-9
+# the divide-by-3's start at release pulls bias_p down about 6 mV, which the ring's reference takes 13 ns
+# to restore at ss, so each warm record is read from 20 ns after release
+WARM_STOP = 90e-9
+WARM_SETTLE = 20e-9
 WARM_DRIFT = 5e-4
 # a fixed count of reference cycles at each corner with no stop rule in the deck, because the tail creeps
 # in steps and pauses; in 160-cycle records the error came to rest after 87, 124 and 71 cycles at tt, ss
