@@ -18,8 +18,10 @@ MATCH_TOLERANCE = 5e-12
 VCTRL_TOLERANCE = 0.3e-3
 LOCK_WINDOW = 200e-9
 STEPS_PER_CYCLE = 50
-# the ladder's log-linear estimate sits 55 to 100 mV above the lock vctrl at tt, ss and ff
-WARM_POINTS = (-0.10, -0.06)
+# on the drawn ring the lock vctrl sat 22 mV below, 19 mV above and 56 mV below the ladder's log-linear
+# estimate at tt, ss and ff, and the estimate moves whenever the ladder's read does, so a first pair that
+# misses the lock is followed by one pair centred on it
+WARM_POINTS = (-0.06, -0.02)
 # the divide-by-3's start at release pulls bias_p down about 6 mV, which the ring's reference takes 13 ns
 # to restore at ss, so each warm record is read from 20 ns after release
 WARM_STOP = 90e-9
@@ -115,6 +117,24 @@ def warm_record(context, band, vctrl, step, label):
         return (vctrl, *warm_point(ring, fb, HOLD_RELEASE))
     except measure.MeasurementError as error:
         raise BenchError(f"{deck.name} at {vctrl:.4f} V: {error}") from None
+
+
+def warm_records(context, band, volts, step, first):
+    """Warm records at each forced vctrl, two processes side by side, labelled from index first."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(warm_record, context, band, vctrl, step, f"loop_warm{first + index}")
+                for index, vctrl in enumerate(volts)]
+        return [run.result() for run in runs]
+
+
+def recentred_points(records, target):
+    """Forced vctrl of a second warm pair centred on the lock, or None when the lock lies between the records."""
+    volts = [vctrl for vctrl, _, _ in records]
+    vctrl = measure.log_interpolate(volts, [frequency for _, frequency, _ in records], target)
+    if min(volts) <= vctrl <= max(volts):
+        return None
+    half = (max(volts) - min(volts)) / 2
+    return vctrl - half, vctrl + half
 
 
 def warm_preset(records, target):
@@ -222,10 +242,10 @@ def run(context):
     band, estimates = band_rule(counts, target)
     estimate = measure.log_interpolate(LADDER, counts[band], target)
     code = trim_code(*counts[band], target)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(warm_record, context, band, estimate + offset, step, f"loop_warm{index}")
-                for index, offset in enumerate(WARM_POINTS)]
-        records = [run.result() for run in runs]
+    records = warm_records(context, band, [estimate + offset for offset in WARM_POINTS], step, 0)
+    second = recentred_points(records, target)
+    if second is not None:
+        records = warm_records(context, band, second, step, len(records))
     vctrl, first_fb = warm_preset(records, target)
 
     band2, band1, band0 = BANDS[band]

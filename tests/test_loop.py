@@ -1,11 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from chril import fitting, loop
+from chril import fitting, loop, measure
 from chril.measure import MeasurementError
 
+CASES = Path(__file__).parent / "cases"
 PERIOD = 20e-9
 DECAY_PS = [2000, -1000, 500, 200, -90, 50, 20, -10, 5, 3, 2, 1, 1, 0, 0]
 
@@ -59,7 +61,7 @@ def test_model_state_reads_first_error_start_and_lock():
         loop.model_state(result, np.array([]))
 
 
-def ring_edges(frequency, stop=80e-9, start=8e-9, creep=0.0, release=40e-9):
+def ring_edges(frequency, stop=loop.WARM_STOP, start=8e-9, creep=0.0, release=40e-9):
     """Rising edges of a ring at frequency, rising by creep (a fraction) from release to stop."""
     time = np.arange(start, stop, 1e-12)
     rate = frequency * (1 + creep * np.clip((time - release) / (stop - release), 0, None))
@@ -85,6 +87,45 @@ def test_warm_point_fails_on_a_warming_ring_a_short_record_or_no_fb():
         loop.warm_point([], [61.2e-9], 40e-9)
 
 
+def recorded_edges(name):
+    edges = {"ring": [], "fb": []}
+    for line in (CASES / name).read_text().splitlines():
+        kind, time = line.split()
+        edges[kind].append(float(time))
+    return np.array(edges["ring"]), np.array(edges["fb"])
+
+
+def test_warm_point_waits_out_the_divider_start_at_ss():
+    # the drawn ring at ss and 0.7897 V recorded to 250 ns, with hold released at 40 ns
+    ring, fb = recorded_edges("loop_warm_ss_edges.txt")
+    at_rest = measure.frequency(ring[(ring > 100e-9)][:91])
+    frequency, cycles = loop.warm_point(ring[ring < loop.WARM_STOP], fb, 40e-9)
+    assert frequency == pytest.approx(at_rest, rel=1e-4)
+    assert frequency == pytest.approx(957.13e6, rel=1e-4)
+    assert cycles == pytest.approx((fb[0] - 40e-9) * frequency, rel=1e-9)
+    assert cycles == pytest.approx(20.383, abs=0.002)
+    # read from 5 ns after release, the ring is still recovering
+    with pytest.raises(MeasurementError, match="moves"):
+        loop.warm_point(ring[ring < 70e-9], fb, 40e-9, settle=5e-9)
+
+
+def recovering_edges(frequency, offset, decay, release=40e-9, stop=loop.WARM_STOP):
+    """Rising edges of a ring offset by a fraction at release that decays with time constant decay."""
+    time = np.arange(8e-9, stop, 1e-12)
+    rate = frequency * (1 + offset * np.exp(-np.clip(time - release, 0, None) / decay) * (time >= release))
+    phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(time))])
+    return np.interp(np.arange(0, math.floor(phase[-1]) + 1), phase, time)
+
+
+def test_warm_point_reads_past_a_quick_recovery_and_fails_on_a_slow_one():
+    # 0.4% fast at release, recovering in 3 ns, as the ring at ss
+    frequency, _ = loop.warm_point(recovering_edges(1.05e9, 0.004, 3e-9), [61.2e-9], 40e-9)
+    assert frequency == pytest.approx(1.05e9, rel=2e-5)
+    for offset in (0.01, -0.01):
+        with pytest.raises(MeasurementError, match="moves"):
+            loop.warm_point(recovering_edges(1.05e9, offset, 10e-9), [61.2e-9], 40e-9)
+
+
 def test_warm_preset_interpolates_in_either_order():
     records = [(0.86, 1043.6e6, 22.0), (0.90, 1076.5e6, 22.4)]
     slope = math.log(1076.5 / 1043.6) / 0.04
@@ -93,6 +134,32 @@ def test_warm_preset_interpolates_in_either_order():
         vctrl, delay = loop.warm_preset(order, 1050e6)
         assert vctrl == pytest.approx(expected, abs=1e-6)
         assert delay == pytest.approx(22.2 / 1050e6, rel=1e-9)
+
+
+def test_second_warm_pair_is_centred_on_the_lock_in_either_order():
+    # the ss records of the drawn ring, 40 mV apart and both below 1050 MHz
+    records = [(0.7897, 957.72e6, 20.40), (0.8297, 987.82e6, 20.44)]
+    slope = math.log(987.82 / 957.72) / 0.04
+    lock = 0.8297 + math.log(1050 / 987.82) / slope
+    assert lock == pytest.approx(0.9086, abs=2e-4)
+    for order in (records, records[::-1]):
+        low, high = loop.recentred_points(order, 1050e6)
+        assert low == pytest.approx(lock - 0.02, abs=1e-9)
+        assert high == pytest.approx(lock + 0.02, abs=1e-9)
+    above = [(0.95, 1060e6, 20.4), (0.99, 1090e6, 20.4)]
+    low, high = loop.recentred_points(above, 1050e6)
+    below = 0.95 - math.log(1060 / 1050) / (math.log(1090 / 1060) / 0.04)
+    assert (low + high) / 2 == pytest.approx(below, abs=1e-9)
+    assert high - low == pytest.approx(0.04, abs=1e-12)
+
+
+def test_no_second_warm_pair_when_the_lock_lies_between():
+    assert loop.recentred_points([(0.86, 1043.6e6, 22.0), (0.90, 1076.5e6, 22.4)], 1050e6) is None
+    assert loop.recentred_points([(0.90, 1076.5e6, 22.4), (0.86, 1043.6e6, 22.0)], 1050e6) is None
+    with pytest.raises(MeasurementError):
+        loop.recentred_points([(0.86, 1076.5e6, 22.0), (0.90, 1043.6e6, 22.4)], 1050e6)
+    with pytest.raises(MeasurementError):
+        loop.recentred_points([(0.86, 1043.6e6, 22.0)], 1050e6)
 
 
 def test_warm_preset_fails_far_outside_or_on_a_falling_tuning():
