@@ -18,9 +18,9 @@ MATCH_TOLERANCE = 5e-12
 VCTRL_TOLERANCE = 0.3e-3
 LOCK_WINDOW = 200e-9
 STEPS_PER_CYCLE = 50
-# on the drawn ring the lock vctrl sat 22 mV below, 19 mV above and 56 mV below the ladder's log-linear
-# estimate at tt, ss and ff, and the estimate moves whenever the ladder's read does, so a first pair that
-# misses the lock is followed by one pair centred on it
+# on the drawn ring the lock vctrl sits about 20 mV below, 34 mV above and 56 mV below the ladder's
+# log-linear estimate at tt, ss and ff, and the estimate moves whenever the ladder's read does, so a first
+# pair that misses the lock is followed by one pair centred on it
 WARM_POINTS = (-0.06, -0.02)
 # the divide-by-3's start at release pulls bias_p down about 6 mV, which the ring's reference takes 13 ns
 # to restore at ss, so each warm record is read from 20 ns after release

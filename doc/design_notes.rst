@@ -385,6 +385,11 @@ Search for the preset voltage
 Search for the lock voltage at the other temperature end
    In the first CI run the tempends bench failed at ss: for 750 MHz its search kept the forced 0.6 V point as one end of its bracket, reached 751.6 MHz (0.21% off, against 0.2%) and then crept away from the target for five runs. It then took the secant through the two runs nearest the target, with at most six runs, as the loop bench's preset search does. That needed 33 ring runs at tt, so the search now steps with a parabola in ln f through the three nearest points, the forced deck also gives 0.875 V, and the secant is kept for the case with no root nearby (18 forced points, then 12 to 15 search runs in two or three rounds).
 
+Warm records read during the divider's start
+   On the drawn ring the loop bench stopped at ss in its first warm record, whose halves differed by 603 ppm. At hold release the divide-by-3 starts to draw on the ring's bias and pulls bias_p down about 6 mV, and the sixteen-unit reference takes about 13 ns to restore it at ss and 7 to 8 ns at tt and ff. The record was read from 5 ns after release, so its first half caught the recovery, while the ring had settled from its enable well before release. A record of the same deck run to 250 ns held 957.11 to 957.30 MHz from 53 ns on, so nothing slower is left in the ring. The records now run to 90 ns and are read from 20 ns after release, with the same 500 ppm rule between their halves.
+
+   With the records at rest the bench stopped on its preset, since the lock lay far above the first pair at ss. On the drawn ring the lock sits about 20 mV below, 34 mV above and 56 mV below the ladder's estimate at tt, ss and ff, where it sat 55 to 100 mV below it before the ring was drawn. The first pair now sits 60 and 20 mV under the estimate, and when the lock lies outside it a second pair 40 mV apart is centred on the lock.
+
 Bench run time
 --------------
 
