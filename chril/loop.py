@@ -35,6 +35,9 @@ ERROR_BOUND = 100e-12
 REST_SPREAD = 10e-12
 REST_DRIFT = 0.1e-12
 REST_CYCLES = 10
+# the slope is read over twenty cycles, because at ff the drawn ring's fb edges toggle by up to 4 ps
+# from cycle to cycle in lock, which alone gives ten-cycle slopes of 0.3 ps a cycle
+REST_DRIFT_CYCLES = 20
 # a cycle counts once the record runs this far past its reference edge
 CYCLE_COMPLETE = 10.5e-9
 
@@ -185,7 +188,7 @@ def at_rest(errors, bound=ERROR_BOUND, spread=REST_SPREAD, cycles=REST_CYCLES):
     return bool(np.all(np.abs(last) < bound) and np.ptp(last) < spread)
 
 
-def tail_drift(errors, cycles=REST_CYCLES):
+def tail_drift(errors, cycles=REST_DRIFT_CYCLES):
     """Least-squares slope in s per reference cycle of the last cycles' errors."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < cycles or not np.all(np.isfinite(errors[-cycles:])):
@@ -193,7 +196,7 @@ def tail_drift(errors, cycles=REST_CYCLES):
     return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
 
 
-def resting_drift(errors, limit=REST_DRIFT, cycles=REST_CYCLES):
+def resting_drift(errors, limit=REST_DRIFT, cycles=REST_DRIFT_CYCLES):
     """Slope of the last cycles' errors, which must stay under limit a cycle for the record to be at rest."""
     drift = tail_drift(errors, cycles)
     if abs(drift) >= limit:
@@ -202,15 +205,16 @@ def resting_drift(errors, limit=REST_DRIFT, cycles=REST_CYCLES):
     return drift
 
 
-def rest_cycle(errors, cycles=REST_CYCLES):
-    """Count of reference cycles after which every later window of cycles is at rest, or None if the last is not."""
+def rest_cycle(errors, cycles=REST_CYCLES, drift_cycles=REST_DRIFT_CYCLES):
+    """Count of reference cycles after which every later record end is at rest, or None if the last is not."""
     errors = np.asarray(errors, dtype=float)
-    if errors.size < cycles or not np.all(np.isfinite(errors)):
-        raise measure.MeasurementError(f"{errors.size} phase errors, {cycles} finite ones needed")
+    needed = max(cycles, drift_cycles)
+    if errors.size < needed or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError(f"{errors.size} phase errors, {needed} finite ones needed")
     first = None
-    for end in range(errors.size, cycles - 1, -1):
-        window = errors[end - cycles:end]
-        if not (at_rest(window, cycles=cycles) and abs(tail_drift(window, cycles)) < REST_DRIFT):
+    for end in range(errors.size, needed - 1, -1):
+        head = errors[:end]
+        if not (at_rest(head, cycles=cycles) and abs(tail_drift(head, drift_cycles)) < REST_DRIFT):
             break
         first = end
     return first

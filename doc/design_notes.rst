@@ -492,6 +492,9 @@ Noise plot names
 Noise operating points
    A held stage node leaves the ring's operating point to gmin stepping, and the first ``noise`` run stopped with "Too many iterations without convergence" although a plain ``op`` had converged. The noise decks set ``noopiter``, as the pump current deck does. No deck uses KLU, and no nfet_g5v0d10v5 is on any noise path.
 
+Toggling fb edges at ff
+   On the drawn ring the loop bench at ff stopped with "the last 10 errors still move -0.33 ps a cycle after 90 cycles, not at rest" (signoff sim of commit 659e3a2). The error had settled by 0.66 µs, and its last 40 cycles jump between about −0.5 and 3.7 ps with no creep, so the ten-cycle slope swung from −0.33 to +0.36 ps a cycle with the window's place. Reading the fb edges with a cubic through four samples in place of the linear crossing moved them by 0.1 to 0.2 ps, so the toggling is in the simulated loop and not in the edge read. The slope is now read over the last twenty cycles, with the same 0.1 ps a cycle, while the 10 ps spread still takes the last ten. Over twenty cycles the records read −0.063 ps a cycle at ff (659e3a2), 0.022 at ff and 0.054 at tt in the CI run of 06c23bf, 0.076 at tt (659e3a2) and 0.060 at ss (007ade5), and a creep of 0.2 ps a cycle added to the ff tail fails in either direction. The cause of the toggling at ff was not found.
+
 Starving mirror flicker
    The noise bench's estimate at ss is 11.5 ps against 15 ps, and the starving reference's flicker sets most of it: XMrefn alone gives 8.5 ps and XMrefc 4.1 ps (per-device integration of the bias deck of a schematic-divider run outside signoff), both at w=4 l=0.5. Flicker falls with gate area, so a reference and stage starving devices of four times the area at the same W/L would cut this share by about half, but that moves the ring's tuning and every ring, divider and loop row, so it was not applied. The bias deck weights bias_n and bias_p for half of the tuning each, which is an assumption of equal pull-up and pull-down delay.
 

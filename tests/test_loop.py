@@ -217,50 +217,68 @@ def test_rest_needs_the_last_cycles_inside_and_flat():
 
 
 def test_rest_cycle_counts_from_the_last_window_that_moves():
-    # an exponential tail of 30 ps and 8 cycles, then flat: the drift falls under 0.1 ps a cycle at
-    # cycle 28 (30 ps e^(-n/8)/8 < 0.1 ps when n > 8 ln 37.5 = 29), so rest comes 10 cycles later
+    # an exponential tail of 30 ps and 8 cycles, then flat: the local slope falls under 0.1 ps a cycle
+    # near cycle 29 (30 ps e^(-n/8)/8 < 0.1 ps when n > 8 ln 37.5), and the twenty-cycle slope some cycles later
     tail = 4e-12 - 30e-12 * np.exp(-np.arange(80) / 8)
     first = loop.rest_cycle(tail)
-    assert 30 <= first <= 40
+    assert 30 <= first <= 50
     assert loop.at_rest(tail[:first]) and abs(loop.tail_drift(tail[:first])) < loop.REST_DRIFT
     assert not abs(loop.tail_drift(tail[:first - 1])) < loop.REST_DRIFT or not loop.at_rest(tail[:first - 1])
     # a step of 3 ps late in the record moves rest past it
-    stepped = np.concatenate([tail, np.full(15, tail[-1] + 3e-12)])
-    assert loop.rest_cycle(stepped) == 90
+    stepped = np.concatenate([tail, np.full(40, tail[-1] + 3e-12)])
+    assert loop.rest_cycle(stepped) > 90
     # a tail still creeping at its end never rests
     assert loop.rest_cycle(4e-12 + 0.3e-12 * np.arange(40)) is None
     with pytest.raises(MeasurementError):
         loop.rest_cycle(np.concatenate([tail, [np.nan]]))
     with pytest.raises(MeasurementError):
-        loop.rest_cycle(tail[:9])
+        loop.rest_cycle(tail[:19])
 
 
 def test_tail_drift_known_slope_and_sign():
-    rising = 3e-12 + 0.9e-12 * np.arange(14)
+    rising = 3e-12 + 0.9e-12 * np.arange(24)
     assert loop.tail_drift(rising) == pytest.approx(0.9e-12, rel=1e-9)
     assert loop.tail_drift(rising[::-1]) == pytest.approx(-0.9e-12, rel=1e-9)
-    assert loop.tail_drift(np.full(10, 7e-12)) == pytest.approx(0.0, abs=1e-18)
+    assert loop.tail_drift(np.full(20, 7e-12)) == pytest.approx(0.0, abs=1e-18)
 
 
 def test_tail_drift_short_or_nan_fails():
     with pytest.raises(MeasurementError):
-        loop.tail_drift(np.zeros(9))
+        loop.tail_drift(np.zeros(19))
     with pytest.raises(MeasurementError):
-        loop.tail_drift(np.concatenate([np.zeros(9), [np.nan]]))
+        loop.tail_drift(np.concatenate([np.zeros(19), [np.nan]]))
 
 
 def test_resting_drift_in_both_directions():
     # a tail that creeps 0.2 ps a cycle up or down is not at rest, one that moves 0.05 ps a cycle is
-    creeping = 4e-12 + 0.2e-12 * np.arange(20)
+    creeping = 4e-12 + 0.2e-12 * np.arange(30)
     with pytest.raises(MeasurementError):
         loop.resting_drift(creeping)
     with pytest.raises(MeasurementError):
         loop.resting_drift(creeping[::-1])
-    resting = np.concatenate([creeping[:10], 6e-12 + 0.05e-12 * np.arange(10)])
+    resting = np.concatenate([creeping[:10], 6e-12 + 0.05e-12 * np.arange(20)])
     assert loop.resting_drift(resting) == pytest.approx(0.05e-12, rel=1e-9)
     assert loop.resting_drift(-resting) == pytest.approx(-0.05e-12, rel=1e-9)
     with pytest.raises(MeasurementError):
         loop.resting_drift(np.zeros(5))
+
+
+def ff_tail():
+    lines = (CASES / "loop_tail_ff.txt").read_text().splitlines()
+    return np.array([float(line) for line in lines if not line.startswith("#")]) * 1e-12
+
+
+def test_toggling_tail_at_ff_rests_but_a_creep_on_it_does_not():
+    # the ff lock's fb edges toggle by up to 4 ps, whose ten-cycle slope reads 0.33 ps a cycle
+    tail = ff_tail()
+    assert tail.size == 40
+    assert abs(loop.tail_drift(tail, cycles=10)) > loop.REST_DRIFT
+    assert abs(loop.resting_drift(tail)) < loop.REST_DRIFT
+    # the tail itself reads -0.06 ps a cycle over twenty cycles, so a creep of 0.2 ps a cycle shows either way
+    ramp = 0.2e-12 * np.arange(tail.size)
+    for creep in (ramp, -ramp):
+        with pytest.raises(MeasurementError):
+            loop.resting_drift(tail + creep)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

@@ -56,7 +56,7 @@ The table gives the rows from one run of `.ci/run` on a fresh clone of commit 0a
 
 The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). Every row is met, and both configurations give SIGNOFF PASS in that run, with 28 of 28 rows met and 3 of 3 faults caught in the first and every check passed in the second. Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2, 3 and 1 and code 3, 6 and 1 at tt, ss and ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other and to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 87, 124 and 71 cycles (rest_cycles), and the last ten errors moved 0.030, 0.037 and 0.004 ps a cycle. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the two warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps after the 2 ns phase step took 0.62 µs on the transistors and 0.64 µs in the model at tt, 0.70 and 0.78 µs at ss, and 0.64 and 0.66 µs at ff. The static error read at rest is 2.2, 4.3 and 21.0 ps, largest at ff, where code 1 gives the least pump current (18 µA) against the detector's and pump's offsets.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2, 3 and 1 and code 3, 6 and 1 at tt, ss and ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 87, 124 and 71 cycles (rest_cycles), and the last ten errors moved 0.030, 0.037 and 0.004 ps a cycle. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the two warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps after the 2 ns phase step took 0.62 µs on the transistors and 0.64 µs in the model at tt, 0.70 and 0.78 µs at ss, and 0.64 and 0.66 µs at ff. The static error read at rest is 2.2, 4.3 and 21.0 ps, largest at ff, where code 1 gives the least pump current (18 µA) against the detector's and pump's offsets.
 
 The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). The least margin is 51.3° at ff and N = 18 on code 1, where the continuous-time loop without these lags gives 52.2°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
