@@ -23,7 +23,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 RING_LAYOUT = ROOT / "layout" / "chril_ring.py"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TARGET = 21 * FREF
-RELEASE = lockedge.RELEASE
+# the release of the recorded comparison runs, earlier than the divider benches' release after the ring settles
+RELEASE = 6e-9
 PULL_IN = 5
 COUNT = 10
 STEPS_PER_CYCLE = 50

@@ -25,7 +25,7 @@ def report(points):
 
 def run(context):
     points = [lockedge.Point(band, vctrl) for band in BANDS for vctrl in VCTRL_POINTS]
-    seconds, timing = lockedge.sweep(context, points, target=21 * FREF, smooth=True, scaled=True)
+    seconds, timing = lockedge.sweep(context, points, target=21 * FREF, smooth=True)
     lines = report(points)
     lines.update(timing)
     lines["run_minutes"] = seconds / 60

@@ -6,13 +6,20 @@ import numpy as np
 from chril import measure
 from chril.common import BANDS, BenchError, run_ngspice, write_deck
 
-# lock probes keep the ring enable at 1 ns, because the inject phase at release decides a marginal edge
+# lock probes keep the ring enable at 1 ns, because the inject phase at release decides a marginal edge.
+# The divider is released once the drawn ring has settled, as the controller releases it two reference
+# cycles after the ring's enable. Released at 6 ns, during the ring's start-up, it fell into divide-by-2
+# at band 0 and 0.4 V 5% under the ring at tt and stayed there
 ENABLE = 1e-9
-RELEASE = 6e-9
+RELEASE = 22e-9
 HOLD_FALL = 100e-12
-# ring record by band, slow bands longer, with the ring enabled at the start
+# ring records, enabled at the start and read after the start-up of the slowest corner
 RING_ENABLE = 1e-12
-RING_STOP = {0: 39e-9, 1: 31e-9, 2: 27e-9, 3: 25e-9}
+RING_START_UP = 22e-9
+# first record by band, with steps twice those of RING_STEP, long enough for eight periods of the
+# slowest band at 0.4 V at ss after the start-up
+RING_FIRST_STOP = {0: 58e-9, 1: 48e-9, 2: 42e-9, 3: 38e-9}
+RING_FIRST_SCALE = 2
 # ring step by band and vctrl, 55 steps a period of the ff ring below 1.35 V and 50 at it
 RING_STEP = {
     (0, 0.4): 35e-12, (0, 0.875): 18e-12, (0, 1.35): 16e-12,
@@ -20,13 +27,9 @@ RING_STEP = {
     (2, 0.4): 21e-12, (2, 0.875): 12e-12, (2, 1.35): 9e-12,
     (3, 0.4): 16e-12, (3, 0.875): 10e-12, (3, 1.35): 8e-12,
 }
-# the ff ring at band 0 and 0.4 V, for which RING_STEP was sized
-RING_SIZED = 506e6
-# over the corners and samples the other points ran up to 8% faster against band 0 at 0.4 V than at ff
-RING_SHAPE_SPREAD = 1.1
-RING_SETTLE = 5e-9
-# at ss and 0.4 V the ring starts about 10 ns after enable and its first periods are long
-START_EDGES = 2
+# second record, its step and length set from the first record's frequency
+RING_REACH = 1.1
+RING_PERIODS = 8
 RING_EDGES = 4
 PULL_IN = 5
 WINDOW = 5
@@ -210,49 +213,53 @@ def run_round(context, name, probes, release, enable=ENABLE, smooth=False):
 
 
 def running_frequency(time, wave, threshold):
-    """Ring frequency from the edges after start-up, leaving out the first periods."""
+    """Ring frequency from the edges after the start-up."""
     edges = measure.rising_edges(time, wave, threshold)
-    edges = edges[edges > RING_SETTLE][START_EDGES:]
+    edges = edges[edges > RING_START_UP]
     if edges.size < RING_EDGES:
         raise measure.MeasurementError(f"{edges.size} ring edges after start-up, too few")
     return measure.frequency(edges)
 
 
-def ring_round(context, name, points, scale=1.0, smooth=False):
-    probes = [{"band": p.band, "vctrl": p.vctrl, "period": 1e-9, "step": RING_STEP[p.band, p.vctrl] * scale,
-               "stop": RING_STOP[p.band], "vectors": "v(inject) v(out3) v(ring_out)"} for p in points]
-    # hold stays asserted, so the ring runs without the divider's kicks on its bias
+def ring_probe(point, step, stop):
+    return {"band": point.band, "vctrl": point.vctrl, "period": 1e-9, "step": step, "stop": stop,
+            "vectors": "v(inject) v(out3) v(ring_out)"}
+
+
+def ring_round(context, name, points, probes, smooth=False):
+    """Frequency of each point's ring, with hold asserted so that the divider's kicks stay off its bias."""
     tables, seconds = run_round(context, name, probes, release=1.0, enable=RING_ENABLE, smooth=smooth)
-    for point, probe, table in zip(points, probes, tables):
+    frequencies = []
+    for point, table in zip(points, tables):
         if "v(ring_out)" not in table:
-            raise BenchError("ring round wrote no v(ring_out)")
+            raise BenchError(f"{name} round wrote no v(ring_out)")
         try:
-            point.ring = running_frequency(table["time"], table["v(ring_out)"], context.vdd / 2)
+            frequencies.append(running_frequency(table["time"], table["v(ring_out)"], context.vdd / 2))
         except measure.MeasurementError as error:
             raise BenchError(f"{point.label}: {error}") from None
-        steps = 1 / (point.ring * probe["step"])
-        if steps < STEPS_PER_CYCLE:
-            raise BenchError(f"{point.label}: ring at {point.ring / 1e6:.0f} MHz had {steps:.1f} steps a period,"
-                             f" under {STEPS_PER_CYCLE}")
-    return seconds
+    return frequencies, seconds
 
 
-def ring_frequencies(context, points, scaled=False, smooth=False):
-    """Ring frequency of every point, with the steps of RING_STEP or scaled to this run's ring.
+def ring_frequencies(context, points, smooth=False):
+    """Ring frequency of every point, from a second record whose step follows the first record's frequency.
 
-    Scaled, band 0 at 0.4 V runs first on its own, and the other points'
-    steps grow by its period over that of the ff ring, less the spread.
+    The first record runs at twice the steps of RING_STEP. The second runs
+    STEPS_PER_CYCLE * RING_REACH steps a period of the first frequency, for
+    RING_PERIODS periods after the start-up, and its frequency must still
+    leave STEPS_PER_CYCLE steps a period.
     """
-    if not scaled:
-        return ring_round(context, "ring", points, smooth=smooth)
-    first, rest = points[0], points[1:]
-    if (first.band, first.vctrl) != (0, 0.4):
-        raise BenchError(f"scaled ring steps start from b0_v0p4, not {first.label}")
-    seconds = ring_round(context, "ring_first", [first], smooth=smooth)
-    scale = max(1.0, RING_SIZED / first.ring / RING_SHAPE_SPREAD)
-    if rest:
-        seconds += ring_round(context, "ring", rest, scale, smooth)
-    return seconds
+    first = [ring_probe(p, RING_STEP[p.band, p.vctrl] * RING_FIRST_SCALE, RING_FIRST_STOP[p.band]) for p in points]
+    guesses, seconds = ring_round(context, "ring_first", points, first, smooth)
+    probes = [ring_probe(p, 1 / (STEPS_PER_CYCLE * RING_REACH * guess), RING_START_UP + (RING_PERIODS + 1.5) / guess)
+              for p, guess in zip(points, guesses)]
+    frequencies, spent = ring_round(context, "ring", points, probes, smooth)
+    for point, probe, frequency in zip(points, probes, frequencies):
+        point.ring = frequency
+        steps = 1 / (frequency * probe["step"])
+        if steps < STEPS_PER_CYCLE:
+            raise BenchError(f"{point.label}: ring at {frequency / 1e6:.0f} MHz had {steps:.1f} steps a period,"
+                             f" under {STEPS_PER_CYCLE}")
+    return seconds + spent
 
 
 def lock_probe(point, frequency):
@@ -263,15 +270,14 @@ def lock_probe(point, frequency):
             "vectors": "v(inject) v(out3) i(vdivider)"}
 
 
-def sweep(context, points, target=None, rounds=PROBES, smooth=False, scaled=False):
+def sweep(context, points, target=None, rounds=PROBES, smooth=False):
     """Ring frequency at each point, then both lock edges in a number of rounds.
 
     With target (Hz), the first lock round also drives the point whose ring
     lies nearest it at exactly that frequency, for latency and power.
-    smooth drives every round from SMOOTH_SOURCE, and scaled sets the ring
-    steps from this run's own ring (ring_frequencies).
+    smooth drives every round from SMOOTH_SOURCE.
     """
-    seconds = ring_frequencies(context, points, scaled, smooth)
+    seconds = ring_frequencies(context, points, smooth)
     threshold = context.vdd / 2
     extra = {}
     # an edge below the limit takes the limit, CLEAR and every step of both brackets

@@ -36,8 +36,8 @@ def test_point_figures():
 def test_every_band_and_vctrl_point_is_swept(monkeypatch):
     seen = []
 
-    def fake_sweep(context, points, target, smooth, scaled):
-        assert smooth and scaled
+    def fake_sweep(context, points, target, smooth):
+        assert smooth
         seen.extend((p.band, p.vctrl) for p in points)
         for p in points:
             p.ring = 1e9

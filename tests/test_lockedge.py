@@ -203,7 +203,7 @@ def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
         tables = []
         for probe in probes:
             band = probe["band"]
-            if name == "ring":
+            if name.startswith("ring"):
                 probe = dict(probe, period=1 / rings[band])
             tables.append(synthetic(probe, rings[band], *ranges[band]))
         return tables, 1.0
@@ -237,17 +237,56 @@ def test_wide_lock_range_takes_one_lock_round(monkeypatch):
     monkeypatch.setattr(lockedge, "run_round", fake_round)
     points = [lockedge.Point(1, 0.4), lockedge.Point(2, 0.4)]
     lockedge.sweep(FakeContext(), points)
-    assert rounds == {"ring": 2, "lock_0": 4}
+    assert rounds == {"ring_first": 2, "ring": 2, "lock_0": 4}
     assert all(edge.good == pytest.approx(0.15) for p in points for edge in (p.low, p.high))
 
 
-def test_ring_faster_than_its_record_step_fails(monkeypatch):
+def ring_rounds(monkeypatch, rings, second_scale=1.0):
+    """Fake rounds with a ring of rings[band, vctrl], second_scale times faster in the second record."""
+    rounds = {}
+
     def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
-        return [synthetic(probe, 1.2e9, 0.2, 0.2) for probe in probes], 1.0
+        rounds[name] = (probes, smooth)
+        tables = []
+        for probe in probes:
+            ring = rings[probe["band"], probe["vctrl"]] * (second_scale if name == "ring" else 1.0)
+            if name.startswith("ring"):
+                probe = dict(probe, period=1 / ring)
+            tables.append(synthetic(probe, ring, 0.2, 0.2))
+        return tables, 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)
-    with pytest.raises(lockedge.BenchError, match="steps a period"):
-        lockedge.sweep(FakeContext(), [lockedge.Point(0, 0.4)])
+    return rounds
+
+
+def test_ring_steps_follow_each_point_s_first_record(monkeypatch):
+    rings = {(0, 0.4): 230e6, (3, 1.35): 2.2e9}
+    rounds = ring_rounds(monkeypatch, rings)
+    points = [lockedge.Point(0, 0.4), lockedge.Point(3, 1.35)]
+    lockedge.sweep(FakeContext(), points, smooth=True)
+    first, smooth_first = rounds["ring_first"]
+    second, smooth_second = rounds["ring"]
+    assert smooth_first and smooth_second and rounds["lock_0"][1]
+    assert [probe["step"] for probe in first] == pytest.approx([70e-12, 16e-12])
+    assert [probe["stop"] for probe in first] == pytest.approx([58e-9, 38e-9])
+    for probe, ring in zip(second, (230e6, 2.2e9)):
+        assert probe["step"] == pytest.approx(1 / (55 * ring), rel=2e-3)
+        assert probe["stop"] == pytest.approx(22e-9 + 9.5 / ring, rel=2e-3)
+    assert points[0].ring == pytest.approx(230e6, rel=1e-3)
+    assert points[1].ring == pytest.approx(2.2e9, rel=1e-3)
+
+
+def test_ring_faster_in_its_second_record_fails(monkeypatch):
+    ring_rounds(monkeypatch, {(0, 0.4): 230e6, (3, 1.35): 2.2e9}, second_scale=1.12)
+    with pytest.raises(lockedge.BenchError, match="b0_v0p4.*steps a period"):
+        lockedge.sweep(FakeContext(), [lockedge.Point(0, 0.4), lockedge.Point(3, 1.35)])
+
+
+def test_ring_within_its_reach_passes(monkeypatch):
+    ring_rounds(monkeypatch, {(0, 0.4): 230e6}, second_scale=1.08)
+    points = [lockedge.Point(0, 0.4)]
+    lockedge.sweep(FakeContext(), points)
+    assert points[0].ring == pytest.approx(1.08 * 230e6, rel=1e-3)
 
 
 def test_ring_record_steps_cover_every_point():
@@ -296,78 +335,30 @@ def ring_wave(starts_at, first_periods, period, stop, step=5e-12):
     return time, wave
 
 
-def test_running_frequency_leaves_out_the_slow_start():
-    time, wave = ring_wave(11e-9, [3e-9, 2.6e-9], 2e-9, 28e-9)
+def test_running_frequency_leaves_out_the_start_up():
+    # fast while the bias overshoots, then 2 ns periods from 20 ns
+    time, wave = ring_wave(5e-9, [1.5e-9] * 10, 2e-9, 40e-9)
     assert lockedge.running_frequency(time, wave, 0.9) == pytest.approx(500e6, rel=2e-3)
 
 
 def test_running_frequency_of_a_fast_ring():
-    time, wave = ring_wave(5e-9, [], 0.5e-9, 26e-9, step=2e-12)
+    time, wave = ring_wave(5e-9, [], 0.5e-9, 28e-9, step=2e-12)
     assert lockedge.running_frequency(time, wave, 0.9) == pytest.approx(2e9, rel=2e-3)
 
 
 def test_running_frequency_needs_enough_edges():
-    time, wave = ring_wave(11e-9, [3e-9], 2.5e-9, 18e-9)
+    time, wave = ring_wave(11e-9, [3e-9], 2.5e-9, 29e-9)
     with pytest.raises(measure.MeasurementError):
         lockedge.running_frequency(time, wave, 0.9)
 
 
-ALL_POINTS = [(b, v) for b in range(4) for v in (0.4, 0.875, 1.35)]
-
-
-def scaled_rounds(monkeypatch, rings):
-    rounds = {}
-
+def test_missing_ring_record_fails(monkeypatch):
     def fake_round(context, name, probes, release, enable=lockedge.ENABLE, smooth=False):
-        rounds[name] = (probes, smooth)
-        tables = []
-        for probe in probes:
-            ring = rings[probe["band"], probe["vctrl"]]
-            if name.startswith("ring"):
-                probe = dict(probe, period=1 / ring)
-            tables.append(synthetic(probe, ring, 0.2, 0.2))
+        tables = [synthetic(dict(probe, period=1e-9), 1e9, 0.2, 0.2) for probe in probes]
+        for table in tables:
+            del table["v(ring_out)"]
         return tables, 1.0
 
     monkeypatch.setattr(lockedge, "run_round", fake_round)
-    return rounds
-
-
-def test_scaled_ring_steps_follow_band_0_at_0p4(monkeypatch):
-    # a ring at two thirds of the ff ring's speed, with the ff table's shape
-    rings = {point: 506e6 / 1.5 * 35e-12 / lockedge.RING_STEP[point] for point in ALL_POINTS}
-    rounds = scaled_rounds(monkeypatch, rings)
-    points = [lockedge.Point(b, v) for b, v in ALL_POINTS]
-    lockedge.sweep(FakeContext(), points, smooth=True, scaled=True)
-    first, smooth_first = rounds["ring_first"]
-    rest, smooth_rest = rounds["ring"]
-    assert smooth_first and smooth_rest and rounds["lock_0"][1]
-    assert [(p["band"], p["vctrl"]) for p in first] == [(0, 0.4)]
-    assert first[0]["step"] == pytest.approx(35e-12)
-    assert len(rest) == 11
-    for probe in rest:
-        scale = 1.5 / lockedge.RING_SHAPE_SPREAD
-        assert probe["step"] == pytest.approx(lockedge.RING_STEP[probe["band"], probe["vctrl"]] * scale, rel=2e-3)
-    assert points[11].ring == pytest.approx(rings[3, 1.35], rel=1e-3)
-
-
-def test_scaled_ring_steps_never_fall_below_the_table(monkeypatch):
-    rings = {point: 520e6 * 35e-12 / lockedge.RING_STEP[point] for point in ALL_POINTS}
-    rounds = scaled_rounds(monkeypatch, rings)
-    lockedge.sweep(FakeContext(), [lockedge.Point(b, v) for b, v in ALL_POINTS], scaled=True)
-    for probe in rounds["ring"][0]:
-        assert probe["step"] == pytest.approx(lockedge.RING_STEP[probe["band"], probe["vctrl"]])
-
-
-def test_scaled_ring_faster_than_its_share_fails(monkeypatch):
-    rings = {point: 506e6 / 1.5 * 35e-12 / lockedge.RING_STEP[point] for point in ALL_POINTS}
-    rings[3, 1.35] *= 1.3
-    scaled_rounds(monkeypatch, rings)
-    with pytest.raises(lockedge.BenchError, match="b3_v1p35.*steps a period"):
-        lockedge.sweep(FakeContext(), [lockedge.Point(b, v) for b, v in ALL_POINTS], scaled=True)
-
-
-def test_scaled_ring_steps_need_band_0_at_0p4_first(monkeypatch):
-    rings = {point: 1e9 for point in ALL_POINTS}
-    scaled_rounds(monkeypatch, rings)
-    with pytest.raises(lockedge.BenchError, match="b0_v0p4"):
-        lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.4), lockedge.Point(0, 0.4)], scaled=True)
+    with pytest.raises(lockedge.BenchError, match="v\\(ring_out\\)"):
+        lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.4)])
