@@ -139,25 +139,26 @@ XMo7 out3 out3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timing capacitor
-* the units are 1.11 times their sides before the ring was drawn, because the drawn ring's band units grew
-* 1.16 times and left band 0 at 0.4 V at the divider's lower lock edge (divide3 bench at tt, margin 0); at
-* 1.06 times the margin there was 4.1, 4.7 and 3.1% at tt, ss and ff
+* with the divider released once the drawn ring has settled, the 1.11-times units left band 0 at its low
+* edge (6.25% at tt, ss and ff, 5% at ss and 1.35 V) and band 3 at 1.35 V at its high edge (4.69% at tt),
+* with band 1 between them. Unit 0 and its shares grew 1.037 times in side and unit 1 1.029 times, and the
+* fixed part went from 7.5 to 7.3 um square
 * fixed part plus graded units, fitted to the ring's band steps at 0.4 and 1.35 V. Every unit is split
 * 75:13:12 between ground, kick and step. The fixed part's shares also cover the device load and the drawn
 * wiring on cd, so its ground share is trimmed for the layout. Every unit has 0.78 of the area first fitted
 * to band 0 at 0.4 V and band 3 at 1.35 V, because the ring's band steps shrink faster with vctrl than
 * the divider's, most at ff, and bands 0 to 2 fell behind the ring there at the higher vctrl points.
-XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=7.50 l=7.50 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, 6.90 ran it 5% fast at 1.35 V once the units shrank, and 7.30 left band 3 2 to 3% fast at ff once the ring's open units were tied
+XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=7.30 l=7.30 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, 6.90 ran it 5% fast at 1.35 V once the units shrank, and 7.50 left band 3 at 1.35 V 4.69% under its high edge at tt on the drawn ring
 XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 $ first cut 5.32, which left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic
-XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=13.30 l=13.30 $ first cut 13.53, which left band 0 only 1.25% above the ring at ff and 1.35 V
-XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=5.53 l=5.53 $ first cut 5.63, scaled with its unit
-XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=11.32 l=11.32 $ first cut 11.52, as unit 0
-XCk1 cd couple1 sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71 $ first cut 4.80, scaled with its unit
+XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79 $ first cut 13.53, which left band 0 only 1.25% above the ring at ff and 1.35 V
+XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=5.73 l=5.73 $ first cut 5.63, scaled with its unit
+XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65 $ first cut 11.52, as unit 0
+XCk1 cd couple1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ first cut 4.80, scaled with its unit
 XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=9.91 l=9.91 $ first cut 10.09, as unit 0
 XCk2 cd couple2 sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13 $ first cut 4.20, scaled with its unit
 XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=5.11 l=5.11
-XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=5.32 l=5.32 $ first cut 5.41, scaled with its unit
-XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.53 l=4.53 $ first cut 4.61, scaled with its unit
+XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ first cut 5.41, scaled with its unit
+XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.66 l=4.66 $ first cut 4.61, scaled with its unit
 XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97 $ first cut 4.04, scaled with its unit
 
 * band switches, on while the band bit is low
