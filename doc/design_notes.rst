@@ -436,6 +436,12 @@ Ring steps sized for ff at every corner
 Marginal lock probe at 50 steps
    At ss, band 3 at 1.35 V, the low edge probed at 10% is unlocked at 50 steps a period and locked at 100 and 200, and slips at 25 and 35. The ss figure at that edge (5%) may read one step low. The probes keep 50 steps a period.
 
+Ring read during its start-up in the lock-edge search
+   The lock-edge search read the ring from 5 ns, leaving out two edges, and scaled every point's step by band 0 at 0.4 V against the ff ring. The drawn ring settles 12 ns after its first edge at tt and 20 ns at ss, so at ss band 3 at 0.4 V was read from periods still lengthening from 1301 to 1640 ps, and the point's step left it 48.5 steps a period, which stopped the divider bench (CI run of commit 06c23bf; a mismatch sample stopped at band 3 and 1.35 V with 49.6). Band 0 at 0.4 V read 235.0 MHz at ss against 230.6 MHz settled. Each point now has two records, both read after 22 ns. The first runs at twice the ff steps, and the second at 55 steps a period of the first record's frequency for eight periods, and its frequency must still leave 50 steps a period.
+
+Divider released during the ring's start-up
+   The lock probes released the divider 5 ns after the ring's enable, while the drawn ring's bias still overshot. At tt, band 0 and 0.4 V, 5% under the ring, the divider divided by 2 from its first output edge to the end of the record, so the edge read 0%, and released at 22 ns the same probe divided by 3 (a probe of the CI run's deck). The controller releases the dividers two reference cycles after the ring's enable, so the probes now release at 22 ns, after the ring's start-up. Every lock record is 16 ns longer, and the comparison of the standard-cell and relaxation dividers keeps its 6 ns release.
+
 Pump ring runs
    The pump bench's ring runs each ran a fixed 24 ns at 10 ps steps in a process of their own. They now share one process, stop after seven rising edges past the start-up at 50 steps a cycle of 1050 MHz, and the ladder, which only picks the band and the code, runs at 1.5 times that step (counts within 0.21% at ff, band and code unchanged).
 
