@@ -141,15 +141,15 @@ XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * timing capacitor
 * with the divider released once the drawn ring has settled, the 1.11-times units left band 0 at its low
 * edge (6.25% at tt, ss and ff, 5% at ss and 1.35 V) and band 3 at 1.35 V at its high edge (4.69% at tt),
-* with band 1 between them. Unit 0 and its shares grew 1.037 times in side and unit 1 1.029 times, and the
-* fixed part went from 7.5 to 7.3 um square
+* with band 1 between them. Unit 0 and its shares grew 1.037 times in side and unit 1 1.029 times, the
+* fixed part went from 7.5 to 7.3 um square and the fixed kick part from 6.3 to 7.3 um square
 * fixed part plus graded units, fitted to the ring's band steps at 0.4 and 1.35 V. Every unit is split
 * 75:13:12 between ground, kick and step. The fixed part's shares also cover the device load and the drawn
 * wiring on cd, so its ground share is trimmed for the layout. Every unit has 0.78 of the area first fitted
 * to band 0 at 0.4 V and band 3 at 1.35 V, because the ring's band steps shrink faster with vctrl than
 * the divider's, most at ff, and bands 0 to 2 fell behind the ring there at the higher vctrl points.
 XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=7.30 l=7.30 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, 6.90 ran it 5% fast at 1.35 V once the units shrank, and 7.50 left band 3 at 1.35 V 4.69% under its high edge at tt on the drawn ring
-XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 $ first cut 5.32, which left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic
+XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=7.30 l=7.30 $ first cut 5.32 left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic, and 6.30 left band 3 at 1.35 V 4.1% under its high edge at tt on the drawn ring, where a smaller fixed part did not raise that edge
 XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79 $ first cut 13.53, which left band 0 only 1.25% above the ring at ff and 1.35 V
 XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=5.73 l=5.73 $ first cut 5.63, scaled with its unit
 XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65 $ first cut 11.52, as unit 0
