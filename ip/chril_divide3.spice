@@ -139,25 +139,26 @@ XMo7 out3 out3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timing capacitor
-* with the divider released once the drawn ring has settled, the 1.11-times units left band 0 at its low
-* edge (6.25% at tt, ss and ff, 5% at ss and 1.35 V) and band 3 at 1.35 V at its high edge (4.69% at tt),
-* with band 1 between them. Unit 0 and its shares grew 1.037 times in side and unit 1 1.029 times, the
-* fixed part went from 7.5 to 7.3 um square and the fixed kick part from 6.3 to 7.3 um square
+* with the divider released once the drawn ring has settled, the units 1.11 times their sides before the
+* ring was drawn left band 0 at 0.4 V 6.25% from its low edge at tt, ss and ff, and band 3 at 1.35 V 4.69%
+* from its high edge at tt. Unit 0 and its shares then grew 1.078 times in side and unit 1 1.029 times,
+* because band 0 and then band 1 ran nearest their low edges at ss, and the fixed part went from 7.5 to
+* 6.9 um square
 * fixed part plus graded units, fitted to the ring's band steps at 0.4 and 1.35 V. Every unit is split
 * 75:13:12 between ground, kick and step. The fixed part's shares also cover the device load and the drawn
 * wiring on cd, so its ground share is trimmed for the layout. Every unit has 0.78 of the area first fitted
 * to band 0 at 0.4 V and band 3 at 1.35 V, because the ring's band steps shrink faster with vctrl than
 * the divider's, most at ff, and bands 0 to 2 fell behind the ring there at the higher vctrl points.
-XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=7.30 l=7.30 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, 6.90 ran it 5% fast at 1.35 V once the units shrank, and 7.50 left band 3 at 1.35 V 4.69% under its high edge at tt on the drawn ring
-XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=7.30 l=7.30 $ first cut 5.32 left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic, and 6.30 left band 3 at 1.35 V 4.1% under its high edge at tt on the drawn ring, where a smaller fixed part did not raise that edge
-XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79 $ first cut 13.53, which left band 0 only 1.25% above the ring at ff and 1.35 V
-XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=5.73 l=5.73 $ first cut 5.63, scaled with its unit
+XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=6.90 l=6.90 $ first cut 10.36 ran the drawn divider 10 to 20% slow at band 3, and 7.50 held band 3's high edge at 1.35 V only 4.69% above the drawn ring at tt
+XCkfix cd kick sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 $ first cut 5.32, which left the drawn band-3 lock range 10 to 20% wide at tt against 22% in the schematic. 6.9 and 7.3 raised band 3's high edge at 1.35 V, but band 0 at 0.4 V then failed to lock 5% under the ring at ff
+XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=14.34 l=14.34 $ first cut 13.53, which left band 0 only 1.25% above the ring at ff and 1.35 V
+XCk0 cd couple0 sky130_fd_pr__cap_mim_m3_1 w=5.96 l=5.96 $ first cut 5.63, scaled with its unit
 XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65 $ first cut 11.52, as unit 0
 XCk1 cd couple1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ first cut 4.80, scaled with its unit
 XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=9.91 l=9.91 $ first cut 10.09, as unit 0
 XCk2 cd couple2 sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13 $ first cut 4.20, scaled with its unit
 XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=5.11 l=5.11
-XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51 $ first cut 5.41, scaled with its unit
+XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=5.73 l=5.73 $ first cut 5.41, scaled with its unit
 XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.66 l=4.66 $ first cut 4.61, scaled with its unit
 XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97 $ first cut 4.04, scaled with its unit
 
