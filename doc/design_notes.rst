@@ -156,6 +156,9 @@ Standard-cell divider slower than 1050 MHz at ss
 Standard-cell divider refused by the lock rule
    Judged by the lock-edge search's rule, which bounds each output period to three input periods within 0.03 input periods, the extracted standard-cell divider at ff failed at 1515 to 1750 MHz and passed at 2000 MHz (first run of the comparison on commit 67651c2, stopped once this was seen). Its output periods moved by up to 20 ps in a pattern of seven output periods, because the counter's clock input at N = 21 changes its load with its state. The comparison now asks for three input edges in each of ten output periods, each period within 10% and the ten within 0.5% of 30 input periods.
 
+Divider recentred on the settled drawn ring
+   Released after the ring's start-up, the divider with units 1.11 times their earlier sides read band 0 at 0.4 V 6.25% from its low edge at tt, ss and ff and band 3 at 1.35 V 4.69% from its high edge at tt (divide3 bench), and the divider bench at ss held only 5% at band 0's low edges and at band 3's high edge at 1.35 V. A fixed part cut from 7.5 to 7.3 µm square left band 3's high edge at tt within a grid step (4.06%). A fixed kick part of 6.9 or 7.3 µm in place of 6.3 raised that edge to 6.25 or 7.5%, but band 0 at 0.4 V then fell into divide-by-2 for a few cycles at a time 5% under the ring at ff. The kick part stays at 6.3 µm, the fixed part is 6.9 µm square, unit 0 and its shares grew 1.078 times in side and unit 1 and its shares 1.029 times, chosen with single lock probes on edited extractions. The divide3 bench then read 6.25, 8.75 and 6.25% at tt, ss and ff, and the area grew from 4053.8 to 4103.1 µm².
+
 Phase detector and charge pump
 ------------------------------
 
