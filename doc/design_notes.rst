@@ -156,6 +156,9 @@ Standard-cell divider slower than 1050 MHz at ss
 Standard-cell divider refused by the lock rule
    Judged by the lock-edge search's rule, which bounds each output period to three input periods within 0.03 input periods, the extracted standard-cell divider at ff failed at 1515 to 1750 MHz and passed at 2000 MHz (first run of the comparison on commit 67651c2, stopped once this was seen). Its output periods moved by up to 20 ps in a pattern of seven output periods, because the counter's clock input at N = 21 changes its load with its state. The comparison now asks for three input edges in each of ten output periods, each period within 10% and the ten within 0.5% of 30 input periods.
 
+Divider recentred on the settled drawn ring
+   Released after the ring's start-up, the divider with units 1.11 times their earlier sides read band 0 at 0.4 V 6.25% from its low edge at tt, ss and ff and band 3 at 1.35 V 4.69% from its high edge at tt (divide3 bench), and the divider bench at ss held only 5% at band 0's low edges and at band 3's high edge at 1.35 V. A fixed part cut from 7.5 to 7.3 µm square left band 3's high edge at tt within a grid step (4.06%). A fixed kick part of 6.9 or 7.3 µm in place of 6.3 raised that edge to 6.25 or 7.5%, but band 0 at 0.4 V then fell into divide-by-2 for a few cycles at a time 5% under the ring at ff. The kick part stays at 6.3 µm, the fixed part is 6.9 µm square, unit 0 and its shares grew 1.078 times in side and unit 1 and its shares 1.029 times, chosen with single lock probes on edited extractions. The divide3 bench then read 6.25, 8.75 and 6.25% at tt, ss and ff, and the area grew from 4053.8 to 4103.1 µm².
+
 Phase detector and charge pump
 ------------------------------
 
@@ -446,6 +449,12 @@ Ring steps sized for ff at every corner
 
 Marginal lock probe at 50 steps
    At ss, band 3 at 1.35 V, the low edge probed at 10% is unlocked at 50 steps a period and locked at 100 and 200, and slips at 25 and 35. The ss figure at that edge (5%) may read one step low. The probes keep 50 steps a period.
+
+Ring read during its start-up in the lock-edge search
+   The lock-edge search read the ring from 5 ns, leaving out two edges, and scaled every point's step by band 0 at 0.4 V against the ff ring. The drawn ring settles 12 ns after its first edge at tt and 20 ns at ss, so at ss band 3 at 0.4 V was read from periods still lengthening from 1301 to 1640 ps, and the point's step left it 48.5 steps a period, which stopped the divider bench (CI run of commit 06c23bf; a mismatch sample stopped at band 3 and 1.35 V with 49.6). Band 0 at 0.4 V read 235.0 MHz at ss against 230.6 MHz settled. Each point now has two records, both read after 22 ns. The first runs at twice the ff steps, and the second at 55 steps a period of the first record's frequency for eight periods, and its frequency must still leave 50 steps a period.
+
+Divider released during the ring's start-up
+   The lock probes released the divider 5 ns after the ring's enable, while the drawn ring's bias still overshot. At tt, band 0 and 0.4 V, 5% under the ring, the divider divided by 2 from its first output edge to the end of the record, so the edge read 0%, and released at 22 ns the same probe divided by 3 (a probe of the CI run's deck). The controller releases the dividers two reference cycles after the ring's enable, so the probes now release at 22 ns, after the ring's start-up. Every lock record is 16 ns longer, and the comparison of the standard-cell and relaxation dividers keeps its 6 ns release.
 
 Pump ring runs
    The pump bench's ring runs each ran a fixed 24 ns at 10 ps steps in a process of their own. They now share one process, stop after seven rising edges past the start-up at 50 steps a cycle of 1050 MHz, and the ladder, which only picks the band and the code, runs at 1.5 times that step (counts within 0.21% at ff, band and code unchanged).
