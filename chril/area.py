@@ -11,7 +11,7 @@ from chril.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN_BLOCK = "chril_divide3"
-DRAWN_AREA = 3989.5
+DRAWN_AREA = 4103.1
 BLOCKS = ("chril_bias", "chril_pfd", "chril_pump", "chril_filter", "chril_ring",
           "chril_window", "chril_divide3", "chril_counter", "chril_buffer")
 

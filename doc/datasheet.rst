@@ -413,7 +413,7 @@ Every row of the specification is listed with its figure at the three corners fr
 Area
 ----
 
-The divide-by-3 is drawn, and its area is the LVS area from its sign-off run. The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the drawn divide-by-3 shows, 22.2 µm² a device. The filter's MIM capacitors and the controller's routed core set most of the total.
+The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml --only drc,lvs,pex`` on commit 00fc92e and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the drawn divide-by-3 shows, 21.7 µm² a device. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
 
 .. list-table::
    :header-rows: 1
@@ -422,38 +422,38 @@ The divide-by-3 is drawn, and its area is the LVS area from its sign-off run. Th
      - Area (µm²)
      - Source
    * - Divide-by-3
-     - 3,990
+     - 4,103
      - drawn, LVS area from ``signoff run signoff/chril_divide3.toml``
    * - Bias
-     - 15,840
+     - 15,790
      - estimate
    * - Detector
-     - 1,820
+     - 1,780
      - estimate
    * - Pump
-     - 3,430
+     - 3,400
      - estimate
    * - Filter
-     - 25,400
+     - 25,360
      - estimate
    * - Ring
-     - 5,270
-     - estimate
+     - 10,866
+     - drawn, LVS area from ``signoff run signoff/chril_ring.toml``
    * - Window comparator
-     - 5,500
+     - 5,470
      - estimate
    * - Counter
-     - 3,030
+     - 2,960
      - estimate
    * - Buffer
-     - 830
+     - 810
      - estimate
    * - Controller
      - 64,230
      - routed core at 40% utilisation (27,713 µm² of cells), flow bench
    * - Total
-     - 129,330
-     - estimate, with the drawn divider
+     - 134,770
+     - estimate, with the drawn divider and ring
 
 Power
 -----
