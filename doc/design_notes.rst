@@ -505,7 +505,7 @@ Toggling fb edges at ff
    On the drawn ring the loop bench at ff stopped with "the last 10 errors still move -0.33 ps a cycle after 90 cycles, not at rest" (signoff sim of commit 659e3a2). The error had settled by 0.66 µs, and its last 40 cycles jump between about −0.5 and 3.7 ps with no creep, so the ten-cycle slope swung from −0.33 to +0.36 ps a cycle with the window's place. Reading the fb edges with a cubic through four samples in place of the linear crossing moved them by 0.1 to 0.2 ps, so the toggling is in the simulated loop and not in the edge read. The slope is now read over the last twenty cycles, with the same 0.1 ps a cycle, while the 10 ps spread still takes the last ten. Over twenty cycles the records read −0.063 ps a cycle at ff (659e3a2), 0.022 at ff and 0.054 at tt in the CI run of 06c23bf, 0.076 at tt (659e3a2) and 0.060 at ss (007ade5), and a creep of 0.2 ps a cycle added to the ff tail fails in either direction. The cause of the toggling at ff was not found.
 
 Starving mirror flicker
-   The noise bench's estimate at ss is 11.5 ps against 15 ps, and the starving reference's flicker sets most of it: XMrefn alone gives 8.5 ps and XMrefc 4.1 ps (per-device integration of the bias deck of a schematic-divider run outside signoff), both at w=4 l=0.5. Flicker falls with gate area, so a reference and stage starving devices of four times the area at the same W/L would cut this share by about half, but that moves the ring's tuning and every ring, divider and loop row, so it was not applied. The bias deck weights bias_n and bias_p for half of the tuning each, which is an assumption of equal pull-up and pull-down delay.
+   The noise bench's estimate at ss is 11.5 ps against 15 ps, and the starving reference's flicker sets most of it: XMrefn alone gives 8.5 ps and XMrefc 4.1 ps (per-device integration of the bias deck of a schematic-divider run outside signoff), both at w=4 l=0.5. Flicker falls with gate area, so a reference and stage starving devices of four times the area at the same W/L would cut this share by about half, but that moves the ring's tuning and every ring, divider and loop row, so it was not applied. The bias deck weights bias_n and bias_p for half of the tuning each, which is an assumption of equal pull-up and pull-down delay. Later the reference alone (XMrefn, XMrefc, XMrefp) was built as four chains of four of the copies' units, sixteen times its gate area at the same W/L, with the copies and the divider's mirrors left at their sizes. On the drawn ring that reference gives 5.0 ps and the stage copies 7.0 ps of an 11.1 ps estimate at ss (noise bench, signoff sim of commit acd1e86), so the copies now lead.
 
 Noise groups on the drawn ring
    On the drawn ring the noise bench stopped with "xring.x17.x0 is not a device of the ring netlist". Magic names the high-resistance poly resistors res_high_po_0p35, a kit subcircuit around res_high_po, so their noise generators lie one level deeper than a ring device, and the reference's chain devices were found by the schematic's inner net names (refn_a1), which the extraction replaces with its own (net_107_1_n12). The bench now groups transistors by the chains their channels form: a transistor on bias_n or bias_p whose chain also holds a transistor on another gate is a stage copy, and one whose whole chain sits on the starving gates and ends on bias_n or bias_p belongs to the reference. A generator takes the group of the ring device that it lies in, and the bench fails before any run if the ring lacks a net that its decks hold or sense (stage_1 to stage_3, ib_filtered). The budget now splits the stage noise into the starving copies and the rest of the stage, and gives each source's flicker part. At ss the drawn ring's estimate is 11.1 ps, led by the stage copies (7.0 ps, of which 4.7 ps flicker), then the reference (5.0 ps) and the V-to-I (4.9 ps).

@@ -251,7 +251,7 @@ The plan was reviewed before design work against the specification and its limit
    * - W2
      - Sixteen times the area on the ring's stage copies would add 20 to 40 fF of drain charge on top_k and foot_k and shift the divider's mirrors against the ring's copies.
      - serious
-     - XMrefn, XMrefc and XMrefp alone are each four chains of four of the copies' L = 0.5 µm units, so their gate area is sixteen times a copy unit's at the same W/L, and the copies and the divider's mirrors keep their sizes. The ring_drawn bench reads each stage's pull-down and pull-up over the reference chains with the stage nodes held, from vctrl 0.40 to 1.35 V: down 2.04 to 2.33, 2.02 to 2.40 and 2.02 to 2.29, up 1.80 to 2.27, 1.78 to 2.25 and 1.82 to 2.29 at tt, ss and ff against a drawn ratio of 2 (signoff sim of commit f7e8f64). The jitter estimate at ss on the extracted ring is @@JITTER@@.
+     - XMrefn, XMrefc and XMrefp alone are each four chains of four of the copies' L = 0.5 µm units, so their gate area is sixteen times a copy unit's at the same W/L, and the copies and the divider's mirrors keep their sizes. The ring_drawn bench reads each stage's pull-down and pull-up over the reference chains with the stage nodes held, from vctrl 0.40 to 1.35 V: down 2.04 to 2.33, 2.02 to 2.40 and 2.02 to 2.29, up 1.80 to 2.27, 1.78 to 2.25 and 1.82 to 2.29 at tt, ss and ff against a drawn ratio of 2 (signoff sim of commit f7e8f64). The jitter estimate at ss on the extracted ring is 11.1 ps against the 15 ps row (noise bench, signoff sim of commit acd1e86), led by the stage copies (7.0 ps), the reference (5.0 ps) and the V-to-I (4.9 ps), with 9.2 ps from the white parts alone, so the 7.5 ps that the change aimed at is not met and stands in ``signoff/pending`` (jitter_aim). That run's lock point was read from ladder records inside the ring's settling (965 MHz in place of 1050), and a scratch run at the settled lock point read 11.4 ps.
      - The noise bench at ss and the ring_drawn bench at tt, ss and ff in CI.
    * - W3
      - Sixteen times the area on the ring's stage copies would lower the bias poles to 22 to 72 MHz (lag 4 to 7 ns), and no row would see it, because the phase margin left out the ring's fitted pole and the ramp bench's lag grid ended at 5 ns and failed there.

@@ -51,7 +51,8 @@ HANDED = """* The cells of bench divide3
 """
 
 
-def test_range_ends_with_the_netlists_handed_over(monkeypatch, tmp_path):
+def run_on(text, monkeypatch, tmp_path):
+    """divide3.run on a handed netlist of this text, with the sweep replaced; what the sweep saw, and the lines."""
     seen = {}
 
     def fake_sweep(context, points, target=None, rounds=3):
@@ -64,8 +65,12 @@ def test_range_ends_with_the_netlists_handed_over(monkeypatch, tmp_path):
 
     monkeypatch.setattr(lockedge, "sweep", fake_sweep)
     handed = tmp_path / "cells.spice"
-    handed.write_text(HANDED)
-    lines = divide3.run(FakeContext([handed]))
+    handed.write_text(text)
+    return handed, seen, divide3.run(FakeContext([handed]))
+
+
+def test_range_ends_with_the_netlists_handed_over(monkeypatch, tmp_path):
+    handed, seen, lines = run_on(HANDED, monkeypatch, tmp_path)
     assert seen["points"] == [(0, 0.4), (3, 1.35)]
     assert seen["rounds"] == 5
     assert seen["netlists"] == [handed]
@@ -91,18 +96,7 @@ def test_no_divider_netlist_fails():
 
 
 def test_the_undrawn_bias_comes_from_its_schematic(monkeypatch, tmp_path):
-    seen = {}
-
-    def fake_sweep(context, points, target=None, rounds=3):
-        seen["netlists"] = list(context.netlists)
-        for p in points:
-            p.ring = 1e9
-        return 60.0, {}
-
-    monkeypatch.setattr(lockedge, "sweep", fake_sweep)
-    handed = tmp_path / "cells.spice"
-    handed.write_text(HANDED.replace(".subckt chril_bias ", ".subckt other "))
-    divide3.run(FakeContext([handed]))
+    handed, seen, _ = run_on(HANDED.replace(".subckt chril_bias ", ".subckt other "), monkeypatch, tmp_path)
     assert seen["netlists"] == [handed, ROOT / "ip" / "chril_bias.spice"]
 
 

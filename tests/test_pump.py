@@ -144,7 +144,12 @@ def nutmeg(lines, tmp_path):
     """Echoed figures of control lines run by ngspice on an empty circuit."""
     deck = tmp_path / "rule.sp"
     deck.write_text("rule\nR1 a 0 1\nV1 a 0 1\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    return echoed(deck)
+
+
+def echoed(deck):
+    """Figures that a deck echoes as 'name = value' when ngspice runs it in its own folder."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         words = line.split()
@@ -284,12 +289,7 @@ def test_edge_loop_stops_at_the_last_edge_after_the_start_up(tmp_path):
     deck = tmp_path / "edges.sp"
     deck.write_text("edges\nVctrl vctrl 0 0.8\nVring ring_out 0 pulse(0 1.8 2.1n 50p 50p 450p 1n)\n"
                     "Rring ring_out 0 1k\n.option method=trap\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            figures[words[0]] = float(words[2])
+    figures = echoed(deck)
     last = pump.START_UP + 0.125e-9 + (pump.RING_EDGES - 1) * 1e-9
     assert last <= figures["end"] <= last + step
     assert figures["f_b1_low"] == pytest.approx(1e9, rel=1e-4)
