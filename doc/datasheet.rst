@@ -503,33 +503,46 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
 Jitter
 ------
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The loop is the one that the bandwidth and phase-margin rows are taken on (54.9° and 2.35 MHz at this point). The figures come from the noise bench at ss in the fresh-clone CI run of commit 0aed47e, at band 3, vctrl 0.977 V and pump code 6, with the extracted divide-by-3.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The loop is the one that the bandwidth and phase-margin rows are taken on. The figures come from the noise bench at ss in the fresh-clone CI run of commit cfa667d, at band 3, vctrl 0.923 V and pump code 4, with the extracted ring and divide-by-3. The loop there has 54.0° and 2.37 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Jitter at ss (ps rms, estimate)
-   * - Starving mirror, mostly flicker
-     - 9.65
-   * - Ring stages, white and upconverted flicker
-     - 5.24
-   * - V-to-I
-     - 2.83
-   * - Detector and pump
-     - 1.96
-   * - Bias block and PTAT offset, after the 250 kHz filter
+     - Of which flicker
+   * - Starving copies in the three stages, mostly flicker
+     - 7.31
+     - 5.33
+   * - Starving reference (XMrefn, XMrefc, XMrefp)
+     - 5.00
+     - 3.66
+   * - V-to-I (XMvi, XRvi and its mirror)
+     - 4.76
+     - 1.58
+   * - Rest of the ring stages
+     - 2.99
      - 1.28
-   * - Filter resistor
-     - 1.01
+   * - Bias block and PTAT offset, after the 250 kHz filter
+     - 2.35
+     - 0.74
+   * - Detector and pump
+     - 2.21
+     - 0.10
    * - CTAT offset part, unfiltered
-     - 0.86
+     - 1.60
+     - 0.24
+   * - Filter resistor
+     - 1.42
+     - 0
    * - Dividers
-     - 0.13
-   * - Root sum of squares, against 15
-     - 11.66
+     - 0.19
+     - 0
+   * - Root sum of squares
+     - 11.18
+     - 6.82
 
-The starving mirror's flicker is the largest share. Its reference devices are 4 µm by 0.5 µm, and about four times their area at the same aspect ratio would roughly halve that share, at the cost of a change to the ring's tuning that every ring, divider and loop row would have to be run again for. The estimate totals −88.5 dBc/Hz at 1 MHz offset.
+The starving reference is sixteen times the gate area of a copy unit, and the stage copies, at their own sizes, now give the largest share. The white parts alone add to 8.86 ps. The estimate totals −89.2 dBc/Hz at 1 MHz offset.
 
 Divide-by-3 against a standard-cell divider
 -------------------------------------------

@@ -266,7 +266,7 @@ The plan was reviewed before design work against the specification and its limit
    * - W5
      - At the ss process the ring ran slower cold than hot at its top (1141.4 against 1159.2 MHz at 1.35 V), so a ring centred for exactly 5% at ss would read about 3.4% at ss and −40 °C.
      - moderate
-     - The drawn ring is centred with its top at ss well above 5%: ring_span_drawn read 22.5% at ss (band 3 at 1.30 V, 1285.8 MHz, signoff sim of commit 2975914), and a scratch run of the ring deck on the extraction of commit f7e8f64 gave 1192.4 MHz at ss and −40 °C, 13.6% over 1050 MHz. ``make crossings`` carries ring_span_drawn in its table through ``crossings/chril_ring_crossings.toml``, but has not been run on the drawn ring yet.
+     - The drawn ring is centred with its top at ss well above 5%: ring_span_drawn read 15.2% at ss (band 3 at 1.30 V, 1209.9 MHz, read after the ring settles, CI run of commit cfa667d), and a scratch run of the ring deck on the extraction of commit f7e8f64, whose read still fell inside the ring's settling, gave 1192.4 MHz at ss and −40 °C, 13.6% over 1050 MHz. ``make crossings`` carries ring_span_drawn in its table through ``crossings/chril_ring_crossings.toml``, but has not been run on the drawn ring yet.
      - The ring_drawn bench at tt, ss and ff in CI; the crossing run is open (crossings_drawn_ring in ``signoff/pending``).
    * - Y1
      - At ff and N = 12 only code 1 meets both the margin and the bandwidth rows (code 0 gives 49.1°, code 2 4.65 MHz), and the controller picks it by 3.7% of the measured spread, so a ring 3.7% steeper than the ff table there would take code 0. Code 0 also fails the margin at ff, N = 15, 18 and 21 and at tt, N = 15. At ff and N = 18 the typical-shape table's entry is 11% below the ff ring's own, so the trim picks code 1 (51.3°) where its aim asks for code 2.

@@ -17,50 +17,53 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 ## Results
 
-The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). The results table below comes from the CI run of commit 0aed47e, before the ring was drawn, and has not been remade since: the ring, its centring on the extraction and the divide-by-3's units have changed after it, and the figures of the drawn ring are those given under Drawn ring. Extracted marks a figure from a run with the drawn divider, and schematic one from a run without the divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
+The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit 0aed47e, with an empty HOME, on this 8-core machine with no other simulation running (CI run below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit cfa667d, with an empty HOME, on this 8-core machine with no other simulation running (Bench minutes in CI, below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, slowest band at 0.4 V | ≤ 600 MHz | 337.8 | 244.7 | 504.5 | extracted | ring |
-| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1577.6 | 1159.2 | 2179.5 | extracted | ring |
-| band_overlap | ≥ 40% | 63.3 | 54.5 | 67.7 | extracted | ring |
-| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 5.1 | 8.1 | 8.8 | extracted | ring |
-| divider_lock, least margin | ≥ 5% | 10 | 5 | 5 | extracted | divider |
-| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (5 to 10) | | | extracted | divider |
-| divider_lock_drawn | ≥ 5% | 11.25 | 11.25 | 7.5 | extracted | divide3 |
-| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.693 | 0.627 | 0.527 | extracted | tempends |
-| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 0.911 | 1.065 | 0.815 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −101.1 | −86.8 | −93.1 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −95.0 (−111.7 to −95.0) | | | extracted | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.37 | 4.79 | 5.92 | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 2.4 | 4.4 | 21.4 | extracted | loop |
-| model_agreement, settling difference | ≤ 20% | 3.2 | 11.4 | 3.1 | model and extracted | loop |
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.2 | 230.3 | 439.6 | extracted | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1607.5 | 1222.5 | 2180.5 | extracted | ring |
+| band_overlap | ≥ 40% | 58.8 | 49.1 | 65.4 | extracted | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.3 (missed) | 14.1 (missed) | 8.5 | extracted | ring |
+| ring_span_drawn | ≥ 5% | 46.4 | 15.2 | 24.6 | extracted | ring_drawn |
+| divider_lock, least margin | ≥ 5% | 5 | 5 | 5 | extracted | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 3.75 (3.75 to 5, missed) |  |  | extracted | divider |
+| divider_lock_drawn | ≥ 5% | 6.25 | 8.75 | 6.25 | extracted | divide3 |
+| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.616 | 0.564 | 0.593 | extracted | tempends |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.039 | 1.134 | 0.988 | extracted | tempends |
+| reference_spur | ≤ −32 dBc | −91.0 | −87.9 | −100.6 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | no value (sample 5 not at rest) |  |  | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.78 | 4.93 | no value | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 14.6 | 3.1 | no value (not at rest) | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 0.0 | 7.1 | no value | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
-| window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 1.92 | 2.29 | 2.00 | model, sampled loop | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.93 | 2.50 | 3.15 | model, sampled loop | model |
-| phase_margin, least of four ratios | ≥ 50° | 53.9 | 54.1 | 51.3 | model, sampled loop | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.10 | 1.12 | 0.94 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.88 | 3.26 | 2.90 | model | model |
-| static_phase_error (stretch), at rest | ≤ 50 ps | 2.2 | 4.3 | 21.0 | extracted | loop |
-| logic_bench, failed checks | 0 | 0 | | | model | logic |
-| logic_reset, unknown outputs | 0 | 0 | | | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 222 | 389 | 91 | model, extracted divider | ramp |
-| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps | | 11.7 | | model estimate from .noise and the ring's ISF, extracted divider | noise |
-| logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.394 | | | routed layout | flow |
-| logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.144 | | | routed layout | flow |
-| logic_route_violations | 0 | 0 | | | routed layout | flow |
+| window_high | 1.25 to 1.34 V | 1.2965 | 1.2936 | 1.2904 | schematic | window |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.35 | 2.42 | 2.07 | model, sampled loop | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.94 | 2.55 | 2.57 | model, sampled loop | model |
+| phase_margin, least of four ratios | ≥ 50° | 53.6 | 52.9 | 51.1 | model, sampled loop | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.10 | 1.06 | 0.80 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.20 | 2.84 | model | model |
+| static_phase_error (stretch), at rest | ≤ 50 ps | 13.9 | 2.8 | no value | extracted | loop |
+| logic_bench, failed checks | 0 | 0 |  |  | model | logic |
+| logic_reset, unknown outputs | 0 | 0 |  |  | RTL | reset |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 392 | 333 | 160 | model, extracted ring and divider | ramp |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.18 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
+| logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.347 |  |  | routed layout | flow |
+| logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.138 |  |  | routed layout | flow |
+| logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). Every row is met, and both configurations give SIGNOFF PASS in that run, with 28 of 28 rows met and 3 of 3 faults caught in the first and every check passed in the second. Rows that are missed or not built stand in `signoff/pending` with their reasons. The power row binds at tt only, and the ss and ff figures are printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so ss, ff and one mismatch sample meet the 5% limit with no resolved margin above it, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two, N = 12 in each corner; no drift trip and no loss of lock were seen.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` give SIGNOFF PASS, and `signoff/chril.toml` gives SIGNOFF FAIL: ring_temperature_drift and divider_lock_mismatch are missed and listed in `signoff/pending`, and three rows have no value, lock_corners and model_agreement at ff, where the transistor loop's record ended before its error came to rest, and reference_spur_mismatch, where the pump bench's locked run at tt sample 5 did not come to rest. Those three stand in `signoff/pending` only after that run, which was not repeated. The power row binds at tt only, and the ss figure is printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 5 means at least 5 and under 10%, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2, 3 and 1 and code 3, 6 and 1 at tt, ss and ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 87, 124 and 71 cycles (rest_cycles), and the last ten errors moved 0.030, 0.037 and 0.004 ps a cycle. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the two warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps after the 2 ns phase step took 0.62 µs on the transistors and 0.64 µs in the model at tt, 0.70 and 0.78 µs at ss, and 0.64 and 0.66 µs at ff. The static error read at rest is 2.2, 4.3 and 21.0 ps, largest at ff, where code 1 gives the least pump current (18 µA) against the detector's and pump's offsets.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss, band 1 and code 2 at ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 99 and 121 cycles at tt and ss, with the last twenty errors moving 0.083 and 0.059 ps a cycle, and at ff it still moved 0.35 ps a cycle at the record's end. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.68 µs on the transistors and in the model at tt, and 0.56 and 0.60 µs at ss. The static error read at rest is 13.9 and 2.8 ps at tt and ss.
 
-The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). The least margin is 51.3° at ff and N = 18 on code 1, where the continuous-time loop without these lags gives 52.2°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
+The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit cfa667d the least margin is 51.1° at ff and N = 15 on code 1, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
 ### Other figures
+
+The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 recentred on it, and have not been remade since.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
@@ -86,21 +89,22 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`chril/noise.py`, decks `benches/noise_*.sp`) finds the band, the lock vctrl and the pump code at 1050 MHz by the controller's own rules from ring runs at the corner, as the pump bench does. One transient of the ring with its divide-by-3, counter and buffer loads, at 200 steps a cycle, carries 24 kicks of 1 fC into stage_1, one every nine cycles and each 1/24 of a cycle later than the one before, and the edge shift against a kick-free record with the same breakpoints gives the impulse sensitivity at 24 phases. .noise with the three stage nodes and the starving gates held at 16 points of the kick-free cycle gives each stage_1 device's current noise, whose white part is weighted by the ISF's mean square and whose flicker is weighted by the square of its own ISF-weighted mean, for three alike stages. The starving bias (V-to-I, the starving mirror, the CTAT and PTAT offset parts and the bias block) is read by .noise referred to vctrl, with each starving gate weighted for half of the tuning, and turns into frequency noise through Kvco. The pump's current noise is taken with both switches on for the detector's reset pulse and off for the rest of the cycle, and the filter resistor's noise from 4kTR. The dividers are given the ring's own white jitter rate over their measured latency, which is a rough bound. Every source is shaped by the loop's transfer function at the corner (Ip at the trimmed code, Kvco at the lock point, R, C1 and C2 from the blocks deck with the other blocks' load on vctrl from the load deck, the ring's vctrl pole and the dividers' latencies), on the loop sampled at the reference below 25 MHz as the model bench takes it, and L(f) is integrated from 10 kHz to 25 MHz, σ = √(2∫L df)/(2π f0).
 
-The figures below come from the noise bench at ss in the CI run (extracted divide-by-3, 5.0 minutes).
+The figures below come from the noise bench at ss in the fresh-clone CI run of commit cfa667d, with the extracted ring and divide-by-3 (8.6 minutes). The bench groups the ring's devices by the channel chains that they form on the handed netlist, so the extraction's numbered devices fall in the same groups as the schematic's.
 
-| Source | Jitter at ss (ps rms, estimate) |
-|---|---|
-| Starving mirror (XMrefn, XMrefc, XMrefp), mostly flicker | 9.65 |
-| Ring stages, white and upconverted flicker | 5.24 |
-| V-to-I (XMvi, XRvi and its mirror) | 2.83 |
-| Detector and pump | 1.96 |
-| Bias block and PTAT offset, after the 250 kHz filter | 1.28 |
-| Filter resistor | 1.01 |
-| CTAT offset part, unfiltered | 0.86 |
-| Dividers | 0.13 |
-| Root sum of squares | 11.66 |
+| Source | Jitter at ss (ps rms, estimate) | Of which flicker |
+|---|---|---|
+| Starving copies in the three stages, mostly flicker | 7.31 | 5.33 |
+| Starving reference (XMrefn, XMrefc, XMrefp) | 5.00 | 3.66 |
+| V-to-I (XMvi, XRvi and its mirror) | 4.76 | 1.58 |
+| Rest of the ring stages | 2.99 | 1.28 |
+| Bias block and PTAT offset, after the 250 kHz filter | 2.35 | 0.74 |
+| Detector and pump | 2.21 | 0.10 |
+| CTAT offset part, unfiltered | 1.60 | 0.24 |
+| Filter resistor | 1.42 | 0 |
+| Dividers | 0.19 | 0 |
+| Root sum of squares | 11.18 | 6.82 |
 
-The locked point was band 3 at 0.977 V and pump code 6 (Kvco 429 MHz/V, Ip 45.0 µA, loop bandwidth 2.35 MHz and phase margin 54.9° on the sampled loop), with Γrms 0.30 and Γdc 0.057 for q_max 11.2 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 4.47 ps in place of 1.28 ps. The estimate totals −88.5 dBc/Hz at 1 MHz, and `doc/phase_noise.png` shows it by source.
+The white parts add to 8.86 ps and the flicker parts to 6.82 ps. The locked point was band 3 at 0.923 V and pump code 4 (ring at 1051.4 MHz, Kvco 595 MHz/V, Ip 32.3 µA, loop bandwidth 2.37 MHz and phase margin 54.0° on the sampled loop, ring pole 3.47 ns), with Γrms 0.24 and Γdc −0.078 for q_max 7.9 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 8.28 ps in place of 2.35 ps. The estimate totals −89.2 dBc/Hz at 1 MHz. The reference's sixteen-fold gate area took its share from 9.65 to 5.00 ps, and the stage copies, which kept their sizes, now lead, so the 7.5 ps that the change aimed at is not met (`signoff/pending`, jitter_aim). `doc/phase_noise.png` has not been remade from this run and shows the estimate of commit 0aed47e by its earlier groups.
 
 ### Plots
 
@@ -131,25 +135,26 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread (the flow on two cores), from the fresh-clone run of `.ci/run` on commit 0aed47e on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 27.7 minutes: make all and make test took 0.6, the spec stage of `signoff/chril.toml` 21.9 and its three faults 5.1. signoff starts the loop bench's three runs and the flow first, since the specification's rows list them first, and the loop at ss (21.9 minutes, of which 20.6 for the transistor record of 140 reference cycles and 18.7 of them the ngspice process's own processor time) ended last. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (21.5 minutes in) and ended 23.2 minutes in. The runs of `signoff/chril.toml`'s spec stage add up to 169.1 run-minutes. The run of commit f770196, with the loop's record fixed at 130 cycles at every corner and the default solver, took 32.0 minutes (176.9 run-minutes), with the loop at ff the longest at 26.7 minutes. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread (the flow on two cores, the divider bench with its own lock probes side by side), from the fresh-clone run of `.ci/run` on commit cfa667d on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 57.8 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.7, the spec stage of `signoff/chril.toml` about 45 and its three faults 11.0. The divider bench's runs, which read the ring twice after its start-up and release the divider once the ring has settled, take 11 to 19 minutes each, against 4 to 6 before the ring was drawn. `signoff/chril_divide3.toml` and `signoff/chril_ring.toml` started once `signoff/chril.toml` had started its last bench (45.1 minutes in) and ended 57.8 minutes in. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 18.3 | 21.9 | 18.2 | |
-| flow (no corners, two cores) | 10.6 | | | |
-| relock (droop, fit and model exit, at 125 °C) | 2.8 | 3.0 | 3.0 | |
-| model | 2.7 | 2.7 | 3.1 | |
-| ramp | 3.9 | 3.9 | 4.8 | |
-| noise (ss only) | | 5.0 | | |
-| pump | 1.4 | 1.2 | 1.6 | 1.1 to 1.3 each, 10 samples |
-| divider | 4.0 | 3.8 | 5.1 | 4.0 to 5.6 each, 5 samples |
-| ring | 1.5 | 1.0 | 1.1 | |
-| tempends | 1.5 | 1.6 | 1.7 | |
-| window | 0.2 | 0.1 | 0.1 | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 32.3 | 34.2 | 29.4 (failed, not at rest) | |
+| divider | 12.7 | 11.4 | 19.0 | 13.2 to 18.6 each, 5 samples |
+| flow (no corners, two cores) | 11.7 | | | |
+| ramp | 9.3 | 6.5 | 9.6 | |
+| model | 6.0 | 5.7 | 7.2 | |
+| relock (droop, fit and model exit, at 125 °C) | 5.5 | 5.2 | 6.5 | |
+| noise (ss only) | | 8.6 | | |
+| ring | 5.2 | 2.9 | 4.2 | |
+| tempends | 4.4 | 3.9 | 4.7 | |
+| pump | 2.3 | 2.3 | 2.7 | 2.1 to 2.6 each, 10 samples |
+| logic | 1.0 | | | |
+| window | 0.2 | 0.1 | 0.2 | |
 | bias | 0.3 | 0.3 | 0.3 | |
-| logic | 0.7 | | | |
 | reset | 0.03 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 1.5 | 1.5 | 1.6 | |
+| divide3 (`signoff/chril_divide3.toml`) | 5.7 | 5.3 | 7.1 | |
+| ring_drawn (`signoff/chril_ring.toml`) | 5.3 | 4.6 | 8.2 | |
 
 ### Planted faults
 
@@ -162,7 +167,7 @@ Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the pro
 
 The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 2, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.49 MHz) and the phase margin under its limit at ss and ff (48.8 and 47.7°), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners on an earlier commit, with the continuous-time loop, and met every model row (4.44 MHz greatest, at tt), because it leaves codes 0, 1, 6 and 7 alone, which ss at N = 21 and every ratio at ff use.
 
-In the CI run the faults stage caught all three of `signoff/chril.toml`'s faults in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that run.
+In the fresh-clone CI run of commit cfa667d the faults stage caught all three of `signoff/chril.toml`'s faults in 11.0 minutes (its verdict lines were read, not its figures). In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
 
 ## Drawn divide-by-3
 
@@ -205,15 +210,15 @@ Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below t
 
 `layout/chril_ring.py` draws the ring in one klayout.db script that reads every size and net from `ip/chril_ring.spice` (plot in `doc/ring_layout.png`). The three stages stand side by side as columns that share their starving strips, with links of 1.5 to 4 µm between each stage's drains and the next stage's gate, and each stage's three band units in a group beside it, each unit's switch and tie next to its own plate. The starving reference, the CTAT diodes, the V-to-I, the control inverters, the output driver and the start-up kick stand in a bias row apart from the stages, and the filter capacitors at its left end. `signoff run signoff/chril_ring.toml --only drc,lvs,pex` on commit 06c23bf passed DRC in both decks and LVS, with an area of 10866 µm² and each stage node carrying 6.0, 6.0 and 6.2 fF of wiring (the extraction's C lines). The schematic has no estimated wire loads any more.
 
-`signoff/chril_ring.toml` signs the ring off alone with its row ring_span_drawn, from the ring_drawn bench, which runs the extraction biased by the bias block and loaded by the extracted divide-by-3 as in the loop. It reads band 0 at 0.45 V and band 3 at 1.30 V, each stage's pull-down and pull-up over the reference chains with the stage nodes held (vctrl 0.40 to 1.35 V), and the poles of bias_p and bias_n by an AC run from vctrl at 0.4, 0.875 and 1.35 V. `signoff sim signoff/chril_ring.toml ring_drawn` on commit 2975914 (the same ring netlist as 06c23bf but for the bias_n kick's width) gave:
+`signoff/chril_ring.toml` signs the ring off alone with its row ring_span_drawn, from the ring_drawn bench, which runs the extraction biased by the bias block and loaded by the extracted divide-by-3 as in the loop. It reads band 0 at 0.45 V and band 3 at 1.30 V, each stage's pull-down and pull-up over the reference chains with the stage nodes held (vctrl 0.40 to 1.35 V), and the poles of bias_p and bias_n by an AC run from vctrl at 0.4, 0.875 and 1.35 V. The bias block has no drawing planned, so the configuration lists only the drawn ring and divider, and the bench takes the bias block's schematic from `ip/`. The ring deck reads six periods from the first rising edge after 22 ns, once the drawn ring's period has settled behind its starving reference's gates. The ring_drawn bench in the fresh-clone CI run of commit cfa667d gave:
 
 | Corner | band 0 at 0.45 V | band 3 at 1.30 V | ring_span_drawn | copy down | copy up | bias_p pole | bias_n pole |
 |---|---|---|---|---|---|---|---|
-| tt | 325.4 MHz | 1671.0 MHz | 45.8% | 2.04 to 2.33 | 1.80 to 2.27 | 56.0 to 98.6 MHz | 119.1 to 145.1 MHz |
-| ss | 256.3 MHz | 1285.8 MHz | 22.5% | 2.02 to 2.40 | 1.78 to 2.25 | 37.8 to 76.4 MHz | 61.3 to 109.6 MHz |
-| ff | 454.2 MHz | 2240.5 MHz | 24.3% | 2.02 to 2.29 | 1.82 to 2.29 | 92.4 to 136.6 MHz | 153.9 to 413.5 MHz |
+| tt | 321.8 MHz | 1585.6 MHz | 46.4% | 2.04 to 2.33 | 1.80 to 2.27 | 56.1 to 98.8 MHz | 119.4 to 145.4 MHz |
+| ss | 245.8 MHz | 1209.9 MHz | 15.2% | 2.02 to 2.40 | 1.78 to 2.25 | 37.9 to 76.5 MHz | 61.5 to 110.0 MHz |
+| ff | 452.7 MHz | 2147.9 MHz | 24.6% | 2.02 to 2.29 | 1.82 to 2.29 | 92.6 to 136.8 MHz | 154.3 to 413.8 MHz |
 
-The drawn copy ratio is 2. The poles are under the design review's 100 MHz budget and stand in `signoff/pending` (bias_poles). The tuning tables in `model/tables/` and the controller's trim table were made from this extraction by `make tables` on the netlists of commit bd0909b. `doc/ring_tuning.png` has not been remade from them. The divide-by-3 is not yet recentred on the drawn ring, and the crossings have not been run on it; both stand in `signoff/pending`.
+The drawn copy ratio is 2. The poles are under the design review's 100 MHz budget and stand in `signoff/pending` (bias_poles). The tuning tables in `model/tables/` and the controller's trim table were made from this extraction by `make tables` on the netlists of commit bd0909b. `doc/ring_tuning.png` has not been remade from them. The divide-by-3 is recentred on the drawn ring (unit 0 and unit 1 1.078 and 1.029 times their sides, fixed part 6.9 µm), with divider_lock_drawn at 6.25, 8.75 and 6.25% at tt, ss and ff in the same CI run. The crossings have not been run on the drawn ring, and the ring's temperature drift (14.1% at ss) is missed; both stand in `signoff/pending`.
 
 ## Controller
 
