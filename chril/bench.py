@@ -11,7 +11,7 @@ import sys
 from chril.common import BenchError, Context
 from chril.measure import MeasurementError
 
-BENCHES = ("ring", "ring_drawn", "tempends", "divider", "divide3", "pump", "window", "bias",
+BENCHES = ("ring", "ring_drawn", "tempends", "divider", "divide3", "divide3_ring", "pump", "window", "bias",
            "model", "relock", "loop", "ramp", "noise", "logic", "reset", "flow", "tables")
 
 

@@ -84,6 +84,8 @@ BENCH_FIGURES = re.compile(rf"^(?P<bench>\w+) (?P<where>{'|'.join(CROSSINGS)}): 
 BENCH_MESSAGE = re.compile(rf"^\w+ (?:{'|'.join(CROSSINGS)}): (?!\w+=)(?P<message>.*)$")
 # the buffer deck ends its pulse count on the first width measure that finds no pulse
 EXPECTED_ERRORS = {"buffer": re.compile(r"\bwidth\b")}
+# a line of one of those further runs names the corner followed by its temperature or supply
+AT_RUN = re.compile(rf"(?:^\w+| at) (?:{'|'.join(CROSSINGS)}) (?:temp|vdd)=")
 TRAILER = re.compile(r"^crossings (?P<key>command|exit|minutes): (?P<value>.*)$", re.MULTILINE)
 
 
@@ -113,9 +115,13 @@ def spec_rows(config):
 
 
 def expected_rows(rows, bench):
-    """Rows that a single run of bench at one corner must print, mismatch rows left out."""
+    """Rows that a single run of bench at one corner must print.
+
+    Mismatch rows are left out, and so are rows with their own temperature and supply (at), which
+    signoff runs in further runs beside the corner's own and which the sign-off configuration judges.
+    """
     return sorted(name for name, row in rows.items()
-                  if row["figure"].startswith(f"{bench}.") and "samples" not in row)
+                  if row["figure"].startswith(f"{bench}.") and "samples" not in row and "at" not in row)
 
 
 def signoff_command(bench, corner, folder):
@@ -213,6 +219,8 @@ def read_log(path, bench):
         match = TRAILER.match(line)
         if match:
             trailer[match["key"]] = match["value"]
+            continue
+        if AT_RUN.search(line):
             continue
         match = ROW.match(line) or ROW_WITHOUT_VALUE.match(line)
         if match:

@@ -72,6 +72,25 @@ def test_met_row_is_read_with_its_value_and_run(out, rows):
     assert line["command"].startswith("signoff sim crossings/chril_crossings.toml bias")
 
 
+DIVIDER_WITH_AT_RUNS = """crossings command: signoff sim crossings/chril_crossings.toml divider --corner ss_cold
+divider ss_cold: b0_v0p4_ring_mhz=215.9, lock_margin_least_pct=10, run_minutes=9.1
+divider ss_cold temp=-40.0 vdd=1.89: b0_v0p4_ring_mhz=228.7, lock_margin_least_pct=7.5, run_minutes=9.3
+row divider_lock, met on the schematic: 10 % (at least 5) at ss_cold
+row divider_lock, met on the schematic: 7.5 % (at least 5) at ss_cold temp=-40.0 vdd=1.89
+row divider_lock_ss_cold, met on the schematic: 7.5 % (at least 5) at ss_cold temp=-40.0 vdd=1.89
+Not a sign-off. Schematic of chril_bias
+crossings exit: 0
+crossings minutes: 9.5
+"""
+
+
+def test_runs_at_their_own_temperature_and_supply_are_left_out(out, rows):
+    [line] = lines_of(out, rows, "divider", "ss_cold", DIVIDER_WITH_AT_RUNS)
+    assert line["figure"] == "divider_lock"
+    assert line["status"] == "met"
+    assert line["value"] == "10 %"
+
+
 def test_missed_row_is_flagged(out, rows):
     lines = {line["figure"]: line for line in lines_of(out, rows, "window", "ff_hot", WINDOW_MISSED)}
     assert lines["window_low"]["status"] == "met"
