@@ -47,10 +47,12 @@ SMOOTH_SOURCE = ["Vphase phase 0 sin(0 1 1e9)", "Bsource source 0 v = {vdd/2}*(1
 def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
     """True when each of the last window out3 periods spans exactly three input periods.
 
-    Each period must hold three inject edges and last three input periods
-    within tolerance of one input period. A mean over the window is not
-    enough, because a divider that slips once per beat can average close
-    to three.
+    Each out3 edge is placed among the inject edges by interpolation, and every
+    period must span three input periods within tolerance of one. Counting the
+    inject edges inside a period is ambiguous once out3 is retimed onto the
+    inject edges, which puts an out3 edge within picoseconds of an inject edge.
+    A mean over the window is not enough, because a divider that slips once per
+    beat can average close to three.
     """
     time = table["time"]
     if time[-1] < stop * (1 - 1e-6):
@@ -62,7 +64,7 @@ def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
         raise measure.MeasurementError(f"{inject.size} inject edges after release, too few to judge lock")
     input_period = measure.period(inject)
     out3 = measure.rising_edges(time, table["v(out3)"], threshold)
-    out3 = out3[out3 > release]
+    out3 = out3[(out3 > release) & (out3 < inject[-1])]
     if out3.size < window + 1:
         return False
 
@@ -71,13 +73,10 @@ def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
         return False
 
     edges = out3[-(window + 1):]
-    for start, end in zip(edges, edges[1:]):
-        inside = np.count_nonzero((inject >= start) & (inject < end))
-        if inside != 3:
-            return False
-        if abs((end - start) / input_period - 3) > tolerance:
-            return False
-    return True
+    if edges[0] < inject[0]:
+        return False
+    spans = np.diff(np.interp(edges, inject, np.arange(inject.size)))
+    return bool(np.all(np.abs(spans - 3) <= tolerance))
 
 
 def inject_to_out3(table, threshold):

@@ -19,6 +19,10 @@ def test_divide_by_three_is_locked():
     assert lockedge.locked(case("locked"), RELEASE, STOP, HALF)
 
 
+def test_out3_edges_on_inject_edges_are_locked():
+    assert lockedge.locked(case("coincident"), RELEASE, STOP, HALF)
+
+
 @pytest.mark.parametrize("name", ["ratio4", "missed_edge", "beat", "drift", "stopped"])
 def test_not_divide_by_three_is_not_locked(name):
     assert not lockedge.locked(case(name), RELEASE, STOP, HALF)

@@ -64,6 +64,10 @@ def main():
     out3 = after[0] + OUT3_DELAY + np.arange(0, 12) * 2.9 * PERIOD
     write("lockedge_drift.txt", inject, out3)
 
+    # retimed onto the inject edges, each out3 edge a picosecond either side of one
+    jitter = np.resize([1e-12, -1e-12], after[::3].size)
+    write("lockedge_coincident.txt", inject, after[::3] + PERIOD + jitter)
+
     # out3 stops toggling halfway
     out3 = after[::3] + OUT3_DELAY
     write("lockedge_stopped.txt", inject, out3[out3 < 24e-9])
