@@ -1,7 +1,7 @@
 CHRIL clock generator
 =====================
 
-CHRIL is an integer-N charge-pump PLL for SKY130 that makes 600, 750, 900 and 1050 MHz from a 50 MHz reference, at 1.8 V ±5% from −40 to 125 °C. A tri-state NAND phase-frequency detector drives a current-steering charge pump with a 3-bit binary current code into a second-order passive filter. The filter voltage (vctrl) sets the starving current of a three-stage current-starved ring with a thermometer-coded switched-capacitor band bank. The ring is divided by 3 in a relaxation injection-locked divider, whose mirrors copy the ring's starving current and whose capacitor is a scaled replica of the ring's band bank, so that the divider's free-running rate follows a third of the ring over band, vctrl and corner. A TSPC counter then divides by 4 to 7. The ring also drives a CMOS output buffer into 0.5 pF. A SystemVerilog controller, clocked by the reference, calibrates the band and pump code of every ratio, hops between ratios, parks the loop in standby and watches lock and drift.
+CHRIL is an integer-N charge-pump PLL for SKY130 that makes 600, 750, 900 and 1050 MHz from a 50 MHz reference, at 1.8 V ±5% from −40 to 125 °C. A tri-state NAND phase-frequency detector drives a current-steering charge pump with a 3-bit binary current code into a second-order passive filter. The filter voltage (vctrl) sets the starving current of a three-stage current-starved ring with a thermometer-coded switched-capacitor band bank. The ring is divided by 3 in a relaxation injection-locked divider retimed on the ring's rising edges: its capacitor, a scaled replica of the ring's band bank, ramps on mirrors of the ring's starving current, so that its ramp times follow the ring's period over band, vctrl and corner, and its state changes only on rising input edges, so that its lock does not depend on the ring's duty cycle. A TSPC counter then divides by 4 to 7. The ring also drives a CMOS output buffer into 0.5 pF. A SystemVerilog controller, clocked by the reference, calibrates the band and pump code of every ratio, hops between ratios, parks the loop in standby and watches lock and drift.
 
 Block diagram
 -------------
@@ -59,7 +59,7 @@ The blocks are hand-written SPICE subcircuits in ``ip/``, one a file, and the co
    * - Window comparator (``chril_window``)
      - Transistor comparators at 0.46 and 1.29 V on vctrl.
    * - Divide-by-3 (``chril_divide3``)
-     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, so the output is high for two injection cycles and low for one. Drawn with klayout.db and extracted.
+     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, with its state retimed by a flop on rising injection edges, so the output is high for one injection cycle and low for two. Drawn with klayout.db and extracted.
    * - Counter (``chril_counter``)
      - TSPC divide-by-4-to-7.
    * - Buffer (``chril_buffer``)

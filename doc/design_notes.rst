@@ -159,6 +159,18 @@ Standard-cell divider refused by the lock rule
 Divider recentred on the settled drawn ring
    Released after the ring's start-up, the divider with units 1.11 times their earlier sides read band 0 at 0.4 V 6.25% from its low edge at tt, ss and ff and band 3 at 1.35 V 4.69% from its high edge at tt (divide3 bench), and the divider bench at ss held only 5% at band 0's low edges and at band 3's high edge at 1.35 V. A fixed part cut from 7.5 to 7.3 µm square left band 3's high edge at tt within a grid step (4.06%). A fixed kick part of 6.9 or 7.3 µm in place of 6.3 raised that edge to 6.25 or 7.5%, but band 0 at 0.4 V then fell into divide-by-2 for a few cycles at a time 5% under the ring at ff. The kick part stays at 6.3 µm, the fixed part is 6.9 µm square, unit 0 and its shares grew 1.078 times in side and unit 1 and its shares 1.029 times, chosen with single lock probes on edited extractions. The divide3 bench then read 6.25, 8.75 and 6.25% at tt, ss and ff, and the area grew from 4053.8 to 4103.1 µm².
 
+Slips on the ring's own output
+   The kicked divider took its kick polarity from inject's level, and both inject edges kicked cd, so its lock range followed inject's duty. ring_out is high for about 42% of its period near the top of the ring's range, while the divider bench drove inject from a clean 50% clock, so the divider passed there and slipped on the ring itself: on the divide3_ring bench at tt (signoff sim of commit 1071263) every judged out3 period at band 3, 1.225 and 1.35 V lasted other than three ring periods, and one of 22 at band 0, 0.4 V. Wider devices in the ring's restore chain brought ring_out to 49 to 50% high and band 3 held, but band 0 at 0.4 V then divided by 2, so the ring stays as drawn. The divider is now retimed: a true single-phase flop takes the side of the threshold that cd stands on at each rising input edge, the ramps stop once cd has crossed, and the kick, its polarity select, the park latch and the delay chain are gone. Only rising input edges time it.
+
+Band 0 near divide-by-2 at ff, 1.89 V, 125 °C
+   The kicked divider's lower lock edge in band 0 at 0.4 V rose toward the ring at high supply and temperature, and under it the divider fell into divide-by-2: the divider bench at ff, 1.89 V, 125 °C read 1.25% (signoff sim of commit 1071263), a crossing that no bench had run. The retimed divider reads at least 15% there.
+
+Step too small for band 3
+   With the step's fixed part at 3.7 µm square the retimed divider ran faster than the ring in band 3 at 0.4 V: its slowest dividing input was 1.05 times the ring at tt and 1.11 times at ff, 1.89 V, 125 °C (probes with the divider bench's drive on the extraction, outside signoff). Band 3 has no unit switched in, so the fixed step part and the wiring on cd set its swing alone. At 4.6 µm band 3 at 0.4 V holds at least 10% below the ring at every corner and crossing.
+
+Lock rule on retimed edges
+   The lock rule counted the inject edges inside each out3 period. With out3 retimed onto inject's rising edges an out3 edge lands within picoseconds of an inject edge, so one period counted two edges and the next four, and locked probes read as slips. Each out3 edge is now placed among the inject edges by interpolation, and each judged period must span three input periods within the tolerance.
+
 Phase detector and charge pump
 ------------------------------
 

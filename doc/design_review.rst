@@ -283,3 +283,8 @@ The plan was reviewed before design work against the specification and its limit
      - minor
      - The noise bench takes the sampled loop with the ring's pole, the dividers' latencies and the other blocks' load on vctrl, below half the reference, and the continuous loop with the same lags above it. The estimate at ss went from 11.48 to 11.66 ps.
      - ``tests/test_noise.py``, the noise bench at ss in CI.
+   * - Z1
+     - Kicked by inject's level, the divide-by-3 slipped on ring_out (42% high) in band 3, and read 1.25% at band 0, 0.4 V at ff, 1.89 V, 125 °C.
+     - serious
+     - Retimed on rising input edges.
+     - divide3_ring and divider crossing rows.

@@ -27,23 +27,20 @@ PORTS = "vdd vss inject bias_p bias_n band2 band1 band0 hold out3".split()
 # The band switches stand under their units, the timing loop at the right end of both rows.
 ROW_UPPER = [
     "XMb0p", "XMb0n XMu0 XMp0n", "XMp0p", "XMb1p", "XMb1n XMu1 XMp1n", "XMp1p",
-    "XMb2p", "XMb2n XMu2 XMp2n", "XMp2p XMk0p XMstep0p", "XMk0n XMstep0n", "XMk1p XMstep1p",
-    "XMk1n XMstep1n", "XMk2p XMstep2p", "XMk2n XMstep2n XMkn XMstep_n", "XMkp XMkp XMstep_p XMstep_p",
-    "XMt3 XMt4 XMreset XMro1", "XMt2 XMt1 XMt1 XMt2 XMcs XMcs XMcs", "XMds1 XMds2",
+    "XMb2p", "XMb2n XMu2 XMp2n", "XMp2p XMstep0p", "XMstep0n", "XMstep1p", "XMstep1n", "XMstep2p",
+    "XMstep2n XMstep_n", "XMstep_p XMstep_p", "XMt2 XMreset XMro1", "XMt1 XMcs XMcs", "XMds1 XMds2",
     "dummy XMcm XMcm XMcm dummy XMro2",
     "dummy XMdm1 XMdm2 XMdm2 XMdm1 dummy",
 ]
 ROW_LOWER = [
     "XMhp", "XMhn", "XMh1p XMh4p XMh2p XMh3p", "XMh1n XMh4n XMh2n XMh3n", "XMh5p XMh8p XMh6p XMh7p",
-    "XMh5n XMh8n XMh6n XMh7n", "XMi1p XMi2p", "XMi1n XMi2n", "XMsap XMsbp", "XMsan XMsbn",
-    "XMh9p XMh10p XMh11p", "XMh9n XMh10n XMh11n", "XMsp XMrp", "XMsn XMrn", "XMdl1p XMdl2p XMwp XMvp",
-    "XMdl1n XMdl2n XMwn XMvn", "XMna1 XMna2", "XMna3 XMna4", "XMpk1 XMpk2 XMpk5 XMpk6",
-    "XMpk3 XMpk4 XMpk7 XMpk8", "XMpk9 XMpk10 XMpk11", "XMpk12 XMpk13 XMpk14", "XMo1 XMo2 XMo3 XMo7",
+    "XMh5n XMh8n XMh6n XMh7n", "XMh9p XMi1p XMi2p", "XMh9n XMi1n XMi2n", "XMn1 XMn2 XMt3 XMt5",
+    "XMn3 XMn4 XMt4 XMt6", "XMf1 XMf2 XMf4", "XMf3 XMf5 XMf6", "XMf7", "XMf8 XMf9",
+    "XMsp XMrp XMc1 XMc2", "XMsn XMrn XMc3 XMc4", "XMd1 XMd2", "XMd3 XMd4", "XMo1 XMo2 XMo3 XMo7",
     "XMo4 XMo5 XMo6 XMo8",
 ]
 # capacitor columns from the left, the second of a pair stacked over the first
-COLUMNS = [["XCu0"], ["XCu1"], ["XCu2"], ["XCk0", "XCstep0"], ["XCk1", "XCstep1"], ["XCk2", "XCstep2"],
-           ["XCkfix", "XCstep_fix"], ["XCfix"]]
+COLUMNS = [["XCu0", "XCstep0"], ["XCu1", "XCstep1"], ["XCu2", "XCstep2"], ["XCstep_fix"]]
 
 # row geometry in um, y measured from the shared vss rail
 DIFF_BOTTOM = 2.0

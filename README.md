@@ -1,6 +1,6 @@
 # CHRIL
 
-CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40 to 125 °C. A 50 MHz reference is compared with the feedback clock in a tri-state NAND phase-frequency detector, whose pulses steer a current-steering charge pump into a second-order passive filter. The filter voltage (vctrl) sets the current of a three-stage current-starved ring with a thermometer-coded band bank. The ring is divided by 3 in a relaxation injection-locked divider, whose mirrors copy the ring's starving current and whose capacitor is a scaled replica of the ring's band bank, so that its free-running rate tracks a third of the ring over band, vctrl and corner. A TSPC counter then divides by 4 to 7, giving N = 12, 15, 18 and 21 (600, 750, 900 and 1050 MHz). The ring also drives a CMOS output buffer into 0.5 pF.
+CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40 to 125 °C. A 50 MHz reference is compared with the feedback clock in a tri-state NAND phase-frequency detector, whose pulses steer a current-steering charge pump into a second-order passive filter. The filter voltage (vctrl) sets the current of a three-stage current-starved ring with a thermometer-coded band bank. The ring is divided by 3 in a relaxation injection-locked divider retimed on the ring's rising edges: its capacitor, a scaled replica of the ring's band bank, ramps on mirrors of the ring's starving current, so that its ramp times follow the ring's period over band, vctrl and corner, and its state changes only on rising input edges, so that its lock does not depend on the ring's duty cycle. A TSPC counter then divides by 4 to 7, giving N = 12, 15, 18 and 21 (600, 750, 900 and 1050 MHz). The ring also drives a CMOS output buffer into 0.5 pF.
 
 A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a buffered copy of vref, so calibration forces exactly 0.6 and 1.1 V at every supply, and the pump's unit current is a fraction of vref across a replica of the filter resistor, so Ip·R holds over corner and supply. The ring's offset current mixes the bias's PTAT current with a CTAT current made in the ring, which holds its temperature drift within 10%. Each open band unit's bottom plate is tied to its stage, so the ring runs at one speed for a given band and vctrl, whatever standby or the last band change left behind. The controller (`rtl/chril_control.sv`) calibrates the band and pump code of every ratio from fb counts at the two forced voltages, hops between ratios, parks the loop in standby and watches lock and drift.
 
@@ -171,7 +171,7 @@ In the fresh-clone CI run of commit cfa667d the faults stage caught all three of
 
 ## Drawn divide-by-3
 
-`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The twelve MIM capacitors of Cd (its fixed part, three band units, and their kick and step shares) stand in one line beyond the upper channel, their top plates joined on met4 to cd and each bottom plate taken to its own track on met3. One substrate ground (vss) is used, and the n-wells are tied to vdd.
+`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The seven MIM capacitors of Cd (three band units, each with its step share stacked over it, and the fixed step part) stand in one line beyond the upper channel, their top plates joined on met4 to cd and each bottom plate taken to its own track on met3. One substrate ground (vss) is used, and the n-wells are tied to vdd.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -180,7 +180,7 @@ In the fresh-clone CI run of commit cfa667d the faults stage caught all three of
 | DRC (KLayout deck and Magic) | no violation | the same run |
 | LVS | 134 devices and 10 ports match | the same run |
 
-`doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the kick and step plates of every pair, and LVS catches it.
+`doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the unit and step plates of every pair, and LVS catches it.
 
 ### Standard-cell divide-by-3 for comparison
 
