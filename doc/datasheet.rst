@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 0aed47e, with an empty HOME and no other simulation running. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (code 3, 6 and 1 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. Both sign-off configurations gave SIGNOFF PASS in that run. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5644f0d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2, 3 and 1 and code 3, 4 and 2 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. In that run ring_temperature_drift is missed at tt and ss and stands in ``signoff/pending``, and every other row is met. The divider bench reads its margins on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -201,156 +201,198 @@ Every row of the specification is listed with its figure at the three corners fr
      - Bench
    * - Frequency range, slowest band at 0.4 V (range_low)
      - ≤ 600 MHz
-     - 337.8
-     - 244.7
-     - 504.5
+     - 307.8
+     - 230.7
+     - 439.9
      - extracted
      - ring
    * - Frequency range, fastest band at 1.35 V (range_high)
      - ≥ 1050 MHz
-     - 1577.6
-     - 1159.2
-     - 2179.5
+     - 1607.5
+     - 1222.6
+     - 2185.7
      - extracted
      - ring
    * - Overlap of adjacent bands (band_overlap)
      - ≥ 40%
-     - 63.3
-     - 54.5
-     - 67.7
+     - 58.9
+     - 49.0
+     - 65.3
      - extracted
      - ring
    * - Divide-by-3 lock margin, every band, vctrl 0.4 to 1.35 V (divider_lock)
      - ≥ 5%
      - 10
-     - 5
-     - 5
+     - 10
+     - 10
      - extracted
      - divider
    * - The same, 5 mismatch samples (divider_lock_mismatch)
      - ≥ 5%
-     - 5 (5 to 10)
+     - 10 (10 in every sample)
      - 
      - 
      - extracted
      - divider
    * - Drawn divide-by-3 lock margin (divider_lock_drawn)
      - ≥ 5%
-     - 11.25
-     - 11.25
-     - 7.5
+     - 12.5
+     - 12.5
+     - 13.75
      - extracted
      - divide3
+   * - Divide-by-3 lock margin at ss, −40 °C, 1.71 and 1.89 V (divider_lock_ss_cold)
+     - ≥ 5%
+     - 
+     - 10, 10
+     - 
+     - extracted
+     - divider
+   * - The same at ss, 125 °C, 1.89 V (divider_lock_ss_hot_high)
+     - ≥ 5%
+     - 
+     - 10
+     - 
+     - extracted
+     - divider
+   * - The same at ff, 125 °C, 1.71 and 1.89 V (divider_lock_ff_hot)
+     - ≥ 5%
+     - 
+     - 
+     - 5, 10
+     - extracted
+     - divider
+   * - The same at ff, −40 °C, 1.71 V (divider_lock_ff_cold_low)
+     - ≥ 5%
+     - 
+     - 
+     - 5
+     - extracted
+     - divider
+   * - Divide-by-3 on the ring's own output, points that slip of every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V (divider_ring_drive)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - divide3_ring
+   * - The same at ss, −40 °C and at ff, 125 °C (divider_ring_drive_ss_cold, divider_ring_drive_ff_hot)
+     - 0
+     - 
+     - 0
+     - 0
+     - extracted
+     - divide3_ring
    * - Lowest locked vctrl, band chosen at the other temperature end (temperature_ends_low)
      - ≥ 0.4 V
-     - 0.693
-     - 0.627
-     - 0.527
+     - 0.617
+     - 0.563
+     - 0.594
      - extracted
      - tempends
    * - Highest locked vctrl, band chosen at the other temperature end (temperature_ends_high)
      - ≤ 1.35 V
-     - 0.911
-     - 1.065
-     - 0.815
+     - 1.039
+     - 1.133
+     - 0.988
      - extracted
      - tempends
    * - Relock after 100 µs of standby at 125 °C (standby_relock)
      - ≤ 2 µs
-     - 1.10
-     - 1.12
-     - 0.94
+     - 1.14
+     - 1.06
+     - 0.88
      - model, droop from extracted
      - relock
    * - Bandwidth after gain trim, least of four ratios (bandwidth_low)
      - ≥ 1.5 MHz
-     - 1.92
-     - 2.29
-     - 2.00
+     - 2.34
+     - 2.43
+     - 2.07
      - model, sampled loop
      - model
    * - Bandwidth after gain trim, greatest of four ratios (bandwidth_high)
      - ≤ 4.5 MHz
-     - 2.93
-     - 2.50
-     - 3.15
+     - 2.94
+     - 2.54
+     - 2.57
      - model, sampled loop
      - model
    * - Phase margin after gain trim, least of four ratios (phase_margin)
      - ≥ 50°
-     - 53.9
-     - 54.1
-     - 51.3
+     - 53.8
+     - 53.1
+     - 51.1
      - model, sampled loop
      - model
    * - Integrated jitter, 10 kHz to 25 MHz at 1050 MHz (jitter)
      - ≤ 15 ps rms
      - 
-     - 11.7 (estimate)
+     - 11.05 (estimate)
      - 
      - model estimate
      - noise
    * - Reference spur at 1050 MHz (reference_spur)
      - ≤ −32 dBc
-     - −101.1
-     - −86.8
-     - −93.1
+     - −91.2
+     - −88.0
+     - −100.6
      - extracted
      - pump
    * - The same, 10 mismatch samples (reference_spur_mismatch)
      - ≤ −32 dBc
-     - −95.0 (−111.7 to −95.0)
+     - −87.7 (−97.5 to −87.7)
      - 
      - 
      - extracted
      - pump
    * - Power at 1050 MHz into 0.5 pF (power, binding at tt)
      - ≤ 14 mW
-     - 5.37
-     - 4.79
-     - 5.92
+     - 5.46
+     - 4.70
+     - 6.20
      - extracted
      - loop
    * - Settling to 100 ppm after a hop to an adjacent point (frequency_hop, stretch)
      - ≤ 5 µs
-     - 2.88
-     - 3.26
-     - 2.90
+     - 2.62
+     - 3.20
+     - 2.82
      - model
      - model
    * - Static phase error at rest, no trim (static_phase_error, stretch)
      - ≤ 50 ps
-     - 2.2
-     - 4.3
-     - 21.0
+     - 13.7
+     - 2.6
+     - 0.3
      - extracted
      - loop
    * - Lock on transistors, last ten cycles (lock_typical, lock_corners)
      - ≤ 100 ps
-     - 2.4
-     - 4.4
-     - 21.4
+     - 14.0
+     - 2.8
+     - 0.5
      - extracted
      - loop
    * - Model against transistors, settling after a phase step (model_agreement)
      - ≤ 20%
-     - 3.2
-     - 11.4
-     - 3.1
+     - 2.7
+     - 3.4
+     - 3.0
      - model and extracted
      - loop
    * - Temperature ramp −40 to 125 °C in 20 µs in lock, largest error (temperature_ramp)
      - ≤ 1000 ps
-     - 222
-     - 389
-     - 91
+     - 385
+     - 339
+     - 136
      - model, extracted divider
      - ramp
    * - Ring drift −40 to 125 °C at fixed band and vctrl (ring_temperature_drift)
      - ≤ 10%
-     - 5.1
-     - 8.1
-     - 8.8
+     - 12.3 (missed)
+     - 14.0 (missed)
+     - 8.6
      - extracted
      - ring
    * - Bias current after a 1 µs or 100 µs supply ramp (bias_startup)
@@ -362,16 +404,16 @@ Every row of the specification is listed with its figure at the three corners fr
      - bias
    * - vc_low trip, falling vctrl (window_low)
      - 0.41 to 0.50 V
-     - 0.457
-     - 0.456
-     - 0.456
+     - 0.4570
+     - 0.4556
+     - 0.4561
      - schematic
      - window
    * - vc_high trip, rising vctrl (window_high)
      - 1.25 to 1.34 V
-     - 1.297
-     - 1.294
-     - 1.290
+     - 1.2965
+     - 1.2937
+     - 1.2904
      - schematic
      - window
    * - Controller bench, failed checks (logic_bench)
@@ -390,14 +432,14 @@ Every row of the specification is listed with its figure at the three corners fr
      - reset
    * - Controller setup slack, slow and fast corners, 5% derate (logic_setup_slack)
      - ≥ 0 ns
-     - 1.394 (worst of slow and fast)
+     - 1.347
      - 
      - 
      - routed layout
      - flow
    * - Controller hold slack, slow and fast corners, 5% derate (logic_hold_slack)
      - ≥ 0 ns
-     - 0.144 (worst of slow and fast)
+     - 0.138
      - 
      - 
      - routed layout
@@ -413,7 +455,7 @@ Every row of the specification is listed with its figure at the three corners fr
 Area
 ----
 
-The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml --only drc,lvs,pex`` on commit 00fc92e and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the drawn divide-by-3 shows, 21.7 µm² a device. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
+The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml`` in the CI run of 5644f0d and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the drawn divide-by-3 showed before it was retimed (4,103 µm², 21.7 µm² a device); the retimed drawing, with fewer devices, would give 30.1 µm² a device, and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +464,7 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - Area (µm²)
      - Source
    * - Divide-by-3
-     - 4,103
+     - 3,784
      - drawn, LVS area from ``signoff run signoff/chril_divide3.toml``
    * - Bias
      - 15,790
@@ -452,13 +494,13 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - 64,230
      - routed core at 40% utilisation (27,713 µm² of cells), flow bench
    * - Total
-     - 134,770
+     - 134,451
      - estimate, with the drawn divider and ring
 
 Power
 -----
 
-Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against 5.37 mW from the loop bench with the extracted divider and the trimmed code 3 (CI run of 0aed47e), and the divider bench gives the extracted divide-by-3 1.33 mW at 1050 MHz.
+Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against 5.37 mW from the loop bench with the extracted divider and the trimmed code 3 (CI run of 0aed47e), and the divider bench gave the extracted divide-by-3 before it was retimed 1.33 mW at 1050 MHz. The retimed divide-by-3 draws 1.16 mW at tt with its input at 973 MHz (band 1 at 1.35 V, the bench's nearest point to 1050 MHz), and 0.89 and 1.34 mW at 1050 MHz at ss and ff (divider bench, CI run of 5644f0d).
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +512,7 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
      - 2.44
      - schematic
    * - Divide-by-3
-     - 1.24 (1.33 extracted)
+     - 1.24 before it was retimed (1.16 at 973 MHz, retimed and extracted)
      - schematic (divider bench, extracted)
    * - V-to-I and ring
      - 1.19
@@ -503,7 +545,7 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
 Jitter
 ------
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The loop is the one that the bandwidth and phase-margin rows are taken on. The figures come from the noise bench at ss in the fresh-clone CI run of commit cfa667d, at band 3, vctrl 0.923 V and pump code 4, with the extracted ring and divide-by-3. The loop there has 54.0° and 2.37 MHz.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench takes the ring's impulse sensitivity from 24 charge kicks of 1 fC in one transient of the ring with its loads at the locked point, and each source's noise from .noise at the cycle's bias points, flicker included. Each source is shaped by the loop's transfer function at the corner and the sum is integrated from 10 kHz to 25 MHz at 1050 MHz. The loop is the one that the bandwidth and phase-margin rows are taken on. The figures come from the noise bench at ss in the fresh-clone CI run of commit 5644f0d, at band 3 and pump code 4, with the extracted ring and divide-by-3. The loop there has 54.0° and 2.37 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -512,17 +554,17 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
      - Jitter at ss (ps rms, estimate)
      - Of which flicker
    * - Starving copies in the three stages, mostly flicker
-     - 7.31
-     - 5.33
+     - 7.09
+     - 5.07
    * - Starving reference (XMrefn, XMrefc, XMrefp)
-     - 5.00
+     - 4.99
      - 3.66
    * - V-to-I (XMvi, XRvi and its mirror)
-     - 4.76
+     - 4.75
      - 1.58
    * - Rest of the ring stages
-     - 2.99
-     - 1.28
+     - 3.06
+     - 1.33
    * - Bias block and PTAT offset, after the 250 kHz filter
      - 2.35
      - 0.74
@@ -530,24 +572,24 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
      - 2.21
      - 0.10
    * - CTAT offset part, unfiltered
-     - 1.60
+     - 1.59
      - 0.24
    * - Filter resistor
      - 1.42
      - 0
    * - Dividers
-     - 0.19
+     - 0.31
      - 0
    * - Root sum of squares
-     - 11.18
-     - 6.82
+     - 11.05
+     - 6.63
 
-The starving reference is sixteen times the gate area of a copy unit, and the stage copies, at their own sizes, now give the largest share. The white parts alone add to 8.86 ps. The estimate totals −89.2 dBc/Hz at 1 MHz offset.
+The starving reference is sixteen times the gate area of a copy unit, and the stage copies, at their own sizes, now give the largest share. The white parts alone add to 8.84 ps. The estimate totals −89.2 dBc/Hz at 1 MHz offset.
 
 Divide-by-3 against a standard-cell divider
 -------------------------------------------
 
-A divide-by-3 of two sky130_fd_sc_hd__dfxtp_1 and one sky130_fd_sc_hd__nor2_1 was drawn from the kit's cell GDS for comparison only, and both it and the relaxation divider were simulated from their extracted layouts with the same drive (a pulse source through an inverter and a copy of the ring's output driver) and the same load (the counter's clock input). A frequency counts as divided by 3 when each of ten output periods holds three input edges and lasts three input periods within 10%, and the ten last 30 input periods within 0.5%. The figures come from one run of ``make divider-compare`` on commit 3eb1571, run outside CI.
+A divide-by-3 of two sky130_fd_sc_hd__dfxtp_1 and one sky130_fd_sc_hd__nor2_1 was drawn from the kit's cell GDS for comparison only, and both it and the relaxation divider were simulated from their extracted layouts with the same drive (a pulse source through an inverter and a copy of the ring's output driver) and the same load (the counter's clock input). A frequency counts as divided by 3 when each of ten output periods holds three input edges and lasts three input periods within 10%, and the ten last 30 input periods within 0.5%. The figures come from one run of ``make divider-compare`` on commit 3eb1571, run outside CI, on the kicked divider before it was retimed on rising input edges, and have not been remade on the retimed divider.
 
 .. list-table::
    :header-rows: 1

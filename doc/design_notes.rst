@@ -517,10 +517,10 @@ Toggling fb edges at ff
    On the drawn ring the loop bench at ff stopped with "the last 10 errors still move -0.33 ps a cycle after 90 cycles, not at rest" (signoff sim of commit 659e3a2). The error had settled by 0.66 µs, and its last 40 cycles jump between about −0.5 and 3.7 ps with no creep, so the ten-cycle slope swung from −0.33 to +0.36 ps a cycle with the window's place. Reading the fb edges with a cubic through four samples in place of the linear crossing moved them by 0.1 to 0.2 ps, so the toggling is in the simulated loop and not in the edge read. The slope is now read over the last twenty cycles, with the same 0.1 ps a cycle, while the 10 ps spread still takes the last ten. Over twenty cycles the records read −0.063 ps a cycle at ff (659e3a2), 0.022 at ff and 0.054 at tt in the CI run of 06c23bf, 0.076 at tt (659e3a2) and 0.060 at ss (007ade5), and a creep of 0.2 ps a cycle added to the ff tail fails in either direction. The cause of the toggling at ff was not found.
 
 Loop at ff on code 2
-   Once the pump's ladder counts read the settled ring, the trim picks code 2 at ff in place of code 1, and in the fresh-clone CI run of commit cfa667d the transistor loop undershot to −310 ps after its 1.34 ns first error, rested near −3 ps from cycle 45 and then crept to +4 ps, 0.35 ps a cycle over the last twenty of its 90 cycles, so the bench refused the record. A longer ff record is the likely fix, and it costs about 15 minutes of a CI run that is already over its time, so it is open.
+   Once the pump's ladder counts read the settled ring, the trim picks code 2 at ff in place of code 1, and in the fresh-clone CI run of commit cfa667d the transistor loop undershot to −310 ps after its 1.34 ns first error, rested near −3 ps from cycle 45 and then crept to +4 ps, 0.35 ps a cycle over the last twenty of its 90 cycles, so the bench refused the record. A longer ff record is the likely fix, and it costs about 15 minutes of a CI run that is already over its time, so it is open. Once the divide-by-3 was retimed, the same 90-cycle record at ff came to rest after 71 cycles with its last twenty errors moving 0.086 ps a cycle (CI run of commit 5644f0d), so the row is met without a longer record; why the retimed divider changes the ff tail was not studied.
 
 Pump rest at mismatch sample 5
-   With the lock point read from the settled ring the pump bench's locked run at sample 5 still moved 0.75 ps at tt (CI run of commit cfa667d) and 0.65 ps at ss (signoff sim of commit a43d4df) across its window, against 0.50 ps, where the earlier lock point had left 0.10 ps. The locked run was sized for half a decay at the earlier lock point. It is open.
+   With the lock point read from the settled ring the pump bench's locked run at sample 5 still moved 0.75 ps at tt (CI run of commit cfa667d) and 0.65 ps at ss (signoff sim of commit a43d4df) across its window, against 0.50 ps, where the earlier lock point had left 0.10 ps. The locked run was sized for half a decay at the earlier lock point. Once the divide-by-3 was retimed, every one of the ten tt samples came to rest and read −87.7 to −97.5 dBc (CI run of commit 5644f0d), so the row is met; ss sample 5 is not part of the row and was not run again.
 
 Starving mirror flicker
    The noise bench's estimate at ss is 11.5 ps against 15 ps, and the starving reference's flicker sets most of it: XMrefn alone gives 8.5 ps and XMrefc 4.1 ps (per-device integration of the bias deck of a schematic-divider run outside signoff), both at w=4 l=0.5. Flicker falls with gate area, so a reference and stage starving devices of four times the area at the same W/L would cut this share by about half, but that moves the ring's tuning and every ring, divider and loop row, so it was not applied. The bias deck weights bias_n and bias_p for half of the tuning each, which is an assumption of equal pull-up and pull-down delay. Later the reference alone (XMrefn, XMrefc, XMrefp) was built as four chains of four of the copies' units, sixteen times its gate area at the same W/L, with the copies and the divider's mirrors left at their sizes. On the drawn ring that reference gives 5.0 ps and the stage copies 7.0 ps of an 11.1 ps estimate at ss (noise bench, signoff sim of commit acd1e86), so the copies now lead.

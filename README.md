@@ -19,51 +19,58 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit cfa667d, with an empty HOME, on this 8-core machine with no other simulation running (Bench minutes in CI, below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5644f0d, with an empty HOME, on this 8-core machine with no other simulation running (Bench minutes in CI, below).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.2 | 230.3 | 439.6 | extracted | ring |
-| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1607.5 | 1222.5 | 2180.5 | extracted | ring |
-| band_overlap | ≥ 40% | 58.8 | 49.1 | 65.4 | extracted | ring |
-| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.3 (missed) | 14.1 (missed) | 8.5 | extracted | ring |
-| ring_span_drawn | ≥ 5% | 46.4 | 15.2 | 24.6 | extracted | ring_drawn |
-| divider_lock, least margin | ≥ 5% | 5 | 5 | 5 | extracted | divider |
-| divider_lock_mismatch, 5 samples | ≥ 5% | 3.75 (3.75 to 5, missed) |  |  | extracted | divider |
-| divider_lock_drawn | ≥ 5% | 6.25 | 8.75 | 6.25 | extracted | divide3 |
-| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.616 | 0.564 | 0.593 | extracted | tempends |
-| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.039 | 1.134 | 0.988 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −91.0 | −87.9 | −100.6 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | no value (sample 5 not at rest) |  |  | extracted | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.78 | 4.93 | no value | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 14.6 | 3.1 | no value (not at rest) | extracted | loop |
-| model_agreement, settling difference | ≤ 20% | 0.0 | 7.1 | no value | model and extracted | loop |
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.8 | 230.7 | 439.9 | extracted | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1607.5 | 1222.6 | 2185.7 | extracted | ring |
+| band_overlap | ≥ 40% | 58.9 | 49.0 | 65.3 | extracted | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.3 (missed) | 14.0 (missed) | 8.6 | extracted | ring |
+| ring_span_drawn | ≥ 5% | 46.3 | 15.3 | 24.5 | extracted | ring_drawn |
+| divider_lock, least margin | ≥ 5% | 10 | 10 | 10 | extracted | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 10 (10 in every sample) |  |  | extracted | divider |
+| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 10, 10 |  | extracted | divider |
+| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted | divider |
+| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 5, 10 | extracted | divider |
+| divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted | divider |
+| divider_lock_drawn | ≥ 5% | 12.5 | 12.5 | 13.75 | extracted | divide3 |
+| divider_ring_drive, points that slip | 0 | 0 | 0 | 0 | extracted | divide3_ring |
+| divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted | divide3_ring |
+| divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted | divide3_ring |
+| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.617 | 0.563 | 0.594 | extracted | tempends |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.039 | 1.133 | 0.988 | extracted | tempends |
+| reference_spur | ≤ −32 dBc | −91.2 | −88.0 | −100.6 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.7 (−97.5 to −87.7) |  |  | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.46 | 4.70 | 6.20 | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 14.0 | 2.8 | 0.5 | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 2.7 | 3.4 | 3.0 | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
-| window_high | 1.25 to 1.34 V | 1.2965 | 1.2936 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.35 | 2.42 | 2.07 | model, sampled loop | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.94 | 2.55 | 2.57 | model, sampled loop | model |
-| phase_margin, least of four ratios | ≥ 50° | 53.6 | 52.9 | 51.1 | model, sampled loop | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.10 | 1.06 | 0.80 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.20 | 2.84 | model | model |
-| static_phase_error (stretch), at rest | ≤ 50 ps | 13.9 | 2.8 | no value | extracted | loop |
+| window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.34 | 2.43 | 2.07 | model, sampled loop | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.94 | 2.54 | 2.57 | model, sampled loop | model |
+| phase_margin, least of four ratios | ≥ 50° | 53.8 | 53.1 | 51.1 | model, sampled loop | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.14 | 1.06 | 0.88 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.62 | 3.20 | 2.82 | model | model |
+| static_phase_error (stretch), at rest | ≤ 50 ps | 13.7 | 2.6 | 0.3 | extracted | loop |
 | logic_bench, failed checks | 0 | 0 |  |  | model | logic |
 | logic_reset, unknown outputs | 0 | 0 |  |  | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 392 | 333 | 160 | model, extracted ring and divider | ramp |
-| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.18 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 385 | 339 | 136 | model, extracted ring and divider | ramp |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.05 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
 | logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.347 |  |  | routed layout | flow |
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.138 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` give SIGNOFF PASS, and `signoff/chril.toml` gives SIGNOFF FAIL: ring_temperature_drift and divider_lock_mismatch are missed and listed in `signoff/pending`, and three rows have no value, lock_corners and model_agreement at ff, where the transistor loop's record ended before its error came to rest, and reference_spur_mismatch, where the pump bench's locked run at tt sample 5 did not come to rest. Those three stand in `signoff/pending` only after that run, which was not repeated. The power row binds at tt only, and the ss figure is printed for reference. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 5 means at least 5 and under 10%, while the divide3 bench bisects its two points further. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` give SIGNOFF PASS, and `signoff/chril.toml` gives SIGNOFF FAIL for its pending list alone: ring_temperature_drift is missed and listed in `signoff/pending`, and lock_corners, model_agreement and reference_spur_mismatch, listed there after the previous run, were met in every run, so their pending rows had nothing under them and were removed. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss, band 1 and code 2 at ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 99 and 121 cycles at tt and ss, with the last twenty errors moving 0.083 and 0.059 ps a cycle, and at ff it still moved 0.35 ps a cycle at the record's end. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.68 µs on the transistors and in the model at tt, and 0.56 and 0.60 µs at ss. The static error read at rest is 13.9 and 2.8 ps at tt and ss.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss, band 1 and code 2 at ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 95, 121 and 71 cycles at tt, ss and ff, with the last twenty errors moving 0.071, 0.049 and 0.086 ps a cycle. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 and 0.72 µs on the transistors and in the model at tt, 0.58 and 0.60 µs at ss, and 0.66 and 0.64 µs at ff. The static error read at rest is 13.7, 2.6 and 0.3 ps at tt, ss and ff.
 
-The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit cfa667d the least margin is 51.1° at ff and N = 15 on code 1, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
+The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit 5644f0d the least margin is 51.1° at ff and N = 15, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
 ### Other figures
 
-The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 recentred on it, and have not been remade since.
+The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 retimed, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit 5644f0d.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
@@ -79,7 +86,7 @@ The figures in this table come from the CI run of commit 0aed47e, before the rin
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
 | C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −22.1 mV | −0.25, −19.8 mV | −0.58, −25.1 mV | schematic | relock bench in the CI run |
 | clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in the CI run |
-| Divide-by-3 power, and latency from hold release to out3 | 1.33 mW, 1.70 ns | 1.04 mW, 1.37 ns | 1.12 mW, 1.49 ns | extracted | divider bench in the CI run |
+| Divide-by-3 power, and latency from hold release to out3 | 1.16 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 2.28 ns | 0.89 mW at 1050 MHz, 2.65 ns | 1.34 mW at 1050 MHz, 2.30 ns | extracted | divider bench in the CI run of 5644f0d |
 | Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
 | Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
 
@@ -89,22 +96,22 @@ A 20-sample fixed-seed mismatch run of the window comparator with its vref, run 
 
 Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`chril/noise.py`, decks `benches/noise_*.sp`) finds the band, the lock vctrl and the pump code at 1050 MHz by the controller's own rules from ring runs at the corner, as the pump bench does. One transient of the ring with its divide-by-3, counter and buffer loads, at 200 steps a cycle, carries 24 kicks of 1 fC into stage_1, one every nine cycles and each 1/24 of a cycle later than the one before, and the edge shift against a kick-free record with the same breakpoints gives the impulse sensitivity at 24 phases. .noise with the three stage nodes and the starving gates held at 16 points of the kick-free cycle gives each stage_1 device's current noise, whose white part is weighted by the ISF's mean square and whose flicker is weighted by the square of its own ISF-weighted mean, for three alike stages. The starving bias (V-to-I, the starving mirror, the CTAT and PTAT offset parts and the bias block) is read by .noise referred to vctrl, with each starving gate weighted for half of the tuning, and turns into frequency noise through Kvco. The pump's current noise is taken with both switches on for the detector's reset pulse and off for the rest of the cycle, and the filter resistor's noise from 4kTR. The dividers are given the ring's own white jitter rate over their measured latency, which is a rough bound. Every source is shaped by the loop's transfer function at the corner (Ip at the trimmed code, Kvco at the lock point, R, C1 and C2 from the blocks deck with the other blocks' load on vctrl from the load deck, the ring's vctrl pole and the dividers' latencies), on the loop sampled at the reference below 25 MHz as the model bench takes it, and L(f) is integrated from 10 kHz to 25 MHz, σ = √(2∫L df)/(2π f0).
 
-The figures below come from the noise bench at ss in the fresh-clone CI run of commit cfa667d, with the extracted ring and divide-by-3 (8.6 minutes). The bench groups the ring's devices by the channel chains that they form on the handed netlist, so the extraction's numbered devices fall in the same groups as the schematic's.
+The figures below come from the noise bench at ss in the fresh-clone CI run of commit 5644f0d, with the extracted ring and divide-by-3 (6.5 minutes). The bench groups the ring's devices by the channel chains that they form on the handed netlist, so the extraction's numbered devices fall in the same groups as the schematic's.
 
 | Source | Jitter at ss (ps rms, estimate) | Of which flicker |
 |---|---|---|
-| Starving copies in the three stages, mostly flicker | 7.31 | 5.33 |
-| Starving reference (XMrefn, XMrefc, XMrefp) | 5.00 | 3.66 |
-| V-to-I (XMvi, XRvi and its mirror) | 4.76 | 1.58 |
-| Rest of the ring stages | 2.99 | 1.28 |
+| Starving copies in the three stages, mostly flicker | 7.09 | 5.07 |
+| Starving reference (XMrefn, XMrefc, XMrefp) | 4.99 | 3.66 |
+| V-to-I (XMvi, XRvi and its mirror) | 4.75 | 1.58 |
+| Rest of the ring stages | 3.06 | 1.33 |
 | Bias block and PTAT offset, after the 250 kHz filter | 2.35 | 0.74 |
 | Detector and pump | 2.21 | 0.10 |
-| CTAT offset part, unfiltered | 1.60 | 0.24 |
+| CTAT offset part, unfiltered | 1.59 | 0.24 |
 | Filter resistor | 1.42 | 0 |
-| Dividers | 0.19 | 0 |
-| Root sum of squares | 11.18 | 6.82 |
+| Dividers | 0.31 | 0 |
+| Root sum of squares | 11.05 | 6.63 |
 
-The white parts add to 8.86 ps and the flicker parts to 6.82 ps. The locked point was band 3 at 0.923 V and pump code 4 (ring at 1051.4 MHz, Kvco 595 MHz/V, Ip 32.3 µA, loop bandwidth 2.37 MHz and phase margin 54.0° on the sampled loop, ring pole 3.47 ns), with Γrms 0.24 and Γdc −0.078 for q_max 7.9 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 8.28 ps in place of 2.35 ps. The estimate totals −89.2 dBc/Hz at 1 MHz. The reference's sixteen-fold gate area took its share from 9.65 to 5.00 ps, and the stage copies, which kept their sizes, now lead, so the 7.5 ps that the change aimed at is not met (`signoff/pending`, jitter_aim). `doc/phase_noise.png` has not been remade from this run and shows the estimate of commit 0aed47e by its earlier groups.
+The white parts add to 8.84 ps and the flicker parts to 6.63 ps. The locked point was band 3 and pump code 4 (ring at 1051.4 MHz, Kvco 589 MHz/V, Ip 32.3 µA, loop bandwidth 2.36 MHz and phase margin 53.8° on the sampled loop, ring pole 3.47 ns), with Γrms 0.25 and Γdc −0.074 for q_max 8.4 fC read from the node's step at each kick. With the offset filter shorted, the bias block and PTAT part would give 8.28 ps in place of 2.35 ps. The estimate totals −89.2 dBc/Hz at 1 MHz. The reference's sixteen-fold gate area took its share from 9.65 to 4.99 ps, and the stage copies, which kept their sizes, now lead, so the 7.5 ps that the change aimed at is not met (`signoff/pending`, jitter_aim). `doc/phase_noise.png` has not been remade from this run and shows the estimate of commit 0aed47e by its earlier groups.
 
 ### Plots
 
@@ -112,7 +119,7 @@ The white parts add to 8.86 ps and the flicker parts to 6.82 ps. The locked poin
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of the sign-off configurations and run in CI (Results); `make crossings` leaves them out of its own table, and signoff runs them beside the crossing corner's own run. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
@@ -129,32 +136,33 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 | model (model), bandwidth least and greatest, phase margin | 1.99, 3.05 MHz, 55.2° | 2.81, 4.13 MHz, 56.0° | 2.14, 3.00 MHz, 55.0° | 2.47, 2.67 MHz, 53.5° (sampled loop) | model |
 | loop (loop), last-ten-cycle error and power | 13.8 ps, 4.64 mW | 15.8 ps, 5.32 mW | 4.9 ps, 4.90 mW | 27.7 ps, 5.21 mW (code 2) | extracted |
 | loop, model_agreement | 15.9% | 0.0% | 6.2% | 11.1% | model and extracted |
-| divide-by-3 (divide3), least lock margin | 7.5% | 10% | 5% | 6.25% | extracted |
+| divide-by-3 (divide3), least lock margin, kicked divider before it was retimed | 7.5% | 10% | 5% | 6.25% | extracted |
 
 model_agreement at tt with passives low read 22.2% in the e25399d run, with pump code 4 in the transistor loop where the trim picks code 2 there. With the trimmed code it read 14.8%, and with the model's ring slope taken from the warm records (3.9% steeper there than the cubic fit) and the other blocks' load on vctrl it reads 11.1% (transistors 0.54 µs, model 0.60 µs; design notes, Tuning fit's slope at the lock point). One case stays open and is listed in `signoff/pending`: the pump's up/down mismatch read at ff_hot is 3.54% against the 3% design target, because the bench's DC read rails the dummy node and the idle output switch leaks up to 1.6 µA into vctrl; the node currents of the same read give 1.39% (design notes, Mismatch read with the dummy railed). The crossings that were open before (tempends at ff_hot and the model at tt with passives high) are met in this run.
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread (the flow on two cores, the divider bench with its own lock probes side by side), from the fresh-clone run of `.ci/run` on commit cfa667d on this machine (8 cores, no other simulation running), with up to eight runs side by side. The whole run took 57.8 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.7, the spec stage of `signoff/chril.toml` about 45 and its three faults 11.0. The divider bench's runs, which read the ring twice after its start-up and release the divider once the ring has settled, take 11 to 19 minutes each, against 4 to 6 before the ring was drawn. `signoff/chril_divide3.toml` and `signoff/chril_ring.toml` started once `signoff/chril.toml` had started its last bench (45.1 minutes in) and ended 57.8 minutes in. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread (the flow on two cores, the divider bench with its own lock probes side by side, the divide3_ring bench as two ngspice runs side by side), from the fresh-clone run of `.ci/run` on commit 5644f0d on this machine (8 cores, no other simulation running), with up to eight runs side by side and more once the short configurations start. The whole run took 72.4 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.7, the spec stage of `signoff/chril.toml` 62.1 and its three faults 9.5. `signoff/chril_divide3.toml` and `signoff/chril_ring.toml` started once `signoff/chril.toml` had started its last bench (34.1 minutes in); signoff then ran the divider bench at the six crossings of `signoff/chril.toml` beside the ten ngspice runs of the divide3_ring bench, so those runs took 24 to 28 minutes each, about three times their time on a quieter machine (7 to 11 minutes for the divider bench at a crossing, 12.9 for divide3_ring at tt, signoff sim outside CI). Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
-| Bench | tt | ss | ff | Mismatch samples |
+| Bench | tt | ss | ff | Mismatch samples and crossings |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 32.3 | 34.2 | 29.4 (failed, not at rest) | |
-| divider | 12.7 | 11.4 | 19.0 | 13.2 to 18.6 each, 5 samples |
-| flow (no corners, two cores) | 11.7 | | | |
-| ramp | 9.3 | 6.5 | 9.6 | |
-| model | 6.0 | 5.7 | 7.2 | |
-| relock (droop, fit and model exit, at 125 °C) | 5.5 | 5.2 | 6.5 | |
-| noise (ss only) | | 8.6 | | |
-| ring | 5.2 | 2.9 | 4.2 | |
-| tempends | 4.4 | 3.9 | 4.7 | |
-| pump | 2.3 | 2.3 | 2.7 | 2.1 to 2.6 each, 10 samples |
-| logic | 1.0 | | | |
-| window | 0.2 | 0.1 | 0.2 | |
-| bias | 0.3 | 0.3 | 0.3 | |
-| reset | 0.03 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 5.7 | 5.3 | 7.1 | |
-| ring_drawn (`signoff/chril_ring.toml`) | 5.3 | 4.6 | 8.2 | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 22.9 | 28.7 | 24.7 | |
+| divider | 7.5 | 6.6 | 11.3 | 7.7 to 13.5 each, 5 samples; 24.3 to 26.6 each at the six crossings |
+| flow (no corners, two cores) | 11.8 | | | |
+| ramp | 5.8 | 5.0 | 7.4 | |
+| model | 4.5 | 4.2 | 6.0 | |
+| relock (droop, fit and model exit, at 125 °C) | 4.3 | 3.9 | 5.4 | |
+| noise (ss only) | | 6.5 | | |
+| ring | 3.6 | 2.2 | 3.2 | |
+| tempends | 3.4 | 3.1 | 4.0 | |
+| pump | 2.0 | 1.9 | 2.2 | 1.6 to 3.7 each, 10 samples |
+| logic | 1.6 | | | |
+| window | 0.1 | 0.1 | 0.2 | |
+| bias | 0.2 | 0.3 | 0.2 | |
+| reset | 0.0 | | | |
+| divide3 (`signoff/chril_divide3.toml`) | 9.4 | 8.5 | 12.1 | |
+| divide3_ring (`signoff/chril_divide3.toml`) | 26.5 | 26.3 | 28.3 | 25.8 at ss −40 °C, 27.0 at ff 125 °C |
+| ring_drawn (`signoff/chril_ring.toml`) | 3.2 | 3.4 | 11.5 | |
 
 ### Planted faults
 
@@ -167,7 +175,7 @@ Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the pro
 
 The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 2, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.49 MHz) and the phase margin under its limit at ss and ff (48.8 and 47.7°), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners on an earlier commit, with the continuous-time loop, and met every model row (4.44 MHz greatest, at tt), because it leaves codes 0, 1, 6 and 7 alone, which ss at N = 21 and every ratio at ff use.
 
-In the fresh-clone CI run of commit cfa667d the faults stage caught all three of `signoff/chril.toml`'s faults in 11.0 minutes (its verdict lines were read, not its figures). In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
+In the fresh-clone CI run of commit 5644f0d the faults stage caught all three of `signoff/chril.toml`'s faults in 9.5 minutes (its verdict lines were read, not its figures). In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
 
 ## Drawn divide-by-3
 
@@ -175,10 +183,10 @@ In the fresh-clone CI run of commit cfa667d the faults stage caught all three of
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (LVS) | 3989.5 µm² | `signoff run signoff/chril_divide3.toml` in the CI run |
-| Extracted wiring capacitance | 429 fF, 49 fF of it on cd | the same run |
+| Area (LVS) | 3784.2 µm² | `signoff run signoff/chril_divide3.toml` in the CI run of 5644f0d |
+| Extracted wiring capacitance | 353 fF, 34 fF of it on cd | the same run |
 | DRC (KLayout deck and Magic) | no violation | the same run |
-| LVS | 134 devices and 10 ports match | the same run |
+| LVS | 110 devices and 10 ports match | the same run |
 
 `doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the unit and step plates of every pair, and LVS catches it.
 
@@ -204,7 +212,7 @@ The table gives one run of `make divider-compare` on commit 3eb1571 (run folder 
 | tt | standard cells | schematic | 1938 MHz (1953) | 0.115 mW | 0.133 mW | | 1.4 |
 | tt | relaxation | extracted | 1777 MHz (1797), ring 1580 MHz | 1.344 mW | 0.143 mW | band 2, 0.883 V | 3.0 |
 
-Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below the 1050 MHz top of the range, and at 1050 MHz it divides by 4 there. Its loop from q1 through the nor to the first flop's input must settle within one input period, and the extracted wiring and the cells' own parasitics take about a third of its speed at ss (1484 MHz without them). The relaxation divider, at the top of the ring's range, divides up to 17.5, 12.5 and 13.1% above the ring at ss, tt and ff, and at ss it reaches 1363 MHz. The standard cells draw 14 to 15% of the relaxation divider's power at 1050 MHz and take 1/40 of its area, and the two load their driver about equally. The comparison covers the upper edge only, since the flops divide down to DC while the relaxation divider's lower lock edge is judged by the divider and divide3 benches.
+Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below the 1050 MHz top of the range, and at 1050 MHz it divides by 4 there. Its loop from q1 through the nor to the first flop's input must settle within one input period, and the extracted wiring and the cells' own parasitics take about a third of its speed at ss (1484 MHz without them). The relaxation divider, at the top of the ring's range, divides up to 17.5, 12.5 and 13.1% above the ring at ss, tt and ff, and at ss it reaches 1363 MHz. The standard cells draw 14 to 15% of the relaxation divider's power at 1050 MHz and take 1/40 of its area, and the two load their driver about equally. These relaxation-divider figures are those of the kicked divider before it was retimed on rising input edges, and `make divider-compare` has not been run on the retimed one. The comparison covers the upper edge only, since the flops divide down to DC while the relaxation divider's lower lock edge is judged by the divider and divide3 benches.
 
 ## Drawn ring
 
@@ -218,7 +226,7 @@ Once wired, the standard-cell divider divides only up to 1016 MHz at ss, below t
 | ss | 245.8 MHz | 1209.9 MHz | 15.2% | 2.02 to 2.40 | 1.78 to 2.25 | 37.9 to 76.5 MHz | 61.5 to 110.0 MHz |
 | ff | 452.7 MHz | 2147.9 MHz | 24.6% | 2.02 to 2.29 | 1.82 to 2.29 | 92.6 to 136.8 MHz | 154.3 to 413.8 MHz |
 
-The drawn copy ratio is 2. The poles are under the design review's 100 MHz budget and stand in `signoff/pending` (bias_poles). The tuning tables in `model/tables/` and the controller's trim table were made from this extraction by `make tables` on the netlists of commit bd0909b. `doc/ring_tuning.png` has not been remade from them. The divide-by-3 is recentred on the drawn ring (unit 0 and unit 1 1.078 and 1.029 times their sides, fixed part 6.9 µm), with divider_lock_drawn at 6.25, 8.75 and 6.25% at tt, ss and ff in the same CI run. The crossings have not been run on the drawn ring, and the ring's temperature drift (14.1% at ss) is missed; both stand in `signoff/pending`.
+The drawn copy ratio is 2. The poles are under the design review's 100 MHz budget and stand in `signoff/pending` (bias_poles). The tuning tables in `model/tables/` and the controller's trim table were made from this extraction by `make tables` on the netlists of commit bd0909b. `doc/ring_tuning.png` has not been remade from them. The divide-by-3 is centred on the drawn ring, with divider_lock_drawn at 12.5, 12.5 and 13.75% at tt, ss and ff in the CI run of commit 5644f0d. The crossings have not been run on the drawn ring, and the ring's temperature drift (14.1% at ss) is missed; both stand in `signoff/pending`.
 
 ## Controller
 
@@ -263,9 +271,9 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist, of `ip/chril_ring.spice` and of `layout/chril_ring.py`. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist, of `ip/chril_ring.spice` and of `layout/chril_ring.py`. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
-`.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction and its row divider_lock_drawn). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
+`.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction, its row divider_lock_drawn and the rows divider_ring_drive at tt, ss, ff, ss at −40 °C and ff at 125 °C on the ring's own output). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## What the sign-off configuration does not check
 
