@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5644f0d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2, 3 and 1 and code 3, 4 and 2 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. In that run ring_temperature_drift is missed at tt and ss and stands in ``signoff/pending``, and every other row is met. The divider bench reads its margins on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5644f0d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2, 3 and 1 and code 3, 4 and 2 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. In that run ring_temperature_drift is missed at tt and ss and stands in ``signoff/pending``, and every other row is met. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -304,14 +304,14 @@ Every row of the specification is listed with its figure at the three corners fr
      - 0.88
      - model, droop from extracted
      - relock
-   * - Bandwidth after gain trim, least of four ratios (bandwidth_low)
+   * - Closed-loop −3 dB bandwidth after gain trim, least of four ratios (bandwidth_low)
      - ≥ 1.5 MHz
      - 2.34
      - 2.43
      - 2.07
      - model, sampled loop
      - model
-   * - Bandwidth after gain trim, greatest of four ratios (bandwidth_high)
+   * - Closed-loop −3 dB bandwidth after gain trim, greatest of four ratios (bandwidth_high)
      - ≤ 4.5 MHz
      - 2.94
      - 2.54
