@@ -142,7 +142,7 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread (the flow on two cores, the divider bench with its own lock probes side by side, the divide3_ring bench as two ngspice runs side by side), from the fresh-clone run of `.ci/run` on commit 5644f0d on this machine (8 cores, no other simulation running), with up to eight runs side by side and more once the short configurations start. The whole run took 72.4 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.7, the spec stage of `signoff/chril.toml` 62.1 and its three faults 9.5. `signoff/chril_divide3.toml` and `signoff/chril_ring.toml` started once `signoff/chril.toml` had started its last bench (34.1 minutes in); signoff then ran the divider bench at the six crossings of `signoff/chril.toml` beside the ten ngspice runs of the divide3_ring bench, so those runs took 24 to 28 minutes each, about three times their time on a quieter machine (7 to 11 minutes for the divider bench at a crossing, 12.9 for divide3_ring at tt, signoff sim outside CI). Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run on one ngspice thread (the flow on two cores, the divider bench with its own lock probes side by side, the divide3_ring bench as two ngspice runs side by side), from the fresh-clone run of `.ci/run` on commit 5644f0d on this machine (8 cores, no other simulation running), with up to eight runs side by side and more once the short configurations start. The whole run took 72.4 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.7, the spec stage of `signoff/chril.toml` 62.1 and its three faults 9.5. `signoff/chril_divide3.toml` and `signoff/chril_ring.toml` started once `signoff/chril.toml` had started its last bench (34.1 minutes in); signoff then ran the divider bench at the six crossings of `signoff/chril.toml` beside the ten ngspice runs of the divide3_ring bench, so those runs took 24 to 28 minutes each, about three times their time on a quieter machine (7 to 11 minutes for the divider bench at a crossing, 12.9 for divide3_ring at tt, signoff sim outside CI). A second fresh-clone run, on commit 46b1145, gave the same verdicts with `signoff/chril.toml` at SIGNOFF OPEN (ring_temperature_drift alone) and took 96.2 minutes, because its short configurations started only 50.7 minutes in and ran beside the divider's crossing runs. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples and crossings |
 |---|---|---|---|---|
