@@ -98,6 +98,22 @@ def add_undrawn(context, cells, names):
     return cells
 
 
+def require_cells(context, needed, undrawn):
+    """Every needed cell from the handed netlists, undrawn ones from ip/; a missing one fails."""
+    cells = add_undrawn(context, handed_cells(context.netlists), undrawn)
+    missing = [cell for cell in needed if cell not in cells]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the netlists handed over")
+    return cells
+
+
+def band_alters(band, vctrl, vdd):
+    """ngspice lines that set the band pins and vctrl of a deck with vband2, vband1, vband0 and vctrl."""
+    band2, band1, band0 = BANDS[band]
+    return [f"alter vband2 dc = {band2 * vdd}", f"alter vband1 dc = {band1 * vdd}",
+            f"alter vband0 dc = {band0 * vdd}", f"alter vctrl dc = {vctrl}"]
+
+
 class Context:
     def __init__(self, name):
         self.name = name

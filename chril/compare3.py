@@ -14,13 +14,12 @@ import numpy as np
 
 from chril import kit, lockedge, measure
 from chril.calibration import LADDER, band_rule
-from chril.common import BANDS, FREF, ROOT, BenchError, run_ngspice, write_deck
+from chril.common import FREF, ROOT, BenchError, band_alters, run_ngspice, write_deck
 from chril.loop import find_vctrl
 from chril.pump import ladder_counts
 
 OUT = ROOT / "build" / "compare3"
 EXTRACTED = ROOT / "build" / "extracted"
-RING_LAYOUT = ROOT / "layout" / "chril_ring.py"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TARGET = 21 * FREF
 # the release of the recorded comparison runs, earlier than the divider benches' release after the ring settles
@@ -185,12 +184,6 @@ def power_figures(table, entry, vdd):
             "drive_power_mw": supply_power(table, COUNT, vdd, "i(vdrive)") * 1e3}
 
 
-def band_alters(band, vctrl, vdd):
-    band2, band1, band0 = BANDS[band]
-    return [f"alter vband2 dc = {band2 * vdd}", f"alter vband1 dc = {band1 * vdd}",
-            f"alter vband0 dc = {band0 * vdd}", f"alter vctrl dc = {vctrl}"]
-
-
 def cells_corner(corner, schematic=False):
     started = time.monotonic()
     if schematic:
@@ -210,9 +203,7 @@ def cells_corner(corner, schematic=False):
 
 
 def ring_netlist():
-    """The ring's extraction once it is drawn, else its schematic."""
-    if not RING_LAYOUT.is_file():
-        return ROOT / "ip" / "chril_ring.spice"
+    """The ring's extraction; the ring is drawn, so its schematic is never simulated here."""
     extracted = EXTRACTED / "chril_ring.spice"
     if not extracted.is_file():
         raise BenchError(f"the ring is drawn but {extracted} is missing: run signoff extract signoff/chril_ring.toml chril_ring")

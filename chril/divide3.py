@@ -1,6 +1,6 @@
 """Lock margin of the drawn divide-by-3 at the ring's two range ends, with the ring and bias that signoff hands over."""
 from chril import lockedge
-from chril.common import BenchError, add_undrawn, handed_cells
+from chril.common import require_cells
 
 POINTS = ((0, 0.4), (3, 1.35))
 CELLS = ("chril_bias", "chril_ring", "chril_divide3")
@@ -24,10 +24,7 @@ def report(points):
 
 
 def run(context):
-    cells = add_undrawn(context, handed_cells(context.netlists), UNDRAWN)
-    missing = [cell for cell in CELLS if cell not in cells]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the netlists handed over")
+    require_cells(context, CELLS, UNDRAWN)
     points = [lockedge.Point(band, vctrl) for band, vctrl in POINTS]
     seconds, _ = lockedge.sweep(context, points, rounds=ROUNDS)
     lines = report(points)

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from chril import measure
-from chril.common import BANDS, BenchError, add_undrawn, handed_cells, run_ngspice, write_deck
+from chril.common import BANDS, BenchError, band_alters, require_cells, run_ngspice, write_deck
 
 CELLS = ("chril_bias", "chril_ring", "chril_divide3", "chril_counter", "chril_buffer")
 UNDRAWN = ("chril_bias", "chril_counter", "chril_buffer")
@@ -74,13 +74,7 @@ def probe(band, index):
 def control_block(probes, vdd, name="divide3_ring"):
     lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for number, point in enumerate(probes):
-        band2, band1, band0 = BANDS[point["band"]]
-        lines += [
-            "",
-            f"alter vband2 dc = {band2 * vdd}",
-            f"alter vband1 dc = {band1 * vdd}",
-            f"alter vband0 dc = {band0 * vdd}",
-            f"alter vctrl dc = {point['vctrl']}",
+        lines += [""] + band_alters(point["band"], point["vctrl"], vdd) + [
             f"tran {point['step']:.4e} {point['stop']:.6e}",
             f"wrdata {name}_point_{number}.txt v(ring_out) v(out3)",
             "destroy all",
@@ -115,10 +109,7 @@ def report(probes, results):
 
 
 def run(context):
-    cells = add_undrawn(context, handed_cells(context.netlists), UNDRAWN)
-    missing = [cell for cell in CELLS if cell not in cells]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the netlists handed over")
+    require_cells(context, CELLS, UNDRAWN)
     probes = [probe(band, index) for band in BANDS for index in range(len(VCTRL_POINTS))]
     # alternate points go to each group, so each group holds every band and the groups end together
     groups = [probes[number::GROUPS] for number in range(GROUPS)]

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from chril import measure
-from chril.common import BANDS, BenchError, run_ngspice, write_deck
+from chril.common import BenchError, band_alters, run_ngspice, write_deck
 
 # lock probes keep the ring enable at 1 ns, because the inject phase at release decides a marginal edge.
 # The divider is released once the drawn ring has settled, as the controller releases it two reference
@@ -172,13 +172,7 @@ def control_block(probes, vdd, smooth=False):
     """One .control section that runs every probe of a round in turn."""
     lines = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for number, probe in enumerate(probes):
-        band2, band1, band0 = BANDS[probe["band"]]
-        lines += [
-            "",
-            f"alter vband2 dc = {band2 * vdd}",
-            f"alter vband1 dc = {band1 * vdd}",
-            f"alter vband0 dc = {band0 * vdd}",
-            f"alter vctrl dc = {probe['vctrl']}",
+        lines += [""] + band_alters(probe["band"], probe["vctrl"], vdd) + [
             source_line(probe["period"], vdd, smooth),
             f"tran {probe['step']:.4e} {probe['stop']:.6e}",
             f"wrdata probe_{number}.txt {probe['vectors']}",

@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from chril import measure, netlist, ring
-from chril.common import BenchError, add_undrawn, handed_cells, run_ngspice, write_deck
+from chril.common import BenchError, require_cells, run_ngspice, write_deck
 
 SLOW = (0, 0.45)
 FAST = (3, 1.30)
@@ -36,10 +36,7 @@ def span_margins(f_slow, f_fast):
 
 def ring_devices(context):
     """The handed ring's devices; the bias block and the divider that loads the ring come in the same netlists."""
-    cells = add_undrawn(context, handed_cells(context.netlists), UNDRAWN)
-    missing = [cell for cell in CELLS if cell not in cells]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the netlists handed over")
+    cells = require_cells(context, CELLS, UNDRAWN)
     try:
         _, devices = netlist.read_subckt(cells["chril_ring"].text, "chril_ring")
     except netlist.NetlistError as error:

@@ -81,11 +81,8 @@ def test_bracket_without_a_lowest_pass_fails(results):
         compare3.bracket(results)
 
 
-def test_relaxation_takes_the_ring_extraction_once_drawn(tmp_path, monkeypatch):
-    monkeypatch.setattr(compare3, "RING_LAYOUT", tmp_path / "chril_ring.py")
+def test_relaxation_takes_only_the_ring_extraction(tmp_path, monkeypatch):
     monkeypatch.setattr(compare3, "EXTRACTED", tmp_path / "extracted")
-    assert compare3.ring_netlist() == compare3.ROOT / "ip" / "chril_ring.spice"
-    (tmp_path / "chril_ring.py").write_text("draw()\n")
     with pytest.raises(BenchError, match="signoff extract"):
         compare3.ring_netlist()
     (tmp_path / "extracted").mkdir()
