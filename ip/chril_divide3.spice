@@ -1,9 +1,10 @@
 .subckt chril_divide3 vdd vss inject bias_p bias_n band2 band1 band0 hold out3
 * Relaxation divide-by-3, retimed on the input's rising edges. While state is high one mirror charges cd,
 * and while it is low two mirrors discharge it; each ramp stops once cd has crossed the threshold inverter.
-* The flop takes the threshold's side of cd at every rising inject edge. cd crosses up within the one input
-* period that state is high, and the step, raised as state falls, puts it far enough above the threshold
-* that it crosses down only in the second of the two periods that state is low. The ramps follow the
+* The flop takes the threshold's side of cd at every rising inject edge. The step, lowered as state rises,
+* puts cd far enough below the threshold that the charge crosses up only in the second of the two input
+* periods that state is high, and, raised as state falls, far enough above it that the discharge, twice
+* as fast, crosses down within the one period that state is low. The ramps follow the
 * ring's starving current and the capacitor the ring's band bank, so the crossing times follow the ring
 * over band, vctrl and corner, and out3's edges come from the input's rising edges alone, so that the
 * divider does not depend on the input's duty cycle.
