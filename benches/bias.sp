@@ -40,7 +40,7 @@ XRcheck2 rcheck1 0 0 sky130_fd_pr__res_high_po w=1.41 l=38.3
 Vcheck rcheck 0 1
 
 * gear, because trap rings step to step on the consumer diode currents and spoils the least-current figure
-.option method=gear
+.option method=gear num_threads=1
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,7 @@ Renable enable_source enable 1k
 Xbuffer vdd 0 in enable out chril_buffer
 Cload out 0 0.5p
 
-.option method=trap
+.option method=trap num_threads=1
 .tran 2p 50n 0 10p
 
 .control

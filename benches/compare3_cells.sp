@@ -25,7 +25,7 @@ Xdivide3 vdd_divider 0 inject out3 chril_divide3_cells
 Xcounter vdd 0 out3 vdd vdd 0 fb chril_counter
 Cwire_out3 out3 0 10f
 
-.option method=trap
+.option method=trap num_threads=1
 .save v(inject) v(out3) i(vdivider) i(vdrive)
 
 .tran {step} {stop}

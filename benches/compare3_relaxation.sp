@@ -53,7 +53,7 @@ Xdivide3 vdd_divider 0 inject bias_p bias_n band2 band1 band0 hold out3 chril_di
 Xcounter vdd 0 out3 vdd vdd 0 fb chril_counter
 Cwire_out3 out3 0 10f
 
-.option method=trap
+.option method=trap num_threads=1
 .save v(inject) v(out3) v(ring_out) i(vdivider) i(vdrive)
 
 .tran {step} {stop}

@@ -32,7 +32,7 @@ Rsel0 sel0_source m_sel0 1k
 Xcounter vdd 0 clock m_sel1 m_sel0 hold fb chril_counter
 Cload fb 0 15f
 
-.option method=trap
+.option method=trap num_threads=1
 .control
 set frequencies = ( 350e6 600e6 )
 let selections = vector(4)

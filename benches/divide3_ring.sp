@@ -43,7 +43,7 @@ Cwire_ib_ring ib_ring 0 10f
 Cwire_ib_window ib_window 0 10f
 Cwire_vref vref 0 10f
 
-.option method=trap
+.option method=trap num_threads=1
 .save v(ring_out) v(out3)
 
 .tran 10p 100n

@@ -51,7 +51,7 @@ Xdivide3 vdd_divider 0 inject bias_p bias_n band2 band1 band0 hold out3 chril_di
 Ccounter out3 0 10f
 Cwire_out3 out3 0 10f
 
-.option method=trap
+.option method=trap num_threads=1
 .save v(inject) v(out3) v(ring_out) i(vdivider)
 
 .tran {step} {stop}

@@ -23,7 +23,7 @@ XMring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0
 
 Xfilter vdd 0 vctrl c1_connect force_lo force_hi vref chril_filter
 
-.option method=trap
+.option method=trap num_threads=1
 .control
 * impedance at three vctrl levels
 set switch_worst = 0

@@ -51,7 +51,7 @@ Vwindow_sense hold window_in 0
 .csparam fref={fref}
 
 * every operating point here ends in gmin stepping, so the plain first attempt is skipped
-.option noopiter
+.option noopiter num_threads=1
 .control
 let levels = vector(8)
 let levels[0] = point0

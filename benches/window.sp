@@ -23,7 +23,7 @@ Xwindow vdd 0 vctrl vref ib_window vc_low vc_high chril_window
 Cload_low vc_low 0 5f
 Cload_high vc_high 0 5f
 
-.option method=trap
+.option method=trap num_threads=1
 .control
 set wr_singlescale
 set wr_vecnames

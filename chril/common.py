@@ -27,6 +27,29 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 
 
+# the extracted ring's frequency in MHz by process, temperature (C) and supply (V), then by vctrl, for bands 0 to 3:
+# the ring_mhz figures of the divide3_ring bench (the five vctrl points, at the corners of its rows) and of the
+# divider bench (0.4, 0.875 and 1.35 V, at its four other crossings), both from the fresh-clone CI run of commit
+# 46b1145. Where both benches ran, their rings agreed within 0.2%. A bench takes a step and a record length from
+# the line of its corner, and still checks the steps a period and the edges that the record gave
+RING_MHZ = {
+    ("tt", 27, 1.8): {0.4: (308, 404, 534, 728), 0.875: (571, 740, 962, 1266), 1.1: (678, 874, 1127, 1465),
+                      1.225: (723, 930, 1194, 1546), 1.35: (758, 973, 1246, 1608)},
+    ("ss", 125, 1.71): {0.4: (231, 308, 420, 606), 0.875: (423, 557, 743, 1021), 1.1: (486, 637, 842, 1142),
+                        1.225: (510, 668, 880, 1188), 1.35: (529, 691, 909, 1223)},
+    ("ff", -40, 1.89): {0.4: (440, 568, 733, 962), 0.875: (809, 1032, 1307, 1651), 1.1: (980, 1243, 1558, 1951),
+                        1.225: (1057, 1337, 1669, 2081), 1.35: (1121, 1414, 1761, 2186)},
+    ("ss", -40, 1.71): {0.4: (216, 287, 385, 535), 0.875: (375, 494, 655, 895), 1.1: (450, 590, 780, 1055),
+                        1.225: (481, 629, 830, 1119), 1.35: (504, 659, 868, 1168)},
+    ("ff", 125, 1.89): {0.4: (426, 550, 716, 984), 0.875: (849, 1088, 1392, 1794), 1.1: (988, 1256, 1587, 2008),
+                        1.225: (1043, 1322, 1663, 2090), 1.35: (1087, 1374, 1722, 2153)},
+    ("ss", -40, 1.89): {0.4: (229, 305, 413, 584), 0.875: (406, 537, 719, 994), 1.35: (586, 769, 1016, 1377)},
+    ("ss", 125, 1.89): {0.4: (228, 305, 418, 615), 0.875: (444, 590, 795, 1114), 1.35: (592, 776, 1028, 1396)},
+    ("ff", 125, 1.71): {0.4: (455, 589, 770, 1042), 0.875: (821, 1044, 1320, 1671), 1.35: (984, 1239, 1545, 1918)},
+    ("ff", -40, 1.71): {0.4: (431, 553, 707, 906), 0.875: (758, 960, 1204, 1504), 1.35: (978, 1228, 1525, 1881)},
+}
+
+
 class BenchError(Exception):
     pass
 
@@ -207,3 +230,35 @@ def run_ngspice_cpu(deck):
                 raise BenchError(f"{deck.name}: {match.group(1)} is {value}")
             figures[match.group(1)] = value
     return figures, time.monotonic() - started, cpu
+
+
+def corner_key(context):
+    """Process, temperature (C) and supply (V) of a run, as signoff sets them, else from chril.kit's corner."""
+    if "SIGNOFF_TEMP" in os.environ:
+        try:
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}, not a temperature") from None
+        process = os.environ.get("SIGNOFF_PROCESS", context.corner)
+    else:
+        setting = kit.CORNERS[context.corner]
+        temperature, process = setting["temp"], setting["process"]
+    return process, temperature, context.vdd
+
+
+def ring_line(key):
+    """The RING_MHZ line of a corner key, or None for a corner that it does not list."""
+    for (process, temperature, vdd), line in RING_MHZ.items():
+        if key[0] == process and abs(key[1] - temperature) < 0.5 and abs(key[2] - vdd) < 1e-6:
+            return line
+    return None
+
+
+def ring_guess(line, band, vctrl):
+    """The listed ring frequency in Hz at a band and vctrl, or None where the line has no such point."""
+    if line is None:
+        return None
+    for listed, frequencies in line.items():
+        if abs(listed - vctrl) < 1e-9:
+            return frequencies[band] * 1e6
+    return None

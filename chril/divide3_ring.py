@@ -4,7 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from chril import measure
-from chril.common import BANDS, BenchError, band_alters, require_cells, run_ngspice, write_deck
+from chril.common import (BANDS, RING_MHZ, BenchError, band_alters, corner_key, require_cells, ring_guess, ring_line,
+                          run_ngspice, write_deck)
 
 CELLS = ("chril_bias", "chril_ring", "chril_divide3", "chril_counter", "chril_buffer")
 UNDRAWN = ("chril_bias", "chril_counter", "chril_buffer")
@@ -17,20 +18,14 @@ STEPS_PER_CYCLE = 50
 TOLERANCE = 0.1
 GROUPS = 2
 
-# extracted ring with its loop loads, in MHz: the fastest of ff at -40 and 125 C with 1.89 V, and the
-# slowest of ss at -40 and 125 C with 1.71 V. The step follows the fast table and the record the slow one
-FAST = {
-    0: (440, 849, 988, 1058, 1122),
-    1: (569, 1089, 1256, 1336, 1414),
-    2: (736, 1393, 1588, 1671, 1763),
-    3: (988, 1795, 2009, 2092, 2186),
-}
-SLOW = {
-    0: (216, 375, 451, 481, 505),
-    1: (286, 494, 590, 629, 660),
-    2: (385, 655, 780, 829, 868),
-    3: (535, 894, 1056, 1119, 1168),
-}
+# a run at a corner that RING_MHZ lists at every point takes its step and record length from that line, so that
+# a fast corner does not run the slow corner's record at the fast corner's step; any other corner takes the
+# fastest and the slowest of those lines (in MHz by band, then vctrl point)
+FULL_LINES = [line for line in RING_MHZ.values() if all(any(abs(v - p) < 1e-9 for v in line) for p in VCTRL_POINTS)]
+FAST = {band: tuple(max(ring_guess(line, band, v) for line in FULL_LINES) / 1e6 for v in VCTRL_POINTS)
+        for band in BANDS}
+SLOW = {band: tuple(min(ring_guess(line, band, v) for line in FULL_LINES) / 1e6 for v in VCTRL_POINTS)
+        for band in BANDS}
 # guard on both tables, for a corner a little outside them
 REACH = 1.1
 
@@ -63,9 +58,19 @@ def holds(counts):
     return len(counts) >= JUDGED and all(abs(count - 3) <= TOLERANCE for count in counts)
 
 
-def probe(band, index):
-    fast = FAST[band][index] * 1e6 * REACH
-    slow = SLOW[band][index] * 1e6 / REACH
+def corner_lines(key):
+    """Fastest and slowest ring table for the run: its own RING_MHZ line twice where it lists every point,
+    else the envelope FAST and SLOW."""
+    line = ring_line(key)
+    if line is not None and all(ring_guess(line, band, v) for band in BANDS for v in VCTRL_POINTS):
+        own = {band: tuple(ring_guess(line, band, v) / 1e6 for v in VCTRL_POINTS) for band in BANDS}
+        return own, own
+    return FAST, SLOW
+
+
+def probe(band, index, fast_table=FAST, slow_table=SLOW):
+    fast = fast_table[band][index] * 1e6 * REACH
+    slow = slow_table[band][index] * 1e6 / REACH
     return {"band": band, "vctrl": VCTRL_POINTS[index],
             "step": 1 / (STEPS_PER_CYCLE * fast),
             "stop": RELEASE + 3 * (PULL_IN + JUDGED + 2) / slow}
@@ -110,7 +115,8 @@ def report(probes, results):
 
 def run(context):
     require_cells(context, CELLS, UNDRAWN)
-    probes = [probe(band, index) for band in BANDS for index in range(len(VCTRL_POINTS))]
+    fast_table, slow_table = corner_lines(corner_key(context))
+    probes = [probe(band, index, fast_table, slow_table) for band in BANDS for index in range(len(VCTRL_POINTS))]
     # alternate points go to each group, so each group holds every band and the groups end together
     groups = [probes[number::GROUPS] for number in range(GROUPS)]
     with ThreadPoolExecutor(max_workers=GROUPS) as pool:

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from chril import measure
-from chril.common import BenchError, band_alters, run_ngspice, write_deck
+from chril.common import BenchError, band_alters, corner_key, ring_guess, ring_line, run_ngspice, write_deck
 
 # lock probes keep the ring enable at 1 ns, because the inject phase at release decides a marginal edge.
 # The divider is released once the drawn ring has settled, as the controller releases it two reference
@@ -233,16 +233,26 @@ def ring_round(context, name, points, probes, smooth=False):
     return frequencies, seconds
 
 
-def ring_frequencies(context, points, smooth=False):
-    """Ring frequency of every point, from a second record whose step follows the first record's frequency.
+def listed_guesses(context, points):
+    """Each point's ring frequency from RING_MHZ at the run's corner, or None unless it lists every point."""
+    line = ring_line(corner_key(context))
+    guesses = [ring_guess(line, point.band, point.vctrl) for point in points]
+    return None if any(guess is None for guess in guesses) else guesses
 
-    The first record runs at twice the steps of RING_STEP. The second runs
-    STEPS_PER_CYCLE * RING_REACH steps a period of the first frequency, for
-    RING_PERIODS periods after the start-up, and its frequency must still
-    leave STEPS_PER_CYCLE steps a period.
+
+def ring_frequencies(context, points, smooth=False):
+    """Ring frequency of every point, from a record whose step follows a first guess of its frequency.
+
+    The guess is the corner's RING_MHZ line where it lists every point; elsewhere a first record
+    at twice the steps of RING_STEP gives it. The record runs STEPS_PER_CYCLE * RING_REACH steps
+    a period of the guess, for RING_PERIODS periods after the start-up, and its frequency must
+    still leave STEPS_PER_CYCLE steps a period.
     """
-    first = [ring_probe(p, RING_STEP[p.band, p.vctrl] * RING_FIRST_SCALE, RING_FIRST_STOP[p.band]) for p in points]
-    guesses, seconds = ring_round(context, "ring_first", points, first, smooth)
+    guesses, seconds = listed_guesses(context, points), 0.0
+    if guesses is None:
+        first = [ring_probe(p, RING_STEP[p.band, p.vctrl] * RING_FIRST_SCALE, RING_FIRST_STOP[p.band])
+                 for p in points]
+        guesses, seconds = ring_round(context, "ring_first", points, first, smooth)
     probes = [ring_probe(p, 1 / (STEPS_PER_CYCLE * RING_REACH * guess), RING_START_UP + (RING_PERIODS + 1.5) / guess)
               for p, guess in zip(points, guesses)]
     frequencies, spent = ring_round(context, "ring", points, probes, smooth)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from chril import divide3_ring, measure
+from chril import common, divide3_ring, measure
 
 VDD = 1.8
 RELEASE = 22e-9
@@ -108,3 +108,68 @@ def test_control_block_sets_band_and_vctrl():
     assert "alter vband0 dc = 1.8" in lines
     assert "alter vband1 dc = 0.0" in lines
     assert "alter vctrl dc = 1.1" in lines
+
+
+class Run:
+    def __init__(self, corner, vdd):
+        self.corner = corner
+        self.vdd = vdd
+
+
+def test_listed_corner_takes_its_own_line(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    key = common.corner_key(Run("ss", 1.71))
+    assert key == ("ss", -40.0, 1.71)
+    fast, slow = divide3_ring.corner_lines(key)
+    assert fast == slow
+    assert fast[0] == (216, 375, 450, 481, 504)
+    assert fast[3][4] == 1168
+
+
+def test_outside_signoff_the_kit_corner_gives_the_key(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert common.corner_key(Run("ff", 1.89)) == ("ff", -40, 1.89)
+
+
+# ss at 1.89 V and -40 C is listed at three vctrl points only, which is not enough here
+@pytest.mark.parametrize("key", [("ss", -40.0, 1.89), ("tt", 125.0, 1.8), ("nokit", 27.0, 1.8)])
+def test_unlisted_or_partly_listed_corner_takes_the_envelope(key):
+    fast, slow = divide3_ring.corner_lines(key)
+    assert fast is divide3_ring.FAST and slow is divide3_ring.SLOW
+
+
+def test_envelope_is_fastest_and_slowest_of_the_full_lines():
+    assert len(divide3_ring.FULL_LINES) == 5
+    assert divide3_ring.FAST[0][0] == 440
+    assert divide3_ring.SLOW[3][4] == 1168
+    # ss at 1.89 V reaches 1396 MHz at band 3 and 1.35 V, but lists no 1.1 or 1.225 V, so it is left out
+    assert divide3_ring.FAST[3][4] == 2186
+    for band in divide3_ring.FAST:
+        assert all(f > s for f, s in zip(divide3_ring.FAST[band], divide3_ring.SLOW[band]))
+
+
+def test_own_line_runs_fewer_steps_than_the_envelope():
+    own, _ = divide3_ring.corner_lines(("tt", 27, 1.8))
+    mine = divide3_ring.probe(0, 0, own, own)
+    wide = divide3_ring.probe(0, 0)
+    assert mine["stop"] / mine["step"] < 0.7 * wide["stop"] / wide["step"]
+    # 50 steps a period of 1.1 times 308 MHz, and 16 out3 periods at 308 / 1.1 MHz after release
+    assert mine["step"] == pytest.approx(1 / (50 * 1.1 * 308e6))
+    assert mine["stop"] == pytest.approx(22e-9 + 48 * 1.1 / 308e6)
+
+
+def test_garbled_temperature_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(common.BenchError):
+        common.corner_key(Run("ss", 1.71))
+
+
+def test_ring_guess_reads_band_and_vctrl():
+    line = common.ring_line(("ff", 125.0, 1.71))
+    assert common.ring_guess(line, 3, 0.875) == pytest.approx(1671e6)
+    assert common.ring_guess(line, 0, 1.35) == pytest.approx(984e6)
+    assert common.ring_guess(line, 0, 1.1) is None
+    assert common.ring_guess(None, 0, 0.4) is None
+    # the supply tells the crossings apart
+    assert common.ring_guess(common.ring_line(("ff", 125.0, 1.89)), 3, 0.875) == pytest.approx(1794e6)

@@ -196,7 +196,15 @@ def synthetic(probe, ring, low, high):
 
 
 class FakeContext:
+    corner = "tt"
     vdd = 1.8
+
+
+@pytest.fixture(autouse=True)
+def unlisted_corner(monkeypatch):
+    """Runs at 0 C, a temperature that RING_MHZ does not list, so the first ring record runs."""
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
 
 
 def test_sweep_finds_each_edge_on_its_own_side(monkeypatch):
@@ -366,3 +374,36 @@ def test_missing_ring_record_fails(monkeypatch):
     monkeypatch.setattr(lockedge, "run_round", fake_round)
     with pytest.raises(lockedge.BenchError, match="v\\(ring_out\\)"):
         lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.4)])
+
+
+def test_listed_corner_skips_the_first_record(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    rings = {(0, 0.4): 308e6 * 0.97, (3, 1.35): 1608e6 * 1.05}
+    rounds = ring_rounds(monkeypatch, rings)
+    points = [lockedge.Point(0, 0.4), lockedge.Point(3, 1.35)]
+    lockedge.sweep(FakeContext(), points)
+    assert "ring_first" not in rounds
+    second, _ = rounds["ring"]
+    for probe, listed in zip(second, (308e6, 1608e6)):
+        assert probe["step"] == pytest.approx(1 / (55 * listed))
+        assert probe["stop"] == pytest.approx(22e-9 + 9.5 / listed)
+    assert points[0].ring == pytest.approx(308e6 * 0.97, rel=1e-3)
+    assert points[1].ring == pytest.approx(1608e6 * 1.05, rel=1e-3)
+
+
+def test_listed_corner_with_a_ring_far_faster_than_its_line_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    ring_rounds(monkeypatch, {(1, 0.875): 740e6 * 1.12})
+    with pytest.raises(lockedge.BenchError, match="b1_v0p875.*steps a period"):
+        lockedge.sweep(FakeContext(), [lockedge.Point(1, 0.875)])
+
+
+def test_point_that_the_line_lacks_runs_the_first_record(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    rounds = ring_rounds(monkeypatch, {(0, 0.4): 308e6, (0, 0.6): 420e6})
+    lockedge.RING_STEP[0, 0.6] = 30e-12
+    try:
+        lockedge.sweep(FakeContext(), [lockedge.Point(0, 0.4), lockedge.Point(0, 0.6)])
+    finally:
+        del lockedge.RING_STEP[0, 0.6]
+    assert len(rounds["ring_first"][0]) == 2

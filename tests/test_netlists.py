@@ -67,3 +67,30 @@ def test_loop_bench_lists_every_leaf():
     loop = next(entry for entry in config["bench"] if entry["name"] == "loop")
     assert sorted(loop["cell"]) == sorted(bench.LEAVES)
     assert sorted(config["library"]["cells"]) == sorted(bench.LEAVES)
+
+
+THREADS = re.compile(r"^\s*(\.option\b.*\bnum_threads\s*=\s*1\b|set\s+num_threads\s*=\s*1\b)", re.IGNORECASE)
+
+
+def sets_one_thread(text):
+    """True when a deck asks ngspice for one thread, in an .option line or a set command.
+
+    ngspice runs two OpenMP threads unless told, so every deck that runs beside others on shared cores sets one.
+    """
+    return any(THREADS.match(line) for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def test_sets_one_thread_known_answers():
+    assert sets_one_thread(".option method=trap num_threads=1\n")
+    assert sets_one_thread(".control\nset num_threads=1\n.endc\n")
+    assert not sets_one_thread(".option method=trap\n")
+    assert not sets_one_thread(".option method=trap num_threads=2\n")
+    assert not sets_one_thread("* .option num_threads=1\n")
+    assert not sets_one_thread("")
+
+
+@pytest.mark.parametrize("deck", sorted(str(path.relative_to(ROOT)) for folder in ("benches", "model")
+                                        for path in (ROOT / folder).rglob("*.sp")
+                                        if re.search(r"^\.end\s*$", path.read_text(), re.MULTILINE)))
+def test_every_deck_runs_one_thread(deck):
+    assert sets_one_thread((ROOT / deck).read_text()), f"{deck} does not set num_threads=1"
