@@ -527,3 +527,12 @@ Starving mirror flicker
 
 Noise groups on the drawn ring
    On the drawn ring the noise bench stopped with "xring.x17.x0 is not a device of the ring netlist". Magic names the high-resistance poly resistors res_high_po_0p35, a kit subcircuit around res_high_po, so their noise generators lie one level deeper than a ring device, and the reference's chain devices were found by the schematic's inner net names (refn_a1), which the extraction replaces with its own (net_107_1_n12). The bench now groups transistors by the chains their channels form: a transistor on bias_n or bias_p whose chain also holds a transistor on another gate is a stage copy, and one whose whole chain sits on the starving gates and ends on bias_n or bias_p belongs to the reference. A generator takes the group of the ring device that it lies in, and the bench fails before any run if the ring lacks a net that its decks hold or sense (stage_1 to stage_3, ib_filtered). The budget now splits the stage noise into the starving copies and the rest of the stage, and gives each source's flicker part. At ss the drawn ring's estimate is 11.1 ps, led by the stage copies (7.0 ps, of which 4.7 ps flicker), then the reference (5.0 ps) and the V-to-I (4.9 ps).
+
+A second ngspice thread in ten decks
+   Ten decks in ``benches/`` set no ``num_threads``, among them the divider, divide3 and divide3_ring benches. Under signoff each bench reads signoff's own ``.spiceinit``, which sets one thread, but run outside it (``make tables``, ``make crossings``, ``python3 -m chril.bench``) ngspice ran two OpenMP threads: one record of the divider's ring round at ss, −40 °C, 1.71 V took about 11 s of wall time either way on a quiet machine, but 17.5 to 18.6 s of processor time on two threads against 10.6 to 11.0 on one. Every deck now sets ``num_threads=1``, and a test holds each deck in ``benches/`` and ``model/`` to it.
+
+Ring records sized for every corner at once
+   The divide3_ring bench took each point's step from the fastest corner's ring and its record length from the slowest corner's, so every run ran about twice the steps that its own ring needs. The lock-edge search ran a first ring record at twice the steps of a table sized for ff, only to guess each ring's frequency. ``chril.common.RING_MHZ`` now lists the extracted ring at each band and vctrl point for the corners and crossings that CI runs, from that bench's and the divider bench's own figures; a listed corner takes its steps and length from its own line, and the search drops its first record there. Both still check the steps a period and the edges that each record gave, so a ring more than 10% faster than its line fails the run, as does a divide3_ring record left with too few ring edges by a ring much slower than its line. On ``signoff sim`` outside CI, divide3_ring at ss and ss −40 °C took 7.0 to 7.6 minutes a run on two threads (10.1 to 10.6 at tt before), and the divider bench at ss and its crossings 5.8 to 6.9 minutes a run with seven runs side by side, each reading 10%.
+
+ring_drawn at ff under signoff's settings
+   signoff's own ``.spiceinit`` sets ``ngbehavior=hsa``, and under it every point of the ring_drawn bench's copy sweeps at ff (−40 °C, 1.89 V) fails dynamic gmin stepping and falls back to true gmin stepping (123 times in the deck). Run on its own, that deck took 3 minutes 14 s with signoff's settings against 29 s without them; the first sweep alone took 38 s with them, 8 s without ``ngbehavior=hsa``, 37 s with ``gmin=1e-15`` (no fallbacks left) and longer with ``itl1`` or ``itl2`` raised. In the CI run of commit 7e529dd ring_drawn at ff ran past its 20 minutes, and in the CI run of commit 4e5b343 it took 12 minutes beside the divider's crossing runs and divide3_ring, so ``.ci/run`` now starts ``signoff/chril_ring.toml`` beside the long configuration at the start. The sweeps' convergence under ``ngbehavior=hsa`` is not mended.
