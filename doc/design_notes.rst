@@ -535,4 +535,4 @@ Ring records sized for every corner at once
    The divide3_ring bench took each point's step from the fastest corner's ring and its record length from the slowest corner's, so every run ran about twice the steps that its own ring needs. The lock-edge search ran a first ring record at twice the steps of a table sized for ff, only to guess each ring's frequency. ``chril.common.RING_MHZ`` now lists the extracted ring at each band and vctrl point for the corners and crossings that CI runs, from that bench's and the divider bench's own figures; a listed corner takes its steps and length from its own line, and the search drops its first record there. Both still check the steps a period and the edges that each record gave, so a ring more than 10% faster than its line fails the run, as does a divide3_ring record left with too few ring edges by a ring much slower than its line. On ``signoff sim`` outside CI, divide3_ring at ss and ss −40 °C took 7.0 to 7.6 minutes a run on two threads (10.1 to 10.6 at tt before), and the divider bench at ss and its crossings 5.8 to 6.9 minutes a run with seven runs side by side, each reading 10%.
 
 ring_drawn at ff under signoff's settings
-   signoff's own ``.spiceinit`` sets ``ngbehavior=hsa``, and under it every point of the ring_drawn bench's copy sweeps at ff (−40 °C, 1.89 V) fails dynamic gmin stepping and falls back to true gmin stepping (123 times in the deck). Run on its own, that deck took 3 minutes 14 s with signoff's settings against 29 s without them; the first sweep alone took 38 s with them, 8 s without ``ngbehavior=hsa``, 37 s with ``gmin=1e-15`` (no fallbacks left) and longer with ``itl1`` or ``itl2`` raised. In the CI run of commit 7e529dd ring_drawn at ff ran past its 20 minutes, and in the CI run of commit 4e5b343 it took 12 minutes beside the divider's crossing runs and divide3_ring, so ``.ci/run`` now starts ``signoff/chril_ring.toml`` beside the long configuration at the start. The sweeps' convergence under ``ngbehavior=hsa`` is not mended.
+   signoff's own ``.spiceinit`` sets ``ngbehavior=hsa``, and under it every point of the ring_drawn bench's copy sweeps at ff (−40 °C, 1.89 V) fails dynamic gmin stepping and falls back to true gmin stepping (123 times in the deck). Run on its own, that deck took 3 minutes 14 s with signoff's settings against 29 s without them; the first sweep alone took 38 s with them, 8 s without ``ngbehavior=hsa``, 37 s with ``gmin=1e-15`` (no fallbacks left) and longer with ``itl1`` or ``itl2`` raised. In the CI run of commit 7e529dd ring_drawn at ff ran past its 20 minutes, and in the CI run of commit 4e5b343 it took 12 minutes beside the divider's crossing runs and divide3_ring, so ``.ci/run`` now starts ``signoff/chril_ring.toml`` beside the long configuration at the start, where ring_drawn at ff took 6.8 minutes (CI run of commit f95fd6a). The sweeps' convergence under ``ngbehavior=hsa`` is not mended.

@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5644f0d, with an empty HOME, on this 8-core machine with no other simulation running (Bench minutes in CI, below).
+The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5644f0d, with an empty HOME, on this 8-core machine with no other simulation running. The fresh-clone runs of commits 4e5b343 and f95fd6a, which change only how the benches size their ring records and when the configurations start, gave every divider and ring-drive figure of this table again, and ring_temperature_drift again at 14.0% at ss; their other figures were not compared row by row. The bench minutes (Bench minutes in CI, below) come from the run of f95fd6a.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -142,27 +142,27 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run on one ngspice thread (the flow on two cores, the divider bench with its own lock probes side by side, the divide3_ring bench as two ngspice runs side by side), from the fresh-clone run of `.ci/run` on commit 5644f0d on this machine (8 cores, no other simulation running), with up to eight runs side by side and more once the short configurations start. The whole run took 72.4 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.7, the spec stage of `signoff/chril.toml` 62.1 and its three faults 9.5. `signoff/chril_divide3.toml` and `signoff/chril_ring.toml` started once `signoff/chril.toml` had started its last bench (34.1 minutes in); signoff then ran the divider bench at the six crossings of `signoff/chril.toml` beside the ten ngspice runs of the divide3_ring bench, so those runs took 24 to 28 minutes each, about three times their time on a quieter machine (7 to 11 minutes for the divider bench at a crossing, 12.9 for divide3_ring at tt, signoff sim outside CI). A second fresh-clone run, on commit 46b1145, gave the same verdicts with `signoff/chril.toml` at SIGNOFF OPEN (ring_temperature_drift alone) and took 96.2 minutes, because its short configurations started only 50.7 minutes in and ran beside the divider's crossing runs. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from the fresh-clone run of `.ci/run` on commit f95fd6a on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. Up to eight runs of `signoff/chril.toml` run side by side, with `signoff/chril_ring.toml` beside them from the start. The whole run took 71.6 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.8, the spec stage of `signoff/chril.toml` 60.8 and its three faults 10.1. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (36.1 minutes in), beside the divider's six crossing runs, which signoff starts after every other run of that bench, so those runs and divide3_ring took about three times their time on a quieter machine (5.8 to 6.9 minutes for the divider at ss and its crossings with seven runs side by side, 7.0 to 7.6 for divide3_ring at ss, signoff sim outside CI). The run before it, on commit 4e5b343, which started `signoff/chril_ring.toml` with the other short configurations, passed in 61.5 minutes, with the loop at 20.4, 27.3 and 22.7 minutes and ring_drawn at ff at 12.9. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples and crossings |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 22.9 | 28.7 | 24.7 | |
-| divider | 7.5 | 6.6 | 11.3 | 7.7 to 13.5 each, 5 samples; 24.3 to 26.6 each at the six crossings |
-| flow (no corners, two cores) | 11.8 | | | |
-| ramp | 5.8 | 5.0 | 7.4 | |
-| model | 4.5 | 4.2 | 6.0 | |
-| relock (droop, fit and model exit, at 125 °C) | 4.3 | 3.9 | 5.4 | |
-| noise (ss only) | | 6.5 | | |
-| ring | 3.6 | 2.2 | 3.2 | |
-| tempends | 3.4 | 3.1 | 4.0 | |
-| pump | 2.0 | 1.9 | 2.2 | 1.6 to 3.7 each, 10 samples |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 25.3 | 34.7 | 26.2 | |
+| divider | 8.2 | 6.9 | 10.9 | 8.1 to 11.6 each, 5 samples; 20.9 to 22.5 each at the six crossings |
+| flow (no corners, two cores) | 11.5 | | | |
+| ramp | 8.1 | 6.1 | 9.0 | |
+| model | 4.8 | 4.4 | 6.4 | |
+| relock (droop, fit and model exit, at 125 °C) | 5.2 | 4.4 | 5.4 | |
+| noise (ss only) | | 7.4 | | |
+| ring | 4.2 | 2.5 | 3.7 | |
+| tempends | 3.9 | 3.4 | 4.5 | |
+| pump | 2.2 | 2.4 | 2.7 | 1.9 to 5.5 each, 10 samples |
 | logic | 1.6 | | | |
 | window | 0.1 | 0.1 | 0.2 | |
-| bias | 0.2 | 0.3 | 0.2 | |
-| reset | 0.0 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 9.4 | 8.5 | 12.1 | |
-| divide3_ring (`signoff/chril_divide3.toml`) | 26.5 | 26.3 | 28.3 | 25.8 at ss −40 °C, 27.0 at ff 125 °C |
-| ring_drawn (`signoff/chril_ring.toml`) | 3.2 | 3.4 | 11.5 | |
+| bias | 0.3 | 0.4 | 0.3 | |
+| reset | 0.1 | | | |
+| divide3 (`signoff/chril_divide3.toml`) | 10.0 | 9.2 | 12.4 | |
+| divide3_ring (`signoff/chril_divide3.toml`) | 20.3 | 19.0 | 22.3 | 20.4 at ss −40 °C, 20.6 at ff 125 °C |
+| ring_drawn (`signoff/chril_ring.toml`) | 1.7 | 1.6 | 6.8 | |
 
 ### Planted faults
 
