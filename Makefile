@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CORNERS = tt ss ff ss_cold ff_hot tt_passives_high tt_passives_low
-BENCHES = ring ring_drawn tempends divider divide3 divide3_ring pump window bias model relock loop ramp noise logic reset flow
+BENCHES = ring ring_drawn tempends divider divide3 divide3_ring divide3_free pump window bias model relock loop ramp noise logic reset flow
 CORNER ?= tt
 COMPARE_CORNERS ?= ss ff tt
 

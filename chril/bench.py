@@ -11,8 +11,8 @@ import sys
 from chril.common import BenchError, Context
 from chril.measure import MeasurementError
 
-BENCHES = ("ring", "ring_drawn", "tempends", "divider", "divide3", "divide3_ring", "pump", "window", "bias",
-           "model", "relock", "loop", "ramp", "noise", "logic", "reset", "flow", "tables")
+BENCHES = ("ring", "ring_drawn", "tempends", "divider", "divide3", "divide3_ring", "divide3_free", "pump", "window",
+           "bias", "model", "relock", "loop", "ramp", "noise", "logic", "reset", "flow", "tables")
 
 
 def main(argv):
