@@ -1,7 +1,7 @@
 CHRIL clock generator
 =====================
 
-CHRIL is an integer-N charge-pump PLL for SKY130 that makes 600, 750, 900 and 1050 MHz from a 50 MHz reference, at 1.8 V ±5% from −40 to 125 °C. A tri-state NAND phase-frequency detector drives a current-steering charge pump with a 3-bit binary current code into a second-order passive filter. The filter voltage (vctrl) sets the starving current of a three-stage current-starved ring with a thermometer-coded switched-capacitor band bank. The ring is divided by 3 in a relaxation injection-locked divider retimed on the ring's rising edges: its capacitor, a scaled replica of the ring's band bank, ramps on mirrors of the ring's starving current, so that its ramp times follow the ring's period over band, vctrl and corner, and its state changes only on rising input edges, so that its lock does not depend on the ring's duty cycle. A TSPC counter then divides by 4 to 7. The ring also drives a CMOS output buffer into 0.5 pF. A SystemVerilog controller, clocked by the reference, calibrates the band and pump code of every ratio, hops between ratios, parks the loop in standby and watches lock and drift.
+CHRIL is an integer-N charge-pump PLL for SKY130 that makes 600, 750, 900 and 1050 MHz from a 50 MHz reference, at 1.8 V ±5% from −40 to 125 °C. A tri-state NAND phase-frequency detector drives a current-steering charge pump with a 3-bit binary current code into a second-order passive filter. The filter voltage (vctrl) sets the starving current of a three-stage current-starved ring with a thermometer-coded switched-capacitor band bank. The ring is divided by 3 in a relaxation injection-locked divider: its capacitor, a scaled replica of the ring's band bank, ramps on mirrors of the ring's starving current, so that it runs free a little under a third of the ring over band, vctrl and corner, and a short pulse from each rising input edge kicks the capacitor toward the threshold that it is heading for, so that its lock does not depend on the ring's duty cycle. A TSPC counter then divides by 4 to 7. The ring also drives a CMOS output buffer into 0.5 pF. A SystemVerilog controller, clocked by the reference, calibrates the band and pump code of every ratio, hops between ratios, parks the loop in standby and watches lock and drift.
 
 Block diagram
 -------------
@@ -59,7 +59,7 @@ The blocks are hand-written SPICE subcircuits in ``ip/``, one a file, and the co
    * - Window comparator (``chril_window``)
      - Transistor comparators at 0.46 and 1.29 V on vctrl.
    * - Divide-by-3 (``chril_divide3``)
-     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, with its state retimed by a flop on rising injection edges, so the output is high for two injection cycles and low for one. Drawn with klayout.db and extracted.
+     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, so the output is high for two injection cycles and low for one. A pulse from each rising injection edge kicks the capacitor toward the next threshold, with its polarity latched from the divider's state. Drawn with klayout.db and extracted.
    * - Counter (``chril_counter``)
      - TSPC divide-by-4-to-7.
    * - Buffer (``chril_buffer``)
@@ -455,7 +455,7 @@ Every row of the specification is listed with its figure at the three corners fr
 Area
 ----
 
-The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml`` in the CI run of 5644f0d and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the drawn divide-by-3 showed before it was retimed (4,103 µm², 21.7 µm² a device); the retimed drawing, with fewer devices, would give 30.1 µm² a device, and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
+The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml --only drc,lvs,pex`` on the drawing of the free-running divider, outside CI, and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the divide-by-3's first drawing showed (4,103 µm², 21.7 µm² a device); the present drawing, 6,073 µm² for 132 devices and twelve MIMs in taller columns, would give about 40 µm² a device, and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,7 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - Area (µm²)
      - Source
    * - Divide-by-3
-     - 3,784
+     - 6,073
      - drawn, LVS area from ``signoff run signoff/chril_divide3.toml``
    * - Bias
      - 15,790
@@ -494,7 +494,7 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - 64,230
      - routed core at 40% utilisation (27,713 µm² of cells), flow bench
    * - Total
-     - 134,451
+     - 136,740
      - estimate, with the drawn divider and ring
 
 Power

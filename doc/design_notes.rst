@@ -160,16 +160,34 @@ Divider recentred on the settled drawn ring
    Released after the ring's start-up, the divider with units 1.11 times their earlier sides read band 0 at 0.4 V 6.25% from its low edge at tt, ss and ff and band 3 at 1.35 V 4.69% from its high edge at tt (divide3 bench), and the divider bench at ss held only 5% at band 0's low edges and at band 3's high edge at 1.35 V. A fixed part cut from 7.5 to 7.3 µm square left band 3's high edge at tt within a grid step (4.06%). A fixed kick part of 6.9 or 7.3 µm in place of 6.3 raised that edge to 6.25 or 7.5%, but band 0 at 0.4 V then fell into divide-by-2 for a few cycles at a time 5% under the ring at ff. The kick part stays at 6.3 µm, the fixed part is 6.9 µm square, unit 0 and its shares grew 1.078 times in side and unit 1 and its shares 1.029 times, chosen with single lock probes on edited extractions. The divide3 bench then read 6.25, 8.75 and 6.25% at tt, ss and ff, and the area grew from 4053.8 to 4103.1 µm².
 
 Slips on the ring's own output
-   The kicked divider took its kick polarity from inject's level, and both inject edges kicked cd, so its lock range followed inject's duty. ring_out is high for about 42% of its period near the top of the ring's range, while the divider bench drove inject from a clean 50% clock, so the divider passed there and slipped on the ring itself: on the divide3_ring bench at tt (signoff sim of commit 1071263) every judged out3 period at band 3, 1.225 and 1.35 V lasted other than three ring periods, and one of 22 at band 0, 0.4 V. Wider devices in the ring's restore chain brought ring_out to 49 to 50% high and band 3 held, but band 0 at 0.4 V then divided by 2, so the ring stays as drawn. The divider is now retimed: a true single-phase flop takes the side of the threshold that cd stands on at each rising input edge, the ramps stop once cd has crossed, and the kick, its polarity select, the park latch and the delay chain are gone. Only rising input edges time it.
+   The kicked divider took its kick polarity from inject's level, and both inject edges kicked cd, so its lock range followed inject's duty. ring_out is high for about 42% of its period near the top of the ring's range, while the divider bench drove inject from a clean 50% clock, so the divider passed there and slipped on the ring itself: on the divide3_ring bench at tt (signoff sim of commit 1071263) every judged out3 period at band 3, 1.225 and 1.35 V lasted other than three ring periods, and one of 22 at band 0, 0.4 V. Wider devices in the ring's restore chain brought ring_out to 49 to 50% high and band 3 held, but band 0 at 0.4 V then divided by 2, so the ring stays as drawn. The divider was then retimed: a true single-phase flop took the side of the threshold that cd stands on at each rising input edge, the ramps stopped once cd had crossed, and the kick, its polarity select, the park latch and the delay chain went. That divider stood still without its input (below).
 
 Band 0 near divide-by-2 at ff, 1.89 V, 125 °C
-   The kicked divider's lower lock edge in band 0 at 0.4 V rose toward the ring at high supply and temperature, and under it the divider fell into divide-by-2: the divider bench at ff, 1.89 V, 125 °C read 1.25% (signoff sim of commit 1071263), a crossing that no bench had run. The retimed divider reads at least 15% there.
+   The kicked divider's lower lock edge in band 0 at 0.4 V rose toward the ring at high supply and temperature, and under it the divider fell into divide-by-2: the divider bench at ff, 1.89 V, 125 °C read 1.25% (signoff sim of commit 1071263), a crossing that no bench had run. The retimed divider read at least 15% there.
 
 Step too small for band 3
    With the step's fixed part at 3.7 µm square the retimed divider ran faster than the ring in band 3 at 0.4 V: its slowest dividing input was 1.05 times the ring at tt and 1.11 times at ff, 1.89 V, 125 °C (probes with the divider bench's drive on the extraction, outside signoff). Band 3 has no unit switched in, so the fixed step part and the wiring on cd set its swing alone. At 4.6 µm band 3 at 0.4 V holds at least 10% below the ring at every corner and crossing.
 
 Lock rule on retimed edges
    The lock rule counted the inject edges inside each out3 period. With out3 retimed onto inject's rising edges an out3 edge lands within picoseconds of an inject edge, so one period counted two edges and the next four, and locked probes read as slips. Each out3 edge is now placed among the inject edges by interpolation, and each judged period must span three input periods within the tolerance.
+
+Divider that stood still without its input
+   The retimed divider was a one-flop synchronous divider. Each ramp stopped once cd had crossed, and state moved only at a rising input edge, so with the input stopped out3 made no edge at any of the twelve points of the divide3_free bench at tt (signoff sim of commit 02ec731). It had no free-running rate to lock, and no bench had run it without its input. The flop is gone. The threshold inverter sets state through a nand with the retimed hold, the charge switch takes state_b and the discharge switch the nor of state and the trigger, so the divider runs free. A pulse from each rising input edge inverts the kick plates, a share of every part of Cd, toward the threshold that cd is heading for. A latch holds state's polarity through the pulse, so a flip within the pulse leaves the kick where the pulse put it and no flip returns it. The polarity never comes from inject's level, and inject's falling edge moves nothing. The divider bench read a least margin of 5% at tt and ss on the extraction (signoff sim outside CI), at band 0's upper edge and band 2's and band 3's lower edges at 0.4 V and band 3's upper edge at 1.35 V at tt, and band 2's lower edge at 0.4 V at ss. With a kick of 0.4 of the moving plates in place of 0.5, band 3's upper edge at 1.35 V read 2.5% at ss, −40 °C, 1.71 V.
+
+Kick lost in the polarity mux
+   With the mux passing the latch node itself during the pulse, kick_select hung on a node that only the latch's weak keeper held, and it moved 1 V in 350 ps, so the kick plates never switched (schematic at tt, outside signoff). Both mux inputs are now driven, latch_b and an inverter's copy of it.
+
+Kicked flips undone at the pulse's end
+   With a 200 ps pulse, a two-stage kick driver behind the mux and the trigger's keeper at l=1, a kick that took cd 0.14 V past the threshold left the trigger at 0.63 V, and the pulse's end took cd back before state flipped (schematic, band 0 at 0.4 V at tt, input 20% above the ring). The lock range reached only 10% above the free-running rate. One inverter now drives the kick plates from the mux, and the keeper at l=0.5 finishes a flip once begun.
+
+Pulse as long as the input's high time
+   A pulse latch reset through two stages starved by the ring's bias held the kick for 1.05 ns of the 1.37 ns input period at band 3, 0.4 V at tt, and a plain three-stage chain at l=0.5 held it for the whole high time (extraction, outside signoff). While the kick was held the running ramp brought cd to the threshold, so the kick acted as a threshold lowered for most of the period, and 5% under the ring the divider flipped on the first input edge of its charge and divided by 2. The pulse is now three inverters long, 230 ps at the top of the range at tt against the ring's 261 ps high time and 185 against 192 ps at ff, and band loads on its first node stretch it by about 25 ps in band 0. With 194 ps the divider lost lock from the ring's frequency up in band 0 at 0.4 V at tt, and loads that stretched band 0 to 330 ps took band 3 to 280 ps through their switches' wiring, past the ring's high time (extraction, outside signoff).
+
+Switch delay too long once drawn
+   Four gate delays before the ramp switches let cd overshoot by about the ring's own gate delay on the schematic, where the divider ran free at 0.85 to 0.91 of a third of the ring at tt. On the extraction the same chain ran it at 0.55 to 0.73, slowest at band 3 and 1.35 V, where it fell out of lock on the ring's own output. The chain is gone, the discharge stops on the trigger itself, and the trigger, the state nand and the step's buffers are wider. The capacitor was then re-fitted on the extraction (divide3_free bench and single lock probes, outside CI).
+
+Band ratio across corners
+   The ring's band 3 runs 2.63 times as fast as its band 0 at 0.4 V at ss, 2.37 times at tt and 2.19 times at ff, while Cd's replica bank, all MIM, holds the divider's ratio near 2.4 at every corner. So on the extraction the divider runs free at 0.96 of a third of the ring in band 0 at ss and 0.84 in band 3, and the other way round at ff (0.87 in band 0 and 0.94 in band 3 at 0.4 V). That spread sets the lower lock margin in band 0 at 1.35 V at ss and the upper one in band 3 at 1.35 V at ff. The ring's band 3 capacitance is mostly its devices', whose share likely moves with the corner, but no run has checked that, and it is not mended.
 
 Phase detector and charge pump
 ------------------------------

@@ -286,5 +286,10 @@ The plan was reviewed before design work against the specification and its limit
    * - Z1
      - Kicked by inject's level, the divide-by-3 slipped on ring_out (42% high) in band 3, and read 1.25% at band 0, 0.4 V at ff, 1.89 V, 125 °C.
      - serious
-     - Retimed on rising input edges.
+     - Kicked by a short pulse from each rising input edge alone, its polarity latched from state.
      - divide3_ring and divider crossing rows.
+   * - Z2
+     - The retimed divide-by-3 stood still once its input stopped: a one-flop synchronous divider, not the named injection-locked oscillator.
+     - serious
+     - Runs free below a third of the ring, and a pulse from each rising input edge kicks it.
+     - divide3_free row.

@@ -1,13 +1,12 @@
 .subckt chril_divide3 vdd vss inject bias_p bias_n band2 band1 band0 hold out3
-* Relaxation divide-by-3, retimed on the input's rising edges. While state is high one mirror charges cd,
-* and while it is low two mirrors discharge it; each ramp stops once cd has crossed the threshold inverter.
-* The flop takes the threshold's side of cd at every rising inject edge. The step, lowered as state rises,
-* puts cd far enough below the threshold that the charge crosses up only in the second of the two input
-* periods that state is high, and, raised as state falls, far enough above it that the discharge, twice
-* as fast, crosses down within the one period that state is low. The ramps follow the
-* ring's starving current and the capacitor the ring's band bank, so the crossing times follow the ring
-* over band, vctrl and corner, and out3's edges come from the input's rising edges alone, so that the
-* divider does not depend on the input's duty cycle.
+* Injection-locked relaxation divide-by-3. One mirror charges cd while state is high and two discharge it
+* while state is low, so the charge takes two thirds of a period. The threshold inverter flips state as cd
+* crosses, and the step and kick plates, driven from state, move cd away from the threshold at each flip.
+* The mirrors copy the ring's starving current and the plates the ring's band bank, so the divider runs
+* free a little under a third of the ring. Each rising inject edge pulses the kick plates toward the
+* threshold that cd is heading for, with the polarity latched from state before the edge, so a flip due
+* within the kick happens at that edge. The pulse lasts a few gate delays from the rising edge, never
+* until the input's falling edge.
 
 * band and hold inverters, minimum size
 XMb0p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,16 +19,16 @@ XMhp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMhn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * injection buffers
-XMi1p inject_b inject vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ first inverter, 3/1.5 so that ring_out carries one small gate
+XMi1p inject_b inject vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5, one small gate on ring_out
 XMi1n inject_b inject vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMi2p clock inject_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/3 drives the flop's three clocked gates and the hold retimer as the clock
-XMi2n clock inject_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi2p clock inject_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10/5 drives the hold retimer and the edge detector
+XMi2n clock inject_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * charge mirror and switch
 * the switches sit on the drain side. Switching at the sources kicked bias_p and bias_n through the
 * mirror gates and moved the ring's period by 80 ps peak to peak at the out3 rate.
 XMcm charge_top bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.2 x ring starving pfet at its length, 12 um2 because the copy sits near weak inversion at 0.4 V
-XMcs cd charge_gate charge_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side switch, 4 um keeps its drop small at the mirror's current and its gate charge small on cd
+XMcs cd state_b charge_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain-side switch, 4 um keeps its drop small at the mirror's current and its gate charge small on cd
 
 * discharge mirrors and switch
 XMds1 cd discharge_gate discharge_foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch in two 2 um halves, as the charge switch
@@ -44,48 +43,33 @@ XMro1 ring_off bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMro2 ring_off vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 2 uA while the ring runs
 XMreset cd ring_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only acts with the mirrors off
 
-* Schmitt trigger on cd: the threshold inverter, high while cd is below it, with a weak keeper so that a
-* stopped ramp leaves it at a rail; its hysteresis is the step, which moves cd away from the threshold at
-* each flip of state
-XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp
-XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* schmitt trigger on cd
+* the threshold inverter, high while cd is below it, with a keeper that finishes a flip once begun. The step
+* and kick plates give the hysteresis, because a feedback pair's own hysteresis moves with the corner.
+XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp
+XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMt3 trigger_fb trigger vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper inverter, minimum
 XMt4 trigger_fb trigger vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt5 trigger trigger_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, so that the threshold inverter overrides the keeper
-XMt6 trigger trigger_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt5 trigger trigger_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 regenerates a kicked flip before the pulse ends, and the threshold inverter still overrides it
+XMt6 trigger trigger_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* next state, low while the retimed hold is high
-XMn1 next_b trigger vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-ups of the nand that feeds the flop
-XMn2 next_b hold_sync_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn3 next_b trigger next_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pull-downs 1.5 times the pull-ups, for an even nand
-XMn4 next_stack hold_sync_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* state register, true single-phase, on rising clock edges
-XMf1 latch_top next_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ first stage pull-up stack, 3 times its 2 um pull-down to even the stack
-XMf2 latch clock latch_top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMf3 latch next_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf4 precharge clock vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ precharge and evaluate, 4 um each
-XMf5 precharge latch evaluate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMf6 evaluate clock vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMf7 state precharge vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output stage, 6/4 with a stacked pull-down, drives the state buffers and the ramp gates
-XMf8 state precharge output_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMf9 output_stack clock vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* state, low while the retimed hold is high
+XMn1 state_b trigger vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2 state_b hold_sync_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn3 state_b trigger next_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMn4 next_stack hold_sync_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * state buffers for the step driver and the output gate
-XMsp state_b state vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives only the next buffer
-XMsn state_b state vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrp state_buffered state_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 drives the step driver and the output gate
-XMrn state_buffered state_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsn state state_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrp state_buffered state_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/4, since the step lands after the ramps stop and its delay adds to each half period
+XMrn state_buffered state_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ramp switches, each ramp stopped once cd has crossed
-XMc1 charge_gate state vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nand of state and trigger on the charge switch's gate, 3 um each
-XMc2 charge_gate trigger vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMc3 charge_gate state charge_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMc4 charge_stack trigger vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMd1 discharge_stack state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor of state and trigger on the discharge switches' gates, pull-up stack twice its pull-downs
-XMd2 discharge_gate trigger discharge_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMd3 discharge_gate state vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd4 discharge_gate trigger vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* discharge gate, stopped as cd crosses, so that a held divider waits at the threshold
+XMd1 discharge_stack state vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd2 discharge_gate trigger discharge_stack vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd3 discharge_gate state vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd4 discharge_gate trigger vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold retimed on a rising inject edge, static master-slave, so that the first charge starts on an input edge
 XMh1n master inject_b hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,9 +91,51 @@ XMh8p slave clock slave_keep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 a
 XMh9p hold_sync_b hold_sync vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMh9n hold_sync_b hold_sync vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* rising-edge pulse
+* three gate delays long, inside the ring's 42% high time at the top of the range (230 ps against 261 ps at
+* tt, 185 against 192 ps at ff, on the extraction), and short beside the ramps at the bottom, where a long
+* kick acts as a lowered threshold and flips on the first edge of a charge. The band's loads on end_1
+* stretch it by about 25 ps in band 0, where the slow ramps need longer to finish a kicked flip.
+XMe1p end_1 clock vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMe1n end_1 clock vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMs0 end_1 band0_b end_load0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs1 end_1 band1_b end_load1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2 end_1 band2_b end_load2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMl0 vss end_load0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl1 vss end_load1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMl2 vss end_load2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMe2p end_2 end_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMe2n end_2 end_1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMe3p late_b end_2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMe3n late_b end_2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMpa1 pulse_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpa2 pulse_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpa3 pulse_b clock pulse_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMpa4 pulse_stack late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMpbp pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpbn pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* kick polarity, state held through the pulse
+* kick rests at state_b, as the step does, and the pulse inverts it. At the pulse's end the latch takes the
+* new state, so a flip leaves kick where the pulse put it and no flip returns it.
+XMlt1n latch pulse_b state_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlt1p latch pulse state_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlt2p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlt2n latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlt3p latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlt3n latch latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlt4p latch_copy latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlt4n latch_copy latch_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmx1n kick_select pulse_b latch_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmx1p kick_select pulse latch_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmx2n kick_select pulse latch_copy vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmx2p kick_select pulse_b latch_copy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkb2p kick kick_select vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one stage from the mux, for the least delay from the edge to the kick
+XMkb2n kick kick_select vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * hysteresis step, high while discharging
-XMstep_p step state_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/4 switches the step plates, up to about 0.2 pF, within a small part of the fastest input period
-XMstep_n step state_buffered vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMstep_p step state_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16/8 switches the step plates, up to about 0.25 pF, within a small part of the fastest input period
+XMstep_n step state_buffered vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output gate and driver, out3 low while hold or its retimed copy is high
 XMo1 out3_b state_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,17 +148,21 @@ XMo7 out3 out3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timing capacitor
-* a replica of the ring's band bank: three units switched by the same band bits, each with a step share
-* of 0.53 of its area, and a fixed step part that with the wiring and device load on cd sets band 3's
-* swing. The unit sides are fitted on the extraction to the ring's band steps, so that every band's lock
-* range straddles the ring.
-XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=8.49 l=8.49
-XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=6.90 l=6.90
-XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=5.87 l=5.87
-XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 3.7 ran band 3 at 0.4 V faster than the ring, with no lower lock range at tt
-XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=6.19 l=6.19
-XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=5.04 l=5.04
-XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=4.30 l=4.30
+* a replica of the ring's band bank. Each band unit has a ground part, a step part and a kick part, the
+* kick half of the plates that move cd. The period follows the step and kick area, and the ground parts
+* hold cd's swing near 0.7 V in every band.
+XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=8.16 l=8.16
+XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=9.47 l=9.47
+XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
+XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
+XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37
+XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=5.47 l=5.47
+XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+XCkick_fix cd kick sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37
+XCkick0 cd kick0 sky130_fd_pr__cap_mim_m3_1 w=5.47 l=5.47
+XCkick1 cd kick1 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+XCkick2 cd kick2 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
 
 * band switches, on while the band bit is low
 XMu0 unit0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-resistance switch for the largest unit
@@ -154,5 +184,13 @@ XMstep1n step1 band1_b step vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMstep1p step1 band1 step vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMstep2n step2 band2_b step vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMstep2p step2 band2 step vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* kick coupling switches
+XMkick0n kick0 band0_b kick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick0p kick0 band0 kick vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick1n kick1 band1_b kick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick1p kick1 band1 kick vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick2n kick2 band2_b kick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkick2p kick2 band2 kick vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends chril_divide3

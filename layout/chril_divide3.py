@@ -24,23 +24,32 @@ PORTS = "vdd vss inject bias_p bias_n band2 band1 band0 hold out3".split()
 # in the kit's narrow-width range and copied the ring's current 30% high (pfet, 4 um) and 14% low (nfet,
 # 2.4 um) at vctrl 0.4 V. The pmos and nmos halves of a gate alternate in small groups, because
 # halves far apart gave every logic net about 12 fF and slowed the switch delay from 0.27 to 0.9 ns.
-# The band switches stand under their units, the timing loop at the right end of both rows.
+# The band switches stand under their units, the step and kick drivers beside them, then the pulse
+# logic of both rows, and the timing loop at the right end of both rows. The kick driver stays by the
+# switches, because beside the timing loop its longer track coupled 8.6 fF to cd, against 5.9 fF here.
 ROW_UPPER = [
-    "XMb0p", "XMb0n XMu0 XMp0n", "XMp0p", "XMb1p", "XMb1n XMu1 XMp1n", "XMp1p",
-    "XMb2p", "XMb2n XMu2 XMp2n", "XMp2p XMstep0p", "XMstep0n", "XMstep1p", "XMstep1n", "XMstep2p",
-    "XMstep2n XMstep_n", "XMstep_p XMstep_p", "XMt2 XMreset XMro1", "XMt1 XMcs XMcs", "XMds1 XMds2",
+    "XMb0p", "XMb0n XMu0 XMp0n", "XMp0p XMstep0p XMkick0p", "XMstep0n XMkick0n",
+    "XMb1p", "XMb1n XMu1 XMp1n", "XMp1p XMstep1p XMkick1p", "XMstep1n XMkick1n",
+    "XMb2p", "XMb2n XMu2 XMp2n", "XMp2p XMstep2p XMkick2p", "XMstep2n XMkick2n XMstep_n",
+    "XMstep_p XMstep_p", "XMkb2n XMkb2n XMkb2n", "XMkb2p XMkb2p XMkb2p",
+    "XMlt2n XMlt3n XMlt4n", "XMlt2p XMlt3p XMlt4p", "XMlt1n XMmx1n XMmx2n", "XMlt1p XMmx1p XMmx2p",
+    "XMpbn", "XMpbp",
+    "XMt2 XMreset XMro1", "XMt1 XMcs XMcs", "XMds1 XMds2",
     "dummy XMcm XMcm XMcm dummy XMro2",
     "dummy XMdm1 XMdm2 XMdm2 XMdm1 dummy",
 ]
 ROW_LOWER = [
     "XMhp", "XMhn", "XMh1p XMh4p XMh2p XMh3p", "XMh1n XMh4n XMh2n XMh3n", "XMh5p XMh8p XMh6p XMh7p",
-    "XMh5n XMh8n XMh6n XMh7n", "XMh9p XMi1p XMi2p", "XMh9n XMi1n XMi2n", "XMn1 XMn2 XMt3 XMt5",
-    "XMn3 XMn4 XMt4 XMt6", "XMf1 XMf2 XMf4", "XMf3 XMf5 XMf6", "XMf7", "XMf8 XMf9",
-    "XMsp XMrp XMc1 XMc2", "XMsn XMrn XMc3 XMc4", "XMd1 XMd2", "XMd3 XMd4", "XMo1 XMo2 XMo3 XMo7",
-    "XMo4 XMo5 XMo6 XMo8",
+    "XMh5n XMh8n XMh6n XMh7n", "XMh9p XMi1p XMi2p", "XMh9n XMi1n XMi2n",
+    "XMpa1 XMpa2", "XMpa3 XMpa4",
+    "XMe1p XMe2p", "XMe1n XMe2n XMl0 XMs0", "XMe3p", "XMe3n XMl1 XMs1 XMl2 XMs2",
+    "XMn1 XMn2 XMt3 XMt5", "XMn3 XMn4 XMt4 XMt6", "XMsp XMrp", "XMsn XMrn",
+    "XMd1 XMd2", "XMd3 XMd4", "XMo1 XMo2 XMo3 XMo7", "XMo4 XMo5 XMo6 XMo8",
 ]
-# capacitor columns from the left, the second of a pair stacked over the first
-COLUMNS = [["XCu0", "XCstep0"], ["XCu1", "XCstep1"], ["XCu2", "XCstep2"], ["XCstep_fix"]]
+# capacitor columns from the left, each stacked upward from its first; a column whose first plate
+# goes to vss stands at the right end, where its strip drops to the rail
+COLUMNS = [["XCu0", "XCstep0", "XCkick0"], ["XCu1", "XCstep1", "XCkick1"], ["XCu2", "XCstep2", "XCkick2"],
+           ["XCstep_fix", "XCkick_fix"], ["XCfix"]]
 
 # row geometry in um, y measured from the shared vss rail
 DIFF_BOTTOM = 2.0
@@ -69,6 +78,20 @@ def read_netlist():
             devices[words[0]] = dict(drain=words[1], gate=words[2], source=words[3], kind=kind,
                                      w=sizes["w"], l=sizes["l"])
     return devices, capacitors
+
+
+def check_placement(devices, capacitors):
+    """Every device of the netlist is placed once at least and every capacitor once, and nothing else."""
+    placed = {name for group in ROW_UPPER + ROW_LOWER for name in group.split()} - {"dummy"}
+    stacked = [name for column in COLUMNS for name in column]
+    faults = []
+    for what, wanted, drawn in (("transistor", devices, placed), ("capacitor", capacitors, set(stacked))):
+        faults += [f"{what} {name} is not placed" for name in sorted(set(wanted) - drawn)]
+        faults += [f"{what} {name} is not in the netlist" for name in sorted(drawn - set(wanted))]
+    twice = sorted({name for name in stacked if stacked.count(name) > 1})
+    faults += [f"capacitor {name} is placed twice" for name in twice]
+    if faults:
+        raise SystemExit("\n".join(faults))
 
 
 class Layout:
@@ -280,6 +303,7 @@ def free_x(wanted, taken, half):
 
 def main(path):
     devices, capacitors = read_netlist()
+    check_placement(devices, capacitors)
     drawing = Layout()
     box = drawing.box
 
@@ -320,25 +344,29 @@ def main(path):
     drawing.label("met1", "vss", left_end + 0.3, 0)
     drawing.label("met2", "vdd", left_end + 0.3, 1.2)
 
-    # capacitor columns, each plate reached by a met3 strip on its left (the ground plate on its right)
+    # capacitor columns, each plate reached by a met3 strip on its left (the ground plate on its right),
+    # from the upper row's left end so that the units stand over their switches
     caps = {}
-    cursor = left_end
+    cursor = upper[0][1][0][0] - 0.15
     for column in COLUMNS:
-        lower_name = column[0]
-        width, length = capacitors[lower_name][2:]
-        cx = cursor + (2.0 if len(column) > 1 else 0.74)
-        if capacitors[lower_name][1] == "vss":
-            cx = max(cursor + 0.14, right_end + 0.2 - width)
-        caps[lower_name] = dict(x=cx, y=0.0, w=width, l=length, strip=cx - 0.44)
-        if len(column) > 1:
-            upper_width, upper_length = capacitors[column[1]][2:]
-            caps[column[1]] = dict(x=cx + width - upper_width, y=length + 1.6, w=upper_width,
-                                   l=upper_length, strip=cx - 1.7)
+        if any(capacitors[name][1] == "vss" for name in column[1:]):
+            raise SystemExit(f"a ground plate must come first in its column: {' '.join(column)}")
+        grounded = capacitors[column[0]][1] == "vss"
+        width = max(capacitors[name][2] for name in column)
+        # each strip further left, so that it keeps MIM_CLEAR from every plate below its own
+        offsets = [-0.44 - 1.26 * index for index in range(grounded, len(column))]
+        cx = cursor + (0.3 - offsets[-1] if offsets else 0.14)
+        if grounded:
+            cx = max(cx, right_end + 0.2 - width)
+        y = 0.0
+        for name in column:
+            cap_width, length = capacitors[name][2:]
+            x = cx + width - cap_width
+            net = capacitors[name][1]
+            strip = x + cap_width + 0.44 if net == "vss" else cx + offsets.pop(0)
+            caps[name] = dict(x=x, y=y, w=cap_width, l=length, strip=strip, net=net)
+            y += length + 1.6
         cursor = cx + width + MIM_CLEAR
-    for name, cap in caps.items():
-        cap["net"] = capacitors[name][1]
-        if cap["net"] == "vss":
-            cap["strip"] = cap["x"] + cap["w"] + 0.44
     taken = [(cap["strip"] - 0.3, cap["strip"] + 0.3) for cap in caps.values()]
 
     # crossings between the channels and the drops from the top plates to cd, near their stubs

@@ -1,6 +1,6 @@
 # CHRIL
 
-CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40 to 125 °C. A 50 MHz reference is compared with the feedback clock in a tri-state NAND phase-frequency detector, whose pulses steer a current-steering charge pump into a second-order passive filter. The filter voltage (vctrl) sets the current of a three-stage current-starved ring with a thermometer-coded band bank. The ring is divided by 3 in a relaxation injection-locked divider retimed on the ring's rising edges: its capacitor, a scaled replica of the ring's band bank, ramps on mirrors of the ring's starving current, so that its ramp times follow the ring's period over band, vctrl and corner, and its state changes only on rising input edges, so that its lock does not depend on the ring's duty cycle. A TSPC counter then divides by 4 to 7, giving N = 12, 15, 18 and 21 (600, 750, 900 and 1050 MHz). The ring also drives a CMOS output buffer into 0.5 pF.
+CHRIL is a 600 to 1050 MHz integer-N clock IP in SKY130 for 1.8 V ±5% and −40 to 125 °C. A 50 MHz reference is compared with the feedback clock in a tri-state NAND phase-frequency detector, whose pulses steer a current-steering charge pump into a second-order passive filter. The filter voltage (vctrl) sets the current of a three-stage current-starved ring with a thermometer-coded band bank. The ring is divided by 3 in a relaxation injection-locked divider: its capacitor, a scaled replica of the ring's band bank, ramps on mirrors of the ring's starving current, so that it runs free a little under a third of the ring over band, vctrl and corner, and a short pulse from each rising input edge kicks the capacitor toward the threshold that it is heading for, so that its lock does not depend on the ring's duty cycle. A TSPC counter then divides by 4 to 7, giving N = 12, 15, 18 and 21 (600, 750, 900 and 1050 MHz). The ring also drives a CMOS output buffer into 0.5 pF.
 
 A bandgap in the bias block makes vref. The filter's forcing ladder hangs from a buffered copy of vref, so calibration forces exactly 0.6 and 1.1 V at every supply, and the pump's unit current is a fraction of vref across a replica of the filter resistor, so Ip·R holds over corner and supply. The ring's offset current mixes the bias's PTAT current with a CTAT current made in the ring, which holds its temperature drift within 10%. Each open band unit's bottom plate is tied to its stage, so the ring runs at one speed for a given band and vctrl, whatever standby or the last band change left behind. The controller (`rtl/chril_control.sv`) calibrates the band and pump code of every ratio from fb counts at the two forced voltages, hops between ratios, parks the loop in standby and watches lock and drift.
 
@@ -179,16 +179,16 @@ In the fresh-clone CI run of commit 5644f0d the faults stage caught all three of
 
 ## Drawn divide-by-3
 
-`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The seven MIM capacitors of Cd (three band units, each with its step share stacked over it, and the fixed step part) stand in one line beyond the upper channel, their top plates joined on met4 to cd and each bottom plate taken to its own track on met3. One substrate ground (vss) is used, and the n-wells are tied to vdd.
+`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The twelve MIM capacitors of Cd stand in one line of columns beyond the upper channel (each band unit with its step and kick parts stacked over it, the fixed step and kick parts together, and the fixed ground part at the right end), their top plates joined on met4 to cd and each bottom plate taken to its own track on met3, the ground part's to the vss rail. One substrate ground (vss) is used, and the n-wells are tied to vdd.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (LVS) | 3784.2 µm² | `signoff run signoff/chril_divide3.toml` in the CI run of 5644f0d |
-| Extracted wiring capacitance | 353 fF, 34 fF of it on cd | the same run |
+| Area (LVS) | 6073.3 µm² | `signoff run signoff/chril_divide3.toml --only drc,lvs,pex` on the drawing of the free-running divider, outside CI |
+| Extracted wiring capacitance | 521.3 fF, 56.7 fF of it on cd | the same run |
 | DRC (KLayout deck and Magic) | no violation | the same run |
-| LVS | 110 devices and 10 ports match | the same run |
+| LVS | 132 devices and 10 ports match | the same run |
 
-`doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of each stacked capacitor at the lower capacitor's offset, which shorts the unit and step plates of every pair, and LVS catches it.
+`doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of every capacitor of a column at the lowest one's offset, which shorts the unit, step and kick plates of each band and the fixed step and kick plates, and LVS catches it.
 
 ### Standard-cell divide-by-3 for comparison
 
@@ -271,7 +271,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist, of `ip/chril_ring.spice` and of `layout/chril_ring.py`. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, divide3_free, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist, of `ip/chril_ring.spice` and of `layout/chril_ring.py`. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction, its row divider_lock_drawn and the rows divider_ring_drive at tt, ss, ff, ss at −40 °C and ff at 125 °C on the ring's own output). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
