@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5644f0d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2, 3 and 1 and code 3, 4 and 2 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. In that run ring_temperature_drift is missed at tt and ss and stands in ``signoff/pending``, and every other row is met. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+The divide-by-3 has since been redesigned to run free and lock by kicks from rising input edges (commit 01317fe), and the table's divider, loop and model figures are still those of the retimed divider before it; the README gives what the CI run of 01317fe showed, and its pending rows. Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5644f0d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2, 3 and 1 and code 3, 4 and 2 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. In that run ring_temperature_drift is missed at tt and ss and stands in ``signoff/pending``, and every other row is met. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +455,7 @@ Every row of the specification is listed with its figure at the three corners fr
 Area
 ----
 
-The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml --only drc,lvs,pex`` on the drawing of the free-running divider, outside CI, and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the divide-by-3's first drawing showed (4,103 µm², 21.7 µm² a device); the present drawing, 6,073 µm² for 132 devices and twelve MIMs in taller columns, would give about 40 µm² a device, and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
+The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_ring.toml``, which also draws and checks the divide-by-3, in the fresh-clone CI run of 01317fe, and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf for the ring). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the divide-by-3's first drawing showed (4,103 µm², 21.7 µm² a device); the present drawing (6,136 µm², with twelve MIMs in taller columns) would give 37.5 µm² a device (``python3 -m chril.area 6136``), and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,7 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - Area (µm²)
      - Source
    * - Divide-by-3
-     - 6,073
+     - 6,136
      - drawn, LVS area from ``signoff run signoff/chril_divide3.toml``
    * - Bias
      - 15,790
@@ -494,7 +494,7 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - 64,230
      - routed core at 40% utilisation (27,713 µm² of cells), flow bench
    * - Total
-     - 136,740
+     - 136,803
      - estimate, with the drawn divider and ring
 
 Power

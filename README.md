@@ -19,6 +19,8 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
+The divide-by-3 now runs free and is locked by a short kick from each rising input edge (commit 01317fe, design notes, Divider that stood still without its input). The fresh-clone run of `.ci/run` on that commit (started 07:20 UTC on this machine, with one loop run outside CI beside it for its first half hour) gave SIGNOFF PASS for `signoff/chril_ring.toml`; in `signoff/chril.toml` the divider bench read a least margin of 5% at tt, in each of the five mismatch samples and at ss, and 10% at ff, and the divide3 bench 13.75 and 12.5% at ss and ff. The transistor loop bench came to rest at tt after 95 cycles with a 13.9 ps static error, but gave no figure at ss, where the model's rerun did not match the transistor loop's first error within its five runs, or at ff, where its last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so lock_corners and model_agreement stand in `signoff/pending`, with divider_lock_ss_cold, which a signoff sim outside CI read at 1.25% at ss, −40 °C, 1.89 V. In `signoff/chril_divide3.toml` the divide3_ring bench let one point slip at tt and one at ff and eight at ss, −40 °C, with none at ss or at ff, 125 °C, so divider_ring_drive and divider_ring_drive_ss_cold stand in `signoff/pending` too, and the divide3_free bench read 18.1 and 17.2% at tt and ss against 20%. The divider's other crossing runs, divide3_free at ff and the planted faults had not finished when this was written, and that run's verdict is not recorded here. The table below has not been remade for the present divider, and its divider, loop and model figures are those of the retimed divider that stood still without its input.
+
 The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5644f0d, with an empty HOME, on this 8-core machine with no other simulation running. The fresh-clone runs of commits 4e5b343 and f95fd6a, which change only how the benches size their ring records and when the configurations start, gave every divider and ring-drive figure of this table again, and ring_temperature_drift again at 14.0% at ss; their other figures were not compared row by row. The bench minutes (Bench minutes in CI, below) come from the run of f95fd6a.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
@@ -183,8 +185,8 @@ In the fresh-clone CI run of commit 5644f0d the faults stage caught all three of
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (LVS) | 6073.3 µm² | `signoff run signoff/chril_divide3.toml --only drc,lvs,pex` on the drawing of the free-running divider, outside CI |
-| Extracted wiring capacitance | 521.3 fF, 56.7 fF of it on cd | the same run |
+| Area (LVS) | 6136.0 µm² | `signoff run signoff/chril_ring.toml` in the fresh-clone CI run of commit 01317fe |
+| Extracted wiring capacitance | 522.9 fF, 57.2 fF of it on cd | the same run |
 | DRC (KLayout deck and Magic) | no violation | the same run |
 | LVS | 132 devices and 10 ports match | the same run |
 
