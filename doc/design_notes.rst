@@ -187,7 +187,7 @@ Switch delay too long once drawn
    Four gate delays before the ramp switches let cd overshoot by about the ring's own gate delay on the schematic, where the divider ran free at 0.85 to 0.91 of a third of the ring at tt. On the extraction the same chain ran it at 0.55 to 0.73, slowest at band 3 and 1.35 V, where it fell out of lock on the ring's own output. The chain is gone, the discharge stops on the trigger itself, and the trigger, the state nand and the step's buffers are wider. The capacitor was then re-fitted on the extraction (divide3_free bench and single lock probes, outside CI).
 
 Band ratio across corners
-   The ring's band 3 runs 2.63 times as fast as its band 0 at 0.4 V at ss, 2.37 times at tt and 2.19 times at ff, while Cd's replica bank, all MIM, holds the divider's ratio near 2.4 at every corner. So on the extraction the divider runs free at 0.96 of a third of the ring in band 0 at ss and 0.84 in band 3, and the other way round at ff (0.87 in band 0 and 0.94 in band 3 at 0.4 V). That spread sets the lower lock margin in band 0 at 1.35 V at ss and the upper one in band 3 at 1.35 V at ff. The ring's band 3 capacitance is mostly its devices', whose share likely moves with the corner, but no run has checked that, and it is not mended.
+   The ring's band 3 runs 2.63 times as fast as its band 0 at 0.4 V at ss, 2.37 times at tt and 2.19 times at ff, while Cd's replica bank, all MIM, holds the divider's ratio near 2.4 at every corner. So on the extraction, with a kick of 0.4 and the capacitor 1.08 times its fitted size (scratch runs outside signoff, before the last re-fit), the divider ran free at 0.96 of a third of the ring in band 0 at ss and 0.84 in band 3, and the other way round at ff (0.87 in band 0 and 0.94 in band 3 at 0.4 V). That spread sets the lower lock margin in band 0 at 1.35 V at ss and the upper one in band 3 at 1.35 V at ff. The ring's band 3 capacitance is mostly its devices', whose share likely moves with the corner, but no run has checked that, and it is not mended.
 
 Upper lock edges at ss, −40 °C
    The free-running divider's rate against the ring moves by about a tenth across temperature at ss: at 125 °C its lower edges bind (5% in band 2 at 0.4 V), and at −40 °C, 1.89 V its upper edges fall to 1.25% in band 3 at 1.35 V and 3.75% in band 0 at 0.4 V (divider bench, signoff sim of commit 01317fe outside CI), under the 5% that divider_lock_ss_cold asks for. Near those edges the out3 periods alternate by about 0.08 input periods while the ring runs at its own frequency beside the injected clock, beyond the bench's 0.03. In single probes outside signoff with the clock 5 and 10% above the ring in band 3 at 1.35 V, a kick of 0.5 of the moving plates held at 10% but not at 5%, and a kick of 0.6 at 5% but not at 10%, so that edge is set by the alternation more than by the kick's size. It was not taken further. The retimed divider held 10% at this crossing, but stood still without its input. The row stands in ``signoff/pending``.

@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 now runs free and is locked by a short kick from each rising input edge (commit 01317fe, design notes, Divider that stood still without its input). The fresh-clone run of `.ci/run` on that commit (started 07:20 UTC on this machine, with one loop run outside CI beside it for its first half hour) gave SIGNOFF PASS for `signoff/chril_ring.toml`; in `signoff/chril.toml` the divider bench read a least margin of 5% at tt, in each of the five mismatch samples and at ss, and 10% at ff, and the divide3 bench 13.75 and 12.5% at ss and ff. The transistor loop bench came to rest at tt after 95 cycles with a 13.9 ps static error, but gave no figure at ss, where the model's rerun did not match the transistor loop's first error within its five runs, or at ff, where its last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so lock_corners and model_agreement stand in `signoff/pending`, with divider_lock_ss_cold, which a signoff sim outside CI read at 1.25% at ss, −40 °C, 1.89 V. In `signoff/chril_divide3.toml` the divide3_ring bench let one point slip at tt and one at ff and eight at ss, −40 °C, with none at ss or at ff, 125 °C, so divider_ring_drive and divider_ring_drive_ss_cold stand in `signoff/pending` too, and the divide3_free bench read 18.1, 17.2 and 19.7% at tt, ss and ff against 20%. At the crossings the divider bench read 5% at ss, 125 °C, 1.89 V and at ff, −40 °C, 1.71 V, 0 and 1.25% at ss, −40 °C, 1.71 and 1.89 V, and 3.75% at ff, 125 °C at both supplies, so divider_lock_ff_hot stands in `signoff/pending` as well. signoff/chril.toml's spec stage passed 27 of its 32 items, every failure one of those rows or ring_temperature_drift, and signoff/chril_divide3.toml's spec stage failed only the two ring-drive rows. The planted faults of signoff/chril.toml had not finished when this was written, and that run's exit is not recorded here. The table below has not been remade for the present divider, and its divider, loop and model figures are those of the retimed divider that stood still without its input.
+The divide-by-3 now runs free and is locked by a short kick from each rising input edge (commit 01317fe, design notes, Divider that stood still without its input). The fresh-clone run of `.ci/run` on that commit (started 07:20 UTC on this machine, with one loop run outside CI beside it for its first half hour) gave SIGNOFF PASS for `signoff/chril_ring.toml`; in `signoff/chril.toml` the divider bench read a least margin of 5% at tt, in each of the five mismatch samples and at ss, and 10% at ff, and the divide3 bench 6.25, 13.75 and 12.5% at tt, ss and ff. The transistor loop bench came to rest at tt after 95 cycles with a 13.9 ps static error, but gave no figure at ss, where the model's rerun did not match the transistor loop's first error within its five runs, or at ff, where its last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so lock_corners and model_agreement stand in `signoff/pending`, with divider_lock_ss_cold, which a signoff sim outside CI read at 1.25% at ss, −40 °C, 1.89 V. In `signoff/chril_divide3.toml` the divide3_ring bench let one point slip at tt and one at ff and eight at ss, −40 °C, with none at ss or at ff, 125 °C, so divider_ring_drive and divider_ring_drive_ss_cold stand in `signoff/pending` too, and the divide3_free bench read 18.1, 17.2 and 19.7% at tt, ss and ff against 20%. At the crossings the divider bench read 5% at ss, 125 °C, 1.89 V and at ff, −40 °C, 1.71 V, 0 and 1.25% at ss, −40 °C, 1.71 and 1.89 V, and 3.75% at ff, 125 °C at both supplies, so divider_lock_ff_hot stands in `signoff/pending` as well. signoff/chril.toml's spec stage passed 27 of its 32 items, every failure one of those rows or ring_temperature_drift, and signoff/chril_divide3.toml's spec stage failed only the two ring-drive rows. All three planted faults of signoff/chril.toml and the layout fault of signoff/chril_divide3.toml were caught. The run ended after about 96 minutes with exit 1, because these rows were not yet in `signoff/pending` on that commit. The table below has not been remade for the present divider, and its divider, loop and model figures are those of the retimed divider that stood still without its input.
 
 The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5644f0d, with an empty HOME, on this 8-core machine with no other simulation running. The fresh-clone runs of commits 4e5b343 and f95fd6a, which change only how the benches size their ring records and when the configurations start, gave every divider and ring-drive figure of this table again, and ring_temperature_drift again at 14.0% at ss; their other figures were not compared row by row. The bench minutes (Bench minutes in CI, below) come from the run of f95fd6a.
 
