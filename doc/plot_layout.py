@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PLOTS = [("chril_divide3", "divide3_layout.png", 900), ("chril_ring", "ring_layout.png", 700)]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 PROPERTIES = KIT / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-# drawn layers only, so fill markers, labels and pins don't cover the devices
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+# drawn layers only, so fill markers, labels and pins don't cover the devices; 125/44 is the low-Vt implant
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (125, 44)}
 
 
 def plot(cell, name, width):

@@ -45,9 +45,11 @@ XMreset cd ring_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * schmitt trigger on cd
 * the threshold inverter, high while cd is below it, with a keeper that finishes a flip once begun. The step
-* and kick plates give the hysteresis, because a feedback pair's own hysteresis moves with the corner.
-XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp
-XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* and kick plates give the hysteresis, because a feedback pair's own hysteresis moves with the corner. The
+* inverter is low Vt, so that at ss, 1.71 V and -40 C both of its devices conduct well where cd crosses;
+* with standard devices the keeper held the lower crossing 0.23 V below its place at 125 C.
+XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp; l=0.35 is the kit's least for a low-Vt pfet
+XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMt3 trigger_fb trigger vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper inverter, minimum
 XMt4 trigger_fb trigger vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMt5 trigger trigger_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 regenerates a kicked flip before the pulse ends, and the threshold inverter still overrides it
@@ -148,21 +150,26 @@ XMo7 out3 out3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timing capacitor
-* a replica of the ring's band bank. Each band unit has a ground part, a step part and a kick part, the
-* kick half of the plates that move cd. The period follows the step and kick area, and the ground parts
-* hold cd's swing near 0.7 V in every band.
-XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=8.16 l=8.16
-XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=9.47 l=9.47
-XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
-XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
-XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37
-XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=5.47 l=5.47
-XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
-XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-XCkick_fix cd kick sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37
-XCkick0 cd kick0 sky130_fd_pr__cap_mim_m3_1 w=5.47 l=5.47
-XCkick1 cd kick1 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
-XCkick2 cd kick2 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+* a replica of the ring's band bank. Each band unit has a ground part, a step part and a kick part. The
+* period follows the step and kick area, and the ground parts hold cd's swing near 0.7 V in every band.
+* The kick is 0.47 of the fixed part's moving plates and 0.62 of each unit's, so its share of the plates
+* that move cd grows from 0.47 in band 3 to 0.52, 0.56 and 0.57 in bands 2, 1 and 0: at the top of band 3
+* the pulse is about 40% of the input period at ff, where 0.55 divided by 2 five percent below the ring,
+* and bands 0 and 1 at ff, 125 C run free down to 0.79 of a third of the ring, which 0.5 did not pull.
+* Unit 1 and its plates are 4% larger than the fit to the ring gave, which holds band 1 at 0.4 V, ss and
+* -40 C with its input 5% below the ring, and unit 0 is smaller by the same area, so band 0 keeps its centre.
+XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24
+XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=9.32 l=9.32
+XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=7.04 l=7.04
+XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
+XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
+XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21
+XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+XCkick_fix cd kick sky130_fd_pr__cap_mim_m3_1 w=5.26 l=5.26
+XCkick0 cd kick0 sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
+XCkick1 cd kick1 sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
+XCkick2 cd kick2 sky130_fd_pr__cap_mim_m3_1 w=4.53 l=4.53
 
 * band switches, on while the band bit is low
 XMu0 unit0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-resistance switch for the largest unit

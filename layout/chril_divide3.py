@@ -10,7 +10,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "met1_label": (68, 5), "met1_pin": (68, 16), "met2_label": (69, 5), "met2_pin": (69, 16),
 }
 RAILS = {"nfet": "vss", "pfet": "vdd"}
@@ -76,7 +76,7 @@ def read_netlist():
         else:
             kind = "pfet" if "pfet" in words[5] else "nfet"
             devices[words[0]] = dict(drain=words[1], gate=words[2], source=words[3], kind=kind,
-                                     w=sizes["w"], l=sizes["l"])
+                                     lvt=words[5].endswith("_lvt"), w=sizes["w"], l=sizes["l"])
     return devices, capacitors
 
 
@@ -138,15 +138,15 @@ def fingers(devices, groups):
                 neighbour = names[position - 1] if after else names[position + 1]
                 model = devices[neighbour]
                 rail = RAILS[model["kind"]]
-                finger = dict(kind=model["kind"], l=model["l"], w=model["w"] / count[neighbour],
+                finger = dict(kind=model["kind"], lvt=model["lvt"], l=model["l"], w=model["w"] / count[neighbour],
                               gate=rail, ends=(rail, rail))
             else:
                 device = devices[name]
-                finger = dict(kind=device["kind"], l=device["l"], w=device["w"] / count[name],
+                finger = dict(kind=device["kind"], lvt=device["lvt"], l=device["l"], w=device["w"] / count[name],
                               gate=device["gate"], ends=(device["source"], device["drain"]))
             left, right = finger["ends"]
             shares = previous and previous["w"] == finger["w"] and previous["kind"] == finger["kind"] \
-                and previous["right"] in finger["ends"]
+                and previous["lvt"] == finger["lvt"] and previous["right"] in finger["ends"]
             if shares:
                 left = previous["right"]
                 right = finger["ends"][1] if left == finger["ends"][0] else finger["ends"][0]
@@ -201,6 +201,9 @@ def draw_row(drawing, sign, placed, routed):
         top = diff_top
         bottom = top - w
         box("diff", columns[0][0] - 0.15, y(bottom), columns[-1][0] + 0.15, y(top))
+        if strip[0]["lvt"]:
+            # low-Vt implant, 0.18 around the gates; the strip gap keeps it 0.36 from the next strip's gates
+            box("lvtn", columns[0][0] - 0.33, y(bottom - 0.18), columns[-1][0] + 0.33, y(top + 0.18))
 
         # diffusion contacts
         count = int((w - 0.29) / 0.34 + 1e-6) + 1
