@@ -46,10 +46,10 @@ XMreset cd ring_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * schmitt trigger on cd
 * the threshold inverter, high while cd is below it, with a keeper that finishes a flip once begun. The step
 * and kick plates give the hysteresis, because a feedback pair's own hysteresis moves with the corner. The
-* inverter is low Vt, so that at ss, 1.71 V and -40 C both of its devices conduct well where cd crosses;
-* with standard devices the keeper held the lower crossing 0.23 V below its place at 125 C.
+* pfet is low Vt, so that at ss, 1.71 V and -40 C it conducts well where cd crosses downward; with a
+* standard pfet the keeper held that crossing 0.23 V below its place at 125 C.
 XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp; l=0.35 is the kit's least for a low-Vt pfet
-XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard Vt: a low-Vt nfet ran bands 0 to 2 at 0.4 V at ss, -40 C, 1.71 V about 4% faster against the ring, past their lower lock edges, and left ff unchanged
 XMt3 trigger_fb trigger vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper inverter, minimum
 XMt4 trigger_fb trigger vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMt5 trigger trigger_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 regenerates a kicked flip before the pulse ends, and the threshold inverter still overrides it
@@ -156,18 +156,19 @@ XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * that move cd grows from 0.47 in band 3 to 0.52, 0.56 and 0.57 in bands 2, 1 and 0: at the top of band 3
 * the pulse is about 40% of the input period at ff, where 0.55 divided by 2 five percent below the ring,
 * and bands 0 and 1 at ff, 125 C run free down to 0.79 of a third of the ring, which 0.5 did not pull.
-* Unit 1 and its plates are 4% larger than the fit to the ring gave, which holds band 1 at 0.4 V, ss and
-* -40 C with its input 5% below the ring, and unit 0 is smaller by the same area, so band 0 keeps its centre.
+* Unit 1 and its plates are 4% larger than the fit to the ring gave, for band 1 at 0.4 V at ss, -40 C with
+* its input 5% below the ring, and unit 0's plates 5% smaller, so that band 0's moving plates run it 1.5%
+* faster, because its free-running rate at ff, -40 C sits near the 20% row.
 XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24
-XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=9.32 l=9.32
+XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
 XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 XCu2 cd unit2 sky130_fd_pr__cap_mim_m3_1 w=7.04 l=7.04
 XCstep_fix cd step sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59
-XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
+XCstep0 cd step0 sky130_fd_pr__cap_mim_m3_1 w=4.70 l=4.70
 XCstep1 cd step1 sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21
 XCstep2 cd step2 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 XCkick_fix cd kick sky130_fd_pr__cap_mim_m3_1 w=5.26 l=5.26
-XCkick0 cd kick0 sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
+XCkick0 cd kick0 sky130_fd_pr__cap_mim_m3_1 w=6.00 l=6.00
 XCkick1 cd kick1 sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38
 XCkick2 cd kick2 sky130_fd_pr__cap_mim_m3_1 w=4.53 l=4.53
 
