@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-The divide-by-3 has since been redesigned to run free and lock by kicks from rising input edges (commit 01317fe), and the table's divider, loop and model figures are still those of the retimed divider before it; the README gives what the CI run of 01317fe showed, and its pending rows. Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5644f0d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2, 3 and 1 and code 3, 4 and 2 for N = 21 at tt, ss and ff). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. In that run ring_temperature_drift is missed at tt and ss and stands in ``signoff/pending``, and every other row is met. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5ab19bb, with an empty HOME (two simulations outside CI ran beside its last hour), and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. That run was overloaded (about 24 ngspice runs on 8 cores once ``signoff/chril_divide3.toml`` started), and the divider's runs at five of its six crossings, the divide3_ring run at ff and the noise run at ss were stopped at their time limits, so those cells read not measured. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss. These stand in ``signoff/pending``, except divider_lock_ss_hot_high and jitter, which earlier runs met. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -201,57 +201,57 @@ The divide-by-3 has since been redesigned to run free and lock by kicks from ris
      - Bench
    * - Frequency range, slowest band at 0.4 V (range_low)
      - ≤ 600 MHz
-     - 307.8
-     - 230.7
-     - 439.9
+     - 307.5
+     - 230.6
+     - 439.7
      - extracted
      - ring
    * - Frequency range, fastest band at 1.35 V (range_high)
      - ≥ 1050 MHz
-     - 1607.5
-     - 1222.6
-     - 2185.7
+     - 1606.9
+     - 1222.3
+     - 2184.0
      - extracted
      - ring
    * - Overlap of adjacent bands (band_overlap)
      - ≥ 40%
      - 58.9
-     - 49.0
-     - 65.3
+     - 49.1
+     - 65.4
      - extracted
      - ring
    * - Divide-by-3 lock margin, every band, vctrl 0.4 to 1.35 V (divider_lock)
      - ≥ 5%
      - 10
      - 10
-     - 10
+     - 5
      - extracted
      - divider
    * - The same, 5 mismatch samples (divider_lock_mismatch)
      - ≥ 5%
-     - 10 (10 in every sample)
+     - 5 (10, 10, 5, 10, 10)
      - 
      - 
      - extracted
      - divider
    * - Drawn divide-by-3 lock margin (divider_lock_drawn)
      - ≥ 5%
-     - 12.5
-     - 12.5
-     - 13.75
+     - 15
+     - 15
+     - 15
      - extracted
      - divide3
    * - Divide-by-3 lock margin at ss, −40 °C, 1.71 and 1.89 V (divider_lock_ss_cold)
      - ≥ 5%
      - 
-     - 10, 10
+     - not measured (stopped at its time limit)
      - 
      - extracted
      - divider
    * - The same at ss, 125 °C, 1.89 V (divider_lock_ss_hot_high)
      - ≥ 5%
      - 
-     - 10
+     - not measured (stopped at its time limit)
      - 
      - extracted
      - divider
@@ -259,7 +259,7 @@ The divide-by-3 has since been redesigned to run free and lock by kicks from ris
      - ≥ 5%
      - 
      - 
-     - 5, 10
+     - not measured (stopped at its time limit)
      - extracted
      - divider
    * - The same at ff, −40 °C, 1.71 V (divider_lock_ff_cold_low)
@@ -273,7 +273,7 @@ The divide-by-3 has since been redesigned to run free and lock by kicks from ris
      - 0
      - 0
      - 0
-     - 0
+     - not measured (stopped at its time limit)
      - extracted
      - divide3_ring
    * - The same at ss, −40 °C and at ff, 125 °C (divider_ring_drive_ss_cold, divider_ring_drive_ff_hot)
@@ -283,25 +283,32 @@ The divide-by-3 has since been redesigned to run free and lock by kicks from ris
      - 0
      - extracted
      - divide3_ring
+   * - Divide-by-3 free-running rate with its input stopped, greatest difference from a third of the ring, every band at vctrl 0.4, 0.875 and 1.35 V (divider_free_run)
+     - ≤ 20%
+     - 17.4
+     - 17.9
+     - 19.2
+     - extracted
+     - divide3_free
    * - Lowest locked vctrl, band chosen at the other temperature end (temperature_ends_low)
      - ≥ 0.4 V
-     - 0.617
+     - 0.618
      - 0.563
-     - 0.594
+     - 0.593
      - extracted
      - tempends
    * - Highest locked vctrl, band chosen at the other temperature end (temperature_ends_high)
      - ≤ 1.35 V
-     - 1.039
-     - 1.133
+     - 1.038
+     - 1.131
      - 0.988
      - extracted
      - tempends
    * - Relock after 100 µs of standby at 125 °C (standby_relock)
      - ≤ 2 µs
+     - 1.04
      - 1.14
-     - 1.06
-     - 0.88
+     - 0.80
      - model, droop from extracted
      - relock
    * - Closed-loop −3 dB bandwidth after gain trim, least of four ratios (bandwidth_low)
@@ -313,85 +320,85 @@ The divide-by-3 has since been redesigned to run free and lock by kicks from ris
      - model
    * - Closed-loop −3 dB bandwidth after gain trim, greatest of four ratios (bandwidth_high)
      - ≤ 4.5 MHz
-     - 2.94
-     - 2.54
+     - 2.95
+     - 2.53
      - 2.57
      - model, sampled loop
      - model
    * - Phase margin after gain trim, least of four ratios (phase_margin)
      - ≥ 50°
-     - 53.8
-     - 53.1
-     - 51.1
+     - 53.6
+     - 53.0
+     - 50.9
      - model, sampled loop
      - model
    * - Integrated jitter, 10 kHz to 25 MHz at 1050 MHz (jitter)
      - ≤ 15 ps rms
      - 
-     - 11.05 (estimate)
+     - not measured (stopped at its time limit)
      - 
      - model estimate
      - noise
    * - Reference spur at 1050 MHz (reference_spur)
      - ≤ −32 dBc
-     - −91.2
-     - −88.0
-     - −100.6
+     - −91.3
+     - −88.1
+     - −100.2
      - extracted
      - pump
    * - The same, 10 mismatch samples (reference_spur_mismatch)
      - ≤ −32 dBc
-     - −87.7 (−97.5 to −87.7)
+     - −87.8 (−97.7 to −87.8)
      - 
      - 
      - extracted
      - pump
    * - Power at 1050 MHz into 0.5 pF (power, binding at tt)
      - ≤ 14 mW
-     - 5.46
-     - 4.70
-     - 6.20
+     - 6.87
+     - 5.92
+     - no figure (loop not at rest)
      - extracted
      - loop
    * - Settling to 100 ppm after a hop to an adjacent point (frequency_hop, stretch)
      - ≤ 5 µs
-     - 2.62
+     - 2.60
      - 3.20
      - 2.82
      - model
      - model
    * - Static phase error at rest, no trim (static_phase_error, stretch)
      - ≤ 50 ps
-     - 13.7
-     - 2.6
-     - 0.3
+     - 11.9
+     - 2.9
+     - not measured (loop not at rest)
      - extracted
      - loop
    * - Lock on transistors, last ten cycles (lock_typical, lock_corners)
      - ≤ 100 ps
-     - 14.0
-     - 2.8
-     - 0.5
+     - 12.2
+     - 3.1
+     - missed: not at rest after 90 cycles
      - extracted
      - loop
    * - Model against transistors, settling after a phase step (model_agreement)
      - ≤ 20%
-     - 2.7
+     - 0.0
      - 3.4
-     - 3.0
+     - not measured (loop not at rest)
      - model and extracted
      - loop
    * - Temperature ramp −40 to 125 °C in 20 µs in lock, largest error (temperature_ramp)
      - ≤ 1000 ps
-     - 385
-     - 339
-     - 136
+     - 379
+     - 504
+     - 142
      - model, extracted divider
      - ramp
    * - Ring drift −40 to 125 °C at fixed band and vctrl (ring_temperature_drift)
      - ≤ 10%
-     - 12.3 (missed)
-     - 14.0 (missed)
+     - 12.5 (missed)
+     - 14.3 (missed)
      - 8.6
      - extracted
      - ring
@@ -455,7 +462,7 @@ The divide-by-3 has since been redesigned to run free and lock by kicks from ris
 Area
 ----
 
-The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_ring.toml``, which also draws and checks the divide-by-3, in the fresh-clone CI run of 01317fe, and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf for the ring). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the divide-by-3's first drawing showed (4,103 µm², 21.7 µm² a device); the present drawing (6,136 µm², with twelve MIMs in taller columns) would give 37.5 µm² a device (``python3 -m chril.area 6136``), and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
+The divide-by-3 and the ring are drawn, and their areas are the LVS areas from their sign-off runs (``signoff run signoff/chril_divide3.toml --only drc,lvs,pex`` on commit 5ab19bb for the divide-by-3, and ``signoff run signoff/chril_ring.toml`` in the CI run of 06c23bf for the ring). The other blocks are not drawn, so their areas are estimates made by ``python3 -m chril.area``: each block's kit devices are given a footprint (a transistor's width times its length plus 0.9 µm of diffusion, a MIM capacitor with 1 µm at each edge, a resistor with 0.5 µm at each side and 2.5 µm heads, a pnp 10 µm square), and each device then gets the wiring allowance that the divide-by-3's first drawing showed (4,103 µm², 21.7 µm² a device); the present drawing (6,125 µm², with twelve MIMs in taller columns) would give 37.3 µm² a device (``python3 -m chril.area 6125``), and the estimates have not been remade with it. The same estimate gives the ring 6,906 µm², about 0.64 of its drawn area. The filter's MIM capacitors and the controller's routed core set most of the total.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +471,7 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - Area (µm²)
      - Source
    * - Divide-by-3
-     - 6,136
+     - 6,125
      - drawn, LVS area from ``signoff run signoff/chril_divide3.toml``
    * - Bias
      - 15,790
@@ -494,13 +501,13 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - 64,230
      - routed core at 40% utilisation (27,713 µm² of cells), flow bench
    * - Total
-     - 136,803
+     - 136,791
      - estimate, with the drawn divider and ring
 
 Power
 -----
 
-Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against 5.37 mW from the loop bench with the extracted divider and the trimmed code 3 (CI run of 0aed47e), and the divider bench gave the extracted divide-by-3 before it was retimed 1.33 mW at 1050 MHz. The retimed divide-by-3 draws 1.16 mW at tt with its input at 973 MHz (band 1 at 1.35 V, the bench's nearest point to 1050 MHz), and 0.89 and 1.34 mW at 1050 MHz at ss and ff (divider bench, CI run of 5644f0d).
+Each block's supply current was read in the transistor loop locked at 1050 MHz at tt, with the buffer driving 0.5 pF, by ``make power-blocks`` (``benches/power_blocks.sp``, the analog top with one supply pin a block, averaged over the last 200 ns of a 1 µs run, vctrl 0.881 V, band 2, code 4) on commit e994503, run outside CI. That deck holds the divide-by-3 as a schematic without its wiring, so its total is 5.27 mW against 5.37 mW from the loop bench with the extracted divider and the trimmed code 3 (CI run of 0aed47e), and the divider bench gave the extracted divide-by-3 before it was retimed 1.33 mW at 1050 MHz. The present divide-by-3 draws 2.55 mW at tt with its input at 973 MHz (band 1 at 1.35 V, the bench's nearest point to 1050 MHz), and 2.09 and 2.99 mW at 1050 MHz at ss and ff (divider bench, CI run of 5ab19bb).
 
 .. list-table::
    :header-rows: 1
@@ -512,8 +519,8 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
      - 2.44
      - schematic
    * - Divide-by-3
-     - 1.24 before it was retimed (1.16 at 973 MHz, retimed and extracted)
-     - schematic (divider bench, extracted)
+     - 1.24 on an earlier schematic (the present extracted divider: 2.55 at 973 MHz)
+     - schematic, e994503 (divider bench, extracted, 5ab19bb)
    * - V-to-I and ring
      - 1.19
      - schematic

@@ -190,10 +190,25 @@ Band ratio across corners
    The ring's band 3 runs 2.63 times as fast as its band 0 at 0.4 V at ss, 2.37 times at tt and 2.19 times at ff, while Cd's replica bank, all MIM, holds the divider's ratio near 2.4 at every corner. So on the extraction, with a kick of 0.4 and the capacitor 1.08 times its fitted size (scratch runs outside signoff, before the last re-fit), the divider ran free at 0.96 of a third of the ring in band 0 at ss and 0.84 in band 3, and the other way round at ff (0.87 in band 0 and 0.94 in band 3 at 0.4 V). That spread sets the lower lock margin in band 0 at 1.35 V at ss and the upper one in band 3 at 1.35 V at ff. The ring's band 3 capacitance is mostly its devices', whose share likely moves with the corner, but no run has checked that, and it is not mended.
 
 Upper lock edges at ss, −40 °C
-   The free-running divider's rate against the ring moves by about a tenth across temperature at ss: at 125 °C its lower edges bind (5% in band 2 at 0.4 V), and at −40 °C, 1.89 V its upper edges fall to 1.25% in band 3 at 1.35 V and 3.75% in band 0 at 0.4 V (divider bench, signoff sim of commit 01317fe outside CI), under the 5% that divider_lock_ss_cold asks for. Near those edges the out3 periods alternate by about 0.08 input periods while the ring runs at its own frequency beside the injected clock, beyond the bench's 0.03. In single probes outside signoff with the clock 5 and 10% above the ring in band 3 at 1.35 V, a kick of 0.5 of the moving plates held at 10% but not at 5%, and a kick of 0.6 at 5% but not at 10%, so that edge is set by the alternation more than by the kick's size. It was not taken further. The retimed divider held 10% at this crossing, but stood still without its input. The row stands in ``signoff/pending``.
+   The free-running divider's rate against the ring moves by about a tenth across temperature at ss: at 125 °C its lower edges bind (5% in band 2 at 0.4 V), and at −40 °C, 1.89 V its upper edges fall to 1.25% in band 3 at 1.35 V and 3.75% in band 0 at 0.4 V (divider bench, signoff sim of commit 01317fe outside CI), under the 5% that divider_lock_ss_cold asks for. Near those edges the out3 periods alternate by about 0.08 input periods while the ring runs at its own frequency beside the injected clock, beyond the bench's 0.03. In single probes outside signoff with the clock 5 and 10% above the ring in band 3 at 1.35 V, a kick of 0.5 of the moving plates held at 10% but not at 5%, and a kick of 0.6 at 5% but not at 10%, so that edge is set by the alternation more than by the kick's size. The retimed divider held 10% at this crossing, but stood still without its input. The cause of the move was the threshold inverter's lower crossing (Lower crossing held by the keeper at ss, −40 °C, below).
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
+
+Lower crossing held by the keeper at ss, −40 °C
+   With standard-Vt devices in the threshold inverter, at ss, 1.71 V and −40 °C neither of its devices conducted well near cd's lower crossing, so the keeper held the trigger low until cd had fallen to about 0.45 V, against 0.68 V at 125 °C, while the upper crossing stayed near 0.92 V. Each ramp then ran about 0.23 V further when cold, and in band 1 at 1.1 V the divider ran free at 0.77 of a third of the ring at −40 °C against 0.91 at 125 °C (free-running runs on the extraction of commit 16cab9e, outside signoff), more than the kick could pull: on the ring's own output out3 let ring periods through in bands 0 and 1. A keeper at l=1.5, or none, moved the cold rate by under 0.04. With both devices low Vt (the pfet at l=0.35, the kit's least for it) the same point ran at 0.93 and 0.94 of a third, and with the pfet alone low Vt at 0.88 and 0.92.
+
+Kick share by band
+   With the low-Vt threshold inverter the free-running rate over the corners and crossings spanned 0.79 to 0.98 of a third of the ring (free-running runs on the edited extraction, outside signoff), lowest in bands 0 and 1 at ff, 125 °C and highest at 0.4 V at ss, −40 °C, 1.71 V. A kick of 0.5 of the moving plates let band 0 at 0.875 V at ff, 125 °C divide by 4 with its input 5% above the ring. A kick of 0.55 held it, but took band 3 at 1.35 V at ff into divide-by-2 with its input 5% from the ring, where the pulse is about 40% of the input period. The fixed part's kick is now 0.47 of its moving plates and each unit's 0.62, so the kick's share runs from 0.47 in band 3 to 0.52, 0.56 and 0.57 in bands 2, 1 and 0, and Cd is 2% larger than before. Single lock probes at 5% from the ring, with records of 16 out3 periods, then held at 43 of 44 points chosen at the ends of that spread. The miss, band 1 at 0.4 V at ss, −40 °C, 1.71 V with its input 5% below the ring, alternated by 0.04 input periods, and held once unit 1 and its plates grew by 4% in area, as did the seven other band-1 points probed with it. Those probes judge a longer record than the divider bench, which judges five out3 periods after five of pull-in, and were not a measure of its margin (below).
+
+Ground parts and the period
+   The period follows the moving plates alone, because a larger ground part lowers the swing in the same proportion as it slows the ramp: unit 0's ground plate cut by 9% in area moved band 0's free-running rate by under 0.3%. Band 0 is set by unit 0's step and kick plates.
+
+Lower lock edges at ss, −40 °C with both devices low Vt
+   With both devices of the threshold inverter low Vt, the divider bench at ss, −40 °C read 0% at 1.71 V (band 1 at 0.4 V, lower edge) and 2.5% at 1.89 V (band 0 at 1.35 V, lower edge), and lower edges bound at 5% at ss, 125 °C, at 1.89 V and at ff (signoff sim of commit 7412b49 outside CI): bands 0 to 2 at 0.4 V ran free at 0.94 to 0.98 of a third at ss, −40 °C, 1.71 V, and the bench's five judged periods after five of pull-in lost lock from about 0.96 of a third in band 0, where the longer scratch records had held. Slowing those bands would have taken band 0 at ff, −40 °C past the 20% free-running row (the divide3_free bench read 19.4% there). The nfet is now standard Vt: the weak region of the inverter lies near the supply only at ss and low temperature, so bands 0 and 1 at 0.4 V at ss, −40 °C, 1.71 V run at 0.92 of a third, while band 0 at ff, −40 °C moved by 1.2% or less (free-running runs on the extraction, outside signoff). Unit 0's step and kick plates are 5% smaller in area, which runs band 0 at ff, −40 °C at 0.81 of a third. The same commit's transistor loop came to rest at ss and ff (2.4 and 2.8 ps, model agreement 7.1 and 3.0%), and divide3_ring held every point at ss and at ss, −40 °C.
+
+Loop at ss, −40 °C in the band picked at 125 °C
+   At ss, 1.71 V, 125 °C the calibration picks band 1 and pump code 4 for N = 12, so a tile that then cools to −40 °C must lock in that band near 1.13 V. The analog top on transistors at ss, 1.71 V, −40 °C, N = 12, band 1, code 4, released from vctrl 1.1 V with the reference's first edge at 58 ns (``benches/loop.sp`` with those parameters, the extracted ring and divide-by-3 of commit 5ab19bb, a 1.56 µs record, one run outside CI) locked: 76 feedback edges for 76 reference edges, the error within 20 ps from 1.00 µs on and at most 3.8 ps over the last ten cycles, vctrl at 1.129 to 1.130 V over the last 300 ns, and clk_out at 600.01 MHz. On the extraction of commit 7412b49 the same run had locked within 20 ps from 1.10 µs, with 7.2 ps over the last ten cycles.
 
 Phase detector and charge pump
 ------------------------------

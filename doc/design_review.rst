@@ -293,3 +293,8 @@ The plan was reviewed before design work against the specification and its limit
      - serious
      - Runs free below a third of the ring, and a pulse from each rising input edge kicks it.
      - divide3_free row.
+   * - Z3
+     - At ss, 1.71 V, −40 °C the divide-by-3 ran free at 0.77 of a third of the ring and slipped on ring_out.
+     - serious
+     - Low-Vt threshold inverter; kick share 0.47 in band 3 to 0.57 in band 0.
+     - divide3_ring and divider ss_cold rows.

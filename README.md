@@ -19,60 +19,59 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 now runs free and is locked by a short kick from each rising input edge (commit 01317fe, design notes, Divider that stood still without its input). The fresh-clone run of `.ci/run` on that commit (started 07:20 UTC on this machine, with one loop run outside CI beside it for its first half hour) gave SIGNOFF PASS for `signoff/chril_ring.toml`; in `signoff/chril.toml` the divider bench read a least margin of 5% at tt, in each of the five mismatch samples and at ss, and 10% at ff, and the divide3 bench 6.25, 13.75 and 12.5% at tt, ss and ff. The transistor loop bench came to rest at tt after 95 cycles with a 13.9 ps static error, but gave no figure at ss, where the model's rerun did not match the transistor loop's first error within its five runs, or at ff, where its last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so lock_corners and model_agreement stand in `signoff/pending`, with divider_lock_ss_cold, which a signoff sim outside CI read at 1.25% at ss, −40 °C, 1.89 V. In `signoff/chril_divide3.toml` the divide3_ring bench let one point slip at tt and one at ff and eight at ss, −40 °C, with none at ss or at ff, 125 °C, so divider_ring_drive and divider_ring_drive_ss_cold stand in `signoff/pending` too, and the divide3_free bench read 18.1, 17.2 and 19.7% at tt, ss and ff against 20%. At the crossings the divider bench read 5% at ss, 125 °C, 1.89 V and at ff, −40 °C, 1.71 V, 0 and 1.25% at ss, −40 °C, 1.71 and 1.89 V, and 3.75% at ff, 125 °C at both supplies, so divider_lock_ff_hot stands in `signoff/pending` as well. signoff/chril.toml's spec stage passed 27 of its 32 items, every failure one of those rows or ring_temperature_drift, and signoff/chril_divide3.toml's spec stage failed only the two ring-drive rows. All three planted faults of signoff/chril.toml and the layout fault of signoff/chril_divide3.toml were caught. The run ended after about 96 minutes with exit 1, because these rows were not yet in `signoff/pending` on that commit. The table below has not been remade for the present divider, and its divider, loop and model figures are those of the retimed divider that stood still without its input.
-
-The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5644f0d, with an empty HOME, on this 8-core machine with no other simulation running. The fresh-clone runs of commits 4e5b343 and f95fd6a, which change only how the benches size their ring records and when the configurations start, gave every divider and ring-drive figure of this table again, and ring_temperature_drift again at 14.0% at ss; their other figures were not compared row by row. The bench minutes (Bench minutes in CI, below) come from the run of f95fd6a.
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5ab19bb, with an empty HOME, on this 8-core machine, started at 18:52 UTC; two simulations outside CI ran beside its last hour (a transistor loop case, and a loop bench run stopped after 40 minutes). That run was overloaded: once `signoff/chril_divide3.toml` started, about 24 ngspice runs shared the 8 cores, and divide3_ring took 36.6 to 39.5 minutes a corner against 19 to 22 in earlier runs. The divider's runs at five of its six crossings, the divide3_ring run at ff and the noise run at ss were stopped at their time limits, so those cells read not measured, and at ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.8 | 230.7 | 439.9 | extracted | ring |
-| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1607.5 | 1222.6 | 2185.7 | extracted | ring |
-| band_overlap | ≥ 40% | 58.9 | 49.0 | 65.3 | extracted | ring |
-| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.3 (missed) | 14.0 (missed) | 8.6 | extracted | ring |
-| ring_span_drawn | ≥ 5% | 46.3 | 15.3 | 24.5 | extracted | ring_drawn |
-| divider_lock, least margin | ≥ 5% | 10 | 10 | 10 | extracted | divider |
-| divider_lock_mismatch, 5 samples | ≥ 5% | 10 (10 in every sample) |  |  | extracted | divider |
-| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 10, 10 |  | extracted | divider |
-| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted | divider |
-| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 5, 10 | extracted | divider |
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.5 | 230.6 | 439.7 | extracted | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1606.9 | 1222.3 | 2184.0 | extracted | ring |
+| band_overlap | ≥ 40% | 58.9 | 49.1 | 65.4 | extracted | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.5 (missed) | 14.3 (missed) | 8.6 | extracted | ring |
+| ring_span_drawn | ≥ 5% | 46.3 | 15.2 | 24.6 | extracted | ring_drawn |
+| divider_lock, least margin | ≥ 5% | 10 | 10 | 5 | extracted | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (10, 10, 5, 10, 10) |  |  | extracted | divider |
+| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | not measured (stopped at its time limit) |  | extracted | divider |
+| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | not measured (stopped at its time limit) |  | extracted | divider |
+| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | not measured (stopped at its time limit) | extracted | divider |
 | divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted | divider |
-| divider_lock_drawn | ≥ 5% | 12.5 | 12.5 | 13.75 | extracted | divide3 |
-| divider_ring_drive, points that slip | 0 | 0 | 0 | 0 | extracted | divide3_ring |
+| divider_lock_drawn | ≥ 5% | 15 | 15 | 15 | extracted | divide3 |
+| divider_ring_drive, points that slip | 0 | 0 | 0 | not measured (stopped at its time limit) | extracted | divide3_ring |
 | divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted | divide3_ring |
+| divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 17.4 | 17.9 | 19.2 | extracted | divide3_free |
 | divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted | divide3_ring |
-| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.617 | 0.563 | 0.594 | extracted | tempends |
-| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.039 | 1.133 | 0.988 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −91.2 | −88.0 | −100.6 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.7 (−97.5 to −87.7) |  |  | extracted | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 5.46 | 4.70 | 6.20 | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 14.0 | 2.8 | 0.5 | extracted | loop |
-| model_agreement, settling difference | ≤ 20% | 2.7 | 3.4 | 3.0 | model and extracted | loop |
+| temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.618 | 0.563 | 0.593 | extracted | tempends |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.038 | 1.131 | 0.988 | extracted | tempends |
+| reference_spur | ≤ −32 dBc | −91.3 | −88.1 | −100.2 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.8 (−97.7 to −87.8) |  |  | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 6.87 | 5.92 | no figure (loop not at rest) | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 12.2 | 3.1 | missed: not at rest after 90 cycles | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 0.0 | 3.4 | not measured (loop not at rest) | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
 | bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.34 | 2.43 | 2.07 | model, sampled loop | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.94 | 2.54 | 2.57 | model, sampled loop | model |
-| phase_margin, least of four ratios | ≥ 50° | 53.8 | 53.1 | 51.1 | model, sampled loop | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.14 | 1.06 | 0.88 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.62 | 3.20 | 2.82 | model | model |
-| static_phase_error (stretch), at rest | ≤ 50 ps | 13.7 | 2.6 | 0.3 | extracted | loop |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.95 | 2.53 | 2.57 | model, sampled loop | model |
+| phase_margin, least of four ratios | ≥ 50° | 53.6 | 53.0 | 50.9 | model, sampled loop | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.04 | 1.14 | 0.80 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.20 | 2.82 | model | model |
+| static_phase_error (stretch), at rest | ≤ 50 ps | 11.9 | 2.9 | not measured (loop not at rest) | extracted | loop |
 | logic_bench, failed checks | 0 | 0 |  |  | model | logic |
 | logic_reset, unknown outputs | 0 | 0 |  |  | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 385 | 339 | 136 | model, extracted ring and divider | ramp |
-| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.05 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 379 | 504 | 142 | model, extracted ring and divider | ramp |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | not measured (stopped at its time limit) |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
 | logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.347 |  |  | routed layout | flow |
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.138 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` give SIGNOFF PASS, and `signoff/chril.toml` gives SIGNOFF FAIL for its pending list alone: ring_temperature_drift is missed and listed in `signoff/pending`, and lock_corners, model_agreement and reference_spur_mismatch, listed there after the previous run, were met in every run, so their pending rows had nothing under them and were removed. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` gave SIGNOFF PASS. In `signoff/chril.toml` ring_temperature_drift is missed (listed in `signoff/pending`), lock_corners and model_agreement have no figure at ff (listed), and divider_lock_ss_hot_high and the jitter row read not measured because their runs were stopped at their time limits; those two are not listed, since their runs held them before (10% and 11.05 ps in the CI run of 5644f0d) and a quieter run is expected to finish them, so that run cannot give SIGNOFF OPEN for `signoff/chril.toml`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search), divider_free_run (17.4, 17.9 and 19.2%) and the ring-drive rows at tt, ss, ss −40 °C and ff 125 °C, with divider_ring_drive's ff run stopped at its time limit (listed). The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss, band 1 and code 2 at ff in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 95, 121 and 71 cycles at tt, ss and ff, with the last twenty errors moving 0.071, 0.049 and 0.086 ps a cycle. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 and 0.72 µs on the transistors and in the model at tt, 0.58 and 0.60 µs at ss, and 0.66 and 0.64 µs at ff. The static error read at rest is 13.7, 2.6 and 0.3 ps at tt, ss and ff.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 98 and 121 cycles at tt and ss, with the last twenty errors moving 0.069 and 0.052 ps a cycle; at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
 
 The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit 5644f0d the least margin is 51.1° at ff and N = 15, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
 ### Other figures
 
-The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 retimed, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit 5644f0d.
+The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 redesigned, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit 5ab19bb.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
@@ -88,7 +87,7 @@ The figures in this table come from the CI run of commit 0aed47e, before the rin
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
 | C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −22.1 mV | −0.25, −19.8 mV | −0.58, −25.1 mV | schematic | relock bench in the CI run |
 | clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in the CI run |
-| Divide-by-3 power, and latency from hold release to out3 | 1.16 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 2.28 ns | 0.89 mW at 1050 MHz, 2.65 ns | 1.34 mW at 1050 MHz, 2.30 ns | extracted | divider bench in the CI run of 5644f0d |
+| Divide-by-3 power, and latency from hold release to out3 | 2.55 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 1.56 ns | 2.09 mW at 1050 MHz, 2.06 ns | 2.99 mW at 1050 MHz, 1.61 ns | extracted | divider bench in the CI run of 5ab19bb |
 | Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
 | Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
 
@@ -181,12 +180,12 @@ In the fresh-clone CI run of commit 5644f0d the faults stage caught all three of
 
 ## Drawn divide-by-3
 
-`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The twelve MIM capacitors of Cd stand in one line of columns beyond the upper channel (each band unit with its step and kick parts stacked over it, the fixed step and kick parts together, and the fixed ground part at the right end), their top plates joined on met4 to cd and each bottom plate taken to its own track on met3, the ground part's to the vss rail. One substrate ground (vss) is used, and the n-wells are tied to vdd.
+`layout/chril_divide3.py` draws every device of `ip/chril_divide3.spice` with klayout.db, reading the sizes and nets from the schematic. Two transistor rows share their rails, each with a channel of met2 tracks on its far side reached by narrow met1 stubs, and nets used in both rows cross on short met3 risers beside their devices. The pmos and nmos halves of each gate stand side by side in small groups. The threshold inverter's pfet is low Vt, in a strip of its own with the low-Vt implant drawn 0.18 µm around its gate. The charge mirror is three fingers of 8 µm with a dummy at each end, and the two discharge mirrors are interdigitated ABBA as four fingers of 4.8 µm with dummies. The twelve MIM capacitors of Cd stand in one line of columns beyond the upper channel (each band unit with its step and kick parts stacked over it, the fixed step and kick parts together, and the fixed ground part at the right end), their top plates joined on met4 to cd and each bottom plate taken to its own track on met3, the ground part's to the vss rail. One substrate ground (vss) is used, and the n-wells are tied to vdd.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (LVS) | 6136.0 µm² | `signoff run signoff/chril_ring.toml` in the fresh-clone CI run of commit 01317fe |
-| Extracted wiring capacitance | 522.9 fF, 57.2 fF of it on cd | the same run |
+| Area (LVS) | 6125.0 µm² | `signoff run signoff/chril_divide3.toml --only drc,lvs,pex` on commit 5ab19bb |
+| Extracted wiring capacitance | 523.3 fF, 57.4 fF of it on cd | the same run |
 | DRC (KLayout deck and Magic) | no violation | the same run |
 | LVS | 132 devices and 10 ports match | the same run |
 
