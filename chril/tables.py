@@ -17,15 +17,16 @@ from chril.common import BANDS, ROOT, BenchError, handed_cells
 
 VCTRL_POINTS = (0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.25, 1.30, 1.35)
 TABLES = ROOT / "model" / "tables"
-RING = ROOT / "ip" / "chril_ring.spice"
-RING_LAYOUT = ROOT / "layout" / "chril_ring.py"
+# the drawn ring's tables depend on its drawing and its extraction alone: the header names the md5 of the
+# handed netlist (the extraction once the ring is drawn) and of the drawing that `make layout` writes
+RING_DRAWING = ROOT / "build" / "gds" / "chril_ring.gds"
+DRAWING_NAME = "build/gds/chril_ring.gds"
 WORK = ROOT / "build" / "tables"
 CONFIG = "model/chril_tables.toml"
 JOBS = 3
 
 PROVENANCE = re.compile(r"^# ring netlist (?P<netlist>extracted|schematic), md5 (?P<handed>[0-9a-f]{32}),"
-                        r" ip/chril_ring\.spice md5 (?P<schematic>[0-9a-f]{32}),"
-                        r" layout/chril_ring\.py (?:md5 (?P<layout>[0-9a-f]{32})|absent)$")
+                        r" build/gds/chril_ring\.gds (?:md5 (?P<drawing>[0-9a-f]{32})|absent)$")
 
 
 def file_digest(path):
@@ -33,24 +34,19 @@ def file_digest(path):
     return hashlib.md5(path.read_bytes()).hexdigest() if path.is_file() else None
 
 
-def ring_digest(path=RING):
-    return hashlib.md5(Path(path).read_bytes()).hexdigest()
-
-
-def provenance(netlists, schematic=RING, layout=RING_LAYOUT):
-    """Which ring netlist was handed over, and the md5s that tie a table to its sources."""
+def provenance(netlists, drawing=None):
+    """Which ring netlist was handed over, and the md5s that tie a table to it and to the ring's drawing."""
+    drawing = RING_DRAWING if drawing is None else drawing
     cells = handed_cells(netlists)
     if "chril_ring" not in cells:
         raise BenchError("no chril_ring in the netlists handed over")
     handed = cells["chril_ring"]
-    return dict(netlist=handed.kind, handed=handed.md5, schematic=ring_digest(schematic),
-                layout=file_digest(layout))
+    return dict(netlist=handed.kind, handed=handed.md5, drawing=file_digest(drawing))
 
 
 def provenance_line(source):
-    layout = f"md5 {source['layout']}" if source["layout"] else "absent"
-    return (f"# ring netlist {source['netlist']}, md5 {source['handed']}, ip/chril_ring.spice md5"
-            f" {source['schematic']}, layout/chril_ring.py {layout}")
+    drawing = f"md5 {source['drawing']}" if source["drawing"] else "absent"
+    return f"# ring netlist {source['netlist']}, md5 {source['handed']}, {DRAWING_NAME} {drawing}"
 
 
 def read_provenance(path):
@@ -64,14 +60,17 @@ def read_provenance(path):
     return found[0].groupdict()
 
 
-def stale(source, schematic=RING, layout=RING_LAYOUT):
-    """Reasons why a table's ring is not the present one, empty when it is."""
+def stale(source, drawing=None):
+    """Reasons why a table's ring is not the present drawing, empty when it is."""
+    drawing = RING_DRAWING if drawing is None else drawing
     reasons = []
-    if source["schematic"] != ring_digest(schematic):
-        reasons.append("ip/chril_ring.spice changed")
-    if source["layout"] != file_digest(layout):
-        reasons.append("layout/chril_ring.py changed" if source["layout"] else "layout/chril_ring.py was added")
-    if source["netlist"] != "extracted" and Path(layout).is_file():
+    present = file_digest(drawing)
+    if source["drawing"] != present:
+        if present is None:
+            reasons.append(f"{DRAWING_NAME} is missing (run make layout)")
+        else:
+            reasons.append(f"{DRAWING_NAME} changed" if source["drawing"] else f"{DRAWING_NAME} was drawn since")
+    if source["netlist"] != "extracted" and present is not None:
         reasons.append("the schematic was measured although the ring is drawn")
     return reasons
 

@@ -1,5 +1,7 @@
+import builtins
 import hashlib
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -25,13 +27,11 @@ def handed(tmp_path, text=None):
     return path
 
 
-def sources(tmp_path, layout=None):
-    schematic = tmp_path / "chril_ring.spice"
-    schematic.write_text(RING_TEXT.split("\n", 1)[1])
-    drawing = tmp_path / "chril_ring.py"
+def drawing_path(tmp_path, layout=None):
+    drawing = tmp_path / "chril_ring.gds"
     if layout is not None:
-        drawing.write_text(layout)
-    return schematic, drawing
+        drawing.write_bytes(layout)
+    return drawing
 
 
 def test_handed_cells_carry_the_md5_of_the_file_signoff_wrote(tmp_path):
@@ -44,7 +44,8 @@ def test_handed_cells_carry_the_md5_of_the_file_signoff_wrote(tmp_path):
 
 
 def test_plain_schematic_is_a_schematic_from_its_subckt_line(tmp_path):
-    schematic, _ = sources(tmp_path)
+    schematic = tmp_path / "chril_ring.spice"
+    schematic.write_text(RING_TEXT.split("\n", 1)[1])
     cell = handed_cells([schematic])["chril_ring"]
     assert cell.kind == "schematic"
     assert cell.md5 == hashlib.md5(schematic.read_bytes()).hexdigest()
@@ -65,18 +66,34 @@ def test_missing_handed_netlist_fails(tmp_path):
         handed_cells([tmp_path / "missing.spice"])
 
 
-def test_provenance_names_the_handed_ring_and_its_sources(tmp_path):
-    schematic, drawing = sources(tmp_path, "draw()\n")
-    source = tables.provenance([handed(tmp_path)], schematic, drawing)
+def test_provenance_names_the_handed_ring_and_its_drawing(tmp_path):
+    drawing = drawing_path(tmp_path, b"gds one")
+    source = tables.provenance([handed(tmp_path)], drawing)
     assert source == dict(netlist="schematic", handed=hashlib.md5(RING_TEXT.encode()).hexdigest(),
-                          schematic=hashlib.md5(schematic.read_bytes()).hexdigest(),
-                          layout=hashlib.md5(b"draw()\n").hexdigest())
+                          drawing=hashlib.md5(b"gds one").hexdigest())
+
+
+def test_provenance_and_stale_read_no_schematic(tmp_path, monkeypatch):
+    # a drawn ring's table names its extraction and its drawing alone; ip/ is never opened
+    opened = []
+    real_bytes, real_text, real_open = Path.read_bytes, Path.read_text, builtins.open
+
+    def note(path):
+        opened.append(str(path))
+
+    monkeypatch.setattr(Path, "read_bytes", lambda self: note(self) or real_bytes(self))
+    monkeypatch.setattr(Path, "read_text", lambda self, *a, **k: note(self) or real_text(self, *a, **k))
+    monkeypatch.setattr(builtins, "open", lambda file, *a, **k: note(file) or real_open(file, *a, **k))
+    drawing = drawing_path(tmp_path, b"gds one")
+    source = tables.provenance([handed(tmp_path)], drawing)
+    tables.stale(source, drawing)
+    assert opened, "the recorder saw no read at all"
+    assert not [path for path in opened if path.endswith("chril_ring.spice") or "/ip/" in path]
 
 
 def test_provenance_without_a_ring_fails(tmp_path):
-    schematic, drawing = sources(tmp_path)
     with pytest.raises(BenchError):
-        tables.provenance([handed(tmp_path, DIVIDER_TEXT)], schematic, drawing)
+        tables.provenance([handed(tmp_path, DIVIDER_TEXT)], drawing_path(tmp_path))
 
 
 def known_table():
@@ -84,9 +101,9 @@ def known_table():
     return {band: [(100 * (band + 1) + 10 * index) * 1e6 for index in range(len(POINTS))] for band in BANDS}
 
 
-@pytest.mark.parametrize("layout", [None, "0123456789abcdef0123456789abcdef"])
-def test_table_round_trip_keeps_values_and_provenance(tmp_path, layout):
-    source = dict(netlist="extracted", handed="a" * 32, schematic="b" * 32, layout=layout)
+@pytest.mark.parametrize("drawing", [None, "0123456789abcdef0123456789abcdef"])
+def test_table_round_trip_keeps_values_and_provenance(tmp_path, drawing):
+    source = dict(netlist="extracted", handed="a" * 32, drawing=drawing)
     path = tmp_path / "ring_ss.csv"
     tables.write_table(path, "ss", POINTS, known_table(), "python3 -m chril.tables ss", source)
     lines = path.read_text().splitlines()
@@ -100,9 +117,10 @@ def test_table_round_trip_keeps_values_and_provenance(tmp_path, layout):
 
 @pytest.mark.parametrize("header", [
     None,
-    "# ring netlist drawn, md5 {a}, ip/chril_ring.spice md5 {a}, layout/chril_ring.py absent",
-    "# ring netlist extracted, md5 {a}, ip/chril_ring.spice md5 1234, layout/chril_ring.py absent",
-    "# ring netlist extracted, md5 {a}, ip/chril_ring.spice md5 {a}",
+    "# ring netlist drawn, md5 {a}, build/gds/chril_ring.gds absent",
+    "# ring netlist extracted, md5 {a}, build/gds/chril_ring.gds md5 1234",
+    "# ring netlist extracted, md5 {a}",
+    "# ring netlist extracted, md5 {a}, ip/chril_ring.spice md5 {a}, layout/chril_ring.py absent",
 ])
 def test_table_without_a_readable_ring_line_fails(tmp_path, header):
     path = tmp_path / "ring_tt.csv"
@@ -117,7 +135,7 @@ def test_table_without_a_readable_ring_line_fails(tmp_path, header):
 
 
 def test_two_ring_lines_fail(tmp_path):
-    source = dict(netlist="extracted", handed="a" * 32, schematic="b" * 32, layout=None)
+    source = dict(netlist="extracted", handed="a" * 32, drawing=None)
     path = tmp_path / "ring_tt.csv"
     tables.write_table(path, "tt", POINTS, known_table(), "python3 -m chril.tables tt", source)
     path.write_text(tables.provenance_line(source) + "\n" + path.read_text())
@@ -125,31 +143,32 @@ def test_two_ring_lines_fail(tmp_path):
         tables.read_provenance(path)
 
 
-def test_present_ring_is_not_stale(tmp_path):
-    schematic, drawing = sources(tmp_path)
-    source = tables.provenance([handed(tmp_path)], schematic, drawing)
-    assert tables.stale(source, schematic, drawing) == []
-
-
-def test_changed_schematic_and_a_new_drawing_are_stale(tmp_path):
-    schematic, drawing = sources(tmp_path)
-    source = tables.provenance([handed(tmp_path)], schematic, drawing)
-    schematic.write_text(schematic.read_text() + "XM2 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
-    drawing.write_text("draw()\n")
-    reasons = tables.stale(source, schematic, drawing)
-    assert "ip/chril_ring.spice changed" in reasons
-    assert "layout/chril_ring.py was added" in reasons
-    assert "the schematic was measured although the ring is drawn" in reasons
-
-
-def test_extraction_of_the_present_drawing_is_not_stale(tmp_path):
-    schematic, drawing = sources(tmp_path, "draw()\n")
+def test_present_drawing_is_not_stale(tmp_path):
+    drawing = drawing_path(tmp_path, b"gds one")
     text = f"{DIVIDER_TEXT}\n{RING_TEXT.replace('* chril_ring', '* chril_ring, extracted by Magic')}"
-    source = tables.provenance([handed(tmp_path, text)], schematic, drawing)
+    source = tables.provenance([handed(tmp_path, text)], drawing)
     assert source["netlist"] == "extracted"
-    assert tables.stale(source, schematic, drawing) == []
-    drawing.write_text("draw(wider=True)\n")
-    assert tables.stale(source, schematic, drawing) == ["layout/chril_ring.py changed"]
+    assert tables.stale(source, drawing) == []
+
+
+def test_changed_drawing_is_stale(tmp_path):
+    drawing = drawing_path(tmp_path, b"gds one")
+    text = f"{DIVIDER_TEXT}\n{RING_TEXT.replace('* chril_ring', '* chril_ring, extracted by Magic')}"
+    source = tables.provenance([handed(tmp_path, text)], drawing)
+    drawing.write_bytes(b"gds two")
+    assert tables.stale(source, drawing) == ["build/gds/chril_ring.gds changed"]
+    drawing.unlink()
+    assert tables.stale(source, drawing) == ["build/gds/chril_ring.gds is missing (run make layout)"]
+
+
+def test_schematic_table_of_a_ring_drawn_since_is_stale(tmp_path):
+    drawing = drawing_path(tmp_path)
+    source = tables.provenance([handed(tmp_path)], drawing)
+    assert tables.stale(source, drawing) == []
+    drawing.write_bytes(b"gds one")
+    reasons = tables.stale(source, drawing)
+    assert reasons == ["build/gds/chril_ring.gds was drawn since",
+                       "the schematic was measured although the ring is drawn"]
 
 
 class FakeContext:
@@ -176,7 +195,7 @@ def test_bench_without_a_ring_fails(tmp_path, monkeypatch):
 
 
 def test_retitle_names_the_driver_and_keeps_the_rest(tmp_path):
-    source = dict(netlist="schematic", handed="a" * 32, schematic="b" * 32, layout=None)
+    source = dict(netlist="schematic", handed="a" * 32, drawing=None)
     measured = tmp_path / "measured.csv"
     tables.write_table(measured, "tt", POINTS, known_table(), "python3 -m chril.bench tables", source)
     target = tmp_path / "ring_tt.csv"
@@ -221,23 +240,24 @@ def test_signoff_command_runs_the_tables_bench_at_the_corner(tmp_path, monkeypat
     assert command[-2:] == ["--out", "build/ss_cold"]
 
 
-def test_logic_bench_notes_a_table_without_its_ring(tmp_path, capsys):
+def test_logic_bench_notes_a_table_without_its_ring(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(tables, "RING_DRAWING", drawing_path(tmp_path, b"gds one"))
     source = tmp_path / "tables"
     source.mkdir()
-    unnamed = dict(netlist="schematic", handed="a" * 32, schematic="b" * 32, layout=None)
+    unnamed = dict(netlist="schematic", handed="a" * 32, drawing=None)
     for corner in logic.CORNERS:
         tables.write_table(source / f"ring_{corner}.csv", corner, POINTS, known_table(), "test", unnamed)
     (source / "ring_ff.csv").write_text("\n".join(
         line for line in (source / "ring_ff.csv").read_text().splitlines() if "ring netlist" not in line) + "\n")
     logic.write_tables(tmp_path, source)
     notes = capsys.readouterr().err
-    assert "ring_tt.csv does not hold the present ring: ip/chril_ring.spice changed" in notes
+    assert "ring_tt.csv does not hold the present ring: build/gds/chril_ring.gds was drawn since" in notes
     assert "ring_ff.csv does not hold the present ring" in notes and "no single readable line" in notes
     assert (tmp_path / "ring_ff.txt").is_file()
 
 
 def test_calibration_comment_carries_the_table_provenance(tmp_path):
-    source = dict(netlist="extracted", handed="a" * 32, schematic="b" * 32, layout="c" * 32)
+    source = dict(netlist="extracted", handed="a" * 32, drawing="c" * 32)
     path = tmp_path / "ring_tt.csv"
     frequencies = {band: [600e6 * 1.3 ** band * 2.7 ** (v - 0.6) for v in tables.VCTRL_POINTS] for band in BANDS}
     tables.write_table(path, "tt", tables.VCTRL_POINTS, frequencies, "test", source)
