@@ -67,7 +67,7 @@ def divides_by_three(table, stop, threshold, count=COUNT):
     A period may stray by PERIOD_TOLERANCE, because the counter's input load moves with its state
     and shifts the flops' output edges by up to 20 ps (3.4% of the input period at ff and 1750 MHz).
     """
-    if not lockedge.locked(table, RELEASE, stop, threshold, window=count, tolerance=3 * PERIOD_TOLERANCE):
+    if not lockedge.periods_within(table, RELEASE, stop, threshold, count, 3 * PERIOD_TOLERANCE):
         return False
     time = table["time"]
     inject = measure.rising_edges(time, table["v(inject)"], threshold)

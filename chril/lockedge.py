@@ -33,7 +33,9 @@ RING_PERIODS = 8
 RING_EDGES = 4
 PULL_IN = 5
 WINDOW = 5
-TOLERANCE = 0.03
+# phase spread that a locked out3 keeps over WINDOW periods, in input periods: a rate held 1% off a
+# third moves the phase by 0.15 over five periods
+PHASE_SPREAD = 0.15
 FIRST_OFFSET = 0.05
 PROBES = 3
 CLEAR = 0.15
@@ -44,15 +46,13 @@ SOURCE_EDGE = 50e-12
 SMOOTH_SOURCE = ["Vphase phase 0 sin(0 1 1e9)", "Bsource source 0 v = {vdd/2}*(1 + tanh(v(phase)))"]
 
 
-def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
-    """True when each of the last window out3 periods spans exactly three input periods.
+def out3_places(table, release, stop, threshold, window=WINDOW):
+    """Places of the last window + 1 out3 edges among the inject edges, in input periods, or None
+    when out3 has too few edges after release, stopped before the end, or started before the inject.
 
-    Each out3 edge is placed among the inject edges by interpolation, and every
-    period must span three input periods within tolerance of one. Counting the
-    inject edges inside a period is ambiguous once out3 is retimed onto the
-    inject edges, which puts an out3 edge within picoseconds of an inject edge.
-    A mean over the window is not enough, because a divider that slips once per
-    beat can average close to three.
+    Each out3 edge is placed among the inject edges by interpolation. Counting the inject edges
+    inside a period is ambiguous once out3 is retimed onto the inject edges, which puts an out3
+    edge within picoseconds of an inject edge.
     """
     time = table["time"]
     if time[-1] < stop * (1 - 1e-6):
@@ -66,17 +66,41 @@ def locked(table, release, stop, threshold, window=WINDOW, tolerance=TOLERANCE):
     out3 = measure.rising_edges(time, table["v(out3)"], threshold)
     out3 = out3[(out3 > release) & (out3 < inject[-1])]
     if out3.size < window + 1:
-        return False
+        return None
 
     # out3 must still be running at the end of the record
     if stop - out3[-1] > 4.5 * input_period:
-        return False
+        return None
 
     edges = out3[-(window + 1):]
     if edges[0] < inject[0]:
+        return None
+    return np.interp(edges, inject, np.arange(inject.size))
+
+
+def locked(table, release, stop, threshold, window=WINDOW, spread=PHASE_SPREAD):
+    """True when the last window out3 periods keep a phase to the input within spread input periods.
+
+    An out3 edge's phase is its place among the inject edges less three input periods for each
+    out3 period before it. A slip moves the phase by a whole input period, and a rate held off a
+    third by tolerance a period moves it by window * tolerance. An out3 that alternates between
+    2.93 and 3.07 input periods, or repeats any short pattern of periods that add to three each,
+    keeps its phase and is locked, where a bound on each single period would call it unlocked.
+    A mean over the window is not enough, because a divider that slips once per beat can average
+    close to three.
+    """
+    places = out3_places(table, release, stop, threshold, window)
+    if places is None:
         return False
-    spans = np.diff(np.interp(edges, inject, np.arange(inject.size)))
-    return bool(np.all(np.abs(spans - 3) <= tolerance))
+    return bool(np.ptp(places - 3 * np.arange(places.size)) <= spread + 1e-9)
+
+
+def periods_within(table, release, stop, threshold, window, tolerance):
+    """True when each of the last window out3 periods spans three input periods within tolerance."""
+    places = out3_places(table, release, stop, threshold, window)
+    if places is None:
+        return False
+    return bool(np.all(np.abs(np.diff(places) - 3) <= tolerance))
 
 
 def inject_to_out3(table, threshold):

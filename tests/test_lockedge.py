@@ -23,7 +23,12 @@ def test_out3_edges_on_inject_edges_are_locked():
     assert lockedge.locked(case("coincident"), RELEASE, STOP, HALF)
 
 
-@pytest.mark.parametrize("name", ["ratio4", "missed_edge", "beat", "drift", "stopped"])
+@pytest.mark.parametrize("name", ["wobble", "pattern"])
+def test_periods_that_wobble_about_three_with_a_held_phase_are_locked(name):
+    assert lockedge.locked(case(name), RELEASE, STOP, HALF)
+
+
+@pytest.mark.parametrize("name", ["ratio4", "missed_edge", "beat", "drift", "stopped", "offset"])
 def test_not_divide_by_three_is_not_locked(name):
     assert not lockedge.locked(case(name), RELEASE, STOP, HALF)
 
@@ -407,3 +412,15 @@ def test_point_that_the_line_lacks_runs_the_first_record(monkeypatch):
     finally:
         del lockedge.RING_STEP[0, 0.6]
     assert len(rounds["ring_first"][0]) == 2
+
+
+def test_bound_on_each_period_refuses_a_wobble_that_the_phase_rule_locks():
+    assert lockedge.periods_within(case("locked"), RELEASE, STOP, HALF, lockedge.WINDOW, 0.03)
+    assert not lockedge.periods_within(case("wobble"), RELEASE, STOP, HALF, lockedge.WINDOW, 0.03)
+    assert lockedge.periods_within(case("wobble"), RELEASE, STOP, HALF, lockedge.WINDOW, 0.1)
+
+
+def test_phase_spread_sets_the_wobble_that_counts_as_locked():
+    # the wobble's phase moves by 0.07 input periods
+    assert lockedge.locked(case("wobble"), RELEASE, STOP, HALF, spread=0.08)
+    assert not lockedge.locked(case("wobble"), RELEASE, STOP, HALF, spread=0.06)

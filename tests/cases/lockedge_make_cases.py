@@ -64,6 +64,18 @@ def main():
     out3 = after[0] + OUT3_DELAY + np.arange(0, 12) * 2.9 * PERIOD
     write("lockedge_drift.txt", inject, out3)
 
+    # locked with a wobble: periods of 3.07 and 2.93 input periods in turn, phase within 0.07
+    steps = np.cumsum([0] + [3.07, 2.93] * 6)
+    write("lockedge_wobble.txt", inject, after[0] + OUT3_DELAY + steps * PERIOD)
+
+    # locked with a pattern of three periods that add to nine, phase within 0.12
+    steps = np.cumsum([0] + [2.93, 2.95, 3.12] * 4)
+    write("lockedge_pattern.txt", inject, after[0] + OUT3_DELAY + steps * PERIOD)
+
+    # a steady 3.04 input periods, a phase that moves 0.2 over five periods
+    out3 = after[0] + OUT3_DELAY + np.arange(0, 10) * 3.04 * PERIOD
+    write("lockedge_offset.txt", inject, out3)
+
     # retimed onto the inject edges, each out3 edge a picosecond either side of one
     jitter = np.resize([1e-12, -1e-12], after[::3].size)
     write("lockedge_coincident.txt", inject, after[::3] + PERIOD + jitter)

@@ -63,7 +63,7 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.138 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` gave SIGNOFF PASS. In `signoff/chril.toml` ring_temperature_drift is missed (listed in `signoff/pending`), lock_corners and model_agreement have no figure at ff (listed), and divider_lock_ss_hot_high and the jitter row read not measured because their runs were stopped at their time limits; those two are not listed, since their runs held them before (10% and 11.05 ps in the CI run of 5644f0d) and a quieter run is expected to finish them, so that run cannot give SIGNOFF OPEN for `signoff/chril.toml`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search), divider_free_run (17.4, 17.9 and 19.2%) and the ring-drive rows at tt, ss, ss −40 °C and ff 125 °C, with divider_ring_drive's ff run stopped at its time limit (listed). The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` gave SIGNOFF PASS. In `signoff/chril.toml` ring_temperature_drift is missed (listed in `signoff/pending`), lock_corners and model_agreement have no figure at ff (listed), and divider_lock_ss_hot_high and the jitter row read not measured because their runs were stopped at their time limits; those two are not listed, since their runs held them before (10% and 11.05 ps in the CI run of 5644f0d) and a quieter run is expected to finish them, so that run cannot give SIGNOFF OPEN for `signoff/chril.toml`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search), divider_free_run (17.4, 17.9 and 19.2%) and the ring-drive rows at tt, ss, ss −40 °C and ff 125 °C, with divider_ring_drive's ff run stopped at its time limit (listed). The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
 The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 98 and 121 cycles at tt and ss, with the last twenty errors moving 0.069 and 0.052 ps a cycle; at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
 
@@ -195,7 +195,7 @@ In the fresh-clone CI run of commit 5644f0d the faults stage caught all three of
 
 The standard-cell alternative is two sky130_fd_sc_hd__dfxtp_1 and one sky130_fd_sc_hd__nor2_1 (`compare/chril_divide3_cells.spice`), where d1 = NOR(q1, out3) and d2 = q1, so the flops step through 00, 10 and 01 and the unused state 11 falls into that cycle. `layout/chril_divide3_cells.py` places the three cells from the kit's cell GDS in one row between two tap cells, and joins them with met1 tracks above the vdd rail and met2 drops to the pins. The drawing measures 97.4 µm², passes DRC and LVS (`signoff run compare/chril_divide3_cells.toml --only drc,lvs`), and its extraction holds 29.3 fF of wiring, 11.4 fF of it on the four nets between the cells. It is drawn for this comparison only and is not part of the IP.
 
-`make divider-compare` (not run by CI) draws both dividers, extracts both with `signoff extract`, and runs `python3 -m chril.compare3 --schematic-cells ss ff tt`, two ngspice runs side by side. Both dividers are driven from a pulse source with 50 ps edges through a kit-transistor inverter and a copy of the ring's output driver on their own supply, with 15 fF of wire, and both drive the counter's clock input at N = 21 with 10 fF of wire (`benches/compare3_cells.sp`, `benches/compare3_relaxation.sp`). An input frequency counts as divided by 3 when each of the last ten output periods holds three input edges and lasts three input periods within 10%, and the ten together last 30 input periods within 0.5%. The record runs 6 ns, then five output periods for pull-in, then the ten that are judged. The per-period bound is wider than the lock-edge search's, because the counter's input load changes with its state and moves the flops' output edges by up to 20 ps.
+`make divider-compare` (not run by CI) draws both dividers, extracts both with `signoff extract`, and runs `python3 -m chril.compare3 --schematic-cells ss ff tt`, two ngspice runs side by side. Both dividers are driven from a pulse source with 50 ps edges through a kit-transistor inverter and a copy of the ring's output driver on their own supply, with 15 fF of wire, and both drive the counter's clock input at N = 21 with 10 fF of wire (`benches/compare3_cells.sp`, `benches/compare3_relaxation.sp`). An input frequency counts as divided by 3 when each of the last ten output periods holds three input edges and lasts three input periods within 10%, and the ten together last 30 input periods within 0.5%. The record runs 6 ns, then five output periods for pull-in, then the ten that are judged. The comparison bounds each period, where the lock-edge search bounds the output's phase, because the counter's input load changes with its state and moves the flops' output edges by up to 20 ps.
 
 The flops are run at 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4 and 5 GHz. The relaxation divider is biased by the ring's schematic at band 3 and vctrl 1.35 V, as the divider bench sets it for its upper lock edge, and run at 0, 5, 10, 15, 20, 30 and 45% above the ring's frequency there. The highest input below the first failure is then bisected to 20 MHz or finer. Power is the divider's own supply over the ten judged output periods at a 1050 MHz input. The relaxation divider runs there at the band that the controller's rule picks from the ring's ladder frequencies, and at the vctrl where the ring, with its loop loads, runs within 0.2% of 1050 MHz. The drive power is that of the source's inverters, which charge the divider's input.
 
