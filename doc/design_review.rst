@@ -296,5 +296,5 @@ The plan was reviewed before design work against the specification and its limit
    * - Z3
      - At ss, 1.71 V, −40 °C the divide-by-3 ran free at 0.77 of a third of the ring and slipped on ring_out.
      - serious
-     - Low-Vt threshold inverter; kick share 0.47 in band 3 to 0.57 in band 0.
+     - Low-Vt threshold pfet; kick share 0.47 (band 3) to 0.57 (band 0); lock judged by out3's phase.
      - divide3_ring and divider ss_cold rows.

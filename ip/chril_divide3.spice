@@ -49,7 +49,7 @@ XMreset cd ring_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * pfet is low Vt, so that at ss, 1.71 V and -40 C it conducts well where cd crosses downward; with a
 * standard pfet the keeper held that crossing 0.23 V below its place at 125 C.
 XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp; l=0.35 is the kit's least for a low-Vt pfet
-XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard Vt: a low-Vt nfet ran bands 0 to 2 at 0.4 V at ss, -40 C, 1.71 V about 4% faster against the ring, past their lower lock edges, and left ff unchanged
+XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard Vt: a low-Vt nfet ran bands 0 to 2 at 0.4 V at ss, -40 C, 1.71 V about 4% faster against the ring, past their lower lock edges, and moved band 0 at ff by 1.2% or less
 XMt3 trigger_fb trigger vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper inverter, minimum
 XMt4 trigger_fb trigger vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMt5 trigger trigger_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 regenerates a kicked flip before the pulse ends, and the threshold inverter still overrides it
@@ -157,8 +157,8 @@ XMo8 out3 out3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * the pulse is about 40% of the input period at ff, where 0.55 divided by 2 five percent below the ring,
 * and bands 0 and 1 at ff, 125 C run free down to 0.79 of a third of the ring, which 0.5 did not pull.
 * Unit 1 and its plates are 4% larger than the fit to the ring gave, for band 1 at 0.4 V at ss, -40 C with
-* its input 5% below the ring, and unit 0's plates 5% smaller, so that band 0's moving plates run it 1.5%
-* faster, because its free-running rate at ff, -40 C sits near the 20% row.
+* its input 5% below the ring, and unit 0's plates 5% smaller, which ran band 0 at ff, -40 C 0.5 to 1%
+* faster, because its free-running rate there sits near the 20% row.
 XCfix cd vss sky130_fd_pr__cap_mim_m3_1 w=8.24 l=8.24
 XCu0 cd unit0 sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
 XCu1 cd unit1 sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
