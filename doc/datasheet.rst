@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 5ab19bb, with an empty HOME (two simulations outside CI ran beside its last hour), and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. That run was overloaded (about 24 ngspice runs on 8 cores once ``signoff/chril_divide3.toml`` started), and the divider's runs at five of its six crossings, the divide3_ring run at ff and the noise run at ss were stopped at their time limits, so those cells read not measured. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss. These stand in ``signoff/pending``, except divider_lock_ss_hot_high and jitter, which earlier runs met. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit ba6e4a2, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss, and divider_ring_drive at ff, where the divider divides the ring by two in band 3 at 1.1 V. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ Every row of the specification is listed with its figure at the three corners fr
      - divider
    * - The same, 5 mismatch samples (divider_lock_mismatch)
      - ≥ 5%
-     - 5 (10, 10, 5, 10, 10)
+     - 10 (10, 10, 10, 10, 10)
      - 
      - 
      - extracted
@@ -244,14 +244,14 @@ Every row of the specification is listed with its figure at the three corners fr
    * - Divide-by-3 lock margin at ss, −40 °C, 1.71 and 1.89 V (divider_lock_ss_cold)
      - ≥ 5%
      - 
-     - not measured (stopped at its time limit)
+     - 5 (5 at 1.71 V, 5 at 1.89 V)
      - 
      - extracted
      - divider
    * - The same at ss, 125 °C, 1.89 V (divider_lock_ss_hot_high)
      - ≥ 5%
      - 
-     - not measured (stopped at its time limit)
+     - 10
      - 
      - extracted
      - divider
@@ -259,7 +259,7 @@ Every row of the specification is listed with its figure at the three corners fr
      - ≥ 5%
      - 
      - 
-     - not measured (stopped at its time limit)
+     - 5 (10 at 1.71 V, 5 at 1.89 V)
      - extracted
      - divider
    * - The same at ff, −40 °C, 1.71 V (divider_lock_ff_cold_low)
@@ -273,7 +273,7 @@ Every row of the specification is listed with its figure at the three corners fr
      - 0
      - 0
      - 0
-     - not measured (stopped at its time limit)
+     - 1 (missed: band 3 at 1.1 V divides by two)
      - extracted
      - divide3_ring
    * - The same at ss, −40 °C and at ff, 125 °C (divider_ring_drive_ss_cold, divider_ring_drive_ff_hot)
@@ -335,7 +335,7 @@ Every row of the specification is listed with its figure at the three corners fr
    * - Integrated jitter, 10 kHz to 25 MHz at 1050 MHz (jitter)
      - ≤ 15 ps rms
      - 
-     - not measured (stopped at its time limit)
+     - 11.15
      - 
      - model estimate
      - noise
@@ -439,14 +439,14 @@ Every row of the specification is listed with its figure at the three corners fr
      - reset
    * - Controller setup slack, slow and fast corners, 5% derate (logic_setup_slack)
      - ≥ 0 ns
-     - 1.347
+     - 1.209
      - 
      - 
      - routed layout
      - flow
    * - Controller hold slack, slow and fast corners, 5% derate (logic_hold_slack)
      - ≥ 0 ns
-     - 0.138
+     - 0.156
      - 
      - 
      - routed layout
@@ -498,10 +498,10 @@ The divide-by-3 and the ring are drawn, and their areas are the LVS areas from t
      - 810
      - estimate
    * - Controller
-     - 64,230
-     - routed core at 40% utilisation (27,713 µm² of cells), flow bench
+     - 63,310
+     - routed core at 40% utilisation (27,489 µm² of cells), flow bench in the CI run of ba6e4a2
    * - Total
-     - 136,791
+     - 135,871
      - estimate, with the drawn divider and ring
 
 Power
@@ -520,7 +520,7 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
      - schematic
    * - Divide-by-3
      - 1.24 on an earlier schematic (the present extracted divider: 2.55 at 973 MHz)
-     - schematic, e994503 (divider bench, extracted, 5ab19bb)
+     - schematic, e994503 (divider bench, extracted, ba6e4a2)
    * - V-to-I and ring
      - 1.19
      - schematic
@@ -631,7 +631,7 @@ With its wiring the standard-cell divider fails below the top of the range at ss
 Controller implementation
 -------------------------
 
-The controller is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run.sh``), repaired and timed at a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, with ref clocked at 50 MHz, fb at the 200 MHz that calibration reaches at ff and a 5% derate on every delay. The paths between ref and fb are the snapshot handshake and are bounded to one fb period. The figures come from the flow bench in the fresh-clone CI run of commit 0aed47e, and equal those of the run of f770196.
+The controller is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run.sh``), repaired and timed at a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, with ref clocked at 50 MHz, fb at the 200 MHz that calibration reaches at ff and a 5% derate on every delay. The paths between ref and fb are the snapshot handshake and are bounded to one fb period. The figures come from the flow bench in the fresh-clone CI run of commit ba6e4a2.
 
 .. list-table::
    :header-rows: 1
@@ -640,19 +640,19 @@ The controller is synthesised and placed and routed by the kit's stock OpenROAD 
      - Slow corner
      - Fast corner
    * - Worst setup slack
-     - 1.394 ns
-     - 3.890 ns
+     - 1.209 ns
+     - 3.899 ns
    * - Worst hold slack
-     - 0.334 ns
-     - 0.144 ns
+     - 0.343 ns
+     - 0.156 ns
    * - Power, vectorless estimate with fb at 200 MHz
-     - 2.66 mW
-     - 3.87 mW
+     - 2.94 mW
+     - 4.28 mW
    * - Cells, tap and fill left out
-     - 2984
+     - 2979
      -
    * - Cell area
-     - 27,713 µm²
+     - 27,489 µm²
      -
    * - Violations left by the router
      - 0

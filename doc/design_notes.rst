@@ -196,7 +196,7 @@ Lock judged on each out3 period
    The lock-edge search counted a probe as locked only when each of its last five out3 periods spanned three input periods within 0.03. Near the edges at ss, −40 °C and at ff, 125 °C the out3 periods alternate about three (2.97 and 3.03, or 2.93 and 3.07 input periods), or repeat three periods that add to nine, while out3 keeps its phase to the input. The rule called those slips, and at ss, −40 °C, 1.71 V it called the probe at the ring's own frequency in band 3 at 1.35 V unlocked (periods 3.07, 3.05, 2.97, 3.03, 2.98, 3.02 and 2.98), which stopped the divider bench there (signoff sim of commit 5ab19bb outside CI). The rule now bounds the phase: each out3 edge's place among the inject edges, less three input periods for each out3 period before it, must stay within 0.15 input periods over the five periods. Every record that the old rule passed passes it, and a slip or a rate held more than 1% off a third still fails. With it the divider bench on the extraction of 5ab19bb read 5% at ss, −40 °C at 1.71 and 1.89 V, and 10 and 5% at ff, 125 °C at 1.71 and 1.89 V (signoff sim outside CI).
 
 Divide-by-two at ff in band 3 at 1.1 V
-   On the ring's own output at ff (−40 °C, 1.89 V) the divider held three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasted 3.7 ring periods and every one after it two, through all 20 judged periods, while 0.875 and 1.225 V in the same band held three (signoff sim on the extraction of commit 5ab19bb outside CI). The divider there locks on every second ring edge from the start, so at this point divide-by-two is a stable state beside divide-by-three. The earlier divider also let one point through at ff (CI run of commit 01317fe). No repair has been tried yet.
+   On the ring's own output at ff (−40 °C, 1.89 V) the divider held three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasted 3.7 ring periods and every one after it two, through all 20 judged periods, while 0.875 and 1.225 V in the same band held three (signoff sim on the extraction of commit 5ab19bb outside CI). The divider there locks on every second ring edge from its first period on, so divide-by-two is a stable state at this point. The earlier divider also let one point through at ff (CI run of commit 01317fe). A kick of 0.55 of the moving plates (band 3 has 0.47 now) took band 3 at 1.35 V at ff into divide-by-two with a clean input 5% from the ring (Kick share by band), where the kick's pulse lasts about 40% of the input period, so band 3's kick is the likely cause; no run has checked that, and no repair has been tried yet.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.

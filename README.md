@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit 5ab19bb, with an empty HOME, on this 8-core machine, started at 18:52 UTC; two simulations outside CI ran beside its last hour (a transistor loop case, and a loop bench run stopped after 40 minutes). That run was overloaded: once `signoff/chril_divide3.toml` started, about 24 ngspice runs shared the 8 cores, and divide3_ring took 36.6 to 39.5 minutes a corner against 19 to 22 in earlier runs. The divider's runs at five of its six crossings, the divide3_ring run at ff and the noise run at ss were stopped at their time limits, so those cells read not measured, and at ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there.
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit ba6e4a2, with an empty HOME, on this 8-core machine, started at 00:52 UTC with no other simulation running. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -29,13 +29,13 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.5 (missed) | 14.3 (missed) | 8.6 | extracted | ring |
 | ring_span_drawn | ≥ 5% | 46.3 | 15.2 | 24.6 | extracted | ring_drawn |
 | divider_lock, least margin | ≥ 5% | 10 | 10 | 5 | extracted | divider |
-| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (10, 10, 5, 10, 10) |  |  | extracted | divider |
-| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | not measured (stopped at its time limit) |  | extracted | divider |
-| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | not measured (stopped at its time limit) |  | extracted | divider |
-| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | not measured (stopped at its time limit) | extracted | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 10 (10, 10, 10, 10, 10) |  |  | extracted | divider |
+| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 5 (5 at 1.71 V, 5 at 1.89 V) |  | extracted | divider |
+| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted | divider |
+| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 5 (10 at 1.71 V, 5 at 1.89 V) | extracted | divider |
 | divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted | divider |
 | divider_lock_drawn | ≥ 5% | 15 | 15 | 15 | extracted | divide3 |
-| divider_ring_drive, points that slip | 0 | 0 | 0 | not measured (stopped at its time limit) | extracted | divide3_ring |
+| divider_ring_drive, points that slip | 0 | 0 | 0 | 1 (missed: band 3 at 1.1 V divides by two) | extracted | divide3_ring |
 | divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted | divide3_ring |
 | divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 17.4 | 17.9 | 19.2 | extracted | divide3_free |
 | divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted | divide3_ring |
@@ -58,12 +58,12 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | logic_bench, failed checks | 0 | 0 |  |  | model | logic |
 | logic_reset, unknown outputs | 0 | 0 |  |  | RTL | reset |
 | temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 379 | 504 | 142 | model, extracted ring and divider | ramp |
-| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | not measured (stopped at its time limit) |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
-| logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.347 |  |  | routed layout | flow |
-| logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.138 |  |  | routed layout | flow |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.15 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
+| logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.209 |  |  | routed layout | flow |
+| logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.156 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` gave SIGNOFF PASS. In `signoff/chril.toml` ring_temperature_drift is missed (listed in `signoff/pending`), lock_corners and model_agreement have no figure at ff (listed), and divider_lock_ss_hot_high and the jitter row read not measured because their runs were stopped at their time limits; those two are not listed, since their runs held them before (10% and 11.05 ps in the CI run of 5644f0d) and a quieter run is expected to finish them, so that run cannot give SIGNOFF OPEN for `signoff/chril.toml`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search), divider_free_run (17.4, 17.9 and 19.2%) and the ring-drive rows at tt, ss, ss −40 °C and ff 125 °C, with divider_ring_drive's ff run stopped at its time limit (listed). The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search), divider_free_run (17.4, 17.9 and 19.2%) and the ring-drive rows at tt, ss, ss −40 °C and ff 125 °C, and missed divider_ring_drive at ff by one point of 20 (listed). The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
 The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 98 and 121 cycles at tt and ss, with the last twenty errors moving 0.069 and 0.052 ps a cycle; at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
 
@@ -71,7 +71,7 @@ The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz 
 
 ### Other figures
 
-The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 redesigned, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit 5ab19bb.
+The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 redesigned, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit ba6e4a2 (the run of 5ab19bb gave the same).
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures in this table come from the CI run of commit 0aed47e, before the rin
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
 | C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −22.1 mV | −0.25, −19.8 mV | −0.58, −25.1 mV | schematic | relock bench in the CI run |
 | clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in the CI run |
-| Divide-by-3 power, and latency from hold release to out3 | 2.55 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 1.56 ns | 2.09 mW at 1050 MHz, 2.06 ns | 2.99 mW at 1050 MHz, 1.61 ns | extracted | divider bench in the CI run of 5ab19bb |
+| Divide-by-3 power, and latency from hold release to out3 | 2.55 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 1.56 ns | 2.09 mW at 1050 MHz, 2.06 ns | 2.99 mW at 1050 MHz, 1.61 ns | extracted | divider bench in the CI run of ba6e4a2 |
 | Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
 | Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
 
@@ -143,27 +143,28 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from the fresh-clone run of `.ci/run` on commit f95fd6a on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. Up to eight runs of `signoff/chril.toml` run side by side, with `signoff/chril_ring.toml` beside them from the start. The whole run took 71.6 minutes, over the 45 minutes that CI is planned for, and stands in `signoff/pending` (ci_minutes): make all and make test took 0.8, the spec stage of `signoff/chril.toml` 60.8 and its three faults 10.1. `signoff/chril_divide3.toml` started once `signoff/chril.toml` had started its last bench (36.1 minutes in), beside the divider's six crossing runs, which signoff starts after every other run of that bench, so those runs and divide3_ring took about three times their time on a quieter machine (5.8 to 6.9 minutes for the divider at ss and its crossings with seven runs side by side, 7.0 to 7.6 for divide3_ring at ss, signoff sim outside CI). The run before it, on commit 4e5b343, which started `signoff/chril_ring.toml` with the other short configurations, passed in 61.5 minutes, with the loop at 20.4, 27.3 and 22.7 minutes and ring_drawn at ff at 12.9. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit ba6e4a2 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. Up to eight runs of `signoff/chril.toml` run side by side, with `signoff/chril_ring.toml` beside them from the start, and `signoff/chril_divide3.toml` starts once `signoff/chril.toml` has started its last bench (89.5 minutes in), beside the divider's six crossing runs, so about 20 ngspice runs then shared the 8 cores. The whole run took 172.4 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes): make all and make test took 0.9, the spec stage of `signoff/chril.toml` 154.4 and its three faults 17.1. Every run took about 2 to 2.5 times its time in the run of commit f95fd6a (71.6 minutes in all), where the loop took 25.3, 34.7 and 26.2 minutes and the divider 8.2, 6.9 and 10.9; every bench's time-out is now three times its `minutes`. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples and crossings |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 25.3 | 34.7 | 26.2 | |
-| divider | 8.2 | 6.9 | 10.9 | 8.1 to 11.6 each, 5 samples; 20.9 to 22.5 each at the six crossings |
-| flow (no corners, two cores) | 11.5 | | | |
-| ramp | 8.1 | 6.1 | 9.0 | |
-| model | 4.8 | 4.4 | 6.4 | |
-| relock (droop, fit and model exit, at 125 °C) | 5.2 | 4.4 | 5.4 | |
-| noise (ss only) | | 7.4 | | |
-| ring | 4.2 | 2.5 | 3.7 | |
-| tempends | 3.9 | 3.4 | 4.5 | |
-| pump | 2.2 | 2.4 | 2.7 | 1.9 to 5.5 each, 10 samples |
-| logic | 1.6 | | | |
-| window | 0.1 | 0.1 | 0.2 | |
-| bias | 0.3 | 0.4 | 0.3 | |
-| reset | 0.1 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 10.0 | 9.2 | 12.4 | |
-| divide3_ring (`signoff/chril_divide3.toml`) | 20.3 | 19.0 | 22.3 | 20.4 at ss −40 °C, 20.6 at ff 125 °C |
-| ring_drawn (`signoff/chril_ring.toml`) | 1.7 | 1.6 | 6.8 | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 64.4 | 78.3 | 63.6 | |
+| divider | 22.7 | 18.2 | 31.2 | 21.8 to 29.8 each, 5 samples; 53.4 to 61.7 each at the six crossings |
+| flow (no corners, two cores) | 17.5 | | | |
+| ramp | 19.5 | 14.8 | 21.3 | |
+| model | 11.9 | 11.3 | 15.1 | |
+| relock (droop, fit and model exit, at 125 °C) | 11.5 | 11.3 | 13.1 | |
+| noise (ss only) | | 23.7 | | |
+| ring | 12.3 | 6.9 | 11.2 | |
+| tempends | 10.9 | 10.4 | 16.1 | |
+| pump | 5.4 | 5.2 | 8.5 | 5.1 to 13.1 each, 10 samples |
+| logic | 2.4 | | | |
+| window | 0.2 | 0.2 | 0.2 | |
+| bias | 0.4 | 0.5 | 0.4 | |
+| reset | under 0.1 | | | |
+| divide3 (`signoff/chril_divide3.toml`) | 14.2 | 13.9 | 20.7 | |
+| divide3_free (`signoff/chril_divide3.toml`) | 33.1 | 30.0 | 31.5 | |
+| divide3_ring (`signoff/chril_divide3.toml`) | 48.4 | 45.0 | 51.9 | 49.2 at ss −40 °C, 48.9 at ff 125 °C |
+| ring_drawn (`signoff/chril_ring.toml`) | 3.4 | 4.1 | 4.5 | |
 
 ### Planted faults
 
@@ -176,7 +177,7 @@ Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the pro
 
 The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 2, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.49 MHz) and the phase margin under its limit at ss and ff (48.8 and 47.7°), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners on an earlier commit, with the continuous-time loop, and met every model row (4.44 MHz greatest, at tt), because it leaves codes 0, 1, 6 and 7 alone, which ss at N = 21 and every ratio at ff use.
 
-In the fresh-clone CI run of commit 5644f0d the faults stage caught all three of `signoff/chril.toml`'s faults in 9.5 minutes (its verdict lines were read, not its figures). In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
+In the fresh-clone CI run of commit ba6e4a2 the faults stage caught all three of `signoff/chril.toml`'s faults in 17.1 minutes, and that of `signoff/chril_divide3.toml` its layout fault (verdict lines read, not figures); in the run of commit 5644f0d it caught the three in 9.5 minutes. In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
 
 ## Drawn divide-by-3
 
@@ -233,16 +234,16 @@ The drawn copy ratio is 2. The poles are under the design review's 100 MHz budge
 
 `rtl/chril_control.sv` is one synthesisable SystemVerilog top clocked by ref. It passes `verilator --lint-only -Wall`, and `make rtl` synthesises it with Yosys onto sky130_fd_sc_hd cells: 2114 cells, 396 of them flip-flops, 20,526 µm² with the typical library. Note that `ref` is a SystemVerilog keyword, so the port is the escaped name `\ref`.
 
-`flow/run.sh` (`make flow`) takes the controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with `flow/config.mk` and the constraints in `flow/chril_control.sdc`, in a run folder under `build/flow`. ref is clocked at 50 MHz and fb at 200 MHz, the highest rate that calibration reaches at ff, and every delay carries a 5% derate. Paths between the two clocks, and from rst_n, vc_low and vc_high, are bounded to 5 ns with no hold check, because each enters the snapshot handshake or a two-flop synchroniser. The flow repairs and times a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, and the flow bench reads each corner's worst slack on the extracted routed block. The table gives the flow bench's figures in the CI run, which equal those of `signoff sim signoff/chril.toml flow --corner tt --samples 0 -j 1 --out build/flow_check` on commit c8d2727. Power is OpenSTA's vectorless estimate with its default input activity, and counts fb at 200 MHz, four times its rate in lock.
+`flow/run.sh` (`make flow`) takes the controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with `flow/config.mk` and the constraints in `flow/chril_control.sdc`, in a run folder under `build/flow`. ref is clocked at 50 MHz and fb at 200 MHz, the highest rate that calibration reaches at ff, and every delay carries a 5% derate. Paths between the two clocks, and from rst_n, vc_low and vc_high, are bounded to 5 ns with no hold check, because each enters the snapshot handshake or a two-flop synchroniser. The flow repairs and times a slow corner (ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, and the flow bench reads each corner's worst slack on the extracted routed block. The table gives the flow bench's figures in the fresh-clone CI run of commit ba6e4a2, whose trim table was generated from the tuning tables remade on the present divider (core area from the flow's global placement log in that run). Power is OpenSTA's vectorless estimate with its default input activity, and counts fb at 200 MHz, four times its rate in lock.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Worst setup slack | 1.394 ns | 3.890 ns |
-| Worst hold slack | 0.334 ns | 0.144 ns |
-| Power, vectorless estimate | 2.66 mW | 3.87 mW |
-| Logic cells, tap and fill cells left out | 2984 | |
-| Their area | 27,713 µm² | |
-| Core area at 40% utilisation | 64,232 µm² | |
+| Worst setup slack | 1.209 ns | 3.899 ns |
+| Worst hold slack | 0.343 ns | 0.156 ns |
+| Power, vectorless estimate | 2.94 mW | 4.28 mW |
+| Logic cells, tap and fill cells left out | 2979 | |
+| Their area | 27,489 µm² | |
+| Core area at 40% utilisation | 63,311 µm² | |
 | Violations left by the detailed router | 0 | |
 
 | Port | Direction | Meaning |
