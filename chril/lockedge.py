@@ -82,8 +82,8 @@ def locked(table, release, stop, threshold, window=WINDOW, spread=PHASE_SPREAD):
     """True when the last window out3 periods keep a phase to the input within spread input periods.
 
     An out3 edge's phase is its place among the inject edges less three input periods for each
-    out3 period before it. A slip moves the phase by a whole input period, and a rate held off a
-    third by tolerance a period moves it by window * tolerance. An out3 that alternates between
+    out3 period before it. A slip moves the phase by a whole input period, and a rate held d input
+    periods a period off three moves it by window * d. An out3 that alternates between
     2.93 and 3.07 input periods, or repeats any short pattern of periods that add to three each,
     keeps its phase and is locked, where a bound on each single period would call it unlocked.
     A mean over the window is not enough, because a divider that slips once per beat can average
