@@ -4,7 +4,7 @@ BENCHES = ring ring_drawn tempends divider divide3 divide3_ring divide3_free pum
 CORNER ?= tt
 COMPARE_CORNERS ?= ss ff tt
 
-.PHONY: all kit rtl flow layout extract layout-cells divider-compare crossings tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl flow layout extract layout-cells divider-compare crossings divider-crossings tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl layout
 
@@ -44,6 +44,16 @@ divider-compare: kit layout layout-cells
 
 crossings: kit layout
 	$(PYTHON) crossings/run.py
+
+# the divider's rows at the supply and temperature crossings of the sign-off corners, outside CI; signoff sim
+# also runs each row's sign-off corners, and prints each row's verdict; both run even when the first
+# misses a row, and the target fails when either does
+divider-crossings: kit layout
+	signoff sim crossings/chril_divider_lock_crossings.toml divider --samples 0 -j 3 --out build/divider_crossings/divider; \
+	lock=$$?; \
+	signoff sim crossings/chril_ring_drive_crossings.toml divide3_ring --samples 0 -j 2 --out build/divider_crossings/divide3_ring; \
+	drive=$$?; \
+	exit $$((lock | drive))
 
 tables: kit layout
 	$(PYTHON) -m chril.tables

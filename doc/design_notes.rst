@@ -581,3 +581,9 @@ Ring records sized for every corner at once
 
 ring_drawn at ff under signoff's settings
    signoff's own ``.spiceinit`` sets ``ngbehavior=hsa``, and under it every point of the ring_drawn bench's copy sweeps at ff (−40 °C, 1.89 V) fails dynamic gmin stepping and falls back to true gmin stepping (123 times in the deck). Run on its own, that deck took 3 minutes 14 s with signoff's settings against 29 s without them; the first sweep alone took 38 s with them, 8 s without ``ngbehavior=hsa``, 37 s with ``gmin=1e-15`` (no fallbacks left) and longer with ``itl1`` or ``itl2`` raised. In the CI run of commit 7e529dd ring_drawn at ff ran past its 20 minutes, and in the CI run of commit 4e5b343 it took 12 minutes beside the divider's crossing runs and divide3_ring, so ``.ci/run`` now starts ``signoff/chril_ring.toml`` beside the long configuration at the start, where ring_drawn at ff took 6.8 minutes (CI run of commit f95fd6a). The sweeps' convergence under ``ngbehavior=hsa`` is not mended.
+
+CI past its two hours
+   The project's CI stops a run at two hours, and the fresh-clone run of ``.ci/run`` on commit ba6e4a2 took 172.4 minutes; the run of commit 590a686 was stopped there. Each bench was then run once at tt with ``signoff sim``, seven runs side by side, under ``/usr/bin/time``. Processor minutes: divide3_ring 32 (two ngspice runs), divider 20 (its ring round 6, its lock rounds 14), divide3_free 18.4 (two runs), ramp 16.8, relock 10.3, model 9.7, ring 6.6, tempends 5.9, divide3 3.8, pump 3.4, ring_drawn 1.7, and noise at ss 26.3 (two runs); the loop's run was stopped by mistake after about 22 processor minutes, unfinished. Summed over the corners, mismatch samples and crossings that CI ran, with the loop taken at 28 minutes a corner, that is about 870 processor minutes, against 360 in 45 minutes of 8 cores. Eight copies of one divider lock probe side by side took 27.3 s of analysis each, against 19.8 s for one alone, so the machine gives about 5.8 runs' worth at eight side by side.
+
+   Three changes. The divider's six runs at the crossings of supply and temperature and divide3_ring's two are rows of ``crossings/chril_divider_lock_crossings.toml`` and ``crossings/chril_ring_drive_crossings.toml``, which ``make divider-crossings`` runs outside CI (about 180 of the 870 minutes). Every configuration sets ngspice's device bypass, which keeps a transistor's last evaluation while its terminal voltages and currents stay within the tolerances: the lock probe took 18.3 s in place of 27.3 s at eight side by side and 18.0 s in place of 24.2 s with the two side by side, three divide3_ring points at tt took 94.6 s in place of 126.8 s, and those points' rings ran 0.07 to 0.15% faster. And ``.ci/run`` starts every configuration at once, where ``signoff/chril_divide3.toml`` had waited for the long configuration's last bench and then ran on past it. With bypass, the divider bench at ss read 10% and divide3_ring at ff missed the same one point (band 3 at 1.1 V), as without it (signoff sim outside CI). CI is still planned for 45 minutes, which these changes do not reach (``signoff/pending``, ci_minutes).
+

@@ -120,7 +120,7 @@ The white parts add to 8.84 ps and the flicker parts to 6.63 ps. The locked poin
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of the sign-off configurations and run in CI (Results); `make crossings` leaves them out of its own table, and signoff runs them beside the crossing corner's own run. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They ran in CI until the run of commit 590a686, which ran past the CI's two hours (design notes, CI past its two hours), and are not part of CI now; their figures in Results come from the last run of them, the CI run of commit ba6e4a2, on the same circuit but without device bypass, and `make divider-crossings` has not been run since. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
@@ -273,7 +273,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, divide3_free, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist and of the ring's drawing, `build/gds/chril_ring.gds`; the logic bench notes a table whose drawing has changed since, and nothing opens the ring's schematic there. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, divide3_free, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make divider-crossings` runs the divide-by-3's rows at the crossings of supply and temperature (divider and divide3_ring benches, not run by CI, into `build/divider_crossings/`), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist and of the ring's drawing, `build/gds/chril_ring.gds`; the logic bench notes a table whose drawing has changed since, and nothing opens the ring's schematic there. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction, its row divider_lock_drawn and the rows divider_ring_drive at tt, ss, ff, ss at −40 °C and ff at 125 °C on the ring's own output). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
