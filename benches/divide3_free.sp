@@ -55,7 +55,8 @@ Cwire_ib_ring ib_ring 0 10f
 Cwire_ib_window ib_window 0 10f
 Cwire_vref vref 0 10f
 
-.option method=trap num_threads=1
+* KLU as the linear solver, as in divider.sp: the waveforms move by round-off only, each run sooner
+.option method=trap num_threads=1 klu
 .save v(ring_out) v(out3) v(inject)
 
 .tran 10p 100n

@@ -43,7 +43,11 @@ Cwire_ib_ring ib_ring 0 10f
 Cwire_ib_window ib_window 0 10f
 Cwire_vref vref 0 10f
 
-.option method=trap num_threads=1
+* KLU as the linear solver: the same equations solved with another ordering, so the waveforms move by
+* round-off only; one lock probe of the divider bench took 13.1 s of analysis in place of 21.5 s with
+* ngspice's default sparse solver, and its out3 edges moved by 15 to 30 ps on a probe that slips, where
+* a marginal probe's edges move by as much between two step sizes
+.option method=trap num_threads=1 klu
 .save v(ring_out) v(out3)
 
 .tran 10p 100n

@@ -34,7 +34,8 @@ Cwire_ring_out ring_out 0 15f
 Cwire_out3 out3 0 10f
 Cload clk_out 0 0.5p
 
-.option method=trap num_threads=1
+* KLU as the linear solver, as in divider.sp: the waveforms move by round-off only, each run sooner
+.option method=trap num_threads=1 klu
 .save v(ring_out)
 .tran {step} {stop} 0 {step}
 

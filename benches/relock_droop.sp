@@ -66,7 +66,8 @@ Xdut vdd 0 ref fb clk_out vctrl vc_low vc_high band2 band1 band0 code2 code1 cod
 
 .ic v(vctrl)={vctrl_park} v(xdut.xfilter.series)={vctrl_park} v(xdut.xfilter.c1_plate)={vctrl_park}
 
-.option method=trap num_threads=1
+* KLU as the linear solver, as in divider.sp: the waveforms move by round-off only, each run sooner
+.option method=trap num_threads=1 klu
 .save v(vctrl) v(xdut.xfilter.c1_plate)
 .tran {step} {stop} 0 {largest_step}
 

@@ -29,7 +29,8 @@ Cwire_out3 out3 0 10f
 Ccounter out3 0 20f $ counter clock pins, which load only out3 behind the divide-by-3
 Cbuffer ring_out 0 10f $ buffer input stage, behind which the latches and driver load nothing here
 
-.option method=trap num_threads=1
+* KLU as the linear solver, as in divider.sp: the waveforms move by round-off only, each run sooner
+.option method=trap num_threads=1 klu
 .save v(ring_out)
 .csparam supply={vdd}
 

@@ -54,10 +54,8 @@ def header(corner, pdk_root=None):
              ".param corner_factor=1", ".param process_mc_factor=1",
              ".param mismatch_factor=1"]
     lines += [f".include {combined / name}" for name in files]
-    # device bypass as in the sign-off configurations' [spice] options, so that a bench run outside signoff
-    # simulates as it does there
     lines += [f".temp {setting['temp']}", f".param vdd={setting['vdd']}",
-              ".option num_threads=1 bypass=1"]
+              ".option num_threads=1"]
     return "\n".join(lines) + "\n"
 
 

@@ -246,28 +246,28 @@ Every row of the specification is listed with its figure at the three corners fr
      - 
      - 5 (5 at 1.71 V, 5 at 1.89 V)
      - 
-     - extracted
+     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
      - divider
    * - The same at ss, 125 °C, 1.89 V (divider_lock_ss_hot_high)
      - ≥ 5%
      - 
      - 10
      - 
-     - extracted
+     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
      - divider
    * - The same at ff, 125 °C, 1.71 and 1.89 V (divider_lock_ff_hot)
      - ≥ 5%
      - 
      - 
      - 5 (10 at 1.71 V, 5 at 1.89 V)
-     - extracted
+     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
      - divider
    * - The same at ff, −40 °C, 1.71 V (divider_lock_ff_cold_low)
      - ≥ 5%
      - 
      - 
      - 5
-     - extracted
+     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
      - divider
    * - Divide-by-3 on the ring's own output, points that slip of every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V (divider_ring_drive)
      - 0
@@ -281,7 +281,7 @@ Every row of the specification is listed with its figure at the three corners fr
      - 
      - 0
      - 0
-     - extracted
+     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
      - divide3_ring
    * - Divide-by-3 free-running rate with its input stopped, greatest difference from a third of the ring, every band at vctrl 0.4, 0.875 and 1.35 V (divider_free_run)
      - ≤ 20%

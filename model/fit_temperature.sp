@@ -31,7 +31,8 @@ Cwire_out3 out3 0 10f
 Cwire_fb fb 0 25f
 Cload clk_out 0 0.5p
 
-.option method=trap num_threads=1
+* KLU as the linear solver, as in divider.sp: the waveforms move by round-off only, each run sooner
+.option method=trap num_threads=1 klu
 
 .control
 set wr_singlescale

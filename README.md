@@ -30,15 +30,15 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | ring_span_drawn | ≥ 5% | 46.3 | 15.2 | 24.6 | extracted | ring_drawn |
 | divider_lock, least margin | ≥ 5% | 10 | 10 | 5 | extracted | divider |
 | divider_lock_mismatch, 5 samples | ≥ 5% | 10 (10, 10, 10, 10, 10) |  |  | extracted | divider |
-| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 5 (5 at 1.71 V, 5 at 1.89 V) |  | extracted | divider |
-| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted | divider |
-| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 5 (10 at 1.71 V, 5 at 1.89 V) | extracted | divider |
-| divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted | divider |
+| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 5 (5 at 1.71 V, 5 at 1.89 V) |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
+| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
+| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 5 (10 at 1.71 V, 5 at 1.89 V) | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
+| divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
 | divider_lock_drawn | ≥ 5% | 15 | 15 | 15 | extracted | divide3 |
 | divider_ring_drive, points that slip | 0 | 0 | 0 | 1 (missed: band 3 at 1.1 V divides by two) | extracted | divide3_ring |
-| divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted | divide3_ring |
+| divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
 | divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 17.4 | 17.9 | 19.2 | extracted | divide3_free |
-| divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted | divide3_ring |
+| divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.618 | 0.563 | 0.593 | extracted | tempends |
 | temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.038 | 1.131 | 0.988 | extracted | tempends |
 | reference_spur | ≤ −32 dBc | −91.3 | −88.1 | −100.2 | extracted | pump |
@@ -120,7 +120,7 @@ The white parts add to 8.84 ps and the flicker parts to 6.63 ps. The locked poin
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They ran in CI until the run of commit 590a686, which ran past the CI's two hours (design notes, CI past its two hours), and are not part of CI now; their figures in Results come from the last run of them, the CI run of commit ba6e4a2, on the same circuit but without device bypass, and `make divider-crossings` has not been run since. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They ran in CI until the run of commit 590a686, which ran past the CI's two hours (design notes, CI past its two hours), and are not part of CI now; their figures in Results come from the last run of them, the CI run of commit ba6e4a2, on the same circuit but with ngspice's default sparse solver where the divider and divide3_ring decks now take KLU, and `make divider-crossings` has not been run since. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
