@@ -4,7 +4,7 @@ BENCHES = ring ring_drawn tempends divider divide3 divide3_ring divide3_free pum
 CORNER ?= tt
 COMPARE_CORNERS ?= ss ff tt
 
-.PHONY: all kit rtl flow layout extract layout-cells divider-compare crossings divider-crossings tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all kit rtl flow layout extract layout-cells divider-compare crossings divider-crossings divider-free-run tables filter power-blocks loop model-seed swap test plots signoff clean $(addprefix bench-,$(BENCHES))
 
 all: kit rtl layout
 
@@ -54,6 +54,10 @@ divider-crossings: kit layout
 	signoff sim crossings/chril_ring_drive_crossings.toml divide3_ring --samples 0 -j 2 --out build/divider_crossings/divide3_ring; \
 	drive=$$?; \
 	exit $$((lock | drive))
+
+# the divide-by-3's free-running rate at the sign-off corners (divide3_free bench), outside CI
+divider-free-run: kit layout
+	signoff sim crossings/chril_free_run.toml divide3_free --samples 0 -j 3 --out build/divider_free_run
 
 tables: kit layout
 	$(PYTHON) -m chril.tables

@@ -288,7 +288,7 @@ Every row of the specification is listed with its figure at the three corners fr
      - 17.4
      - 17.9
      - 19.2
-     - extracted
+     - extracted, CI run of ba6e4a2; outside CI since (make divider-free-run)
      - divide3_free
    * - Lowest locked vctrl, band chosen at the other temperature end (temperature_ends_low)
      - ≥ 0.4 V

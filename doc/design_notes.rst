@@ -198,6 +198,8 @@ Lock judged on each out3 period
 Divide-by-two at ff in band 3 at 1.1 V
    On the ring's own output at ff (−40 °C, 1.89 V) the divider held three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasted 3.7 ring periods and every one after it two, through all 20 judged periods, while 0.875 and 1.225 V in the same band held three (signoff sim on the extraction of commit 5ab19bb outside CI). The divider there locks on every second ring edge from its first period on, so divide-by-two is a stable state at this point. The earlier divider also let one point through at ff (CI run of commit 01317fe). A kick of 0.55 of the moving plates (band 3 has 0.47 now) took band 3 at 1.35 V at ff into divide-by-two with a clean input 5% from the ring (Kick share by band), where the kick's pulse lasts about 40% of the input period, so band 3's kick is the likely cause; no run has checked that, and no repair has been tried yet.
 
+   The same point read the same way in a signoff sim of the present circuit outside CI, run with device bypass set (CI past its two hours), where the other 19 points held three as in CI: its ring's period was 511.2 ps, out3's first period lasted 3.70 ring periods and the next fourteen 1.97 to 2.02, and out3 stayed high about 0.64 ns of each 1.02 ns, where it is high for two input periods of three when it divides by three. The divider there is not a fast free-running divider that falls to two: its free-running rate in band 3 at ff read 0.85 to 0.93 of a third of the ring (divide3_free, a signoff sim outside CI on a working tree between commits 01317fe and 5ab19bb), and 0.83 to 0.89 in every band at tt on the present circuit (signoff sim outside CI), slower than a third, so each charge is cut short after one input period, which only a kick that reaches the threshold from about half the charge ramp can do. That fits band 3's kick and its 185 ps pulse, during which the ramp goes on, but no run has yet varied the kick or the pulse there. Whether divide-by-two is also a stable state at 0.875 and 1.225 V, where release led to three, was not tested. A repair has to keep band 3's low lock edge at 0.4 V at ff, which reads 5% (the divider bench's binding edge there), and band 3's high edge at 1.35 V.
+
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
 
@@ -585,7 +587,7 @@ ring_drawn at ff under signoff's settings
 CI past its two hours
    The project's CI stops a run at two hours, and the fresh-clone run of ``.ci/run`` on commit ba6e4a2 took 172.4 minutes; the run of commit 590a686 was stopped there. Each bench was then run once at tt with ``signoff sim``, seven runs side by side, under ``/usr/bin/time``. Processor minutes: divide3_ring 32 (two ngspice runs), divider 20 (its ring round 6, its lock rounds 14), divide3_free 18.4 (two runs), ramp 16.8, relock 10.3, model 9.7, ring 6.6, tempends 5.9, divide3 3.8, pump 3.4, ring_drawn 1.7, and noise at ss 26.3 (two runs); the loop's run was stopped by mistake after about 22 processor minutes, unfinished. Summed over the corners, mismatch samples and crossings that CI ran, with the loop taken at 28 minutes a corner, that is about 870 processor minutes, against 360 in 45 minutes of 8 cores. Eight copies of one divider lock probe side by side took 27.3 s of analysis each, against 19.8 s for one alone, so the machine gives about 5.8 runs' worth at eight side by side.
 
-   Three changes. The divider's six runs at the crossings of supply and temperature and divide3_ring's two are rows of ``crossings/chril_divider_lock_crossings.toml`` and ``crossings/chril_ring_drive_crossings.toml``, which ``make divider-crossings`` runs outside CI (about 180 of the 870 minutes). The transient decks of the divider, divide3_ring, divide3_free, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver, as the loop's deck already did: one lock probe took 13.1 s of analysis in place of 21.5 s with the default sparse solver, run alone, because the device loads stamp into KLU's matrix faster as well. And ``.ci/run`` starts every configuration at once, with the others at a lower priority than ``signoff/chril.toml``, where ``signoff/chril_divide3.toml`` had waited for the long configuration's last bench and then ran on past it. CI is still planned for 45 minutes, which these changes do not reach (``signoff/pending``, ci_minutes).
+   Three changes. The divider's six runs at the crossings of supply and temperature and divide3_ring's two are rows of ``crossings/chril_divider_lock_crossings.toml`` and ``crossings/chril_ring_drive_crossings.toml``, which ``make divider-crossings`` runs outside CI (about 180 of the 870 minutes). The transient decks of the divider, divide3_ring, divide3_free, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver, as the loop's deck already did: one lock probe took 13.1 s of analysis in place of 21.5 s with the default sparse solver, run alone, because the device loads stamp into KLU's matrix faster as well. And ``.ci/run`` starts every configuration at once, with the others at a lower priority than ``signoff/chril.toml``, where ``signoff/chril_divide3.toml`` had waited for the long configuration's last bench and then ran on past it. A fresh-clone run of ``.ci/run`` on commit 73e2934 with these changes was stopped after 31 minutes: with every configuration at once, about 23 ngspice runs shared the 8 cores, the loops at normal priority drew about half a core each, and ``signoff/chril_ring.toml``, then at the lower priority and with no tripled time-out, failed when ring_drawn at ff ran past its 20 minutes. ``signoff/chril_ring.toml`` now keeps the normal priority and triples its time-outs, and the divide-by-3's free-running rate (divide3_free, about 43 processor minutes over the three corners with KLU) is judged by ``crossings/chril_free_run.toml`` outside CI (``make divider-free-run``). CI is still planned for 45 minutes, which these changes do not reach (``signoff/pending``, ci_minutes).
 
    ngspice's device bypass, which keeps a transistor's last evaluation while its terminal voltages and currents stay within the tolerances, was tried first in every configuration. It took the lock probe from 27.3 to 18.3 s at eight side by side, three divide3_ring points at tt from 126.8 to 94.6 s with their rings 0.07 to 0.15% faster, and the divider bench read 10, 10 and 5% at tt, ss and ff as without it. But in the pump's DC current deck it read the source current of code 0 at 0.6 V as 1.38 mA, against 7.7 µA at the points beside it, and the loop bench stopped on it, so bypass is not used.
 

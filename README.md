@@ -37,7 +37,7 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | divider_lock_drawn | ≥ 5% | 15 | 15 | 15 | extracted | divide3 |
 | divider_ring_drive, points that slip | 0 | 0 | 0 | 1 (missed: band 3 at 1.1 V divides by two) | extracted | divide3_ring |
 | divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
-| divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 17.4 | 17.9 | 19.2 | extracted | divide3_free |
+| divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 17.4 | 17.9 | 19.2 | extracted, outside CI since (`make divider-free-run`); CI run of ba6e4a2 | divide3_free |
 | divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.618 | 0.563 | 0.593 | extracted | tempends |
 | temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.038 | 1.131 | 0.988 | extracted | tempends |
@@ -273,7 +273,7 @@ make loop     # the transistor loop at tt, locking at 1050 MHz
 make test     # the measurement code's tests
 ```
 
-`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, divide3_free, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make divider-crossings` runs the divide-by-3's rows at the crossings of supply and temperature (divider and divide3_ring benches, not run by CI, into `build/divider_crossings/`), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist and of the ring's drawing, `build/gds/chril_ring.gds`; the logic bench notes a table whose drawing has changed since, and nothing opens the ring's schematic there. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
+`make layout` draws the divide-by-3 into `build/gds/chril_divide3.gds`, `make bench-NAME CORNER=tt` runs one command bench alone on the schematic leaves in `ip/` (ring, tempends, divider, divide3, divide3_ring, divide3_free, pump, window, bias, model, relock, loop, ramp, noise, logic, reset, flow; the divide-by-3's schematic carries no wiring, so benches that hold it give its figures only through `signoff sim`, which simulates the extraction), `make divider-compare` runs the comparison with the standard-cell divide-by-3 (not run by CI), `make crossings` runs each block's shortest bench at the crossings through `signoff sim` (not run by CI), with the drawn ring's bench and a tuning table at each crossing, and calibrates N = 12 to 21 on each table and on the ss table slowed by 6% into `build/crossings/summary.md`, `make divider-crossings` runs the divide-by-3's rows at the crossings of supply and temperature (divider and divide3_ring benches, not run by CI, into `build/divider_crossings/`), `make divider-free-run` runs the divide-by-3's free-running rate at the sign-off corners (divide3_free bench, not run by CI), `make filter CORNER=tt` runs the filter's testbench, `make rtl` lints and synthesises the controller, `make tables` remakes the ring tuning tables in `model/tables/` that the logic bench reads, each corner by the tables bench under `signoff sim model/chril_tables.toml`, which takes the sign-off configuration's netlists, so a table measures the extracted ring once the ring is drawn (not run by CI). Each table's header names the ring netlist it measured, extracted or schematic, with the md5s of that netlist and of the ring's drawing, `build/gds/chril_ring.gds`; the logic bench notes a table whose drawing has changed since, and nothing opens the ring's schematic there. The controller's trim table must then be generated again from the tt table with `python3 -m chril.calibration`, which copies that line into its comment, and a test checks both, `make model-seed` runs the first behavioural seed deck, and `make plots` remakes the plots in `doc/`.
 
 `.ci/run` checks for its tools, installs the Python packages, runs `make all` (corner headers, controller synthesis and the drawing) and `make test`, then `signoff run` on each configuration in `signoff/` side by side: `signoff/chril.toml` (kind models, every row of the specification) and `signoff/chril_divide3.toml` (kind analog, the drawn divide-by-3 with DRC, LVS, extraction, its row divider_lock_drawn and the rows divider_ring_drive at tt, ss, ff, ss at −40 °C and ff at 125 °C on the ring's own output). It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`. Rows and parts not yet met or built are listed, with their reasons, in `signoff/pending`, which CI prints.
 
