@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit ba6e4a2, with an empty HOME, on this 8-core machine, started at 00:52 UTC with no other simulation running. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit 4b8f7b1, with an empty HOME, on this 8-core machine, started at 08:12 UTC with no other simulation running; the rows marked outside CI give the run of commit ba6e4a2 (00:52 UTC), the last one that ran them, on the same circuit. Every figure of the rows that both runs hold agrees between them to the printed digits but for reference_spur at ff (−100.3 against −100.2 dBc), the least of the spur's mismatch samples (−97.6 against −97.7 dBc), bandwidth_high at tt (2.96 against 2.95 MHz) and frequency_hop at ss (3.18 against 3.20 µs); some of the decks changed their linear solver between the two runs (design notes, CI past its two hours). At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.618 | 0.563 | 0.593 | extracted | tempends |
 | temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.038 | 1.131 | 0.988 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −91.3 | −88.1 | −100.2 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.8 (−97.7 to −87.8) |  |  | extracted | pump |
+| reference_spur | ≤ −32 dBc | −91.3 | −88.1 | −100.3 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.8 (−97.6 to −87.8) |  |  | extracted | pump |
 | power at 1050 MHz into 0.5 pF | ≤ 14 mW | 6.87 | 5.92 | no figure (loop not at rest) | extracted | loop |
 | lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 12.2 | 3.1 | missed: not at rest after 90 cycles | extracted | loop |
 | model_agreement, settling difference | ≤ 20% | 0.0 | 3.4 | not measured (loop not at rest) | model and extracted | loop |
@@ -50,10 +50,10 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
 | bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.34 | 2.43 | 2.07 | model, sampled loop | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.95 | 2.53 | 2.57 | model, sampled loop | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.96 | 2.53 | 2.57 | model, sampled loop | model |
 | phase_margin, least of four ratios | ≥ 50° | 53.6 | 53.0 | 50.9 | model, sampled loop | model |
 | standby_relock, parked at 125 °C | ≤ 2 µs | 1.04 | 1.14 | 0.80 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.20 | 2.82 | model | model |
+| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.18 | 2.82 | model | model |
 | static_phase_error (stretch), at rest | ≤ 50 ps | 11.9 | 2.9 | not measured (loop not at rest) | extracted | loop |
 | logic_bench, failed checks | 0 | 0 |  |  | model | logic |
 | logic_reset, unknown outputs | 0 | 0 |  |  | RTL | reset |
@@ -63,7 +63,7 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.156 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In that run `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search), divider_free_run (17.4, 17.9 and 19.2%) and the ring-drive rows at tt, ss, ss −40 °C and ff 125 °C, and missed divider_ring_drive at ff by one point of 20 (listed). The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out: The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit 4b8f7b1 `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search) and divider_ring_drive at tt and ss, and missed divider_ring_drive at ff by one point of 20 (listed). In the run of commit ba6e4a2 divider_free_run read 17.4, 17.9 and 19.2% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
 The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 98 and 121 cycles at tt and ss, with the last twenty errors moving 0.069 and 0.052 ps a cycle; at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
 
@@ -143,28 +143,29 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit ba6e4a2 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. Up to eight runs of `signoff/chril.toml` run side by side, with `signoff/chril_ring.toml` beside them from the start, and `signoff/chril_divide3.toml` starts once `signoff/chril.toml` has started its last bench (89.5 minutes in), beside the divider's six crossing runs, so about 20 ngspice runs then shared the 8 cores. The whole run took 172.4 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes): make all and make test took 0.9, the spec stage of `signoff/chril.toml` 154.4 and its three faults 17.1. Every run took about 2 to 2.5 times its time in the run of commit f95fd6a (71.6 minutes in all), where the loop took 25.3, 34.7 and 26.2 minutes and the divider 8.2, 6.9 and 10.9; every bench's time-out is now three times its `minutes`. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit 4b8f7b1 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 92.3 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes) and the two hours after which the project's CI stops a run: make all and make test took 0.8, `signoff/chril_ring.toml` ended after 4.6, `signoff/chril_divide3.toml` after 60.0, and `signoff/chril.toml` after 92.3, its spec stage taking 77.9 and its three faults 13.6. The divider's crossing runs and divide3_ring's (`make divider-crossings`) and divide3_free (`make divider-free-run`) no longer run in CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
-| Bench | tt | ss | ff | Mismatch samples and crossings |
+| Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 64.4 | 78.3 | 63.6 | |
-| divider | 22.7 | 18.2 | 31.2 | 21.8 to 29.8 each, 5 samples; 53.4 to 61.7 each at the six crossings |
-| flow (no corners, two cores) | 17.5 | | | |
-| ramp | 19.5 | 14.8 | 21.3 | |
-| model | 11.9 | 11.3 | 15.1 | |
-| relock (droop, fit and model exit, at 125 °C) | 11.5 | 11.3 | 13.1 | |
-| noise (ss only) | | 23.7 | | |
-| ring | 12.3 | 6.9 | 11.2 | |
-| tempends | 10.9 | 10.4 | 16.1 | |
-| pump | 5.4 | 5.2 | 8.5 | 5.1 to 13.1 each, 10 samples |
-| logic | 2.4 | | | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 62.1 | 77.9 | 65.8 | |
+| divider | 16.8 | 15.4 | 26.6 | 13.7 to 23.5 each, 5 samples |
+| flow (no corners, two cores) | 17.7 | | | |
+| ramp | 16.1 | 12.8 | 16.2 | |
+| model | 7.9 | 8.1 | 10.7 | |
+| relock (droop, fit and model exit, at 125 °C) | 10.2 | 9.8 | 9.3 | |
+| noise (ss only) | | 18.6 | | |
+| ring | 8.2 | 4.4 | 7.5 | |
+| tempends | 7.2 | 7.0 | 8.7 | |
+| pump | 3.7 | 4.0 | 5.1 | 2.9 to 4.1 each, 10 samples |
+| logic | 0.9 | | | |
 | window | 0.2 | 0.2 | 0.2 | |
-| bias | 0.4 | 0.5 | 0.4 | |
-| reset | under 0.1 | | | |
-| divide3 (`signoff/chril_divide3.toml`) | 14.2 | 13.9 | 20.7 | |
-| divide3_free (`signoff/chril_divide3.toml`) | 33.1 | 30.0 | 31.5 | |
-| divide3_ring (`signoff/chril_divide3.toml`) | 48.4 | 45.0 | 51.9 | 49.2 at ss −40 °C, 48.9 at ff 125 °C |
-| ring_drawn (`signoff/chril_ring.toml`) | 3.4 | 4.1 | 4.5 | |
+| bias | 0.4 | 0.5 | 0.3 | |
+| reset | 0.1 | | | |
+| divide3 (`signoff/chril_divide3.toml`, lower priority) | 19.5 | 18.7 | 25.7 | |
+| divide3_ring (`signoff/chril_divide3.toml`, lower priority) | 51.9 | 47.3 | 58.9 | |
+| ring_drawn (`signoff/chril_ring.toml`) | 3.5 | 3.1 | 3.7 | |
+
+In the fresh-clone run of commit ba6e4a2 (172.4 minutes, before these changes) the divider took 53.4 to 61.7 minutes at each of its six crossings, divide3_free 33.1, 30.0 and 31.5 at tt, ss and ff, and divide3_ring 49.2 at ss −40 °C and 48.9 at ff 125 °C.
 
 ### Planted faults
 
