@@ -120,7 +120,7 @@ The white parts add to 8.84 ps and the flicker parts to 6.63 ps. The locked poin
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They ran in CI until the run of commit 590a686, which ran past the CI's two hours (design notes, CI past its two hours), and are not part of CI now; their figures in Results come from the last run of them, the CI run of commit ba6e4a2, on the same circuit but with ngspice's default sparse solver where the divider and divide3_ring decks now take KLU, and `make divider-crossings` has not been run since. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They are not part of CI (design notes, CI past its two hours). Their figures in Results come from the last run of them, the CI run of commit ba6e4a2, on the same circuit but with ngspice's default sparse solver where the divider and divide3_ring decks now take KLU; `make divider-crossings` has not been run on a later commit. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
@@ -143,7 +143,7 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit 4b8f7b1 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 92.3 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes) and the two hours after which the project's CI stops a run: make all and make test took 0.8, `signoff/chril_ring.toml` ended after 4.6, `signoff/chril_divide3.toml` after 60.0, and `signoff/chril.toml` after 92.3, its spec stage taking 77.9 and its three faults 13.6. The divider's crossing runs and divide3_ring's (`make divider-crossings`) and divide3_free (`make divider-free-run`) no longer run in CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit 4b8f7b1 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 92.3 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes) and the two hours after which the project's CI stops a run: make all and make test took 0.8, `signoff/chril_ring.toml` ended after 4.6, `signoff/chril_divide3.toml` after 60.0, and `signoff/chril.toml` after 92.3, its spec stage taking 77.9 and its three faults 13.6. The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
@@ -165,7 +165,6 @@ Each figure is the wall time of one run, from its run folder's first file to the
 | divide3_ring (`signoff/chril_divide3.toml`, lower priority) | 51.9 | 47.3 | 58.9 | |
 | ring_drawn (`signoff/chril_ring.toml`) | 3.5 | 3.1 | 3.7 | |
 
-In the fresh-clone run of commit ba6e4a2 (172.4 minutes, before these changes) the divider took 53.4 to 61.7 minutes at each of its six crossings, divide3_free 33.1, 30.0 and 31.5 at tt, ss and ff, and divide3_ring 49.2 at ss −40 °C and 48.9 at ff 125 °C.
 
 ### Planted faults
 
