@@ -53,7 +53,7 @@ Cwire_out3 out3 0 10f
 
 * KLU as the linear solver: the same equations solved with another ordering, so the waveforms move by
 * round-off only; one lock probe of the divider bench took 13.1 s of analysis in place of 21.5 s with
-* ngspice's default sparse solver, and its out3 edges moved by 15 to 30 ps on a probe that slips, where
+* ngspice's default sparse solver, and its out3 edges moved by 8 to 29 ps on a probe that slips, where
 * a marginal probe's edges move by as much between two step sizes
 .option method=trap num_threads=1 klu
 .save v(inject) v(out3) v(ring_out) i(vdivider)

@@ -587,7 +587,7 @@ ring_drawn at ff under signoff's settings
 CI past its two hours
    The project's CI stops a run at two hours, and the fresh-clone run of ``.ci/run`` on commit ba6e4a2 took 172.4 minutes; the run of commit 590a686 was stopped there. Each bench was then run once at tt with ``signoff sim``, seven runs side by side, under ``/usr/bin/time``. Processor minutes: divide3_ring 32 (two ngspice runs), divider 20 (its ring round 6, its lock rounds 14), divide3_free 18.4 (two runs), ramp 16.8, relock 10.3, model 9.7, ring 6.6, tempends 5.9, divide3 3.8, pump 3.4, ring_drawn 1.7, and noise at ss 26.3 (two runs); the loop's run was stopped by mistake after about 22 processor minutes, unfinished. Summed over the corners, mismatch samples and crossings that CI ran, with the loop taken at 28 minutes a corner, that is about 870 processor minutes, against 360 in 45 minutes of 8 cores. Eight copies of one divider lock probe side by side took 27.3 s of analysis each, against 19.8 s for one alone, so the machine gives about 5.8 runs' worth at eight side by side.
 
-   Three changes. The divider's six runs at the crossings of supply and temperature and divide3_ring's two are rows of ``crossings/chril_divider_lock_crossings.toml`` and ``crossings/chril_ring_drive_crossings.toml``, which ``make divider-crossings`` runs outside CI (about 180 of the 870 minutes). The transient decks of the divider, divide3_ring, divide3_free, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver, as the loop's deck already did: one lock probe took 13.1 s of analysis in place of 21.5 s with the default sparse solver, run alone, because the device loads stamp into KLU's matrix faster as well. And ``.ci/run`` starts every configuration at once, with the others at a lower priority than ``signoff/chril.toml``, where ``signoff/chril_divide3.toml`` had waited for the long configuration's last bench and then ran on past it. A fresh-clone run of ``.ci/run`` on commit 73e2934 with these changes was stopped after 31 minutes: with every configuration at once, about 23 ngspice runs shared the 8 cores, the loops at normal priority drew about half a core each, and ``signoff/chril_ring.toml``, then at the lower priority and with no tripled time-out, failed when ring_drawn at ff ran past its 20 minutes. ``signoff/chril_ring.toml`` now keeps the normal priority and triples its time-outs, and the divide-by-3's free-running rate (divide3_free, about 43 processor minutes over the three corners with KLU) is judged by ``crossings/chril_free_run.toml`` outside CI (``make divider-free-run``). The fresh-clone run of commit 4b8f7b1 then passed in 92.3 minutes, with the same verdicts and, to the printed digits, the same figures as the run of commit ba6e4a2 but for four (README, Results). CI is still planned for 45 minutes, which these changes do not reach (``signoff/pending``, ci_minutes).
+   Three changes. The divider's six runs at the crossings of supply and temperature and divide3_ring's two are rows of ``crossings/chril_divider_lock_crossings.toml`` and ``crossings/chril_ring_drive_crossings.toml``, which ``make divider-crossings`` runs outside CI (about 180 of the 870 minutes). The transient decks of the divider, divide3_ring, divide3_free, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver, as the loop's deck already did: one lock probe took 13.1 s of analysis in place of 21.5 s with the default sparse solver, run alone, and its matrix load time fell too, from 15.9 to 9.2 s. And ``.ci/run`` starts every configuration at once, with the others at a lower priority than ``signoff/chril.toml``, where ``signoff/chril_divide3.toml`` had waited for the long configuration's last bench and then ran on past it. A fresh-clone run of ``.ci/run`` on commit 73e2934 with these changes was stopped after 31 minutes: with every configuration at once, about 23 ngspice runs shared the 8 cores, the loops at normal priority drew about half a core each, and ``signoff/chril_ring.toml``, then at the lower priority and with no tripled time-out, failed when ring_drawn at ff ran past its 20 minutes. ``signoff/chril_ring.toml`` now keeps the normal priority and triples its time-outs, and the divide-by-3's free-running rate (divide3_free, about 43 processor minutes over the three corners with KLU) is judged by ``crossings/chril_free_run.toml`` outside CI (``make divider-free-run``). The fresh-clone run of commit 4b8f7b1 then passed in 92.3 minutes, with the same verdicts and, to the printed digits, the same results-table figures as the run of commit ba6e4a2 but for four (README, Results); the loop at tt came to rest after 99 cycles in place of 98. CI is still planned for 45 minutes, which these changes do not reach (``signoff/pending``, ci_minutes).
 
    ngspice's device bypass, which keeps a transistor's last evaluation while its terminal voltages and currents stay within the tolerances, was tried first in every configuration. It took the lock probe from 27.3 to 18.3 s at eight side by side, three divide3_ring points at tt from 126.8 to 94.6 s with their rings 0.07 to 0.15% faster, and the divider bench read 10, 10 and 5% at tt, ss and ff as without it. But in the pump's DC current deck it read the source current of code 0 at 0.6 V as 1.38 mA, against 7.7 µA at the points beside it, and the loop bench stopped on it, so bypass is not used.
 

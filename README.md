@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit 4b8f7b1, with an empty HOME, on this 8-core machine, started at 08:12 UTC with no other simulation running; the rows marked outside CI give the run of commit ba6e4a2 (00:52 UTC), the last one that ran them, on the same circuit. Every figure of the rows that both runs hold agrees between them to the printed digits but for reference_spur at ff (−100.3 against −100.2 dBc), the least of the spur's mismatch samples (−97.6 against −97.7 dBc), bandwidth_high at tt (2.96 against 2.95 MHz) and frequency_hop at ss (3.18 against 3.20 µs); some of the decks changed their linear solver between the two runs (design notes, CI past its two hours). At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit 4b8f7b1, with an empty HOME, on this 8-core machine, started at 08:12 UTC with no other simulation running; the rows marked outside CI give the run of commit ba6e4a2 (00:52 UTC), the last one that ran them, on the same circuit. Every table figure of the rows that both runs hold agrees between them to the printed digits but for reference_spur at ff (−100.3 against −100.2 dBc), the least of the spur's mismatch samples (−97.6 against −97.7 dBc), bandwidth_high at tt (2.96 against 2.95 MHz) and frequency_hop at ss (3.18 against 3.20 µs); some of the decks changed their linear solver between the two runs (design notes, CI past its two hours). At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 
 The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit 4b8f7b1 `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search) and divider_ring_drive at tt and ss, and missed divider_ring_drive at ff by one point of 20 (listed). In the run of commit ba6e4a2 divider_free_run read 17.4, 17.9 and 19.2% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run the error came to rest after 98 and 121 cycles at tt and ss, with the last twenty errors moving 0.069 and 0.052 ps a cycle; at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run of commit 4b8f7b1), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run of commit 4b8f7b1 the error came to rest after 99 and 121 cycles at tt and ss, with the last twenty errors moving 0.063 and 0.052 ps a cycle (98 cycles and 0.069 ps a cycle at tt in the run of commit ba6e4a2); at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
 
 The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit 5644f0d the least margin is 51.1° at ff and N = 15, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
