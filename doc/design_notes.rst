@@ -196,9 +196,13 @@ Lock judged on each out3 period
    The lock-edge search counted a probe as locked only when each of its last five out3 periods spanned three input periods within 0.03. Near the edges at ss, −40 °C and at ff, 125 °C the out3 periods alternate about three (2.97 and 3.03, or 2.93 and 3.07 input periods), or repeat three periods that add to nine, while out3 keeps its phase to the input. The rule called those slips, and at ss, −40 °C, 1.71 V it called the probe at the ring's own frequency in band 3 at 1.35 V unlocked (periods 3.07, 3.05, 2.97, 3.03, 2.98, 3.02 and 2.98), which stopped the divider bench there (signoff sim of commit 5ab19bb outside CI). The rule now bounds the phase: each out3 edge's place among the inject edges, less three input periods for each out3 period before it, must stay within 0.15 input periods over the five periods. Every record that the old rule passed passes it, and a slip or a rate held more than 1% off a third still fails. With it the divider bench on the extraction of 5ab19bb read 5% at ss, −40 °C at 1.71 and 1.89 V, and 10 and 5% at ff, 125 °C at 1.71 and 1.89 V (signoff sim outside CI).
 
 Divide-by-two at ff in band 3 at 1.1 V
-   On the ring's own output at ff (−40 °C, 1.89 V) the divider held three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasted 3.7 ring periods and every one after it two, through all 20 judged periods, while 0.875 and 1.225 V in the same band held three (signoff sim on the extraction of commit 5ab19bb outside CI). The divider there locks on every second ring edge from its first period on, so divide-by-two is a stable state at this point. The earlier divider also let one point through at ff (CI run of commit 01317fe). A kick of 0.55 of the moving plates (band 3 has 0.47 now) took band 3 at 1.35 V at ff into divide-by-two with a clean input 5% from the ring (Kick share by band), where the kick's pulse lasts about 40% of the input period, so band 3's kick is the likely cause; no run has checked that, and no repair has been tried yet.
+   On the ring's own output at ff (−40 °C, 1.89 V) the divider holds three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasts 3.7 ring periods and every one after it two (signoff sim on the extraction of commit 5ab19bb outside CI; the CI runs of commits ba6e4a2 and 4b8f7b1 read one point missed at ff on the same circuit, and a scratch deck of the bench's netlist on the extraction of commit 681a731 read the same). Its free-running rate there is under a third: with the input gated off after 30 ns the extracted divider ran 3.44 ring periods an out3 period (the same scratch deck). The waveforms of that point, read by script, show the cause. The pulse starts about 175 ps after ring_out's rising edge and lasts about 185 ps, 0.34 to 0.70 of the 511 ps input period. The first pulse of each charge comes 270 ps after the charge began, with cd near the bottom of its ramp (0.65 V), and lifts cd to 1.13 V, past the threshold, so the charge ends after one input period. At 1.225 V the same kick took the threshold inverter past its switching point only after the pulse had ended, and it fell back, so three held there by a small margin.
 
-   The same point read the same way in a signoff sim of the present circuit outside CI, run with device bypass set (CI past its two hours), where the other 19 points held three as in CI: its ring's period was 511.2 ps, out3's first period lasted 3.70 ring periods and the next fourteen 1.97 to 2.02, and out3 stayed high about 0.64 ns of each 1.02 ns, where it is high for two input periods of three when it divides by three. The divider there is not a fast free-running divider that falls to two: its free-running rate in band 3 at ff read 0.85 to 0.93 of a third of the ring (divide3_free, a signoff sim outside CI on a working tree between commits 01317fe and 5ab19bb), and 0.83 to 0.89 in every band at tt on the present circuit (signoff sim outside CI), slower than a third, so each charge is cut short after one input period, which only a kick that reaches the threshold from about half the charge ramp can do. That fits band 3's kick and its 185 ps pulse, during which the ramp goes on, but no run has yet varied the kick or the pulse there. Whether divide-by-two is also a stable state at 0.875 and 1.225 V, where release led to three, was not tested. A repair has to keep band 3's low lock edge at 0.4 V at ff, which reads 5% (the divider bench's binding edge there), and band 3's high edge at 1.35 V.
+   First repair tried, band 3's kick share. The fixed part's kick plate was made smaller and its step plate larger with their sum held, and unit 2 took the difference, so that bands 0 to 2 kept their plates (scratch schematics, each drawn by the layout script and extracted by ``signoff extract``, outside CI). On the ring's own output at this point shares of 0.44, 0.42, 0.40, 0.38 and 0.35 all held three from the third or fourth out3 period on, but during pull-in 0.44 ran 2.34 and 2.59 ring periods an out3 period and 0.42, 0.40 and 0.38 2.7 to 2.8, where 0.35 ran 3.07 to 3.30. With 0.35 the divide3_ring bench held every point at tt, ss, ff, ss −40 °C and ff 125 °C, divider_lock read 10, 10 and 5% at tt, ss and ff and 5 to 10% over the five mismatch samples at tt, divider_free_run 17.3, 17.7 and 18.9%, and the divider crossing rows 5% at ss −40 °C (1.71 and 1.89 V), ss 1.89 V, ff 125 °C 1.71 V and ff 1.71 V (signoff sims outside CI on that tree). But at ff, 125 °C, 1.89 V divider_lock_ff_hot read 3.75%, band 3's upper edge at 1.35 V (5% at 0.875 V), in the same signoff sims. Scratch runs of the divider bench's search on band 3 alone, one point a process, read band 3's upper edges at 0.875 and 1.35 V there as 0 and 3.75% with 0.35, 1.25 and 5% with 0.40, 2.5 and 5% with 0.42, 3.75 and 5% with 0.44, and 5 and 10% with 0.47; the scratch and signoff searches disagree at 0.875 V with 0.35, which was not looked into. No share held both points, so the share stayed 0.47.
+
+   Why the two points pull apart. The divider's free-running rate against the ring falls with temperature. In band 3 at 0.875 V it ran 3.36 ring periods an out3 period at ff, −40 °C, 3.48 at tt and 3.78 at ff, 125 °C, 1.89 V (input gated off after 30 ns, scratch deck). cd's charge slope was the same at both ff temperatures (0.811 and 0.806 V/ns) while the ring's period fell from 605 to 558 ps, so at the same mirrored current the ring runs about 8% faster hot, and cd's ramps, whose swing is set by capacitor ratios and the supply, do not follow. The charge and discharge phases lasted 2.16 and 1.20 ring periods cold and 2.40 and 1.38 hot, and the times from a threshold crossing to the state's flip grew from 0.41 and 0.17 to 0.45 and 0.23 of a ring period. Mending the 1.1 V point needs a smaller kick at −40 °C, and the 125 °C edges need at least the present one. Doubling the state inverter (8/4) moved those times by about 10 ps and the rates by under 0.3%.
+
+   Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and read 0% at both lower edges at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept. A cd swing that follows the ring's stage threshold is the repair not yet tried.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
