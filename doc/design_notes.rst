@@ -200,7 +200,7 @@ Divide-by-two at ff in band 3 at 1.1 V
 
    First repair tried, band 3's kick share. The fixed part's kick plate was made smaller and its step plate larger with their sum held, and unit 2 took the difference, so that bands 0 to 2 kept their plates (scratch schematics, each drawn by the layout script and extracted by ``signoff extract``, outside CI). On the ring's own output at this point shares of 0.44, 0.42, 0.40, 0.38 and 0.35 all held three from the third or fourth out3 period on, but during pull-in 0.44 ran 2.34 and 2.59 ring periods an out3 period and 0.42, 0.40 and 0.38 2.7 to 2.8, where 0.35 ran 3.07 to 3.30. With 0.35 the divide3_ring bench held every point at tt, ss, ff, ss −40 °C and ff 125 °C, divider_lock read 10, 10 and 5% at tt, ss and ff and 5 to 10% over the five mismatch samples at tt, divider_free_run 17.3, 17.7 and 18.9%, and the divider crossing rows 5% at ss −40 °C (1.71 and 1.89 V), ss 1.89 V, ff 125 °C 1.71 V and ff 1.71 V (signoff sims outside CI on that tree). But at ff, 125 °C, 1.89 V divider_lock_ff_hot read 3.75%, band 3's upper edge at 1.35 V (5% at 0.875 V), in the same signoff sims. Scratch runs of the divider bench's search on band 3 alone, one point a process, read band 3's upper edges at 0.875 and 1.35 V there as 0 and 3.75% with 0.35, 1.25 and 5% with 0.40, 2.5 and 5% with 0.42, 3.75 and 5% with 0.44, and 5 and 10% with 0.47; the scratch and signoff searches disagree at 0.875 V with 0.35, which was not looked into. No share held both points, so the share stayed 0.47.
 
-   Why the two points pull apart. The divider's free-running rate against the ring falls with temperature. In band 3 at 0.875 V it ran 3.36 ring periods an out3 period at ff, −40 °C, 3.48 at tt and 3.78 at ff, 125 °C, 1.89 V (input gated off after 30 ns, scratch deck). cd's charge slope was the same at both ff temperatures (0.811 and 0.806 V/ns) while the ring's period fell from 605 to 558 ps, so at the same mirrored current the ring runs about 8% faster hot, and cd's ramps, whose swing is set by capacitor ratios and the supply, do not follow. The charge and discharge phases lasted 2.16 and 1.20 ring periods cold and 2.40 and 1.38 hot, and the times from a threshold crossing to the state's flip grew from 0.41 and 0.17 to 0.45 and 0.23 of a ring period. Mending the 1.1 V point needs a smaller kick at −40 °C, and the 125 °C edges need at least the present one. Doubling the state inverter (8/4) moved those times by about 10 ps and the rates by under 0.3%.
+   Why the two points pull apart. The divider's free-running rate against the ring falls with temperature. In band 3 at 0.875 V it ran 3.36 ring periods an out3 period at ff, −40 °C, 3.48 at tt and 3.78 at ff, 125 °C, 1.89 V (input gated off after 30 ns, scratch deck). cd's charge slope was the same at both ff temperatures (0.811 and 0.806 V/ns) while the ring's period fell from 605 to 558 ps, so at the same mirrored current the ring runs about 8% faster hot, and cd's ramps, whose swing is set by capacitor ratios and the supply, do not follow. One free-running cycle lasted 2030 ps cold and 2109 ps hot. The charge ramp, from cd's lowest point to the threshold inverter's flip, took 860 ps at both, and the time from that flip to the state's fall 242 ps at both; the 79 ps came from the step and kick transitions after the charge starts (206 against 239 ps to cd's lowest point), the discharge ramp (540 against 557 ps) and the threshold inverter's rise to the state's rise (105 against 133 ps). So of the cycle's 12.5% growth in ring periods about two thirds is the ring speeding up at a given current and one third the divider's own delays. Mending the 1.1 V point needs a smaller kick at −40 °C, and the 125 °C edges need at least the present one. Doubling the state inverter (8/4) moved those times by about 10 ps and the rates by under 0.3%.
 
    Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and read 0% at both lower edges at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept. A cd swing that follows the ring's stage threshold is the repair not yet tried.
 
