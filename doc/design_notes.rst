@@ -202,7 +202,9 @@ Divide-by-two at ff in band 3 at 1.1 V
 
    Why the two points pull apart. The divider's free-running rate against the ring falls with temperature. In band 3 at 0.875 V it ran 3.36 ring periods an out3 period at ff, −40 °C, 3.48 at tt and 3.78 at ff, 125 °C, 1.89 V (input gated off after 30 ns, scratch deck). cd's charge slope was the same at both ff temperatures (0.811 and 0.806 V/ns) while the ring's period fell from 605 to 558 ps, so at the same mirrored current the ring runs about 8% faster hot, and cd's ramps, whose swing is set by capacitor ratios and the supply, do not follow. One free-running cycle lasted 2030 ps cold and 2109 ps hot. The charge ramp, from cd's lowest point to the threshold inverter's flip, took 860 ps at both, and the time from that flip to the state's fall 242 ps at both; the 79 ps came from the step and kick transitions after the charge starts (206 against 239 ps to cd's lowest point), the discharge ramp (540 against 557 ps) and the threshold inverter's rise to the state's rise (105 against 133 ps). So of the cycle's 12.5% growth in ring periods about two thirds is the ring speeding up at a given current and one third the divider's own delays. Mending the 1.1 V point needs a smaller kick at −40 °C, and the 125 °C edges need at least the present one. Doubling the state inverter (8/4) moved those times by about 10 ps and the rates by under 0.3%.
 
-   Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and read 0% at both lower edges at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept. A cd swing that follows the ring's stage threshold is the repair not yet tried.
+   Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and read 0% at both lower edges at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept.
+
+   A probe, not a repair: the step and kick drivers' pull-ups were fed from an ideal rail, 1.89 V times (bias_n + vdd − bias_p) over its value at ff, −40 °C in band 3 at 0.875 V (a behavioural source edited into the extracted netlist, scratch deck), so that the plates' swing follows the starving references' gate voltages, which fall 6.4% from −40 to 125 °C there. The free-running cycle stayed at 3.36 ring periods cold and fell from 3.78 to 3.66 hot, so that swing takes out under a third of the shift. Those gate voltages also fall 11.5% at 0.4 V, where the cycle grows only 6% (3.25 to 3.45 ring periods), while the ring's frequency over cd's charge slope rises by about 8% hot at both points (7.5 and 9%). So the ring's speed-up at a given current is not carried by its references' gate voltages, and its source was not found. A cd swing that follows whatever sets it is the repair not yet tried.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
