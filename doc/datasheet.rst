@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit 627d76a, with an empty HOME and no other simulation running (every figure, run times aside, equal to that of the run of commit 4b8f7b1), and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. Those crossing rows and the free-running rate are not part of CI (``make divider-crossings``, ``make divider-free-run``), and their figures come from the CI run of commit ba6e4a2 on the same circuit. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss, and divider_ring_drive at ff, where the divider divides the ring by two in band 3 at 1.1 V. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit cbf4cc3, with an empty HOME and no other simulation running (every figure, run times aside, equal to those of the runs of commits 627d76a and 4b8f7b1), and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. Those crossing rows and the free-running rate are not part of CI (``make divider-crossings``, ``make divider-free-run``), and their figures come from the CI run of commit ba6e4a2 on the same circuit. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss, and divider_ring_drive at ff, where the divider divides the ring by two in band 3 at 1.1 V. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit 627d76a, with an empty HOME, on this 8-core machine, started at 12:58 UTC with no other simulation running; every figure that its benches printed, run times aside, equals that of the run of commit 4b8f7b1 on the same circuit. The rows marked outside CI give the run of commit ba6e4a2 (00:52 UTC), the last one that ran them, on the same circuit. Every table figure of the rows that both runs hold agrees between them to the printed digits but for reference_spur at ff (−100.3 against −100.2 dBc), the least of the spur's mismatch samples (−97.6 against −97.7 dBc), bandwidth_high at tt (2.96 against 2.95 MHz) and frequency_hop at ss (3.18 against 3.20 µs); some of the decks changed their linear solver between the two runs (design notes, CI past its two hours). At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit cbf4cc3, with an empty HOME, on this 8-core machine, started at 14:23 UTC with no other simulation running; every figure that its benches printed, run times aside, equals that of the runs of commits 627d76a and 4b8f7b1 on the same circuit. The rows marked outside CI give the run of commit ba6e4a2 (00:52 UTC), the last one that ran them, on the same circuit. Every table figure of the rows that both runs hold agrees between them to the printed digits but for reference_spur at ff (−100.3 against −100.2 dBc), the least of the spur's mismatch samples (−97.6 against −97.7 dBc), bandwidth_high at tt (2.96 against 2.95 MHz) and frequency_hop at ss (3.18 against 3.20 µs); some of the decks changed their linear solver between the two runs (design notes, CI past its two hours). At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -63,9 +63,9 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.156 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit 627d76a `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search) and divider_ring_drive at tt and ss, and missed divider_ring_drive at ff by one point of 20 (listed). In the run of commit ba6e4a2 divider_free_run read 17.4, 17.9 and 19.2% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit cbf4cc3 `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search) and divider_ring_drive at tt and ss, and missed divider_ring_drive at ff by one point of 20 (listed). In the run of commit ba6e4a2 divider_free_run read 17.4, 17.9 and 19.2% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run of commit 627d76a), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run of commit 627d76a, as in that of 4b8f7b1, the error came to rest after 99 and 121 cycles at tt and ss, with the last twenty errors moving 0.063 and 0.052 ps a cycle (98 cycles and 0.069 ps a cycle at tt in the run of commit ba6e4a2); at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run of commit cbf4cc3), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run of commit cbf4cc3, as in those of 627d76a and 4b8f7b1, the error came to rest after 99 and 121 cycles at tt and ss, with the last twenty errors moving 0.063 and 0.052 ps a cycle (98 cycles and 0.069 ps a cycle at tt in the run of commit ba6e4a2); at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
 
 The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit 5644f0d the least margin is 51.1° at ff and N = 15, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
@@ -143,27 +143,27 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit 627d76a on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 74.5 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes) and the two hours after which the project's CI stops a run: make all and make test took 0.8, `signoff/chril_ring.toml` ended after 6.1, `signoff/chril_divide3.toml` after 53.7, and `signoff/chril.toml` after 74.5, its spec stage taking 63.8 and its three faults 9.9. The run of commit 4b8f7b1, with the same configurations and circuits, took 92.3 minutes. The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit cbf4cc3 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 52.6 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes) and the two hours after which the project's CI stops a run: make all and make test took 0.7, `signoff/chril_ring.toml` ended after 5.2, `signoff/chril_divide3.toml` after 39.4, and `signoff/chril.toml` after 52.6, its spec stage taking 44.6 and its three faults 7.3. The runs of commits 627d76a and 4b8f7b1, with the same configurations and circuits and no other simulation running, took 74.5 and 92.3 minutes. The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 54.4 | 62.6 | 53.8 | |
-| divider | 14.7 | 13.8 | 21.2 | 13.0 to 22.9 each, 5 samples |
-| flow (no corners, two cores) | 17.5 | | | |
-| ramp | 15.0 | 11.4 | 13.6 | |
-| model | 6.4 | 5.5 | 8.1 | |
-| relock (droop, fit and model exit, at 125 °C) | 8.7 | 8.4 | 7.9 | |
-| noise (ss only) | | 12.3 | | |
-| ring | 5.4 | 3.2 | 4.6 | |
-| tempends | 4.8 | 4.9 | 5.5 | |
-| pump | 2.5 | 2.6 | 3.7 | 2.5 to 3.1 each, 10 samples |
-| logic | 0.8 | | | |
-| window | 0.2 | 0.2 | 0.2 | |
-| bias | 0.3 | 0.4 | 0.3 | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 38.6 | 42.9 | 38.3 | |
+| divider | 10.2 | 9.0 | 14.9 | 10.1 to 18.4 each, 5 samples |
+| flow (no corners, two cores) | 15.5 | | | |
+| ramp | 9.8 | 7.1 | 8.2 | |
+| model | 4.0 | 3.8 | 5.1 | |
+| relock (droop, fit and model exit, at 125 °C) | 5.6 | 5.5 | 5.0 | |
+| noise (ss only) | | 6.5 | | |
+| ring | 3.6 | 2.2 | 3.1 | |
+| tempends | 3.0 | 2.7 | 3.4 | |
+| pump | 1.6 | 1.5 | 2.2 | 1.5 to 1.6 each, 10 samples |
+| logic | 0.6 | | | |
+| window | 0.1 | 0.1 | 0.1 | |
+| bias | 0.3 | 0.3 | 0.2 | |
 | reset | 0.0 | | | |
-| divide3 (`signoff/chril_divide3.toml`, lower priority) | 18.2 | 17.9 | 22.7 | |
-| divide3_ring (`signoff/chril_divide3.toml`, lower priority) | 45.5 | 42.4 | 52.6 | |
-| ring_drawn (`signoff/chril_ring.toml`) | 3.3 | 4.2 | 5.1 | |
+| divide3 (`signoff/chril_divide3.toml`, lower priority) | 15.4 | 15.3 | 18.6 | |
+| divide3_ring (`signoff/chril_divide3.toml`, lower priority) | 35.2 | 33.7 | 38.5 | |
+| ring_drawn (`signoff/chril_ring.toml`) | 2.9 | 3.7 | 4.3 | |
 
 
 ### Planted faults
