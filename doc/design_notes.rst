@@ -196,13 +196,13 @@ Lock judged on each out3 period
    The lock-edge search counted a probe as locked only when each of its last five out3 periods spanned three input periods within 0.03. Near the edges at ss, −40 °C and at ff, 125 °C the out3 periods alternate about three (2.97 and 3.03, or 2.93 and 3.07 input periods), or repeat three periods that add to nine, while out3 keeps its phase to the input. The rule called those slips, and at ss, −40 °C, 1.71 V it called the probe at the ring's own frequency in band 3 at 1.35 V unlocked (periods 3.07, 3.05, 2.97, 3.03, 2.98, 3.02 and 2.98), which stopped the divider bench there (signoff sim of commit 5ab19bb outside CI). The rule now bounds the phase: each out3 edge's place among the inject edges, less three input periods for each out3 period before it, must stay within 0.15 input periods over the five periods. Every record that the old rule passed passes it, and a slip or a rate held more than 1% off a third still fails. With it the divider bench on the extraction of 5ab19bb read 5% at ss, −40 °C at 1.71 and 1.89 V, and 10 and 5% at ff, 125 °C at 1.71 and 1.89 V (signoff sim outside CI).
 
 Divide-by-two at ff in band 3 at 1.1 V
-   On the ring's own output at ff (−40 °C, 1.89 V) the divider holds three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasts 3.7 ring periods and every one after it two (signoff sim on the extraction of commit 5ab19bb outside CI; the CI runs of commits ba6e4a2 and 4b8f7b1 read one point missed at ff on the same circuit, and a scratch deck of the bench's netlist on the extraction of commit 681a731 read the same). Its free-running rate there is under a third: with the input gated off after 30 ns the extracted divider ran 3.44 ring periods an out3 period (the same scratch deck). The waveforms of that point, read by script, show the cause. The pulse starts about 175 ps after ring_out's rising edge and lasts about 185 ps, 0.34 to 0.70 of the 511 ps input period. The first pulse of each charge comes 270 ps after the charge began, with cd near the bottom of its ramp (0.65 V), and lifts cd to 1.13 V, past the threshold, so the charge ends after one input period. At 1.225 V the same kick took the threshold inverter past its switching point only after the pulse had ended, and it fell back, so three held there by a small margin.
+   On the ring's own output at ff (−40 °C, 1.89 V) the divider holds three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasts 3.7 ring periods and every one after it two (signoff sim on the extraction of commit 5ab19bb outside CI; the CI runs of commits ba6e4a2, 4b8f7b1, 627d76a and cbf4cc3 read one point missed at ff on the same circuit, and a scratch deck of the bench's netlist on the extraction of commit 681a731 read the same). Its free-running rate there is under a third: with the input gated off after 30 ns the extracted divider ran 3.44 ring periods an out3 period (the same scratch deck). The waveforms of that point, read by script, show the cause. The pulse starts about 175 ps after ring_out's rising edge and lasts about 185 ps, 0.34 to 0.70 of the 511 ps input period. The first pulse of each charge comes 270 ps after the charge began, with cd near the bottom of its ramp (0.65 V), and lifts cd to 1.13 V, past the threshold, so the charge ends after one input period. At 1.225 V the same kick took the threshold inverter past its switching point only after the pulse had ended, and it fell back, so three held there by a small margin.
 
-   First repair tried, band 3's kick share. The fixed part's kick plate was made smaller and its step plate larger with their sum held, and unit 2 took the difference, so that bands 0 to 2 kept their plates (scratch schematics, each drawn by the layout script and extracted by ``signoff extract``, outside CI). On the ring's own output at this point shares of 0.44, 0.42, 0.40, 0.38 and 0.35 all held three from the third or fourth out3 period on, but during pull-in 0.44 ran 2.34 and 2.59 ring periods an out3 period and 0.42, 0.40 and 0.38 2.7 to 2.8, where 0.35 ran 3.07 to 3.30. With 0.35 the divide3_ring bench held every point at tt, ss, ff, ss −40 °C and ff 125 °C, divider_lock read 10, 10 and 5% at tt, ss and ff and 5 to 10% over the five mismatch samples at tt, divider_free_run 17.3, 17.7 and 18.9%, and the divider crossing rows 5% at ss −40 °C (1.71 and 1.89 V), ss 1.89 V, ff 125 °C 1.71 V and ff 1.71 V (signoff sims outside CI on that tree). But at ff, 125 °C, 1.89 V divider_lock_ff_hot read 3.75%, band 3's upper edge at 1.35 V (5% at 0.875 V), in the same signoff sims. Scratch runs of the divider bench's search on band 3 alone, one point a process, read band 3's upper edges at 0.875 and 1.35 V there as 0 and 3.75% with 0.35, 1.25 and 5% with 0.40, 2.5 and 5% with 0.42, 3.75 and 5% with 0.44, and 5 and 10% with 0.47; the scratch and signoff searches disagree at 0.875 V with 0.35, which was not looked into. No share held both points, so the share stayed 0.47.
+   First repair tried, band 3's kick share. The fixed part's kick plate was made smaller and its step plate larger with their sum held, and unit 2 took the difference, so that bands 0 to 2 kept their plates (scratch schematics, each drawn by the layout script and extracted by ``signoff extract``, outside CI). On the ring's own output at this point shares of 0.44, 0.42, 0.40, 0.38 and 0.35 all held three from the third or fourth out3 period on, but during pull-in 0.44 ran 2.34 and 2.59 ring periods an out3 period and 0.42, 0.40 and 0.38 2.7 to 2.8, where 0.35 ran 3.07 to 3.30. With 0.35 the divide3_ring bench held every point at tt, ss, ff, ss −40 °C and ff 125 °C, divider_lock read 10, 10 and 5% at tt, ss and ff and 5 to 10% over the five mismatch samples at tt, divider_free_run 17.3, 17.7 and 18.9%, and the divider crossing rows 5% at ss −40 °C (1.71 and 1.89 V), ss 125 °C 1.89 V, ff 125 °C 1.71 V and ff −40 °C 1.71 V (signoff sims outside CI on that tree). But at ff, 125 °C, 1.89 V divider_lock_ff_hot read 3.75%, band 3's upper edge at 1.35 V (5% at 0.875 V), in the same signoff sims. Scratch runs of the divider bench's search on band 3 alone, one point a process, read band 3's upper edges at 0.875 and 1.35 V there as 0 and 3.75% with 0.35, 1.25 and 5% with 0.40, 2.5 and 5% with 0.42, 3.75 and 5% with 0.44, and 5 and 10% with 0.47; the scratch and signoff searches disagree at 0.875 V with 0.35, which was not looked into. No share held both points, so the share stayed 0.47.
 
-   Why the two points pull apart. The divider's free-running rate against the ring falls with temperature. In band 3 at 0.875 V it ran 3.36 ring periods an out3 period at ff, −40 °C, 3.48 at tt and 3.78 at ff, 125 °C, 1.89 V (input gated off after 30 ns, scratch deck). cd's charge slope was the same at both ff temperatures (0.811 and 0.806 V/ns) while the ring's period fell from 605 to 558 ps, so at the same mirrored current the ring runs about 8% faster hot, and cd's ramps, whose swing is set by capacitor ratios and the supply, do not follow. One free-running cycle lasted 2030 ps cold and 2109 ps hot. The charge ramp, from cd's lowest point to the threshold inverter's flip, took 860 ps at both, and the time from that flip to the state's fall 242 ps at both; the 79 ps came from the step and kick transitions after the charge starts (206 against 239 ps to cd's lowest point), the discharge ramp (540 against 557 ps) and the threshold inverter's rise to the state's rise (105 against 133 ps). So of the cycle's 12.5% growth in ring periods about two thirds is the ring speeding up at a given current and one third the divider's own delays. Mending the 1.1 V point needs a smaller kick at −40 °C, and the 125 °C edges need at least the present one. Doubling the state inverter (8/4) moved those times by about 10 ps and the rates by under 0.3%.
+   Why the two points pull apart. The divider's free-running rate against the ring falls with temperature. In band 3 at 0.875 V it ran 3.36 ring periods an out3 period at ff, −40 °C, 3.48 at tt and 3.78 at ff, 125 °C, 1.89 V (input gated off after 30 ns, scratch deck). cd's charge slope was the same at both ff temperatures (0.811 and 0.806 V/ns) while the ring's period fell from 605 to 558 ps, so at the same charge slope (cd is MIM, so about the same mirrored current) the ring runs about 8% faster hot, and cd's ramps, whose swing is set by capacitor ratios and the supply, do not follow. One free-running cycle lasted 2030 ps cold and 2109 ps hot. The charge ramp, from cd's lowest point to the threshold inverter's flip, took 860 ps at both, and the time from that flip to the state's fall 242 ps at both; the 79 ps came from the step and kick transitions after the charge starts (206 against 239 ps to cd's lowest point), the discharge ramp (540 against 557 ps) and the threshold inverter's rise to the state's rise (105 against 133 ps). So of the cycle's 12.5% growth in ring periods about two thirds is the ring speeding up at a given current and one third the divider's own delays. Mending the 1.1 V point needs a smaller kick at −40 °C, and the 125 °C edges need at least the present one. Doubling the state inverter (8/4) moved those times by about 10 ps and the rates by under 0.3%.
 
-   Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and read 0% at both lower edges at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept.
+   Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and the scratch search read 0% at band 3's lower edges at 0.875 and 1.35 V at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept.
 
    A probe, not a repair: the step and kick drivers' pull-ups were fed from an ideal rail, 1.89 V times (bias_n + vdd − bias_p) over its value at ff, −40 °C in band 3 at 0.875 V (a behavioural source edited into the extracted netlist, scratch deck), so that the plates' swing follows the starving references' gate voltages, which fall 6.4% from −40 to 125 °C there. The free-running cycle stayed at 3.36 ring periods cold and fell from 3.78 to 3.66 hot, so that swing takes out under a third of the shift. Those gate voltages also fall 11.5% at 0.4 V, where the cycle grows only 6% (3.25 to 3.45 ring periods), while the ring's frequency over cd's charge slope rises by about 8% hot at both points (7.5 and 9%). So the ring's speed-up at a given current is not carried by its references' gate voltages, and its source was not found. A cd swing that follows whatever sets it is the repair not yet tried.
 

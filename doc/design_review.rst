@@ -299,7 +299,7 @@ The plan was reviewed before design work against the specification and its limit
      - Low-Vt threshold pfet; kick share 0.47 (band 3) to 0.57 (band 0); lock judged by out3's phase.
      - divide3_ring and divider ss_cold rows.
    * - Z4
-     - At ff, −40 °C the divide-by-3 halves the ring in band 3 at 1.1 V; its rate against the ring falls 11% from −40 to 125 °C, so no kick share suits both.
+     - At ff, −40 °C the divide-by-3 halves the ring in band 3 at 1.1 V; its rate against the ring falls 11% hot, so no kick share tried suits both ends.
      - serious
      - Not taken; two repairs failed (design notes).
      - open
