@@ -59,7 +59,7 @@ The blocks are hand-written SPICE subcircuits in ``ip/``, one a file, and the co
    * - Window comparator (``chril_window``)
      - Transistor comparators at 0.46 and 1.29 V on vctrl.
    * - Divide-by-3 (``chril_divide3``)
-     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, so the output is high for two injection cycles and low for one. A pulse from each rising injection edge kicks the capacitor toward the next threshold, with its polarity latched from the divider's state. Drawn with klayout.db and extracted.
+     - Relaxation injection-locked divider: a Schmitt trigger and an inverter on a capacitor that one mirror charges and two discharge, so the output is high for two injection cycles and low for one. A pulse from each rising injection edge kicks the capacitor toward the next threshold, with its polarity latched from the threshold inverter's decision. Drawn with klayout.db and extracted.
    * - Counter (``chril_counter``)
      - TSPC divide-by-4-to-7.
    * - Buffer (``chril_buffer``)

@@ -196,7 +196,7 @@ Lock judged on each out3 period
    The lock-edge search counted a probe as locked only when each of its last five out3 periods spanned three input periods within 0.03. Near the edges at ss, −40 °C and at ff, 125 °C the out3 periods alternate about three (2.97 and 3.03, or 2.93 and 3.07 input periods), or repeat three periods that add to nine, while out3 keeps its phase to the input. The rule called those slips, and at ss, −40 °C, 1.71 V it called the probe at the ring's own frequency in band 3 at 1.35 V unlocked (periods 3.07, 3.05, 2.97, 3.03, 2.98, 3.02 and 2.98), which stopped the divider bench there (signoff sim of commit 5ab19bb outside CI). The rule now bounds the phase: each out3 edge's place among the inject edges, less three input periods for each out3 period before it, must stay within 0.15 input periods over the five periods. Every record that the old rule passed passes it, and a slip or a rate held more than 1% off a third still fails. With it the divider bench on the extraction of 5ab19bb read 5% at ss, −40 °C at 1.71 and 1.89 V, and 10 and 5% at ff, 125 °C at 1.71 and 1.89 V (signoff sim outside CI).
 
 Divide-by-two at ff in band 3 at 1.1 V
-   On the ring's own output at ff (−40 °C, 1.89 V) the divider holds three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasts 3.7 ring periods and every one after it two (signoff sim on the extraction of commit 5ab19bb outside CI; the CI runs of commits ba6e4a2, 4b8f7b1, 627d76a and cbf4cc3 read one point missed at ff on the same circuit, and a scratch deck of the bench's netlist on the extraction of commit 681a731 read the same). Its free-running rate there is under a third: with the input gated off after 30 ns the extracted divider ran 3.44 ring periods an out3 period (the same scratch deck). The waveforms of that point, read by script, show the cause. The pulse starts about 175 ps after ring_out's rising edge and lasts about 185 ps, 0.34 to 0.70 of the 511 ps input period. The first pulse of each charge comes 270 ps after the charge began, with cd near the bottom of its ramp (0.65 V), and lifts cd to 1.13 V, past the threshold, so the charge ends after one input period. At 1.225 V the same kick took the threshold inverter past its switching point only after the pulse had ended, and it fell back, so three held there by a small margin.
+   On the ring's own output at ff (−40 °C, 1.89 V) the divider with its kick polarity latched from state_b held three ring periods at 19 of the divide3_ring bench's 20 points, but in band 3 at 1.1 V (ring 1952 MHz) its first out3 period after release lasted 3.7 ring periods and every one after it two (signoff sim on the extraction of commit 5ab19bb outside CI; the CI runs of commits ba6e4a2, 4b8f7b1, 627d76a and cbf4cc3 read one point missed at ff on the same circuit, and a scratch deck of the bench's netlist on the extraction of commit 681a731 read the same). Its free-running rate there was under a third: with the input gated off after 30 ns the extracted divider ran 3.44 ring periods an out3 period (the same scratch deck). The waveforms of that point, read by script, show the cause. The pulse starts about 175 ps after ring_out's rising edge and lasts about 185 ps, 0.34 to 0.70 of the 511 ps input period. The first pulse of each charge comes 270 ps after the charge began, with cd near the bottom of its ramp (0.65 V), and lifts cd to 1.13 V, past the threshold, so the charge ends after one input period. At 1.225 V the same kick took the threshold inverter past its switching point only after the pulse had ended, and it fell back, so three held there by a small margin.
 
    First repair tried, band 3's kick share. The fixed part's kick plate was made smaller and its step plate larger with their sum held, and unit 2 took the difference, so that bands 0 to 2 kept their plates (scratch schematics, each drawn by the layout script and extracted by ``signoff extract``, outside CI). On the ring's own output at this point shares of 0.44, 0.42, 0.40, 0.38 and 0.35 all held three from the third or fourth out3 period on, but during pull-in 0.44 ran 2.34 and 2.59 ring periods an out3 period and 0.42, 0.40 and 0.38 2.7 to 2.8, where 0.35 ran 3.07 to 3.30. With 0.35 the divide3_ring bench held every point at tt, ss, ff, ss −40 °C and ff 125 °C, divider_lock read 10, 10 and 5% at tt, ss and ff and 5 to 10% over the five mismatch samples at tt, divider_free_run 17.3, 17.7 and 18.9%, and the divider crossing rows 5% at ss −40 °C (1.71 and 1.89 V), ss 125 °C 1.89 V, ff 125 °C 1.71 V and ff −40 °C 1.71 V (signoff sims outside CI on that tree). But at ff, 125 °C, 1.89 V divider_lock_ff_hot read 3.75%, band 3's upper edge at 1.35 V (5% at 0.875 V), in the same signoff sims. Scratch runs of the divider bench's search on band 3 alone, one point a process, read band 3's upper edges at 0.875 and 1.35 V there as 0 and 3.75% with 0.35, 1.25 and 5% with 0.40, 2.5 and 5% with 0.42, 3.75 and 5% with 0.44, and 5 and 10% with 0.47; the scratch and signoff searches disagree at 0.875 V with 0.35, which was not looked into. No share held both points, so the share stayed 0.47.
 
@@ -205,6 +205,10 @@ Divide-by-two at ff in band 3 at 1.1 V
    Second repair tried, a kick that grows with temperature. A diode-connected nfet foot (w = 6 and 12 µm) under the kick driver's pull-down, edited into the extracted netlist, was meant to make the kick's swing the supply less an nfet threshold, so that it grows with temperature. It ran band 3 at 1.1 V at ff, −40 °C at 2.4 to 2.6 ring periods an out3 period, and the scratch search read 0% at band 3's lower edges at 0.875 and 1.35 V at ff, 125 °C, 1.89 V. The kick's low level is no longer held by a switch to ground, but its waveform was not examined. It was not kept.
 
    A probe, not a repair: the step and kick drivers' pull-ups were fed from an ideal rail, 1.89 V times (bias_n + vdd − bias_p) over its value at ff, −40 °C in band 3 at 0.875 V (a behavioural source edited into the extracted netlist, scratch deck), so that the plates' swing follows the starving references' gate voltages, which fall 6.4% from −40 to 125 °C there. The free-running cycle stayed at 3.36 ring periods cold and fell from 3.78 to 3.66 hot, so that swing takes out under a third of the shift. Those gate voltages also fall 11.5% at 0.4 V, where the cycle grows only 6% (3.25 to 3.45 ring periods), while the ring's frequency over cd's charge slope rises by about 8% hot at both points (7.5 and 9%). So the ring's speed-up at a given current is not carried by its references' gate voltages, and its source was not found. A cd swing that follows whatever sets it is the repair not yet tried.
+
+   Two more repairs that failed, each a scratch edit of the extraction of commit f3ede99 run outside signoff. A shorter pulse (the pulse chain's six devices 1.5 times as wide) held band 3 at 1.1 V at ff, −40 °C at three, but a scratch search of the divider bench read band 3's upper edges at ff, 125 °C, 1.89 V at 1.25 and 2.5% (0.875 and 1.35 V). A blank of the first pulse of each charge (late_b made the nor of end_2 and a signal high for the first 310 ps of each charge at ff, −40 °C, 536 ps at ss, −40 °C, from three inverters with one slow device each at l=0.5) held band 3 at 1.1, 1.225 and 1.35 V at ff, −40 °C and at 1.35 V at tt on the ring's own output, but read band 3's upper edge at 1.35 V at ff, 125 °C, 1.89 V at 2.5%: on a single probe there with the input 5% above the ring, out3 slipped, and a kicked flip that ended a discharge rose only part way and fell back before the next pulse completed it.
+
+   Repair taken, the kick's polarity from the threshold inverter. The polarity latch took state_b, which the charge switch, the state buffers and the discharge gate load, so it follows the threshold inverter a gate late and slowly: at ff, 125 °C, 1.89 V in band 3 at 1.35 V with the input 5% above the ring, state_b took about 200 ps to fall after a kicked flip. The latch now takes trigger_fb, the keeper inverter's output, which is state_b's value one lightly loaded gate after the threshold inverter, and the keeper inverter is 2/1 for the latch's load. On the extraction of commit 5e600f8, band 3 at 1.1 V at ff, −40 °C held three ring periods from the second out3 period after release (scratch deck of the divide3_ring bench's netlist). The first pulse of each charge there now finds cd at 0.46 V where it found 0.63 V, lifts it to 1.00 V, and the threshold inverter falls to 0.77 V and recovers; with the fixed part's kick plate 5 or 10% larger in area (scratch edits of that extraction) the point still held three from the second out3 period on; the kick still returns to the old state's rest for about 250 ps after a flip that ends after the pulse, as it did with state_b, and how a gate's lead moves the lock edges as far as it does was not traced. Scratch searches of the divider bench on the scratch edit of the same change read band 3's upper edges at ff, 125 °C, 1.89 V at 15% at 0.875 and 1.35 V (5 and 10% with state_b), and the lower edges in bands 0 and 1 at 0.4 V at ss, −40 °C, 1.71 V at 5%. While the divider is held, the kick now rests low and the pulses lift cd about 0.3 V from ground, where they took it 0.3 V below ground. Figures of the sign-off runs are in the README and the datasheet.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
@@ -222,7 +226,7 @@ Lower lock edges at ss, −40 °C with both devices low Vt
    With both devices of the threshold inverter low Vt, the divider bench at ss, −40 °C read 0% at 1.71 V (band 1 at 0.4 V, lower edge) and 2.5% at 1.89 V (band 0 at 1.35 V, lower edge), and lower edges bound at 5% at ss, 125 °C, at 1.89 V and at ff (signoff sim of commit 7412b49 outside CI): bands 0 to 2 at 0.4 V ran free at 0.94 to 0.98 of a third at ss, −40 °C, 1.71 V, and the bench's five judged periods after five of pull-in lost lock from about 0.96 of a third in band 0, where the longer scratch records had held. Slowing those bands would have taken band 0 at ff, −40 °C past the 20% free-running row (the divide3_free bench read 19.4% there). The nfet is now standard Vt: the weak region of the inverter lies near the supply only at ss and low temperature, so bands 0 and 1 at 0.4 V at ss, −40 °C, 1.71 V run at 0.92 of a third, while band 0 at ff, −40 °C moved by 1.2% or less (free-running runs on the extraction, outside signoff). Unit 0's step and kick plates are 5% smaller in area, which runs band 0 at ff, −40 °C at 0.81 of a third. The same commit's transistor loop came to rest at ss and ff (2.4 and 2.8 ps, model agreement 7.1 and 3.0%), and divide3_ring held every point at ss and at ss, −40 °C.
 
 Loop at ss, −40 °C in the band picked at 125 °C
-   At ss, 1.71 V, 125 °C the calibration picks band 1 and pump code 4 for N = 12, so a tile that then cools to −40 °C must lock in that band near 1.13 V. The analog top on transistors at ss, 1.71 V, −40 °C, N = 12, band 1, code 4, released from vctrl 1.1 V with the reference's first edge at 58 ns (``benches/loop.sp`` with those parameters, the extracted ring and divide-by-3 of commit 5ab19bb, a 1.56 µs record, one run outside CI) locked: 76 feedback edges for 76 reference edges, the error within 20 ps from 1.00 µs on and at most 3.8 ps over the last ten cycles, vctrl at 1.129 to 1.130 V over the last 300 ns, and clk_out at 600.01 MHz. On the extraction of commit 7412b49 the same run had locked within 20 ps from 1.10 µs, with 7.2 ps over the last ten cycles.
+   At ss, 1.71 V, 125 °C the calibration picks band 1 and pump code 4 for N = 12, so a tile that then cools to −40 °C must lock in that band near 1.13 V. The analog top on transistors at ss, 1.71 V, −40 °C, N = 12, band 1, code 4, released from vctrl 1.1 V with the reference's first edge at 58 ns (``benches/loop.sp`` with those parameters, the extracted ring and divide-by-3 of commit 5ab19bb, a 1.56 µs record, one run outside CI) locked: 76 feedback edges for 76 reference edges, the error within 20 ps from 1.00 µs on and at most 3.8 ps over the last ten cycles, vctrl at 1.129 to 1.130 V over the last 300 ns, and clk_out at 600.01 MHz. On the extraction of commit 7412b49 the same run had locked within 20 ps from 1.10 µs, with 7.2 ps over the last ten cycles. On the extraction of commit 5e600f8, with the kick's polarity latched from trigger_fb, the same run (one run outside CI) locked with 76 feedback edges for 76 reference edges, the error within 20 ps from 1.18 µs on and at most 4.7 ps over the last ten cycles, vctrl at 1.128 to 1.129 V over the last 300 ns, and clk_out at 600.02 MHz.
 
 Phase detector and charge pump
 ------------------------------

@@ -286,7 +286,7 @@ The plan was reviewed before design work against the specification and its limit
    * - Z1
      - Kicked by inject's level, the divide-by-3 slipped on ring_out (42% high) in band 3, and read 1.25% at band 0, 0.4 V at ff, 1.89 V, 125 °C.
      - serious
-     - Kicked by a short pulse from each rising input edge alone, its polarity latched from state.
+     - Kicked by a short pulse from each rising input edge alone, its polarity latched from the threshold inverter's decision.
      - divide3_ring and divider crossing rows.
    * - Z2
      - The retimed divide-by-3 stood still once its input stopped: a one-flop synchronous divider, not the named injection-locked oscillator.
@@ -299,7 +299,7 @@ The plan was reviewed before design work against the specification and its limit
      - Low-Vt threshold pfet; kick share 0.47 (band 3) to 0.57 (band 0); lock judged by out3's phase.
      - divide3_ring and divider ss_cold rows.
    * - Z4
-     - At ff, −40 °C the divide-by-3 halves the ring in band 3 at 1.1 V; its rate against the ring falls 11% hot, so no kick share tried suits both ends.
+     - At ff, −40 °C the divide-by-3 halved the ring in band 3 at 1.1 V; smaller kicks cost band 3's upper edges at ff, 125 °C.
      - serious
-     - Not taken; two repairs failed (design notes).
-     - open
+     - Kick polarity latched from trigger_fb, a gate ahead of state_b.
+     - divide3_ring; divider crossings.

@@ -4,7 +4,7 @@
 * crosses, and the step and kick plates, driven from state, move cd away from the threshold at each flip.
 * The mirrors copy the ring's starving current and the plates the ring's band bank, so the divider runs
 * free a little under a third of the ring. Each rising inject edge pulses the kick plates toward the
-* threshold that cd is heading for, with the polarity latched from state before the edge, so a flip due
+* threshold that cd is heading for, with the polarity latched from the threshold inverter's decision before the edge, so a flip due
 * within the kick happens at that edge. The pulse lasts a few gate delays from the rising edge, never
 * until the input's falling edge.
 
@@ -118,10 +118,10 @@ XMpbp pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMpbn pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick polarity, the threshold inverter's decision held through the pulse
-* kick rests at trigger_fb, which is state_b one gate sooner, and the pulse inverts it. At the pulse's end the
-* latch takes the decision, so a flip leaves kick where the pulse put it and no flip returns it. Taken from
-* state_b, a kicked flip that ended after the pulse pulled the kick back for a moment, which stretched the
-* first kick of a charge at ff, 125 C and took band 3 at 1.1 V at ff, -40 C into divide-by-2.
+* kick rests at trigger_fb, which is state_b's value one lightly loaded gate sooner, and the pulse inverts
+* it. At the pulse's end the latch takes the decision, so a flip leaves kick where the pulse put it and no
+* flip returns it. Taken from state_b, which the switches and state buffers load, the latch let band 3 at
+* 1.1 V at ff, -40 C divide by 2 on the ring's own output.
 XMlt1n latch pulse_b trigger_fb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlt1p latch pulse trigger_fb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlt2p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
