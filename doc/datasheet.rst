@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit cbf4cc3, with an empty HOME and no other simulation running (every figure, run times aside, equal to those of the runs of commits 627d76a and 4b8f7b1), and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. Those crossing rows and the free-running rate are not part of CI (``make divider-crossings``, ``make divider-free-run``), and their figures come from the CI run of commit ba6e4a2 on the same circuit. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss, and divider_ring_drive at ff, where the divider divides the ring by two in band 3 at 1.1 V. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit eda049d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. Those crossing rows and the free-running rate are not part of CI (``make divider-crossings``, ``make divider-free-run``), and their figures come from the signoff sims of those targets on commit 5e600f8, whose circuits eda049d keeps. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -201,35 +201,35 @@ Every row of the specification is listed with its figure at the three corners fr
      - Bench
    * - Frequency range, slowest band at 0.4 V (range_low)
      - ≤ 600 MHz
-     - 307.5
+     - 307.6
      - 230.6
      - 439.7
      - extracted
      - ring
    * - Frequency range, fastest band at 1.35 V (range_high)
      - ≥ 1050 MHz
-     - 1606.9
-     - 1222.3
-     - 2184.0
+     - 1606.7
+     - 1222.2
+     - 2183.6
      - extracted
      - ring
    * - Overlap of adjacent bands (band_overlap)
      - ≥ 40%
-     - 58.9
-     - 49.1
-     - 65.4
+     - 58.8
+     - 49.2
+     - 65.3
      - extracted
      - ring
    * - Divide-by-3 lock margin, every band, vctrl 0.4 to 1.35 V (divider_lock)
      - ≥ 5%
      - 10
-     - 10
+     - 5
      - 5
      - extracted
      - divider
    * - The same, 5 mismatch samples (divider_lock_mismatch)
      - ≥ 5%
-     - 10 (10, 10, 10, 10, 10)
+     - 5 (10, 10, 5, 5, 10)
      - 
      - 
      - extracted
@@ -237,7 +237,7 @@ Every row of the specification is listed with its figure at the three corners fr
    * - Drawn divide-by-3 lock margin (divider_lock_drawn)
      - ≥ 5%
      - 15
-     - 15
+     - 13.75
      - 15
      - extracted
      - divide3
@@ -246,34 +246,34 @@ Every row of the specification is listed with its figure at the three corners fr
      - 
      - 5 (5 at 1.71 V, 5 at 1.89 V)
      - 
-     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
+     - extracted, signoff sim of commit 5e600f8 (make divider-crossings, outside CI)
      - divider
    * - The same at ss, 125 °C, 1.89 V (divider_lock_ss_hot_high)
      - ≥ 5%
      - 
      - 10
      - 
-     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
+     - extracted, signoff sim of commit 5e600f8 (make divider-crossings, outside CI)
      - divider
    * - The same at ff, 125 °C, 1.71 and 1.89 V (divider_lock_ff_hot)
      - ≥ 5%
      - 
      - 
-     - 5 (10 at 1.71 V, 5 at 1.89 V)
-     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
+     - 10 (15 at 1.71 V, 10 at 1.89 V)
+     - extracted, signoff sim of commit 5e600f8 (make divider-crossings, outside CI)
      - divider
    * - The same at ff, −40 °C, 1.71 V (divider_lock_ff_cold_low)
      - ≥ 5%
      - 
      - 
      - 5
-     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
+     - extracted, signoff sim of commit 5e600f8 (make divider-crossings, outside CI)
      - divider
    * - Divide-by-3 on the ring's own output, points that slip of every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V (divider_ring_drive)
      - 0
      - 0
      - 0
-     - 1 (missed: band 3 at 1.1 V divides by two)
+     - 0
      - extracted
      - divide3_ring
    * - The same at ss, −40 °C and at ff, 125 °C (divider_ring_drive_ss_cold, divider_ring_drive_ff_hot)
@@ -281,14 +281,14 @@ Every row of the specification is listed with its figure at the three corners fr
      - 
      - 0
      - 0
-     - extracted, CI run of ba6e4a2; outside CI since (make divider-crossings)
+     - extracted, signoff sim of commit 5e600f8 (make divider-crossings, outside CI)
      - divide3_ring
    * - Divide-by-3 free-running rate with its input stopped, greatest difference from a third of the ring, every band at vctrl 0.4, 0.875 and 1.35 V (divider_free_run)
      - ≤ 20%
-     - 17.4
-     - 17.9
-     - 19.2
-     - extracted, CI run of ba6e4a2; outside CI since (make divider-free-run)
+     - 15.2
+     - 15.7
+     - 17.6
+     - extracted, signoff sim of commit 5e600f8 (make divider-free-run, outside CI)
      - divide3_free
    * - Lowest locked vctrl, band chosen at the other temperature end (temperature_ends_low)
      - ≥ 0.4 V
@@ -299,107 +299,107 @@ Every row of the specification is listed with its figure at the three corners fr
      - tempends
    * - Highest locked vctrl, band chosen at the other temperature end (temperature_ends_high)
      - ≤ 1.35 V
-     - 1.038
-     - 1.131
-     - 0.988
+     - 1.037
+     - 1.130
+     - 0.987
      - extracted
      - tempends
    * - Relock after 100 µs of standby at 125 °C (standby_relock)
      - ≤ 2 µs
-     - 1.04
-     - 1.14
-     - 0.80
+     - 1.18
+     - 1.16
+     - 0.78
      - model, droop from extracted
      - relock
    * - Closed-loop −3 dB bandwidth after gain trim, least of four ratios (bandwidth_low)
      - ≥ 1.5 MHz
-     - 2.34
+     - 2.33
      - 2.43
      - 2.07
      - model, sampled loop
      - model
    * - Closed-loop −3 dB bandwidth after gain trim, greatest of four ratios (bandwidth_high)
      - ≤ 4.5 MHz
-     - 2.96
-     - 2.53
+     - 2.95
+     - 2.52
      - 2.57
      - model, sampled loop
      - model
    * - Phase margin after gain trim, least of four ratios (phase_margin)
      - ≥ 50°
-     - 53.6
-     - 53.0
-     - 50.9
+     - 53.7
+     - 53.1
+     - 51.1
      - model, sampled loop
      - model
    * - Integrated jitter, 10 kHz to 25 MHz at 1050 MHz (jitter)
      - ≤ 15 ps rms
      - 
-     - 11.15
+     - 11.12
      - 
      - model estimate
      - noise
    * - Reference spur at 1050 MHz (reference_spur)
      - ≤ −32 dBc
-     - −91.3
-     - −88.1
+     - −91.2
+     - −88.0
      - −100.3
      - extracted
      - pump
    * - The same, 10 mismatch samples (reference_spur_mismatch)
      - ≤ −32 dBc
-     - −87.8 (−97.6 to −87.8)
+     - −87.8 (−97.5 to −87.8)
      - 
      - 
      - extracted
      - pump
    * - Power at 1050 MHz into 0.5 pF (power, binding at tt)
      - ≤ 14 mW
-     - 6.87
-     - 5.92
+     - 6.91
+     - 5.94
      - no figure (loop not at rest)
      - extracted
      - loop
    * - Settling to 100 ppm after a hop to an adjacent point (frequency_hop, stretch)
      - ≤ 5 µs
      - 2.60
-     - 3.18
+     - 3.20
      - 2.82
      - model
      - model
    * - Static phase error at rest, no trim (static_phase_error, stretch)
      - ≤ 50 ps
-     - 11.9
-     - 2.9
+     - 12.5
+     - 2.6
      - not measured (loop not at rest)
      - extracted
      - loop
    * - Lock on transistors, last ten cycles (lock_typical, lock_corners)
      - ≤ 100 ps
-     - 12.2
-     - 3.1
+     - 12.8
+     - 2.8
      - missed: not at rest after 90 cycles
      - extracted
      - loop
    * - Model against transistors, settling after a phase step (model_agreement)
      - ≤ 20%
      - 0.0
-     - 3.4
+     - 7.1
      - not measured (loop not at rest)
      - model and extracted
      - loop
    * - Temperature ramp −40 to 125 °C in 20 µs in lock, largest error (temperature_ramp)
      - ≤ 1000 ps
-     - 379
-     - 504
-     - 142
+     - 386
+     - 362
+     - 148
      - model, extracted divider
      - ramp
    * - Ring drift −40 to 125 °C at fixed band and vctrl (ring_temperature_drift)
      - ≤ 10%
-     - 12.5 (missed)
-     - 14.3 (missed)
-     - 8.6
+     - 12.4 (missed)
+     - 14.2 (missed)
+     - 8.7
      - extracted
      - ring
    * - Bias current after a 1 µs or 100 µs supply ramp (bias_startup)
@@ -519,8 +519,8 @@ Each block's supply current was read in the transistor loop locked at 1050 MHz a
      - 2.44
      - schematic
    * - Divide-by-3
-     - 1.24 on an earlier schematic (the present extracted divider: 2.55 at 973 MHz)
-     - schematic, e994503 (divider bench, extracted, ba6e4a2)
+     - 1.24 on an earlier schematic (the present extracted divider: 2.60 at 973 MHz)
+     - schematic, e994503 (divider bench, extracted, eda049d)
    * - V-to-I and ring
      - 1.19
      - schematic
@@ -665,19 +665,19 @@ Plots
 
 .. figure:: ring_tuning.png
 
-   Ring tuning of the four bands at tt, ss and ff (schematic ring runs of ``make tables``).
+   Ring tuning of the four bands at tt, ss and ff (extracted ring runs of ``make tables``).
 
 .. figure:: lock_transient.png
 
-   vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, after a 2 ns phase step at 1050 MHz, at the trimmed code (loop bench in the fresh-clone CI run of commit 0aed47e).
+   vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, from initial errors of 2.26 and 1.64 ns at 1050 MHz, at the band and code that the controller's rules pick (loop bench in the fresh-clone CI run of commit eda049d).
 
 .. figure:: cold_start.png
 
-   The model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21 (model bench in the fresh-clone CI run of commit 0aed47e).
+   The model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21 (model bench in the fresh-clone CI run of commit eda049d).
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at ss and 1050 MHz, an estimate (noise bench in the fresh-clone CI run of commit 0aed47e).
+   Phase noise by source at ss and 1050 MHz, an estimate (noise bench in the fresh-clone CI run of commit eda049d).
 
 .. figure:: divide3_layout.png
 

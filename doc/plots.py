@@ -1,6 +1,6 @@
 """Makes the committed plots in doc/.
 
-ring_tuning.png: model/tables/ring_{tt,ss,ff}.csv, schematic ring runs written by `make tables`.
+ring_tuning.png: model/tables/ring_{tt,ss,ff}.csv, extracted ring runs written by `make tables`.
 lock_transient.png: the loop records of `signoff sim signoff/chril.toml loop --corner C --out build/loop_C`
 for tt and ss (extracted divide-by-3), which must have been run first.
 cold_start.png: the model's controller run of `signoff sim signoff/chril.toml model --corner C
@@ -56,7 +56,7 @@ def ring_tuning():
     axis.minorticks_off()
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (MHz)")
-    axis.set_title("Ring tuning at tt, ss and ff, schematic (make tables)", fontsize=9)
+    axis.set_title("Ring tuning at tt, ss and ff, extracted ring (make tables)", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()

@@ -19,59 +19,59 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, and its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it). The table gives the rows from one run of `.ci/run` on a fresh clone of commit cbf4cc3, with an empty HOME, on this 8-core machine, started at 14:23 UTC with no other simulation running; every figure that its benches printed, run times aside, equals that of the runs of commits 627d76a and 4b8f7b1 on the same circuit. The rows marked outside CI give the run of commit ba6e4a2 (00:52 UTC), the last one that ran them, on the same circuit. Every table figure of the rows that both runs hold agrees between them to the printed digits but for reference_spur at ff (−100.3 against −100.2 dBc), the least of the spur's mismatch samples (−97.6 against −97.7 dBc), bandwidth_high at tt (2.96 against 2.95 MHz) and frequency_hop at ss (3.18 against 3.20 µs); some of the decks changed their linear solver between the two runs (design notes, CI past its two hours). At ff the transistor loop's last twenty errors still moved 0.17 ps a cycle after its 90-cycle record, so it gave no figure there, and on the ring's own output at ff the divider divides by two in band 3 at 1.1 V (design notes, Divide-by-two at ff in band 3 at 1.1 V).
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the keeper inverter's output, a gate ahead of the state that drives the ramps (design notes, Divide-by-two at ff in band 3 at 1.1 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.5 | 230.6 | 439.7 | extracted | ring |
-| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1606.9 | 1222.3 | 2184.0 | extracted | ring |
-| band_overlap | ≥ 40% | 58.9 | 49.1 | 65.4 | extracted | ring |
-| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.5 (missed) | 14.3 (missed) | 8.6 | extracted | ring |
+| range_low, slowest band at 0.4 V | ≤ 600 MHz | 307.6 | 230.6 | 439.7 | extracted | ring |
+| range_high, fastest band at 1.35 V | ≥ 1050 MHz | 1606.7 | 1222.2 | 2183.6 | extracted | ring |
+| band_overlap | ≥ 40% | 58.8 | 49.2 | 65.3 | extracted | ring |
+| ring_temperature_drift, −40 to 125 °C | ≤ 10% | 12.4 (missed) | 14.2 (missed) | 8.7 | extracted | ring |
 | ring_span_drawn | ≥ 5% | 46.3 | 15.2 | 24.6 | extracted | ring_drawn |
-| divider_lock, least margin | ≥ 5% | 10 | 10 | 5 | extracted | divider |
-| divider_lock_mismatch, 5 samples | ≥ 5% | 10 (10, 10, 10, 10, 10) |  |  | extracted | divider |
-| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 5 (5 at 1.71 V, 5 at 1.89 V) |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
-| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
-| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 5 (10 at 1.71 V, 5 at 1.89 V) | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
-| divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divider |
-| divider_lock_drawn | ≥ 5% | 15 | 15 | 15 | extracted | divide3 |
-| divider_ring_drive, points that slip | 0 | 0 | 0 | 1 (missed: band 3 at 1.1 V divides by two) | extracted | divide3_ring |
-| divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
-| divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 17.4 | 17.9 | 19.2 | extracted, outside CI since (`make divider-free-run`); CI run of ba6e4a2 | divide3_free |
-| divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted, outside CI since (`make divider-crossings`); CI run of ba6e4a2 | divide3_ring |
+| divider_lock, least margin | ≥ 5% | 10 | 5 | 5 | extracted | divider |
+| divider_lock_mismatch, 5 samples | ≥ 5% | 5 (10, 10, 5, 5, 10) |  |  | extracted | divider |
+| divider_lock_ss_cold, ss at −40 °C, 1.71 and 1.89 V | ≥ 5% |  | 5 (5 at 1.71 V, 5 at 1.89 V) |  | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divider |
+| divider_lock_ss_hot_high, ss at 125 °C, 1.89 V | ≥ 5% |  | 10 |  | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divider |
+| divider_lock_ff_hot, ff at 125 °C, 1.71 and 1.89 V | ≥ 5% |  |  | 10 (15 at 1.71 V, 10 at 1.89 V) | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divider |
+| divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divider |
+| divider_lock_drawn | ≥ 5% | 15 | 13.75 | 15 | extracted | divide3 |
+| divider_ring_drive, points that slip | 0 | 0 | 0 | 0 | extracted | divide3_ring |
+| divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divide3_ring |
+| divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 15.2 | 15.7 | 17.6 | extracted, outside CI (`make divider-free-run`), signoff sim of 5e600f8 | divide3_free |
+| divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divide3_ring |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.618 | 0.563 | 0.593 | extracted | tempends |
-| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.038 | 1.131 | 0.988 | extracted | tempends |
-| reference_spur | ≤ −32 dBc | −91.3 | −88.1 | −100.3 | extracted | pump |
-| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.8 (−97.6 to −87.8) |  |  | extracted | pump |
-| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 6.87 | 5.92 | no figure (loop not at rest) | extracted | loop |
-| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 12.2 | 3.1 | missed: not at rest after 90 cycles | extracted | loop |
-| model_agreement, settling difference | ≤ 20% | 0.0 | 3.4 | not measured (loop not at rest) | model and extracted | loop |
+| temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.037 | 1.130 | 0.987 | extracted | tempends |
+| reference_spur | ≤ −32 dBc | −91.2 | −88.0 | −100.3 | extracted | pump |
+| reference_spur_mismatch, 10 samples | ≤ −32 dBc | −87.8 (−97.5 to −87.8) |  |  | extracted | pump |
+| power at 1050 MHz into 0.5 pF | ≤ 14 mW | 6.91 | 5.94 | no figure (loop not at rest) | extracted | loop |
+| lock_typical, lock_corners, last ten cycles | ≤ 100 ps | 12.8 | 2.8 | missed: not at rest after 90 cycles | extracted | loop |
+| model_agreement, settling difference | ≤ 20% | 0.0 | 7.1 | not measured (loop not at rest) | model and extracted | loop |
 | bias_startup | ≥ 5 µA | 10.16 | 10.62 | 10.35 | schematic | bias |
 | window_low | 0.41 to 0.50 V | 0.4570 | 0.4556 | 0.4561 | schematic | window |
 | window_high | 1.25 to 1.34 V | 1.2965 | 1.2937 | 1.2904 | schematic | window |
-| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.34 | 2.43 | 2.07 | model, sampled loop | model |
-| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.96 | 2.53 | 2.57 | model, sampled loop | model |
-| phase_margin, least of four ratios | ≥ 50° | 53.6 | 53.0 | 50.9 | model, sampled loop | model |
-| standby_relock, parked at 125 °C | ≤ 2 µs | 1.04 | 1.14 | 0.80 | model, droop from extracted | relock |
-| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.18 | 2.82 | model | model |
-| static_phase_error (stretch), at rest | ≤ 50 ps | 11.9 | 2.9 | not measured (loop not at rest) | extracted | loop |
+| bandwidth_low, least of four ratios | ≥ 1.5 MHz | 2.33 | 2.43 | 2.07 | model, sampled loop | model |
+| bandwidth_high, greatest of four ratios | ≤ 4.5 MHz | 2.95 | 2.52 | 2.57 | model, sampled loop | model |
+| phase_margin, least of four ratios | ≥ 50° | 53.7 | 53.1 | 51.1 | model, sampled loop | model |
+| standby_relock, parked at 125 °C | ≤ 2 µs | 1.18 | 1.16 | 0.78 | model, droop from extracted | relock |
+| frequency_hop (stretch) | ≤ 5 µs | 2.60 | 3.20 | 2.82 | model | model |
+| static_phase_error (stretch), at rest | ≤ 50 ps | 12.5 | 2.6 | not measured (loop not at rest) | extracted | loop |
 | logic_bench, failed checks | 0 | 0 |  |  | model | logic |
 | logic_reset, unknown outputs | 0 | 0 |  |  | RTL | reset |
-| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 379 | 504 | 142 | model, extracted ring and divider | ramp |
-| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.15 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
+| temperature_ramp, −40 to 125 °C in 20 µs in lock | ≤ 1000 ps | 386 | 362 | 148 | model, extracted ring and divider | ramp |
+| jitter at ss, 10 kHz to 25 MHz (estimate) | ≤ 15 ps |  | 11.12 |  | estimate from .noise and the ring's ISF, extracted ring and divider | noise |
 | logic_setup_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 1.209 |  |  | routed layout | flow |
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.156 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit cbf4cc3 `signoff/chril_ring.toml` gave SIGNOFF PASS and `signoff/chril_divide3.toml` and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt, ss and ff, the top of the divide3 bench's search) and divider_ring_drive at tt and ss, and missed divider_ring_drive at ff by one point of 20 (listed). In the run of commit ba6e4a2 divider_free_run read 17.4, 17.9 and 19.2% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit eda049d `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` gave SIGNOFF PASS and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt and ff, the top of the divide3 bench's search, and 13.75% at ss) and divider_ring_drive at every corner. In the signoff sims of commit 5e600f8 outside CI divider_free_run read 15.2, 15.7 and 17.6% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
-The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run of commit cbf4cc3), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run of commit cbf4cc3, as in those of 627d76a and 4b8f7b1, the error came to rest after 99 and 121 cycles at tt and ss, with the last twenty errors moving 0.063 and 0.052 ps a cycle (98 cycles and 0.069 ps a cycle at tt in the run of commit ba6e4a2); at ff they still moved 0.17 ps a cycle after 90 cycles, so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.58 and 0.60 µs at ss. The static error read at rest is 11.9 and 2.9 ps at tt and ss.
+The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run of commit eda049d), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run of commit eda049d the error came to rest after 100 and 124 cycles at tt and ss, with the last twenty errors moving 0.082 and 0.070 ps a cycle; at ff they still moved 0.12 ps a cycle after 90 cycles (0.17 in the runs of commits cbf4cc3, 627d76a and 4b8f7b1, before the divider's kick polarity came from trigger_fb), so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.56 and 0.60 µs at ss. The static error read at rest is 12.5 and 2.6 ps at tt and ss.
 
 The bandwidth and phase-margin rows are taken on the loop sampled at the 50 MHz reference (the impulse-invariant charge-pump loop in `model/linear.py`), with the ring's fitted vctrl pole, the two dividers' fitted latencies, and C2 with the other blocks' load on vctrl (0.30 to 0.33 pF). In the CI run of commit 5644f0d the least margin is 51.1° at ff and N = 15, where the continuous-time loop without these lags gives 52.6°, and the model bench prints both for every ratio. The sampling itself costs about 0.5°, far less than half a reference period of delay, because each charge packet lands on C2 at once (design notes, Sampling at the reference). At ff the divide-by-3 latency is read modulo a ring period (34 ps), and with one ring period more the margin there is about 0.2° lower (design review Y2).
 
 ### Other figures
 
-The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 redesigned, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit ba6e4a2 (the run of 5ab19bb gave the same).
+The figures in this table come from the CI run of commit 0aed47e, before the ring was drawn and the divide-by-3 redesigned, and have not been remade since, except the divide-by-3's power and latency, which come from the CI run of commit eda049d.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures in this table come from the CI run of commit 0aed47e, before the rin
 | Pump up/down mismatch read, 0.4 to 1.35 V | 0.66% | 0.61% | 1.08% | schematic | pump bench in the CI run |
 | C1 and vctrl-side droop over 100 µs at 125 °C | −0.40, −22.1 mV | −0.25, −19.8 mV | −0.58, −25.1 mV | schematic | relock bench in the CI run |
 | clk_out return after a standby exit (buffer_enable count) | 1.90 µs | 1.90 µs | 1.90 µs | model | relock bench in the CI run |
-| Divide-by-3 power, and latency from hold release to out3 | 2.55 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 1.56 ns | 2.09 mW at 1050 MHz, 2.06 ns | 2.99 mW at 1050 MHz, 1.61 ns | extracted | divider bench in the CI run of ba6e4a2 |
+| Divide-by-3 power, and latency from hold release to out3 | 2.60 mW at 973 MHz (band 1 at 1.35 V, the nearest point to 1050 MHz), 1.53 ns | 2.09 mW at 1050 MHz, 2.03 ns | 3.05 mW at 1050 MHz, 1.59 ns | extracted | divider bench in the CI run of eda049d |
 | Ring spans and adjacent steps | 2.11 to 2.43, 1.25 to 1.27 | 1.97 to 2.27, 1.28 to 1.31 | 2.07 to 2.46, 1.21 to 1.25 | extracted | ring bench in the CI run |
 | Worst local d(ln f)/dvctrl over the 0.6 to 1.1 V secant | 0.28 | 0.29 | 0.30 | extracted | ring bench in the CI run of b07883f, on the ring before its units were tied, whose grid the bench no longer runs |
 
@@ -116,11 +116,11 @@ The white parts add to 8.84 ps and the flicker parts to 6.63 ps. The locked poin
 
 ### Plots
 
-`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (schematic ring runs, `make tables`). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit 0aed47e, and `doc/phase_noise.png`, the noise budget's estimate by source at ss, from the noise bench in the same run. `RUN=build/signoff/chril make plots` remakes all four from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, `model` at tt and `noise` at ss).
+`doc/ring_tuning.png` shows the four bands at tt, ss and ff from the committed tuning tables (extracted ring runs, `make tables`, whose headers name the extraction). `doc/lock_transient.png` shows vctrl and the ref-to-fb error of the transistor loop at tt and ss with the extracted divide-by-3, and `doc/cold_start.png` the model's band, pump code and vctrl at tt from reset through calibration, lock at N = 12 and the hops to N = 15, 18 and 21. Both come from the loop bench's tt and ss runs and the model bench's tt run in the CI run of commit eda049d, and `doc/phase_noise.png`, the noise budget's estimate by source at ss, from the noise bench in the same run. `RUN=build/signoff/chril make plots` remakes all four from a sign-off run, and `make plots` alone from `signoff sim signoff/chril.toml loop --corner tt --out build/loop_tt` (and ss, `model` at tt and `noise` at ss).
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They are not part of CI (design notes, CI past its two hours). Their figures in Results come from the last run of them, the CI run of commit ba6e4a2, on the same circuit but with ngspice's default sparse solver where the divider and divide3_ring decks now take KLU; `make divider-crossings` has not been run on a later commit. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They are not part of CI (design notes, CI past its two hours). Their figures in Results come from the two `signoff sim` runs of `make divider-crossings` on commit 5e600f8, run side by side outside CI, on the present circuit. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
@@ -143,27 +143,27 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit cbf4cc3 on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 52.6 minutes and passed, against the 45 minutes that CI is planned for (listed in `signoff/pending` as ci_minutes) and the two hours after which the project's CI stops a run: make all and make test took 0.7, `signoff/chril_ring.toml` ended after 5.2, `signoff/chril_divide3.toml` after 39.4, and `signoff/chril.toml` after 52.6, its spec stage taking 44.6 and its three faults 7.3. The runs of commits 627d76a and 4b8f7b1, with the same configurations and circuits and no other simulation running, took 74.5 and 92.3 minutes. The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not yet show that CI holds it (listed in `signoff/pending` as ci_minutes). The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
-| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 38.6 | 42.9 | 38.3 | |
-| divider | 10.2 | 9.0 | 14.9 | 10.1 to 18.4 each, 5 samples |
-| flow (no corners, two cores) | 15.5 | | | |
-| ramp | 9.8 | 7.1 | 8.2 | |
-| model | 4.0 | 3.8 | 5.1 | |
-| relock (droop, fit and model exit, at 125 °C) | 5.6 | 5.5 | 5.0 | |
-| noise (ss only) | | 6.5 | | |
-| ring | 3.6 | 2.2 | 3.1 | |
-| tempends | 3.0 | 2.7 | 3.4 | |
-| pump | 1.6 | 1.5 | 2.2 | 1.5 to 1.6 each, 10 samples |
-| logic | 0.6 | | | |
+| loop (ring records, then 105, 140 and 90 reference cycles on transistors, model beside) | 27.3 | 32.7 | 27.7 | |
+| divider | 8.8 | 9.0 | 12.3 | 8.3 to 13.8 each, 5 samples |
+| flow (no corners, two cores) | 11.4 | | | |
+| ramp | 7.7 | 5.8 | 7.2 | |
+| model | 3.8 | 3.6 | 4.9 | |
+| relock (droop, fit and model exit, at 125 °C) | 4.5 | 4.4 | 4.9 | |
+| noise (ss only) | | 6.0 | | |
+| ring | 3.1 | 1.8 | 2.7 | |
+| tempends | 2.9 | 2.7 | 3.4 | |
+| pump | 1.6 | 1.6 | 2.2 | 1.4 to 1.6 each, 10 samples |
+| logic | 0.5 | | | |
 | window | 0.1 | 0.1 | 0.1 | |
-| bias | 0.3 | 0.3 | 0.2 | |
+| bias | 0.2 | 0.3 | 0.2 | |
 | reset | 0.0 | | | |
-| divide3 (`signoff/chril_divide3.toml`, lower priority) | 15.4 | 15.3 | 18.6 | |
-| divide3_ring (`signoff/chril_divide3.toml`, lower priority) | 35.2 | 33.7 | 38.5 | |
-| ring_drawn (`signoff/chril_ring.toml`) | 2.9 | 3.7 | 4.3 | |
+| divide3 (`signoff/chril_divide3.toml`, lower priority) | 10.0 | 13.4 | 13.0 | |
+| divide3_ring (`signoff/chril_divide3.toml`, lower priority) | 26.1 | 24.4 | 30.3 | |
+| ring_drawn (`signoff/chril_ring.toml`) | 2.1 | 1.9 | 3.9 | |
 
 
 ### Planted faults
@@ -177,7 +177,7 @@ Each `[[fault]]` entry applies a patch from `tests/faults/` to a copy of the pro
 
 The trim picks its codes from the ring alone, so the pump slip leaves them as they are: 2, 1, 2 and 3 for N = 12, 15, 18 and 21 at tt, 3, 3, 2 and 6 at ss, and 1 at every ratio at ff. At ff code 1 then gives five pump units in place of two (44.9 in place of 18.2 µA at 0.875 V). The slip also takes bandwidth_low under its limit at ss (1.49 MHz) and the phase margin under its limit at ss and ff (48.8 and 47.7°), which the entry does not judge. A swap of code1 and code2 alone in the same line was also run at the three corners on an earlier commit, with the continuous-time loop, and met every model row (4.44 MHz greatest, at tt), because it leaves codes 0, 1, 6 and 7 alone, which ss at N = 21 and every ratio at ff use.
 
-In the fresh-clone CI run of commit ba6e4a2 the faults stage caught all three of `signoff/chril.toml`'s faults in 17.1 minutes, and that of `signoff/chril_divide3.toml` its layout fault (verdict lines read, not figures); in the run of commit 5644f0d it caught the three in 9.5 minutes. In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
+In the fresh-clone CI run of commit eda049d the faults stage caught all three of `signoff/chril.toml`'s faults in 7.3 minutes, and that of `signoff/chril_divide3.toml` its layout fault (verdict lines read, not figures); in the run of commit ba6e4a2 it caught the three in 17.1 minutes; in the run of commit 5644f0d it caught the three in 9.5 minutes. In the CI run of commit 0aed47e it caught them in 5.1 minutes: logic_trim_reversed with 5 failed checks, pump_code_port_reversed with bandwidth_high at 7.26 MHz at ff (3.88 to 7.26 MHz over the corners) and window_low_tap_one_unit_down with window_low at 0.390 to 0.391 V at every corner. Every patched and unpatched figure in the table comes from that earlier run.
 
 ## Drawn divide-by-3
 
@@ -185,10 +185,10 @@ In the fresh-clone CI run of commit ba6e4a2 the faults stage caught all three of
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (LVS) | 6125.0 µm² | `signoff run signoff/chril_divide3.toml --only drc,lvs,pex` on commit 5ab19bb |
-| Extracted wiring capacitance | 523.3 fF, 57.4 fF of it on cd | the same run |
-| DRC (KLayout deck and Magic) | no violation | the same run |
-| LVS | 132 devices and 10 ports match | the same run |
+| Area (LVS) | 6125.0 µm² | `signoff run signoff/chril_divide3.toml` in the CI run of eda049d |
+| Extracted wiring capacitance | 526.2 fF, 57.6 fF of it on cd | the extraction of the same commit (`make extract`), its capacitors summed |
+| DRC (KLayout deck and Magic) | no violation | the CI run of eda049d |
+| LVS | 132 devices and 10 ports match | the CI run of eda049d |
 
 `doc/divide3_layout.png` shows the drawing (`python3 doc/plot_layout.py` after `make layout`). The planted layout fault (`tests/faults/layout_stacked_plates_shorted.patch`) draws the plate strip of every capacitor of a column at the lowest one's offset, which shorts the unit, step and kick plates of each band and the fixed step and kick plates, and LVS catches it.
 
