@@ -187,7 +187,7 @@ Manual
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit eda049d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. Those crossing rows and the free-running rate are not part of CI (``make divider-crossings``, ``make divider-free-run``), and their figures come from the signoff sims of those targets on commit 5e600f8, whose circuits eda049d keeps. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
+Every row of the specification is listed with its figure at the three corners from the fresh-clone run of ``.ci/run`` on commit eda049d, with an empty HOME and no other simulation running, and the project's own rows on the divide-by-3 at the crossings of supply and temperature follow its specification rows. Those crossing rows and the free-running rate are not part of CI (``make divider-crossings``, ``make divider-free-run``), and their figures come from the signoff sims of those targets on commit 5e600f8, whose circuits eda049d keeps. The transistor loop rows (power, lock, model agreement and static phase error) run with the band and pump code that the controller's rules pick from the bench's own ladder counts (band 2 and 3 and code 3 and 4 for N = 21 at tt and ss). The bandwidth and phase-margin rows are taken on the loop sampled at the reference, with the ring's fitted vctrl pole, the dividers' fitted latencies and the other blocks' load on vctrl. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so the loop rows have no figure there. ring_temperature_drift is missed at tt and ss, and outside CI the divider on the ring's own output at ff, 125 °C, 1.71 V slips at two points in band 3. These stand in ``signoff/pending``. The divide-by-3's lock margin (divider_lock, its mismatch samples and its crossing rows) is read with the divider biased by the running ring and released after the ring has settled, and its input driven from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver; the divider bench reads it on a grid of 15, 10 and 5%, so a 10 means at least 10 and under 15%, and counts a probe as locked when out3's phase to the input stays within 0.15 input periods over its last five periods. divider_ring_drive drives and biases the divider from the ring's own output instead. Rows judged at one corner only give that corner. The divide-by-3 in every extracted run is the drawn one.
 
 .. list-table::
    :header-rows: 1
@@ -276,12 +276,12 @@ Every row of the specification is listed with its figure at the three corners fr
      - 0
      - extracted
      - divide3_ring
-   * - The same at ss, −40 °C and at ff, 125 °C (divider_ring_drive_ss_cold, divider_ring_drive_ff_hot)
+   * - The same at ss, −40 °C (1.71 and 1.89 V) and 125 °C, 1.89 V, and at ff, 125 °C (1.71 and 1.89 V) and −40 °C, 1.71 V (divider_ring_drive_ss_cold, divider_ring_drive_ss_hot_high, divider_ring_drive_ff_hot, divider_ring_drive_ff_cold_low)
      - 0
      - 
-     - 0
-     - 0
-     - extracted, signoff sim of commit 5e600f8 (make divider-crossings, outside CI)
+     - 0 at each
+     - 2 (missed at 125 °C, 1.71 V: band 3 at 0.875 V divides by two for about nine out3 periods after release, and at 1.35 V out3 makes no edge); 0 at 125 °C, 1.89 V and at −40 °C, 1.71 V
+     - extracted, signoff sims of commit 5e600f8 (ss at 1.71 V, ff at 1.89 V) and of the circuits of commit 926c6a7 (ss at 1.89 V, ff at 1.71 V), outside CI (make divider-crossings)
      - divide3_ring
    * - Divide-by-3 free-running rate with its input stopped, greatest difference from a third of the ring, every band at vctrl 0.4, 0.875 and 1.35 V (divider_free_run)
      - ≤ 20%

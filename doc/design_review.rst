@@ -299,7 +299,7 @@ The plan was reviewed before design work against the specification and its limit
      - Low-Vt threshold pfet; kick share 0.47 (band 3) to 0.57 (band 0); lock judged by out3's phase.
      - divide3_ring and divider ss_cold rows.
    * - Z4
-     - At ff, −40 °C the divide-by-3 halved the ring in band 3 at 1.1 V; smaller kicks cost band 3's upper edges at ff, 125 °C.
+     - At ff, −40 °C the divide-by-3 halved the ring in band 3 at 1.1 V; smaller kicks cost band 3's edges at ff, 125 °C.
      - serious
      - Kick polarity latched from trigger_fb, a gate ahead of state_b.
-     - divide3_ring; divider crossings.
+     - divide3_ring; crossings; ff, 125 °C, 1.71 V open.

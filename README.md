@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the keeper inverter's output, a gate ahead of the state that drives the ramps (design notes, Divide-by-two at ff in band 3 at 1.1 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the keeper inverter's output, a gate ahead of the state that drives the ramps (design notes, Divide-by-two at ff in band 3 at 1.1 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running; the next such run, of commit 926c6a7, printed the same figures. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -36,9 +36,11 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | divider_lock_ff_cold_low, ff at −40 °C, 1.71 V | ≥ 5% |  |  | 5 | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divider |
 | divider_lock_drawn | ≥ 5% | 15 | 13.75 | 15 | extracted | divide3 |
 | divider_ring_drive, points that slip | 0 | 0 | 0 | 0 | extracted | divide3_ring |
-| divider_ring_drive_ss_cold, ss at −40 °C | 0 |  | 0 |  | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divide3_ring |
+| divider_ring_drive_ss_cold, ss at −40 °C, 1.71 and 1.89 V | 0 |  | 0 (0 at 1.71 V, 0 at 1.89 V) |  | extracted, outside CI (`make divider-crossings`), signoff sims of 5e600f8 (1.71 V) and of 926c6a7's circuits (1.89 V) | divide3_ring |
+| divider_ring_drive_ss_hot_high, ss at 125 °C, 1.89 V | 0 |  | 0 |  | extracted, outside CI (`make divider-crossings`), signoff sim of 926c6a7's circuits | divide3_ring |
 | divider_free_run, greatest difference of the free-running rate from a third of the ring | ≤ 20% | 15.2 | 15.7 | 17.6 | extracted, outside CI (`make divider-free-run`), signoff sim of 5e600f8 | divide3_free |
-| divider_ring_drive_ff_hot, ff at 125 °C | 0 |  |  | 0 | extracted, outside CI (`make divider-crossings`), signoff sim of 5e600f8 | divide3_ring |
+| divider_ring_drive_ff_hot, ff at 125 °C, 1.71 and 1.89 V | 0 |  |  | 2 (missed: 2 at 1.71 V, band 3 at 0.875 and 1.35 V; 0 at 1.89 V) | extracted, outside CI (`make divider-crossings`), signoff sims of 5e600f8 (1.89 V) and of 926c6a7's circuits (1.71 V) | divide3_ring |
+| divider_ring_drive_ff_cold_low, ff at −40 °C, 1.71 V | 0 |  |  | 0 | extracted, outside CI (`make divider-crossings`), signoff sim of 926c6a7's circuits | divide3_ring |
 | temperature_ends_low, lowest locked vctrl | ≥ 0.4 V | 0.618 | 0.563 | 0.593 | extracted | tempends |
 | temperature_ends_high, highest locked vctrl | ≤ 1.35 V | 1.037 | 1.130 | 0.987 | extracted | tempends |
 | reference_spur | ≤ −32 dBc | −91.2 | −88.0 | −100.3 | extracted | pump |
@@ -63,7 +65,7 @@ The divide-by-3 runs free and is locked by a short kick from each rising input e
 | logic_hold_slack, worst of the flow's slow and fast corners | ≥ 0 ns | 0.156 |  |  | routed layout | flow |
 | logic_route_violations | 0 | 0 |  |  | routed layout | flow |
 
-The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit eda049d `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` gave SIGNOFF PASS and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt and ff, the top of the divide3 bench's search, and 13.75% at ss) and divider_ring_drive at every corner. In the signoff sims of commit 5e600f8 outside CI divider_free_run read 15.2, 15.7 and 17.6% and the ring-drive rows at ss −40 °C and ff 125 °C held every point. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
+The three flow rows stand in the tt column because the flow times its own Liberty corners (Controller, below). In the run of commit eda049d `signoff/chril_ring.toml` and `signoff/chril_divide3.toml` gave SIGNOFF PASS and `signoff/chril.toml` SIGNOFF OPEN. In `signoff/chril.toml` ring_temperature_drift is missed and lock_corners and model_agreement have no figure at ff, all three listed in `signoff/pending`. `signoff/chril_divide3.toml` met divider_lock_drawn (15% at tt and ff, the top of the divide3 bench's search, and 13.75% at ss) and divider_ring_drive at every corner. In the signoff sims of commit 5e600f8 outside CI divider_free_run read 15.2, 15.7 and 17.6% and the ring-drive rows held every point at ss at −40 °C (1.71 and 1.89 V) and at 125 °C, 1.89 V, and at ff at −40 °C, 1.71 V and at 125 °C, 1.89 V, but at ff, 125 °C, 1.71 V two points slip (band 3 at 0.875 V divides by two for about nine out3 periods after release, and at 1.35 V out3 makes no edge), listed in `signoff/pending`. The power row binds at tt only, and the ss and ff figures are printed for reference. The rows whose names end in a crossing run the divider bench, or the divide3_ring bench, at a crossing of supply and temperature that the three corners leave out. The divider bench reads its margins on a grid of 15, 10 and 5% (then halved below 5%), so a 10 means at least 10 and under 15%, while the divide3 bench bisects its two points further and stops at 15%. The divider bench drives the divide-by-3 from a clean 50% clock (the tanh of a sine with a 50 ps edge's mid-swing slope) through an inverter and a copy of the ring's output driver, with the divider biased by the running ring and released after the ring has settled, and counts a probe as locked when, over its last five out3 periods, each out3 edge's place among the inject edges, less three input periods for each out3 period before it, stays within 0.15 input periods, so a slip, or a rate held more than 1% off a third of the input, fails, and out3 periods that alternate about three with a held phase do not; the divide3_ring bench drives and biases it from the drawn ring's own ring_out, with the counter and the buffer into 0.5 pF as its loads, and counts the ring periods in each of at least ten out3 periods after release, in every band at vctrl 0.4, 0.875, 1.1, 1.225 and 1.35 V. The ramp bench ramps 165 °C in 20 µs (8.25 °C/µs) at N = 21 and N = 12, and its figure is the larger of the two.
 
 The loop bench picks the band and the pump code by the controller's rules from the pump's ladder counts (band 2 and 3 and code 3 and 4 at tt and ss in the CI run of commit eda049d), and presets vctrl and the reference phase from two short records of the ring at a forced vctrl, read from 20 ns after the dividers' release, with a second pair centred on the lock when the first misses it. The model's fit and first run go on beside the transistor run, which records a fixed count of reference cycles after its first reference edge, 105 at tt, 140 at ss and 90 at ff (2.17, 2.87 and 1.87 µs), with the longest at any other corner. The bench requires the last ten errors to lie within 100 ps and within 10 ps of each other, and the last twenty to move less than 0.1 ps a cycle (tail_drift_ps_per_cycle), and reads the static error and the last-ten-cycle error from those cycles, so both are read at rest. In the CI run of commit eda049d the error came to rest after 100 and 124 cycles at tt and ss, with the last twenty errors moving 0.082 and 0.070 ps a cycle; at ff they still moved 0.12 ps a cycle after 90 cycles (0.17 in the runs of commits cbf4cc3, 627d76a and 4b8f7b1, before the divider's kick polarity came from trigger_fb), so the bench gave no figure there. The model is then rerun from the transistor loop's first error, its vctrl at the first reference edge and its lock vctrl, with its dynamics from the block fits at the corner alone, its ring's local slope near lock from the warm records and the other blocks' load on vctrl from the load deck. Settling into 100 ps took 0.74 µs on the transistors and in the model at tt, and 0.56 and 0.60 µs at ss. The static error read at rest is 12.5 and 2.6 ps at tt and ss.
 
@@ -120,7 +122,7 @@ The white parts add to 8.84 ps and the flicker parts to 6.63 ps. The locked poin
 
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench) and at ss −40 °C and ff 125 °C (divide3_ring bench) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They are not part of CI (design notes, CI past its two hours). Their figures in Results come from the two `signoff sim` runs of `make divider-crossings` on commit 5e600f8, run side by side outside CI, on the present circuit. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at −40 °C and 1.71 V (ss_cold), ff at 125 °C and 1.71 V (ff_hot), and tt with passives high and low. `make crossings` runs them through `signoff sim` on `crossings/chril_crossings.toml` and `crossings/chril_divide3_crossings.toml`, which add these corners to the two sign-off configurations, and prints one table; these runs are not part of CI. The divide-by-3's rows at the crossings of 1.71 and 1.89 V with −40 and 125 °C (divider bench, and divide3_ring bench at ss and ff) are rows of `crossings/chril_divider_lock_crossings.toml` and `crossings/chril_ring_drive_crossings.toml`, which include the sign-off configurations; `make divider-crossings` runs them through `signoff sim`, with the sign-off corners' own divider_lock and divider_ring_drive beside them, and prints each row's verdict. They are not part of CI (design notes, CI past its two hours). Their figures in Results come from the two `signoff sim` runs of `make divider-crossings` on commit 5e600f8, run side by side outside CI, on the present circuit. The figures below come from one `make crossings` run on commit e25399d's netlists (the ring with tied band units and the final drawing of the divide-by-3), three runs side by side, except the model and loop cells at tt with passives low, which come from `signoff sim crossings/chril_crossings.toml` of the loop and model benches at that corner on the netlists and model of commit 0aed47e (the loop with a 160-cycle record), run outside CI. The other loop and model cells are therefore those of pump code 4 in the loop and of the continuous-time margin.
 
 | Block (bench) | ss_cold | ff_hot | tt, passives high | tt, passives low | Source |
 |---|---|---|---|---|---|
@@ -143,7 +145,7 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not yet show that CI holds it (listed in `signoff/pending` as ci_minutes). The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not show that CI holds it (listed in `signoff/pending` as ci_minutes). The next fresh-clone run, of commit 926c6a7 (documents and plots changed), started at 18:38 UTC with no other simulation running, printed every figure of the run of eda049d unchanged and took 53.6 minutes: `signoff/chril_ring.toml` ended after 7.6, `signoff/chril_divide3.toml` after 39.7, and `signoff/chril.toml` after 53.6, its spec stage taking 45.6 and its faults 7.3. The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
