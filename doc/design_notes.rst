@@ -211,7 +211,7 @@ Divide-by-two at ff in band 3 at 1.1 V
    Repair taken, the kick's polarity from the threshold inverter. The polarity latch took state_b, which the charge switch, the state buffers and the discharge gate load, so it follows the threshold inverter a gate late and slowly: at ff, 125 °C, 1.89 V in band 3 at 1.35 V with the input 5% above the ring, state_b took about 200 ps to fall after a kicked flip. The latch now takes trigger_fb, the keeper inverter's output, which is state_b's value one lightly loaded gate after the threshold inverter, and the keeper inverter is 2/1 for the latch's load. On the extraction of commit 5e600f8, band 3 at 1.1 V at ff, −40 °C held three ring periods from the second out3 period after release (scratch deck of the divide3_ring bench's netlist). The first pulse of each charge there now finds cd at 0.46 V where it found 0.63 V, lifts it to 1.00 V, and the threshold inverter falls to 0.77 V and recovers; with the fixed part's kick plate 5 or 10% larger in area (scratch edits of that extraction) the point still held three from the second out3 period on; the kick still returns to the old state's rest for about 250 ps after a flip that ends after the pulse, as it did with state_b, and how a gate's lead moves the lock edges as far as it does was not traced. Scratch searches of the divider bench on the scratch edit of the same change read band 3's upper edges at ff, 125 °C, 1.89 V at 15% at 0.875 and 1.35 V (5 and 10% with state_b), and the lower edges in bands 0 and 1 at 0.4 V at ss, −40 °C, 1.71 V at 5%. While the divider is held, the kick now rests low and the pulses lift cd about 0.3 V from ground, where they took it 0.3 V below ground. In the fresh-clone CI run of commit eda049d, which keeps these circuits, divide3_ring held every point at tt, ss and ff, divider_lock read 10, 5 and 5% at tt, ss and ff (10, 10 and 5% with state_b; at ss band 0's lower edge at 1.35 V binds), its five mismatch samples 10, 10, 5, 5 and 10%, and divider_lock_drawn 15, 13.75 and 15%. The signoff sims of make divider-crossings and make divider-free-run on commit 5e600f8, outside CI, read 5% at ss, −40 °C (1.71 and 1.89 V, lower edges), 10% at ss, 125 °C, 1.89 V, 15 and 10% at ff, 125 °C (1.71 and 1.89 V), 5% at ff, −40 °C, 1.71 V, no slipped point on the ring's own output at ss, −40 °C and ff, 125 °C, and a free-running rate within 15.2, 15.7 and 17.6% of a third of the ring at tt, ss and ff (17.4, 17.9 and 19.2% with state_b). The free-running divider now runs faster against the ring (its least rate 0.85, 0.84 and 0.82 of a third at tt, ss and ff, against 0.83, 0.82 and 0.81), and the lower lock edges, where the input is slower than the ring, bind.
 
 Ring-drive crossings first run at ff, 1.71 V and ss, 1.89 V
-   The ring-drive crossing rows first ran at ss at 1.89 V (−40 and 125 °C) and at ff at 1.71 V (−40 and 125 °C) on the circuits of commit 926c6a7 (``signoff sim signoff/chril_divide3.toml divide3_ring`` with those corners and supplies, outside CI, about 6 minutes a run). Three held every point. At ff, 125 °C, 1.71 V two points of 20 slipped, both in band 3. At 0.875 V (ring 1670 MHz) out3 divided the ring by two for about nine out3 periods after release and then held three; the bench's own deck of that group on the extraction of commit f3ede99, with the kick's polarity from state_b, held three from the first period (scratch run), so this point is lost by the change of latch source. At 1.35 V (ring 1918 MHz) out3 made no edge after release: cd stayed near ground with the trigger and state_b high, as while the divider is held, on both latch sources (scratch deck of the divide3_ring netlist at that point); ring_out is above half the supply for 190 ps of its 521 ps period there (36%), and the cause is not traced. Neither point is mended, and both are listed in ``signoff/pending``.
+   The ring-drive crossing rows first ran at ss at 1.89 V (−40 and 125 °C) and at ff at 1.71 V (−40 and 125 °C) on the circuits of commit 926c6a7 (``signoff sim signoff/chril_divide3.toml divide3_ring`` with those corners and supplies, outside CI, about 6 minutes a run). Three held every point. At ff, 125 °C, 1.71 V two points of 20 slipped, both in band 3. At 0.875 V (ring 1670 MHz) out3 divided the ring by two for about nine out3 periods after release and then held three; the bench's own deck of that group on the extraction of commit f3ede99, with the kick's polarity from state_b, held three from the first period (scratch run), so this point is lost by the change of latch source. At 1.35 V (ring 1918 MHz) out3 made no edge after release: cd stayed near ground with the trigger and state_b high, as while the divider is held, on both latch sources (the bench's own deck of that group, rerun on the extraction of commit f3ede99, and a scratch deck of the divide3_ring netlist at that point); ring_out is above half the supply for 190 ps of its 521 ps period there (36%), and the cause is not traced. Neither point is mended, and both are listed in ``signoff/pending``.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
