@@ -1,7 +1,7 @@
 .subckt chril_divide3 vdd vss inject bias_p bias_n band2 band1 band0 hold out3
 * Injection-locked relaxation divide-by-3. One mirror charges cd while state is high and two discharge it
 * while state is low, so the charge takes two thirds of a period. The threshold inverter flips state as cd
-* crosses, and the step and kick plates, driven from state, move cd away from the threshold at each flip.
+* crosses, and the step and kick plates, driven from state and from the threshold inverter, move cd away from the threshold at each flip.
 * The mirrors copy the ring's starving current and the plates the ring's band bank, so the divider runs
 * free a little under a third of the ring. Each rising inject edge pulses the kick plates toward the
 * threshold that cd is heading for, with the polarity latched from the threshold inverter's decision before the edge, so a flip due
