@@ -301,5 +301,10 @@ The plan was reviewed before design work against the specification and its limit
    * - Z4
      - At ff, −40 °C the divide-by-3 halved the ring in band 3 at 1.1 V; smaller kicks cost band 3's edges at ff, 125 °C.
      - serious
-     - Kick polarity latched from trigger_fb, a gate ahead of state_b.
-     - divide3_ring; crossings; ff, 125 °C, 1.71 V open.
+     - Kick polarity latched from trigger_fb, the keeper inverter's output.
+     - divide3_ring; crossings.
+   * - Z5
+     - At ff, 125 °C, 1.71 V the divide-by-3 halved the ring in band 3 at 0.875 V: trigger_fb, loaded by the latch's wire, lagged state_b.
+     - serious
+     - Keeper inverter 4/2.
+     - Ring-drive crossings; 1.35 V there open.
