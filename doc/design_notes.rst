@@ -211,14 +211,14 @@ Divide-by-two at ff in band 3 at 1.1 V
    Repair taken, the kick's polarity from the threshold inverter. The polarity latch took state_b, which the charge switch, the state buffers and the discharge gate load, so it follows the threshold inverter a gate late and slowly: at ff, 125 °C, 1.89 V in band 3 at 1.35 V with the input 5% above the ring, state_b took about 200 ps to fall after a kicked flip. The latch now takes trigger_fb, the keeper inverter's output, which is state_b's value one lightly loaded gate after the threshold inverter, and the keeper inverter is 2/1 for the latch's load. On the extraction of commit 5e600f8, band 3 at 1.1 V at ff, −40 °C held three ring periods from the second out3 period after release (scratch deck of the divide3_ring bench's netlist). The first pulse of each charge there now finds cd at 0.46 V where it found 0.63 V, lifts it to 1.00 V, and the threshold inverter falls to 0.77 V and recovers; with the fixed part's kick plate 5 or 10% larger in area (scratch edits of that extraction) the point still held three from the second out3 period on; the kick still returns to the old state's rest for about 250 ps after a flip that ends after the pulse, as it did with state_b, and how a gate's lead moves the lock edges as far as it does was not traced. Scratch searches of the divider bench on the scratch edit of the same change read band 3's upper edges at ff, 125 °C, 1.89 V at 15% at 0.875 and 1.35 V (5 and 10% with state_b), and the lower edges in bands 0 and 1 at 0.4 V at ss, −40 °C, 1.71 V at 5%. While the divider is held, the kick now rests low and the pulses lift cd about 0.3 V from ground, where they took it 0.3 V below ground. In the fresh-clone CI run of commit eda049d, which keeps these circuits, divide3_ring held every point at tt, ss and ff, divider_lock read 10, 5 and 5% at tt, ss and ff (10, 10 and 5% with state_b; at ss band 0's lower edge at 1.35 V binds), its five mismatch samples 10, 10, 5, 5 and 10%, and divider_lock_drawn 15, 13.75 and 15%. The signoff sims of make divider-crossings and make divider-free-run on commit 5e600f8, outside CI, read 5% at ss, −40 °C (1.71 and 1.89 V, lower edges), 10% at ss, 125 °C, 1.89 V, 15 and 10% at ff, 125 °C (1.71 and 1.89 V), 5% at ff, −40 °C, 1.71 V, no slipped point on the ring's own output at ss, −40 °C and ff, 125 °C, and a free-running rate within 15.2, 15.7 and 17.6% of a third of the ring at tt, ss and ff (17.4, 17.9 and 19.2% with state_b). The free-running divider now runs faster against the ring (its least rate 0.85, 0.84 and 0.82 of a third at tt, ss and ff, against 0.83, 0.82 and 0.81), and the lower lock edges, where the input is slower than the ring, bind.
 
 Ring-drive crossings first run at ff, 1.71 V and ss, 1.89 V
-   The ring-drive crossing rows first ran at ss at 1.89 V (−40 and 125 °C) and at ff at 1.71 V (−40 and 125 °C) on the circuits of commit 926c6a7 (``signoff sim signoff/chril_divide3.toml divide3_ring`` with those corners and supplies, outside CI, about 6 minutes a run). Three held every point. At ff, 125 °C, 1.71 V two points of 20 slipped, both in band 3. At 0.875 V (ring 1670 MHz) out3 divided the ring by two for about nine out3 periods after release and then held three; the bench's own deck of that group on the extraction of commit f3ede99, with the kick's polarity from state_b, held three from the first period (scratch run), so this point is lost by the change of latch source. At 1.35 V (ring 1918 MHz) out3 made no edge after release: cd stayed near ground with the trigger and state_b high, as while the divider is held, on both latch sources (the bench's own deck of that group, rerun on the extraction of commit f3ede99, and a scratch deck of the divide3_ring netlist at that point); ring_out is above half the supply for 190 ps of its 521 ps period there (36%), and the cause is not traced. The 0.875 V point is mended by a wider keeper inverter (next note); the 1.35 V point is not, and is listed in ``signoff/pending``.
+   The ring-drive crossing rows first ran at ss at 1.89 V (−40 and 125 °C) and at ff at 1.71 V (−40 and 125 °C) on the circuits of commit 926c6a7 (``signoff sim signoff/chril_divide3.toml divide3_ring`` with those corners and supplies, outside CI, about 6 minutes a run). Three held every point. At ff, 125 °C, 1.71 V two points of 20 slipped, both in band 3. At 0.875 V (ring 1670 MHz) out3 divided the ring by two for about nine out3 periods after release and then held three; the bench's own deck of that group on the extraction of commit f3ede99, with the kick's polarity from state_b, held three from the first period (scratch run), so this point is lost by the change of latch source. At 1.35 V (ring 1918 MHz) out3 made no edge after release: cd stayed near ground with the trigger and state_b high, as while the divider is held, on both latch sources (the bench's own deck of that group, rerun on the extraction of commit f3ede99, and a scratch deck of the divide3_ring netlist at that point); ring_out is above half the supply for 190 ps of its 521 ps period there (36%), and the cause is not traced. Neither point is mended (the next note gives the repair tried at 0.875 V), and both are listed in ``signoff/pending``.
 
 Divide-by-two at ff, 125 °C, 1.71 V in band 3 at 0.875 V
    On the ring's own output at ff, 125 °C, 1.71 V in band 3 at vctrl 0.875 V (ring 1671 MHz), with the kick's polarity latched from trigger_fb and the keeper inverter at 2/1, out3 held two ring periods in each of the 74 out3 periods from 60 to 150 ns after a release at 25 ns (a scratch deck of the divide3_ring bench's netlist, vctrl held by a source, on the extraction of commit 7c42077, outside signoff; the extraction of commit f3ede99, with the latch on state_b, had held three there). The cause is trigger_fb's delay. The keeper inverter's output also runs to the latch, about 15 µm away, so it carries 13.2 fF of wiring (1.8 fF of it to cd), and at 2/1 it turned 130 ps after the trigger rose and 169 ps after it fell, where state_b turned 69 and 125 ps after (the same deck with the divider's nodes saved, 60 to 100 ns). So at a pulse's end the latch could still take the state before a kicked flip.
 
    First repair tried, the latch back on state_b with the keeper inverter kept at 2/1. An edit of the extraction that moved only the latch's two input devices to state_b held three in each of 49 out3 periods at this point and in each of 38 in band 3 at 1.1 V at ff, −40 °C, 1.89 V (40 to 100 ns). Drawn by the layout script, the latch's wire moved from trigger_fb to state_b, whose wiring grew from 15.3 to 20.7 fF (its met3 riser moved beside the trigger's, with 3.5 fF between them), and band 3 at 1.1 V at ff, −40 °C then divided by two in all 58 out3 periods, while this point held. Two other placements of the latch's input pair, beside the charge switch on either side (state_b's wiring 18.3 and 19.0 fF), each also tried with the keeper inverter at 1/0.5, did the same (scratch layouts, extracted by ``signoff extract``, the same decks). Edits of the drawn extraction showed that the point turns on state_b's load: with every capacitor on state_b scaled by 0.74 out3 held three in 30 of 42 periods, and held every period only when trigger_fb also carried 9.3 fF more; moving state_b's coupling to cd or to the trigger to ground alone left it dividing by two.
 
-   Repair taken, the keeper inverter at 4/2 with the latch kept on trigger_fb. trigger_fb now turns 84 ps after the trigger rises and 59 ps after it falls, where state_b turns after 65 and 103 ps. On the extraction of this circuit the point held three in each of 49 out3 periods from 60 to 150 ns, and band 3 at 1.1 V at ff, −40 °C, 1.89 V in each of 38 from 40 to 100 ns (the same decks); 6/3 held both too (scratch). The signoff sims of ``make divider-crossings`` (its two commands run apart) and ``make divider-free-run`` on the circuits of commit c8592ba, outside CI and side by side with each other and a loop run, read divider_lock 10, 5 and 5% at tt, ss and ff, 5% at ss, −40 °C (1.71 and 1.89 V), 10% at ss, 125 °C, 1.89 V, 15 and 10% at ff, 125 °C (1.71 and 1.89 V) and 5% at ff, −40 °C, 1.71 V, each as at 2/1; divide3_ring held every point at tt, ss, ff, ss, −40 °C (1.71 and 1.89 V), ss, 125 °C, 1.89 V, ff, 125 °C, 1.89 V and ff, −40 °C, 1.71 V, and at ff, 125 °C, 1.71 V every point but band 3 at 1.35 V, where out3 still makes no edge (above); divider_free_run read 15.5, 16.3 and 17.7% at tt, ss and ff (15.2, 15.7 and 17.6% at 2/1).
+   Repair tried and withdrawn, the keeper inverter at 4/2 with the latch kept on trigger_fb (commit c8592ba). trigger_fb now turns 84 ps after the trigger rises and 59 ps after it falls, where state_b turns after 65 and 103 ps. On the extraction of this circuit the point held three in each of 49 out3 periods from 60 to 150 ns, and band 3 at 1.1 V at ff, −40 °C, 1.89 V in each of 38 from 40 to 100 ns (the same decks); 6/3 held both too (scratch). The signoff sims of ``make divider-crossings`` (its two commands run apart) and ``make divider-free-run`` on the circuits of commit c8592ba, outside CI and side by side with each other and a loop run, read divider_lock 10, 5 and 5% at tt, ss and ff, 5% at ss, −40 °C (1.71 and 1.89 V), 10% at ss, 125 °C, 1.89 V, 15 and 10% at ff, 125 °C (1.71 and 1.89 V) and 5% at ff, −40 °C, 1.71 V, each as at 2/1; divide3_ring held every point at tt, ss, ff, ss, −40 °C (1.71 and 1.89 V), ss, 125 °C, 1.89 V, ff, 125 °C, 1.89 V and ff, −40 °C, 1.71 V, and at ff, 125 °C, 1.71 V every point but band 3 at 1.35 V, where out3 still makes no edge (above); divider_free_run read 15.5, 16.3 and 17.7% at tt, ss and ff (15.2, 15.7 and 17.6% at 2/1). But in the fresh-clone CI run of commit 738fd41, which holds that circuit, the transistor loop at tt did not come to rest: locked, its error near −15 ps from about cycle 80, its last twenty errors still moved 0.13 ps a cycle after the 105-cycle record (from −14.8 to −12.0 ps over its last ten cycles), over the 0.1 ps rest rule, so lock_typical, power and the tt figures of lock_corners and model_agreement gave no value and signoff/chril.toml failed; at ss and ff the loop came to rest after 119 and 89 cycles. A row at the typical corner counts for more than one point of the ring-drive row at one crossing, and no further round was left to verify a size between, so the keeper inverter is back at 2/1 and the point stays missed: two ring periods in each out3 period.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
@@ -236,7 +236,7 @@ Lower lock edges at ss, −40 °C with both devices low Vt
    With both devices of the threshold inverter low Vt, the divider bench at ss, −40 °C read 0% at 1.71 V (band 1 at 0.4 V, lower edge) and 2.5% at 1.89 V (band 0 at 1.35 V, lower edge), and lower edges bound at 5% at ss, 125 °C, at 1.89 V and at ff (signoff sim of commit 7412b49 outside CI): bands 0 to 2 at 0.4 V ran free at 0.94 to 0.98 of a third at ss, −40 °C, 1.71 V, and the bench's five judged periods after five of pull-in lost lock from about 0.96 of a third in band 0, where the longer scratch records had held. Slowing those bands would have taken band 0 at ff, −40 °C past the 20% free-running row (the divide3_free bench read 19.4% there). The nfet is now standard Vt: the weak region of the inverter lies near the supply only at ss and low temperature, so bands 0 and 1 at 0.4 V at ss, −40 °C, 1.71 V run at 0.92 of a third, while band 0 at ff, −40 °C moved by 1.2% or less (free-running runs on the extraction, outside signoff). Unit 0's step and kick plates are 5% smaller in area, which runs band 0 at ff, −40 °C at 0.81 of a third. The same commit's transistor loop came to rest at ss and ff (2.4 and 2.8 ps, model agreement 7.1 and 3.0%), and divide3_ring held every point at ss and at ss, −40 °C.
 
 Loop at ss, −40 °C in the band picked at 125 °C
-   At ss, 1.71 V, 125 °C the calibration picks band 1 and pump code 4 for N = 12, so a tile that then cools to −40 °C must lock in that band near 1.13 V. The analog top on transistors at ss, 1.71 V, −40 °C, N = 12, band 1, code 4, released from vctrl 1.1 V with the reference's first edge at 58 ns (``benches/loop.sp`` with those parameters, the extracted ring and divide-by-3 of commit 5ab19bb, a 1.56 µs record, one run outside CI) locked: 76 feedback edges for 76 reference edges, the error within 20 ps from 1.00 µs on and at most 3.8 ps over the last ten cycles, vctrl at 1.129 to 1.130 V over the last 300 ns, and clk_out at 600.01 MHz. On the extraction of commit 7412b49 the same run had locked within 20 ps from 1.10 µs, with 7.2 ps over the last ten cycles. On the extraction of commit 5e600f8, with the kick's polarity latched from trigger_fb, the same run (one run outside CI) locked with 76 feedback edges for 76 reference edges, the error within 20 ps from 1.18 µs on and at most 4.7 ps over the last ten cycles, vctrl at 1.128 to 1.129 V over the last 300 ns, and clk_out at 600.02 MHz. On the extraction of commit c8592ba, with the keeper inverter at 4/2, the same run (one run outside CI) locked with 76 feedback edges for 76 reference edges, the error within 20 ps from 1.18 µs on and at most 6.6 ps over the last ten cycles, vctrl at 1.128 to 1.129 V over the last 300 ns, and clk_out at 600.02 MHz.
+   At ss, 1.71 V, 125 °C the calibration picks band 1 and pump code 4 for N = 12, so a tile that then cools to −40 °C must lock in that band near 1.13 V. The analog top on transistors at ss, 1.71 V, −40 °C, N = 12, band 1, code 4, released from vctrl 1.1 V with the reference's first edge at 58 ns (``benches/loop.sp`` with those parameters, the extracted ring and divide-by-3 of commit 5ab19bb, a 1.56 µs record, one run outside CI) locked: 76 feedback edges for 76 reference edges, the error within 20 ps from 1.00 µs on and at most 3.8 ps over the last ten cycles, vctrl at 1.129 to 1.130 V over the last 300 ns, and clk_out at 600.01 MHz. On the extraction of commit 7412b49 the same run had locked within 20 ps from 1.10 µs, with 7.2 ps over the last ten cycles. On the extraction of commit 5e600f8, with the kick's polarity latched from trigger_fb, the same run (one run outside CI) locked with 76 feedback edges for 76 reference edges, the error within 20 ps from 1.18 µs on and at most 4.7 ps over the last ten cycles, vctrl at 1.128 to 1.129 V over the last 300 ns, and clk_out at 600.02 MHz. On the extraction of commit c8592ba, with the keeper inverter at 4/2 (since withdrawn, design notes, Divide-by-two at ff, 125 °C, 1.71 V in band 3 at 0.875 V), the same run (one run outside CI) locked with 76 feedback edges for 76 reference edges, the error within 20 ps from 1.18 µs on and at most 6.6 ps over the last ten cycles, vctrl at 1.128 to 1.129 V over the last 300 ns, and clk_out at 600.02 MHz.
 
 Phase detector and charge pump
 ------------------------------

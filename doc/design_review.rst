@@ -304,7 +304,7 @@ The plan was reviewed before design work against the specification and its limit
      - Kick polarity latched from trigger_fb, the keeper inverter's output.
      - divide3_ring; crossings.
    * - Z5
-     - At ff, 125 °C, 1.71 V the divide-by-3 halved the ring in band 3 at 0.875 V: trigger_fb, loaded by the latch's wire, lagged state_b.
+     - At ff, 125 °C, 1.71 V the divide-by-3 halved the ring in band 3 at 0.875 V; trigger_fb lagged state_b.
      - serious
-     - Keeper inverter 4/2.
-     - Ring-drive crossings; 1.35 V there open.
+     - None kept: keeper 4/2 held it but cost the tt loop's rest.
+     - Ring-drive crossings; open.

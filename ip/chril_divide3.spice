@@ -50,8 +50,8 @@ XMreset cd ring_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * standard pfet the keeper held that crossing 0.23 V below its place at 125 C.
 XMt1 trigger cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a threshold near half the supply, wide for a fast decision on a slow ramp; l=0.35 is the kit's least for a low-Vt pfet
 XMt2 trigger cd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard Vt: a low-Vt nfet ran bands 0 to 2 at 0.4 V at ss, -40 C, 1.71 V about 4% faster against the ring, past their lower lock edges, and moved band 0 at ff by 1.2% or less
-XMt3 trigger_fb trigger vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeper inverter, 4/2 because trigger_fb also drives the kick polarity latch over a long wire: at 2/1 it turned 44 to 61 ps after state_b, and band 3 at 0.875 V at ff, 125 C, 1.71 V divided by 2
-XMt4 trigger_fb trigger vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt3 trigger_fb trigger vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper inverter, 2/1 since it also feeds the kick polarity latch; at 4/2 band 3 at 0.875 V at ff, 125 C, 1.71 V held three on the ring's own output, but the transistor loop at tt did not come to rest
+XMt4 trigger_fb trigger vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt5 trigger trigger_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 regenerates a kicked flip before the pulse ends, and the threshold inverter still overrides it
 XMt6 trigger trigger_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -121,7 +121,7 @@ XMpbn pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * kick rests at trigger_fb, which carries state_b's value from the keeper inverter, and the pulse inverts
 * it. At the pulse's end the latch takes the decision, so a flip leaves kick where the pulse put it and no
 * flip returns it. Taken from state_b, which the switches and state buffers load, the latch let band 3 at
-* 1.1 V at ff, -40 C divide by 2 on the ring's own output, with the latch's wire on state_b.
+* 1.1 V at ff, -40 C divide by 2 on the ring's own output.
 XMlt1n latch pulse_b trigger_fb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlt1p latch pulse trigger_fb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlt2p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

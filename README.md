@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the output of the keeper inverter, which is 4/2 so that it keeps pace with the state that drives the ramps (design notes, Divide-by-two at ff in band 3 at 1.1 V, and Divide-by-two at ff, 125 °C, 1.71 V in band 3 at 0.875 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running; the next such run, of commit 926c6a7, printed the same figures. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the keeper inverter's output, a gate ahead of the state that drives the ramps (design notes, Divide-by-two at ff in band 3 at 1.1 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running; the next such run, of commit 926c6a7, printed the same figures. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
