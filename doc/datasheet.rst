@@ -280,7 +280,7 @@ Every row of the specification is listed with its figure at the three corners fr
      - 0
      - 
      - 0 at each
-     - 2 (missed at 125 °C, 1.71 V: band 3 at 0.875 V divides by two for about nine out3 periods after release, and at 1.35 V out3 makes no edge); 0 at 125 °C, 1.89 V and at −40 °C, 1.71 V
+     - 2 (missed at 125 °C, 1.71 V: band 3 at 0.875 V divides by two, for about nine out3 periods after release on the bench's deck and in all 74 out3 periods from 60 to 150 ns on a scratch deck released at 25 ns, and at 1.35 V out3 makes no edge); 0 at 125 °C, 1.89 V and at −40 °C, 1.71 V
      - extracted, signoff sims of commit 5e600f8 (ss at 1.71 V, ff at 1.89 V) and of the circuits of commit 926c6a7 (ss at 1.89 V, ff at 1.71 V), outside CI (make divider-crossings)
      - divide3_ring
    * - Divide-by-3 free-running rate with its input stopped, greatest difference from a third of the ring, every band at vctrl 0.4, 0.875 and 1.35 V (divider_free_run)

@@ -19,7 +19,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating modes,
 
 The divide-by-3 and the ring are drawn (`layout/chril_divide3.py`, `layout/chril_ring.py`), and every bench and table that holds either simulates its extracted netlist (Magic, capacitance only, through `signoff`), outside signoff too (`make extract`). The other blocks are schematics (kit transistors with junction areas, kit resistors and capacitors, estimated wire loads). Extracted marks a figure from a run with the drawn ring and divider. Model figures come from the behavioural loop in ngspice, fitted by the same bench to block simulations at the same corner, with the extracted ring and divider among them. The corners are tt (27 °C, 1.8 V), ss (125 °C, 1.71 V, high R and C) and ff (−40 °C, 1.89 V, low R and C).
 
-The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the keeper inverter's output, a gate ahead of the state that drives the ramps (design notes, Divide-by-two at ff in band 3 at 1.1 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running; the next such run, of commit 926c6a7, printed the same figures. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
+The divide-by-3 runs free and is locked by a short kick from each rising input edge (design notes, Divider that stood still without its input). Its threshold inverter has a low-Vt pfet, its kick's share of the moving plates grows from 0.47 in band 3 to 0.57 in band 0 (design notes, Lower crossing held by the keeper at ss, −40 °C, and the notes after it), and its kick's polarity is latched from the keeper inverter's output (design notes, Divide-by-two at ff in band 3 at 1.1 V), which at ff, 125 °C, 1.71 V turns 44 to 61 ps after the state that drives the ramps and leaves band 3 at 0.875 V dividing the ring's own output by two there (design notes, Divide-by-two at ff, 125 °C, 1.71 V in band 3 at 0.875 V). The table gives the rows from one run of `.ci/run` on a fresh clone of commit eda049d, with an empty HOME, on this 8-core machine, started at 17:42 UTC with no other simulation running; the next such run, of commit 926c6a7, printed the same figures. The rows marked outside CI give the `signoff sim` runs of `make divider-crossings` and `make divider-free-run` on commit 5e600f8, whose circuits eda049d keeps (it changed comments and documents only); those runs went side by side with each other and with a loop run, so their minutes are not recorded. At ff the transistor loop's last twenty errors still moved 0.12 ps a cycle after its 90-cycle record, so it gave no figure there.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not show that CI holds it (listed in `signoff/pending` as ci_minutes). The next fresh-clone run, of commit 926c6a7 (documents and plots changed), started at 18:38 UTC with no other simulation running, printed every figure of the run of eda049d unchanged and took 53.6 minutes: `signoff/chril_ring.toml` ended after 7.6, `signoff/chril_divide3.toml` after 39.7, and `signoff/chril.toml` after 53.6, its spec stage taking 45.6 and its faults 7.3. The run after it, of commit 74c500b (documents, `signoff/pending` and a comment changed), started at 19:59 UTC the same way, printed the same figures again and took 55.0 minutes (`signoff/chril_ring.toml` 5.7, `signoff/chril_divide3.toml` 40.1, `signoff/chril.toml` 55.0 with its spec stage 46.2 and faults 8.2). The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not show that CI holds it (listed in `signoff/pending` as ci_minutes). The next fresh-clone run, of commit 926c6a7 (documents and plots changed), started at 18:38 UTC with no other simulation running, printed every figure of the run of eda049d unchanged and took 53.6 minutes: `signoff/chril_ring.toml` ended after 7.6, `signoff/chril_divide3.toml` after 39.7, and `signoff/chril.toml` after 53.6, its spec stage taking 45.6 and its faults 7.3. The run after it, of commit 74c500b (documents, `signoff/pending` and a comment changed), started at 19:59 UTC the same way, printed the same figures again and took 55.0 minutes (`signoff/chril_ring.toml` 5.7, `signoff/chril_divide3.toml` 40.1, `signoff/chril.toml` 55.0 with its spec stage 46.2 and faults 8.2). The project's CI of commit 7c42077, with these circuits, passed in 48.9 minutes. A fresh-clone run of commit 738fd41, with the keeper inverter at 4/2 (since withdrawn), started at 16:57 UTC with no other simulation running, took 100.9 minutes (`signoff/chril_ring.toml` 13.8, `signoff/chril_divide3.toml` 61.8, `signoff/chril.toml` 100.9 with its faults 15.4). The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
