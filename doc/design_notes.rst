@@ -218,7 +218,7 @@ Divide-by-two at ff, 125 °C, 1.71 V in band 3 at 0.875 V
 
    First repair tried, the latch back on state_b with the keeper inverter kept at 2/1. An edit of the extraction that moved only the latch's two input devices to state_b held three in each of 49 out3 periods at this point and in each of 38 in band 3 at 1.1 V at ff, −40 °C, 1.89 V (40 to 100 ns). Drawn by the layout script, the latch's wire moved from trigger_fb to state_b, whose wiring grew from 15.3 to 20.7 fF (its met3 riser moved beside the trigger's, with 3.5 fF between them), and band 3 at 1.1 V at ff, −40 °C then divided by two in all 58 out3 periods, while this point held. Two other placements of the latch's input pair, beside the charge switch on either side (state_b's wiring 18.3 and 19.0 fF), each also tried with the keeper inverter at 1/0.5, did the same (scratch layouts, extracted by ``signoff extract``, the same decks). Edits of the drawn extraction showed that the point turns on state_b's load: with every capacitor on state_b scaled by 0.74 out3 held three in 30 of 42 periods, and held every period only when trigger_fb also carried 9.3 fF more; moving state_b's coupling to cd or to the trigger to ground alone left it dividing by two.
 
-   Repair tried and withdrawn, the keeper inverter at 4/2 with the latch kept on trigger_fb (commit c8592ba). trigger_fb now turns 84 ps after the trigger rises and 59 ps after it falls, where state_b turns after 65 and 103 ps. On the extraction of this circuit the point held three in each of 49 out3 periods from 60 to 150 ns, and band 3 at 1.1 V at ff, −40 °C, 1.89 V in each of 38 from 40 to 100 ns (the same decks); 6/3 held both too (scratch). The signoff sims of ``make divider-crossings`` (its two commands run apart) and ``make divider-free-run`` on the circuits of commit c8592ba, outside CI and side by side with each other and a loop run, read divider_lock 10, 5 and 5% at tt, ss and ff, 5% at ss, −40 °C (1.71 and 1.89 V), 10% at ss, 125 °C, 1.89 V, 15 and 10% at ff, 125 °C (1.71 and 1.89 V) and 5% at ff, −40 °C, 1.71 V, each as at 2/1; divide3_ring held every point at tt, ss, ff, ss, −40 °C (1.71 and 1.89 V), ss, 125 °C, 1.89 V, ff, 125 °C, 1.89 V and ff, −40 °C, 1.71 V, and at ff, 125 °C, 1.71 V every point but band 3 at 1.35 V, where out3 still makes no edge (above); divider_free_run read 15.5, 16.3 and 17.7% at tt, ss and ff (15.2, 15.7 and 17.6% at 2/1). But in the fresh-clone CI run of commit 738fd41, which holds that circuit, the transistor loop at tt did not come to rest: locked, its error near −15 ps from about cycle 80, its last twenty errors still moved 0.13 ps a cycle after the 105-cycle record (from −14.8 to −12.0 ps over its last ten cycles), over the 0.1 ps rest rule, so lock_typical, power and the tt figures of lock_corners and model_agreement gave no value and signoff/chril.toml failed; at ss and ff the loop came to rest after 119 and 89 cycles. A row at the typical corner counts for more than one point of the ring-drive row at one crossing, and no further round was left to verify a size between, so the keeper inverter is back at 2/1 and the point stays missed: two ring periods in each out3 period.
+   Repair tried and withdrawn, the keeper inverter at 4/2 with the latch kept on trigger_fb (commit c8592ba). trigger_fb now turns 84 ps after the trigger rises and 59 ps after it falls, where state_b turns after 65 and 103 ps. On the extraction of this circuit the point held three in each of 49 out3 periods from 60 to 150 ns, and band 3 at 1.1 V at ff, −40 °C, 1.89 V in each of 38 from 40 to 100 ns (the same decks); 6/3 held both too (scratch). The signoff sims of ``make divider-crossings`` (its two commands run apart) and ``make divider-free-run`` on the circuits of commit c8592ba, outside CI and side by side with each other and a loop run, read divider_lock 10, 5 and 5% at tt, ss and ff, 5% at ss, −40 °C (1.71 and 1.89 V), 10% at ss, 125 °C, 1.89 V, 15 and 10% at ff, 125 °C (1.71 and 1.89 V) and 5% at ff, −40 °C, 1.71 V, each as at 2/1; divide3_ring held every point at tt, ss, ff, ss, −40 °C (1.71 and 1.89 V), ss, 125 °C, 1.89 V, ff, 125 °C, 1.89 V and ff, −40 °C, 1.71 V, and at ff, 125 °C, 1.71 V every point but band 3 at 1.35 V, where out3 still makes no edge (above); divider_free_run read 15.5, 16.3 and 17.7% at tt, ss and ff (15.2, 15.7 and 17.6% at 2/1). But in the fresh-clone CI run of commit 738fd41, which holds that circuit, the transistor loop at tt did not come to rest: locked, its error near −15 ps from about cycle 80, its last twenty errors still moved 0.13 ps a cycle after the 105-cycle record (from −14.7 to −12.0 ps over its last ten cycles), over the 0.1 ps rest rule, so lock_typical, power and the tt figures of lock_corners and model_agreement gave no value and signoff/chril.toml failed; at ss and ff the loop came to rest after 119 and 89 cycles. A row at the typical corner counts for more than one point of the ring-drive row at one crossing, and no further round was left to verify a size between, so the keeper inverter is back at 2/1 and the point stays missed: two ring periods in each out3 period.
 
 Feedback alternating at ss, −40 °C
    The transistor loop at N = 21 at ss, −40 °C, 1.71 V (band 3, code 4) locks in frequency, with 141 feedback edges for 141 reference edges and vctrl at 1.091 V, but its feedback periods alternate between 19.96 and 20.04 ns, so the phase error swings between about −25 and +17 ps from cycle to cycle and never comes to rest (loop bench, signoff sim of commit 01317fe outside CI, which refused the record at 41.2 ps of spread over its last ten cycles). Single probes of the divider with a clean input at ss, −40 °C, 1.89 V show its out3 periods alternating in the same way in band 3 at 1.35 V (above). The retimed divider had come to rest there at 3.66 ps. The cause in the divider is not found, and the case is open in ``signoff/pending``.
