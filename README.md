@@ -145,7 +145,7 @@ model_agreement at tt with passives low read 22.2% in the e25399d run, with pump
 
 ### Bench minutes in CI
 
-Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not show that CI holds it (listed in `signoff/pending` as ci_minutes). The next fresh-clone run, of commit 926c6a7 (documents and plots changed), started at 18:38 UTC with no other simulation running, printed every figure of the run of eda049d unchanged and took 53.6 minutes: `signoff/chril_ring.toml` ended after 7.6, `signoff/chril_divide3.toml` after 39.7, and `signoff/chril.toml` after 53.6, its spec stage taking 45.6 and its faults 7.3. The run after it, of commit 74c500b (documents, `signoff/pending` and a comment changed), started at 19:59 UTC the same way, printed the same figures again and took 55.0 minutes (`signoff/chril_ring.toml` 5.7, `signoff/chril_divide3.toml` 40.1, `signoff/chril.toml` 55.0 with its spec stage 46.2 and faults 8.2). The project's CI of commit 7c42077, with these circuits, passed in 48.9 minutes. A fresh-clone run of commit 738fd41, with the keeper inverter at 4/2 (since withdrawn), started at 16:57 UTC with no other simulation running, took 100.9 minutes (`signoff/chril_ring.toml` 13.8, `signoff/chril_divide3.toml` 61.8, `signoff/chril.toml` 100.9 with its faults 15.4). The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
+Each figure is the wall time of one run, from its run folder's first file to the last write of its command log, in the fresh-clone run of `.ci/run` on commit eda049d on this machine (8 cores, empty HOME, no other simulation running). Every ngspice run has one thread (signoff's own `.spiceinit` sets it, and every deck sets it too); the flow takes two cores, the loop bench runs its model beside its transistor run, and the divide3_ring bench runs its points as two ngspice runs side by side. The transient decks of the loop, divider, divide3_ring, ring and tempends benches and of the ring, temperature, droop and warm fits take KLU as their linear solver (design notes, CI past its two hours). Every configuration starts at once: up to eight runs of `signoff/chril.toml` side by side, `signoff/chril_ring.toml` beside them, and `signoff/chril_divide3.toml` at a lower priority (nice 5). The whole run took 43.3 minutes and passed, within the 45 minutes that CI is planned for and the two hours after which the project's CI stops a run: make all and make test took 0.5, `signoff/chril_ring.toml` ended after 4.5, `signoff/chril_divide3.toml` after 31.0, and `signoff/chril.toml` after 43.3, its spec stage taking 35.5 and its three faults 7.3. The runs of commits cbf4cc3, 627d76a and 4b8f7b1, with the same configurations, the divider before its kick polarity came from trigger_fb, and no other simulation running, took 52.6, 74.5 and 92.3 minutes, so one run within 45 minutes does not show that CI holds it (listed in `signoff/pending` as ci_minutes). The next fresh-clone run, of commit 926c6a7 (documents and plots changed), started at 18:38 UTC with no other simulation running, printed every figure of the run of eda049d unchanged and took 53.6 minutes: `signoff/chril_ring.toml` ended after 7.6, `signoff/chril_divide3.toml` after 39.7, and `signoff/chril.toml` after 53.6, its spec stage taking 45.6 and its faults 7.3. The run after it, of commit 74c500b (documents, `signoff/pending` and a comment changed), started at 19:59 UTC the same way, printed the same figures again and took 55.0 minutes (`signoff/chril_ring.toml` 5.7, `signoff/chril_divide3.toml` 40.1, `signoff/chril.toml` 55.0 with its spec stage 46.2 and faults 8.2). The project's CI of commit 7c42077, with these circuits, passed in 48.9 minutes. A fresh-clone run of commit 738fd41, with the keeper inverter at 4/2 (since withdrawn), started at 16:57 UTC with no other simulation running, took 100.9 minutes (`signoff/chril_ring.toml` 13.8, `signoff/chril_divide3.toml` 61.8, `signoff/chril.toml` 100.9 with its faults 15.4). The fresh-clone run of commit 491a73d, with the circuits of 7c42077 again, started at 18:42 UTC with no other simulation running, passed in 101.0 minutes (`signoff/chril_ring.toml` 14.0, `signoff/chril_divide3.toml` 63.4, `signoff/chril.toml` 101.0 with its spec stage 85.0 and faults 14.8) and printed lock_typical 12.8 ps, power at tt 6.91 mW, divider_lock 10, 5 and 5%, its mismatch samples 10, 10, 5, 5 and 10%, divider_ring_drive 0, 0 and 0 and divider_lock_drawn 15, 13.75 and 15%, as in the table above (the other figures were not compared), with the ff loop again short of rest at 0.12 ps a cycle. The divider's and divide3_ring's crossing runs (`make divider-crossings`) and divide3_free (`make divider-free-run`) are not part of CI. Wall times here have differed by up to 2.5 times between a loaded and a quiet machine.
 
 | Bench | tt | ss | ff | Mismatch samples |
 |---|---|---|---|---|
